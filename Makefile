@@ -1,0 +1,42 @@
+# tisane-ring
+
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+CONFIG = signoff/tisane.toml
+
+.PHONY: all tools test loop ring signoff hold-start phase-loads loop-timing loop-full clean
+
+all: tools
+
+tools:
+	cmake -S model -B build/model -DCMAKE_BUILD_TYPE=Release
+	cmake --build build/model -j $(JOBS)
+
+test: tools
+	ctest --test-dir build/model --output-on-failure
+
+# main job: the loop at one corner
+loop: tools
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+ring: tools
+	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+signoff: tools
+	signoff run $(CONFIG)
+
+# recorded runs outside CI
+hold-start:
+	bash benches/hold_start.sh $(CORNER)
+
+phase-loads: tools
+	bash benches/phase_loads.sh $(CORNER)
+
+loop-timing: tools
+	bash benches/loop_full.sh $(CORNER) timing
+
+loop-full: tools
+	bash benches/loop_full.sh $(CORNER) settle
+
+clean:
+	rm -rf build

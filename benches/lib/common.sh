@@ -1,0 +1,34 @@
+# Shared shell helpers for the command benches
+
+die() {
+  echo "$(basename "$0"): $*" >&2
+  exit 1
+}
+
+# ngspice can exit 0 after an abort, so the log is read as well.
+run_ngspice() {
+  local deck=$1 log=$2
+  ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck (see $log)"
+  if grep -E -q -i "simulation\(s\) aborted|timestep too small|interrupted due to error|^error|singular matrix|no such command|measure .* failed" "$log"; then
+    die "ngspice reported an error on $deck (see $log)"
+  fi
+}
+
+# Run folder: signoff provides SPICE_USERINIT_DIR; by hand we write our own .spiceinit.
+prepare_folder() {
+  local folder=$1
+  mkdir -p "$folder"
+  if [ -z "${SPICE_USERINIT_DIR:-}" ]; then
+    bash "$ROOT/benches/lib/spiceinit.sh" "$folder"
+  fi
+}
+
+# figure NAME VALUE prints one judged line
+figure() {
+  printf '%s = %s\n' "$1" "$2"
+}
+
+# value NAME < measure output
+value() {
+  awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }'
+}

@@ -1,0 +1,115 @@
+* Ring phase spacing under the divider, transmit and dummy buffer loads (filled in by benches/phase_loads.sh)
+.include header.sp
+.include netlist.sp
+.include kit.sp
+.param band_code=@BAND@
+.param vctrl_dc=@VCTRL@
+.param taps=@TAPS@
+.param dummies=@DUMMIES@
+
+* supplies
+Vring vdd_ring 0 'vdd'
+Vload vdd_load 0 'vdd'
+
+* bias: one unit leg fed from 10 uA, behind the bias block's line impedance
+Ibias vdd_load vbn_raw 10u
+Nbias vbn_raw vbn_raw 0 0 nmos_rvt l=40n nfin=2
+Rvbn vbn_raw vbn '2k*rscale'
+Cvbn vbn 0 '3p*cscale'
+
+* control voltage through the loop filter's series resistor
+Vctrl vctrl_src 0 'vctrl_dc'
+Rctrl vctrl_src vctrl '4.8k*rscale'
+
+* band code through logic output impedance
+Vband0 band0_src 0 'vdd*(band_code-2*floor(band_code/2))'
+Vband1 band1_src 0 'vdd*(floor(band_code/2)-2*floor(band_code/4))'
+Vband2 band2_src 0 'vdd*floor(band_code/4)'
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
+Rband2 band2_src band2 1k
+
+Xring vdd_ring 0 vctrl band0 band1 band2 vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+
+* phase buffers
+Xphase0 vdd_load 0 ph0 ph4 out0 phase_buffer
+Xphase1 vdd_load 0 ph1 ph5 out1 phase_buffer
+Xphase2 vdd_load 0 ph2 ph6 out2 phase_buffer
+Xphase3 vdd_load 0 ph3 ph7 out3 phase_buffer
+Xphase4 vdd_load 0 ph4 ph0 out4 phase_buffer
+Xphase5 vdd_load 0 ph5 ph1 out5 phase_buffer
+Xphase6 vdd_load 0 ph6 ph2 out6 phase_buffer
+Xphase7 vdd_load 0 ph7 ph3 out7 phase_buffer
+
+* phase lines and receivers
+Cline0 out0 0 '1f*wire'
+Cline1 out1 0 '1f*wire'
+Cline2 out2 0 '1f*wire'
+Cline3 out3 0 '1f*wire'
+Cline4 out4 0 '1f*wire'
+Cline5 out5 0 '1f*wire'
+Cline6 out6 0 '1f*wire'
+Cline7 out7 0 '1f*wire'
+Xreceiver0 0 vdd_load out0 received0 INVx2_ASAP7_75t_R
+Xreceiver1 0 vdd_load out1 received1 INVx2_ASAP7_75t_R
+Xreceiver2 0 vdd_load out2 received2 INVx2_ASAP7_75t_R
+Xreceiver3 0 vdd_load out3 received3 INVx2_ASAP7_75t_R
+Xreceiver4 0 vdd_load out4 received4 INVx2_ASAP7_75t_R
+Xreceiver5 0 vdd_load out5 received5 INVx2_ASAP7_75t_R
+Xreceiver6 0 vdd_load out6 received6 INVx2_ASAP7_75t_R
+Xreceiver7 0 vdd_load out7 received7 INVx2_ASAP7_75t_R
+Cfanout0 received0 0 0.5f
+Cfanout1 received1 0 0.5f
+Cfanout2 received2 0 0.5f
+Cfanout3 received3 0 0.5f
+Cfanout4 received4 0 0.5f
+Cfanout5 received5 0 0.5f
+Cfanout6 received6 0 0.5f
+Cfanout7 received7 0 0.5f
+
+* divider copy on stage 0 and transmit buffer on stage 2
+.if (taps == 1)
+Xdivider_buffer vdd_load 0 ph0 ph4 divider_in phase_buffer
+Xdiv2 vdd_load 0 divider_in half div2_tspc
+Xcount vdd_load 0 half ratio0 ratio1 div_clk counter678
+Vratio0 ratio0 0 0
+Vratio1 ratio1 0 'vdd'
+Cdivider_in divider_in 0 '0.15f*wire'
+Chalf half 0 '0.15f*wire'
+Cdiv_clk div_clk 0 '0.15f*wire'
+Xtx vdd_load 0 ph2 ph6 tx_clk tx_buffer
+Ctx_line tx_clk 0 '2f*wire'
+Xtx_receiver 0 vdd_load tx_clk tx_received BUFx4_ASAP7_75t_R
+Ctx_fanout tx_received 0 0.5f
+.endif
+
+* dummy copies on stages 1 and 3, each loaded by a receiver's gate and line
+.if (dummies == 1)
+Xdummy1 vdd_load 0 ph1 ph5 dummy1 phase_buffer
+Xdummy3 vdd_load 0 ph3 ph7 dummy3 phase_buffer
+Cdummy1 dummy1 0 '1f*wire + 0.6f'
+Cdummy3 dummy3 0 '1f*wire + 0.6f'
+.endif
+
+* ring node wires
+Cnode0 ph0 0 '0.15f*wire'
+Cnode1 ph1 0 '0.15f*wire'
+Cnode2 ph2 0 '0.15f*wire'
+Cnode3 ph3 0 '0.15f*wire'
+Cnode4 ph4 0 '0.15f*wire'
+Cnode5 ph5 0 '0.15f*wire'
+Cnode6 ph6 0 '0.15f*wire'
+Cnode7 ph7 0 '0.15f*wire'
+
+* kick one stage
+.ic v(ph0)='vdd' v(ph4)=0.3
+@START@
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+@RUN@
+quit
+.endc
+.end

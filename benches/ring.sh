@@ -1,0 +1,180 @@
+#!/usr/bin/env bash
+# Ring tuning curves: every band over the control window at the header's corner
+set -euo pipefail
+
+repo=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+bands=${RING_BANDS:-0 1 2 3 4 5 6 7}
+points=${RING_POINTS:-5}
+measure=$repo/build/bin/tisane-measure
+mkdir -p "$dir"
+dir=$(cd "$dir" && pwd)
+
+if [[ ! -x $measure ]]; then
+  echo "ring.sh: $measure is missing (make tools)" >&2
+  exit 1
+fi
+if [[ -z ${SPICE_USERINIT_DIR:-} ]]; then
+  bash "$repo/benches/lib/spiceinit.sh" "$dir"
+fi
+if (( points < 2 )); then
+  echo "ring.sh: RING_POINTS must be at least 2" >&2
+  exit 2
+fi
+
+# corner supply and control window
+vdd=$(sed -n -E 's/^\.param vdd *= *([0-9.eE+-]+).*/\1/p' "$header" | head -1)
+if [[ -z $vdd ]]; then
+  echo "ring.sh: no vdd in $header" >&2
+  exit 1
+fi
+vctrl_list=$(awk -v vdd="$vdd" -v n="$points" 'BEGIN {
+  for (i = 0; i < n; i++) printf "%.4f ", 0.2 + (vdd - 0.4) * i / (n - 1) }')
+
+# parents are not in the cell list, so the deck includes them unless the netlist has them
+extra=""
+if ! grep -qiE '^\.subckt +ring ' "$netlist"; then
+  extra+=".include $repo/spice/ring.sp"$'\n'
+fi
+
+# ring node load: phase buffers and their receivers
+load=$dir/ring_load.sp
+if ! grep -qiE '^\.subckt +phase_buffer ' "$netlist"; then
+  extra+=".include $repo/spice/phase_buffer.sp"$'\n'
+fi
+bash "$repo/benches/lib/kitcells.sh" "$dir/kitcells.sp"
+{
+  echo "* phase buffers: own phase, complement phase and one copy a stage"
+  echo ".include $dir/kitcells.sp"
+  echo "* receivers with their fan-out"
+  for k in 0 1 2 3; do
+    j=$((k + 4))
+    echo "Xbuf$k vdd_load 0 ph$k ph$j out$k phase_buffer"
+    echo "Xbuf$j vdd_load 0 ph$j ph$k out$j phase_buffer"
+    echo "Xcopy$k vdd_load 0 ph$k ph$j copy$k phase_buffer"
+    for net in out$k out$j copy$k; do
+      echo "Cline_$net $net 0 '1f*wire'"
+      echo "Xrx_$net 0 vdd_load $net rx_$net INVx2_ASAP7_75t_R"
+      echo "Cfanout_$net rx_$net 0 0.5f"
+    done
+  done
+  for k in 0 1 2 3 4 5 6 7; do
+    echo "Cnode$k ph$k 0 '0.15f*wire'"
+  done
+} > "$load"
+
+# simulate each band
+step=3p
+stop=2.2n
+stop_s=2.2e-9
+csv=$dir/tuning.csv
+echo "band,vctrl_v,f_ghz,power_mw" > "$csv.work"
+for band in $bands; do
+  deck=$dir/ring_band$band.sp
+  log=$dir/ring_band$band.log
+  runs=""
+  i=0
+  for vctrl in $vctrl_list; do
+    runs+="alterparam vctrl_dc=$vctrl"$'\n'"reset"$'\n'"tran $step $stop"$'\n'
+    runs+="let ring_diff = v(ph0) - v(ph4)"$'\n'"let ring_current = i(vring)"$'\n'
+    runs+="wrdata $dir/band${band}_point$i.txt ring_diff ring_current"$'\n'
+    i=$((i + 1))
+  done
+  sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$load|" \
+      -e "s|@BAND@|$band|g" "$repo/benches/ring_tb.sp" \
+    | awk -v extra="$extra" -v runs="$runs" '
+        $0 == "@EXTRA@" { printf "%s", extra; next }
+        $0 == "@RUNS@" { printf "%s", runs; next }
+        { print }' > "$deck"
+  if ! (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1); then
+    echo "ring.sh: ngspice failed on band $band (see $log)" >&2
+    exit 1
+  fi
+  if grep -qiE 'timestep too small|aborted|error' "$log"; then
+    echo "ring.sh: simulation of band $band stopped (see $log)" >&2
+    exit 1
+  fi
+  i=0
+  for vctrl in $vctrl_list; do
+    wave=$dir/band${band}_point$i.txt
+    if ! result=$("$measure" frequency "$wave" ring_diff --level 0 --from 0.8e-9 --to "$stop_s" 2>&1); then
+      echo "ring.sh: band $band does not oscillate at vctrl = $vctrl V: $result" >&2
+      exit 1
+    fi
+    f=$(awk '$1 == "frequency_ghz" {print $3}' <<< "$result")
+    p=$("$measure" power "$wave" ring_current --vdd "$vdd" --from 0.8e-9 --to "$stop_s" | awk '$1 == "power_mw" {print $3}')
+    echo "$band,$vctrl,$f,$p" >> "$csv.work"
+    i=$((i + 1))
+  done
+done
+
+# figures
+python3 - "$csv.work" "$csv" <<'PY'
+import csv
+import sys
+
+source, target = sys.argv[1:3]
+rows = list(csv.DictReader(open(source)))
+curves = {}
+for row in rows:
+    curves.setdefault(int(row["band"]), []).append(
+        (float(row["vctrl_v"]), float(row["f_ghz"]), float(row["power_mw"])))
+
+with open(target, "w") as out:
+    out.write("band,vctrl_v,f_ghz\n")
+    for row in rows:
+        out.write(f"{row['band']},{row['vctrl_v']},{row['f_ghz']}\n")
+
+def span(band):
+    frequencies = [f for _, f, _ in curves[band]]
+    return min(frequencies), max(frequencies)
+
+def slope(points, v):
+    # Derivative of the parabola through the three samples nearest v
+    nearest = sorted(sorted(points, key=lambda p: abs(p[0] - v))[:3])
+    (x0, y0, _), (x1, y1, _), (x2, y2, _) = nearest
+    a = ((y2 - y1) / (x2 - x1) - (y1 - y0) / (x1 - x0)) / (x2 - x0)
+    b = (y1 - y0) / (x1 - x0) - a * (x0 + x1)
+    return 2 * a * v + b
+
+def show(name, value):
+    print(f"{name} = {value:.4g}")
+
+if 0 in curves:
+    show("f_low_ghz", span(0)[0])
+if 7 in curves:
+    show("f_high_ghz", span(7)[1])
+
+overlaps = []
+for band in sorted(curves):
+    if band + 1 in curves:
+        low_a, high_a = span(band)
+        low_b, high_b = span(band + 1)
+        narrower = min(high_a - low_a, high_b - low_b)
+        share = 100 * (min(high_a, high_b) - max(low_a, low_b)) / narrower
+        overlaps.append(share)
+        show(f"overlap_pct_band{band}", share)
+if overlaps:
+    show("overlap_min_pct", min(overlaps))
+
+# gain and power of the band that holds 4.8 GHz nearest its middle
+target = 4.8
+def distance(band):
+    low, high = span(band)
+    return abs((target - low) / (high - low) - 0.5)
+band = min(curves, key=distance)
+points = sorted(curves[band])
+if len(points) >= 3:
+    first, last = points[0][0], points[-1][0]
+    for share in (10, 50, 90):
+        v = first + (last - first) * share / 100
+        show(f"kvco{share}_ghz_per_v", slope(points, v))
+show("kvco_band", band)
+for (v0, f0, p0), (v1, f1, p1) in zip(points, points[1:]):
+    if f0 <= target <= f1:
+        show("power_ring_mw", p0 + (p1 - p0) * (target - f0) / (f1 - f0))
+        break
+PY
+rm -f "$csv.work"

@@ -1,0 +1,45 @@
+* Ring tuning bench, one band (filled in by benches/ring.sh)
+.include @HEADER@
+.include @NETLIST@
+@EXTRA@
+.param band_code=@BAND@
+.param vctrl_dc=0.45
+
+* supplies
+Vring vdd_ring 0 'vdd'
+Vload vdd_load 0 'vdd'
+
+* bias: one unit leg fed from 10 uA, behind the bias block's line impedance
+Ibias vdd_load vbn_raw 10u
+Nbias vbn_raw vbn_raw 0 0 nmos_rvt l=40n nfin=2
+Rvbn vbn_raw vbn '2k*rscale'
+Cvbn vbn 0 '3p*cscale'
+
+* control voltage through the loop filter's series resistor
+Vctrl vctrl_src 0 'vctrl_dc'
+Rctrl vctrl_src vctrl '4.8k*rscale'
+
+* band code through logic output impedance
+Vband0 band0_src 0 'vdd*(band_code-2*floor(band_code/2))'
+Vband1 band1_src 0 'vdd*(floor(band_code/2)-2*floor(band_code/4))'
+Vband2 band2_src 0 'vdd*floor(band_code/4)'
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
+Rband2 band2_src band2 1k
+
+Xring vdd_ring 0 vctrl band0 band1 band2 vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+
+* ring node loads
+.include @LOAD@
+
+* kick one stage
+.ic v(ph0)='vdd' v(ph4)=0.3
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+@RUNS@
+quit
+.endc
+.end

@@ -1,0 +1,64 @@
+// Clock, phase, spur and power measurements on ngspice traces (SI units throughout)
+#pragma once
+
+#include "waveform.hpp"
+
+#include <limits>
+#include <stdexcept>
+#include <vector>
+
+namespace tisane {
+
+class MeasureError : public std::runtime_error {
+public:
+    using std::runtime_error::runtime_error;
+};
+
+struct Window {
+    double from = -std::numeric_limits<double>::infinity();
+    double to = std::numeric_limits<double>::infinity();
+
+    bool contains(double t) const { return t >= from && t <= to; }
+};
+
+std::vector<double> rising_crossings(const Trace& trace, double level);
+
+struct Frequency {
+    double period;
+    double frequency;
+    std::size_t edges;
+};
+
+Frequency measure_frequency(const Trace& signal, double level, const Window& window);
+
+struct PhaseEdge {
+    double ref_time;
+    double error;
+};
+
+struct Phase {
+    std::vector<PhaseEdge> edges;
+    double error_max;
+    double error_last;
+    double error_mean;
+};
+
+// Positive error means the divider edge comes after the reference edge
+Phase measure_phase(const Trace& ref, const Trace& div, double level, const Window& window);
+
+struct Spur {
+    double ripple;
+    double dbc;
+};
+
+Spur measure_spur(const Trace& signal, double fref, double kvco, const Window& window);
+
+struct Power {
+    double current;
+    double power;
+};
+
+// ngspice reports a source that delivers power with a negative current
+Power measure_power(const Trace& supply_current, double vdd, const Window& window);
+
+}  // namespace tisane

@@ -1,0 +1,106 @@
+// Runs the built tisane-measure on files written here
+#include "signals.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+
+namespace {
+
+std::string tool;
+
+int run(const std::string& arguments)
+{
+    std::string command = "'" + tool + "' " + arguments + " > cli_output.txt 2> cli_errors.txt";
+    int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+std::string output()
+{
+    std::ifstream file("cli_output.txt");
+    std::stringstream contents;
+    contents << file.rdbuf();
+    return contents.str();
+}
+
+double value_of(const std::string& name)
+{
+    std::string text = output();
+    auto found = text.find("\n" + name + " = ");
+    if (text.rfind(name + " = ", 0) == 0)
+        found = 0;
+    else if (found != std::string::npos)
+        found += 1;
+    assert(found != std::string::npos);
+    return std::strtod(text.c_str() + found + name.size() + 3, nullptr);
+}
+
+// 4.8 GHz reference, divider 12.5 ps late, control with 2 mV at 300 MHz, -10 mA supply
+void write_good(const std::string& path)
+{
+    const double period = 1.0 / 4.8e9;
+    auto ref = test::periodic_clock(period, 0.3, 50e-12, 32, 15e-12, 0.7);
+    auto div = test::periodic_clock(period, 0.3, 62.5e-12, 32, 15e-12, 0.7);
+
+    std::ofstream file(path);
+    file << " time            v(ref)          v(div)          v(ctrl)         i(vdd)\n";
+    char row[160];
+    for (int i = 0; i <= 6000; ++i) {
+        double t = i * 1e-12;
+        double ctrl = 0.4 + 2e-3 * std::sin(2.0 * test::pi * 300e6 * t);
+        std::snprintf(row, sizeof row, " % .8e  % .8e  % .8e  % .8e  % .8e \n", t, ref(t), div(t), ctrl, -10e-3);
+        file << row;
+    }
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    assert(argc == 2);
+    tool = argv[1];
+    write_good("cli_good.dat");
+    std::ofstream("cli_garbled.dat") << "time v(ref)\n0 0\n1e-12 0.7\n2e-12 zero\n";
+
+    // Measurements
+    assert(run("edges cli_good.dat 'v(ref)' --level 0.35 --from 1e-9 --to 2e-9") == 0);
+    assert(test::near(value_of("edges"), 5, 0.0));
+    assert(output().rfind("edge 1 1.091667", 0) == 0);
+    assert(run("edges cli_good.dat 'v(ref)' --level 0.35 --from 1.1e-9 --to 1.2e-9") == 1);
+
+    assert(run("frequency cli_good.dat 'v(ref)' --level 0.35") == 0);
+    assert(test::near(value_of("frequency_ghz"), 4.8, 4.8e-4));
+    assert(test::near(value_of("period_ps"), 208.3333, 0.02));
+
+    assert(run("phase cli_good.dat 'v(ref)' 'v(div)' --level 0.35 --from 1e-9 --list") == 0);
+    assert(test::near(value_of("phase_error_max_ps"), 12.5, 0.05));
+    assert(test::near(value_of("edges"), 24, 0.0));
+    assert(output().rfind("edge 1 ", 0) == 0);
+
+    assert(run("spur cli_good.dat 'v(ctrl)' --fref 300e6 --kvco 2.88e9") == 0);
+    assert(test::near(value_of("ripple_mv"), 2.0, 0.01));
+    assert(test::near(value_of("spur_dbc"), -40.35, 0.1));
+
+    assert(run("power cli_good.dat 'i(vdd)' --vdd 0.7 --from 1e-9 --to 5e-9") == 0);
+    assert(test::near(value_of("current_ma"), 10.0, 1e-6));
+    assert(test::near(value_of("power_mw"), 7.0, 1e-6));
+
+    // Faults in the data
+    assert(run("frequency cli_absent.dat 'v(ref)' --level 0.35") == 1);
+    assert(run("frequency cli_good.dat 'v(missing)' --level 0.35") == 1);
+    assert(run("frequency cli_garbled.dat 'v(ref)' --level 0.35") == 1);
+    assert(run("frequency cli_good.dat 'v(ref)' --level 0.35 --from 5.9e-9") == 1);
+    assert(run("power cli_good.dat 'v(ref)' --vdd 0.7") == 1);
+
+    // Faults in the command line
+    assert(run("frequency cli_good.dat 'v(ref)'") == 2);
+    assert(run("frequency cli_good.dat 'v(ref)' --level half") == 2);
+    assert(run("phase cli_good.dat 'v(ref)' --level 0.35") == 2);
+    assert(run("power cli_good.dat 'i(vdd)' --vdd 0.7 --level 0.35") == 2);
+    assert(run("jitter cli_good.dat 'v(ref)'") == 2);
+    return 0;
+}

@@ -1,0 +1,15 @@
+* Behavioural oscillator and dividers: a phase integrator with the ring's tuning curve
+* The loop bench writes the curve into .param lines fit_v0..fit_v4 and fit_f0..fit_f4 (GHz).
+.subckt vco_div vdd vss vctrl div params: ratio=16
+Bfreq freq vss V = pwl(v(vctrl), fit_v0, fit_f0, fit_v1, fit_f1, fit_v2, fit_f2, fit_v3, fit_f3, fit_v4, fit_f4)
+Rfreq freq vss 1meg
+
+* Phase in divided cycles: v(freq) GHz over ratio, as amperes into 1 nF
+Bphase vss phase I = v(freq)/ratio
+Cphase phase vss 1n
+Rphase phase vss 1e15
+
+* Rising edge at each whole divided cycle
+Bedge edge vss V = vdd/2*(1 + tanh(300*sin(6.283185307*v(phase))))
+Rout edge div 200
+.ends vco_div

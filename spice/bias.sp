@@ -1,0 +1,47 @@
+* Bias current reference with start-up and power-down
+.subckt bias vdd vss power_down vbn vbp
+
+* power-down complement
+Npdn_p power_down_n power_down vdd vdd pmos_rvt l=20n nfin=1
+Npdn_n power_down_n power_down vss vss nmos_rvt l=20n nfin=1
+
+* core loop
+Ncore_pa pgate pgate vdd vdd pmos_lvt l=40n nfin=2  $ lvt: leaves Vds for the degenerated device at 0.665 V
+Ncore_pb ngate pgate vdd vdd pmos_lvt l=40n nfin=2  $ 1:1 with the diode
+Ncore_unit ngate ngate vss vss nmos_rvt l=40n nfin=2  $ one unit leg, the reference for vbn
+Ncore_wide pgate ngate degen vss nmos_rvt l=40n nfin=16  $ 8 units wide: sets the gate voltage difference across Rcore
+Rcore degen vss '9.4k*rscale'
+
+* start-up
+Nstart_load start_supply power_down vdd vdd pmos_rvt l=40n nfin=1
+Rstart start_supply kick '200k*rscale'
+Nstart_sense kick ngate vss vss nmos_lvt l=20n nfin=4  $ lvt: pulls kick near vss once ngate is up
+Nstart_clear kick power_down vss vss nmos_rvt l=20n nfin=1
+Nstart_inject pgate kick vss vss nmos_rvt l=20n nfin=2  $ pulls pgate low until the core conducts
+
+* vbn leg
+Nvbn_source vbn_raw pgate vdd vdd pmos_lvt l=40n nfin=16  $ 8 units: 80 uA lowers the line impedance
+Nvbn_diode vbn_raw vbn_raw vss vss nmos_rvt l=40n nfin=16  $ 8 unit legs at 10 uA each
+Rvbn vbn_raw vbn '2k*rscale'
+Cvbn vbn vss '3p*cscale'
+
+* vbp leg
+Nvbp_sink vbp ngate vss vss nmos_rvt l=40n nfin=13  $ 13 fins: 60 uA at the low Vds that vbp leaves
+Nvbp_diode vbp vbp vdd vdd pmos_rvt l=40n nfin=12  $ 6 unit legs at 10 uA each
+Cvbp vbp vdd '1p*cscale'
+
+* power-down clamps
+Npd_pgate pgate power_down_n vdd vdd pmos_rvt l=20n nfin=2
+Npd_ngate ngate power_down vss vss nmos_rvt l=20n nfin=2
+Npd_vbn vbn power_down vss vss nmos_rvt l=20n nfin=2
+Npd_vbp vbp power_down_n vdd vdd pmos_rvt l=20n nfin=2
+
+* wire load
+Cw_power_down_n power_down_n vss '0.15f*wire'
+Cw_pgate pgate vss '0.15f*wire'
+Cw_ngate ngate vss '0.15f*wire'
+Cw_degen degen vss '0.15f*wire'
+Cw_start_supply start_supply vss '0.15f*wire'
+Cw_kick kick vss '0.15f*wire'
+Cw_vbn_raw vbn_raw vss '0.15f*wire'
+.ends

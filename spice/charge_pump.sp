@@ -1,0 +1,121 @@
+* Current-steering charge pump with cascoded sources and switchable current
+.subckt charge_pump vdd vss up dn pump_en icp0 icp1 vbn vbp out dummy
+
+* reference current from the vbn unit leg
+Nref pref vbn vss vss nmos_rvt l=40n nfin=2
+Npref_src pref_mid pref vdd vdd pmos_lvt l=40n nfin=4 ; 2.5 uA a fin, same density as the outputs
+Npref_cas pref pcas pref_mid vdd pmos_slvt l=40n nfin=8 ; low density cascode, saturated near 0.1 V
+
+* pmos cascode gate
+* The resistor sets the source-drain voltage of every bottom pmos near 70 mV.
+Rpcas vdd pcas_top '7k*rscale'
+Npcas_diode pcas pcas pcas_top vdd pmos_slvt l=40n nfin=8
+Npcas_sink pcas vbn vss vss nmos_rvt l=40n nfin=2
+
+* nmos reference copied from the pmos reference
+Nnref_psrc nref_pmid pref vdd vdd pmos_lvt l=40n nfin=4
+Nnref_pcas nref pcas nref_pmid vdd pmos_slvt l=40n nfin=8
+Nnref_cas nref ncas nref_mid vss nmos_slvt l=40n nfin=8
+Nnref_src nref_mid nref vss vss nmos_lvt l=40n nfin=4
+
+* nmos cascode gate
+Nncas_src ncas vbp vdd vdd pmos_rvt l=40n nfin=2
+Nncas_diode ncas ncas ncas_bottom vss nmos_slvt l=40n nfin=8
+Rncas ncas_bottom vss '7k*rscale'
+
+* code inverters
+Nicp0_p icp0_b icp0 vdd vdd pmos_rvt l=20n nfin=1
+Nicp0_n icp0_b icp0 vss vss nmos_rvt l=20n nfin=1
+Nicp1_p icp1_b icp1 vdd vdd pmos_rvt l=20n nfin=1
+Nicp1_n icp1_b icp1 vss vss nmos_rvt l=20n nfin=1
+
+* cascode gates of the switched segments
+Npg0_tn pcas icp0 pgate0 vss nmos_rvt l=20n nfin=1
+Npg0_tp pcas icp0_b pgate0 vdd pmos_rvt l=20n nfin=1
+Npg0_off pgate0 icp0 vdd vdd pmos_rvt l=20n nfin=1
+Npg1_tn pcas icp1 pgate1 vss nmos_rvt l=20n nfin=1
+Npg1_tp pcas icp1_b pgate1 vdd pmos_rvt l=20n nfin=1
+Npg1_off pgate1 icp1 vdd vdd pmos_rvt l=20n nfin=1
+Nng0_tn ncas icp0 ngate0 vss nmos_rvt l=20n nfin=1
+Nng0_tp ncas icp0_b ngate0 vdd pmos_rvt l=20n nfin=1
+Nng0_off ngate0 icp0_b vss vss nmos_rvt l=20n nfin=1
+Nng1_tn ncas icp1 ngate1 vss nmos_rvt l=20n nfin=1
+Nng1_tp ncas icp1_b ngate1 vdd pmos_rvt l=20n nfin=1
+Nng1_off ngate1 icp1_b vss vss nmos_rvt l=20n nfin=1
+
+* up source, 35 uA a segment of 14 fins
+Nup_src0 up_mid0 pref vdd vdd pmos_lvt l=40n nfin=14
+Nup_cas0 up_node pcas up_mid0 vdd pmos_slvt l=40n nfin=28
+Nup_src1 up_mid1 pref vdd vdd pmos_lvt l=40n nfin=14
+Nup_cas1 up_node pgate0 up_mid1 vdd pmos_slvt l=40n nfin=28
+Nup_src2 up_mid2 pref vdd vdd pmos_lvt l=40n nfin=28
+Nup_cas2 up_node pgate1 up_mid2 vdd pmos_slvt l=40n nfin=56
+
+* down sink
+Ndn_src0 dn_mid0 nref vss vss nmos_lvt l=40n nfin=14
+Ndn_cas0 dn_node ncas dn_mid0 vss nmos_slvt l=40n nfin=28
+Ndn_src1 dn_mid1 nref vss vss nmos_lvt l=40n nfin=14
+Ndn_cas1 dn_node ngate0 dn_mid1 vss nmos_slvt l=40n nfin=28
+Ndn_src2 dn_mid2 nref vss vss nmos_lvt l=40n nfin=28
+Ndn_cas2 dn_node ngate1 dn_mid2 vss nmos_slvt l=40n nfin=56
+
+* steering logic
+* One-fin pass gates stand in for one inverter delay, so each pair of gates crosses near vdd/2
+* and both pairs hand over at the same instant. Wider pass gates lead the inverters and leave dn on longer.
+Nupg_p1 up_gate up vdd vdd pmos_rvt l=20n nfin=3
+Nupg_p2 up_gate pump_en vdd vdd pmos_rvt l=20n nfin=3
+Nupg_n1 up_gate up up_stack vss nmos_rvt l=20n nfin=3
+Nupg_n2 up_stack pump_en vss vss nmos_rvt l=20n nfin=3
+Ndng_p1 dn_gate dn vdd vdd pmos_rvt l=20n nfin=3
+Ndng_p2 dn_gate pump_en vdd vdd pmos_rvt l=20n nfin=3
+Ndng_n1 dn_gate dn dn_stack vss nmos_rvt l=20n nfin=3
+Ndng_n2 dn_stack pump_en vss vss nmos_rvt l=20n nfin=3
+
+Nup_pass_n up_gate vdd up_out_gate vss nmos_rvt l=20n nfin=1
+Nup_pass_p up_gate vss up_out_gate vdd pmos_rvt l=20n nfin=1
+Nup_inv_p up_dummy_gate up_gate vdd vdd pmos_rvt l=20n nfin=4
+Nup_inv_n up_dummy_gate up_gate vss vss nmos_rvt l=20n nfin=4
+Ndn_inv_p dn_out_gate dn_gate vdd vdd pmos_rvt l=20n nfin=4
+Ndn_inv_n dn_out_gate dn_gate vss vss nmos_rvt l=20n nfin=4
+Ndn_pass_n dn_gate vdd dn_dummy_gate vss nmos_rvt l=20n nfin=1
+Ndn_pass_p dn_gate vss dn_dummy_gate vdd pmos_rvt l=20n nfin=1
+
+* steering switches
+Nup_out up_node up_out_gate out vdd pmos_slvt l=20n nfin=48 ; 48 fins: about 30 mV drop at vdd - 0.2 V
+Nup_dummy up_node up_dummy_gate dummy vdd pmos_slvt l=20n nfin=48
+Ndn_out dn_node dn_out_gate out vss nmos_slvt l=20n nfin=48 ; 48 fins: same gate load as the up pair, so both pairs switch together
+Ndn_dummy dn_node dn_dummy_gate dummy vss nmos_slvt l=20n nfin=48
+
+* wire load
+Cw1 pref vss '0.15f*wire'
+Cw2 pref_mid vss '0.15f*wire'
+Cw3 pcas vss '0.15f*wire'
+Cw4 pcas_top vss '0.15f*wire'
+Cw5 nref_pmid vss '0.15f*wire'
+Cw6 nref vss '0.15f*wire'
+Cw7 nref_mid vss '0.15f*wire'
+Cw8 ncas vss '0.15f*wire'
+Cw9 ncas_bottom vss '0.15f*wire'
+Cw10 icp0_b vss '0.15f*wire'
+Cw11 icp1_b vss '0.15f*wire'
+Cw12 pgate0 vss '0.15f*wire'
+Cw13 pgate1 vss '0.15f*wire'
+Cw14 ngate0 vss '0.15f*wire'
+Cw15 ngate1 vss '0.15f*wire'
+Cw16 up_mid0 vss '0.15f*wire'
+Cw17 up_mid1 vss '0.15f*wire'
+Cw18 up_mid2 vss '0.15f*wire'
+Cw19 up_node vss '0.15f*wire'
+Cw20 dn_mid0 vss '0.15f*wire'
+Cw21 dn_mid1 vss '0.15f*wire'
+Cw22 dn_mid2 vss '0.15f*wire'
+Cw23 dn_node vss '0.15f*wire'
+Cw24 up_gate vss '0.15f*wire'
+Cw25 up_stack vss '0.15f*wire'
+Cw26 dn_gate vss '0.15f*wire'
+Cw27 dn_stack vss '0.15f*wire'
+Cw28 up_out_gate vss '0.15f*wire'
+Cw29 up_dummy_gate vss '0.15f*wire'
+Cw30 dn_out_gate vss '0.15f*wire'
+Cw31 dn_dummy_gate vss '0.15f*wire'
+.ends

@@ -1,0 +1,72 @@
+* tisane-ring analog core
+.subckt pll_core vdd vss ref_clk band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down
++ div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk
+
+* bias
+Xbias vdd vss power_down vbn vbp bias
+
+* detector, pump and filter
+Xpfd vdd vss ref_clk div_clk up dn pfd
+Xpump vdd vss up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
+Xfollow vdd vss vctrl dummy vbn unity_gain_amp
+Xfilter vdd vss vctrl vsearch vc_hold loop_filter
+Xsearch vdd vss vc_hold vsearch search_voltage
+
+* oscillator
+Xring vdd vss vctrl band0 band1 band2 vbn ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ring
+
+* phase buffers
+Xphase0 vdd vss ring0 ring4 phase0 phase_buffer
+Xphase1 vdd vss ring1 ring5 phase1 phase_buffer
+Xphase2 vdd vss ring2 ring6 phase2 phase_buffer
+Xphase3 vdd vss ring3 ring7 phase3 phase_buffer
+Xphase4 vdd vss ring4 ring0 phase4 phase_buffer
+Xphase5 vdd vss ring5 ring1 phase5 phase_buffer
+Xphase6 vdd vss ring6 ring2 phase6 phase_buffer
+Xphase7 vdd vss ring7 ring3 phase7 phase_buffer
+
+* One extra buffer input on every stage keeps the eight ring nodes equally loaded:
+* the divider's copy on stage 0, the transmit buffer on stage 2, dummies on 1 and 3.
+Xdivbuf vdd vss ring0 ring4 divider_in phase_buffer
+Xtx vdd vss ring2 ring6 tx_clk tx_buffer
+Xdummy1 vdd vss ring1 ring5 dummy1 phase_buffer
+Xdummy3 vdd vss ring3 ring7 dummy3 phase_buffer
+
+* divider
+Xdiv2 vdd vss divider_in half div2_tspc
+Xcount vdd vss half ratio0 ratio1 div_clk counter678
+
+* dummy outputs see a receiver's gate and line
+Cdummy1 dummy1 vss '1f*wire + 0.6f'
+Cdummy3 dummy3 vss '1f*wire + 0.6f'
+
+* phase lines
+Cphase0 phase0 vss '1f*wire'
+Cphase1 phase1 vss '1f*wire'
+Cphase2 phase2 vss '1f*wire'
+Cphase3 phase3 vss '1f*wire'
+Cphase4 phase4 vss '1f*wire'
+Cphase5 phase5 vss '1f*wire'
+Cphase6 phase6 vss '1f*wire'
+Cphase7 phase7 vss '1f*wire'
+
+* local nets
+Cvbn vbn vss '0.15f*wire'
+Cvbp vbp vss '0.15f*wire'
+Cup up vss '0.15f*wire'
+Cdn dn vss '0.15f*wire'
+Cvctrl vctrl vss '0.15f*wire'
+Cdummy dummy vss '0.15f*wire'
+Cvsearch vsearch vss '0.15f*wire'
+Cring0 ring0 vss '0.15f*wire'
+Cring1 ring1 vss '0.15f*wire'
+Cring2 ring2 vss '0.15f*wire'
+Cring3 ring3 vss '0.15f*wire'
+Cring4 ring4 vss '0.15f*wire'
+Cring5 ring5 vss '0.15f*wire'
+Cring6 ring6 vss '0.15f*wire'
+Cring7 ring7 vss '0.15f*wire'
+Cdivider_in divider_in vss '0.15f*wire'
+Chalf half vss '0.15f*wire'
+Cdiv_clk div_clk vss '0.15f*wire'
+.ends pll_core
