@@ -36,7 +36,7 @@ loop-timing: tools
 	bash benches/loop_full.sh $(CORNER) timing
 
 loop-full: tools
-	bash benches/loop_full.sh $(CORNER) settle
+	bash benches/loop_full.sh $(CORNER) full
 
 clean:
 	rm -rf build

@@ -116,8 +116,8 @@ codes() {
 settle_run() {
   settle_start=2e-9
   step_at=12e-9
-  fstep_at=172e-9
-  settle_cycles=100
+  fstep_at=212e-9
+  settle_cycles=124
   settle_end=$(awk -v s="$settle_start" -v n="$settle_cycles" -v p="$period" 'BEGIN { printf "%.4e", s + (n - 0.5) * p }')
   first_phase=$(awk -v s="$settle_start" -v r="$ratio" -v t="$target_ghz" 'BEGIN { printf "%.6f", 1 - s * t * 1e9 / r }')
   {
@@ -144,7 +144,7 @@ Xoscillator vdd 0 vctrl div_raw vco_div ratio=$ratio
 * the counter's output stage, as a kit buffer
 Xdiv_drive 0 vdd div_raw div BUFx2_ASAP7_75t_R
 .ic v(vctrl)=$lock_v v(xfilter.c1_top)=$lock_v v(dummy)=$lock_v v(xoscillator.phase)=$first_phase
-.ic$(bias_ic "")
+.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd$(bias_ic "")
 * Steps over 2 ps lose Newton convergence at the detector's edges.
 .options method=trap rshunt=1e10
 .tran 2p $settle_end uic
@@ -164,6 +164,7 @@ EOF
   "$measure" phase "$dir/settle.dat" 'v(ref)' 'v(div)' --level "$half" --from "$last10_from" > "$dir/settle.phase" \
     || die "settling run: phase measurement failed"
   settle_error=$(value phase_error_max_ps < "$dir/settle.phase")
+  settle_mean=$(value phase_error_mean_ps < "$dir/settle.phase")
 }
 
 # Transistor run: the whole core, preset to the lock point
@@ -208,8 +209,8 @@ Ctx_line tx_clk 0 '2f*wire'
 Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
 
 .ic v(xcore.vctrl)=$vctrl v(xcore.xfilter.c1_top)=$vctrl v(xcore.dummy)=$vctrl
-.ic v(xcore.ring0)={vdd} v(xcore.ring4)=0.3
-.ic$(bias_ic xcore.)
+.ic v(xcore.ring0)=$vdd v(xcore.ring4)=0.3
+.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd$(bias_ic xcore.)
 .options method=trap rshunt=1e10
 .tran 2p $stop uic
 .control
@@ -217,6 +218,7 @@ set wr_singlescale
 set wr_vecnames
 run
 wrdata ${deck%.sp}.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl) i(vdd)
+rusage all
 .endc
 .end
 EOF
@@ -231,23 +233,42 @@ free_passes() {
   for pass in 1 2 3; do
     vctrl=$next_vctrl
     free=$dir/free$pass
-    transistor_deck "$free.sp" "$vctrl" "$free_stop" 0 0 0 never
+    transistor_deck "$free.sp" "$vctrl" "$free_stop" 1e-9 3 never 1
     run_ngspice "$free.sp" "$free.log"
     "$measure" frequency "$free.dat" 'v(phase0)' --level "$half" --from 6e-9 > "$free.frequency" \
       || die "transistor run: the ring does not oscillate (see $free.log)"
     f_ghz=$(value frequency_ghz < "$free.frequency")
-    read -r off_ppm next_vctrl < <(awk -v f="$f_ghz" -v t="$target_ghz" -v v="$vctrl" -v k="$kvco_ghz" \
+    # the ring bench's gain first, then the secant through the last two passes
+    if [ "$pass" -gt 1 ]; then
+      slope=$(awk -v f0="$f_last" -v f1="$f_ghz" -v v0="$v_last" -v v1="$vctrl" -v k="$kvco_ghz" \
+        'BEGIN { s = (f1 - f0) / (v1 - v0); print (s > 0.2 * k && s < 5 * k) ? s : k }')
+    else
+      slope=$kvco_ghz
+    fi
+    f_last=$f_ghz
+    v_last=$vctrl
+    read -r off_ppm next_vctrl < <(awk -v f="$f_ghz" -v t="$target_ghz" -v v="$vctrl" -v k="$slope" \
       'BEGIN { printf "%.1f %.5f\n", (f / t - 1) * 1e6, v + (t - f) / k }')
-    awk -v o="$off_ppm" 'BEGIN { exit !(o < 300 && o > -300) }' && break
+    awk -v o="$off_ppm" 'BEGIN { exit !(o < 200 && o > -200) }' && break
   done
   "$measure" edges "$free.dat" 'v(div_clk)' --level "$half" --from 8e-9 > "$free.edges" \
     || die "transistor run: no divider edges (see $free.log)"
   div_edge=$(awk '$1 == "edge" { last = $3 } END { print last * 1e-9 }' "$free.edges")
+  "$measure" edges "$free.dat" 'v(ref)' --level "$half" > "$free.ref" \
+    || die "transistor run: no reference edges (see $free.log)"
+  ref_delay=$(awk '$1 == "edge" { printf "%.4e", $3 * 1e-9 - 1e-9; exit }' "$free.ref")
 }
 
 # Held run: reference edges on the divider's, pump on, ten held cycles, then a 50 ps phase step
+vctrl_at() {
+  awk -v t="$1" 'NR > 1 && $1 >= t { print $5; exit }' "$dir/held.dat"
+}
+
+# The reference source leads the divider's edge by the reference buffer's delay and by the static
+# phase offset that the settling run ended with, so the held cycles start at the loop's own lock point.
 held_run() {
-  held_first=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { while (e > 9e-9) e -= p; printf "%.6e", e }')
+  held_first=$(awk -v e="$div_edge" -v d="$ref_delay" -v o="${settle_mean:-0}" -v p="$period" \
+    'BEGIN { e -= d + o * 1e-12; while (e > 9e-9) e -= p; printf "%.6e", e }')
   enable_at=$(awk -v e="$div_edge" 'BEGIN { printf "%.6e", e + 0.3e-9 }')
   held_from=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')
   held_to=$(awk -v f="$held_from" -v p="$period" 'BEGIN { printf "%.6e", f + 10 * p }')
@@ -275,8 +296,10 @@ held_run() {
   after_from=$(awk -v t="$phase_step_at" 'BEGIN { printf "%.6e", t - 0.1e-9 }')
   "$measure" phase "$dir/held.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$after_from" --list \
     > "$dir/step.phase" || die "transistor run: phase step measurement failed"
-  vctrl_before=$(awk -v t="$phase_step_at" 'NR > 1 && $1 <= t { v = $5 } END { print v }' "$dir/held.dat")
-  vctrl_after=$(awk 'NR > 1 { v = $5 } END { print v }' "$dir/held.dat")
+  # vctrl a cycle before the first late edge and two cycles after it, at the same point of the cycle
+  first_late=$(awk '$1 == "edge" { print $3 * 1e-9; exit }' "$dir/step.phase")
+  vctrl_before=$(vctrl_at "$(awk -v t="$first_late" -v p="$period" 'BEGIN { print t - p + 1.5e-9 }')")
+  vctrl_after=$(vctrl_at "$(awk -v t="$first_late" -v p="$period" 'BEGIN { print t + 2 * p + 1.5e-9 }')")
   correction=$(awk -v before="$vctrl_before" -v after="$vctrl_after" '
     $1 == "edge" { n++; e[n] = $4 }
     END {
@@ -291,8 +314,8 @@ full_run() {
   held_first=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { while (e > 9e-9) e -= p; printf "%.6e", e }')
   enable_at=$(awk -v e="$div_edge" 'BEGIN { printf "%.6e", e + 0.3e-9 }')
   phase_step_at=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { printf "%.6e", e + 3.2 * p }')
-  fstep_at=$(awk -v t="$phase_step_at" 'BEGIN { printf "%.6e", t + 160e-9 }')
-  full_stop=$(awk -v t="$fstep_at" 'BEGIN { printf "%.6e", t + 160e-9 }')
+  fstep_at=$(awk -v t="$phase_step_at" 'BEGIN { printf "%.6e", t + 200e-9 }')
+  full_stop=$(awk -v t="$fstep_at" 'BEGIN { printf "%.6e", t + 200e-9 }')
   cycles=$(awk -v f="$held_first" -v s="$full_stop" -v p="$period" 'BEGIN { print int((s - f) / p) + 1 }')
   transistor_deck "$dir/full.sp" "$vctrl" "$full_stop" "$held_first" "$cycles" "$enable_at" "$phase_step_at" "$fstep_at"
   run_ngspice "$dir/full.sp" "$dir/full.log"
@@ -311,7 +334,7 @@ case ${LOOP_RUN:-two-run} in
     free_passes
     held_run
     lock_error=$(awk -v a="$settle_error" -v b="$held_error" 'BEGIN {
-      a = a < 0 ? -a : a; b = b < 0 ? -b : b; printf "%.3f", a > b ? a : b }')
+      a = (a < 0) ? -a : a; b = (b < 0) ? -b : b; printf "%.3f", (a > b) ? a : b }')
     figure band "$band"
     figure lock_vctrl_v "$vctrl"
     figure kvco_lock_ghz_per_v "$kvco_ghz"

@@ -68,7 +68,6 @@ for entry in balanced:1:1 bare:0:0 unbalanced:1:0; do
   control="save out0 out1 out2 out3 out4 out5 out6 out7"$'\n'
   control+="tran 1p $stop 0 1p uic"$'\n'
   control+="wrdata $wave out0 out1 out2 out3 out4 out5 out6 out7"$'\n'
-  control+="rusage totcputime"$'\n'
   deck "$name" "$taps" "$dummies" ".include $run/start_$name.sp" "$control"
   run_ngspice "$run/$name.sp" "$run/$name.log"
   for k in 0 1 2 3 4 5 6 7; do

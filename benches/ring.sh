@@ -71,6 +71,9 @@ stop=2.2n
 stop_s=2.2e-9
 csv=$dir/tuning.csv
 echo "band,vctrl_v,f_ghz,power_mw" > "$csv.work"
+taps=$dir/taps.csv
+taps_from=1.4e-9
+echo "band,vctrl_v,tap,edge_ns" > "$taps"
 for band in $bands; do
   deck=$dir/ring_band$band.sp
   log=$dir/ring_band$band.log
@@ -79,13 +82,37 @@ for band in $bands; do
   for vctrl in $vctrl_list; do
     runs+="alterparam vctrl_dc=$vctrl"$'\n'"reset"$'\n'"tran $step $stop"$'\n'
     runs+="let ring_diff = v(ph0) - v(ph4)"$'\n'"let ring_current = i(vring)"$'\n'
-    runs+="wrdata $dir/band${band}_point$i.txt ring_diff ring_current"$'\n'
+    runs+="let tap0 = ring_diff"$'\n'"let tap1 = v(ph1) - v(ph5)"$'\n'
+    runs+="let tap2 = v(ph2) - v(ph6)"$'\n'"let tap3 = v(ph3) - v(ph7)"$'\n'"let tap4 = -ring_diff"$'\n'
+    runs+="wrdata $dir/band${band}_point$i.txt ring_diff ring_current tap0 tap1 tap2 tap3 tap4"$'\n'
     i=$((i + 1))
+  done
+
+  # start kick
+  # Each band starts differently so that a ring able to start or hold a wrong mode shows it.
+  # The lower bands push one stage (band mod 4), the upper bands three stages in the pattern
+  # of the 225 degree mode. We kick with a current pulse from the operating point, because an
+  # .ic leaves the buffers' coupling capacitors at the wrong charge for several ns.
+  stage=$((band % 4))
+  kick=""
+  if (( band < 4 )); then
+    pattern="0:+"
+  else
+    pattern="0:+ 1:- 3:+"
+  fi
+  for entry in $pattern; do
+    k=$(( (stage + ${entry%%:*}) % 4 ))
+    if [[ ${entry##*:} == + ]]; then
+      kick+="Ikick$k ph$((k + 4)) ph$k PULSE(0 0.4m 10p 5p 5p 20p 1)"$'\n'
+    else
+      kick+="Ikick$k ph$k ph$((k + 4)) PULSE(0 0.4m 10p 5p 5p 20p 1)"$'\n'
+    fi
   done
   sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$load|" \
       -e "s|@BAND@|$band|g" "$repo/benches/ring_tb.sp" \
-    | awk -v extra="$extra" -v runs="$runs" '
+    | awk -v extra="$extra" -v runs="$runs" -v kick="$kick" '
         $0 == "@EXTRA@" { printf "%s", extra; next }
+        $0 == "@KICK@" { printf "%s", kick; next }
         $0 == "@RUNS@" { printf "%s", runs; next }
         { print }' > "$deck"
   if ! (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1); then
@@ -106,16 +133,25 @@ for band in $bands; do
     f=$(awk '$1 == "frequency_ghz" {print $3}' <<< "$result")
     p=$("$measure" power "$wave" ring_current --vdd "$vdd" --from 0.8e-9 --to "$stop_s" | awk '$1 == "power_mw" {print $3}')
     echo "$band,$vctrl,$f,$p" >> "$csv.work"
+    for k in 0 1 2 3 4; do
+      if ! edges=$("$measure" edges "$wave" tap$k --level 0 --from "$taps_from" --to "$stop_s" 2>&1); then
+        echo "ring.sh: tap $k of band $band stops at vctrl = $vctrl V: $edges" >&2
+        exit 1
+      fi
+      awk -v band="$band" -v vctrl="$vctrl" -v k="$k" '$1 == "edge" {print band "," vctrl "," k "," $3}' \
+        <<< "$edges" >> "$taps"
+    done
     i=$((i + 1))
   done
 done
 
 # figures
-python3 - "$csv.work" "$csv" <<'PY'
+status=0
+python3 - "$csv.work" "$csv" "$taps" <<'PY' || status=$?
 import csv
 import sys
 
-source, target = sys.argv[1:3]
+source, target, tap_source = sys.argv[1:4]
 rows = list(csv.DictReader(open(source)))
 curves = {}
 for row in rows:
@@ -176,5 +212,39 @@ for (v0, f0, p0), (v1, f1, p1) in zip(points, points[1:]):
     if f0 <= target <= f1:
         show("power_ring_mw", p0 + (p1 - p0) * (target - f0) / (f1 - f0))
         break
+
+# tap placement
+# Tap k must cross k/8 of a period after tap 0, and tap 4 is the complement of tap 0,
+# so the last spacing closes the wrap from tap 3 back to tap 0.
+edges = {}
+for row in csv.DictReader(open(tap_source)):
+    key = (int(row["band"]), row["vctrl_v"])
+    edges.setdefault(key, {}).setdefault(int(row["tap"]), []).append(float(row["edge_ns"]) * 1e3)
+spacing_worst = 0.0
+misplaced = []
+for (band, vctrl), taps in sorted(edges.items()):
+    reference = taps[0]
+    if len(reference) < 2 or any(k not in taps for k in range(5)):
+        misplaced.append((band, vctrl, "too few tap edges to place"))
+        continue
+    period = (reference[-1] - reference[0]) / (len(reference) - 1)
+    worst = (0, 0.0)
+    for start in reference:
+        placement = [0.0]
+        for k in range(1, 5):
+            offset = min(taps[k], key=lambda t: abs((t - start - k * period / 8 + period / 2) % period - period / 2))
+            placement.append((offset - start - k * period / 8 + period / 2) % period - period / 2)
+        for k in range(4):
+            spacing_worst = max(spacing_worst, abs(placement[k + 1] - placement[k]))
+        worst = max(worst, *((k, 360 * placement[k] / period) for k in range(5)), key=lambda w: abs(w[1]))
+    if abs(worst[1]) > 20:
+        tap, degrees = worst
+        misplaced.append((band, vctrl, f"tap {tap} sits {degrees:.0f} degrees off its place at {45 * tap} degrees"))
+show("tap_spacing_error_max_ps", spacing_worst)
+if misplaced:
+    for band, vctrl, reason in misplaced:
+        print(f"ring.sh: ring not in its 45 degree mode in band {band} at vctrl = {vctrl} V: {reason}", file=sys.stderr)
+    sys.exit(3)
 PY
 rm -f "$csv.work"
+exit "$status"

@@ -32,8 +32,8 @@ Xring vdd_ring 0 vctrl band0 band1 band2 vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rin
 * ring node loads
 .include @LOAD@
 
-* kick one stage
-.ic v(ph0)='vdd' v(ph4)=0.3
+* start kick
+@KICK@
 
 .options method=trap
 .control

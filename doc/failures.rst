@@ -32,3 +32,74 @@ No operating point for the core
    ngspice no unique DC solution, and it ends in NaN. The loop decks start with ``uic`` from
    preset vctrl, C1 and ring nodes, and with the bias nodes taken from a 300 ns start-up run of
    the bias block alone, so neither run waits 60 to 90 ns for the reference to start.
+
+Loop runs
+---------
+
+Free-running passes never reached 4.8 GHz
+   The transistor run's free-running passes were meant to have the pump off, but the deck's
+   arguments were passed in the wrong order, so the pump came on at 30 ps with the reference held
+   low. Every divider edge then pulled vctrl down, and each pass measured a ring that was slowing
+   down. The arguments are now in the right order.
+
+Bias line started above the supply
+   Under ``uic``, a capacitor from vbp to vdd took its initial voltage with vdd still at zero, so vbp
+   jumped to 0.88 V when the supply came up and took 10 ns to come back. The pump's cascodes moved
+   with it. The decks now give vdd an initial value as well.
+
+Loop locked 10 ps late
+   With the transistor pump in the loop, the settling run locked with the divider about 10 ps behind
+   the reference, the whole of the limit. The down switches carried two thirds of the up switches'
+   gate load and the steering pass gates ran ahead of the inverters, so each switch pair handed over
+   with both switches off and the sources' nodes dumped charge. Equal 48-fin switches and one-fin
+   pass gates took the net charge per cycle from -0.72 fC to -0.17 fC at tt.
+
+Blocks
+------
+
+Pump currents mismatched by 12 to 25 %
+   ASAP7's output conductance is high even at long channels, so plain mirrors could not match up and
+   down over the control window. Cascoded low-density sources fed from a local reference leg match
+   within 5.4 % at tt and 7.2 % at ss_hot.
+
+Up current collapsed at vdd - 0.2 V
+   A weak switch took the cascode's headroom. The switches are now 48-fin slvt devices.
+
+Follower offset of -32 mV at ss_hot
+   Near the top of the range the NMOS input pair went into triode. The follower now has a
+   rail-to-rail input stage with complementary pairs and slvt loads.
+
+Reset pulse too long, then spread too wide
+   Five delay inverters gave 68 ps at tt. Three gave 51 ps at tt but 71 ps at ss_hot and 38 ps at
+   ff_cold. With slvt logic and long-channel delay inverters it is 44, 59 and 34 ps. The ff_cold
+   figure is still below the 40 ps aimed for, and is open.
+
+Ring speed followed temperature
+   With diode loads in subthreshold the swing followed the threshold, and ss_hot ran 1.6 times
+   faster than ff_cold. The cross-coupled load pair was made dominant so that the tail current sets
+   the swing.
+
+Bands did not overlap at ss_hot
+   With six base weights of 25 µA, bands 0 and 1 did not overlap at ss_hot (11 % span against a
+   13 % step). Ten base weights of 15 µA each fixed it.
+
+Ring mixed modes at ff_cold
+   With the auxiliary pair at 0.5 to 0.625 of the main pair, bands 5 to 7 ran with uneven periods
+   at ff_cold. The auxiliary pair was cut to 0.375 of the main, and the tune current raised 1.5
+   times to win back the top of the range.
+
+Phase buffer duty fell to 37 % at a high common mode
+   The first buffer was DC coupled, and at 0.5 V common mode its PMOS pair starved. The inputs are
+   now AC coupled, with the gates biased at the pair's own trip point.
+
+Johnson counter with a second loop
+   A plain four-bit Johnson ring has a second, eight-state loop, found by enumerating its states.
+   The third stage now takes q1·(q0 + q2), and every start state falls into the counting loop.
+
+Search voltage away from its formula
+   A resistor divider is a fixed share of vdd, so the search voltage is 8 mV below 0.2 + 0.1·(vdd -
+   0.4) at ss_hot and 8 mV above at ff_cold (p of 0.07 and 0.12). This is open, and the band search
+   margin must be checked with these values when the logic is built.
+
+Bias line slow to settle
+   vbn took 108 ns to settle at ss_hot behind a 5 kΩ, 2 pF filter. The filter is now 2 kΩ and 3 pF.

@@ -1,6 +1,6 @@
 * Bias reference bench
 .include header.sp
-.include ../../spice/bias.sp
+.include spice/bias.sp
 .param load=50f
 .csparam supply_voltage={vdd}
 .csparam resistor_scale={rscale}

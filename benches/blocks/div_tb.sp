@@ -1,6 +1,6 @@
-* Divider bench, phase buffer to divide-by-2 to counter
+* Divider bench, phase buffer to divide-by-2 to counter (params freq, fcount, ratio_code)
 .include header.sp
-.include kitcells.sp
+.include kit.sp
 .include spice/phase_buffer.sp
 .include spice/div2_tspc.sp
 .include spice/counter678.sp
@@ -14,6 +14,8 @@ vcnt2 vdd_cnt2 0 'vdd'
 
 * ratio code
 .param ratio_n='ratio_code==0 ? 6 : (ratio_code==1 ? 7 : 8)'
+* nine output periods of the chain and of the lone counter, plus settling
+.param tstop='max(18*ratio_n/freq, 9*ratio_n/fcount) + 0.5n'
 vr0 ratio0 0 'ratio_code==1 ? vdd : 0'
 vr1 ratio1 0 'ratio_code>=2 ? vdd : 0'
 

@@ -1,6 +1,6 @@
-* Phase buffer and transmit buffer bench, differential ring-like drive
+* Phase buffer and transmit buffer bench, differential ring-like drive (params freq, vcm, amp)
 .include header.sp
-.include kitcells.sp
+.include kit.sp
 .include spice/phase_buffer.sp
 .include spice/tx_buffer.sp
 
@@ -9,6 +9,9 @@ vpb vdd_pb 0 'vdd'
 vtx vdd_tx 0 'vdd'
 vrx vdd_rx 0 'vdd'
 vss vss 0 0
+
+* thirty cycles: the coupling settles in about ten
+.param ncyc=30
 
 * ring node pair
 vinp inp 0 sin('vcm' 'amp' 'freq' 0 0 0)

@@ -1,21 +1,24 @@
 #!/usr/bin/env bash
-# Block bench at one corner: run_block.sh DECK CORNER RUNDIR
+# Block testbench at one corner: run_block.sh DECK CORNER [NAME=VALUE ...]
+# Each NAME=VALUE becomes a .param of the deck. Runs go to build/blocks/DECK_CORNER.
 set -euo pipefail
+ROOT=$(cd "$(dirname "$0")/../.." && pwd)
+source "$ROOT/benches/lib/common.sh"
 deck=$(realpath "$1")
 corner=$2
-run=$3
-repo=$(cd "$(dirname "$0")/../.." && pwd)
+shift 2
+name=$(basename "$deck" .sp)
+run=$ROOT/build/blocks/${name}_$corner
 
-mkdir -p "$run"
-bash "$repo/benches/lib/spiceinit.sh" "$run"
-bash "$repo/benches/lib/header.sh" "$corner" "$run/header.sp"
-# The parasitic kit netlist slows these benches by 30 times, so a run folder may carry its own kit.sp.
-[ -f "$run/kit.sp" ] || bash "$repo/benches/lib/kitcells.sh" "$run/kit.sp"
-ln -sfn "$repo/spice" "$run/spice"
+prepare_folder "$run"
+bash "$ROOT/benches/lib/header.sh" "$corner" "$run/header.sp"
+for setting in "$@"; do
+  echo ".param $setting" >> "$run/header.sp"
+done
+bash "$ROOT/benches/lib/kitcells.sh" "$run/kit.sp"
+ln -sfn "$ROOT/spice" "$run/spice"
+cp "$deck" "$run/$name.sp"
 
 cd "$run"
-ngspice -b "$deck" > "$(basename "$deck" .sp)_$corner.log" 2>&1
-if grep -q -i -E "timestep too small|aborted" "$(basename "$deck" .sp)_$corner.log"; then
-  echo "run_block.sh: simulation aborted, see $run" >&2
-  exit 1
-fi
+run_ngspice "$name.sp" "$name.log"
+grep -E "^[a-z0-9_]+ = " "$name.log" || true

@@ -1,0 +1,178 @@
+tisane-ring datasheet
+=====================
+
+Tisane-ring multiplies a 300 MHz reference by 12, 14 or 16 and drives the forwarded clock of a
+die-to-die link: eight phases 45 degrees apart and a 50 % transmit clock at 3.6, 4.2 or 4.8 GHz.
+It runs from 0.7 V ±5 % over -40 to 125 C on ASAP7. Every figure here is from the schematic on the
+kit's predictive models, and each names the run that made it. Figures that no run has made yet are
+marked so and stand in ``signoff/pending``.
+
+Forwarded-clock outputs
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - requirement
+     - status
+   * - phase[7:0]
+     - 3.6, 4.2 or 4.8 GHz; phase k lags phase 0 by 45k degrees; adjacent spacing error at most
+       3 ps at 4.8 GHz over mismatch, untrimmed
+     - frequency: locked at 4.8 GHz at tt (loop bench). Spacing over mismatch: phases bench not
+       built yet
+   * - tx_clk
+     - same frequency, 50 ±2 % duty at 4.8 GHz over mismatch
+     - phases bench not built yet
+   * - phase[7:0], tx_clk
+     - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
+     - model not built yet
+   * - lock
+     - from reset, band search included, within 2 µs
+     - model and logic not built yet
+
+Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
+behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
+POWER_TT mW (loop bench, transistor run).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - vdd, vss
+     - supply
+     - 0.7 V ±5 %
+   * - ref_clk
+     - in
+     - 300 MHz CMOS reference
+   * - band[2:0]
+     - in
+     - oscillator band, 0 lowest
+   * - ratio[1:0]
+     - in
+     - 0: N = 12, 1: N = 14, 2: N = 16
+   * - icp[1:0]
+     - in
+     - pump current 35·(code + 1) µA, design code 1
+   * - pump_en
+     - in
+     - low steers both pump sources to the dummy node, so C1 holds
+   * - vc_hold
+     - in
+     - high ties C1 and vctrl to the search voltage
+   * - power_down
+     - in
+     - high turns the bias reference off
+   * - div_clk
+     - out
+     - the divided clock the detector compares, for the logic
+   * - phase[7:0], tx_clk
+     - out
+     - forwarded-clock outputs
+
+These are the ports of the analog core (``pll_core``). The control logic that drives the codes, the
+register block and the lock sampler are not built yet.
+
+Operation
+---------
+
+The divider is a TSPC divide-by-2 followed by a divide-by-6, 7 or 8 counter built as a
+self-correcting Johnson ring, so the counter runs at no more than 2.4 GHz. The detector compares
+rising edges at 300 MHz. It is a tri-state PFD whose flip-flops are reset by a NAND of up and down
+through two inverters, which keeps both pump currents on for 35 to 60 ps and removes the dead zone.
+
+The pump steers two always-on cascoded sources either to vctrl or to a dummy node that a
+rail-to-rail follower holds at vctrl. Switching a source between two nodes at the same voltage
+keeps the current sources out of triode, so the pulse charge depends on the pulse width alone.
+The up and down switch pairs carry equal gate loads and hand over at the same instant. Before this
+was done, the loop settled with the divider 10 ps late (design failures).
+
+The loop filter is R = 4.8 kΩ in series with C1 = 14 pF, with C2 = 0.7 pF in shunt. The bias is a
+beta multiplier whose resistor is of the same kind as R, so Icp·R follows a device voltage and not
+the resistor spread (0.336 V at tt, 0.350 V at ss_hot and 0.294 V at ff_cold, bias block bench).
+
+The ring has four differential cells. Each has an NMOS pair on its main input, from the stage
+before, and a smaller pair on its auxiliary input, from two stages before with the sign that
+speeds the ring. The loads are PMOS diodes with a cross-coupled pair. Ten base tail legs and three
+binary-weighted legs set the band, and a source-degenerated converter turns vctrl into a tune
+current shared by tail legs of the same weights, so Kvco stays close to proportional to frequency.
+Each ring node feeds three phase-buffer inputs: its own phase, the complement phase and one copy
+(the divider's on stage 0, the transmit buffer's on stage 2, dummies on stages 1 and 3), so every
+node carries the same load. The phase buffer is an AC-coupled complementary self-biased pair with
+two inverters, so the ring's common mode does not reach the duty cycle.
+
+Control
+-------
+
+The control logic is planned but not built. It will hold vc_hold from reset release and for 32
+reference cycles before every search, search the three band bits from the top with the pump on its
+dummy, counting divider edges over 64 reference cycles, and then close the loop. Two rules from the
+second review of the plan are part of its description:
+
+- The reference watchdog uses two div_clk counters, one cleared asynchronously while ref_clk is
+  high and one while it is low. The reference is lost when either reaches 4. Sampling ref_clk with
+  div_clk directly would see a constant level in lock, since both edges coincide.
+- Before the first lock after a search, only the 256-cycle timeout acts, and it sets cal_fail. Once
+  the loop has locked, the search restarts when lock is lost and not regained within a fixed time,
+  unless the band is overridden. This covers both a dead oscillator and a loop that drifts out of
+  its band.
+
+Loop model
+----------
+
+The C++ loop model is planned but not built. Its bandwidth and phase-margin figures will be the
+worst over the Kvco values the ring bench finds from 10 to 90 % of the control window, in every
+band that reaches the target frequency, at each corner and ratio, and not only at the lock points.
+
+Results
+-------
+
+RESULTS_DETAIL
+
+Changes from the 65 nm design
+-----------------------------
+
+The 65 nm design is the thesis *Wideband PLL System as a Clock Multiplier* (A. Donmez, Delft
+University of Technology, 2009). Only its first chapters were available.
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - 65 nm design
+     - tisane-ring
+     - why
+   * - divide ratio
+     - fixed divide-by-6 (abstract)
+     - 12, 14 or 16: TSPC divide-by-2 and a 6, 7 or 8 counter
+     - three link rates from one reference; the counter stays at or below 2.4 GHz
+   * - reference rate
+     - near 1 GHz, 984 MHz at least for 4.9 to 5.9 GHz (section 3.1.6)
+     - 300 MHz
+     - the chiplet's reference; a slower detector leaves room for the reset delay
+   * - output
+     - 4.9 to 5.9 GHz, one output
+     - 3.6 to 4.8 GHz, eight phases and a transmit clock
+     - forwarded clock of the link
+   * - pump
+     - single-ended current steering (section 3.2)
+     - single-ended current steering with a follower on the dummy node, cascoded sources and four
+       current codes
+     - the follower keeps the steered sources at vctrl; codes trim the loop gain
+   * - detector
+     - dynamic-logic PFD with an AND reset, tuned for 1 GHz (section 3.1.6)
+     - static tri-state PFD with NAND reset and a reset delay
+     - at 300 MHz speed is not the limit; the reset delay removes the dead zone
+   * - loop filter
+     - differential (abstract)
+     - single-ended second order
+     - the single-ended pump needs no common-mode loop
+   * - banding
+     - the available chapters show tuning by the control voltage alone
+     - eight switched tail bands with 53 % or more overlap at every corner
+     - ASAP7's corner spread and the 0.7 V supply leave too little control range for one curve

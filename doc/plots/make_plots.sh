@@ -1,0 +1,44 @@
+#!/usr/bin/env bash
+# Datasheet plots from signoff run folders: make_plots.sh RUNS
+# RUNS holds ring/CORNER/tuning.csv and loop/tt/settle.dat, as signoff leaves them.
+set -euo pipefail
+runs=${1:?usage: make_plots.sh RUNS}
+here=$(cd "$(dirname "$0")" && pwd)
+work=$(mktemp -d)
+trap 'rm -rf "$work"' EXIT
+measure=$here/../../build/bin/tisane-measure
+
+# tuning curves
+for corner in tt ss_hot ff_cold; do
+  awk -F, 'NR > 1 { print $1, $2, $3 }' "$runs/ring/$corner/tuning.csv" > "$work/tuning_$corner.dat"
+done
+
+# lock transient of the settling run
+"$measure" phase "$runs/loop/tt/settle.dat" 'v(ref)' 'v(div)' --level 0.35 --list \
+  | awk '$1 == "edge" { print $3, $4 }' > "$work/settle_tt.dat"
+
+gnuplot <<GNUPLOT
+set terminal pngcairo size 900,420 font ",10"
+set grid
+
+set output "$here/tuning.png"
+set multiplot layout 1,3 title "Ring tuning curves, eight bands (schematic, ring bench)"
+set xlabel "vctrl (V)"
+set ylabel "output frequency (GHz)"
+set yrange [2.8:6.3]
+do for [corner in "tt ss_hot ff_cold"] {
+  set title corner
+  plot for [band=0:7] sprintf("$work/tuning_%s.dat", corner) using 2:(\$1 == band ? \$3 : 1/0) \
+    with linespoints pt 7 ps 0.4 title sprintf("band %d", band)
+  unset key
+}
+unset multiplot
+
+set output "$here/lock_transient.png"
+set title "Settling run at tt: 50 ps phase step at 12 ns, 0.25 % frequency step at 212 ns (schematic, loop bench)"
+set xlabel "time (ns)"
+set ylabel "divider minus reference (ps)"
+set yrange [*:*]
+set key off
+plot "$work/settle_tt.dat" using 1:2 with linespoints pt 7 ps 0.5
+GNUPLOT
