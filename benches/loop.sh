@@ -227,15 +227,17 @@ EOF
 
 # Free-running passes find the control voltage of exactly 4.8 GHz and where div_clk rises.
 # A later run repeats the last pass up to the pump's enable, so it keeps that pass's vctrl.
+# vctrl takes about 15 ns to settle from the kick that uic gives it, so frequency and edges are
+# taken after that.
 free_passes() {
-  free_stop=14e-9
+  free_stop=24e-9
   next_vctrl=$lock_v
   for pass in 1 2 3; do
     vctrl=$next_vctrl
     free=$dir/free$pass
     transistor_deck "$free.sp" "$vctrl" "$free_stop" 1e-9 3 never 1
     run_ngspice "$free.sp" "$free.log"
-    "$measure" frequency "$free.dat" 'v(phase0)' --level "$half" --from 6e-9 > "$free.frequency" \
+    "$measure" frequency "$free.dat" 'v(phase0)' --level "$half" --from 15e-9 > "$free.frequency" \
       || die "transistor run: the ring does not oscillate (see $free.log)"
     f_ghz=$(value frequency_ghz < "$free.frequency")
     # the ring bench's gain first, then the secant through the last two passes
@@ -251,7 +253,7 @@ free_passes() {
       'BEGIN { printf "%.1f %.5f\n", (f / t - 1) * 1e6, v + (t - f) / k }')
     awk -v o="$off_ppm" 'BEGIN { exit !(o < 200 && o > -200) }' && break
   done
-  "$measure" edges "$free.dat" 'v(div_clk)' --level "$half" --from 8e-9 > "$free.edges" \
+  "$measure" edges "$free.dat" 'v(div_clk)' --level "$half" --from 15e-9 > "$free.edges" \
     || die "transistor run: no divider edges (see $free.log)"
   div_edge=$(awk '$1 == "edge" { last = $3 } END { print last * 1e-9 }' "$free.edges")
   "$measure" edges "$free.dat" 'v(ref)' --level "$half" > "$free.ref" \

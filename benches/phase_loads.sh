@@ -11,9 +11,9 @@ measure=$ROOT/build/bin/tisane-measure
 
 # band and control voltage near 4.8 GHz with the core's loads
 case $corner in
-  tt)      band=5; vctrl=0.32 ;;
-  ss_hot)  band=7; vctrl=0.40 ;;
-  ff_cold) band=3; vctrl=0.40 ;;
+  tt)      band=7; vctrl=0.34 ;;
+  ss_hot)  band=4; vctrl=0.38 ;;
+  ff_cold) band=7; vctrl=0.41 ;;
   *) die "unknown corner $corner" ;;
 esac
 band=${PHASE_LOADS_BAND:-$band}

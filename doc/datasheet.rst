@@ -97,8 +97,11 @@ beta multiplier whose resistor is of the same kind as R, so Icp·R follows a dev
 the resistor spread (0.336 V at tt, 0.350 V at ss_hot and 0.294 V at ff_cold, bias block bench).
 
 The ring has four differential cells. Each has an NMOS pair on its main input, from the stage
-before, and a smaller pair on its auxiliary input, from two stages before with the sign that
-speeds the ring. The loads are PMOS diodes with a cross-coupled pair. Ten base tail legs and three
+before, and a pair of 0.375 its size on its auxiliary input, from two stages before with the sign
+that speeds the ring. The load is a PMOS diode and an equal cross-coupled pair, a symmetric load
+that does not latch. That matters: with a latching load the even and odd stages ran as two loops
+of their own through the auxiliary paths, and the odd taps were 70 degrees out of place. With a
+linear cell only the 45 degree mode has the phase to start. A base tail leg and three
 binary-weighted legs set the band, and a source-degenerated converter turns vctrl into a tune
 current shared by tail legs of the same weights, so Kvco stays close to proportional to frequency.
 Each ring node feeds three phase-buffer inputs: its own phase, the complement phase and one copy
@@ -174,5 +177,5 @@ University of Technology, 2009). Only its first chapters were available.
      - the single-ended pump needs no common-mode loop
    * - banding
      - the available chapters show tuning by the control voltage alone
-     - eight switched tail bands with 53 % or more overlap at every corner
+     - eight switched tail bands with 31 % or more overlap at every corner
      - ASAP7's corner spread and the 0.7 V supply leave too little control range for one curve

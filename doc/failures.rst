@@ -88,6 +88,21 @@ Ring mixed modes at ff_cold
    at ff_cold. The auxiliary pair was cut to 0.375 of the main, and the tune current raised 1.5
    times to win back the top of the range.
 
+Ring ran as two interleaved loops
+   With the cross-coupled pair five times the diode, every cell latched, and the latch acts as
+   extra phase lag. The even and the odd stages then each ran as a two-stage loop through the
+   auxiliary paths, loosely tied by the main paths, a mix of the 45 and 225 degree modes. The even
+   taps were 90 degrees apart, but the odd ones sat 26 degrees before tap 0 instead of 45 after it.
+   The ring bench measured only frequency and passed. The load is now an equal diode and cross pair
+   (24 fins each), which does not latch, so only the 45 degree mode has enough gain with the
+   auxiliary pair at 0.375 of the main. The ring bench now measures the four differential taps and
+   fails when any tap is more than 20 degrees from its place.
+
+Linear ring too fast at ss_hot
+   With the linear load the ring runs about 25 % faster at ss_hot than at tt, and band 0 started at
+   4.18 GHz there. Larger input pairs (192 and 72 fins) and a smaller base leg brought every band
+   down.
+
 Phase buffer duty fell to 37 % at a high common mode
    The first buffer was DC coupled, and at 0.5 V common mode its PMOS pair starved. The inputs are
    now AC coupled, with the gates biased at the pair's own trip point.
