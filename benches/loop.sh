@@ -144,8 +144,9 @@ Xoscillator vdd 0 vctrl div_raw vco_div ratio=$ratio
 * the counter's output stage, as a kit buffer
 Xdiv_drive 0 vdd div_raw div BUFx2_ASAP7_75t_R
 .ic v(vctrl)=$lock_v v(xfilter.c1_top)=$lock_v v(dummy)=$lock_v v(xoscillator.phase)=$first_phase
-.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd$(bias_ic "")
-* Steps over 2 ps lose Newton convergence at the detector's edges.
+.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd$(bias_ic "")
+* Steps over 2 ps lose Newton convergence at the detector's edges, and so does a start with the
+* reference buffer's inner node low, which glitches ref at t = 0.
 .options method=trap rshunt=1e10
 .tran 2p $settle_end uic
 .control
@@ -167,7 +168,10 @@ EOF
   settle_mean=$(value phase_error_mean_ps < "$dir/settle.phase")
 }
 
-# Transistor run: the whole core, preset to the lock point
+# Transistor run: the whole core, preset to the lock point. At -40 C its start from uic stops with
+# "timestep too small" on the reference net unless the step is held to 1 ps.
+transistor_step=$(awk -v t="${SIGNOFF_TEMP:-25}" 'BEGIN { print (t < 0) ? "1p" : "2p" }')
+
 transistor_deck() {
   local deck=$1 vctrl=$2 stop=$3 ref_first=$4 ref_cycles=$5 enable_at=$6 step_at=$7
   {
@@ -210,9 +214,9 @@ Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
 
 .ic v(xcore.vctrl)=$vctrl v(xcore.xfilter.c1_top)=$vctrl v(xcore.dummy)=$vctrl
 .ic v(xcore.ring0)=$vdd v(xcore.ring4)=0.3
-.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd$(bias_ic xcore.)
+.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd$(bias_ic xcore.)
 .options method=trap rshunt=1e10
-.tran 2p $stop uic
+.tran $step $stop 0 $step uic
 .control
 set wr_singlescale
 set wr_vecnames

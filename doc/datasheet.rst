@@ -135,7 +135,97 @@ band that reaches the target frequency, at each corner and ratio, and not only a
 Results
 -------
 
-RESULTS_DETAIL
+The ring and loop benches run in CI at every corner, and their figures are in the README. The
+block figures below come from the block testbenches in ``benches/blocks``, run by hand once a
+corner with ``run_block.sh``; they are not part of CI.
+
+.. list-table:: Detector and pump (pfd_tb, pump_tb; pump code 1)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - reset pulse, both currents on (ps)
+     - 44
+     - 59
+     - 34
+   * - up and down current at 0.35 V (µA)
+     - 66.9, 67.1
+     - 64.2, 64.1
+     - not measured
+   * - worst up/down mismatch over the window (%)
+     - 5.4
+     - 7.2
+     - not measured
+   * - net charge a cycle at zero offset, vctrl 0.35 V (fC)
+     - -0.17
+     - -0.23
+     - -0.10
+   * - leakage onto vctrl with the pump off (nA)
+     - 0.06
+     - 1.2
+     - 0.12
+   * - power of detector, pump and follower (µW)
+     - 279
+     - 263
+     - 298
+
+.. list-table:: Buffers and dividers (phase_buffer_tb, div_tb)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - phase buffer duty at 3, 4.8 and 7 GHz (%)
+     - 50.1, 50.2, 50.3
+     - 49.9, 50.0, 50.3
+     - 50.2, 50.3, 50.4
+   * - phase buffer delay at 4.8 GHz (ps)
+     - 13.5
+     - 18.4
+     - 9.9
+   * - phase buffer input capacitance (fF)
+     - 2.3
+     - 2.5
+     - 2.3
+   * - divider chain exact at
+     - 7 GHz
+     - 5.3 GHz
+     - 7 GHz
+
+.. list-table:: Bias, filter and search voltage (bias_tb, hold-start run)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_hot
+     - ff_cold
+   * - unit current at vbn (µA)
+     - 10.0
+     - 8.7
+     - 11.0
+   * - Icp·R (V)
+     - 0.336
+     - 0.350
+     - 0.294
+   * - start-up after power_down falls (ns)
+     - 59
+     - 83
+     - 39
+   * - search voltage (V), against 0.2 + 0.1·(vdd - 0.4)
+     - 0.230 (0.230)
+     - 0.219 (0.227)
+     - 0.241 (0.234)
+   * - hold path to C1 (Ω)
+     - 779
+     - 988
+     - 605
+
+The search voltage is a resistor ratio of vdd, so it misses its formula by 8 mV at ss_hot and
+ff_cold. Whether the band search keeps its margin with these values is open until the logic and
+model exist.
 
 Changes from the 65 nm design
 -----------------------------

@@ -38,15 +38,17 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - serious
      - vc_hold from reset release, hold path under 1.5 kΩ, 32 cycles of hold before every search.
      - ``make hold-start``: transistor run of filter, switches and search voltage from vctrl at 0 V
-       and at vdd (exists, result in the datasheet). Logic bench from those starts comes later.
+       and at vdd. The average error over the first window is under 0.04 mV at tt and ss_hot,
+       against 6.5 mV for a quarter count. The logic bench from those starts comes later.
    * - R4
      - The divider and transmit inputs load one stage more than the others, about 2.5 ps of
        systematic spacing error against a 3 ps limit.
      - serious
      - Divider and transmit buffer take their own copies of the phase buffer, with dummy copies on
        the other stages.
-     - ``make phase-loads``: ring and buffers at tt with and without those loads (exists, result in
-       the datasheet). The phases bench comes later (pending).
+     - ``make phase-loads``: ring and buffers with no extra loads, with the divider and transmit
+       copies alone, and as built. The worst nominal spacing error is 0.03, 6.9 and 0.23 ps at tt
+       and 0.19, 6.5 and 0.38 ps at ss_hot. The phases bench over mismatch comes later (pending).
    * - R5
      - The first loop values gave 17.8 MHz bandwidth with only 33 % gain room to 25 MHz at ff_cold.
      - moderate
@@ -69,7 +71,9 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - The full transistor loop for about 420 ns was estimated at 15 to 105 CPU minutes a corner.
      - serious
      - Time 20 ns first and use the two-run form where a corner would exceed 30 minutes.
-     - ``make loop-timing`` (exists); the timing and its scaling are in the README.
+     - ``make loop-timing``: 194 CPU seconds for 20 ns at tt, about 68 minutes for 420 ns, so the
+       two-run form serves at every corner. CPU seconds of each loop run are printed by the loop
+       bench in every CI run.
    * - R9
      - A spur read during the phase correction sees the correction's own ripple (-34 to -36 dBc for a
        correct design).
@@ -97,18 +101,18 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - serious
      - Two div_clk counters, one cleared while ref_clk is high and one while it is low. The
        reference is lost when either reaches 4.
-     - Written into the control description (doc/control.rst). Logic bench (pending).
+     - Written into the Control section of the datasheet. Logic bench (pending).
    * - R13
      - With a dead oscillator every window counts 0, so the restart rule fires before the 256-cycle
        timeout and cal_fail is never set. Counting only dropped locks never restarts a drifting loop.
      - serious
      - Before the first lock after a search only the 256-cycle timeout acts. After it, restart the
        search when lock is lost and not regained within a fixed time, unless the band is overridden.
-     - Written into the control description (doc/control.rst). Logic bench (pending).
+     - Written into the Control section of the datasheet. Logic bench (pending).
    * - R14
      - Bandwidth and phase margin are checked only at the nine lock points, while a part can lock
        anywhere from 10 to 90 % of the window where Kvco differs.
      - moderate
      - Report the worst bandwidth and phase margin over the Kvco found from 10 to 90 % of the window
        in every band that reaches the frequency.
-     - Written into the model description (doc/model.rst). Model bench (pending).
+     - Written into the Loop model section of the datasheet. Model bench (pending).

@@ -18,14 +18,15 @@ done
   | awk '$1 == "edge" { print $3, $4 }' > "$work/settle_tt.dat"
 
 gnuplot <<GNUPLOT
-set terminal pngcairo size 900,420 font ",10"
+set terminal pngcairo size 900,420 font ",10" noenhanced
 set grid
 
 set output "$here/tuning.png"
 set multiplot layout 1,3 title "Ring tuning curves, eight bands (schematic, ring bench)"
 set xlabel "vctrl (V)"
 set ylabel "output frequency (GHz)"
-set yrange [2.8:6.3]
+set yrange [2.3:6.3]
+set key bottom right font ",8"
 do for [corner in "tt ss_hot ff_cold"] {
   set title corner
   plot for [band=0:7] sprintf("$work/tuning_%s.dat", corner) using 2:(\$1 == band ? \$3 : 1/0) \

@@ -21,7 +21,34 @@ ref_clk ─► BUF ─► PFD ─up/dn─► charge pump ─► loop filter ─v
 Every figure below is from the schematic (no layout exists yet). The run that made each is named;
 `signoff` runs the ring and loop benches at each corner.
 
-RESULTS_TABLE
+Ring bench (`signoff`, one run a corner, eight bands by five control voltages, real phase-buffer
+loads):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.68 | 3.37 | 2.43 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 5.25 | 5.87 | 5.22 |
+| least overlap of adjacent bands (%) | at least 10 | 48 | 31 | 62 |
+| Kvco at 10, 50, 90 % of the window (GHz/V) | design figure | 2.82, 2.90, 2.83 | 2.05, 2.13, 2.10 | 3.44, 3.44, 3.31 |
+| ring power at 4.8 GHz (mW) | design figure | 0.81 | 0.64 | 0.96 |
+| nominal tap spacing error (ps) | design figure | 2.6 | 2.0 | 2.2 |
+
+Loop bench (`signoff`, two-run form at every corner, N = 16, 4.8 GHz):
+
+LOOP_TABLE
+
+Recorded runs outside CI:
+
+| run | figure | result |
+|---|---|---|
+| `make hold-start` (review finding R3) | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
+| `make phase-loads` (R4), nominal | worst adjacent spacing error with no extra loads, with divider and transmit copies only, and as built with dummies | tt: 0.03, 6.9 and 0.23 ps; ss_hot: 0.19, 6.5 and 0.38 ps |
+| `make loop-timing` (R8) | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
+| `make loop-full` at tt | largest phase error over the last ten cycles of the whole transistor settling run | FULL_RESULT |
+
+In the phase-loads run the ring sits at the band and control voltage that give 4.8 GHz as built
+(4.80 GHz at tt, 4.84 GHz at ss_hot), so the cases without the extra loads run faster (5.4 to
+5.7 GHz).
 
 Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
 CI prints.
@@ -59,7 +86,10 @@ runs at every corner, as the specification permits.
   reference edges on the divider's, turns the pump on, holds ten cycles for the count, phase error,
   spur and power, and takes a 50 ps reference phase step to show the correction's sign.
 
-TIMING_PARAGRAPH
+Twenty nanoseconds of the whole transistor loop took 194 s of CPU at tt on one thread
+(`make loop-timing`), so the 420 ns settling run would take about 68 minutes a corner, over the
+30 minutes allowed. The two-run form therefore serves at every corner, and the whole transistor
+settling run stays a make target at tt (`make loop-full`).
 
 The loop was first closed with every block behavioural (an XSPICE detector, an ideal pump and the
 phase integrator) at tt. The filter and search voltage, then bias, pump and follower, then the
