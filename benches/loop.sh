@@ -182,7 +182,7 @@ transistor_deck() {
     echo "Vdd vdd 0 {vdd}"
     echo "Vbench vbench 0 {vdd}"
     if [ "$ref_cycles" -gt 0 ]; then
-      bash "$ROOT/benches/lib/ref_source.sh" Vref_src ref_src "$vdd" "$ref_first" "$ref_cycles" "$step_at" 50
+      bash "$ROOT/benches/lib/ref_source.sh" Vref_src ref_src "$vdd" "$ref_first" "$ref_cycles" "$step_at" 50 "$fstep_at" 2500
     else
       echo "Vref_src ref_src 0 0"
     fi

@@ -118,3 +118,27 @@ Search voltage away from its formula
 
 Bias line slow to settle
    vbn took 108 ns to settle at ss_hot behind a 5 kΩ, 2 pF filter. The filter is now 2 kΩ and 3 pF.
+
+Loop bench timed out in CI
+   The first whole signoff run stopped the loop bench at its 40-minute limit at every corner,
+   before the held run ended. With three corners and the ring bench sharing the machine, a corner
+   takes about 45 minutes of wall time. The bench's limit is now 100 minutes.
+
+Cold start stopped on the reference net
+   At ff_cold the transistor run stopped with "timestep too small" on the reference net 8 ps after
+   a ``uic`` start, whatever the integration method, tolerance or iteration limit. Presetting the
+   reference buffer's inner node was not enough. Only a 1 ps maximum step starts it, so the
+   transistor runs use 1 ps below 0 C and 2 ps elsewhere.
+
+Ring bench and core disagree at ss_hot
+   The ring bench feeds the tails from an ideal 10 µA unit leg, but the core's bias gives 8.7 µA at
+   ss_hot. The core then runs about 7 % slower than the bench's curve at the same vctrl, so the
+   search picks a band whose lock point in the core is at 70 % of the window rather than near
+   10 %. This is open: the ring bench should take its bias from the bias block, and the band plan
+   be checked again.
+
+Whole-core run without its frequency step
+   The whole transistor settling run at tt was meant to take the 0.25 % frequency step 200 ns after
+   the phase step, but the deck generator did not pass the step to the reference source, so the run
+   took the phase step only. The generator now passes it. The recorded figure of that run is for
+   the phase step alone.

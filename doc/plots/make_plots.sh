@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
-# Datasheet plots from signoff run folders: make_plots.sh RUNS
+# Datasheet plots: make_plots.sh RUNS FULL
 # RUNS holds ring/CORNER/tuning.csv and loop/tt/settle.dat, as signoff leaves them.
+# FULL is the folder of a whole transistor settling run (make loop-full), with full.dat.
 set -euo pipefail
-runs=${1:?usage: make_plots.sh RUNS}
+runs=${1:?usage: make_plots.sh RUNS FULL}
+full=${2:?usage: make_plots.sh RUNS FULL}
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -16,6 +18,8 @@ done
 # lock transient of the settling run
 "$measure" phase "$runs/loop/tt/settle.dat" 'v(ref)' 'v(div)' --level 0.35 --list \
   | awk '$1 == "edge" { print $3, $4 }' > "$work/settle_tt.dat"
+"$measure" phase "$full/full.dat" 'v(ref)' 'v(div_clk)' --level 0.35 --list \
+  | awk '$1 == "edge" { print $3, $4 }' > "$work/full_tt.dat"
 
 gnuplot <<GNUPLOT
 set terminal pngcairo size 900,420 font ",10" noenhanced
@@ -36,10 +40,11 @@ do for [corner in "tt ss_hot ff_cold"] {
 unset multiplot
 
 set output "$here/lock_transient.png"
-set title "Settling run at tt: 50 ps phase step at 12 ns, 0.25 % frequency step at 212 ns (schematic, loop bench)"
+set title "Lock transient at tt: 50 ps reference phase step, then a 0.25 % frequency step 200 ns later (schematic)"
 set xlabel "time (ns)"
 set ylabel "divider minus reference (ps)"
 set yrange [*:*]
-set key off
-plot "$work/settle_tt.dat" using 1:2 with linespoints pt 7 ps 0.5
+set key top right
+plot "$work/settle_tt.dat" using 1:2 with linespoints pt 7 ps 0.4 title "loop bench settling run, fitted oscillator", \
+     "$work/full_tt.dat" using 1:2 with linespoints pt 6 ps 0.4 title "whole transistor loop, phase step only (make loop-full)"
 GNUPLOT

@@ -44,7 +44,7 @@ Recorded runs outside CI:
 | `make hold-start` (review finding R3) | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
 | `make phase-loads` (R4), nominal | worst adjacent spacing error with no extra loads, with divider and transmit copies only, and as built with dummies | tt: 0.03, 6.9 and 0.23 ps; ss_hot: 0.19, 6.5 and 0.38 ps |
 | `make loop-timing` (R8) | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
-| `make loop-full` at tt | largest phase error over the last ten cycles of the whole transistor settling run | FULL_RESULT |
+| `make loop-full` at tt | largest phase error over the last ten cycles of the whole transistor settling run | 1.06 ps, 80 CPU minutes; this run took the 50 ps phase step only, because the bench did not yet pass the frequency step to the whole-core deck |
 
 In the phase-loads run the ring sits at the band and control voltage that give 4.8 GHz as built
 (4.80 GHz at tt, 4.84 GHz at ss_hot), so the cases without the extra loads run faster (5.4 to
@@ -61,7 +61,7 @@ everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the loop bench at the typical corner, printing its figures (about 15 CPU minutes) |
+| `make loop` | the main job: the loop bench at the typical corner, printing its figures (about 30 CPU minutes) |
 | `make test` | builds the measurement code and runs its tests; CI calls this |
 
 Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make signoff` (the whole
