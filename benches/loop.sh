@@ -173,7 +173,8 @@ EOF
 transistor_step=$(awk -v t="${SIGNOFF_TEMP:-25}" 'BEGIN { print (t < 0) ? "1p" : "2p" }')
 
 transistor_deck() {
-  local deck=$1 vctrl=$2 stop=$3 ref_first=$4 ref_cycles=$5 enable_at=$6 step_at=$7
+  local deck=$1 vctrl=$2 stop=$3 ref_first=$4 ref_cycles=$5 enable_at=$6 step_at=$7 fstep_at=${8:-1}
+  local step=$transistor_step
   {
     echo "* tisane-ring transistor loop run"
     echo ".include $header"
