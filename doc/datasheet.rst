@@ -33,7 +33,7 @@ Forwarded-clock outputs
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
-POWER_TT mW (loop bench, transistor run).
+2.17 mW (loop bench, transistor run at tt, held cycles).
 
 Ports
 -----
