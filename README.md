@@ -38,17 +38,17 @@ Loop bench (`signoff`, two-run form at every corner, N = 16, 4.8 GHz):
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | largest phase error, last 10 cycles of the settling run (ps) | design figure | 3.1 | 4.8 | 2.5 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 3.2 | see CI | see CI |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 3.2 | see CI | see CI |
-| correction sign after a 50 ps reference step | 1 | 1 | see CI | see CI |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -64.5 | see CI | see CI |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 3.2 | 6.4 | see CI |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 3.2 | 6.4 | see CI |
+| correction sign after a 50 ps reference step | 1 | 1 | 1 | see CI |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -64.5 | -70.7 | see CI |
 | supply power, held cycles (mW) | at most 20 at tt | 2.17 | design figure | design figure |
 
 The settling-run figures at every corner and the transistor-run figures at tt come from the loop
 bench of this version, run by hand on the run folders of a whole `signoff run`: the transistor
 runs of that signoff run stopped on a bench fault (fixed since), so they were run again from the
-same settling results. The ss_hot and ff_cold transistor runs had not finished when this was
-written; their figures are in the CI log of this version. The transistor run locks at band 7 at tt
+same settling results. The ff_cold transistor run had not finished when this was written; its figures are in the CI log
+of this version. The transistor run locks at band 7 at tt
 with vctrl 0.319 V, 10 ppm from 4.8 GHz before the pump is turned on, and counts exactly 16 ring
 cycles a divider cycle.
 
