@@ -15,109 +15,129 @@ measure=$ROOT/build/bin/tisane-measure
 ratio=16
 target_ghz=4.8
 period=3.333333333e-9
+tolerance_ppm=200
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 search_v=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", 0.2 + 0.10 * (vdd - 0.4) }')
 
 prepare_folder "$dir"
 bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
 
-# band, as the search would pick it: the highest band still below target at the search voltage
-RING_POINTS=2 SIGNOFF_DIR=$dir/search bash "$ROOT/benches/ring.sh" > "$dir/search.log" \
-  || die "ring bench failed on the band ends (see $dir/search.log)"
-band=$(awk -F, -v target="$target_ghz" -v vs="$search_v" '
-  NR > 1 {
-    if (!($1 in v0)) { v0[$1] = $2; f0[$1] = $3 } else { v1[$1] = $2; f1[$1] = $3 }
-  }
-  END {
-    best = 0
-    for (b in v0) {
-      f = f0[b] + (f1[b] - f0[b]) * (vs - v0[b]) / (v1[b] - v0[b])
-      if (f < target && b + 0 > best) best = b + 0
-    }
-    print best
-  }' "$dir/search/tuning.csv")
+# parents, unless the netlist holds them
+parents=$dir/parents.sp
+: > "$parents"
+for parent in ring vco tx_buffer pll_core; do
+  if ! grep -qiE "^\.subckt +$parent " "$netlist"; then
+    echo ".include $ROOT/spice/$parent.sp" >> "$parents"
+  fi
+done
+
+# CPU seconds of every finished child, from the shell's own count
+cpu_now() {
+  times > "$dir/cpu.times"
+  cpu=$(awk 'NR == 2 {
+    total = 0
+    for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] }
+    printf "%.1f", total
+  }' "$dir/cpu.times")
+}
+
+# sets elapsed; a command substitution would count a subshell's children instead
+cpu_since() {
+  local start=$1
+  cpu_now
+  elapsed=$(awk -v a="$start" -v b="$cpu" 'BEGIN { printf "%.1f", b - a }')
+}
+
+cpu_now
+bench_start=$cpu
+
+# band, as the three-step search picks it: the highest band still below target at the search voltage
+band=0
+for bit in 4 2 1; do
+  trial=$((band + bit))
+  RING_BANDS=$trial RING_POINTS=2 SIGNOFF_DIR=$dir/search$trial bash "$ROOT/benches/ring.sh" \
+    > "$dir/search$trial.log" || die "ring bench failed on band $trial (see $dir/search$trial.log)"
+  if awk -F, -v target="$target_ghz" -v vs="$search_v" '
+      NR == 2 { v0 = $2; f0 = $3 }
+      NR == 3 { v1 = $2; f1 = $3 }
+      END { exit !(NR == 3 && f0 + (f1 - f0) * (vs - v0) / (v1 - v0) < target) }' \
+      "$dir/search$trial/tuning.csv"; then
+    band=$trial
+  fi
+done
 
 # that band's curve over the window
 RING_BANDS=$band RING_POINTS=7 SIGNOFF_DIR=$dir/curve bash "$ROOT/benches/ring.sh" > "$dir/curve.log" \
   || die "ring bench failed on band $band (see $dir/curve.log)"
 tuning=$dir/curve/tuning.csv
+cpu_since "$bench_start"
+ring_cpu=$elapsed
+
+# lock point on the cubic through the four samples nearest the target
 read -r lock_v kvco_ghz < <(awk -F, -v target="$target_ghz" '
   NR > 1 { n++; v[n] = $2; f[n] = $3 }
+  function curve(x,   i, j, term, sum) {
+    sum = 0
+    for (i = first; i < first + 4; i++) {
+      term = f[i]
+      for (j = first; j < first + 4; j++)
+        if (j != i) term *= (x - v[j]) / (v[i] - v[j])
+      sum += term
+    }
+    return sum
+  }
   END {
     for (k = 1; k < n; k++)
-      if ((f[k] - target) * (f[k + 1] - target) <= 0) {
-        slope = (f[k + 1] - f[k]) / (v[k + 1] - v[k])
-        printf "%.5f %.4f\n", v[k] + (target - f[k]) / slope, slope
-        exit
-      }
-    exit 1
+      if ((f[k] - target) * (f[k + 1] - target) <= 0) break
+    if (k >= n || n < 4) exit 1
+    first = k - 1
+    if (first < 1) first = 1
+    if (first + 3 > n) first = n - 3
+    low = v[k]; high = v[k + 1]
+    rising = curve(high) > curve(low)
+    for (step = 0; step < 60; step++) {
+      middle = (low + high) / 2
+      if ((curve(middle) < target) == rising) low = middle; else high = middle
+    }
+    h = 1e-4
+    printf "%.5f %.4f\n", middle, (curve(middle + h) - curve(middle - h)) / (2 * h)
   }' "$tuning") || die "band $band does not reach $target_ghz GHz inside the window"
 
-# behavioural oscillator fit: five points of the measured curve
-fit=$(awk -F, 'NR > 1 { n++; v[n] = $2; f[n] = $3 }
-  END {
-    for (k = 0; k < 5; k++) {
-      i = 1 + int(k * (n - 1) / 4 + 0.5)
-      printf ".param fit_v%d=%s fit_f%d=%s\n", k, v[i], k, f[i]
-    }
-  }' "$tuning")
-
-# settled bias, so that neither run spends its first 100 ns starting the reference
-cat > "$dir/bias.sp" <<EOF
-* bias start-up
-.include $header
-.include $netlist
-Vdd vdd 0 {vdd}
-Rpower_down 0 power_down 1k
-Xbias vdd 0 power_down vbn vbp bias
-Cvbn vbn 0 50f
-Cvbp vbp 0 50f
-.options method=trap
-.tran 10p 300n 0 100p uic
-.control
-run
-let vbn_end = v(vbn)[length(time) - 1]
-let vbp_end = v(vbp)[length(time) - 1]
-let pgate_end = v(xbias.pgate)[length(time) - 1]
-let ngate_end = v(xbias.ngate)[length(time) - 1]
-let raw_end = v(xbias.vbn_raw)[length(time) - 1]
-echo "bias_vbn = \$&vbn_end"
-echo "bias_vbp = \$&vbp_end"
-echo "bias_pgate = \$&pgate_end"
-echo "bias_ngate = \$&ngate_end"
-echo "bias_raw = \$&raw_end"
-.endc
-.end
-EOF
-run_ngspice "$dir/bias.sp" "$dir/bias.log"
-bias_ic() {
-  local prefix=$1
-  awk -v p="$prefix" '
-    $1 == "bias_vbn" { printf " v(%svbn)=%s", p, $3 }
-    $1 == "bias_vbp" { printf " v(%svbp)=%s", p, $3 }
-    $1 == "bias_pgate" { printf " v(%sxbias.pgate)=%s", p, $3 }
-    $1 == "bias_ngate" { printf " v(%sxbias.ngate)=%s", p, $3 }
-    $1 == "bias_raw" { printf " v(%sxbias.vbn_raw)=%s", p, $3 }' "$dir/bias.log"
-}
+# behavioural oscillator fit: the seven measured points
+fit=$(awk -F, 'NR > 1 { printf ".param fit_v%d=%s fit_f%d=%s\n", NR - 2, $2, NR - 2, $3 }' "$tuning")
+[ "$(grep -c fit_v <<< "$fit")" -eq 7 ] || die "the curve of band $band does not have seven points"
 
 # static codes through a logic output's impedance
+code_levels() {
+  echo "band0:$((band & 1)) band1:$(((band >> 1) & 1)) band2:$(((band >> 2) & 1))"
+  echo "ratio0:0 ratio1:1 icp0:1 icp1:0 vc_hold:0 power_down:0"
+}
+
 codes() {
-  local b0=$((band & 1)) b1=$(((band >> 1) & 1)) b2=$(((band >> 2) & 1))
-  local pair name level
+  local pair
   echo "Vhigh high 0 {vdd}"
-  for pair in band0:$b0 band1:$b1 band2:$b2 ratio0:0 ratio1:1 icp0:1 icp1:0 vc_hold:0 power_down:0; do
-    name=${pair%%:*}
-    level=${pair##*:}
-    if [ "$level" = 1 ]; then echo "R${name} high ${name} 1k"; else echo "R${name} 0 ${name} 1k"; fi
+  for pair in $(code_levels); do
+    if [ "${pair##*:}" = 1 ]; then echo "R${pair%%:*} high ${pair%%:*} 1k"; else echo "R${pair%%:*} 0 ${pair%%:*} 1k"; fi
   done
 }
 
-# Settling run: 50 ps reference phase step, then a 0.25 % frequency step
+ic_failure() {
+  if grep -q "IC on non-existent node" "$1"; then
+    die "an initial condition names a node that does not exist (see $1)"
+  fi
+}
+
+# Settling run: 50 ps reference phase step after three cycles, a 0.25 % frequency step 20 cycles later,
+# and 60 cycles for the filter zero's slow tail to settle
+# The run starts from an operating point with the divider low, so the detector starts idle.
 settle_run() {
-  settle_start=2e-9
-  step_at=12e-9
-  fstep_at=212e-9
-  settle_cycles=124
+  local start
+  cpu_now
+  start=$cpu
+  settle_start=1e-9
+  settle_cycles=83
+  step_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 2.5 * p }')
+  fstep_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 22.5 * p }')
   settle_end=$(awk -v s="$settle_start" -v n="$settle_cycles" -v p="$period" 'BEGIN { printf "%.4e", s + (n - 0.5) * p }')
   first_phase=$(awk -v s="$settle_start" -v r="$ratio" -v t="$target_ghz" 'BEGIN { printf "%.6f", 1 - s * t * 1e9 / r }')
   {
@@ -134,7 +154,7 @@ settle_run() {
     codes
     cat <<EOF
 Rpump_en high pump_en 1k
-Xbias vdd 0 power_down vbn vbp bias
+Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
 Xpfd vdd 0 ref div up dn pfd
 Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
@@ -143,12 +163,12 @@ Xsearch vdd 0 vc_hold vsearch search_voltage
 Xoscillator vdd 0 vctrl div_raw vco_div ratio=$ratio
 * the counter's output stage, as a kit buffer
 Xdiv_drive 0 vdd div_raw div BUFx2_ASAP7_75t_R
-.ic v(vctrl)=$lock_v v(xfilter.c1_top)=$lock_v v(dummy)=$lock_v v(xoscillator.phase)=$first_phase
-.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd$(bias_ic "")
-* Steps over 2 ps lose Newton convergence at the detector's edges, and so does a start with the
-* reference buffer's inner node low, which glitches ref at t = 0.
+
+.ic v(vctrl)=$lock_v v(xfilter.c1_top)=$lock_v v(xoscillator.phase)=$first_phase v(up)=0 v(dn)=0
+* The kit's devices switch source and drain at zero drain-source voltage, and a detector flop whose
+* stack rests there while its clock moves stops Newton at steps over 2 ps ("timestep too small").
 .options method=trap rshunt=1e10
-.tran 2p $settle_end uic
+.tran 2p $settle_end 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
@@ -160,6 +180,9 @@ rusage all
 EOF
   } > "$dir/settle.sp"
   run_ngspice "$dir/settle.sp" "$dir/settle.log"
+  ic_failure "$dir/settle.log"
+  cpu_since "$start"
+  settle_cpu=$elapsed
 
   last10_from=$(awk -v e="$settle_end" -v p="$period" 'BEGIN { printf "%.6e", e - 10.2 * p }')
   "$measure" phase "$dir/settle.dat" 'v(ref)' 'v(div)' --level "$half" --from "$last10_from" > "$dir/settle.phase" \
@@ -168,33 +191,107 @@ EOF
   settle_mean=$(value phase_error_mean_ps < "$dir/settle.phase")
 }
 
-# Transistor run: the whole core, preset to the lock point. At -40 C its start from uic stops with
-# "timestep too small" on the reference net unless the step is held to 1 ps.
-transistor_step=$(awk -v t="${SIGNOFF_TEMP:-25}" 'BEGIN { print (t < 0) ? "1p" : "2p" }')
+# core preset
+# The analog blocks of the core are solved at the preset control voltage with vslow at mid-window,
+# where vc_hold leaves it after the band search, and their node voltages start the transistor run.
+# Their instance lines come from the core itself, so the preset follows its nets.
+core_text() {
+  local source=$netlist
+  grep -qiE "^\.subckt +pll_core " "$netlist" || source=$ROOT/spice/pll_core.sp
+  awk 'tolower($1) == ".subckt" && tolower($2) == "pll_core" { keep = 1 }
+    keep { if ($0 ~ /^\+/) { sub(/^\+/, " "); line = line $0 } else { if (line != "") print line; line = $0 } }
+    keep && tolower($1) == ".ends" { keep = 0; print line; line = "" }' "$source"
+}
 
-transistor_deck() {
-  local deck=$1 vctrl=$2 stop=$3 ref_first=$4 ref_cycles=$5 enable_at=$6 step_at=$7 fstep_at=${8:-1}
-  local step=$transistor_step
+core_preset() {
+  local name=$1 vctrl=$2 ports
+  ports=$(core_text | awk 'tolower($1) == ".subckt" { for (k = 3; k <= NF; k++) printf "%s ", $k }')
+  {
+    echo "* tisane-ring core preset"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $parents"
+    echo "Vdd vdd 0 {vdd}"
+    codes
+    echo "Rpump_en 0 pump_en 1k"
+    echo "Rup 0 up 1k"
+    echo "Rdn 0 dn 1k"
+    core_text | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' \
+      | sed -E 's/ vss( |$)/ 0\1/g'
+    echo ".ic v(vctrl)=$vctrl v(xfilter.c1_top)=$vctrl v(vslow)=$half"
+    cat <<EOF
+.options method=trap rshunt=1e10
+.tran 1p 1p
+.control
+set filetype=ascii
+run
+write $dir/$name.preset.raw
+.endc
+.end
+EOF
+  } > "$dir/$name.preset.sp"
+  run_ngspice "$dir/$name.preset.sp" "$dir/$name.preset.log"
+  ic_failure "$dir/$name.preset.log"
+  awk -v ports=" $ports " '
+    /^No. Variables:/ { count = $3 }
+    /^Variables:/ { names = 1; next }
+    /^Values:/ { names = 0; values = 1; k = 0; next }
+    names { name[$1] = $2; kind[$1] = $3 }
+    values && k < count { value[k] = (k == 0) ? $2 : $1; k++ }
+    END {
+      for (i = 1; i < count; i++) {
+        node = name[i]
+        sub(/^v\(/, "", node)
+        sub(/\)$/, "", node)
+        if (kind[i] != "voltage" || node ~ /#/ || index(ports, " " node " ")) continue
+        if (node == "high" || node == "ring0" || node == "ring4") continue
+        printf ".ic v(xcore.%s)=%.6g\n", node, value[i]
+        found++
+      }
+      if (found < 50) exit 1
+    }' "$dir/$name.preset.raw" > "$dir/$name.ic" || die "core preset: too few nodes in $dir/$name.preset.raw"
+}
+
+# Transistor session: one ngspice run of the whole core from its preset
+# The core runs free with the pump off until free_stop. The run then pauses, finds the ring's frequency
+# and the divider's last edge, places the reference edges on the divider's, turns the pump on and
+# resumes. A pass that misses the target by more than the tolerance ends at the pause instead, so
+# that the next pass can start from a corrected control voltage.
+free_from=4.5e-9
+free_stop=6.5e-9
+
+session() {
+  local name=$1 vctrl=$2 layout=$3 last=$4
+  local width fast_period fast_width pair pump_level static_offset
+  width=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
+  fast_period=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 1.0025 }')
+  fast_width=$(awk -v p="$fast_period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
+  static_offset=$(awk -v m="${settle_mean:-0}" 'BEGIN { printf "%.4e", m * 1e-12 }')
+  core_preset "$name" "$vctrl"
   {
     echo "* tisane-ring transistor loop run"
     echo ".include $header"
     echo ".include $netlist"
+    echo ".include $parents"
     echo ".include $dir/kit.sp"
     echo "Vdd vdd 0 {vdd}"
     echo "Vbench vbench 0 {vdd}"
-    if [ "$ref_cycles" -gt 0 ]; then
-      bash "$ROOT/benches/lib/ref_source.sh" Vref_src ref_src "$vdd" "$ref_first" "$ref_cycles" "$step_at" 50 "$fstep_at" 2500
-    else
-      echo "Vref_src ref_src 0 0"
-    fi
-    echo "Xref_drive 0 vbench ref_src ref BUFx2_ASAP7_75t_R"
+    cat <<EOF
+
+* reference: held edges, late edges after the phase step, fast edges after the frequency step
+* Two early edges give the reference buffer's delay. The rest are placed at the pause.
+Vref_held ref_held 0 pulse(0 $vdd 0.985n 30p 30p $width $period 2)
+Vref_late ref_late ref_held pulse(0 $vdd 1 30p 30p $width $period 1)
+Vref_fast ref_src ref_late pulse(0 $vdd 1 30p 30p $fast_width $fast_period 1)
+Xref_drive 0 vbench ref_src ref BUFx2_ASAP7_75t_R
+EOF
     codes
-    if [ "$enable_at" = never ]; then
-      echo "Rpump_en 0 pump_en 1k"
-    elif [ "$enable_at" = now ]; then
+    pump_level=0
+    if [ "$layout" = timing ]; then
+      pump_level=$vdd
       echo "Rpump_en high pump_en 1k"
     else
-      echo "Vpump_en pump_en_src 0 pwl(0 0 $enable_at 0 $(awk -v t="$enable_at" 'BEGIN { print t + 30e-12 }') {vdd})"
+      echo "Vpump_en pump_en_src 0 pulse(0 $vdd 1 30p 30p 1 2 1)"
       echo "Rpump_en pump_en_src pump_en 1k"
     fi
     cat <<EOF
@@ -213,39 +310,141 @@ Xreceiver7 0 vdd phase7 received7 INVx2_ASAP7_75t_R
 Ctx_line tx_clk 0 '2f*wire'
 Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
 
-.ic v(xcore.vctrl)=$vctrl v(xcore.xfilter.c1_top)=$vctrl v(xcore.dummy)=$vctrl
+* start: the preset, static codes, an idle detector and a kick on the ring
+.include $dir/$name.ic
+.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd v(ref)=0 v(pump_en)=$pump_level
 .ic v(xcore.ring0)=$vdd v(xcore.ring4)=0.3
-.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd$(bias_ic xcore.)
+EOF
+    for flop in xref_flop xdiv_flop; do
+      echo ".ic v(xcore.xpfd.$flop.arm_top)=$vdd v(xcore.xpfd.$flop.arm)=$vdd v(xcore.xpfd.$flop.state)=$vdd v(xcore.xpfd.$flop.state_mid)=$vdd"
+    done
+    echo ".ic v(xcore.xpfd.both_b)=$vdd v(xcore.xpfd.nand_mid)=0 v(xcore.xpfd.delay1)=0 v(xcore.xpfd.delay2)=$vdd v(xcore.xpfd.reset)=0"
+    for pair in $(code_levels); do
+      echo ".ic v(${pair%%:*})=$(awk -v l="${pair##*:}" -v v="$vdd" 'BEGIN { print l * v }')"
+    done
+    cat <<EOF
+
+* Steps over 2 ps stop Newton at the detector's edges, as in the settling run.
 .options method=trap rshunt=1e10
-.tran $step $stop 0 $step uic
+.tran 2p $(session_stop "$layout") 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
-run
-wrdata ${deck%.sp}.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl) i(vdd)
+EOF
+    session_control "$name" "$layout" "$last"
+    cat <<EOF
 rusage all
 .endc
 .end
 EOF
-  } > "$deck"
+  } > "$dir/$name.sp"
+  run_ngspice "$dir/$name.sp" "$dir/$name.log"
+  ic_failure "$dir/$name.log"
 }
 
-# Free-running passes find the control voltage of exactly 4.8 GHz and where div_clk rises.
-# A later run repeats the last pass up to the pump's enable, so it keeps that pass's vctrl.
-# vctrl takes about 15 ns to settle from the kick that uic gives it, so frequency and edges are
-# taken after that.
-free_passes() {
-  free_stop=24e-9
-  next_vctrl=$lock_v
+# longest run a layout can need, from the pause to the last edge it measures
+session_stop() {
+  case $1 in
+    timing) echo 20e-9 ;;
+    held) awk -v f="$free_stop" -v p="$period" 'BEGIN { printf "%.6e", f + 0.3e-9 + 16 * p }' ;;
+    full) awk -v f="$free_stop" -v p="$period" 'BEGIN { printf "%.6e", f + 0.3e-9 + 125 * p }' ;;
+  esac
+}
+
+session_control() {
+  local name=$1 layout=$2 last=$3
+  if [ "$layout" = timing ]; then
+    echo "alter @vref_held[pulse] = [ 0 $vdd 0.985n 30p 30p $width $period 6 ]"
+    echo "run"
+    echo "wrdata $dir/$name.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl) i(vdd)"
+    return
+  fi
+  cat <<EOF
+stop when time > $free_stop
+run
+wrdata $dir/$name.free.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl)
+
+* free-running frequency and the divider's last edge
+meas tran ring_first when v(phase0)=$half rise=1 from=$free_from
+meas tran ring_second when v(phase0)=$half rise=2 from=$free_from
+meas tran ring_last when v(phase0)=$half rise=last
+meas tran divider_last when v(div_clk)=$half rise=last
+meas tran reference_edge when v(ref)=$half rise=1
+let ring_cycles = floor((ring_last - ring_first) / (ring_second - ring_first) + 0.5)
+let ring_hz = ring_cycles / (ring_last - ring_first)
+let offset_ppm = (ring_hz / ${target_ghz}e9 - 1) * 1e6
+let reference_delay = reference_edge - 1n
+echo "pass_offset_ppm = \$&offset_ppm"
+EOF
+  if [ "$last" = 0 ]; then
+    echo "if abs(offset_ppm) > $tolerance_ppm"
+    echo "echo \"pass_rejected = 1\""
+    echo "else"
+  fi
+  # The reference edges lead the divider's by the reference buffer's delay and by the static phase
+  # offset that the settling run ended with, so the held cycles start at the loop's own lock point.
+  cat <<EOF
+let divider_period = $ratio / ring_hz
+let aligned = divider_last + divider_period * ceil(($free_stop + 0.3n - divider_last) / divider_period)
+let held_start = aligned - reference_delay - ($static_offset) - 15p
+let enable_at = aligned + 0.3n
+EOF
+  case $layout in
+    held)
+      cat <<EOF
+let late_start = held_start + 11 * $period + 50p
+let run_stop = aligned + 14.6 * $period
+alter @vref_held[pulse] = [ 0 $vdd \$&held_start 30p 30p $width $period 11 ]
+alter @vref_late[pulse] = [ 0 $vdd \$&late_start 30p 30p $width $period 5 ]
+EOF
+      ;;
+    full)
+      cat <<EOF
+let late_start = held_start + 3 * $period + 50p
+let fast_start = late_start + 60 * $period
+let run_stop = fast_start + 60 * $fast_period
+alter @vref_held[pulse] = [ 0 $vdd \$&held_start 30p 30p $width $period 3 ]
+alter @vref_late[pulse] = [ 0 $vdd \$&late_start 30p 30p $width $period 60 ]
+alter @vref_fast[pulse] = [ 0 $vdd \$&fast_start 30p 30p $fast_width $fast_period 61 ]
+EOF
+      ;;
+  esac
+  cat <<EOF
+alter @vpump_en[pulse] = [ 0 $vdd \$&enable_at 30p 30p 1 2 1 ]
+echo "aligned_edge_s = \$&aligned"
+echo "run_stop_s = \$&run_stop"
+delete all
+stop when time > \$&run_stop
+resume
+wrdata $dir/$name.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl) i(vdd)
+EOF
+  [ "$last" = 0 ] && echo "end"
+  return 0
+}
+
+# Free-running passes: the ring bench's curve places the first, and the pass that lands within the
+# tolerance runs on into the held or full run. The ring bench's gain corrects the first miss, then
+# the secant through the last two passes.
+passes() {
+  local layout=$1 start pass f_ghz f_last v_last slope
+  vctrl=$lock_v
+  pass_cpu=0
   for pass in 1 2 3; do
-    vctrl=$next_vctrl
-    free=$dir/free$pass
-    transistor_deck "$free.sp" "$vctrl" "$free_stop" 1e-9 3 never 1
-    run_ngspice "$free.sp" "$free.log"
-    "$measure" frequency "$free.dat" 'v(phase0)' --level "$half" --from 15e-9 > "$free.frequency" \
-      || die "transistor run: the ring does not oscillate (see $free.log)"
-    f_ghz=$(value frequency_ghz < "$free.frequency")
-    # the ring bench's gain first, then the secant through the last two passes
+    cpu_now
+    start=$cpu
+    session "pass$pass" "$vctrl" "$layout" "$((pass == 3))"
+    "$measure" frequency "$dir/pass$pass.free.dat" 'v(phase0)' --level "$half" --from "$free_from" \
+      > "$dir/pass$pass.frequency" || die "transistor run: the ring does not oscillate (see $dir/pass$pass.log)"
+    f_ghz=$(value frequency_ghz < "$dir/pass$pass.frequency")
+    off_ppm=$(awk -v f="$f_ghz" -v t="$target_ghz" 'BEGIN { printf "%.1f", (f / t - 1) * 1e6 }')
+    [ "$pass" = 1 ] && first_off_ppm=$off_ppm
+    if ! grep -q "^pass_rejected = 1" "$dir/pass$pass.log"; then
+      cpu_since "$start"
+      held_cpu=$elapsed
+      break
+    fi
+    cpu_since "$start"
+    pass_cpu=$(awk -v a="$pass_cpu" -v b="$elapsed" 'BEGIN { printf "%.1f", a + b }')
     if [ "$pass" -gt 1 ]; then
       slope=$(awk -v f0="$f_last" -v f1="$f_ghz" -v v0="$v_last" -v v1="$vctrl" -v k="$kvco_ghz" \
         'BEGIN { s = (f1 - f0) / (v1 - v0); print (s > 0.2 * k && s < 5 * k) ? s : k }')
@@ -254,54 +453,41 @@ free_passes() {
     fi
     f_last=$f_ghz
     v_last=$vctrl
-    read -r off_ppm next_vctrl < <(awk -v f="$f_ghz" -v t="$target_ghz" -v v="$vctrl" -v k="$slope" \
-      'BEGIN { printf "%.1f %.5f\n", (f / t - 1) * 1e6, v + (t - f) / k }')
-    awk -v o="$off_ppm" 'BEGIN { exit !(o < 200 && o > -200) }' && break
+    vctrl=$(awk -v f="$f_ghz" -v t="$target_ghz" -v v="$vctrl" -v k="$slope" 'BEGIN { printf "%.5f", v + (t - f) / k }')
   done
-  "$measure" edges "$free.dat" 'v(div_clk)' --level "$half" --from 15e-9 > "$free.edges" \
-    || die "transistor run: no divider edges (see $free.log)"
-  div_edge=$(awk '$1 == "edge" { last = $3 } END { print last * 1e-9 }' "$free.edges")
-  "$measure" edges "$free.dat" 'v(ref)' --level "$half" > "$free.ref" \
-    || die "transistor run: no reference edges (see $free.log)"
-  ref_delay=$(awk '$1 == "edge" { printf "%.4e", $3 * 1e-9 - 1e-9; exit }' "$free.ref")
+  run=$dir/pass$pass
+  [ -s "$run.dat" ] || die "transistor run: pass $pass wrote no held cycles (see $run.log)"
+  aligned=$(awk '$1 == "aligned_edge_s" { print $3 }' "$run.log")
+  run_stop=$(awk '$1 == "run_stop_s" { print $3 }' "$run.log")
+  [ -n "$aligned" ] && [ -n "$run_stop" ] || die "transistor run: no aligned edge in $run.log"
 }
 
-# Held run: reference edges on the divider's, pump on, ten held cycles, then a 50 ps phase step
 vctrl_at() {
-  awk -v t="$1" 'NR > 1 && $1 >= t { print $5; exit }' "$dir/held.dat"
+  awk -v t="$1" 'NR > 1 && $1 >= t { print $5; exit }' "$run.dat"
 }
 
-# The reference source leads the divider's edge by the reference buffer's delay and by the static
-# phase offset that the settling run ended with, so the held cycles start at the loop's own lock point.
-held_run() {
-  held_first=$(awk -v e="$div_edge" -v d="$ref_delay" -v o="${settle_mean:-0}" -v p="$period" \
-    'BEGIN { e -= d + o * 1e-12; while (e > 9e-9) e -= p; printf "%.6e", e }')
-  enable_at=$(awk -v e="$div_edge" 'BEGIN { printf "%.6e", e + 0.3e-9 }')
-  held_from=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')
+# Held cycles: count, phase error, spur and power in lock, then the correction after the 50 ps step
+held_figures() {
+  local after_from first_late vctrl_before vctrl_after
+  held_from=$(awk -v e="$aligned" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')
   held_to=$(awk -v f="$held_from" -v p="$period" 'BEGIN { printf "%.6e", f + 10 * p }')
-  phase_step_at=$(awk -v t="$held_to" -v p="$period" 'BEGIN { printf "%.6e", t + 0.2 * p }')
-  held_stop=$(awk -v t="$held_to" -v p="$period" 'BEGIN { printf "%.6e", t + 8.6 * p }')
-  cycles=$(awk -v f="$held_first" -v s="$held_stop" -v p="$period" 'BEGIN { print int((s - f) / p) + 1 }')
-  transistor_deck "$dir/held.sp" "$vctrl" "$held_stop" "$held_first" "$cycles" "$enable_at" "$phase_step_at"
-  run_ngspice "$dir/held.sp" "$dir/held.log"
-
-  "$measure" phase "$dir/held.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$held_from" --to "$held_to" \
-    > "$dir/held.phase" || die "transistor run: phase measurement failed"
-  held_error=$(value phase_error_max_ps < "$dir/held.phase")
-  "$measure" frequency "$dir/held.dat" 'v(div_clk)' --level "$half" --from "$held_from" --to "$held_to" \
-    > "$dir/held.count" || die "transistor run: divider count failed"
-  "$measure" frequency "$dir/held.dat" 'v(phase0)' --level "$half" --from "$held_from" --to "$held_to" \
-    > "$dir/held.ring" || die "transistor run: ring frequency failed"
-  count=$(awk -v r="$(value period_ps < "$dir/held.ring")" -v d="$(value period_ps < "$dir/held.count")" \
+  "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$held_from" --to "$held_to" \
+    > "$run.phase" || die "transistor run: phase measurement failed"
+  held_error=$(value phase_error_max_ps < "$run.phase")
+  "$measure" frequency "$run.dat" 'v(div_clk)' --level "$half" --from "$held_from" --to "$held_to" \
+    > "$run.count" || die "transistor run: divider count failed"
+  "$measure" frequency "$run.dat" 'v(phase0)' --level "$half" --from "$held_from" --to "$held_to" \
+    > "$run.ring" || die "transistor run: ring frequency failed"
+  count=$(awk -v r="$(value period_ps < "$run.ring")" -v d="$(value period_ps < "$run.count")" \
     'BEGIN { printf "%.3f", d / r }')
-  "$measure" spur "$dir/held.dat" 'v(xcore.vctrl)' --fref 300e6 --kvco "$(awk -v k="$kvco_ghz" 'BEGIN { print k * 1e9 }')" \
-    --from "$held_from" --to "$held_to" > "$dir/held.spur" || die "transistor run: spur measurement failed"
-  "$measure" power "$dir/held.dat" 'i(vdd)' --vdd "$vdd" --from "$held_from" --to "$held_to" > "$dir/held.power" \
+  "$measure" spur "$run.dat" 'v(xcore.vctrl)' --fref 300e6 --kvco "$(awk -v k="$kvco_ghz" 'BEGIN { print k * 1e9 }')" \
+    --from "$held_from" --to "$held_to" > "$run.spur" || die "transistor run: spur measurement failed"
+  "$measure" power "$run.dat" 'i(vdd)' --vdd "$vdd" --from "$held_from" --to "$held_to" > "$run.power" \
     || die "transistor run: power measurement failed"
 
   # correction: after the reference steps late, vctrl must fall and the error must shrink
-  after_from=$(awk -v t="$phase_step_at" 'BEGIN { printf "%.6e", t - 0.1e-9 }')
-  "$measure" phase "$dir/held.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$after_from" --list \
+  after_from=$(awk -v t="$held_to" -v p="$period" 'BEGIN { printf "%.6e", t + 0.1 * p }')
+  "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$after_from" --list \
     > "$dir/step.phase" || die "transistor run: phase step measurement failed"
   # vctrl a cycle before the first late edge and two cycles after it, at the same point of the cycle
   first_late=$(awk '$1 == "edge" { print $3 * 1e-9; exit }' "$dir/step.phase")
@@ -316,62 +502,57 @@ held_run() {
     }' "$dir/step.phase")
 }
 
-# Full transistor settling run: the same steps as the settling run, on the whole core
-full_run() {
-  held_first=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { while (e > 9e-9) e -= p; printf "%.6e", e }')
-  enable_at=$(awk -v e="$div_edge" 'BEGIN { printf "%.6e", e + 0.3e-9 }')
-  phase_step_at=$(awk -v e="$div_edge" -v p="$period" 'BEGIN { printf "%.6e", e + 3.2 * p }')
-  fstep_at=$(awk -v t="$phase_step_at" 'BEGIN { printf "%.6e", t + 200e-9 }')
-  full_stop=$(awk -v t="$fstep_at" 'BEGIN { printf "%.6e", t + 200e-9 }')
-  cycles=$(awk -v f="$held_first" -v s="$full_stop" -v p="$period" 'BEGIN { print int((s - f) / p) + 1 }')
-  transistor_deck "$dir/full.sp" "$vctrl" "$full_stop" "$held_first" "$cycles" "$enable_at" "$phase_step_at" "$fstep_at"
-  run_ngspice "$dir/full.sp" "$dir/full.log"
-  last10_from=$(awk -v e="$full_stop" -v p="$period" 'BEGIN { printf "%.6e", e - 10.2 * p }')
-  "$measure" phase "$dir/full.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$last10_from" > "$dir/full.phase" \
-    || die "full transistor run: phase measurement failed"
-}
-
-cpu_seconds() {
-  awk '/^Total analysis time/ { t = $NF } END { if (t == "") exit 1; print t }' "$1"
+pass_figures() {
+  figure band "$band"
+  figure lock_vctrl_v "$vctrl"
+  figure kvco_lock_ghz_per_v "$kvco_ghz"
+  figure free_running_passes "$pass"
+  figure free_running_offset_first_ppm "$first_off_ppm"
+  figure free_running_offset_ppm "$off_ppm"
 }
 
 case ${LOOP_RUN:-two-run} in
   two-run)
     settle_run
-    free_passes
-    held_run
+    passes held
+    held_figures
     lock_error=$(awk -v a="$settle_error" -v b="$held_error" 'BEGIN {
       a = (a < 0) ? -a : a; b = (b < 0) ? -b : b; printf "%.3f", (a > b) ? a : b }')
-    figure band "$band"
-    figure lock_vctrl_v "$vctrl"
-    figure kvco_lock_ghz_per_v "$kvco_ghz"
-    figure free_running_offset_ppm "$off_ppm"
+    pass_figures
     figure lock_error_settle_ps "$settle_error"
     figure lock_error_transistor_ps "$held_error"
     figure ring_cycles_per_divider_cycle "$count"
     figure step_error_first_ps "$(awk '$1 == "edge" { print $4; exit }' "$dir/step.phase")"
     figure step_error_last_ps "$(awk '$1 == "edge" { e = $4 } END { print e }' "$dir/step.phase")"
-    figure settle_cpu_s "$(cpu_seconds "$dir/settle.log")"
-    figure held_cpu_s "$(cpu_seconds "$dir/held.log")"
+    figure ring_cpu_s "$ring_cpu"
+    figure settle_cpu_s "$settle_cpu"
+    figure pass_cpu_s "$pass_cpu"
+    figure held_cpu_s "$held_cpu"
+    cpu_since "$bench_start"
+    figure cpu_s "$elapsed"
     figure lock_error_ps "$lock_error"
     figure correction_sign "$correction"
-    figure spur_dbc "$(value spur_dbc < "$dir/held.spur")"
-    figure power_mw "$(value power_mw < "$dir/held.power")"
+    figure spur_dbc "$(value spur_dbc < "$run.spur")"
+    figure power_mw "$(value power_mw < "$run.power")"
     ;;
   timing)
     # 20 ns of the whole transistor loop from its preset, pump on from the start
-    timing_cycles=6
-    transistor_deck "$dir/timing.sp" "$lock_v" 20e-9 1e-9 "$timing_cycles" now 1 1
-    run_ngspice "$dir/timing.sp" "$dir/timing.log"
-    figure timing_cpu_s "$(cpu_seconds "$dir/timing.log")"
+    cpu_now
+    timing_start=$cpu
+    session timing "$lock_v" timing 1
+    cpu_since "$timing_start"
+    figure timing_cpu_s "$elapsed"
     figure timing_steps "$(awk '/^Accepted timepoints/ { v = $NF } END { print v }' "$dir/timing.log")"
     ;;
   full)
-    free_passes
-    full_run
-    figure band "$band"
-    figure lock_vctrl_v "$vctrl"
-    figure full_cpu_s "$(cpu_seconds "$dir/full.log")"
+    passes full
+    last10_from=$(awk -v e="$run_stop" -v p="$period" 'BEGIN { printf "%.6e", e - 10.2 * p }')
+    "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$last10_from" > "$dir/full.phase" \
+      || die "full transistor run: phase measurement failed"
+    pass_figures
+    figure full_cpu_s "$held_cpu"
+    cpu_since "$bench_start"
+    figure cpu_s "$elapsed"
     figure lock_error_full_ps "$(value phase_error_max_ps < "$dir/full.phase")"
     ;;
   *)

@@ -9,8 +9,8 @@ dir=$ROOT/build/loop_${mode}_$corner
 rm -rf "$dir"
 mkdir -p "$dir"
 bash "$ROOT/benches/lib/header.sh" "$corner" "$dir/header.sp"
-for block in ring_cell ring phase_buffer tx_buffer div2_tspc counter678 pfd charge_pump \
-  unity_gain_amp loop_filter search_voltage bias pll_core; do
+for block in ring_cell phase_buffer div2_tspc counter678 pfd charge_pump unity_gain_amp \
+  loop_filter search_voltage bias tune_converter recenter; do
   echo ".include $ROOT/spice/$block.sp"
 done > "$dir/netlist.sp"
 

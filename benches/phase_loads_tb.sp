@@ -4,18 +4,19 @@
 .include kit.sp
 .param band_code=@BAND@
 .param vctrl_dc=@VCTRL@
-.param taps=@TAPS@
+.param buffers=@BUFFERS@
+.param copies=@COPIES@
 .param dummies=@DUMMIES@
+.param opposites=@OPPOSITES@
+.param kick=@KICK@
 
 * supplies
 Vring vdd_ring 0 'vdd'
 Vload vdd_load 0 'vdd'
 
-* bias: one unit leg fed from 10 uA, behind the bias block's line impedance
-Ibias vdd_load vbn_raw 10u
-Nbias vbn_raw vbn_raw 0 0 nmos_rvt l=40n nfin=2
-Rvbn vbn_raw vbn '2k*rscale'
-Cvbn vbn 0 '3p*cscale'
+* held as in the band search: re-centering path at mid-window
+Rpower_down power_down 0 1k
+Rvc_hold vdd_ring vc_hold 1k
 
 * control voltage through the loop filter's series resistor
 Vctrl vctrl_src 0 'vctrl_dc'
@@ -29,9 +30,11 @@ Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
-Xring vdd_ring 0 vctrl band0 band1 band2 vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
 
-* phase buffers
+* phase buffers, lines and receivers
+.if (buffers == 1)
 Xphase0 vdd_load 0 ph0 ph4 out0 phase_buffer
 Xphase1 vdd_load 0 ph1 ph5 out1 phase_buffer
 Xphase2 vdd_load 0 ph2 ph6 out2 phase_buffer
@@ -40,8 +43,6 @@ Xphase4 vdd_load 0 ph4 ph0 out4 phase_buffer
 Xphase5 vdd_load 0 ph5 ph1 out5 phase_buffer
 Xphase6 vdd_load 0 ph6 ph2 out6 phase_buffer
 Xphase7 vdd_load 0 ph7 ph3 out7 phase_buffer
-
-* phase lines and receivers
 Cline0 out0 0 '1f*wire'
 Cline1 out1 0 '1f*wire'
 Cline2 out2 0 '1f*wire'
@@ -66,14 +67,17 @@ Cfanout4 received4 0 0.5f
 Cfanout5 received5 0 0.5f
 Cfanout6 received6 0 0.5f
 Cfanout7 received7 0 0.5f
+.endif
 
 * divider copy on stage 0 and transmit buffer on stage 2
-.if (taps == 1)
+.if (copies == 1)
 Xdivider_buffer vdd_load 0 ph0 ph4 divider_in phase_buffer
 Xdiv2 vdd_load 0 divider_in half div2_tspc
 Xcount vdd_load 0 half ratio0 ratio1 div_clk counter678
-Vratio0 ratio0 0 0
-Vratio1 ratio1 0 'vdd'
+Vratio0 ratio0_src 0 0
+Vratio1 ratio1_src 0 'vdd'
+Rratio0 ratio0_src ratio0 1k
+Rratio1 ratio1_src ratio1 1k
 Cdivider_in divider_in 0 '0.15f*wire'
 Chalf half 0 '0.15f*wire'
 Cdiv_clk div_clk 0 '0.15f*wire'
@@ -91,6 +95,18 @@ Cdummy1 dummy1 0 '1f*wire + 0.6f'
 Cdummy3 dummy3 0 '1f*wire + 0.6f'
 .endif
 
+* opposed copies, one a stage, as built
+.if (opposites == 1)
+Xdummy4 vdd_load 0 ph4 ph0 dummy4 phase_buffer
+Xdummy5 vdd_load 0 ph5 ph1 dummy5 phase_buffer
+Xdummy6 vdd_load 0 ph6 ph2 dummy6 phase_buffer
+Xdummy7 vdd_load 0 ph7 ph3 dummy7 phase_buffer
+Cdummy4 dummy4 0 '1f*wire + 0.6f'
+Cdummy5 dummy5 0 '1f*wire + 0.6f'
+Cdummy6 dummy6 0 '1f*wire + 0.6f'
+Cdummy7 dummy7 0 '1f*wire + 0.6f'
+.endif
+
 * ring node wires
 Cnode0 ph0 0 '0.15f*wire'
 Cnode1 ph1 0 '0.15f*wire'
@@ -100,9 +116,12 @@ Cnode4 ph4 0 '0.15f*wire'
 Cnode5 ph5 0 '0.15f*wire'
 Cnode6 ph6 0 '0.15f*wire'
 Cnode7 ph7 0 '0.15f*wire'
+Cvbn vbn 0 '0.15f*wire'
+Cvbp vbp 0 '0.15f*wire'
+Cvslow vslow 0 '0.15f*wire'
 
-* kick one stage
-.ic v(ph0)='vdd' v(ph4)=0.3
+* start kick and initial state
+Ikick ph4 ph0 PULSE(0 {kick} 10p 5p 5p 20p 1)
 @START@
 
 .options method=trap

@@ -35,9 +35,11 @@ vctrl_list=$(awk -v vdd="$vdd" -v n="$points" 'BEGIN {
 
 # parents are not in the cell list, so the deck includes them unless the netlist has them
 extra=""
-if ! grep -qiE '^\.subckt +ring ' "$netlist"; then
-  extra+=".include $repo/spice/ring.sp"$'\n'
-fi
+for parent in ring vco; do
+  if ! grep -qiE "^\\.subckt +$parent " "$netlist"; then
+    extra+=".include $repo/spice/$parent.sp"$'\n'
+  fi
+done
 
 # ring node load: phase buffers and their receivers
 load=$dir/ring_load.sp
@@ -45,34 +47,47 @@ if ! grep -qiE '^\.subckt +phase_buffer ' "$netlist"; then
   extra+=".include $repo/spice/phase_buffer.sp"$'\n'
 fi
 bash "$repo/benches/lib/kitcells.sh" "$dir/kitcells.sp"
-{
-  echo "* phase buffers: own phase, complement phase and one copy a stage"
-  echo ".include $dir/kitcells.sp"
-  echo "* receivers with their fan-out"
-  for k in 0 1 2 3; do
-    j=$((k + 4))
-    echo "Xbuf$k vdd_load 0 ph$k ph$j out$k phase_buffer"
-    echo "Xbuf$j vdd_load 0 ph$j ph$k out$j phase_buffer"
-    echo "Xcopy$k vdd_load 0 ph$k ph$j copy$k phase_buffer"
-    for net in out$k out$j copy$k; do
-      echo "Cline_$net $net 0 '1f*wire'"
-      echo "Xrx_$net 0 vdd_load $net rx_$net INVx2_ASAP7_75t_R"
-      echo "Cfanout_$net rx_$net 0 0.5f"
-    done
-  done
-  for k in 0 1 2 3 4 5 6 7; do
-    echo "Cnode$k ph$k 0 '0.15f*wire'"
-  done
-} > "$load"
+bash "$repo/benches/lib/ring_load.sh" "$dir/kitcells.sp" "$load"
+
+# deck for one band: write_deck BAND KICK RUNS EXTRA
+write_deck() {
+  sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$load|" \
+      -e "s|@BAND@|$1|g" "$repo/benches/ring_tb.sp" \
+    | awk -v extra="$4" -v runs="$3" -v kick="$2" '
+        $0 == "@EXTRA@" { printf "%s", extra; next }
+        $0 == "@KICK@" { printf "%s", kick; next }
+        $0 == "@RUNS@" { printf "%s", runs; next }
+        { print }'
+}
+
+run_deck() {
+  local deck=$1 log=$2 what=$3
+  if ! (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1); then
+    echo "ring.sh: ngspice failed on $what (see $log)" >&2
+    exit 1
+  fi
+  if grep -qiE 'timestep too small|aborted|error' "$log"; then
+    echo "ring.sh: simulation of $what stopped (see $log)" >&2
+    exit 1
+  fi
+}
+
+# operating point once
+# The ring's operating point takes dynamic gmin stepping, about 3 s a run, so every run starts
+# from this one instead.
+write_deck 4 "" "op"$'\n'"print all > $dir/op.txt"$'\n' "$extra" > "$dir/ring_op.sp"
+run_deck "$dir/ring_op.sp" "$dir/ring_op.log" "the operating point"
+awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' "$dir/op.txt" > "$dir/nodeset.sp"
+extra+=".include $dir/nodeset.sp"$'\n'
 
 # simulate each band
 step=3p
-stop=2.2n
-stop_s=2.2e-9
+stop=2.0n
+stop_s=2.0e-9
 csv=$dir/tuning.csv
 echo "band,vctrl_v,f_ghz,power_mw" > "$csv.work"
 taps=$dir/taps.csv
-taps_from=1.4e-9
+taps_from=0.9e-9
 echo "band,vctrl_v,tap,edge_ns" > "$taps"
 for band in $bands; do
   deck=$dir/ring_band$band.sp
@@ -80,7 +95,7 @@ for band in $bands; do
   runs=""
   i=0
   for vctrl in $vctrl_list; do
-    runs+="alterparam vctrl_dc=$vctrl"$'\n'"reset"$'\n'"tran $step $stop"$'\n'
+    runs+="alter vctrl dc=$vctrl"$'\n'"tran $step $stop"$'\n'
     runs+="let ring_diff = v(ph0) - v(ph4)"$'\n'"let ring_current = i(vring)"$'\n'
     runs+="let tap0 = ring_diff"$'\n'"let tap1 = v(ph1) - v(ph5)"$'\n'
     runs+="let tap2 = v(ph2) - v(ph6)"$'\n'"let tap3 = v(ph3) - v(ph7)"$'\n'"let tap4 = -ring_diff"$'\n'
@@ -108,21 +123,8 @@ for band in $bands; do
       kick+="Ikick$k ph$k ph$((k + 4)) PULSE(0 0.4m 10p 5p 5p 20p 1)"$'\n'
     fi
   done
-  sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$load|" \
-      -e "s|@BAND@|$band|g" "$repo/benches/ring_tb.sp" \
-    | awk -v extra="$extra" -v runs="$runs" -v kick="$kick" '
-        $0 == "@EXTRA@" { printf "%s", extra; next }
-        $0 == "@KICK@" { printf "%s", kick; next }
-        $0 == "@RUNS@" { printf "%s", runs; next }
-        { print }' > "$deck"
-  if ! (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1); then
-    echo "ring.sh: ngspice failed on band $band (see $log)" >&2
-    exit 1
-  fi
-  if grep -qiE 'timestep too small|aborted|error' "$log"; then
-    echo "ring.sh: simulation of band $band stopped (see $log)" >&2
-    exit 1
-  fi
+  write_deck "$band" "$kick" "$runs" "$extra" > "$deck"
+  run_deck "$deck" "$log" "band $band"
   i=0
   for vctrl in $vctrl_list; do
     wave=$dir/band${band}_point$i.txt
@@ -247,4 +249,10 @@ if misplaced:
     sys.exit(3)
 PY
 rm -f "$csv.work"
+
+# CPU of every run this bench started
+times > "$dir/times.txt"
+awk 'NR == 2 {
+  for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] }
+  printf "cpu_s = %.1f\n", total }' "$dir/times.txt"
 exit "$status"

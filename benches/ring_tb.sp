@@ -9,11 +9,9 @@
 Vring vdd_ring 0 'vdd'
 Vload vdd_load 0 'vdd'
 
-* bias: one unit leg fed from 10 uA, behind the bias block's line impedance
-Ibias vdd_load vbn_raw 10u
-Nbias vbn_raw vbn_raw 0 0 nmos_rvt l=40n nfin=2
-Rvbn vbn_raw vbn '2k*rscale'
-Cvbn vbn 0 '3p*cscale'
+* held as in the band search: re-centering path at mid-window
+Rpower_down power_down 0 1k
+Rvc_hold vdd_ring vc_hold 1k
 
 * control voltage through the loop filter's series resistor
 Vctrl vctrl_src 0 'vctrl_dc'
@@ -27,7 +25,8 @@ Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
-Xring vdd_ring 0 vctrl band0 band1 band2 vbn ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
 
 * ring node loads
 .include @LOAD@

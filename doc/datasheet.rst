@@ -102,12 +102,134 @@ that speeds the ring. The load is a PMOS diode and an equal cross-coupled pair, 
 that does not latch. That matters: with a latching load the even and odd stages ran as two loops
 of their own through the auxiliary paths, and the odd taps were 70 degrees out of place. With a
 linear cell only the 45 degree mode has the phase to start. A base tail leg and three
-binary-weighted legs set the band, and a source-degenerated converter turns vctrl into a tune
-current shared by tail legs of the same weights, so Kvco stays close to proportional to frequency.
-Each ring node feeds three phase-buffer inputs: its own phase, the complement phase and one copy
-(the divider's on stage 0, the transmit buffer's on stage 2, dummies on stages 1 and 3), so every
-node carries the same load. The phase buffer is an AC-coupled complementary self-biased pair with
-two inverters, so the ring's common mode does not reach the duty cycle.
+binary-weighted legs set the band. Tune legs of the same weights mirror the shared vtune line,
+which one source-degenerated PMOS pair drives for the whole ring, so no stage has a converter
+offset of its own and Kvco stays close to proportional to frequency.
+
+The ring's tails do not come from the beta multiplier. A second reference in the bias block makes
+the Vsg of a low-density pmos_lvt over 22 kΩ, so the tail current falls with temperature as the
+ring's load speeds up, and a slow re-centering path adds 0 to 0.6 of it to the tail line (next
+section). The tail line is filtered (25 kΩ and 16 pF) before it reaches the legs.
+
+Each ring node feeds four phase-buffer inputs: its own phase, the complement phase and two opposed
+copies a stage (the divider's copy and a dummy on stage 0, the transmit buffer's copy and a dummy
+on stage 2, two dummies on stages 1 and 3). Every ring node therefore sees two inp and two inn
+pins. A buffer's inp and inn load the ring differently, and with one copy a stage the true and
+complement edges were skewed. The phase buffer is an AC-coupled complementary self-biased pair
+with two inverters, so the ring's common mode does not reach the duty cycle.
+
+Drift while locked
+------------------
+
+The part calibrates once, at whatever temperature and supply it wakes at, and must then hold lock
+while the die moves anywhere in -40 to 125 C and 0.665 to 0.735 V. A new band search in traffic
+would drop the forwarded clock, so the loop has to absorb the whole drift inside the band it chose.
+
+The first ring could not. At tt and 0.70 V, band 7 at vctrl = 0.35 V ran 4.05, 4.89 and 6.71 GHz
+at -40, 25 and 125 C with its tails from the beta multiplier (66 % from end to end), and 4.44, 4.82
+and 6.05 GHz with an ideal constant tail current (36 %). One band tunes over 20 to 30 % of its
+frequency across the control window (0.2 V to vdd - 0.2 V), so a loop calibrated cold left its
+window after about 40 C of warming. At 0.7 V the devices run near threshold and the ring's swing is
+set by the PMOS load's Vsg, which falls with temperature (a pmos_lvt at 0.5 µA a fin gives 0.274 V
+at -40 C and 0.178 V at 125 C), so the ring speeds up at a fixed current. The beta multiplier's
+current rises with temperature as well.
+
+Two measures are used together.
+
+**Tail reference.** The ring tails and the tune converter take their current from a
+threshold-referenced source in the bias block: the Vsg of a low-density pmos_lvt (44 fins) across
+22 kΩ, held by a two-transistor loop with its own start-up. Its current falls from 10.4 to 9.4 to
+7.8 µA a unit at -40, 25 and 125 C (tt, 0.70 V, DC run of the bias block), about as fast as the load
+speeds up. The tune converter is one source-degenerated PMOS pair for the whole ring. It steers a
+tail mirrored from the tail line between vctrl and mid-window (vdd/2), so the tune current is a
+fixed share of the ring's own current and Kvco stays proportional to frequency wherever the slow
+path below sets that current. What remains is a bowed residual: the ring's speed-up grows faster
+at the hot end than a linear Vsg falls, and the low bands gain more than the high ones. At a fixed
+code and control voltage the frequency moves by 5.6 % at most from -40 to 125 C at tt, 11.0 % at ss
+and 6.4 % at ff (drift bench, worst band at either supply).
+
+**Slow re-centering path.** A second tuning path takes what the reference leaves, together with
+the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 3.2 µS)
+integrates vctrl's distance from vdd/2 onto Cslow = 10 pF. Its outputs are mirrored, so vslow
+swings from 0.06 V to above 0.6 V at every corner. The voltage vslow steers a second pair that adds
+0 to 0.6 of the reference to the tail line, whose own share is 0.7. The ring current therefore moves
+over ±30 %, about ±18 % in frequency (tt, 25 C, 0.665 V, band 3: 3.46 to 4.95 GHz as vslow goes
+from 0.18 to 0.48 V, drift bench). While vc_hold is high, the transconductor's tail is off and
+vslow is tied to a divider of 2 × 1.5 kΩ that is on only during the hold. From 0 V or from vdd,
+Cslow comes within 8 mV of mid-window in 66 ns at ss, -40 C and 0.665 V, inside the 107 ns of
+hold before the first count (hand run of the path), so the search always sees the same curve. After the hand-over vslow integrates until vctrl
+sits at the transconductor's balance point, within 8 mV of vdd/2 at every corner. Over 20 mismatch
+seeds at tt the balance point moved by 9.4 mV σ, worst 33 mV (hand DC run of the path).
+
+The tail line carries the reference and the unit diode's noise to every tail at once, so it is
+filtered (25 kΩ and 16 pF, a corner near 400 kHz, where the loop still suppresses what passes).
+The tune converter's own output does not pass through that filter.
+
+The slow path adds a pole at the origin and a zero at
+
+  ωz = (Kslow / Kvco) · Gm / Cslow ≈ 1.4 × 3.2 µS / 10 pF ≈ 4.5·10^5 rad/s (72 kHz),
+
+with Kslow near 1.2 f per volt of vslow and Kvco near 0.8 f per volt of vctrl. The phase it costs at
+the loop's crossover (9.3 MHz) is atan(0.072 / 9.3), under half a degree, and the re-centering time
+constant Cslow · Kvco / (Gm · Kslow) is about 2 µs, far slower than the loop and far faster than any
+temperature ramp. Because Kslow and Kvco both scale with the ring current, the zero does not move
+with vslow.
+
+**Budget.** With the search voltage at p = 0.1 of the window, overlap o of at least 0.3 of the
+span and the count's error e = 1/(64 S) ≈ 0.06 for a span S of 25 %, the search leaves the lock
+point between 0.1 and 0.86 of the span. The count's error is one-sided: a band at or above the
+target always counts 64 or more, and only a band up to 1/64 below it can count either way. The
+lock point therefore starts up to 0.4 S, about 10 % of the frequency, from mid-window. The residual
+drift adds up to 11 %. The slow path's ±18 % covers the two together, and where it would not, vslow
+stops at its end and vctrl takes the rest, leaving room while the excess stays under half a span.
+
+The drift bench checks exactly this at every process corner, on the corner's resistor and
+capacitor spread. It calibrates at -40, 25 and 125 C and at 0.665 and 0.735 V, emulating the
+three-step search for 3.6, 4.2 and 4.8 GHz, with both outcomes wherever a band lies within 1/64
+below the target. Then, at every one of those temperatures and supplies, it finds the control
+voltage at which the integrator's own transfer (vslow against vctrl, from a DC run of the path) and
+the ring's frequency in the chosen band meet the target, and prints the least distance of that
+vctrl from 0.2 V and vdd - 0.2 V.
+
+.. list-table:: Drift bench (schematic, one run a corner)
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - tt
+     - ss
+     - ff
+   * - least distance of the lock point from the window's edges (mV)
+     - at least 0
+     - 124.8
+     - 124.9
+     - 124.7
+   * - frequency change over temperature at a fixed code and vctrl (%)
+     - design figure
+     - 5.6
+     - 11.0
+     - 6.4
+   * - worst case
+     - 
+     - 4.2 GHz in band 4, calibrated and run at 125 C and 0.665 V
+     - 3.6 GHz in band 4, calibrated and run at 125 C and 0.665 V
+     - 4.2 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
+   * - CPU seconds
+     - 
+     - 367
+     - 398
+     - 289
+
+The slow path never reaches its ends in these runs, so the least distance is half the window at
+0.665 V less the transconductor's balance offset. What the bench does not cover is written down
+here. It is nominal, without mismatch (the balance offset over seeds is the hand run above). It
+takes three temperatures, so the bowed residual between them is not sampled. It does not print
+where the lock point sits at the hand-over, before the slow path acts. A closed-loop temperature
+ramp belongs to the loop model.
+
+A search voltage that moves with temperature was considered and not used. The residual's sign
+differs between bands and corners (band 0 still speeds up when hot at ff, band 7 slows down at ss),
+so no single slope helps every case.
 
 Control
 -------

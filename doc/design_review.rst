@@ -116,3 +116,135 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - Report the worst bandwidth and phase margin over the Kvco found from 10 to 90 % of the window
        in every band that reaches the frequency.
      - Written into the Loop model section of the datasheet. Model bench (pending).
+   * - R15
+     - At a fixed band and vctrl the ring ran 36 % faster at 125 C than at -40 C with ideal tails
+       (66 % with the beta multiplier's), against a band span near 20 %, so a loop calibrated
+       cold lost its window after about 40 C of warming.
+     - serious
+     - Tail reference from a low-density PMOS Vsg over a resistor, and a slow re-centering path
+       with ±30 % of the ring current (datasheet, Drift while locked).
+     - Drift bench at every corner, row drift_window.
+   * - R16
+     - Each stage had its own tune converter, about 4.7 % σ apart in tail current, about 2.6 ps of
+       spacing error over 20 seeds before legs and buffers.
+     - serious
+     - One tune converter for the whole ring on a shared vtune line.
+     - Phases bench over 20 seeds at every corner.
+   * - R17
+     - The ring bench fed the tails from an ideal 10 µA leg while the core used the bias block.
+     - moderate
+     - Every bench that feeds the ring instantiates the oscillator parent with the bias block.
+     - Ring, drift, phases, noise and divider benches use the oscillator parent. The loop bench
+       prints the first free-running pass's offset from the ring bench's preset.
+   * - R18
+     - The ring bench's taps and the phase-loads run disagreed on the nominal spacing error at
+       4.8 GHz, because a buffer's inp and inn load the ring differently.
+     - moderate
+     - Two opposed copies of the phase buffer on every stage besides its two phase buffers, so
+       every ring node sees two inp and two inn pins.
+     - Phases bench, nominal figures, against the ring bench's taps.
+   * - R19
+     - The pump's 4-fin reference mirrors give tens of percent of up/down mismatch in one part.
+     - moderate
+     - Larger reference devices; the model takes pump mismatch from a seeded run.
+     - Not in this work: model bench (pending).
+   * - R20
+     - The divider was shown only to 5.3 GHz while the ring reaches well above it.
+     - moderate
+     - Divider bench from band 0's lowest frequency to 10 % above band 7's highest.
+     - Divider bench at every corner, row divider_count, with the fault divider_decode_swap.
+   * - R21
+     - vsearch floats while vc_hold is low, and switch leakage onto vctrl at 125 C is unmeasured.
+     - moderate
+     - Measure the leakage at 125 C as a model input.
+     - Not in this work: model bench (pending).
+   * - R22
+     - The loop bench took 31.5 to 42.7 CPU minutes a corner, and the whole CI run 127.
+     - moderate
+     - One free-running pass from a preset measured with the core's own bias, and every bench
+       prints its CPU seconds.
+     - CPU seconds printed by every bench in every CI run.
+
+Review of the drift design
+--------------------------
+
+The drift design (datasheet, Drift while locked) was reviewed from the specification and that
+section alone, with no simulation, before its blocks were finished. R23 to R32 are its findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R23
+     - The tail line copies a 10 µA reference about 90 times, so the reference's and the unit
+       diode's noise modulate every tail at once, an estimated 4 to 6 ps rms above a 9 MHz loop.
+     - serious
+     - The tail line is filtered after the summing diode (25 kΩ and 16 pF, near 400 kHz). The tune
+       converter's output does not pass through it.
+     - Noise bench at every corner, tail and bias share of the ring's phase noise. The jitter row
+       comes with the model (pending).
+   * - R24
+     - With plain mirrors under a degenerated pair, the integrator's load offset counts several
+       times over, 50 to 100 mV σ, so a 3σ part starts at a window edge.
+     - serious
+     - Every mirror of the integrator is degenerated like the pair, with a 32-fin pair and a
+       common tail.
+     - Hand DC run of the path over 20 seeds at tt: balance offset 9.4 mV σ, worst -33 mV. Not in
+       CI: the drift row is nominal.
+   * - R25
+     - The PMOS pairs referenced to vdd/2 may run out of tail headroom at -40 C and 0.665 V.
+     - moderate
+     - Pair inputs at low density. The integrator's outputs are mirrored, so vslow swings 0.06 to
+       0.6 V at every corner.
+     - Drift bench at the ss corner calibrates and runs at -40 C and 0.665 V, where a collapsed
+       pair would show as lost reach.
+   * - R26
+     - The budget took the count error as two-sided and the slow path's reach as covering the
+       search offset and the residual together, which the first tt run contradicted (vslow at its
+       end, 96 mV left).
+     - moderate
+     - Not taken for the count: a band at or above target always counts 64 or more, so the error is
+       one-sided. The reach was raised from ±25 % to ±30 % of the ring current and the text
+       corrected.
+     - Drift bench at every corner.
+   * - R27
+     - Overlap of 0.3 of the span is assumed at tt but needed wherever the part calibrates, and the
+       lock point at the hand-over is not checked.
+     - moderate
+     - Open. The ring bench prints the overlap at its three corners (27 % and more).
+     - Crossings run (pending). The drift bench does not print the hand-over position.
+   * - R28
+     - Loop gain might move with vslow, and the tune current might see the tail line's pole.
+     - moderate
+     - Not a fault as built: the tune converter's tail comes from the summed tail line, so Kvco
+       stays proportional to the ring current, and its output does not pass through the line.
+     - Model bench with the loop gain at both ends of vslow (pending).
+   * - R29
+     - Cslow would take microseconds to preset through a 400 kΩ divider, and the integrator would
+       push against the tie during the hold.
+     - moderate
+     - A 2 × 1.5 kΩ preset divider on only during the hold, and the integrator's tail off while
+       vc_hold is high.
+     - Hand run at ss, -40 C and 0.665 V from vslow at 0 V and at vdd: within 8 mV of mid-window
+       after 54 and 66 ns of the 107 ns hold, 2 mV at the end.
+   * - R30
+     - The drift bench is nominal, takes three temperatures and has no closed-loop ramp.
+     - moderate
+     - Written down as the bench's limits in the datasheet.
+     - Temperature ramp in the model (pending).
+   * - R31
+     - Re-centering takes about 10 µs, longer than the 2 µs lock limit.
+     - minor
+     - Not a fault: lock detection does not wait for re-centering. The loop bench presets vslow at
+       mid-window.
+     - Loop bench.
+   * - R32
+     - Figures in the first text disagreed (36 % against 66 %, a span of 20 or 25 %).
+     - minor
+     - Text corrected.
+     - Datasheet.

@@ -111,6 +111,38 @@ Johnson counter with a second loop
    A plain four-bit Johnson ring has a second, eight-state loop, found by enumerating its states.
    The third stage now takes q1·(q0 + q2), and every start state falls into the counting loop.
 
+Ring left its band when the die warmed
+   At a fixed band and vctrl the ring ran 66 % faster at 125 C than at -40 C with the beta
+   multiplier's tails, and 36 % faster with an ideal constant tail, while a band tunes over about
+   20 %. The PMOS load's Vsg falls with temperature at 0.7 V, so the swing shrinks, and the beta
+   multiplier's current rises as well. The tails now come from the Vsg of a low-density pmos_lvt
+   over a resistor, which falls as fast as the load speeds up, and a slow re-centering path takes
+   what remains. The section on drift in the datasheet has the figures.
+
+Tail reference held in start-up
+   The first start-up of the tail reference pulled its kick node up through a fully on PMOS, which
+   the sense device could not pull down, so the injector stayed on and the reference ran 15 %
+   high with a flat temperature curve. The kick node is now fed through 400 kΩ from the existing
+   start-up supply and sits at 10 mV once the reference runs.
+
+Integrator could not pull up when hot
+   The first re-centering integrator took vslow from the drain of its PMOS input pair. When hot the
+   pair's Vsg is small, so vslow could not rise above mid-window and the slow path could slow the
+   ring but not speed it up. The pair's currents are now mirrored to a separate output branch,
+   which swings from 0.06 V to 0.6 V at every corner.
+
+Integrator offset under mismatch
+   With plain mirrors under a degenerated pair, the load's threshold offset counted several times
+   more than the pair's, 50 to 100 mV σ by the review's estimate. Every mirror is now degenerated
+   like the pair, and a hand DC run over 20 seeds at tt gave a balance offset of 9.4 mV σ, worst
+   -33 mV.
+
+Drift bench too slow
+   The ring's operating point needed dynamic gmin stepping, about 3 s a point, and the first drift
+   bench took 11 CPU minutes a corner. Each temperature and supply now finds the operating point
+   once and later runs start from it as a nodeset (0.04 s), the search visits only the bands of its
+   three steps, and each point runs 1.2 ns.
+
 Search voltage away from its formula
    A resistor divider is a fixed share of vdd, so the search voltage is 8 mV below 0.2 + 0.1·(vdd -
    0.4) at ss_hot and 8 mV above at ff_cold (p of 0.07 and 0.12). This is open, and the band search
@@ -130,12 +162,10 @@ Cold start stopped on the reference net
    reference buffer's inner node was not enough. Only a 1 ps maximum step starts it, so the
    transistor runs use 1 ps below 0 C and 2 ps elsewhere.
 
-Ring bench and core disagree at ss_hot
-   The ring bench feeds the tails from an ideal 10 µA unit leg, but the core's bias gives 8.7 µA at
-   ss_hot. The core then runs about 7 % slower than the bench's curve at the same vctrl, so the
-   search picks a band whose lock point in the core is at 70 % of the window rather than near
-   10 %. This is open: the ring bench should take its bias from the bias block, and the band plan
-   be checked again.
+Ring bench and core disagreed at ss_hot
+   The ring bench fed the tails from an ideal 10 µA unit leg, but the core's bias gave 8.7 µA at
+   ss_hot, so the core ran about 7 % slower than the bench's curve at the same vctrl. Every bench
+   that feeds the ring now instantiates the oscillator parent with the bias block inside it.
 
 Whole-core run without its frequency step
    The whole transistor settling run at tt was meant to take the 0.25 % frequency step 200 ns after

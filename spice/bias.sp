@@ -1,5 +1,5 @@
 * Bias current reference with start-up and power-down
-.subckt bias vdd vss power_down vbn vbp
+.subckt bias vdd vss power_down vbn vbp vtail vtail_p
 
 * power-down complement
 Npdn_p power_down_n power_down vdd vdd pmos_rvt l=20n nfin=1
@@ -30,11 +30,32 @@ Nvbp_sink vbp ngate vss vss nmos_rvt l=40n nfin=13  $ 13 fins: 60 uA at the low 
 Nvbp_diode vbp vbp vdd vdd pmos_rvt l=40n nfin=12  $ 6 unit legs at 10 uA each
 Cvbp vbp vdd '1p*cscale'
 
+* tail reference
+* The ring's swing follows the load's pmos Vsg, which falls with temperature, so the tail
+* current is that Vsg over a resistor and the ring's frequency stays put.
+Rtail_ref vdd tail_gate '22k*rscale'
+Ntail_sense tail_drain tail_gate vdd vdd pmos_lvt l=40n nfin=44  $ low density: Vsg falls 40 % from -40 to 125 C
+Ntail_follow tail_mirror tail_drain tail_gate vdd pmos_slvt l=20n nfin=8
+Ntail_diode tail_mirror tail_mirror vss vss nmos_slvt l=40n nfin=8  $ slvt: leaves the follower Vds
+Ntail_sink tail_drain tail_mirror vss vss nmos_slvt l=40n nfin=8
+Ntail_copy vtail_p tail_mirror vss vss nmos_slvt l=40n nfin=8
+Ntail_pdiode vtail_p vtail_p vdd vdd pmos_lvt l=40n nfin=10  $ ten fins a reference: copies in tenths
+Ntail_out vtail vtail_p vdd vdd pmos_lvt l=40n nfin=7  $ 0.7 of the reference: the re-centering path adds 0 to 0.6
+Ntail_unit vtail vtail vss vss nmos_rvt l=40n nfin=2  $ one unit leg at 10 uA, as the tail legs
+
+* tail reference start-up
+Rtail_start start_supply tail_kick '400k*rscale'
+Ntail_start_sense tail_kick tail_mirror vss vss nmos_slvt l=20n nfin=4
+Ntail_start_inject tail_drain tail_kick vss vss nmos_rvt l=20n nfin=1
+
 * power-down clamps
 Npd_pgate pgate power_down_n vdd vdd pmos_rvt l=20n nfin=2
 Npd_ngate ngate power_down vss vss nmos_rvt l=20n nfin=2
 Npd_vbn vbn power_down vss vss nmos_rvt l=20n nfin=2
 Npd_vbp vbp power_down_n vdd vdd pmos_rvt l=20n nfin=2
+Npd_tail_gate tail_gate power_down_n vdd vdd pmos_rvt l=20n nfin=2
+Npd_tail_mirror tail_mirror power_down vss vss nmos_rvt l=20n nfin=2
+Npd_vtail vtail power_down vss vss nmos_rvt l=20n nfin=2
 
 * wire load
 Cw_power_down_n power_down_n vss '0.15f*wire'
@@ -44,4 +65,9 @@ Cw_degen degen vss '0.15f*wire'
 Cw_start_supply start_supply vss '0.15f*wire'
 Cw_kick kick vss '0.15f*wire'
 Cw_vbn_raw vbn_raw vss '0.15f*wire'
+Cw_tail_gate tail_gate vss '0.15f*wire'
+Cw_tail_drain tail_drain vss '0.15f*wire'
+Cw_tail_mirror tail_mirror vss '0.15f*wire'
+Cw_tail_kick tail_kick vss '0.15f*wire'
+Cvtail vtail vss '1p*cscale'
 .ends

@@ -2,8 +2,6 @@
 .subckt pll_core vdd vss ref_clk band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down
 + div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk
 
-* bias
-Xbias vdd vss power_down vbn vbp bias
 
 * detector, pump and filter
 Xpfd vdd vss ref_clk div_clk up dn pfd
@@ -12,8 +10,9 @@ Xfollow vdd vss vctrl dummy vbn unity_gain_amp
 Xfilter vdd vss vctrl vsearch vc_hold loop_filter
 Xsearch vdd vss vc_hold vsearch search_voltage
 
-* oscillator
-Xring vdd vss vctrl band0 band1 band2 vbn ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 ring
+* oscillator and bias
+Xvco vdd vss vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
 
 * phase buffers
 Xphase0 vdd vss ring0 ring4 phase0 phase_buffer
@@ -25,12 +24,17 @@ Xphase5 vdd vss ring5 ring1 phase5 phase_buffer
 Xphase6 vdd vss ring6 ring2 phase6 phase_buffer
 Xphase7 vdd vss ring7 ring3 phase7 phase_buffer
 
-* One extra buffer input on every stage keeps the eight ring nodes equally loaded:
-* the divider's copy on stage 0, the transmit buffer on stage 2, dummies on 1 and 3.
+* Every stage carries two opposed copies besides its phase buffers, so each ring node sees
+* two inp and two inn pins. A buffer's inp and inn load the ring differently, and one copy a
+* stage skewed the true and complement edges.
 Xdivbuf vdd vss ring0 ring4 divider_in phase_buffer
-Xtx vdd vss ring2 ring6 tx_clk tx_buffer
+Xdummy4 vdd vss ring4 ring0 dummy4 phase_buffer
 Xdummy1 vdd vss ring1 ring5 dummy1 phase_buffer
+Xdummy5 vdd vss ring5 ring1 dummy5 phase_buffer
+Xtx vdd vss ring2 ring6 tx_clk tx_buffer
+Xdummy6 vdd vss ring6 ring2 dummy6 phase_buffer
 Xdummy3 vdd vss ring3 ring7 dummy3 phase_buffer
+Xdummy7 vdd vss ring7 ring3 dummy7 phase_buffer
 
 * divider
 Xdiv2 vdd vss divider_in half div2_tspc
@@ -39,6 +43,10 @@ Xcount vdd vss half ratio0 ratio1 div_clk counter678
 * dummy outputs see a receiver's gate and line
 Cdummy1 dummy1 vss '1f*wire + 0.6f'
 Cdummy3 dummy3 vss '1f*wire + 0.6f'
+Cdummy4 dummy4 vss '1f*wire + 0.6f'
+Cdummy5 dummy5 vss '1f*wire + 0.6f'
+Cdummy6 dummy6 vss '1f*wire + 0.6f'
+Cdummy7 dummy7 vss '1f*wire + 0.6f'
 
 * phase lines
 Cphase0 phase0 vss '1f*wire'
@@ -58,6 +66,7 @@ Cdn dn vss '0.15f*wire'
 Cvctrl vctrl vss '0.15f*wire'
 Cdummy dummy vss '0.15f*wire'
 Cvsearch vsearch vss '0.15f*wire'
+Cvslow vslow vss '0.15f*wire'
 Cring0 ring0 vss '0.15f*wire'
 Cring1 ring1 vss '0.15f*wire'
 Cring2 ring2 vss '0.15f*wire'

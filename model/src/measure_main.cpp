@@ -1,10 +1,12 @@
 // tisane-measure: measurements on ngspice wrdata files
 #include "measure.hpp"
+#include "phase_noise.hpp"
 #include "waveform.hpp"
 
 #include <cerrno>
 #include <cmath>
 #include <cstdlib>
+#include <fstream>
 #include <iomanip>
 #include <iostream>
 #include <map>
@@ -20,7 +22,11 @@ const char* const usage_text =
     "  tisane-measure frequency FILE SIGNAL --level V [--from S] [--to S]\n"
     "  tisane-measure phase FILE REF DIV --level V [--from S] [--to S] [--list]\n"
     "  tisane-measure spur FILE SIGNAL --fref HZ --kvco HZ_PER_V [--from S] [--to S]\n"
-    "  tisane-measure power FILE CURRENT --vdd V [--from S] [--to S]\n";
+    "  tisane-measure power FILE CURRENT --vdd V [--from S] [--to S]\n"
+    "  tisane-measure isf KICKED PLAIN NODE SINGLE [TAP...] --first S --spacing S --count N --duration S\n"
+    "                     --charge C [--alternate] --table OUT\n"
+    "  tisane-measure cycle FILE REF SIGNAL... --level V --points N [--from S] [--to S]\n"
+    "  tisane-measure phase-noise ISF TAIL POINT... --qmax C --tail-gain HZ_PER_A --table OUT\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -31,7 +37,9 @@ struct Arguments {
     std::string command;
     std::vector<std::string> positional;
     std::map<std::string, double> options;
+    std::map<std::string, std::string> paths;
     bool list = false;
+    bool alternate = false;
 
     double required(const std::string& name) const
     {
@@ -39,6 +47,22 @@ struct Arguments {
         if (found == options.end())
             throw UsageError(command + " needs --" + name);
         return found->second;
+    }
+
+    std::string path(const std::string& name) const
+    {
+        auto found = paths.find(name);
+        if (found == paths.end())
+            throw UsageError(command + " needs --" + name);
+        return found->second;
+    }
+
+    std::size_t whole(const std::string& name) const
+    {
+        double value = required(name);
+        if (!(value >= 1.0) || value != std::floor(value))
+            throw UsageError("--" + name + " needs a whole number, got " + std::to_string(value));
+        return static_cast<std::size_t>(value);
     }
 
     tisane::Window window() const
@@ -66,16 +90,23 @@ double parse_value(const std::string& option, const std::string& word)
 
 Arguments parse(int argc, char** argv)
 {
-    static const std::set<std::string> valued = {"level", "from", "to", "fref", "kvco", "vdd"};
+    static const std::set<std::string> valued = {"level", "from", "to", "fref", "kvco", "vdd", "first", "spacing",
+                                                 "count", "duration", "charge", "points", "qmax", "tail-gain"};
+    static const std::set<std::string> path_valued = {"table"};
     static const std::map<std::string, std::set<std::string>> allowed = {
         {"edges", {"level", "from", "to"}},
         {"frequency", {"level", "from", "to"}},
         {"phase", {"level", "from", "to", "list"}},
         {"spur", {"fref", "kvco", "from", "to"}},
         {"power", {"vdd", "from", "to"}},
+        {"isf", {"first", "spacing", "count", "duration", "charge", "alternate", "table"}},
+        {"cycle", {"level", "points", "from", "to"}},
+        {"phase-noise", {"qmax", "tail-gain", "table"}},
     };
-    static const std::map<std::string, std::size_t> positional_count = {
-        {"edges", 2}, {"frequency", 2}, {"phase", 3}, {"spur", 2}, {"power", 2}};
+    // fewest and most names
+    static const std::map<std::string, std::pair<std::size_t, std::size_t>> positional_count = {
+        {"edges", {2, 2}}, {"frequency", {2, 2}}, {"phase", {3, 3}}, {"spur", {2, 2}}, {"power", {2, 2}},
+        {"isf", {4, 64}},  {"cycle", {3, 64}},    {"phase-noise", {10, 256}}};
 
     if (argc < 2)
         throw UsageError("no command");
@@ -98,14 +129,25 @@ Arguments parse(int argc, char** argv)
             arguments.list = true;
             continue;
         }
-        if (!valued.count(name) || i + 1 >= argc)
+        if (name == "alternate") {
+            arguments.alternate = true;
+            continue;
+        }
+        if ((!valued.count(name) && !path_valued.count(name)) || i + 1 >= argc)
             throw UsageError(word + " needs a value");
-        arguments.options[name] = parse_value(name, argv[++i]);
+        if (path_valued.count(name))
+            arguments.paths[name] = argv[++i];
+        else
+            arguments.options[name] = parse_value(name, argv[++i]);
     }
 
-    if (arguments.positional.size() != positional_count.at(arguments.command))
-        throw UsageError(arguments.command + " takes " + std::to_string(positional_count.at(arguments.command))
-                         + " names, got " + std::to_string(arguments.positional.size()));
+    auto [fewest, most] = positional_count.at(arguments.command);
+    std::size_t given = arguments.positional.size();
+    if (given < fewest || given > most) {
+        std::string wanted = fewest == most ? std::to_string(fewest)
+                                            : std::to_string(fewest) + " to " + std::to_string(most);
+        throw UsageError(arguments.command + " takes " + wanted + " names, got " + std::to_string(given));
+    }
     return arguments;
 }
 
@@ -182,12 +224,94 @@ void power(const Arguments& arguments)
     print("power_mw", result.power * 1e3);
 }
 
+void isf(const Arguments& arguments)
+{
+    auto kicked = tisane::read_wrdata(arguments.positional[0]);
+    auto plain = tisane::read_wrdata(arguments.positional[1]);
+    const auto& node = arguments.positional[2];
+    tisane::KickRuns runs{kicked.trace(node), plain.trace(node), plain.trace(arguments.positional[3]), {}, {}};
+    for (std::size_t k = 4; k < arguments.positional.size(); ++k) {
+        runs.taps_kicked.push_back(kicked.trace(arguments.positional[k]));
+        runs.taps_plain.push_back(plain.trace(arguments.positional[k]));
+    }
+    tisane::KickPlan plan{arguments.required("first"), arguments.required("spacing"), arguments.whole("count"),
+                          arguments.required("duration"), arguments.required("charge"), arguments.alternate};
+    auto result = tisane::measure_isf(runs, plan);
+    tisane::write_isf_table(arguments.path("table"), tisane::isf_points(result));
+
+    for (std::size_t k = 0; k < result.kicks.size(); ++k) {
+        const auto& kick = result.kicks[k];
+        std::cout << "kick " << k + 1 << ' ' << kick.time * 1e9 << ' ' << kick.phase << ' ' << kick.shift * 1e12 << ' '
+                  << kick.gamma << ' ' << kick.capacitance * 1e15 << '\n';
+    }
+    print("period_ps", result.period * 1e12);
+    print("frequency_ghz", 1e-9 / result.period);
+    print("c_node_ff", result.capacitance * 1e15);
+    print("swing_v", result.swing);
+    print("qmax_fc", result.qmax * 1e15);
+    print("kick_share_pct", 100.0 * plan.charge / result.qmax);
+    print("gamma_rms", result.gamma_rms);
+    print("gamma_dc", result.gamma_dc);
+}
+
+void cycle(const Arguments& arguments)
+{
+    auto table = tisane::read_wrdata(arguments.positional[0]);
+    auto ref = table.trace(arguments.positional[1]);
+    std::vector<tisane::Trace> signals;
+    for (std::size_t k = 2; k < arguments.positional.size(); ++k)
+        signals.push_back(table.trace(arguments.positional[k]));
+    auto result = tisane::sample_cycle(ref, signals, arguments.required("level"), arguments.whole("points"),
+                                       arguments.window());
+
+    for (std::size_t i = 0; i < result.points.size(); ++i) {
+        std::cout << "point " << i << ' ' << result.points[i].phase;
+        for (double value : result.points[i].values)
+            std::cout << ' ' << value;
+        std::cout << '\n';
+    }
+    std::cout << "mean";
+    for (double value : result.means)
+        std::cout << ' ' << value;
+    std::cout << '\n';
+    print("period_ps", result.period * 1e12);
+}
+
+void phase_noise(const Arguments& arguments)
+{
+    auto isf = tisane::read_isf_table(arguments.positional[0]);
+    auto tail = tisane::read_wrdata(arguments.positional[1]);
+    std::vector<tisane::Table> points;
+    for (std::size_t k = 2; k < arguments.positional.size(); ++k)
+        points.push_back(tisane::read_wrdata(arguments.positional[k]));
+    auto spectrum = tisane::phase_noise(isf, arguments.required("qmax"), points, tail, arguments.required("tail-gain"));
+
+    std::string path = arguments.path("table");
+    std::ofstream file(path);
+    file << "offset_hz,total_dbc,thermal_dbc,flicker_dbc,tail_dbc,bias_dbc\n" << std::setprecision(6);
+    for (const auto& row : spectrum)
+        file << row.offset << ',' << tisane::dbc(row.total()) << ',' << tisane::dbc(row.thermal) << ','
+             << tisane::dbc(row.flicker) << ',' << tisane::dbc(row.tail) << ',' << tisane::dbc(row.bias) << '\n';
+    if (!file)
+        throw tisane::MeasureError(path + ": cannot write file");
+
+    print("pn_100k_dbc", tisane::dbc(tisane::phase_noise_at(spectrum, 1e5).total()));
+    print("pn_1m_dbc", tisane::dbc(tisane::phase_noise_at(spectrum, 1e6).total()));
+    print("pn_10m_dbc", tisane::dbc(tisane::phase_noise_at(spectrum, 1e7).total()));
+    auto split = tisane::phase_noise_at(spectrum, 1e6);
+    print("pn_1m_thermal_dbc", tisane::dbc(split.thermal));
+    print("pn_1m_flicker_dbc", tisane::dbc(split.flicker));
+    print("pn_1m_tail_dbc", tisane::dbc(split.tail));
+    print("pn_1m_bias_dbc", tisane::dbc(split.bias));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
-        {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"spur", spur}, {"power", power}};
+        {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"spur", spur}, {"power", power},
+        {"isf", isf},     {"cycle", cycle},         {"phase-noise", phase_noise}};
 
     std::cout << std::setprecision(7);
     try {

@@ -1,7 +1,8 @@
 * Behavioural oscillator and dividers: a phase integrator with the ring's tuning curve
-* The loop bench writes the curve into .param lines fit_v0..fit_v4 and fit_f0..fit_f4 (GHz).
+* The loop bench writes the seven measured points into .param lines fit_v0..fit_v6 and fit_f0..fit_f6 (GHz).
 .subckt vco_div vdd vss vctrl div params: ratio=16
-Bfreq freq vss V = pwl(v(vctrl), fit_v0, fit_f0, fit_v1, fit_f1, fit_v2, fit_f2, fit_v3, fit_f3, fit_v4, fit_f4)
+Bfreq freq vss V = pwl(v(vctrl), fit_v0, fit_f0, fit_v1, fit_f1, fit_v2, fit_f2, fit_v3, fit_f3,
++ fit_v4, fit_f4, fit_v5, fit_f5, fit_v6, fit_f6)
 Rfreq freq vss 1meg
 
 * Phase in divided cycles: v(freq) GHz over ratio, as amperes into 1 nF

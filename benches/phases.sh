@@ -1,0 +1,404 @@
+#!/usr/bin/env bash
+# Phase spacing and duty cycle at 4.8 GHz over the mismatch seeds
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
+source "$ROOT/benches/lib/common.sh"
+
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
+measure=$ROOT/build/bin/tisane-measure
+[ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
+prepare_folder "$dir"
+dir=$(cd "$dir" && pwd)
+target_ghz=4.8
+step=3p
+
+# corner values
+param() {
+  sed -n -E "s/^\.param +$1 *= *([0-9.eE+-]+).*/\1/p" "$header" | head -1
+}
+vdd=$(param vdd)
+vt_sigma=$(param vt_sigma)
+runs=$(param mismatch_runs)
+[ -n "$vdd" ] && [ -n "$vt_sigma" ] && [ -n "$runs" ] || die "$header lacks vdd, vt_sigma or mismatch_runs"
+half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# Seeds: run k of 1 to mismatch_runs draws with seed k + 1000 * SIGNOFF_SEED (0 by hand). Each
+# device's delvtrand is a Gaussian of vt_sigma over the root of its fin count, from a generator
+# seeded with the run's seed and the device's path. PHASES_MISMATCH, a pattern on the device
+# path, keeps the other devices nominal, for finding which devices matter.
+seed_base=${SIGNOFF_SEED:-0}
+[[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
+only=${PHASES_MISMATCH:-.}
+
+# blocks the netlist leaves out
+extra=""
+includes=()
+for block in ring vco tx_buffer phase_buffer div2_tspc; do
+  if ! grep -qiE "^\.subckt +$block " "$netlist"; then
+    extra+=".include $ROOT/spice/$block.sp"$'\n'
+    includes+=("$ROOT/spice/$block.sp")
+  fi
+done
+bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
+
+# band and control voltage for 4.8 GHz
+# The ring bench measures bands 3 and 7 at the window's ends, the other bands are interpolated
+# in the band code, and the band whose 4.8 GHz point lies nearest mid-window is taken, because
+# the re-centering path holds vctrl there in a long lock.
+SIGNOFF_DIR=$dir/ring RING_BANDS="3 7" RING_POINTS=2 bash "$ROOT/benches/ring.sh" > "$dir/ring.log" 2>&1 \
+  || die "ring bench failed on bands 3 and 7 (see $dir/ring.log)"
+read -r band vctrl_start slope < <(python3 - "$dir/ring/tuning.csv" "$target_ghz" <<'PY'
+import csv
+import sys
+
+path, target = sys.argv[1], float(sys.argv[2])
+curves = {}
+for row in csv.DictReader(open(path)):
+    curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+if sorted(curves) != [3, 7] or any(len(points) != 2 for points in curves.values()):
+    sys.exit(f"phases.sh: {path} does not hold bands 3 and 7 at two points")
+low, high = sorted(curves[3]), sorted(curves[7])
+v_low, v_high = low[0][0], low[1][0]
+middle = (v_low + v_high) / 2
+best = None
+for band in range(8):
+    share = (band - 3) / 4
+    f_low = low[0][1] + share * (high[0][1] - low[0][1])
+    f_high = low[1][1] + share * (high[1][1] - low[1][1])
+    slope = (f_high - f_low) / (v_high - v_low)
+    v = v_low + (target - f_low) / slope
+    if v_low <= v <= v_high and (best is None or abs(v - middle) < abs(best[1] - middle)):
+        best = (band, v, slope)
+if best is None:
+    sys.exit(f"phases.sh: no band reaches {target} GHz inside the window")
+print(best[0], f"{best[1]:.4f}", f"{best[2]:.4f}")
+PY
+) || die "no band and control voltage found for $target_ghz GHz"
+
+# deck NAME LOADS KICK VCTRL START_LINE RUNS_FILE
+deck() {
+  sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@KIT@|$dir/kit.sp|" \
+      -e "s|@BAND@|$band|" -e "s|@LOADS@|$2|" -e "s|@KICK@|$3|" -e "s|@VCTRL@|$4|" \
+      -e "s|@START@|$5|" "$ROOT/benches/phases_tb.sp" \
+    | awk -v extra="$extra" -v runs="$6" '
+        $0 == "@EXTRA@" { printf "%s", extra; next }
+        $0 == "@RUNS@" { while ((getline line < runs) > 0) print line; next }
+        { print }' > "$dir/$1.sp"
+}
+
+# initial_state WRDATA_FILE IC_FILE
+# Every node but the driven ones takes its value from the last row, and the run's own operating
+# point then holds them there, so a new run carries on from the old one's waveforms.
+initial_state() {
+  python3 - "$1" "$2" <<'PY'
+import sys
+
+source, target = sys.argv[1:3]
+lines = open(source).read().split("\n")
+rows = [line.split() for line in lines if line.strip()]
+if len(rows) < 2:
+    sys.exit(f"phases.sh: no waveform in {source}")
+names, values = rows[0], rows[-1]
+if len(names) != len(values):
+    sys.exit(f"phases.sh: last row of {source} does not match its names")
+driven = {"time", "vdd", "vdd_load", "vctrl", "vctrl_src", "band0_src", "band1_src", "band2_src"}
+with open(target, "w") as out:
+    for name, value in zip(names, values):
+        if "#" not in name and name not in driven:
+            out.write(f".ic v({name})={value}\n")
+PY
+}
+
+# oscillator operating point
+cat > "$dir/operating_point.control" <<END
+op
+print all > $dir/operating_point.txt
+END
+deck operating_point 0 0 "$vctrl_start" "* from zero" "$dir/operating_point.control"
+run_ngspice "$dir/operating_point.sp" "$dir/operating_point.log"
+awk '$2 == "=" && $1 !~ /#|_src$/ && $1 != "vdd" && $1 != "vdd_load" { printf ".ic v(%s)=%s\n", $1, $3 }' \
+  "$dir/operating_point.txt" > "$dir/operating_point.ic"
+[ -s "$dir/operating_point.ic" ] || die "no operating point in $dir/operating_point.txt"
+
+# start-up at the first control voltage
+# The loads start from zero (uic) on the oscillator's operating point, and a current kick on
+# stage 0 starts the ring.
+cat > "$dir/start.control" <<END
+tran $step 1.6n 0.7n $step uic
+let rise0 = v(phase0)
+wrdata $dir/start_wave.txt rise0
+wrdata $dir/start_state.txt all
+rusage
+END
+deck start 1 0.4m "$vctrl_start" ".include $dir/operating_point.ic" "$dir/start.control"
+run_ngspice "$dir/start.sp" "$dir/start.log"
+f_start=$("$measure" frequency "$dir/start_wave.txt" rise0 --level "$half" --from 0.8e-9 --to 1.6e-9 | value frequency_ghz) \
+  || die "phase 0 does not toggle in the start-up run (see $dir/start_wave.txt)"
+
+# one secant step to 4.8 GHz
+vctrl=$(awk -v v="$vctrl_start" -v f="$f_start" -v slope="$slope" -v target="$target_ghz" \
+  'BEGIN { printf "%.4f", v + (target - f) / slope }')
+awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { exit !(v >= 0.2 && v <= vdd - 0.2) }' \
+  || die "band $band needs vctrl = $vctrl V for $target_ghz GHz, outside the window"
+
+# settling at the chosen control voltage
+initial_state "$dir/start_state.txt" "$dir/start.ic"
+cat > "$dir/settle.control" <<END
+tran $step 2n 1.9n $step
+wrdata $dir/settle_state.txt all
+rusage
+END
+deck settle 1 0 "$vctrl" ".include $dir/start.ic" "$dir/settle.control"
+run_ngspice "$dir/settle.sp" "$dir/settle.log"
+initial_state "$dir/settle_state.txt" "$dir/settle.ic"
+
+# mismatch draws
+# Run 0 is nominal. Every IP block's transistor gets its own delvtrand through alter, by its
+# flattened name. The kit's receiver cells stay nominal.
+python3 - "$dir/start.sp" "$dir/kit.sp" "$netlist" "${includes[@]}" > "$dir/devices.txt" <<'PY'
+import sys
+
+deck, kit, *sources = sys.argv[1:]
+
+def logical_lines(path):
+    joined = []
+    for raw in open(path):
+        line = raw.split(" $ ")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        else:
+            joined.append(line)
+    return [line.lower().split() for line in joined]
+
+def read_blocks(paths):
+    blocks, top, current = {}, [], None
+    for path in paths:
+        for words in logical_lines(path):
+            if words[0] == ".subckt":
+                current = blocks.setdefault(words[1], [])
+            elif words[0] == ".ends":
+                current = None
+            else:
+                (top if current is None else current).append(words)
+    return blocks, top
+
+blocks, _ = read_blocks(sources)
+kit_blocks, _ = read_blocks([kit])
+_, top = read_blocks([deck])
+
+def cell(words):
+    return [word for word in words if "=" not in word][-1]
+
+def walk(lines, path):
+    for words in lines:
+        name = words[0]
+        if name.startswith("n"):
+            fins = [word.split("=")[1] for word in words if word.startswith("nfin=")]
+            if len(fins) != 1:
+                sys.exit(f"phases.sh: {'.'.join(path + [name])} has no single nfin")
+            print("n." + ".".join(path + [name]), int(fins[0]))
+        elif name.startswith("x"):
+            target = cell(words)
+            if target in blocks:
+                walk(blocks[target], path + [name])
+            elif target not in kit_blocks:
+                sys.exit(f"phases.sh: {name} is an instance of unknown cell {target}")
+
+walk(top, [])
+PY
+[ -s "$dir/devices.txt" ] || die "no transistors found for the mismatch runs"
+python3 - "$dir/devices.txt" "$vt_sigma" "$runs" "$seed_base" "$only" > "$dir/draws.csv" <<'PY'
+import math
+import random
+import re
+import sys
+
+devices_path, sigma, runs, seed_base, only = sys.argv[1:6]
+sigma, runs, seed_base = float(sigma), int(runs), int(seed_base)
+devices = [line.split() for line in open(devices_path)]
+print("run,seed,device,nfin,delvtrand_v")
+for run in range(1, runs + 1):
+    seed = run + 1000 * seed_base
+    for path, fins in devices:
+        value = 0.0
+        if re.search(only, path):
+            value = random.Random(f"{seed}:{path}").gauss(0.0, sigma / math.sqrt(int(fins)))
+        print(f"{run},{seed},{path},{fins},{value:.6e}")
+PY
+
+# alters RUN: the run's delvtrand lines, none for the nominal run
+alters() {
+  awk -F, -v run="$1" '$1 == run { print "alter " $3 " delvtrand=" $5 }' "$dir/draws.csv"
+}
+
+# control voltage of each run
+# Mismatch in the bias and tune path moves the frequency by several percent, and the loop
+# would take that out, so each run is brought back to 4.8 GHz with one secant step. The
+# slope comes from a nominal run 20 mV away, because the tuning curve bends.
+nudge=$(awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { printf "%.4f", (v + 0.02 <= vdd - 0.2) ? v + 0.02 : v - 0.02 }')
+{
+  for run in $(seq 0 "$runs"); do
+    alters "$run"
+    echo "tran $step 0.9n 0.2n $step"
+    echo "let rise0 = v(phase0)"
+    echo "wrdata $dir/tune$run.txt rise0"
+    if (( run == 0 )); then
+      echo "alter vctrl dc=$nudge"
+      echo "tran $step 0.9n 0.2n $step"
+      echo "let rise0 = v(phase0)"
+      echo "wrdata $dir/tune_slope.txt rise0"
+      echo "alter vctrl dc=$vctrl"
+    fi
+  done
+  echo "rusage"
+} > "$dir/tune.control"
+deck tune 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/tune.control"
+run_ngspice "$dir/tune.sp" "$dir/tune.log"
+f_nominal=$("$measure" frequency "$dir/tune0.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
+  || die "phase 0 does not toggle in the nominal run (see $dir/tune0.txt)"
+f_nudge=$("$measure" frequency "$dir/tune_slope.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
+  || die "phase 0 does not toggle in the slope run (see $dir/tune_slope.txt)"
+slope=$(awk -v v0="$vctrl" -v f0="$f_nominal" -v v1="$nudge" -v f1="$f_nudge" 'BEGIN { printf "%.4f", (f1 - f0) / (v1 - v0) }')
+awk -v slope="$slope" 'BEGIN { exit !(slope > 0) }' || die "the tuning slope near $vctrl V is not positive ($slope GHz/V)"
+: > "$dir/vctrl.txt"
+for run in $(seq 0 "$runs"); do
+  f=$("$measure" frequency "$dir/tune$run.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
+    || die "phase 0 does not toggle in run $run (see $dir/tune$run.txt)"
+  awk -v run="$run" -v v="$vctrl" -v f="$f" -v slope="$slope" -v target="$target_ghz" -v vdd="$vdd" 'BEGIN {
+    tuned = v + (target - f) / slope
+    if (tuned < 0.2 || tuned > vdd - 0.2) exit 1
+    printf "%d %.5f %.5f\n", run, f, tuned }' >> "$dir/vctrl.txt" \
+    || die "run $run runs at $f GHz and cannot be brought to $target_ghz GHz inside the window"
+done
+
+# judged runs
+signals="rise0 rise1 rise2 rise3 rise4 rise5 rise6 rise7 tx_rise fall0 fall1 fall2 fall3 fall4 fall5 fall6 fall7 tx_fall"
+{
+  while read -r run f tuned; do
+    alters "$run"
+    echo "alter vctrl dc=$tuned"
+    echo "tran $step 2.1n 1.2n $step"
+    for k in 0 1 2 3 4 5 6 7; do
+      echo "let rise$k = v(phase$k)"
+      echo "let fall$k = -v(phase$k)"
+    done
+    echo "let tx_rise = v(tx_clk)"
+    echo "let tx_fall = -v(tx_clk)"
+    echo "wrdata $dir/run$run.txt $signals"
+  done < "$dir/vctrl.txt"
+  echo "rusage"
+} > "$dir/mismatch.control"
+deck mismatch 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/mismatch.control"
+run_ngspice "$dir/mismatch.sp" "$dir/mismatch.log"
+
+# edges at the receiver inputs
+for run in $(seq 0 "$runs"); do
+  for signal in $signals; do
+    level=$half
+    [[ $signal == *fall* ]] && level=-$half
+    "$measure" edges "$dir/run$run.txt" "$signal" --level "$level" --from 1.2e-9 --to 2.1e-9 \
+      > "$dir/run${run}_$signal.edges" || die "no $signal edges in run $run (see $dir/run$run.txt)"
+  done
+done
+
+# figures
+times > "$dir/times.txt"
+python3 - "$dir" "$runs" "$band" "$slope" "$dir/vctrl.txt" "$dir/times.txt" <<'PY'
+import math
+import sys
+
+folder, runs, band, slope, tuning_path, times_path = sys.argv[1:7]
+runs = int(runs)
+tuning = [line.split() for line in open(tuning_path)]
+
+def edges(run, signal):
+    path = f"{folder}/run{run}_{signal}.edges"
+    return [float(line.split()[2]) * 1e-9 for line in open(path) if line.startswith("edge ")]
+
+def nearest(times, aim):
+    return min(times, key=lambda t: abs(t - aim))
+
+def duty(rises, falls):
+    shares = []
+    for start, end in zip(rises, rises[1:]):
+        inside = [t for t in falls if start < t < end]
+        if len(inside) != 1:
+            sys.exit(f"phases.sh: {len(inside)} falling edges in one period")
+        shares.append((inside[0] - start) / (end - start))
+    if len(shares) < 3:
+        sys.exit(f"phases.sh: only {len(shares)} whole periods to judge the duty cycle")
+    return 100 * sum(shares) / len(shares)
+
+def judge(run):
+    rises = [edges(run, f"rise{k}") for k in range(8)]
+    falls = [edges(run, f"fall{k}") for k in range(8)]
+    errors = [[] for _ in range(8)]
+    for start, end in zip(rises[0], rises[0][1:]):
+        period = end - start
+        times = [start]
+        for k in range(1, 8):
+            aim = start + k * period / 8
+            if not rises[k] or abs(nearest(rises[k], aim) - aim) > period / 8:
+                sys.exit(f"phases.sh: phase {k} is not near its 45 degree place in run {run}")
+            times.append(nearest(rises[k], aim))
+        times.append(end)
+        for k in range(8):
+            errors[k].append(times[k + 1] - times[k] - period / 8)
+    if len(errors[0]) < 3:
+        sys.exit(f"phases.sh: only {len(errors[0])} whole periods in run {run}")
+    spacing = [1e12 * sum(e) / len(e) for e in errors]
+    duties = [duty(rises[k], falls[k]) for k in range(8)]
+    duties.append(duty(edges(run, "tx_rise"), edges(run, "tx_fall")))
+    period = (rises[0][-1] - rises[0][0]) / (len(rises[0]) - 1)
+    return spacing, duties, 1e-9 / period
+
+results = [judge(run) for run in range(runs + 1)]
+with open(f"{folder}/runs.csv", "w") as out:
+    out.write("run,f_ghz," + ",".join(f"spacing{k}_ps" for k in range(8)) + ","
+              + ",".join(f"duty{k}_pct" for k in range(8)) + ",duty_tx_pct\n")
+    for run, (spacing, duties, frequency) in enumerate(results):
+        out.write(f"{run},{frequency:.5f}," + ",".join(f"{s:.4f}" for s in spacing) + ","
+                  + ",".join(f"{d:.4f}" for d in duties) + "\n")
+
+def show(name, value):
+    print(f"{name} = {value:.4g}")
+
+worst_run = max(range(runs + 1), key=lambda run: max(abs(s) for s in results[run][0]))
+show("spacing_error_ps", max(abs(s) for s in results[worst_run][0]))
+show("duty_min_pct", min(min(duties) for _, duties, _ in results))
+show("duty_max_pct", max(max(duties) for _, duties, _ in results))
+spacing, duties, frequency = results[0]
+show("spacing_error_nominal_ps", max(abs(s) for s in spacing))
+show("duty_min_nominal_pct", min(duties))
+show("duty_max_nominal_pct", max(duties))
+seeds = results[1:]
+if seeds:
+    shifts = [s - s0 for other, _, _ in seeds for s, s0 in zip(other, spacing)]
+    show("spacing_error_sigma_ps", math.sqrt(sum(x * x for x in shifts) / len(shifts)))
+    shifts = [d - d0 for _, other, _ in seeds for d, d0 in zip(other, duties)]
+    show("duty_sigma_pct", math.sqrt(sum(x * x for x in shifts) / len(shifts)))
+show("spacing_error_worst_run", worst_run)
+show("band", int(band))
+show("vctrl_v", float(tuning[0][2]))
+show("vctrl_min_v", min(float(row[2]) for row in tuning))
+show("vctrl_max_v", max(float(row[2]) for row in tuning))
+show("kvco_ghz_per_v", float(slope))
+show("f_ghz", frequency)
+show("f_min_ghz", min(f for _, _, f in results))
+show("f_max_ghz", max(f for _, _, f in results))
+show("f_untuned_min_ghz", min(float(row[1]) for row in tuning))
+show("f_untuned_max_ghz", max(float(row[1]) for row in tuning))
+show("runs", runs + 1)
+
+def seconds(word):
+    minutes, rest = word.rstrip("s").split("m")
+    return 60 * float(minutes) + float(rest)
+
+children = open(times_path).read().split("\n")[1].split()
+show("cpu_s", seconds(children[0]) + seconds(children[1]))
+PY

@@ -1,0 +1,134 @@
+* Phase spacing and duty cycle at 4.8 GHz (filled in by benches/phases.sh)
+.include @HEADER@
+.include @NETLIST@
+@EXTRA@
+.include @KIT@
+.param band_code=@BAND@
+.param vctrl_dc=@VCTRL@
+.param loads=@LOADS@
+.param kick=@KICK@
+
+* supplies
+Vcore vdd 0 'vdd'
+Vload vdd_load 0 'vdd'
+
+* held as in the band search: re-centering path at mid-window
+Rpower_down power_down 0 1k
+Rvc_hold vdd vc_hold 1k
+
+* control voltage through the loop filter's series resistor and shunt capacitor
+Vctrl vctrl_src 0 'vctrl_dc'
+Rctrl vctrl_src vctrl '4.8k*rscale'
+Cfilter vctrl 0 '0.7p*cscale'
+Cvctrl vctrl 0 '0.15f*wire'
+
+* band code through logic output impedance
+Vband0 band0_src 0 'vdd*(band_code-2*floor(band_code/2))'
+Vband1 band1_src 0 'vdd*(floor(band_code/2)-2*floor(band_code/4))'
+Vband2 band2_src 0 'vdd*floor(band_code/4)'
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
+Rband2 band2_src band2 1k
+
+Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
+
+* The oscillator's operating point is found without its loads, which are AC coupled and
+* leave it unchanged, because the whole deck's does not converge from zero.
+.if (loads == 1)
+
+* phase buffers
+Xphase0 vdd 0 ring0 ring4 phase0 phase_buffer
+Xphase1 vdd 0 ring1 ring5 phase1 phase_buffer
+Xphase2 vdd 0 ring2 ring6 phase2 phase_buffer
+Xphase3 vdd 0 ring3 ring7 phase3 phase_buffer
+Xphase4 vdd 0 ring4 ring0 phase4 phase_buffer
+Xphase5 vdd 0 ring5 ring1 phase5 phase_buffer
+Xphase6 vdd 0 ring6 ring2 phase6 phase_buffer
+Xphase7 vdd 0 ring7 ring3 phase7 phase_buffer
+
+* divider and transmit copies with their opposites, dummy pairs
+Xdivbuf vdd 0 ring0 ring4 divider_in phase_buffer
+Xdummy4 vdd 0 ring4 ring0 dummy4 phase_buffer
+Xdummy1 vdd 0 ring1 ring5 dummy1 phase_buffer
+Xdummy5 vdd 0 ring5 ring1 dummy5 phase_buffer
+Xtx vdd 0 ring2 ring6 tx_clk tx_buffer
+Xdummy6 vdd 0 ring6 ring2 dummy6 phase_buffer
+Xdummy3 vdd 0 ring3 ring7 dummy3 phase_buffer
+Xdummy7 vdd 0 ring7 ring3 dummy7 phase_buffer
+
+* divide-by-2 into the counter's clock inverter
+Xdiv2 vdd 0 divider_in half div2_tspc
+Xcounter_clock 0 vdd_load half counter_clock INVx2_ASAP7_75t_R
+
+* dummy outputs see a receiver's gate and line
+Cdummy1 dummy1 0 '1f*wire + 0.6f'
+Cdummy3 dummy3 0 '1f*wire + 0.6f'
+Cdummy4 dummy4 0 '1f*wire + 0.6f'
+Cdummy5 dummy5 0 '1f*wire + 0.6f'
+Cdummy6 dummy6 0 '1f*wire + 0.6f'
+Cdummy7 dummy7 0 '1f*wire + 0.6f'
+
+* phase lines and receivers
+Cline0 phase0 0 '1f*wire'
+Cline1 phase1 0 '1f*wire'
+Cline2 phase2 0 '1f*wire'
+Cline3 phase3 0 '1f*wire'
+Cline4 phase4 0 '1f*wire'
+Cline5 phase5 0 '1f*wire'
+Cline6 phase6 0 '1f*wire'
+Cline7 phase7 0 '1f*wire'
+Xreceiver0 0 vdd_load phase0 received0 INVx2_ASAP7_75t_R
+Xreceiver1 0 vdd_load phase1 received1 INVx2_ASAP7_75t_R
+Xreceiver2 0 vdd_load phase2 received2 INVx2_ASAP7_75t_R
+Xreceiver3 0 vdd_load phase3 received3 INVx2_ASAP7_75t_R
+Xreceiver4 0 vdd_load phase4 received4 INVx2_ASAP7_75t_R
+Xreceiver5 0 vdd_load phase5 received5 INVx2_ASAP7_75t_R
+Xreceiver6 0 vdd_load phase6 received6 INVx2_ASAP7_75t_R
+Xreceiver7 0 vdd_load phase7 received7 INVx2_ASAP7_75t_R
+Cfanout0 received0 0 0.5f
+Cfanout1 received1 0 0.5f
+Cfanout2 received2 0 0.5f
+Cfanout3 received3 0 0.5f
+Cfanout4 received4 0 0.5f
+Cfanout5 received5 0 0.5f
+Cfanout6 received6 0 0.5f
+Cfanout7 received7 0 0.5f
+
+* transmit line and receiver
+Ctx_line tx_clk 0 '2f*wire'
+Xtx_receiver 0 vdd_load tx_clk tx_received BUFx4_ASAP7_75t_R
+Ctx_fanout tx_received 0 0.5f
+
+* divider nets
+Cdivider_in divider_in 0 '0.15f*wire'
+Chalf half 0 '0.15f*wire'
+Ccounter_clock counter_clock 0 '0.15f*wire'
+
+.endif
+
+* local nets
+Cvbn vbn 0 '0.15f*wire'
+Cvbp vbp 0 '0.15f*wire'
+Cvslow vslow 0 '0.15f*wire'
+Cring0 ring0 0 '0.15f*wire'
+Cring1 ring1 0 '0.15f*wire'
+Cring2 ring2 0 '0.15f*wire'
+Cring3 ring3 0 '0.15f*wire'
+Cring4 ring4 0 '0.15f*wire'
+Cring5 ring5 0 '0.15f*wire'
+Cring6 ring6 0 '0.15f*wire'
+Cring7 ring7 0 '0.15f*wire'
+
+* start kick and initial state
+Ikick ring4 ring0 PULSE(0 {kick} 10p 5p 5p 20p 1)
+@START@
+
+.options method=trap
+.control
+set wr_singlescale
+set wr_vecnames
+@RUNS@
+quit
+.endc
+.end
