@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring signoff hold-start phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff hold-start phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -21,6 +21,10 @@ loop: tools
 
 ring: tools
 	signoff sim $(CONFIG) ring --corner $(CORNER)
+
+# any bench at one corner: make bench BENCH=drift CORNER=ss_hot
+bench: tools
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: tools
 	signoff run $(CONFIG)

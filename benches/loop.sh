@@ -41,7 +41,7 @@ cpu_now() {
   }' "$dir/cpu.times")
 }
 
-# sets elapsed; a command substitution would count a subshell's children instead
+# The result goes to elapsed, because a command substitution would count a subshell's children.
 cpu_since() {
   local start=$1
   cpu_now
@@ -127,13 +127,95 @@ ic_failure() {
   fi
 }
 
+# Presets
+# Both runs start from uic. Their analog blocks are first solved at the preset control voltage, with
+# vslow at mid-window where vc_hold leaves it after the band search, and those node voltages become
+# the initial conditions. The detector is left out of that solution and started idle by hand,
+# because its keepers give the operating point a choice of states.
+core_text() {
+  local source=$netlist
+  grep -qiE "^\.subckt +pll_core " "$netlist" || source=$ROOT/spice/pll_core.sp
+  awk 'tolower($1) == ".subckt" && tolower($2) == "pll_core" { keep = 1 }
+    keep { if ($0 ~ /^\+/) { sub(/^\+/, " "); line = line $0 } else { if (line != "") print line; line = $0 } }
+    keep && tolower($1) == ".ends" { keep = 0; print line; line = "" }' "$source"
+}
+
+# preset NAME PREFIX PUMP_LEVEL VCTRL, with the instance lines on stdin
+preset() {
+  local name=$1 prefix=$2 pump_level=$3 vctrl=$4 lines
+  lines=$(cat)
+  {
+    echo "* tisane-ring analog preset"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $parents"
+    echo "Vdd vdd 0 {vdd}"
+    codes
+    if [ "$pump_level" = 1 ]; then echo "Rpump_en high pump_en 1k"; else echo "Rpump_en 0 pump_en 1k"; fi
+    echo "Rup 0 up 1k"
+    echo "Rdn 0 dn 1k"
+    echo "$lines"
+    echo ".ic v(vctrl)=$vctrl v(xfilter.c1_top)=$vctrl"
+    grep -q " vco$" <<< "$lines" && echo ".ic v(vslow)=$half"
+    cat <<EOF
+.options method=trap rshunt=1e10
+.tran 1p 1p
+.control
+set filetype=ascii
+run
+write $dir/$name.preset.raw
+.endc
+.end
+EOF
+  } > "$dir/$name.preset.sp"
+  run_ngspice "$dir/$name.preset.sp" "$dir/$name.preset.log"
+  ic_failure "$dir/$name.preset.log"
+  awk -v prefix="$prefix" '
+    /^No. Variables:/ { count = $3 }
+    /^Variables:/ { names = 1; next }
+    /^Values:/ { names = 0; values = 1; k = 0; next }
+    names { name[$1] = $2; kind[$1] = $3 }
+    values && k < count { value[k] = (k == 0) ? $2 : $1; k++ }
+    END {
+      for (i = 1; i < count; i++) {
+        node = name[i]
+        sub(/^v\(/, "", node)
+        sub(/\)$/, "", node)
+        if (kind[i] != "voltage" || node ~ /#/) continue
+        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[01]|pump_en|vc_hold|power_down|ring0|ring4)$/) continue
+        printf ".ic v(%s%s)=%.6g\n", prefix, node, value[i]
+        found++
+      }
+      if (found < 20) exit 1
+    }' "$dir/$name.preset.raw" > "$dir/$name.ic" || die "preset: too few nodes in $dir/$name.preset.raw"
+}
+
+# idle detector, kit drivers and static codes
+start_state() {
+  local prefix=$1 flop pair
+  for flop in xref_flop xdiv_flop; do
+    echo ".ic v(${prefix}xpfd.$flop.arm_top)=$vdd v(${prefix}xpfd.$flop.arm)=$vdd v(${prefix}xpfd.$flop.state)=$vdd v(${prefix}xpfd.$flop.state_mid)=$vdd"
+  done
+  echo ".ic v(${prefix}xpfd.both_b)=$vdd v(${prefix}xpfd.nand_mid)=0 v(${prefix}xpfd.delay1)=0 v(${prefix}xpfd.delay2)=$vdd v(${prefix}xpfd.reset)=0"
+  echo ".ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd v(ref)=0"
+  for pair in $(code_levels); do
+    echo ".ic v(${pair%%:*})=$(awk -v l="${pair##*:}" -v v="$vdd" 'BEGIN { print l * v }')"
+  done
+}
+
 # Settling run: 50 ps reference phase step after three cycles, a 0.25 % frequency step 20 cycles later,
 # and 60 cycles for the filter zero's slow tail to settle
-# The run starts from an operating point with the divider low, so the detector starts idle.
 settle_run() {
   local start
   cpu_now
   start=$cpu
+  preset settle "" 1 "$lock_v" <<EOF
+Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
+Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
+Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
+Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
+Xsearch vdd 0 vc_hold vsearch search_voltage
+EOF
   settle_start=1e-9
   settle_cycles=83
   step_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 2.5 * p }')
@@ -164,11 +246,15 @@ Xoscillator vdd 0 vctrl div_raw vco_div ratio=$ratio
 * the counter's output stage, as a kit buffer
 Xdiv_drive 0 vdd div_raw div BUFx2_ASAP7_75t_R
 
-.ic v(vctrl)=$lock_v v(xfilter.c1_top)=$lock_v v(xoscillator.phase)=$first_phase v(up)=0 v(dn)=0
-* The kit's devices switch source and drain at zero drain-source voltage, and a detector flop whose
-* stack rests there while its clock moves stops Newton at steps over 2 ps ("timestep too small").
+* start: the preset, an idle detector with the divider low, and the drivers
+$(start_state "")
+.include $dir/settle.ic
+.ic v(xoscillator.phase)=$first_phase v(pump_en)=$vdd v(div_raw)=0 v(xdiv_drive.an)=$vdd v(div)=0
+* Steps over 2 ps stop the run with "timestep too small" at a detector edge. The clocked pmos of a
+* detector flop rests at zero drain-source voltage when its clock moves, where the kit model's
+* gate-tunnelling current leaves Newton no solution.
 .options method=trap rshunt=1e10
-.tran 2p $settle_end 0 2p
+.tran 2p $settle_end 0 2p uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -191,83 +277,27 @@ EOF
   settle_mean=$(value phase_error_mean_ps < "$dir/settle.phase")
 }
 
-# core preset
-# The analog blocks of the core are solved at the preset control voltage with vslow at mid-window,
-# where vc_hold leaves it after the band search, and their node voltages start the transistor run.
-# Their instance lines come from the core itself, so the preset follows its nets.
-core_text() {
-  local source=$netlist
-  grep -qiE "^\.subckt +pll_core " "$netlist" || source=$ROOT/spice/pll_core.sp
-  awk 'tolower($1) == ".subckt" && tolower($2) == "pll_core" { keep = 1 }
-    keep { if ($0 ~ /^\+/) { sub(/^\+/, " "); line = line $0 } else { if (line != "") print line; line = $0 } }
-    keep && tolower($1) == ".ends" { keep = 0; print line; line = "" }' "$source"
-}
-
-core_preset() {
-  local name=$1 vctrl=$2 ports
-  ports=$(core_text | awk 'tolower($1) == ".subckt" { for (k = 3; k <= NF; k++) printf "%s ", $k }')
-  {
-    echo "* tisane-ring core preset"
-    echo ".include $header"
-    echo ".include $netlist"
-    echo ".include $parents"
-    echo "Vdd vdd 0 {vdd}"
-    codes
-    echo "Rpump_en 0 pump_en 1k"
-    echo "Rup 0 up 1k"
-    echo "Rdn 0 dn 1k"
-    core_text | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' \
-      | sed -E 's/ vss( |$)/ 0\1/g'
-    echo ".ic v(vctrl)=$vctrl v(xfilter.c1_top)=$vctrl v(vslow)=$half"
-    cat <<EOF
-.options method=trap rshunt=1e10
-.tran 1p 1p
-.control
-set filetype=ascii
-run
-write $dir/$name.preset.raw
-.endc
-.end
-EOF
-  } > "$dir/$name.preset.sp"
-  run_ngspice "$dir/$name.preset.sp" "$dir/$name.preset.log"
-  ic_failure "$dir/$name.preset.log"
-  awk -v ports=" $ports " '
-    /^No. Variables:/ { count = $3 }
-    /^Variables:/ { names = 1; next }
-    /^Values:/ { names = 0; values = 1; k = 0; next }
-    names { name[$1] = $2; kind[$1] = $3 }
-    values && k < count { value[k] = (k == 0) ? $2 : $1; k++ }
-    END {
-      for (i = 1; i < count; i++) {
-        node = name[i]
-        sub(/^v\(/, "", node)
-        sub(/\)$/, "", node)
-        if (kind[i] != "voltage" || node ~ /#/ || index(ports, " " node " ")) continue
-        if (node == "high" || node == "ring0" || node == "ring4") continue
-        printf ".ic v(xcore.%s)=%.6g\n", node, value[i]
-        found++
-      }
-      if (found < 50) exit 1
-    }' "$dir/$name.preset.raw" > "$dir/$name.ic" || die "core preset: too few nodes in $dir/$name.preset.raw"
-}
-
 # Transistor session: one ngspice run of the whole core from its preset
 # The core runs free with the pump off until free_stop. The run then pauses, finds the ring's frequency
 # and the divider's last edge, places the reference edges on the divider's, turns the pump on and
 # resumes. A pass that misses the target by more than the tolerance ends at the pause instead, so
 # that the next pass can start from a corrected control voltage.
-free_from=4.5e-9
-free_stop=6.5e-9
+free_from=5.5e-9
+free_stop=7.5e-9
+
+# At -40 C the whole core stops at 2 ps steps at any point of the run, with "timestep too small" on
+# no particular node, so below 0 C the step is held to 1 ps.
+transistor_step=$(awk -v t="${SIGNOFF_TEMP:-25}" 'BEGIN { print (t < 0) ? "1p" : "2p" }')
 
 session() {
   local name=$1 vctrl=$2 layout=$3 last=$4
-  local width fast_period fast_width pair pump_level static_offset
+  local width fast_period fast_width pump_level static_offset
   width=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
   fast_period=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 1.0025 }')
   fast_width=$(awk -v p="$fast_period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
   static_offset=$(awk -v m="${settle_mean:-0}" 'BEGIN { printf "%.4e", m * 1e-12 }')
-  core_preset "$name" "$vctrl"
+  preset "$name" xcore. 0 "$vctrl" < <(core_text \
+    | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' | sed -E 's/ vss( |$)/ 0\1/g')
   {
     echo "* tisane-ring transistor loop run"
     echo ".include $header"
@@ -310,23 +340,13 @@ Xreceiver7 0 vdd phase7 received7 INVx2_ASAP7_75t_R
 Ctx_line tx_clk 0 '2f*wire'
 Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
 
-* start: the preset, static codes, an idle detector and a kick on the ring
+* start: the preset, an idle detector, the drivers and a kick on the ring
 .include $dir/$name.ic
-.ic v(vdd)=$vdd v(vbench)=$vdd v(high)=$vdd v(xref_drive.an)=$vdd v(ref)=0 v(pump_en)=$pump_level
-.ic v(xcore.ring0)=$vdd v(xcore.ring4)=0.3
-EOF
-    for flop in xref_flop xdiv_flop; do
-      echo ".ic v(xcore.xpfd.$flop.arm_top)=$vdd v(xcore.xpfd.$flop.arm)=$vdd v(xcore.xpfd.$flop.state)=$vdd v(xcore.xpfd.$flop.state_mid)=$vdd"
-    done
-    echo ".ic v(xcore.xpfd.both_b)=$vdd v(xcore.xpfd.nand_mid)=0 v(xcore.xpfd.delay1)=0 v(xcore.xpfd.delay2)=$vdd v(xcore.xpfd.reset)=0"
-    for pair in $(code_levels); do
-      echo ".ic v(${pair%%:*})=$(awk -v l="${pair##*:}" -v v="$vdd" 'BEGIN { print l * v }')"
-    done
-    cat <<EOF
+$(start_state xcore.)
+.ic v(pump_en)=$pump_level v(xcore.ring0)=$vdd v(xcore.ring4)=0.3
 
-* Steps over 2 ps stop Newton at the detector's edges, as in the settling run.
 .options method=trap rshunt=1e10
-.tran 2p $(session_stop "$layout") 0 2p uic
+.tran $transistor_step $(session_stop "$layout") 0 $transistor_step uic
 .control
 set wr_singlescale
 set wr_vecnames
@@ -426,7 +446,7 @@ EOF
 # tolerance runs on into the held or full run. The ring bench's gain corrects the first miss, then
 # the secant through the last two passes.
 passes() {
-  local layout=$1 start pass f_ghz f_last v_last slope
+  local layout=$1 start f_ghz f_last v_last slope
   vctrl=$lock_v
   pass_cpu=0
   for pass in 1 2 3; do

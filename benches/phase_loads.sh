@@ -11,9 +11,9 @@ measure=$ROOT/build/bin/tisane-measure
 
 # band and control voltage near 4.8 GHz as built, from the phases bench
 case $corner in
-  tt)      band=6; vctrl=0.29 ;;
-  ss_hot)  band=7; vctrl=0.38 ;;
-  ff_cold) band=5; vctrl=0.32 ;;
+  tt)      band=4; vctrl=0.356 ;;
+  ss_hot)  band=7; vctrl=0.368 ;;
+  ff_cold) band=2; vctrl=0.372 ;;
   *) die "unknown corner $corner" ;;
 esac
 band=${PHASE_LOADS_BAND:-$band}

@@ -128,9 +128,9 @@ awk '$2 == "=" && $1 !~ /#|_src$/ && $1 != "vdd" && $1 != "vdd_load" { printf ".
 # stage 0 starts the ring.
 cat > "$dir/start.control" <<END
 tran $step 1.6n 0.7n $step uic
+wrdata $dir/start_state.txt all
 let rise0 = v(phase0)
 wrdata $dir/start_wave.txt rise0
-wrdata $dir/start_state.txt all
 rusage
 END
 deck start 1 0.4m "$vctrl_start" ".include $dir/operating_point.ic" "$dir/start.control"
@@ -157,7 +157,9 @@ initial_state "$dir/settle_state.txt" "$dir/settle.ic"
 
 # mismatch draws
 # Run 0 is nominal. Every IP block's transistor gets its own delvtrand through alter, by its
-# flattened name. The kit's receiver cells stay nominal.
+# flattened name. The kit's receiver cells stay nominal. The tail line's filter in the vco
+# settles in about 400 ns, so an offset in the bias block barely reaches the ring within a run.
+# It would move every tail alike, which the loop takes out.
 python3 - "$dir/start.sp" "$dir/kit.sp" "$netlist" "${includes[@]}" > "$dir/devices.txt" <<'PY'
 import sys
 
@@ -265,22 +267,58 @@ f_nudge=$("$measure" frequency "$dir/tune_slope.txt" rise0 --level "$half" --fro
   || die "phase 0 does not toggle in the slope run (see $dir/tune_slope.txt)"
 slope=$(awk -v v0="$vctrl" -v f0="$f_nominal" -v v1="$nudge" -v f1="$f_nudge" 'BEGIN { printf "%.4f", (f1 - f0) / (v1 - v0) }')
 awk -v slope="$slope" 'BEGIN { exit !(slope > 0) }' || die "the tuning slope near $vctrl V is not positive ($slope GHz/V)"
-: > "$dir/vctrl.txt"
+: > "$dir/tune_frequency.txt"
 for run in $(seq 0 "$runs"); do
   f=$("$measure" frequency "$dir/tune$run.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
     || die "phase 0 does not toggle in run $run (see $dir/tune$run.txt)"
-  awk -v run="$run" -v v="$vctrl" -v f="$f" -v slope="$slope" -v target="$target_ghz" -v vdd="$vdd" 'BEGIN {
-    tuned = v + (target - f) / slope
-    if (tuned < 0.2 || tuned > vdd - 0.2) exit 1
-    printf "%d %.5f %.5f\n", run, f, tuned }' >> "$dir/vctrl.txt" \
-    || die "run $run runs at $f GHz and cannot be brought to $target_ghz GHz inside the window"
+  echo "$run $f" >> "$dir/tune_frequency.txt"
 done
+
+# A run that cannot reach 4.8 GHz inside the window moves to the next band, as the band search
+# would move that part. Its control voltage there comes from the ring bench's two bands, scaled
+# by the run's own offset from them.
+python3 - "$dir/ring/tuning.csv" "$dir/tune_frequency.txt" "$band" "$vctrl" "$slope" "$target_ghz" "$vdd" \
+  > "$dir/vctrl.txt" <<'PY' || die "a mismatch run cannot be brought to $target_ghz GHz in any band"
+import csv
+import sys
+
+ring_path, tune_path, band, vctrl, slope, target, vdd = sys.argv[1:8]
+band, vctrl, slope, target, vdd = int(band), float(vctrl), float(slope), float(target), float(vdd)
+v_low, v_high = 0.2, vdd - 0.2
+curves = {}
+for row in csv.DictReader(open(ring_path)):
+    curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+low, high = sorted(curves[3]), sorted(curves[7])
+
+def model(code, v):
+    share = (code - 3) / 4
+    f_low = low[0][1] + share * (high[0][1] - low[0][1])
+    f_high = low[1][1] + share * (high[1][1] - low[1][1])
+    return f_low + (f_high - f_low) * (v - low[0][0]) / (low[1][0] - low[0][0])
+
+for line in open(tune_path):
+    run, f = int(line.split()[0]), float(line.split()[1])
+    code, tuned = band, vctrl + (target - f) / slope
+    scale = f / model(band, vctrl)
+    tried = {band}
+    while not v_low <= tuned <= v_high:
+        code += 1 if tuned > v_high else -1
+        if not 0 <= code <= 7 or code in tried:
+            sys.exit(f"phases.sh: run {run} runs at {f} GHz and no band reaches {target} GHz")
+        tried.add(code)
+        rate = scale * (model(code, v_high) - model(code, v_low)) / (v_high - v_low)
+        tuned = v_low + (target - scale * model(code, v_low)) / rate
+    print(f"{run} {f:.5f} {code} {tuned:.5f}")
+PY
 
 # judged runs
 signals="rise0 rise1 rise2 rise3 rise4 rise5 rise6 rise7 tx_rise fall0 fall1 fall2 fall3 fall4 fall5 fall6 fall7 tx_fall"
 {
-  while read -r run f tuned; do
+  while read -r run f code tuned; do
     alters "$run"
+    for bit in 0 1 2; do
+      echo "alter vband$bit dc=$(awk -v on=$(( code >> bit & 1 )) -v vdd="$vdd" 'BEGIN { print on * vdd }')"
+    done
     echo "alter vctrl dc=$tuned"
     echo "tran $step 2.1n 1.2n $step"
     for k in 0 1 2 3 4 5 6 7; do
@@ -384,9 +422,10 @@ if seeds:
     show("duty_sigma_pct", math.sqrt(sum(x * x for x in shifts) / len(shifts)))
 show("spacing_error_worst_run", worst_run)
 show("band", int(band))
-show("vctrl_v", float(tuning[0][2]))
-show("vctrl_min_v", min(float(row[2]) for row in tuning))
-show("vctrl_max_v", max(float(row[2]) for row in tuning))
+show("vctrl_v", float(tuning[0][3]))
+show("vctrl_min_v", min(float(row[3]) for row in tuning))
+show("vctrl_max_v", max(float(row[3]) for row in tuning))
+show("runs_in_other_bands", sum(int(row[2]) != int(band) for row in tuning))
 show("kvco_ghz_per_v", float(slope))
 show("f_ghz", frequency)
 show("f_min_ghz", min(f for _, _, f in results))

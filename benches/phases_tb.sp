@@ -33,8 +33,8 @@ Rband2 band2_src band2 1k
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 + ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
 
-* The oscillator's operating point is found without its loads, which are AC coupled and
-* leave it unchanged, because the whole deck's does not converge from zero.
+* The loads are left out while the oscillator's operating point is found, because the whole
+* deck's operating point does not converge from zero. They are AC coupled and do not move it.
 .if (loads == 1)
 
 * phase buffers
@@ -57,9 +57,11 @@ Xdummy6 vdd 0 ring6 ring2 dummy6 phase_buffer
 Xdummy3 vdd 0 ring3 ring7 dummy3 phase_buffer
 Xdummy7 vdd 0 ring7 ring3 dummy7 phase_buffer
 
-* divide-by-2 into the counter's clock inverter
+* divide-by-2 into the counter's clock input
+* The counter's 4-fin clock inverter is its gate capacitance here, because a whole inverter
+* with nothing on its output switched in well under a picosecond and stopped the time step.
 Xdiv2 vdd 0 divider_in half div2_tspc
-Xcounter_clock 0 vdd_load half counter_clock INVx2_ASAP7_75t_R
+Ccounter_clock half 0 0.4f
 
 * dummy outputs see a receiver's gate and line
 Cdummy1 dummy1 0 '1f*wire + 0.6f'
@@ -103,7 +105,6 @@ Ctx_fanout tx_received 0 0.5f
 * divider nets
 Cdivider_in divider_in 0 '0.15f*wire'
 Chalf half 0 '0.15f*wire'
-Ccounter_clock counter_clock 0 '0.15f*wire'
 
 .endif
 

@@ -47,7 +47,7 @@ if ! grep -qiE '^\.subckt +phase_buffer ' "$netlist"; then
   extra+=".include $repo/spice/phase_buffer.sp"$'\n'
 fi
 bash "$repo/benches/lib/kitcells.sh" "$dir/kitcells.sp"
-bash "$repo/benches/lib/ring_load.sh" "$dir/kitcells.sp" "$load"
+bash "$repo/benches/lib/ring_load.sh" "$dir/kitcells.sp" "$load" lumped
 
 # deck for one band: write_deck BAND KICK RUNS EXTRA
 write_deck() {
@@ -82,8 +82,8 @@ extra+=".include $dir/nodeset.sp"$'\n'
 
 # simulate each band
 step=3p
-stop=2.0n
-stop_s=2.0e-9
+stop=2.2n
+stop_s=2.2e-9
 csv=$dir/tuning.csv
 echo "band,vctrl_v,f_ghz,power_mw" > "$csv.work"
 taps=$dir/taps.csv
@@ -128,12 +128,12 @@ for band in $bands; do
   i=0
   for vctrl in $vctrl_list; do
     wave=$dir/band${band}_point$i.txt
-    if ! result=$("$measure" frequency "$wave" ring_diff --level 0 --from 0.8e-9 --to "$stop_s" 2>&1); then
+    if ! result=$("$measure" frequency "$wave" ring_diff --level 0 --from 0.6e-9 --to "$stop_s" 2>&1); then
       echo "ring.sh: band $band does not oscillate at vctrl = $vctrl V: $result" >&2
       exit 1
     fi
     f=$(awk '$1 == "frequency_ghz" {print $3}' <<< "$result")
-    p=$("$measure" power "$wave" ring_current --vdd "$vdd" --from 0.8e-9 --to "$stop_s" | awk '$1 == "power_mw" {print $3}')
+    p=$("$measure" power "$wave" ring_current --vdd "$vdd" --from 0.6e-9 --to "$stop_s" | awk '$1 == "power_mw" {print $3}')
     echo "$band,$vctrl,$f,$p" >> "$csv.work"
     for k in 0 1 2 3 4; do
       if ! edges=$("$measure" edges "$wave" tap$k --level 0 --from "$taps_from" --to "$stop_s" 2>&1); then

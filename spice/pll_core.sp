@@ -25,8 +25,8 @@ Xphase6 vdd vss ring6 ring2 phase6 phase_buffer
 Xphase7 vdd vss ring7 ring3 phase7 phase_buffer
 
 * Every stage carries two opposed copies besides its phase buffers, so each ring node sees
-* two inp and two inn pins. A buffer's inp and inn load the ring differently, and one copy a
-* stage skewed the true and complement edges.
+* two inp and two inn pins. A buffer's inp and inn pins load the ring differently, so a single
+* copy on a stage would offset its true and complement nodes.
 Xdivbuf vdd vss ring0 ring4 divider_in phase_buffer
 Xdummy4 vdd vss ring4 ring0 dummy4 phase_buffer
 Xdummy1 vdd vss ring1 ring5 dummy1 phase_buffer

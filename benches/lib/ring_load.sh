@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # Ring node loads as in the core: ring_load.sh KITCELLS OUTFILE [lumped]
-# With lumped, each receiver is its gate capacitance on the line, which moves the ring's
-# frequency by well under 0.1 % and halves the devices a bench simulates.
+# With lumped, each receiver is its gate capacitance on the line. That moves the ring's
+# frequency by under 0.001 % (tt, band 4) and spares the benches the receivers' devices.
 set -euo pipefail
 kit=$1
 lumped=${3:-}

@@ -1,10 +1,11 @@
 #!/usr/bin/env bash
-# Datasheet plots: make_plots.sh RUNS FULL
+# Datasheet plots: make_plots.sh RUNS [FULL]
 # RUNS holds ring/CORNER/tuning.csv and loop/tt/settle.dat, as signoff leaves them.
-# FULL is the folder of a whole transistor settling run (make loop-full), with full.dat.
+# FULL is the folder of a whole transistor settling run (make loop-full), with full.dat; without
+# it only the tuning curves are drawn.
 set -euo pipefail
-runs=${1:?usage: make_plots.sh RUNS FULL}
-full=${2:?usage: make_plots.sh RUNS FULL}
+runs=${1:?usage: make_plots.sh RUNS [FULL]}
+full=${2:-}
 here=$(cd "$(dirname "$0")" && pwd)
 work=$(mktemp -d)
 trap 'rm -rf "$work"' EXIT
@@ -15,6 +16,25 @@ for corner in tt ss_hot ff_cold; do
   awk -F, 'NR > 1 { print $1, $2, $3 }' "$runs/ring/$corner/tuning.csv" > "$work/tuning_$corner.dat"
 done
 
+gnuplot <<GNUPLOT
+set terminal pngcairo size 900,420 font ",10" noenhanced
+set grid
+set output "$here/tuning.png"
+set multiplot layout 1,3 title "Ring tuning curves, eight bands, vslow at mid-window (schematic, ring bench)"
+set xlabel "vctrl (V)"
+set ylabel "output frequency (GHz)"
+set yrange [1.8:8.6]
+set key top left font ",8"
+do for [corner in "tt ss_hot ff_cold"] {
+  set title corner
+  plot for [band=0:7] sprintf("$work/tuning_%s.dat", corner) using 2:(\$1 == band ? \$3 : 1/0) \
+    with linespoints pt 7 ps 0.4 title sprintf("band %d", band)
+  unset key
+}
+unset multiplot
+GNUPLOT
+[ -n "$full" ] || exit 0
+
 # lock transient of the settling run
 "$measure" phase "$runs/loop/tt/settle.dat" 'v(ref)' 'v(div)' --level 0.35 --list \
   | awk '$1 == "edge" { print $3, $4 }' > "$work/settle_tt.dat"
@@ -24,20 +44,6 @@ done
 gnuplot <<GNUPLOT
 set terminal pngcairo size 900,420 font ",10" noenhanced
 set grid
-
-set output "$here/tuning.png"
-set multiplot layout 1,3 title "Ring tuning curves, eight bands (schematic, ring bench)"
-set xlabel "vctrl (V)"
-set ylabel "output frequency (GHz)"
-set yrange [2.3:6.3]
-set key bottom right font ",8"
-do for [corner in "tt ss_hot ff_cold"] {
-  set title corner
-  plot for [band=0:7] sprintf("$work/tuning_%s.dat", corner) using 2:(\$1 == band ? \$3 : 1/0) \
-    with linespoints pt 7 ps 0.4 title sprintf("band %d", band)
-  unset key
-}
-unset multiplot
 
 set output "$here/lock_transient.png"
 set title "Lock transient at tt: 50 ps reference phase step, then a 0.25 % frequency step 200 ns later (schematic)"
