@@ -385,8 +385,9 @@ run
 wrdata $dir/$name.free.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl)
 
 * free-running frequency and the divider's last edge
-meas tran ring_first when v(phase0)=$half rise=1 from=$free_from
-meas tran ring_second when v(phase0)=$half rise=2 from=$free_from
+* The first crossing after from= comes back at from= itself, so counting starts at the second.
+meas tran ring_first when v(phase0)=$half rise=2 from=$free_from
+meas tran ring_second when v(phase0)=$half rise=3 from=$free_from
 meas tran ring_last when v(phase0)=$half rise=last
 meas tran divider_last when v(div_clk)=$half rise=last
 meas tran reference_edge when v(ref)=$half rise=1
