@@ -19,11 +19,15 @@ Forwarded-clock outputs
    * - phase[7:0]
      - 3.6, 4.2 or 4.8 GHz; phase k lags phase 0 by 45k degrees; adjacent spacing error at most
        3 ps at 4.8 GHz over mismatch, untrimmed
-     - frequency: locked at 4.8 GHz at tt (loop bench). Spacing over mismatch: phases bench not
-       built yet
-   * - tx_clk
-     - same frequency, 50 ±2 % duty at 4.8 GHz over mismatch
-     - phases bench not built yet
+     - frequency: locked at 4.8 GHz (loop bench). Spacing over 20 mismatch seeds: 4.7, 4.1 and
+       6.0 ps at tt, ss_hot and ff_cold, not met (phases bench, pending)
+   * - phase[7:0], tx_clk
+     - 50 ±2 % duty at 4.8 GHz over mismatch
+     - 48.7 to 52.4 % at tt, 48.0 to 51.9 % at ss_hot, 49.0 to 53.0 % at ff_cold; the high side is
+       not met at tt and ff_cold (phases bench, pending)
+   * - phase[7:0], tx_clk
+     - held in lock from -40 to 125 C and 0.665 to 0.735 V after one calibration
+     - lock point at least 112 mV inside the control window at every corner (drift bench)
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
      - model not built yet
@@ -33,7 +37,7 @@ Forwarded-clock outputs
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
-2.17 mW (loop bench, transistor run at tt, held cycles).
+given by the loop bench's held cycles in the README.
 
 Ports
 -----
@@ -145,20 +149,21 @@ tail mirrored from the tail line between vctrl and mid-window (vdd/2), so the tu
 fixed share of the ring's own current and Kvco stays proportional to frequency wherever the slow
 path below sets that current. What remains is a bowed residual: the ring's speed-up grows faster
 at the hot end than a linear Vsg falls, and the low bands gain more than the high ones. At a fixed
-code and control voltage the frequency moves by 5.6 % at most from -40 to 125 C at tt, 11.0 % at ss
-and 6.4 % at ff (drift bench, worst band at either supply).
+code and control voltage the frequency moves by 7.4 % at most from -40 to 125 C at tt, 12.3 % at ss
+and 3.7 % at ff (drift bench, worst band at either supply).
 
 **Slow re-centering path.** A second tuning path takes what the reference leaves, together with
 the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 3.2 µS)
 integrates vctrl's distance from vdd/2 onto Cslow = 10 pF. Its outputs are mirrored, so vslow
 swings from 0.06 V to above 0.6 V at every corner. The voltage vslow steers a second pair that adds
 0 to 0.6 of the reference to the tail line, whose own share is 0.7. The ring current therefore moves
-over ±30 %, about ±18 % in frequency (tt, 25 C, 0.665 V, band 3: 3.46 to 4.95 GHz as vslow goes
+over ±30 %, about ±20 % in frequency (tt, 125 C, 0.665 V, band 3: 3.17 to 4.82 GHz as vslow goes
 from 0.18 to 0.48 V, drift bench). While vc_hold is high, the transconductor's tail is off and
 vslow is tied to a divider of 2 × 1.5 kΩ that is on only during the hold. From 0 V or from vdd,
 Cslow comes within 8 mV of mid-window in 66 ns at ss, -40 C and 0.665 V, inside the 107 ns of
 hold before the first count (hand run of the path), so the search always sees the same curve. After the hand-over vslow integrates until vctrl
-sits at the transconductor's balance point, within 8 mV of vdd/2 at every corner. Over 20 mismatch
+sits at the transconductor's balance point, within 20 mV of vdd/2 at every corner (the worst is
+125 C and 0.665 V, where the point sits 20 mV low). Over 20 mismatch
 seeds at tt the balance point moved by 9.4 mV σ, worst 33 mV (hand DC run of the path).
 
 The tail line carries the reference and the unit diode's noise to every tail at once, so it is
@@ -180,7 +185,7 @@ span and the count's error e = 1/(64 S) ≈ 0.06 for a span S of 25 %, the searc
 point between 0.1 and 0.86 of the span. The count's error is one-sided: a band at or above the
 target always counts 64 or more, and only a band up to 1/64 below it can count either way. The
 lock point therefore starts up to 0.4 S, about 10 % of the frequency, from mid-window. The residual
-drift adds up to 11 %. The slow path's ±18 % covers the two together, and where it would not, vslow
+drift adds up to 12 %. The slow path's ±20 % covers the two together, and where it would not, vslow
 stops at its end and vctrl takes the rest, leaving room while the excess stays under half a span.
 
 The drift bench checks exactly this at every process corner, on the corner's resistor and
@@ -191,7 +196,7 @@ voltage at which the integrator's own transfer (vslow against vctrl, from a DC r
 the ring's frequency in the chosen band meet the target, and prints the least distance of that
 vctrl from 0.2 V and vdd - 0.2 V.
 
-.. list-table:: Drift bench (schematic, one run a corner)
+.. list-table:: Drift bench (schematic, one hand run a corner of this version's bench)
    :header-rows: 1
 
    * - figure
@@ -201,27 +206,27 @@ vctrl from 0.2 V and vdd - 0.2 V.
      - ff
    * - least distance of the lock point from the window's edges (mV)
      - at least 0
-     - 124.8
-     - 124.9
-     - 124.7
+     - 112.6
+     - 112.4
+     - 114.8
    * - frequency change over temperature at a fixed code and vctrl (%)
      - design figure
-     - 5.6
-     - 11.0
-     - 6.4
+     - 7.4
+     - 12.3
+     - 3.7
    * - worst case
      - 
-     - 4.2 GHz in band 4, calibrated and run at 125 C and 0.665 V
-     - 3.6 GHz in band 4, calibrated and run at 125 C and 0.665 V
+     - 4.8 GHz in band 6, calibrated and run at 125 C and 0.665 V
+     - 4.2 GHz in band 6, calibrated and run at 125 C and 0.665 V
      - 4.2 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
    * - CPU seconds
      - 
-     - 367
-     - 398
-     - 289
+     - 502
+     - 485
+     - 350
 
 The slow path never reaches its ends in these runs, so the least distance is half the window at
-0.665 V less the transconductor's balance offset. What the bench does not cover is written down
+0.665 V less the transconductor's balance offset at 125 C. What the bench does not cover is written down
 here. It is nominal, without mismatch (the balance offset over seeds is the hand run above). It
 takes three temperatures, so the bowed residual between them is not sampled. It does not print
 where the lock point sits at the hand-over, before the slow path acts. A closed-loop temperature
@@ -253,13 +258,16 @@ Loop model
 The C++ loop model is planned but not built. Its bandwidth and phase-margin figures will be the
 worst over the Kvco values the ring bench finds from 10 to 90 % of the control window, in every
 band that reaches the target frequency, at each corner and ratio, and not only at the lock points.
+It must also carry the re-centering path, a pole at the origin and a zero near 72 kHz (Drift while
+locked), and the ring's phase noise that the noise bench estimates from the ISF and .noise.
 
 Results
 -------
 
-The ring and loop benches run in CI at every corner, and their figures are in the README. The
-block figures below come from the block testbenches in ``benches/blocks``, run by hand once a
-corner with ``run_block.sh``; they are not part of CI.
+The ring, drift, phases, divider, noise and loop benches run in CI at every corner, and their
+figures are in the README. The block figures below come from the block testbenches in
+``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
+part of CI. The divider's range is now held by the divider bench in CI.
 
 .. list-table:: Detector and pump (pfd_tb, pump_tb; pump code 1)
    :header-rows: 1
@@ -312,10 +320,10 @@ corner with ``run_block.sh``; they are not part of CI.
      - 2.3
      - 2.5
      - 2.3
-   * - divider chain exact at
-     - 7 GHz
-     - 5.3 GHz
-     - 7 GHz
+   * - divider chain exact at (divider bench, CI, the top of its sweep)
+     - 7.31 GHz
+     - 5.63 GHz
+     - 9.17 GHz
 
 .. list-table:: Bias, filter and search voltage (bias_tb, hold-start run)
    :header-rows: 1
@@ -389,5 +397,7 @@ University of Technology, 2009). Only its first chapters were available.
      - the single-ended pump needs no common-mode loop
    * - banding
      - the available chapters show tuning by the control voltage alone
-     - eight switched tail bands with 31 % or more overlap at every corner
-     - ASAP7's corner spread and the 0.7 V supply leave too little control range for one curve
+     - eight switched tail bands with 26 % or more overlap at every corner, a tail current that
+       follows the load's threshold, and a slow re-centering path
+     - ASAP7's corner spread and the 0.7 V supply leave too little control range for one curve,
+       and near threshold the ring speeds up by a third from -40 to 125 C at a fixed current

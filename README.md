@@ -8,65 +8,112 @@ ASAP7 FinFETs. This is a pre-layout design on the kit's predictive models, writt
 SPICE.
 
 ```
-ref_clk ─► BUF ─► PFD ─up/dn─► charge pump ─► loop filter ─vctrl─► multipath ring (4 stages, 8 bands)
-                   ▲            (follower on dummy)   ▲                  │ 8 taps
-                   │                          search voltage              ├─► 8 phase buffers ─► phase[7:0]
-                   │                                                      ├─► transmit buffer ─► tx_clk
-                   └── counter ÷6/7/8 ◄── TSPC ÷2 ◄── divider's buffer ◄──┘   (dummy buffers on stages 1, 3)
-   bias (beta multiplier) feeds pump, follower and ring tails
+ref_clk ─► BUF ─► PFD ─up/dn─► charge pump ─► loop filter ─vctrl─┬─► tune converter ─vtune─► multipath ring
+                   ▲            (follower on dummy)   ▲          └─► re-centering path ─vslow─┐   (4 stages, 8 bands)
+                   │                          search voltage                                  ▼        │ 8 taps
+                   │                             bias: beta multiplier (pump) and tail reference ─► tail line
+                   │                                                            ├─► 8 phase buffers ─► phase[7:0]
+                   │                                                            ├─► transmit buffer ─► tx_clk
+                   └── counter ÷6/7/8 ◄── TSPC ÷2 ◄── divider's buffer ◄────────┘   (two opposed copies a stage)
 ```
+
+The ring holds lock over temperature and supply after one calibration: its tails come from a
+threshold-referenced current that falls as the ring's load speeds up, and a slow re-centering
+path integrates vctrl's distance from mid-window into the tail current (datasheet, Drift while
+locked).
 
 ## Results
 
-Every figure below is from the schematic (no layout exists yet). The run that made each is named;
-`signoff` runs the ring and loop benches at each corner.
+Every figure below is from the schematic (no layout exists yet), and each table names its run.
+The tables marked as CI figures come from one whole `bash .ci/run` of this version on a clean
+clone with an empty HOME (the run before the drift bench's cell list was corrected).
 
-Ring bench (`signoff`, one run a corner, eight bands by five control voltages, real phase-buffer
-loads):
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.6 | 2.68 | 3.37 | 2.43 |
-| highest frequency of band 7 (GHz) | at least 4.8 | 5.25 | 5.87 | 5.22 |
-| least overlap of adjacent bands (%) | at least 10 | 48 | 31 | 62 |
-| Kvco at 10, 50, 90 % of the window (GHz/V) | design figure | 2.82, 2.90, 2.83 | 2.05, 2.13, 2.10 | 3.44, 3.44, 3.31 |
-| ring power at 4.8 GHz (mW) | design figure | 0.81 | 0.64 | 0.96 |
-| nominal tap spacing error (ps) | design figure | 2.6 | 2.0 | 2.2 |
-
-Loop bench (`signoff`, two-run form at every corner, N = 16, 4.8 GHz):
+Ring bench (CI figures, one run a corner, eight bands by five control voltages, the oscillator
+with its bias block and the core's phase-buffer loads, vslow at mid-window):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | 3.1 | 4.8 | 2.5 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 3.2 | 6.4 | see CI |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 3.2 | 6.4 | see CI |
-| correction sign after a 50 ps reference step | 1 | 1 | 1 | see CI |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -64.5 | -70.7 | see CI |
-| supply power, held cycles (mW) | at most 20 at tt | 2.17 | design figure | design figure |
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.56 | 2.10 | 3.12 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 6.65 | 5.11 | 8.33 |
+| least overlap of adjacent bands (%) | at least 10 | 26.8 | 32.3 | 27.5 |
+| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.40, 3.61, 2.45 (band 4) | 3.48, 3.89, 3.01 (band 7) | 3.27, 3.47, 1.81 (band 2) |
+| ring power at 4.8 GHz, with bias, tune converter and re-centering path (mW) | design figure | 1.25 | 0.94 | 1.54 |
+| nominal tap spacing error (ps) | design figure | 0.59 | 1.15 | 0.15 |
+| CPU seconds | design figure | 409 | 395 | 434 |
 
-The settling-run figures at every corner and the transistor-run figures at tt come from the loop
-bench of this version, run by hand on the run folders of a whole `signoff run`: the transistor
-runs of that signoff run stopped on a bench fault (fixed since), so they were run again from the
-same settling results. The ff_cold transistor run had not finished when this was written; its figures are in the CI log
-of this version. The transistor run locks at band 7 at tt
-with vctrl 0.319 V, 10 ppm from 4.8 GHz before the pump is turned on, and counts exactly 16 ring
-cycles a divider cycle.
+Drift bench (hand runs of this version's bench on the core's whole netlist, one a corner, because
+in the CI run above the bench was given the oscillator's cell list, which lacks the search
+voltage; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
+process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.6 | 112.4 | 114.8 |
+| frequency change over temperature at a fixed code and vctrl (%) | design figure | 7.4 | 12.3 | 3.7 |
+| CPU seconds | design figure | 502 | 485 | 350 |
+
+Phases bench (CI figures; band and vctrl of 4.8 GHz, nominal run and 20 mismatch seeds with
+delvtrand of 20 mV over the root of the fin count on every IP transistor, each run retuned to
+4.8 GHz):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.68 (pending) | 4.14 (pending) | 5.99 (pending) |
+| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.70 | 48.04 | 49.01 |
+| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.37 (pending) | 51.90 | 53.03 (pending) |
+| nominal spacing error (ps) | design figure | 0.024 | 0.018 | 0.17 |
+| spacing error σ over the seeds (ps) | design figure | 1.57 | 1.50 | 2.30 |
+| CPU seconds | design figure | 439 | 408 | 457 |
+
+Divider bench (CI figures; phase-buffer copy, divide-by-2, counter and the detector's input, five
+frequencies from band 0's lowest to 10 % above band 7's highest; every ratio at the top, N = 12
+below it):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| points that miscount | 0 | 0 | 0 | 0 |
+| frequencies swept (GHz) | design figure | 2.56 to 7.31 | 2.10 to 5.63 | 3.12 to 9.17 |
+| CPU seconds | design figure | 127 | 135 | 153 |
+
+Ring noise bench (CI figures; estimates from 20 charge kicks for the ISF and .noise at 16 bias
+points of the cycle, free-running ring at 4.8 GHz, no loop):
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | @noise.pn@ |
+| at 1 MHz: thermal, flicker, tail legs, bias and tail line (dBc/Hz) | @noise.split@ |
+| CPU seconds | @noise.cpu_s@ |
+
+Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | @loop.lock_error_settle_ps@ |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | @loop.lock_error_transistor_ps@ |
+| lock_error_ps, the larger of the two (ps) | at most 10 | @loop.lock_error_ps@ |
+| correction sign after a 50 ps reference step | 1 | @loop.correction_sign@ |
+| reference spur at 4.8 GHz (dBc) | at most -32 | @loop.spur_dbc@ |
+| supply power, held cycles (mW) | at most 20 at tt | @loop.power_mw@ |
+| first free-running pass from the ring bench's preset (ppm) | design figure | @loop.free_running_offset_first_ppm@ |
+| CPU seconds | design figure | @loop.cpu_s@ |
+
 
 Recorded runs outside CI:
 
 | run | figure | result |
 |---|---|---|
-| `make hold-start` (review finding R3) | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
-| `make phase-loads` (R4), nominal | worst adjacent spacing error with no extra loads, with divider and transmit copies only, and as built with dummies | tt: 0.03, 6.9 and 0.23 ps; ss_hot: 0.19, 6.5 and 0.38 ps |
-| `make loop-timing` (R8) | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
-| `make loop-full` at tt | largest phase error over the last ten cycles of the whole transistor settling run | 1.06 ps, 80 CPU minutes; this run took the 50 ps phase step only, because the bench did not yet pass the frequency step to the whole-core deck |
+| `make hold-start` (review finding R3), before this version's ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
+| `make phase-loads` (R4, R18), this version, nominal, ring at the band and vctrl of 4.8 GHz as built | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | tt: 0.007, 6.19, 0.22 and 0.004 ps; ss_hot: 0.011, 5.23, 0.22 and 0.015 ps; ff_cold: 0.001, 6.66, 0.27 and 0.001 ps |
+| `make loop-timing` (R8), first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
+| `make loop-full` at tt, first ring | largest phase error over the last ten cycles of the whole transistor settling run | 1.06 ps, 80 CPU minutes, phase step only; not repeated on this version |
+| re-centering path, hand DC run over 20 seeds at tt | transconductor balance offset | 9.4 mV σ, worst -33 mV |
+| re-centering path, hand transient at ss, -40 C, 0.665 V | vslow within 8 mV of mid-window after vc_hold rises, from 0 V and from vdd | 54 and 66 ns; 2 mV left at the end |
 
-In the phase-loads run the ring sits at the band and control voltage that give 4.8 GHz as built
-(4.80 GHz at tt, 4.84 GHz at ss_hot), so the cases without the extra loads run faster (5.4 to
-5.7 GHz).
+In the phase-loads run the cases with fewer loads run faster (5.5 to 6.6 GHz), because the ring
+sits at the band and control voltage of 4.8 GHz as built.
 
-Rows that are not met or not built yet are listed, with their reasons, in `signoff/pending`, which
-CI prints.
+Rows that are not met or not built yet are listed, with their reasons and figures, in
+`signoff/pending`, which CI prints.
 
 ## Running it
 
@@ -76,10 +123,11 @@ everything that failed is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: the loop bench at the typical corner, printing its figures (about 30 CPU minutes) |
+| `make loop` | the main job: the loop bench at the typical corner, printing its figures (about 20 CPU minutes) |
 | `make test` | builds the measurement code and runs its tests; CI calls this |
 
-Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make signoff` (the whole
+Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make bench BENCH=drift
+CORNER=ss_hot` (any bench at one corner), `make signoff` (the whole
 configuration), `make hold-start`, `make phase-loads`, `make loop-timing` and `make loop-full`
 (recorded runs, below). `bash .ci/run` is the CI job: it installs what it needs, runs `make test`
 and then `signoff run` on every configuration in `signoff/`.
