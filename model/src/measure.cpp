@@ -7,16 +7,26 @@
 
 namespace tisane {
 
-namespace {
-
-constexpr double pi = 3.14159265358979323846;
-
 std::string text(double number)
 {
     std::ostringstream stream;
     stream << number;
     return stream.str();
 }
+
+double nearest(const std::vector<double>& sorted_times, double t)
+{
+    auto upper = std::lower_bound(sorted_times.begin(), sorted_times.end(), t);
+    if (upper == sorted_times.begin())
+        return *upper;
+    if (upper == sorted_times.end())
+        return sorted_times.back();
+    double after = *upper;
+    double before = *(upper - 1);
+    return (after - t < t - before) ? after : before;
+}
+
+namespace {
 
 double interpolate(const Trace& trace, double t)
 {
@@ -84,17 +94,6 @@ std::vector<double> inside(const std::vector<double>& times, const Window& windo
     return kept;
 }
 
-double nearest(const std::vector<double>& sorted_times, double t)
-{
-    auto upper = std::lower_bound(sorted_times.begin(), sorted_times.end(), t);
-    if (upper == sorted_times.begin())
-        return *upper;
-    if (upper == sorted_times.end())
-        return sorted_times.back();
-    double after = *upper;
-    double before = *(upper - 1);
-    return (after - t < t - before) ? after : before;
-}
 
 }  // namespace
 

@@ -5,9 +5,18 @@
 
 #include <limits>
 #include <stdexcept>
+#include <string>
 #include <vector>
 
 namespace tisane {
+
+inline constexpr double pi = 3.14159265358979323846;
+
+// number as it reads in a message
+std::string text(double number);
+
+// the time in a sorted list closest to t
+double nearest(const std::vector<double>& sorted_times, double t);
 
 class MeasureError : public std::runtime_error {
 public:

@@ -12,15 +12,6 @@ namespace tisane {
 
 namespace {
 
-constexpr double pi = 3.14159265358979323846;
-
-std::string text(double number)
-{
-    std::ostringstream stream;
-    stream << number;
-    return stream.str();
-}
-
 struct Crossing {
     double time;
     bool rising;
@@ -47,16 +38,6 @@ std::vector<double> times_of(const std::vector<Crossing>& crossings, bool rising
         if (crossing.rising == rising)
             times.push_back(crossing.time);
     return times;
-}
-
-double nearest(const std::vector<double>& sorted_times, double t)
-{
-    auto upper = std::lower_bound(sorted_times.begin(), sorted_times.end(), t);
-    if (upper == sorted_times.begin())
-        return *upper;
-    if (upper == sorted_times.end())
-        return sorted_times.back();
-    return (*upper - t < t - *(upper - 1)) ? *upper : *(upper - 1);
 }
 
 double interpolate(const Trace& trace, double t)
