@@ -385,7 +385,7 @@ run
 wrdata $dir/$name.free.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl)
 
 * free-running frequency and the divider's last edge
-* The first crossing after from= comes back at from= itself, so counting starts at the second.
+* ngspice misplaces a crossing that falls in the step across from=, so counting starts at the second.
 meas tran ring_first when v(phase0)=$half rise=2 from=$free_from
 meas tran ring_second when v(phase0)=$half rise=3 from=$free_from
 meas tran ring_last when v(phase0)=$half rise=last
