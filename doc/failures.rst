@@ -157,10 +157,19 @@ Loop bench timed out in CI
    takes about 45 minutes of wall time. The bench's limit is now 100 minutes.
 
 Cold start stopped on the reference net
-   At ff_cold the transistor run stopped with "timestep too small" on the reference net 8 ps after
-   a ``uic`` start, whatever the integration method, tolerance or iteration limit. Presetting the
-   reference buffer's inner node was not enough. Only a 1 ps maximum step starts it, so the
-   transistor runs use 1 ps below 0 C and 2 ps elsewhere.
+   At ff_cold the transistor run stopped with "timestep too small" 8 ps after a ``uic`` start,
+   whatever the integration method, tolerance or iteration limit. The node that ngspice names
+   changes from run to run (ref, band0, icp0, vdd), so the net was not the cause. At tt, steps
+   over 2 ps stop at the first detector edge because of the clocked PMOS in the detector's
+   flip-flop, whose source and drain both sit at vdd while its gate moves: without the model's
+   gate-tunnelling term for that one device (a scratch copy of the model) the run goes through.
+   At -40 C the whole core also stops at 2 ps with tunnelling and GIDL off, at any time of the
+   run, and that cause is not found. The transistor runs keep 1 ps below 0 C and 2 ps elsewhere.
+
+Free-running pass misread at its window
+   ngspice's ``meas ... when ... rise=1 from=`` places a crossing that falls in the step across
+   ``from`` at ``from`` itself, about 0.8 ps off, and one pass at ss_hot passed as 594 ppm off
+   instead of failing. Counting now starts at the second crossing.
 
 Ring bench and core disagreed at ss_hot
    The ring bench fed the tails from an ideal 10 µA unit leg, but the core's bias gave 8.7 µA at

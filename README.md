@@ -139,15 +139,21 @@ The kit is found under `$PDK_ROOT/asap7`. ngspice 45 loads the kit's BSIM-CMG mo
 A full transistor loop cannot settle within the time a corner allows, so the loop bench uses two
 runs at every corner, as the specification permits.
 
+- The band comes from a three-step search emulated on the ring bench (three bands at two points,
+  then the chosen band's curve at seven points), and the lock point from a cubic through the curve.
+  Both runs start with `uic` from a solved state of the core's analog blocks at that point, with
+  vslow at mid-window, where the hold leaves it.
 - The settling run has the detector, pump, follower, loop filter, search voltage and bias as
-  transistors, and a behavioural oscillator and divider (a phase integrator) fitted to the ring
-  bench's tuning curve at that corner. It starts near lock, takes a 50 ps reference phase step and
-  then a 0.25 % frequency step, and reports the largest phase error over its last ten reference
-  cycles.
-- The transistor run has every block as transistors. Free-running passes with the pump off find the
-  control voltage that gives exactly 4.8 GHz and where the divider rises. The held run then puts the
-  reference edges on the divider's, turns the pump on, holds ten cycles for the count, phase error,
-  spur and power, and takes a 50 ps reference phase step to show the correction's sign.
+  transistors, and a behavioural oscillator and divider (a phase integrator) through all seven
+  points of the curve. It takes a 50 ps reference phase step after 3 cycles and a 0.25 %
+  frequency step 20 cycles later, runs 60 more cycles, and reports the largest phase error over
+  its last ten reference cycles.
+- The transistor run has every block as transistors, in one ngspice session a pass. The core runs
+  free with the pump off to 7.5 ns and its frequency is measured over the last 2 ns. The session
+  then pauses, places the reference edges on the divider's, turns the pump on and resumes for ten
+  held cycles (count, phase error, spur and power) and a 50 ps reference phase step that shows the
+  correction's sign. A pass more than 200 ppm from 4.8 GHz stops at the pause and the next starts
+  from a corrected vctrl. The bench prints the first pass's offset and the number of passes.
 
 Twenty nanoseconds of the whole transistor loop took 194 s of CPU at tt on one thread
 (`make loop-timing`), so the 420 ns settling run would take about 68 minutes a corner, over the
