@@ -238,11 +238,15 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
      - Written down as the bench's limits in the datasheet.
      - Temperature ramp in the model (pending).
    * - R31
-     - Re-centering takes about 10 µs, longer than the 2 µs lock limit.
-     - minor
-     - Not a fault: lock detection does not wait for re-centering. The loop bench presets vslow at
-       mid-window.
-     - Loop bench.
+     - Re-centering takes about 10 µs, longer than the 2 µs lock limit, and while vslow slews the
+       loop must ramp vctrl against it.
+     - moderate
+     - Lock detection does not wait for re-centering. Open: with vctrl 60 mV from mid-window,
+       vslow slews near 20 mV/µs and the pump's net current to ramp vctrl leaves a static phase
+       error of about 20 ps (estimate), which the loop bench's held cycles include. A tenfold Cslow
+       would cut it tenfold, but its preset then needs switches that leak less at 125 C: with
+       320-fin lvt switches the integrator's output stuck at 0.69 V at ff and 125 C (hand DC run).
+     - Loop bench held cycles; model (pending).
    * - R32
      - Figures in the first text disagreed (36 % against 66 %, a span of 20 or 25 %).
      - minor
