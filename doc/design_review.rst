@@ -135,7 +135,9 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - moderate
      - Every bench that feeds the ring instantiates the oscillator parent with the bias block.
      - Ring, drift, phases, noise and divider benches use the oscillator parent. The loop bench
-       prints the first free-running pass's offset from the ring bench's preset.
+       prints the first free-running pass's offset from the ring bench's preset: -1974, -1079 and
+       -2416 ppm at tt, ss_hot and ff_cold in the CI run, so a second pass is still needed. The
+       cause is not found; the ring bench's short measurement window and step are suspects.
    * - R18
      - The ring bench's taps and the phase-loads run disagreed on the nominal spacing error at
        4.8 GHz, because a buffer's inp and inn load the ring differently.
@@ -163,7 +165,9 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - moderate
      - One free-running pass from a preset measured with the core's own bias, and every bench
        prints its CPU seconds.
-     - CPU seconds printed by every bench in every CI run.
+     - CPU seconds printed by every bench in every CI run. The whole CI run took 142 CPU minutes
+       (loop bench 20, 19 and 29 minutes at tt, ss_hot and ff_cold), and the noise bench adds about
+       6 after it.
 
 Review of the drift design
 --------------------------

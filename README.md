@@ -26,7 +26,7 @@ locked).
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
 The tables marked as CI figures come from one whole `bash .ci/run` of this version on a clean
-clone with an empty HOME (the run before the drift bench's cell list was corrected).
+clone with an empty HOME (commit ab040a0, 39 minutes of wall time and 142 CPU minutes on 8 cores, verdict SIGNOFF OPEN with every failing row on the pending list).
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages, the oscillator
 with its bias block and the core's phase-buffer loads, vslow at mid-window):
@@ -39,18 +39,16 @@ with its bias block and the core's phase-buffer loads, vslow at mid-window):
 | Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.40, 3.61, 2.45 (band 4) | 3.48, 3.89, 3.01 (band 7) | 3.27, 3.47, 1.81 (band 2) |
 | ring power at 4.8 GHz, with bias, tune converter and re-centering path (mW) | design figure | 1.25 | 0.94 | 1.54 |
 | nominal tap spacing error (ps) | design figure | 0.59 | 1.15 | 0.15 |
-| CPU seconds | design figure | 409 | 395 | 434 |
+| CPU seconds | design figure | 414 | 416 | 442 |
 
-Drift bench (hand runs of this version's bench on the core's whole netlist, one a corner, because
-in the CI run above the bench was given the oscillator's cell list, which lacks the search
-voltage; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
+Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
 process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.6 | 112.4 | 114.8 |
 | frequency change over temperature at a fixed code and vctrl (%) | design figure | 7.4 | 12.3 | 3.7 |
-| CPU seconds | design figure | 502 | 485 | 350 |
+| CPU seconds | design figure | 484 | 465 | 275 |
 
 Phases bench (CI figures; band and vctrl of 4.8 GHz, nominal run and 20 mismatch seeds with
 delvtrand of 20 mV over the root of the fin count on every IP transistor, each run retuned to
@@ -63,7 +61,7 @@ delvtrand of 20 mV over the root of the fin count on every IP transistor, each r
 | highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.37 (pending) | 51.90 | 53.03 (pending) |
 | nominal spacing error (ps) | design figure | 0.024 | 0.018 | 0.17 |
 | spacing error σ over the seeds (ps) | design figure | 1.57 | 1.50 | 2.30 |
-| CPU seconds | design figure | 439 | 408 | 457 |
+| CPU seconds | design figure | 436 | 414 | 466 |
 
 Divider bench (CI figures; phase-buffer copy, divide-by-2, counter and the detector's input, five
 frequencies from band 0's lowest to 10 % above band 7's highest; every ratio at the top, N = 12
@@ -73,29 +71,31 @@ below it):
 |---|---|---|---|---|
 | points that miscount | 0 | 0 | 0 | 0 |
 | frequencies swept (GHz) | design figure | 2.56 to 7.31 | 2.10 to 5.63 | 3.12 to 9.17 |
-| CPU seconds | design figure | 127 | 135 | 153 |
+| CPU seconds | design figure | 104 | 102 | 117 |
 
-Ring noise bench (CI figures; estimates from 20 charge kicks for the ISF and .noise at 16 bias
-points of the cycle, free-running ring at 4.8 GHz, no loop):
+Ring noise bench (`make bench BENCH=noise` at each corner on this version, which CI also runs after
+the signoff run because no row reads these figures yet; estimates from 20 charge kicks for the ISF
+and .noise at 16 bias points of the cycle, free-running ring at 4.8 GHz, no loop):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | @noise.pn@ |
-| at 1 MHz: thermal, flicker, tail legs, bias and tail line (dBc/Hz) | @noise.split@ |
-| CPU seconds | @noise.cpu_s@ |
+| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -37.4, -68.3, -92.6 | -36.8, -68.1, -90.5 | -38.7, -67.5, -94.5 |
+| at 1 MHz: thermal, flicker, tail legs, bias and tail line (dBc/Hz) | -81.6, -92.8, -94.4, -68.5 | -79.3, -92.9, -95.7, -68.5 | -83.2, -94.6, -94.7, -67.6 |
+| CPU seconds | 110 | 126 | 122 |
 
 Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | @loop.lock_error_settle_ps@ |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | @loop.lock_error_transistor_ps@ |
-| lock_error_ps, the larger of the two (ps) | at most 10 | @loop.lock_error_ps@ |
-| correction sign after a 50 ps reference step | 1 | @loop.correction_sign@ |
-| reference spur at 4.8 GHz (dBc) | at most -32 | @loop.spur_dbc@ |
-| supply power, held cycles (mW) | at most 20 at tt | @loop.power_mw@ |
-| first free-running pass from the ring bench's preset (ppm) | design figure | @loop.free_running_offset_first_ppm@ |
-| CPU seconds | design figure | @loop.cpu_s@ |
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | 2.60 | 6.34 | 1.88 |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 2.54 | 5.99 | 2.26 |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 2.61 | 6.34 | 2.26 |
+| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -66.9 | -70.2 | -69.0 |
+| supply power, held cycles (mW) | at most 20 at tt | 2.62 | 2.17 | 3.38 |
+| band, lock vctrl (V) | design figure | 5, 0.246 | 7, 0.370 | 2, 0.377 |
+| first free-running pass from the ring bench's preset (ppm); passes | design figure | -1974; 2 | -1079; 2 | -2416; 2 |
+| CPU seconds | design figure | 1210 | 1136 | 1729 |
 
 
 Recorded runs outside CI:
