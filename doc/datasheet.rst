@@ -196,7 +196,7 @@ voltage at which the integrator's own transfer (vslow against vctrl, from a DC r
 the ring's frequency in the chosen band meet the target, and prints the least distance of that
 vctrl from 0.2 V and vdd - 0.2 V.
 
-.. list-table:: Drift bench (schematic, one hand run a corner of this version's bench)
+.. list-table:: Drift bench (schematic, CI run of this version, one run a corner)
    :header-rows: 1
 
    * - figure
@@ -221,9 +221,9 @@ vctrl from 0.2 V and vdd - 0.2 V.
      - 4.2 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
    * - CPU seconds
      - 
-     - 502
-     - 485
-     - 350
+     - 484
+     - 465
+     - 275
 
 The slow path never reaches its ends in these runs, so the least distance is half the window at
 0.665 V less the transconductor's balance offset at 125 C. What the bench does not cover is written down
