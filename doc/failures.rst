@@ -137,6 +137,20 @@ Integrator offset under mismatch
    like the pair, and a hand DC run over 20 seeds at tt gave a balance offset of 9.4 mV σ, worst
    -33 mV.
 
+Large integrator capacitor pinned by leakage
+   A tenfold Cslow (100 pF) with a 150 Ω preset divider and 320-fin lvt preset switches would cut
+   the phase error of a slewing re-centering path tenfold, but at ff and 125 C the off switches
+   leaked enough to hold vslow at 0.69 V whatever vctrl did (hand DC run). It was taken back to
+   10 pF. A larger Cslow needs preset switches that leak less.
+
+Phases over mismatch
+   Over 20 seeds the worst spacing error is 4.1 to 6.0 ps against 3, and the duty cycle reaches
+   52.4 % at tt and 53.0 % at ff_cold. Group-by-group mismatch runs put the spacing on the tail and
+   tune legs, which run in weak inversion (1.0 ps σ), and on the buffer pairs (0.7 ps σ). The duty
+   excess is the buffer output stage's nominal +0.7 to +1.3 % with the pairs' 0.7 % σ on top.
+   Four times the fins on the legs gave 4.2 ps at tt. Twice the fins on the buffer pairs moved
+   the 4.8 GHz point up three bands and would cost the ss_hot range. Both rows stay open.
+
 Drift bench too slow
    The ring's operating point needed dynamic gmin stepping, about 3 s a point, and the first drift
    bench took 11 CPU minutes a corner. Each temperature and supply now finds the operating point
