@@ -10,7 +10,8 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 measure=$ROOT/build/bin/tisane-measure
-[ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
+model=$ROOT/build/bin/tisane-model
+[ -x "$measure" ] && [ -x "$model" ] || die "build/bin/tisane-measure or tisane-model is missing (make tools)"
 
 ratio=16
 target_ghz=4.8
@@ -326,7 +327,7 @@ EOF
     fi
     cat <<EOF
 Xcore vdd 0 ref band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down div_clk
-+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk pll_core
++ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late pll_core
 
 * receivers
 Xreceiver0 0 vdd phase0 received0 INVx2_ASAP7_75t_R
@@ -338,6 +339,9 @@ Xreceiver5 0 vdd phase5 received5 INVx2_ASAP7_75t_R
 Xreceiver6 0 vdd phase6 received6 INVx2_ASAP7_75t_R
 Xreceiver7 0 vdd phase7 received7 INVx2_ASAP7_75t_R
 Ctx_line tx_clk 0 '2f*wire'
+* the logic's synchroniser inputs
+Cearly_input early 0 0.6f
+Clate_input late 0 0.6f
 Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
 
 * start: the preset, an idle detector, the drivers and a kick on the ring
@@ -523,6 +527,53 @@ held_figures() {
     }' "$dir/step.phase")
 }
 
+# The model on the loop bench's own stimulus
+# The model takes this band's seven points and the blocks measured again at this corner. It runs
+# without the slow path, as the settling run's behavioural oscillator does, and without a sampler
+# or logic, since the codes are static here.
+model_agreement() {
+  local cycles
+  SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
+    2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
+  {
+    echo "# loop bench model: ${SIGNOFF_CORNER:-corner}, band $band only, written by benches/loop.sh"
+    echo "corner = ${SIGNOFF_CORNER:-unnamed}"
+    echo "vdd_v = $vdd"
+    echo "temp_c = ${SIGNOFF_TEMP:-25}"
+    echo "ratio_default = $ratio"
+    echo "# not used by the response runs"
+    echo "early_threshold_s = -1.5e-10"
+    echo "late_threshold_s = 1.5e-10"
+    echo "noise_carrier_hz = ${target_ghz}e9"
+    awk '/^table slow_/ { skip = 1 } !skip { print } skip && $1 == "end" { skip = 0 }' "$dir/blocks.params"
+    echo
+    echo "table tuning"
+    echo "band vctrl_v f_hz"
+    awk -F, 'NR > 1 { printf "%d %s %.6e\n", $1, $2, $3 * 1e9 }' "$tuning"
+    echo "end"
+  } > "$dir/model.params"
+
+  # frequency step: the settling run, cycle 1 at its first reference edge
+  cycles=$((settle_cycles - 1))
+  "$measure" phase "$dir/settle.dat" 'v(ref)' 'v(div)' --level "$half" \
+    --from "$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.6e", s - 0.2 * p }')" --list \
+    > "$dir/settle.list" || die "settling run: phase list failed"
+  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles "$cycles" \
+    --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 24 \
+    > "$dir/settle_model.list" 2> "$dir/settle_model.err" || die "model: settling stimulus failed (see $dir/settle_model.err)"
+  "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle 18 > "$dir/agree_frequency.out" \
+    || die "model: frequency-step agreement failed"
+
+  # phase step: the held cycles on transistors, ten before the late edges
+  "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$held_from" --list \
+    > "$dir/held.list" || die "transistor run: phase list failed"
+  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles 15 \
+    --phase-step-ps 50 --phase-step-cycle 11 > "$dir/held_model.list" 2> "$dir/held_model.err" \
+    || die "model: held stimulus failed (see $dir/held_model.err)"
+  "$model" agree "$dir/held.list" "$dir/held_model.list" > "$dir/agree_phase.out" \
+    || die "model: phase-step agreement failed"
+}
+
 pass_figures() {
   figure band "$band"
   figure lock_vctrl_v "$vctrl"
@@ -537,6 +588,11 @@ case ${LOOP_RUN:-two-run} in
     settle_run
     passes held
     held_figures
+    cpu_now
+    model_start=$cpu
+    model_agreement
+    cpu_since "$model_start"
+    model_cpu=$elapsed
     lock_error=$(awk -v a="$settle_error" -v b="$held_error" 'BEGIN {
       a = (a < 0) ? -a : a; b = (b < 0) ? -b : b; printf "%.3f", (a > b) ? a : b }')
     pass_figures
@@ -549,12 +605,17 @@ case ${LOOP_RUN:-two-run} in
     figure settle_cpu_s "$settle_cpu"
     figure pass_cpu_s "$pass_cpu"
     figure held_cpu_s "$held_cpu"
+    figure model_cpu_s "$model_cpu"
+    figure agree_phase_step_cycles "$(value agree_cycles < "$dir/agree_phase.out")"
+    figure agree_frequency_step_cycles "$(value agree_cycles < "$dir/agree_frequency.out")"
     cpu_since "$bench_start"
     figure cpu_s "$elapsed"
     figure lock_error_ps "$lock_error"
     figure correction_sign "$correction"
     figure spur_dbc "$(value spur_dbc < "$run.spur")"
     figure power_mw "$(value power_mw < "$run.power")"
+    figure agree_phase_step_pct "$(value agree_pct < "$dir/agree_phase.out")"
+    figure agree_frequency_step_pct "$(value agree_pct < "$dir/agree_frequency.out")"
     ;;
   timing)
     # 20 ns of the whole transistor loop from its preset, pump on from the start

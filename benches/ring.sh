@@ -82,12 +82,13 @@ extra+=".include $dir/nodeset.sp"$'\n'
 
 # simulate each band
 step=3p
-stop=2.2n
-stop_s=2.2e-9
+stop_s=${RING_STOP:-2.2e-9}
+stop=$stop_s
+from_s=${RING_FROM:-0.6e-9}
 csv=$dir/tuning.csv
 echo "band,vctrl_v,f_ghz,power_mw" > "$csv.work"
 taps=$dir/taps.csv
-taps_from=0.9e-9
+taps_from=${RING_TAPS_FROM:-0.9e-9}
 echo "band,vctrl_v,tap,edge_ns" > "$taps"
 for band in $bands; do
   deck=$dir/ring_band$band.sp
@@ -128,14 +129,15 @@ for band in $bands; do
   i=0
   for vctrl in $vctrl_list; do
     wave=$dir/band${band}_point$i.txt
-    if ! result=$("$measure" frequency "$wave" ring_diff --level 0 --from 0.6e-9 --to "$stop_s" 2>&1); then
+    if ! result=$("$measure" frequency "$wave" ring_diff --level 0 --from "$from_s" --to "$stop_s" 2>&1); then
       echo "ring.sh: band $band does not oscillate at vctrl = $vctrl V: $result" >&2
       exit 1
     fi
     f=$(awk '$1 == "frequency_ghz" {print $3}' <<< "$result")
-    p=$("$measure" power "$wave" ring_current --vdd "$vdd" --from 0.6e-9 --to "$stop_s" | awk '$1 == "power_mw" {print $3}')
+    p=$("$measure" power "$wave" ring_current --vdd "$vdd" --from "$from_s" --to "$stop_s" | awk '$1 == "power_mw" {print $3}')
     echo "$band,$vctrl,$f,$p" >> "$csv.work"
     for k in 0 1 2 3 4; do
+      [[ ${RING_TAPS:-1} == 1 ]] || break
       if ! edges=$("$measure" edges "$wave" tap$k --level 0 --from "$taps_from" --to "$stop_s" 2>&1); then
         echo "ring.sh: tap $k of band $band stops at vctrl = $vctrl V: $edges" >&2
         exit 1
@@ -242,7 +244,8 @@ for (band, vctrl), taps in sorted(edges.items()):
     if abs(worst[1]) > 20:
         tap, degrees = worst
         misplaced.append((band, vctrl, f"tap {tap} sits {degrees:.0f} degrees off its place at {45 * tap} degrees"))
-show("tap_spacing_error_max_ps", spacing_worst)
+if edges:
+    show("tap_spacing_error_max_ps", spacing_worst)
 if misplaced:
     for band, vctrl, reason in misplaced:
         print(f"ring.sh: ring not in its 45 degree mode in band {band} at vctrl = {vctrl} V: {reason}", file=sys.stderr)

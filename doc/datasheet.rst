@@ -239,27 +239,128 @@ so no single slope helps every case.
 Control
 -------
 
-The control logic is planned but not built. It will hold vc_hold from reset release and for 32
-reference cycles before every search, search the three band bits from the top with the pump on its
-dummy, counting divider edges over 64 reference cycles, and then close the loop. Two rules from the
-second review of the plan are part of its description:
+The control logic (``rtl/``, SystemVerilog) runs on ref_clk and drives the analog core's codes.
+After reset it clears power_down at the first reference edge and holds vc_hold high, so C1, vctrl
+and vslow sit at their presets before anything is counted. After 32 reference cycles it searches
+the three band bits from the top with the pump on its dummy. Each trial code settles for 4 cycles,
+then the divider's edges are counted over 64 cycles, and the bit is kept when the count is below
+64. The count comes from a free-running Gray counter on div_clk, sampled first on the falling
+edge of ref_clk and then on the rising edge, so a locked divider, whose edges sit on the rising
+edges, never meets a sampling edge. The search takes 204 cycles, and vc_hold then falls and
+pump_en rises.
 
-- The reference watchdog uses two div_clk counters, one cleared asynchronously while ref_clk is
-  high and one while it is low. The reference is lost when either reaches 4. Sampling ref_clk with
-  div_clk directly would see a constant level in lock, since both edges coincide.
-- Before the first lock after a search, only the 256-cycle timeout acts, and it sets cal_fail. Once
-  the loop has locked, the search restarts when lock is lost and not regained within a fixed time,
-  unless the band is overridden. This covers both a dead oscillator and a loop that drifts out of
-  its band.
+Lock rises after four windows in a row of exactly 16 divider edges in 16 reference cycles, and
+64 cycles in a row with the lock sampler's early and late both low. One window that is not exactly
+16, or two cycles in a row outside the ±150 ps window, drops it. If the loop does not lock within
+256 cycles of the hand-over, cal_fail is set and the sequencer waits for a register write or a
+reset. A lock that drops after the first lock and is not regained within 256 cycles restarts the
+search, unless the band is overridden. A write to the ratio register restarts the search.
+
+A watchdog in the div_clk domain guards against a stopped reference. It has two counters on
+div_clk, one cleared while ref_clk is high and one while it is low, and declares the reference lost
+when either reaches 4. Lock and pump_en fall at once, without waiting for a reference edge, so C1
+holds its charge, and ref_lost is set. The flag is held in the div_clk domain until the reference
+domain has seen it, and the search then restarts.
+
+.. list-table:: Registers (cfg_addr)
+   :header-rows: 1
+
+   * - address
+     - bits
+     - reset
+     - meaning
+   * - 0
+     - [1:0] ratio
+     - 2
+     - 0: N = 12, 1: N = 14, 2: N = 16; a write of 3 is stored as 2; a write restarts the search
+   * - 1
+     - [3] override, [2:0] band
+     - 0
+     - override skips the search and uses this band
+   * - 2
+     - [1:0] icp
+     - 1
+     - pump current 35·(1 + icp0 + 2·icp1) µA, 70 µA by default
+   * - 3 (read)
+     - [7] lock, [6] cal_fail, [5] ref_lost, [4:2] band found, [1:0] state
+     - 0
+     - state 0 hold, 1 search, 2 closed loop, 3 failed
+
+In the failed state any register write restarts the sequence. ref_lost reads high while the
+watchdog's flag is set and until the reference domain has taken it, a few cycles after the
+reference returns, so software that polls after the event will rarely see it. The lock output and
+the restart are the reliable indications.
+
+.. list-table:: Logic ports
+   :header-rows: 1
+
+   * - port
+     - direction
+     - meaning
+   * - ref_clk
+     - in
+     - 300 MHz reference
+   * - rst_n
+     - in
+     - asynchronous reset, active low
+   * - cfg_we, cfg_addr[1:0], cfg_wdata[7:0]
+     - in
+     - register write, sampled on the rising edge of ref_clk
+   * - cfg_rdata[7:0]
+     - out
+     - register read of cfg_addr
+   * - div_clk, early, late
+     - in
+     - from the analog core: divided clock and the lock sampler
+   * - band[2:0], ratio[1:0], icp[1:0], pump_en, vc_hold, power_down
+     - out
+     - to the analog core
+   * - lock
+     - out
+     - lock flag
+
+The lock sampler (``spice/lock_sampler.sp``) sits in the analog core on the detector's own input
+nets. One kit DFFHQNx1 samples div_clk as it was 150 ps before ref_clk's edge (early), and the
+other samples ref_clk as it was 150 ps before div_clk's edge (late). The cell is symmetric in its
+two inputs, and both delays come from stages on a rail one threshold below vdd,
+where the temperature inversion cancels most of the process and supply spread. Its bench measures
+the window's edges at -155/+155 ps at tt, -143/+143 at ss_hot and -151/+151 at ff_cold (hand run
+of ``benches/lock_sampler.sh``, schematic).
 
 Loop model
 ----------
 
-The C++ loop model is planned but not built. Its bandwidth and phase-margin figures will be the
-worst over the Kvco values the ring bench finds from 10 to 90 % of the control window, in every
-band that reaches the target frequency, at each corner and ratio, and not only at the lock points.
-It must also carry the re-centering path, a pole at the origin and a zero near 72 kHz (Drift while
-locked), and the ring's phase noise that the noise bench estimates from the ISF and .noise.
+The loop model (``model/``, C++) is event driven. Events are the reference's edges, the divider's
+edges, the detector's reset and the lock sampler's outputs, and the Verilated control logic is
+evaluated at each of them. Between events the pump current is constant, and the filter is solved
+exactly:
+
+.. math::
+
+   C_2 \dot v_{ctrl} = i_{pump} - (v_{ctrl} - v_{C1})/R, \qquad C_1 \dot v_{C1} = (v_{ctrl} - v_{C1})/R
+
+with both nodes tied to the search voltage through the hold path while vc_hold is high. The pump
+currents come from the pump's measured up and down tables against vctrl, and the leakage flows
+while neither source is on. The oscillator's phase is integrated from the band's measured tuning
+curve times the re-centering path's gain at vslow, and vslow integrates the measured
+transconductor current on Cslow. A divider edge falls where the phase crosses a multiple of N,
+one divider delay later. The detector holds both currents on for its measured reset pulse, and
+the lock sampler reads the divider's level at its measured window edges.
+
+Bandwidth and phase margin come from the linear phase-domain loop gain with the same values,
+
+.. math::
+
+   L(s) = I_{cp} Z(s) \frac{K_{vco}}{N s} \left(1 + \frac{\omega_z}{s}\right) e^{-sT/2} e^{-s\tau},
+   \qquad Z(s) = \frac{1 + sRC_1}{s(C_1 + C_2)(1 + sRC_1C_2/(C_1+C_2))}
+
+where T/2 is the detector's sampling lag, τ the divider delay and ω_z the re-centering path's
+zero. Each corner's figures are the worst over ratios 12, 14 and 16, over every band that reaches
+the target inside the window, over Kvco from 10 to 90 % of the window in that band, and over the
+pump currents of the window and the mismatch seeds. Jitter integrates the closed loop's phase
+noise from 100 kHz to 150 MHz, with the ring's phase noise from the noise bench shaped by
+1/(1 + L), and the pump's and the filter resistor's noise by their own transfers. Reference and
+divider noise are not modelled.
 
 Results
 -------

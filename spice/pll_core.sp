@@ -1,6 +1,6 @@
 * tisane-ring analog core
 .subckt pll_core vdd vss ref_clk band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down
-+ div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk
++ div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late
 
 
 * detector, pump and filter
@@ -40,6 +40,9 @@ Xdummy7 vdd vss ring7 ring3 dummy7 phase_buffer
 Xdiv2 vdd vss divider_in half div2_tspc
 Xcount vdd vss half ratio0 ratio1 div_clk counter678
 
+* lock sampler, on the detector's own input nets
+Xsampler vdd vss ref_clk div_clk early late lock_sampler
+
 * dummy outputs see a receiver's gate and line
 Cdummy1 dummy1 vss '1f*wire + 0.6f'
 Cdummy3 dummy3 vss '1f*wire + 0.6f'
@@ -78,4 +81,6 @@ Cring7 ring7 vss '0.15f*wire'
 Cdivider_in divider_in vss '0.15f*wire'
 Chalf half vss '0.15f*wire'
 Cdiv_clk div_clk vss '0.15f*wire'
+Cearly early vss '0.15f*wire'
+Clate late vss '0.15f*wire'
 .ends pll_core

@@ -1,0 +1,84 @@
+#!/usr/bin/env bash
+# Model bench: the blocks the loop model takes, measured at the corner, then the model
+set -euo pipefail
+
+ROOT=$(pwd)
+source "$ROOT/benches/lib/common.sh"
+
+dir=${SIGNOFF_DIR:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+model=$ROOT/build/bin/tisane-model
+[ -x "$model" ] || die "build/bin/tisane-model is missing (make tools)"
+prepare_folder "$dir"
+dir=$(cd "$dir" && pwd)
+
+# one corner's setting from the header
+setting() {
+  sed -n -E "s/^\\.$1 *=? *([-0-9.eE+]+).*/\\1/p; s/^\\.param $1 *= *([-0-9.eE+]+).*/\\1/p" "$header" | head -1
+}
+vdd=$(setting vdd)
+temp=$(setting temp)
+[ -n "$vdd" ] && [ -n "$temp" ] || die "no vdd or temperature in $header"
+
+# sub-bench NAME SCRIPT: its own folder, its figures kept in NAME.out
+sub_bench() {
+  local name=$1 script=$2
+  SIGNOFF_DIR=$dir/$name bash "$ROOT/benches/$script" > "$dir/$name.out" 2> "$dir/$name.err" \
+    || die "$script failed (see $dir/$name.err)"
+}
+
+# tuning curves
+# Five points a band over the window are enough for a smooth local slope, and the runs stop at
+# 2 ns without taps, because the model needs frequency and not the tap placement that the
+# ring bench checks.
+RING_POINTS=5 RING_STOP=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=0 sub_bench ring ring.sh
+[ -s "$dir/ring/tuning.csv" ] || die "no tuning table from the ring runs"
+
+# ring phase noise, pump, filter, detector, divider, leakage and slow path
+sub_bench noise noise.sh
+[ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
+SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
+  2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
+sub_bench sampler lock_sampler.sh
+
+# parameter file
+early=$(value early_threshold_ps < "$dir/sampler.out") || die "no early threshold in $dir/sampler.out"
+late=$(value late_threshold_ps < "$dir/sampler.out") || die "no late threshold in $dir/sampler.out"
+params=$dir/model.params
+{
+  echo "# tisane loop model parameters: ${SIGNOFF_CORNER:-corner of $header}, written by benches/model.sh"
+  echo "corner = ${SIGNOFF_CORNER:-unnamed}"
+  echo "vdd_v = $vdd"
+  echo "temp_c = $temp"
+  echo "ratio_default = 16"
+  awk -v e="$early" -v l="$late" 'BEGIN { printf "early_threshold_s = %.4e\nlate_threshold_s = %.4e\n", e * 1e-12, l * 1e-12 }'
+  echo "noise_carrier_hz = $(awk '$1 == "f_osc_ghz" { printf "%.6e", $3 * 1e9 }' "$dir/noise.out")"
+  cat "$dir/blocks.params"
+  echo
+  echo "table tuning"
+  echo "band vctrl_v f_hz"
+  awk -F, 'NR > 1 { printf "%d %s %.6e\n", $1, $2, $3 * 1e9 }' "$dir/ring/tuning.csv"
+  echo "end"
+  echo
+  echo "table ring_noise"
+  echo "offset_hz total_dbc thermal_dbc flicker_dbc tail_dbc bias_dbc"
+  awk -F, 'NR > 1 { print $1, $2, $3, $4, $5, $6 }' "$dir/noise/phase_noise_estimate.csv"
+  echo "end"
+} > "$params"
+grep -q "^noise_carrier_hz = [0-9]" "$params" || die "no oscillator frequency in $dir/noise.out"
+
+# the model
+"$model" figures "$params" --noise-table "$dir/noise_by_source.csv" > "$dir/figures.out" 2> "$dir/figures.err" \
+  || die "the loop model failed (see $dir/figures.err)"
+cat "$dir/figures.out"
+for name in pn_1m_dbc f_osc_ghz; do
+  figure "ring_$name" "$(value "$name" < "$dir/noise.out")"
+done
+figure pump_mismatch_sigma_pct "$(awk '$1 == "#" && $2 == "mismatch_sigma_pct" { print $4 }' "$dir/blocks.params" | head -1)"
+
+# CPU of every run this bench started
+times > "$dir/times.txt"
+cpu=$(awk '{ for (k = 1; k <= 2; k++) { split($k, part, "m"); sum += part[1] * 60 + part[2] } }
+  END { if (NR != 2) exit 1; printf "%.1f", sum }' "$dir/times.txt") || die "cannot read $dir/times.txt"
+figure cpu_s "$cpu"

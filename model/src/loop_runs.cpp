@@ -1,0 +1,94 @@
+#include "loop_runs.hpp"
+
+#include "loop_figures.hpp"
+#include "measure.hpp"
+
+namespace tisane {
+
+Response run_response(const Parameters& p, const ResponseSettings& settings)
+{
+    if (settings.cycles < 1)
+        throw ParameterError("a response needs at least one cycle");
+    p.require({"tuning", "pump"});
+
+    Tuning tuning(p.table("tuning"));
+    double vslow = settings.vslow.value_or(p.slow_mid_v);
+    double factor = p.has("slow_gain") ? slow_factor(p)(vslow) : 1.0;
+    double vctrl = settings.vctrl;
+    if (settings.in_lock) {
+        auto found = tuning.vctrl_for(settings.band, settings.ratio * reference_hz / factor, p.window_low_v,
+                                      p.window_high_v);
+        if (!found)
+            throw ParameterError("band " + std::to_string(settings.band) + " does not reach N times the reference");
+        vctrl = *found;
+    }
+    double f0 = tuning.frequency(settings.band, vctrl) * factor;
+    double period = 1.0 / reference_hz;
+
+    Stimulus stimulus;
+    stimulus.period = period;
+    stimulus.first_rise = 0.0;
+    stimulus.phase_step_cycle = settings.phase_step_cycle;
+    stimulus.phase_step = settings.phase_step;
+    stimulus.frequency_step_cycle = settings.frequency_step_cycle;
+    stimulus.frequency_step_ppm = settings.frequency_step_ppm;
+
+    // divider rise crossing one divider delay before the first reference rise
+    ModelOptions options;
+    options.start = {vctrl, vctrl, vslow, 0.0};
+    options.start_frequency = f0;
+    options.divider_share = f0 * p.divider_delay_s / settings.ratio;
+
+    StaticLogic logic(closed_loop_codes(settings.band, code_of_ratio(settings.ratio)));
+    LoopModel model(p, logic, stimulus, options);
+    model.run_until(stimulus.rise_time(settings.cycles) + period / 2.0);
+
+    const auto& refs = model.ref_rises();
+    const auto& divs = model.div_rises();
+    if (static_cast<long>(refs.size()) < settings.cycles || divs.empty())
+        throw ParameterError("the response run ended early");
+
+    Response response{{}, model.state(), (f0 / (settings.ratio * reference_hz) - 1.0) * 1e6, p.has("slow_integrator")};
+    for (long k = 0; k < settings.cycles; ++k) {
+        double ref = refs[static_cast<std::size_t>(k)];
+        response.errors.push_back({k + 1, nearest(divs, ref) - ref});
+    }
+    return response;
+}
+
+LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, double limit)
+{
+    p.require({"tuning", "pump"});
+    double period = 1.0 / reference_hz;
+
+    Stimulus stimulus;
+    stimulus.period = period;
+    stimulus.first_rise = period / 2.0;
+
+    // The ring is off, so the divider sits low three quarters through its count
+    ModelOptions options;
+    options.start = {start_v, start_v, start_v, 0.0};
+    options.divider_share = 0.75;
+    options.reset_release = 0.0;
+    options.stop_at_lock = true;
+    if (ratio != 16)
+        options.writes.push_back({1, 0, code_of_ratio(ratio)});
+
+    LoopModel model(p, logic, stimulus, options);
+    model.run_until(limit);
+    return {ratio, start_v, model.lock_rise()};
+}
+
+std::vector<LockRun> lock_runs(const Parameters& p, const std::function<std::unique_ptr<Logic>()>& make_logic)
+{
+    std::vector<LockRun> runs;
+    for (int ratio : loop_ratios) {
+        for (double start_v : {0.0, p.vdd_v}) {
+            auto logic = make_logic();
+            runs.push_back(run_lock(p, *logic, ratio, start_v));
+        }
+    }
+    return runs;
+}
+
+}  // namespace tisane

@@ -1,0 +1,56 @@
+// Time-domain runs of the loop model: a step response in lock, and lock from reset
+#pragma once
+
+#include "loop_model.hpp"
+
+#include <functional>
+#include <memory>
+#include <optional>
+#include <vector>
+
+namespace tisane {
+
+struct ResponseSettings {
+    int band = 0;
+    int ratio = 16;
+    double vctrl = 0.0;
+    bool in_lock = false; // start where the band's curve gives N times the reference instead
+    long cycles = 0;
+    long phase_step_cycle = 0;
+    double phase_step = 0.0; // s
+    long frequency_step_cycle = 0;
+    double frequency_step_ppm = 0.0;
+    std::optional<double> vslow;
+};
+
+struct CycleError {
+    long cycle;
+    double error; // s, div rise minus ref rise at the PFD
+};
+
+struct Response {
+    std::vector<CycleError> errors;
+    LoopState last;
+    double free_running_ppm; // ring at the start point over N times the reference
+    bool slow_path;
+};
+
+// Static codes, started at vctrl = vc1 with the divider's rise on the first reference rise
+Response run_response(const Parameters& p, const ResponseSettings& settings);
+
+struct LockRun {
+    int ratio;
+    double start_v;
+    std::optional<double> lock_time; // s after reset release
+};
+
+inline constexpr double lock_time_limit_s = 10e-6;
+
+// Reset released at t = 0 with vctrl, vc1 and vslow at start_v; ratio written on the first cycle
+// unless it is 16 (the reset value)
+LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, double limit = lock_time_limit_s);
+
+// The six runs of the lock-time figure, each with a fresh logic
+std::vector<LockRun> lock_runs(const Parameters& p, const std::function<std::unique_ptr<Logic>()>& make_logic);
+
+}  // namespace tisane

@@ -1,0 +1,103 @@
+// Runs the built tisane-model on the committed corner and on files written here
+#include "signals.hpp"
+
+#include <cstdio>
+#include <cstdlib>
+#include <fstream>
+#include <sstream>
+#include <string>
+#include <sys/wait.h>
+
+namespace {
+
+std::string tool;
+std::string cases;
+
+int run(const std::string& arguments)
+{
+    std::string command = "'" + tool + "' " + arguments + " > model_output.txt 2> model_errors.txt";
+    int status = std::system(command.c_str());
+    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+}
+
+std::string read(const std::string& path)
+{
+    std::ifstream file(path);
+    std::stringstream contents;
+    contents << file.rdbuf();
+    return contents.str();
+}
+
+bool has(const std::string& name)
+{
+    std::string text = "\n" + read("model_output.txt");
+    return text.find("\n" + name + " = ") != std::string::npos;
+}
+
+double value_of(const std::string& name)
+{
+    std::string text = "\n" + read("model_output.txt");
+    auto found = text.find("\n" + name + " = ");
+    assert(found != std::string::npos);
+    return std::strtod(text.c_str() + found + name.size() + 4, nullptr);
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    assert(argc == 3);
+    tool = argv[1];
+    cases = argv[2];
+    const std::string corner = "'" + cases + "/loop_corner.params'";
+
+    // Figures, with the Verilated logic locking from both starts at every ratio
+    assert(run("figures " + corner + " --noise-table model_noise.csv") == 0);
+    for (const char* name : {"bandwidth_min_mhz", "bandwidth_max_mhz", "phase_margin_min_deg", "jitter_rms_ps",
+                             "jitter_ring_ps", "jitter_pump_ps", "jitter_resistor_ps", "lock_time_us",
+                             "crossover_min_mhz", "static_offset_ps", "model_cpu_s"})
+        assert(has(name));
+    assert(value_of("bandwidth_min_mhz") > 8.0 && value_of("bandwidth_max_mhz") < 30.0);
+    assert(value_of("bandwidth_min_mhz") < value_of("bandwidth_max_mhz"));
+    assert(value_of("phase_margin_min_deg") > 45.0);
+    double parts = std::hypot(value_of("jitter_ring_ps"), value_of("jitter_pump_ps"), value_of("jitter_resistor_ps"));
+    assert(test::near(value_of("jitter_rms_ps"), parts, 1e-4 * parts));
+    assert(value_of("lock_time_us") > 0.3 && value_of("lock_time_us") < 10.0);
+    assert(read("model_errors.txt").find("reference and divider noise") != std::string::npos);
+    auto noise = read("model_noise.csv");
+    assert(noise.rfind("offset_hz,total_dbc,ring_dbc,pump_dbc,resistor_dbc\n", 0) == 0);
+
+    // Response: a 50 ps reference step that the loop pulls back
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 40 --phase-step-ps 50 "
+               "--phase-step-cycle 5") == 0);
+    auto response = read("model_output.txt");
+    assert(response.rfind("cycle 1 ", 0) == 0);
+    assert(response.find("\ncycle 40 ") != std::string::npos);
+    assert(value_of("error_peak_ps") < -40.0);
+    assert(std::abs(value_of("error_last_ps")) < 10.0);
+    std::ofstream("model_response.txt") << response;
+
+    // Agreement of the model with itself
+    assert(run("agree model_response.txt model_response.txt") == 0);
+    assert(test::near(value_of("agree_pct"), 0.0, 1e-9));
+    assert(test::near(value_of("transistor_step_cycle"), 5, 0.0));
+
+    // Faults in the data
+    std::ofstream("model_garbled.params") << read(cases + "/loop_corner.params").substr(0, 200) << "r_ohm = many\n";
+    assert(run("figures model_garbled.params") == 1);
+    assert(run("figures model_absent.params") == 1);
+    auto text = read(cases + "/loop_corner.params");
+    std::ofstream("model_scalars.params") << text.substr(0, text.find("table tuning"));
+    assert(run("figures model_scalars.params") == 1);
+    assert(read("model_errors.txt").find("no table 'tuning'") != std::string::npos);
+
+    // Faults in the command line
+    assert(run("figures") == 2);
+    assert(run("figures " + corner + " --cycles 3") == 2);
+    assert(run("response " + corner + " --band 5 --ratio 15 --vctrl 0.28 --cycles 10") == 2);
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28") == 2);
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 10 --phase-step-ps 50") == 2);
+    assert(run("agree model_response.txt") == 2);
+    assert(run("settle " + corner) == 2);
+    return 0;
+}

@@ -1,0 +1,61 @@
+// Configuration registers and read mux
+module tisane_registers (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic       cfg_we,
+  input  logic [1:0] cfg_addr,
+  // Bits 7:4 of every register and bit 2 and up of ratio and icp are not implemented.
+  /* verilator lint_off UNUSEDSIGNAL */
+  input  logic [7:0] cfg_wdata,
+  /* verilator lint_on UNUSEDSIGNAL */
+  input  logic [7:0] status,
+  output logic [7:0] cfg_rdata,
+  output logic [1:0] ratio,
+  output logic       override,
+  output logic [2:0] override_band,
+  output logic [1:0] icp,
+  output logic       ratio_write
+);
+
+  localparam logic [1:0] ADDR_RATIO  = 2'd0;
+  localparam logic [1:0] ADDR_BAND   = 2'd1;
+  localparam logic [1:0] ADDR_ICP    = 2'd2;
+  localparam logic [1:0] ADDR_STATUS = 2'd3;
+
+  assign ratio_write = cfg_we && (cfg_addr == ADDR_RATIO);
+
+  // ratio, a write of 3 stored as 2
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) ratio <= 2'd2;
+    else if (ratio_write) ratio <= (cfg_wdata[1:0] == 2'd3) ? 2'd2 : cfg_wdata[1:0];
+  end
+
+  // override and band
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      override      <= 1'b0;
+      override_band <= 3'd0;
+    end else if (cfg_we && (cfg_addr == ADDR_BAND)) begin
+      override      <= cfg_wdata[3];
+      override_band <= cfg_wdata[2:0];
+    end
+  end
+
+  // pump current
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) icp <= 2'd1;
+    else if (cfg_we && (cfg_addr == ADDR_ICP)) icp <= cfg_wdata[1:0];
+  end
+
+  // read
+  always_comb begin
+    case (cfg_addr)
+      ADDR_RATIO:  cfg_rdata = {6'd0, ratio};
+      ADDR_BAND:   cfg_rdata = {4'd0, override, override_band};
+      ADDR_ICP:    cfg_rdata = {6'd0, icp};
+      ADDR_STATUS: cfg_rdata = status;
+      default:     cfg_rdata = status;
+    endcase
+  end
+
+endmodule
