@@ -15,6 +15,9 @@ Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
 Xrecenter vdd 0 vctrl vc_hold_low vtail_p vtail vslow recenter
 Vctrl vctrl 0 dc 0.35
 
+* A 1 Tohm shunt on every node lets the bias block's operating point converge at -40 C
+.options rshunt=1e12
+
 .control
 op
 let vsearch_v = v(vsearch)

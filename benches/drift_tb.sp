@@ -30,7 +30,8 @@ Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 * start kick
 Ikick ph4 ph0 PULSE(0 0.4m 10p 5p 5p 20p 1)
 
-.options method=trap
+* A 1 Tohm shunt on every node lets the oscillator's operating point converge at -40 C
+.options method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

@@ -531,8 +531,7 @@ held_figures() {
 # The model takes this band's seven points and the blocks measured again at this corner. It runs
 # without the slow path, as the settling run's behavioural oscillator does, and without a sampler
 # or logic, since the codes are static here.
-model_agreement() {
-  local cycles
+write_model_params() {
   SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
     2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
   {
@@ -552,6 +551,11 @@ model_agreement() {
     awk -F, 'NR > 1 { printf "%d %s %.6e\n", $1, $2, $3 * 1e9 }' "$tuning"
     echo "end"
   } > "$dir/model.params"
+}
+
+model_agreement() {
+  local cycles
+  write_model_params
 
   # frequency step: the settling run, cycle 1 at its first reference edge
   cycles=$((settle_cycles - 1))
@@ -636,6 +640,22 @@ case ${LOOP_RUN:-two-run} in
     cpu_since "$bench_start"
     figure cpu_s "$elapsed"
     figure lock_error_full_ps "$(value phase_error_max_ps < "$dir/full.phase")"
+
+    # the model on the whole transistor loop's stimulus: held cycles 1 to 3, late from cycle 4,
+    # fast periods after cycle 64; the list starts at the second held edge
+    write_model_params
+    "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" \
+      --from "$(awk -v e="$aligned" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')" --list \
+      > "$dir/full.list" || die "full transistor run: phase list failed"
+    "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles 123 \
+      --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 64 \
+      > "$dir/full_model.list" 2> "$dir/full_model.err" || die "model: full stimulus failed (see $dir/full_model.err)"
+    "$model" agree "$dir/full.list" "$dir/full_model.list" --to-cycle 60 > "$dir/agree_phase_full.out" \
+      || die "model: phase-step agreement failed"
+    "$model" agree "$dir/full.list" "$dir/full_model.list" --from-cycle 50 > "$dir/agree_frequency_full.out" \
+      || die "model: frequency-step agreement failed"
+    figure agree_phase_step_full_pct "$(value agree_pct < "$dir/agree_phase_full.out")"
+    figure agree_frequency_step_full_pct "$(value agree_pct < "$dir/agree_frequency_full.out")"
     ;;
   *)
     die "LOOP_RUN must be two-run, timing or full"

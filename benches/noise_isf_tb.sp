@@ -47,7 +47,8 @@ Itail_step1 @TAIL1@ 0 'tail_step'
 Itail_step2 @TAIL2@ 0 'tail_step'
 Itail_step3 @TAIL3@ 0 'tail_step'
 
-.options method=trap
+* A 1 Tohm shunt on every node lets the oscillator's operating point converge at -40 C
+.options method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

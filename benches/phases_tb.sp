@@ -125,7 +125,8 @@ Cring7 ring7 0 '0.15f*wire'
 Ikick ring4 ring0 PULSE(0 {kick} 10p 5p 5p 20p 1)
 @START@
 
-.options method=trap
+* A 1 Tohm shunt on every node lets the oscillator's operating point converge at -40 C
+.options method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

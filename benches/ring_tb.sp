@@ -34,7 +34,8 @@ Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 * start kick
 @KICK@
 
-.options method=trap
+* A 1 Tohm shunt on every node lets the oscillator's operating point converge at -40 C
+.options method=trap rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames

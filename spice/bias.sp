@@ -6,11 +6,15 @@ Npdn_p power_down_n power_down vdd vdd pmos_rvt l=20n nfin=1
 Npdn_n power_down_n power_down vss vss nmos_rvt l=20n nfin=1
 
 * core loop
-Ncore_pa pgate pgate vdd vdd pmos_lvt l=40n nfin=2  $ lvt: leaves Vds for the degenerated device at 0.665 V
-Ncore_pb ngate pgate vdd vdd pmos_lvt l=40n nfin=2  $ 1:1 with the diode
-Ncore_unit ngate ngate vss vss nmos_rvt l=40n nfin=2  $ one unit leg, the reference for vbn
-Ncore_wide pgate ngate degen vss nmos_rvt l=40n nfin=16  $ 8 units wide: sets the gate voltage difference across Rcore
-Rcore degen vss '9.4k*rscale'
+* Four units a branch, long many-fin devices and source resistors on the pmos mirror hold the
+* core's spread over mismatch near 5 % (one sigma) at -40 C.
+Ncore_pa pgate pgate pa_top vdd pmos_slvt l=640n nfin=116  $ slvt: the source resistor still leaves Vds for the degenerated device at 0.665 V
+Ncore_pb ngate pgate pb_top vdd pmos_slvt l=640n nfin=116  $ 1:1 with the diode
+Rpa vdd pa_top '1.5k*rscale'  $ 60 mV: a quarter less offset gain in the mirror at -40 C
+Rpb vdd pb_top '1.5k*rscale'
+Ncore_unit ngate ngate vss vss nmos_rvt l=640n nfin=96  $ 40 uA near the unit leg's Vgs, 2 mV offset
+Ncore_wide pgate ngate degen vss nmos_rvt l=640n nfin=768  $ 8 units wide: sets the gate voltage difference across Rcore
+Rcore degen vss '2.5k*rscale'
 
 * start-up
 Nstart_load start_supply power_down vdd vdd pmos_rvt l=40n nfin=1
@@ -20,13 +24,14 @@ Nstart_clear kick power_down vss vss nmos_rvt l=20n nfin=1
 Nstart_inject pgate kick vss vss nmos_rvt l=20n nfin=2  $ pulls pgate low until the core conducts
 
 * vbn leg
-Nvbn_source vbn_raw pgate vdd vdd pmos_lvt l=40n nfin=16  $ 8 units: 80 uA lowers the line impedance
-Nvbn_diode vbn_raw vbn_raw vss vss nmos_rvt l=40n nfin=16  $ 8 unit legs at 10 uA each
+Nvbn_source vbn_raw pgate vbn_top vdd pmos_slvt l=640n nfin=232  $ twice a core branch: 80 uA lowers the line impedance
+Rvbn_source vdd vbn_top '750*rscale'  $ the core's source drop at twice the current
+Nvbn_diode vbn_raw vbn_raw vss vss nmos_rvt l=1280n nfin=376  $ 8 unit legs at 10 uA each, long so that the pump's copy matches it
 Rvbn vbn_raw vbn '2k*rscale'
 Cvbn vbn vss '3p*cscale'
 
 * vbp leg
-Nvbp_sink vbp ngate vss vss nmos_rvt l=40n nfin=13  $ 13 fins: 60 uA at the low Vds that vbp leaves
+Nvbp_sink vbp ngate vss vss nmos_rvt l=640n nfin=158  $ 60 uA at the low Vds that vbp leaves
 Nvbp_diode vbp vbp vdd vdd pmos_rvt l=40n nfin=12  $ 6 unit legs at 10 uA each
 Cvbp vbp vdd '1p*cscale'
 
@@ -62,6 +67,9 @@ Cw_power_down_n power_down_n vss '0.15f*wire'
 Cw_pgate pgate vss '0.15f*wire'
 Cw_ngate ngate vss '0.15f*wire'
 Cw_degen degen vss '0.15f*wire'
+Cw_pa_top pa_top vss '0.15f*wire'
+Cw_pb_top pb_top vss '0.15f*wire'
+Cw_vbn_top vbn_top vss '0.15f*wire'
 Cw_start_supply start_supply vss '0.15f*wire'
 Cw_kick kick vss '0.15f*wire'
 Cw_vbn_raw vbn_raw vss '0.15f*wire'

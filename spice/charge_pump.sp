@@ -1,26 +1,28 @@
 * Current-steering charge pump with cascoded sources and switchable current
 .subckt charge_pump vdd vss up dn pump_en icp0 icp1 vbn vbp out dummy
 
-* reference current from the vbn unit leg
-Nref pref vbn vss vss nmos_rvt l=40n nfin=2
-Npref_src pref_mid pref vdd vdd pmos_lvt l=40n nfin=4 ; 2.5 uA a fin, same density as the outputs
-Npref_cas pref pcas pref_mid vdd pmos_slvt l=40n nfin=8 ; low density cascode, saturated near 0.1 V
+* reference current from the vbn line
+* Mirror devices are long and many-fin so that their offsets stay near 2 to 3 mV. Sources and
+* cascodes of references and outputs share one density, so the currents follow the fin counts.
+Nref pref vbn vss vss nmos_rvt l=1280n nfin=174 ; the bias's vbn diode at its density: 35 uA, one segment
+Npref_src pref_mid pref vdd vdd pmos_slvt l=320n nfin=42 ; one segment, slvt keeps Nref's Vds above 0.17 V at 125 C
+Npref_cas pref pcas pref_mid vdd pmos_slvt l=40n nfin=56 ; low density cascode, saturated near 0.1 V
 
 * pmos cascode gate
 * The resistor sets the source-drain voltage of every bottom pmos near 70 mV.
 Rpcas vdd pcas_top '7k*rscale'
-Npcas_diode pcas pcas pcas_top vdd pmos_slvt l=40n nfin=8
-Npcas_sink pcas vbn vss vss nmos_rvt l=40n nfin=2
+Npcas_diode pcas pcas pcas_top vdd pmos_slvt l=40n nfin=16 ; cascode density at 10 uA
+Npcas_sink pcas vbn vss vss nmos_rvt l=1280n nfin=48 ; 10 uA from vbn
 
 * nmos reference copied from the pmos reference
-Nnref_psrc nref_pmid pref vdd vdd pmos_lvt l=40n nfin=4
-Nnref_pcas nref pcas nref_pmid vdd pmos_slvt l=40n nfin=8
-Nnref_cas nref ncas nref_mid vss nmos_slvt l=40n nfin=8
-Nnref_src nref_mid nref vss vss nmos_lvt l=40n nfin=4
+Nnref_psrc nref_pmid pref vdd vdd pmos_slvt l=320n nfin=84 ; two segments: the down path's own offset falls by 30 %
+Nnref_pcas nref pcas nref_pmid vdd pmos_slvt l=40n nfin=112
+Nnref_cas nref ncas nref_mid vss nmos_slvt l=40n nfin=112
+Nnref_src nref_mid nref vss vss nmos_slvt l=320n nfin=84 ; slvt: nref low enough for Nnref_pcas to stay saturated at 125 C
 
 * nmos cascode gate
 Nncas_src ncas vbp vdd vdd pmos_rvt l=40n nfin=2
-Nncas_diode ncas ncas ncas_bottom vss nmos_slvt l=40n nfin=8
+Nncas_diode ncas ncas ncas_bottom vss nmos_slvt l=40n nfin=16 ; cascode density at 10 uA
 Rncas ncas_bottom vss '7k*rscale'
 
 * code inverters
@@ -43,21 +45,21 @@ Nng1_tn ncas icp1 ngate1 vss nmos_rvt l=20n nfin=1
 Nng1_tp ncas icp1_b ngate1 vdd pmos_rvt l=20n nfin=1
 Nng1_off ngate1 icp1_b vss vss nmos_rvt l=20n nfin=1
 
-* up source, 35 uA a segment of 14 fins
-Nup_src0 up_mid0 pref vdd vdd pmos_lvt l=40n nfin=14
-Nup_cas0 up_node pcas up_mid0 vdd pmos_slvt l=40n nfin=28
-Nup_src1 up_mid1 pref vdd vdd pmos_lvt l=40n nfin=14
-Nup_cas1 up_node pgate0 up_mid1 vdd pmos_slvt l=40n nfin=28
-Nup_src2 up_mid2 pref vdd vdd pmos_lvt l=40n nfin=28
-Nup_cas2 up_node pgate1 up_mid2 vdd pmos_slvt l=40n nfin=56
+* up source, 35 uA a segment of 42 fins
+Nup_src0 up_mid0 pref vdd vdd pmos_slvt l=320n nfin=42
+Nup_cas0 up_node pcas up_mid0 vdd pmos_slvt l=40n nfin=56 ; more fins load up_node and move the locked phase
+Nup_src1 up_mid1 pref vdd vdd pmos_slvt l=320n nfin=42
+Nup_cas1 up_node pgate0 up_mid1 vdd pmos_slvt l=40n nfin=56
+Nup_src2 up_mid2 pref vdd vdd pmos_slvt l=320n nfin=84
+Nup_cas2 up_node pgate1 up_mid2 vdd pmos_slvt l=40n nfin=112
 
 * down sink
-Ndn_src0 dn_mid0 nref vss vss nmos_lvt l=40n nfin=14
-Ndn_cas0 dn_node ncas dn_mid0 vss nmos_slvt l=40n nfin=28
-Ndn_src1 dn_mid1 nref vss vss nmos_lvt l=40n nfin=14
-Ndn_cas1 dn_node ngate0 dn_mid1 vss nmos_slvt l=40n nfin=28
-Ndn_src2 dn_mid2 nref vss vss nmos_lvt l=40n nfin=28
-Ndn_cas2 dn_node ngate1 dn_mid2 vss nmos_slvt l=40n nfin=56
+Ndn_src0 dn_mid0 nref vss vss nmos_slvt l=320n nfin=42
+Ndn_cas0 dn_node ncas dn_mid0 vss nmos_slvt l=40n nfin=56 ; as the up cascode
+Ndn_src1 dn_mid1 nref vss vss nmos_slvt l=320n nfin=42
+Ndn_cas1 dn_node ngate0 dn_mid1 vss nmos_slvt l=40n nfin=56
+Ndn_src2 dn_mid2 nref vss vss nmos_slvt l=320n nfin=84
+Ndn_cas2 dn_node ngate1 dn_mid2 vss nmos_slvt l=40n nfin=112
 
 * steering logic
 * One-fin pass gates stand in for one inverter delay, so each pair of gates crosses near vdd/2
@@ -70,6 +72,11 @@ Ndng_p1 dn_gate dn vdd vdd pmos_rvt l=20n nfin=3
 Ndng_p2 dn_gate pump_en vdd vdd pmos_rvt l=20n nfin=3
 Ndng_n1 dn_gate dn dn_stack vss nmos_rvt l=20n nfin=3
 Ndng_n2 dn_stack pump_en vss vss nmos_rvt l=20n nfin=3
+
+* The keepers tie the stack nodes to vdd while the pump is disabled, where they would
+* otherwise float with up, dn and pump_en all low.
+Nupg_keep up_stack pump_en vdd vdd pmos_rvt l=20n nfin=1
+Ndng_keep dn_stack pump_en vdd vdd pmos_rvt l=20n nfin=1
 
 Nup_pass_n up_gate vdd up_out_gate vss nmos_rvt l=20n nfin=1
 Nup_pass_p up_gate vss up_out_gate vdd pmos_rvt l=20n nfin=1
