@@ -574,7 +574,9 @@ model_agreement() {
   "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles 15 \
     --phase-step-ps 50 --phase-step-cycle 11 > "$dir/held_model.list" 2> "$dir/held_model.err" \
     || die "model: held stimulus failed (see $dir/held_model.err)"
-  "$model" agree "$dir/held.list" "$dir/held_model.list" > "$dir/agree_phase.out" \
+  # Three cycles before the step make the pre-step mean, so that a slow drift of the held
+  # cycles is not taken for the step.
+  "$model" agree "$dir/held.list" "$dir/held_model.list" --from-cycle 8 > "$dir/agree_phase.out" \
     || die "model: phase-step agreement failed"
 }
 

@@ -11,7 +11,7 @@ mkdir -p "$dir"
 bash "$ROOT/benches/lib/header.sh" "$corner" "$dir/header.sp"
 for block in ring_cell phase_buffer div2_tspc counter678 pfd charge_pump unity_gain_amp \
   loop_filter search_voltage bias tune_converter recenter lock_sampler; do
-  echo ".include $ROOT/spice/$block.sp"
+  cat "$ROOT/spice/$block.sp"
 done > "$dir/netlist.sp"
 
 export SIGNOFF_DIR=$dir SIGNOFF_HEADER=$dir/header.sp SIGNOFF_NETLIST=$dir/netlist.sp

@@ -98,7 +98,11 @@ was done, the loop settled with the divider 10 ps late (design failures).
 
 The loop filter is R = 4.8 kΩ in series with C1 = 14 pF, with C2 = 0.7 pF in shunt. The bias is a
 beta multiplier whose resistor is of the same kind as R, so Icp·R follows a device voltage and not
-the resistor spread (0.336 V at tt, 0.350 V at ss_hot and 0.294 V at ff_cold, bias block bench).
+the resistor spread (0.335 V at tt, 0.341 V at ss_hot and 0.279 V at ff_cold, from the pump
+currents of a hand run of the model bench's block measurements). Its core devices are long and
+wide (96 and 768 fins at 640 nm) and run 40 µA a branch, because with 2-fin devices two of twenty
+mismatch seeds left the reference nearly off (design failures). Over the twenty seeds the pump's
+current stays within 84 to 112 % of nominal, and up against down within 2.6 to 4.3 % σ.
 
 The ring has four differential cells. Each has an NMOS pair on its main input, from the stage
 before, and a pair of 0.375 its size on its auxiliary input, from two stages before with the sign

@@ -24,14 +24,17 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - serious
      - Search voltage at p = (o - e)/2 of the window, about 0.10. Overlap of 30 % at every corner as
        a design target, printed by the ring bench.
-     - Ring bench prints the overlap of every band pair at each corner (exists). Logic bench sweep of
-       targets across band edges comes with the logic (pending).
+     - Ring bench prints the overlap of every band pair at each corner. Logic bench cases
+       ``band_edge.*``: targets 2 % either side of every band edge in 0.1 % steps, the count window
+       started at four phases of the divider, on each corner's measured loop. The least spare found
+       is 11.6 % of the window at ss_hot.
    * - R2
      - A loop railed 0.5 % low slips one cycle in about 12 windows, so lock asserts and never drops.
      - serious
      - Lock needs exact windows and 64 cycles inside a ±150 ps phase window from the lock sampler.
-     - Lock sampler, logic bench and model run come later (pending). The transistor loop run holds
-       lock through the 50 ps phase step (exists).
+     - Lock sampler cell and its bench. Logic bench cases ``slip.band_low`` (band overridden one
+       code low, vctrl railed), ``slip.offset_after_lock`` (reference moved 1 % past the band's
+       reach) and ``slip.window_rule_quiet_sampler`` (the window rule alone): lock stays low.
    * - R3
      - With a 5 kΩ hold path, vctrl starts 112 mV low and is still 55 mV low on average over the
        first count, so the first band bit is decided wrong.
@@ -39,7 +42,8 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - vc_hold from reset release, hold path under 1.5 kΩ, 32 cycles of hold before every search.
      - ``make hold-start``: transistor run of filter, switches and search voltage from vctrl at 0 V
        and at vdd. The average error over the first window is under 0.04 mV at tt and ss_hot,
-       against 6.5 mV for a quarter count. The logic bench from those starts comes later.
+       against 6.5 mV for a quarter count. Logic bench cases ``lock.*.from_0v`` and
+       ``lock.*.from_vdd`` lock at every ratio and corner from both starts.
    * - R4
      - The divider and transmit inputs load one stage more than the others, about 2.5 ps of
        systematic spacing error against a 3 ps limit.
@@ -48,25 +52,28 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
        the other stages.
      - ``make phase-loads``: ring and buffers with no extra loads, with the divider and transmit
        copies alone, and as built. The worst nominal spacing error is 0.03, 6.9 and 0.23 ps at tt
-       and 0.19, 6.5 and 0.38 ps at ss_hot. The phases bench over mismatch comes later (pending).
+       and 0.19, 6.5 and 0.38 ps at ss_hot. The phases bench runs the core's loads over 20 seeds.
    * - R5
      - The first loop values gave 17.8 MHz bandwidth with only 33 % gain room to 25 MHz at ff_cold.
      - moderate
      - Icp·R lowered to 0.336 V (70 µA, 4.8 kΩ, 14 pF, 0.7 pF). The model includes the sampling lag.
-     - Model known-answer test and model bench come with the model (pending). Kvco at 10, 50 and
-       90 % of the window is printed by the ring bench (exists).
+     - Model known-answer test in ctest (17.84 MHz and 58.67 degrees with the lag, 15.52 MHz and
+       65.05 degrees without). Model bench rows bandwidth_low, bandwidth_high and phase_margin at
+       every corner.
    * - R6
      - Keeping band 7 only when its count was below target also failed calibration, and band 0
        could not be judged.
      - serious
      - No count test at the end of the search. cal_fail is set when the loop has not locked 256
        cycles after the hand-over.
-     - Logic bench (pending).
+     - Logic bench cases ``out_of_range.above_band7``, ``out_of_range.below_band0``,
+       ``synthetic.band7_target.*``, ``synthetic.band0_target.*`` and ``synthetic.dead_oscillator``.
    * - R7
      - If ref_clk stops while locked, DN stays high and vctrl falls to ground with lock still high.
      - moderate
      - A watchdog in the div_clk domain clears lock, holds the pump on its dummy and sets ref_lost.
-     - Logic bench and model run (pending).
+     - Logic bench cases ``ref_stop.low`` and ``ref_stop.high``: lock and pump_en fall within 4
+       div_clk cycles, vctrl holds in the model, the search restarts when the reference returns.
    * - R8
      - The full transistor loop for about 420 ns was estimated at 15 to 105 CPU minutes a corner.
      - serious
@@ -86,7 +93,8 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - moderate
      - Budget lines added: ring flicker 1.5 ps, leakage onto vctrl under 1 µA at 125 C, converter
        offset σ under 5.6 mV.
-     - Model jitter by source, leakage in the model bench and the phases bench (pending).
+     - Model bench prints jitter by source and takes the leakage at each corner's temperature; the
+       phases bench runs 20 seeds.
    * - R11
      - A band locked near 90 % of the window at 0.735 V leaves the window when the supply falls to
        0.665 V, and 10 % of window is only 100 ppm/°C of drift. Every bench starts afresh, so all
@@ -94,28 +102,31 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - serious
      - Measure how far vctrl moves in a fixed band over supply and temperature at each process
        corner, and choose span, overlap, search voltage and compensation to keep it inside.
-     - Not built yet: a drift bench (pending as ``drift_bench``).
+     - Drift bench at every corner, row drift_window (met).
    * - R12
      - Sampling ref_clk with div_clk in lock gives a constant level that looks like a stopped clock,
        so the watchdog can clear lock with a healthy reference.
      - serious
      - Two div_clk counters, one cleared while ref_clk is high and one while it is low. The
        reference is lost when either reaches 4.
-     - Written into the Control section of the datasheet. Logic bench (pending).
+     - Datasheet, Control. Logic bench cases ``ref_jitter.n12``, ``n14`` and ``n16``: 20 µs locked
+       with 10 ps rms reference jitter never set ref_lost.
    * - R13
      - With a dead oscillator every window counts 0, so the restart rule fires before the 256-cycle
        timeout and cal_fail is never set. Counting only dropped locks never restarts a drifting loop.
      - serious
      - Before the first lock after a search only the 256-cycle timeout acts. After it, restart the
        search when lock is lost and not regained within a fixed time, unless the band is overridden.
-     - Written into the Control section of the datasheet. Logic bench (pending).
+     - Datasheet, Control. Logic bench cases ``synthetic.dead_oscillator`` (cal_fail),
+       ``relock.band_lost`` (restart and lock in the new band) and ``override.no_restart``.
    * - R14
      - Bandwidth and phase margin are checked only at the nine lock points, while a part can lock
        anywhere from 10 to 90 % of the window where Kvco differs.
      - moderate
      - Report the worst bandwidth and phase margin over the Kvco found from 10 to 90 % of the window
        in every band that reaches the frequency.
-     - Written into the Loop model section of the datasheet. Model bench (pending).
+     - Datasheet, Loop model. The model bench's bandwidth and margin rows take every band that
+       reaches each ratio's frequency and Kvco from 10 to 90 % of the window.
    * - R15
      - At a fixed band and vctrl the ring ran 36 % faster at 125 C than at -40 C with ideal tails
        (66 % with the beta multiplier's), against a band span near 20 %, so a loop calibrated
@@ -149,7 +160,8 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - The pump's 4-fin reference mirrors give tens of percent of up/down mismatch in one part.
      - moderate
      - Larger reference devices; the model takes pump mismatch from a seeded run.
-     - Not in this work: model bench (pending).
+     - Model bench: pump up and down over 20 seeds at every corner (2.6 to 4.3 % σ after the bias
+       and pump were resized, see design failures).
    * - R20
      - The divider was shown only to 5.3 GHz while the ring reaches well above it.
      - moderate
@@ -159,7 +171,7 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
      - vsearch floats while vc_hold is low, and switch leakage onto vctrl at 125 C is unmeasured.
      - moderate
      - Measure the leakage at 125 C as a model input.
-     - Not in this work: model bench (pending).
+     - Model bench: leakage with the pump off at each corner's temperature, 47 nA at ss_hot.
    * - R22
      - The loop bench took 31.5 to 42.7 CPU minutes a corner, and the whole CI run 127.
      - moderate
@@ -190,8 +202,9 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
      - serious
      - The tail line is filtered after the summing diode (25 kΩ and 16 pF, near 400 kHz). The tune
        converter's output does not pass through it.
-     - Noise bench at every corner, tail and bias share of the ring's phase noise. The jitter row
-       comes with the model (pending).
+     - Model bench at every corner: the ring's phase noise by source and the jitter row. The tune
+       converter's own noise later proved the larger term. A quieter converter was built and taken
+       out again (design failures), so the row stays open.
    * - R24
      - With plain mirrors under a degenerated pair, the integrator's load offset counts several
        times over, 50 to 100 mV σ, so a 3σ part starts at a window edge.
@@ -227,7 +240,8 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
      - moderate
      - Not a fault as built: the tune converter's tail comes from the summed tail line, so Kvco
        stays proportional to the ring current, and its output does not pass through the line.
-     - Model bench with the loop gain at both ends of vslow (pending).
+     - The model carries the path's measured gain and integrator as a zero in the loop gain and in
+       its time-domain runs. The loop gain at both ends of vslow is not printed.
    * - R29
      - Cslow would take microseconds to preset through a 400 kΩ divider, and the integrator would
        push against the tie during the hold.
@@ -240,7 +254,8 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
      - The drift bench is nominal, takes three temperatures and has no closed-loop ramp.
      - moderate
      - Written down as the bench's limits in the datasheet.
-     - Temperature ramp in the model (pending).
+     - Logic bench cases ``drift.minus_10pct`` and ``drift.plus_10pct``: the ring's curve ramps
+       10 % over 100 µs while locked; lock stays high and vctrl keeps 10 % of the window spare.
    * - R31
      - Re-centering takes about 10 µs, longer than the 2 µs lock limit, and while vslow slews the
        loop must ramp vctrl against it.
@@ -250,7 +265,10 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
        error of about 20 ps (estimate), which the loop bench's held cycles include. A tenfold Cslow
        would cut it tenfold, but its preset then needs switches that leak less at 125 C: with
        320-fin lvt switches the integrator's output stuck at 0.69 V at ff and 125 C (hand DC run).
-     - Loop bench held cycles; model (pending).
+     - Loop bench held cycles. A hand run of ``tisane-model response`` on the ss_hot loop of
+       ``tests/cases``, started in lock in band 7 about 30 mV from mid-window with the path on,
+       read -15 ps at cycle 24, just before its frequency step, against 0.7 ps with the path off.
+       Still open.
    * - R32
      - Figures in the first text disagreed (36 % against 66 %, a span of 20 or 25 %).
      - minor

@@ -151,6 +151,21 @@ Phases over mismatch
    Four times the fins on the legs gave 4.2 ps at tt. Twice the fins on the buffer pairs moved
    the 4.8 GHz point up three bands and would cost the ss_hot range. Both rows stay open.
 
+Bias collapsed under mismatch
+   In 2 of the 20 mismatch seeds the beta multiplier's 2-fin core devices moved enough (14 and
+   -18 mV in the core pair, -50 mV in the mirror) to leave the reference near its zero-current
+   state, and the pump gave 0.2 to 25 µA instead of 70. The model's bandwidth fell to 0.7 MHz at
+   ff_cold. The core is now long-channel and wide (96 and 768 fins at 640 nm, 116-fin mirrors with
+   source resistors) and runs 40 µA a branch, and the pump's references and sources are 320 nm
+   devices of 42 fins a segment. The seeds stay within 84 to 112 % of nominal, and up against down
+   is 2.6 to 4.3 % σ. Smaller steps were tried first: a 20 µA core at 320 nm gave 8.3 % σ, and
+   cold was always the binding corner.
+
+Pump stack floated with the pump off
+   With pump_en, up and dn all low, the nodes between the steering gates' series devices sat
+   between two off transistors, and the operating point failed at ff_cold. One-fin keepers now
+   tie them to vdd while pump_en is low.
+
 Drift bench too slow
    The ring's operating point needed dynamic gmin stepping, about 3 s a point, and the first drift
    bench took 11 CPU minutes a corner. Each temperature and supply now finds the operating point
@@ -195,3 +210,36 @@ Whole-core run without its frequency step
    the phase step, but the deck generator did not pass the step to the reference source, so the run
    took the phase step only. The generator now passes it. The recorded figure of that run is for
    the phase step alone.
+
+Block results read through ngspice's notes
+   The model's block script read its results from ngspice's log, and a note on stderr ("Starting
+   dynamic gmin stepping") landed in the middle of one result line, so one mismatch seed's up
+   current read as "9Note:". The script now keeps stderr apart and takes a result only when it is
+   a single number.
+
+Model started out of lock
+   The loop bench's model ran its step responses from the control voltage that the bench's cubic
+   fit gives for 4.8 GHz, but the model's own curve through the same seven points gave 2000 ppm
+   more there, so the model drifted before the step and its phase step agreed poorly. The model now
+   finds its own lock point on its curve.
+
+No operating point at -40 C and 0.735 V
+   With the resized bias and the scaled-up tune converter below together (either alone
+   converged), the oscillator's operating point at tt, -40 C and 0.735 V failed gmin and source
+   stepping in the drift bench. A 1 TΩ shunt on every node (``rshunt``) let it converge in 1.6 s,
+   and every deck with the oscillator keeps it.
+
+Quieter tune converter taken out
+   The model put the jitter at 5.6 to 6.5 ps, almost all from the ring's phase noise between 3 and
+   30 MHz. Per-device .noise showed the tune converter as the source: its 400 kΩ mid-window
+   divider sits on the pair's input unfiltered, and its 16-fin diode is copied up to 39 times into
+   the tune legs. A converter with a filtered 100 kΩ divider, separate control and middle tail
+   sources, a 2048-fin pair at 20 nm, an offset sink and a 128-fin diode took the model's jitter to
+   2.2 to 2.9 ps and held Kvco within 9 % of mid-window from 10 to 90 % of the window. Nine
+   versions were tried on the way (compression at the top of the window, gate-filter noise, a
+   temperature-dependent offset with an unequal pair). In the CI rehearsal, though, the phases
+   bench's oscillator ran at 4.0 GHz where the ring bench's ran at 4.8 GHz, the noise bench
+   stopped at ff_cold, and the held cycles of the transistor loop started 10 to 21 ps from lock
+   (2 to 5 ps with the first converter, same bias and pump). The cause is not found, so the first
+   converter is back and the jitter, bandwidth and margin rows stay open.
+

@@ -138,7 +138,7 @@ Agreement agree(const ErrorList& transistor, const ErrorList& model, const Agree
     long count = 0;
     for (std::size_t j = 0; t_step + j < t.errors.size() && m_step + j < m.errors.size(); ++j) {
         double te = t.errors[t_step + j];
-        double difference = m.errors[m_step + j] - te;
+        double difference = (m.errors[m_step + j] - result.model_pre_mean_ps) - (te - result.transistor_pre_mean_ps);
         squares += difference * difference;
         result.swing_ps = std::max(result.swing_ps, std::abs(te - result.transistor_pre_mean_ps));
         ++count;

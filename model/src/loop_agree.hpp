@@ -37,8 +37,9 @@ struct Agreement {
 };
 
 // The step is the first cycle whose error departs from the mean of the cycles before it by more
-// than departure_ps, found in each list on its own. The two steps are cycle 0 for both, and
-// agree_pct = 100 rms(model - transistor) / max |transistor - pre-step mean| from there on.
+// than departure_ps, found in each list on its own. The two steps are cycle 0 for both. Each
+// response is its error less its own pre-step mean, so a static offset is no part of it, and
+// agree_pct = 100 rms(model response - transistor response) / max |transistor response|.
 Agreement agree(const ErrorList& transistor, const ErrorList& model, const AgreeSettings& settings);
 
 }  // namespace tisane

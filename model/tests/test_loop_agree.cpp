@@ -81,6 +81,14 @@ int main()
     double geometric = (1 - std::pow(0.49, 12)) / (1 - 0.49);
     assert(test::near(result.agree_pct, 100.0 * 5.0 * std::sqrt(geometric / 12) / 50.0, 1e-6));
 
+    // A static offset is no part of the response
+    auto offset_errors = transistor_errors;
+    for (auto& error : offset_errors)
+        error += 12.0;
+    auto offset = tisane::read_error_list(write("offset", as_edges(offset_errors, 1)));
+    assert(test::near(tisane::agree(offset, model, {}).agree_pct, expected, 1e-3));
+    assert(test::near(tisane::agree(offset, transistor, {}).agree_pct, 0.0, 1e-3));
+
     // The same alignment given by hand, and a wrong one that reads far worse
     tisane::AgreeSettings by_hand;
     by_hand.offset = -2;

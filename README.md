@@ -25,8 +25,13 @@ locked).
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from one whole `bash .ci/run` of this version on a clean
-clone with an empty HOME (commit ab040a0, 39 minutes of wall time and 142 CPU minutes on 8 cores, verdict SIGNOFF OPEN with every failing row on the pending list).
+The tables marked as CI figures come from one whole `bash .ci/run` of the previous version on a
+clean clone with an empty HOME (commit ab040a0, 39 minutes of wall time and 142 CPU minutes on 8
+cores, verdict SIGNOFF OPEN with every failing row on the pending list). This version resized the
+beta multiplier and the pump and added a 1 TΩ node shunt to the oscillator decks. The ring's tails
+come from the unchanged tail reference, and the phases bench rerun at tt on this version gave the
+same figures to the last digit; the ring, drift and divider benches were not rerun on this
+version. The model, logic and loop tables below name their own runs.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages, the oscillator
 with its bias block and the core's phase-buffer loads, vslow at mid-window):
@@ -98,6 +103,37 @@ Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz):
 | CPU seconds | design figure | 1210 | 1136 | 1729 |
 
 
+Model bench (`make model-cases` on this version: the model bench at each corner by hand, with the
+same script that CI runs; these are the measured loops in `tests/cases/`; model figures from
+measured block parameters):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| least closed-loop bandwidth (MHz) | at least 10 | 11.08 | 15.30 | 8.31 (pending) |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 24.99 | 26.45 (pending) | 21.39 |
+| least phase margin (degrees) | at least 50 | 55.7 | 51.6 | 40.7 (pending) |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 5.63 (pending) | 6.47 (pending) | 4.40 (pending) |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 5.61, 0.44, 0.37 | 6.43, 0.48, 0.55 | 4.36, 0.45, 0.36 |
+| lock time from reset, band search included (µs) | at most 2 | 1.20 | 1.27 | 1.13 |
+| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 1.77 to 4.12 | 2.26 to 4.05 | 1.36 to 4.13 |
+| pump current at icp = 1 over the window and 20 seeds (µA) | design figure | 63.3 to 74.7 | 55.3 to 61.2 | 63.6 to 80.3 |
+| pump up against down over 20 seeds, σ (%) | design figure | 3.2 | 2.6 | 4.3 |
+| lock sampler window (ps) | design figure | ±155 | ±143 | ±151 |
+| CPU seconds (ring, noise, blocks, sampler) | design figure | 370, 165, 87, 21 | 365, 154, 88, 23 | 384, 174, 101, 22 |
+
+The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
+the resistor's thermal noise, shaped by the loop; reference and divider noise are not modelled.
+
+Logic bench (`tisane-logic-bench` on the three measured loops above and the synthetic tables,
+run by hand on this version; the Icarus reset test alongside it):
+
+| figure | limit | result |
+|---|---|---|
+| failed checks | 0 | 0 of 96 cases |
+| unknown output bits after reset | 0 | 0 over 200 cycles |
+| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 19.1 tt, 12.7 ss_hot, 23.9 ff_cold |
+| CPU seconds | design figure | 32 |
+
 Recorded runs outside CI:
 
 | run | figure | result |
@@ -124,7 +160,8 @@ everything that failed is on the pending list.
 | command | what it does |
 |---|---|
 | `make loop` | the main job: the loop bench at the typical corner, printing its figures (about 20 CPU minutes) |
-| `make test` | builds the measurement code and runs its tests; CI calls this |
+| `make test` | builds the measurement code, the loop model and the Verilated logic, runs their tests and the logic's directed Icarus test; CI calls this |
+| `make model-cases` | reruns the model bench at every corner outside signoff and rewrites the measured loops in `tests/cases/` that the logic bench reads |
 
 Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make bench BENCH=drift
 CORNER=ss_hot` (any bench at one corner), `make signoff` (the whole
@@ -133,6 +170,8 @@ configuration), `make hold-start`, `make phase-loads`, `make loop-timing` and `m
 and then `signoff run` on every configuration in `signoff/`.
 
 The kit is found under `$PDK_ROOT/asap7`. ngspice 45 loads the kit's BSIM-CMG model through OSDI.
+The logic's benches need Verilator 5 (through its CMake package) and Icarus Verilog 13, both
+installed on these machines.
 
 ## How the loop is verified
 
@@ -160,6 +199,21 @@ Twenty nanoseconds of the whole transistor loop took 194 s of CPU at tt on one t
 30 minutes allowed. The two-run form therefore serves at every corner, and the whole transistor
 settling run stays a make target at tt (`make loop-full`).
 
+The loop bench then runs the loop model on its own stimulus. The model takes the chosen band's
+seven points and the blocks measured again at the corner (`benches/model_blocks.sh`), starts in
+lock on its own curve, and is compared with the settling run after the frequency step and with
+the held cycles after the phase step. Each agreement figure is the RMS difference of the two
+phase-error responses over the transistor response's peak, with each response taken from its own
+pre-step mean.
+
+The model bench measures what the model takes at the corner (every band's tuning curve with the
+bias block, the ring's phase noise from the ISF and .noise, pump currents over the window and over
+20 mismatch seeds, pump noise, leakage onto vctrl, the detector's reset pulse, the divider's delay,
+the re-centering path and the lock sampler's window) and runs `tisane-model figures`. The logic
+bench runs once: `tisane-logic-bench` closes the Verilated logic around the model on each
+corner's measured loop from `tests/cases/` and on synthetic tables for the edge cases, and an
+Icarus test counts unknown outputs after reset.
+
 The loop was first closed with every block behavioural (an XSPICE detector, an ideal pump and the
 phase integrator) at tt. The filter and search voltage, then bias, pump and follower, then the
 detector were swapped for transistors in the settling run, and the ring, buffers and dividers in
@@ -171,6 +225,8 @@ the transistor run, with the loop locked at each step.
 |---|---|
 | `spice/` | one block a file; `pll_core.sp` is the analog top; `behavioural/` holds the fitted oscillator |
 | `benches/` | the command benches (`ring.sh`, `loop.sh`), recorded runs and block testbenches |
-| `model/` | C++ measurement code (`tisane-measure`) and its ctest tests |
+| `rtl/` | the control logic in SystemVerilog |
+| `model/` | C++ measurement code (`tisane-measure`), the loop model (`tisane-model`), the logic bench (`tisane-logic-bench`) and their ctest tests |
+| `tests/` | measured loops and synthetic tables for the logic bench (`cases/`), planted faults (`faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, plots |
