@@ -13,24 +13,6 @@ namespace tisane {
 
 namespace {
 
-std::vector<std::string> split_words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
-bool parse_number(const std::string& word, double& number)
-{
-    errno = 0;
-    char* end = nullptr;
-    number = std::strtod(word.c_str(), &end);
-    return end != word.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(number);
-}
-
 // Cycles of a list inside [from, to]
 ErrorList clipped(const ErrorList& list, long from, long to)
 {

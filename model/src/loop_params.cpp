@@ -1,4 +1,5 @@
 #include "loop_params.hpp"
+#include "measure.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -50,24 +51,6 @@ constexpr double sampler_read_s = 400e-12;
 std::string strip_comment(const std::string& line)
 {
     return line.substr(0, line.find('#'));
-}
-
-std::vector<std::string> split_words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
-bool parse_number(const std::string& word, double& number)
-{
-    errno = 0;
-    char* end = nullptr;
-    number = std::strtod(word.c_str(), &end);
-    return end != word.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(number);
 }
 
 std::string join(const std::vector<std::string>& words)

@@ -1,6 +1,8 @@
 #include "measure.hpp"
 
 #include <algorithm>
+#include <cerrno>
+#include <cstdlib>
 #include <cmath>
 #include <sstream>
 #include <string>
@@ -175,6 +177,24 @@ Power measure_power(const Trace& supply_current, double vdd, const Window& windo
         throw MeasureError("the supply absorbs " + text(-power * 1e3)
                            + " mW; a source that delivers power shows a negative current in ngspice");
     return Power{current, power};
+}
+
+std::vector<std::string> split_words(const std::string& line)
+{
+    std::istringstream stream(line);
+    std::vector<std::string> words;
+    std::string word;
+    while (stream >> word)
+        words.push_back(word);
+    return words;
+}
+
+bool parse_number(const std::string& word, double& number)
+{
+    errno = 0;
+    char* end = nullptr;
+    number = std::strtod(word.c_str(), &end);
+    return end != word.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(number);
 }
 
 }  // namespace tisane

@@ -15,6 +15,12 @@ inline constexpr double pi = 3.14159265358979323846;
 // number as it reads in a message
 std::string text(double number);
 
+// words of a line, split at white space
+std::vector<std::string> split_words(const std::string& line);
+
+// a whole word as a finite number
+bool parse_number(const std::string& word, double& number);
+
 // the time in a sorted list closest to t
 double nearest(const std::vector<double>& sorted_times, double t);
 

@@ -1,4 +1,5 @@
 #include "waveform.hpp"
+#include "measure.hpp"
 
 #include <algorithm>
 #include <cctype>
@@ -22,24 +23,6 @@ std::string lowercase(std::string text)
 bool is_blank(const std::string& line)
 {
     return std::all_of(line.begin(), line.end(), [](unsigned char c) { return std::isspace(c); });
-}
-
-std::vector<std::string> split_words(const std::string& line)
-{
-    std::istringstream stream(line);
-    std::vector<std::string> words;
-    std::string word;
-    while (stream >> word)
-        words.push_back(word);
-    return words;
-}
-
-bool parse_number(const std::string& word, double& number)
-{
-    errno = 0;
-    char* end = nullptr;
-    number = std::strtod(word.c_str(), &end);
-    return end != word.c_str() && *end == '\0' && errno != ERANGE && std::isfinite(number);
 }
 
 }  // namespace
