@@ -78,9 +78,12 @@ Ports
    * - phase[7:0], tx_clk
      - out
      - forwarded-clock outputs
+   * - early, late
+     - out
+     - lock sampler: div_clk leads or lags ref_clk by more than 150 ps
 
-These are the ports of the analog core (``pll_core``). The control logic that drives the codes, the
-register block and the lock sampler are not built yet.
+These are the ports of the analog core (``pll_core``). The control logic that drives the codes is
+described under Control.
 
 Operation
 ---------

@@ -103,6 +103,20 @@ Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz):
 | CPU seconds | design figure | 1210 | 1136 | 1729 |
 
 
+Loop bench on this version (ss_hot and ff_cold: `signoff sim signoff/tisane.toml loop` on a copy
+of the final tree; tt: the same script by hand through `benches/loop_full.sh tt two-run`, whose
+model step stopped on a netlist it could not read, so the tt agreement figures were worked out by
+hand from that run's lists with `tisane-model response` and `agree`):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lock_error_ps, settling run and held cycles (ps) | at most 10 | 5.21 | 6.06 | 3.35 |
+| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
+| reference spur (dBc) | at most -32 | -68.5 (hand, Kvco 3.4 GHz/V) | -70.4 | -68.6 |
+| model against held cycles after the phase step (%) | at most 20 | 7.3 | 2.9 | 2.4 |
+| model against the settling run after the frequency step (%) | at most 20 | 8.8 | 17.3 | 10.3 |
+| CPU seconds | design figure | not recorded | 1489 | 2235 |
+
 Model bench (`make model-cases` on this version: the model bench at each corner by hand, with the
 same script that CI runs; these are the measured loops in `tests/cases/`; model figures from
 measured block parameters):
