@@ -243,3 +243,13 @@ Quieter tune converter taken out
    (2 to 5 ps with the first converter, same bias and pump). The cause is not found, so the first
    converter is back and the jitter, bandwidth and margin rows stay open.
 
+
+Logic bench refused by the sign-off
+   The logic bench was configured with the analog core as its cell, but it reads no netlist, and
+   the sign-off refuses figures from a command bench that never reads the netlist of its cell. The
+   bench now names no cell, which suits a bench that runs once on committed loops.
+
+Logic fault did not build
+   The fault's copy of the project lives in another folder, and the copied CMake cache still named
+   the original one, so ``make tools`` stopped before the fault could be tried. The fault's build
+   now removes ``build/model`` and configures afresh.
