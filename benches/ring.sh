@@ -82,8 +82,6 @@ extra+=".include $dir/nodeset.sp"$'\n'
 
 # simulate each band
 step=3p
-stop_s=${RING_STOP:-2.2e-9}
-stop=$stop_s
 from_s=${RING_FROM:-0.6e-9}
 csv=$dir/tuning.csv
 echo "band,vctrl_v,f_ghz,power_mw" > "$csv.work"
@@ -91,6 +89,9 @@ taps=$dir/taps.csv
 taps_from=${RING_TAPS_FROM:-0.9e-9}
 echo "band,vctrl_v,tap,edge_ns" > "$taps"
 for band in $bands; do
+  stop_s=${RING_STOP:-2.2e-9}
+  if (( band < 2 )); then stop_s=${RING_STOP_LOW:-$stop_s}; fi
+  stop=$stop_s
   deck=$dir/ring_band$band.sp
   log=$dir/ring_band$band.log
   runs=""

@@ -30,10 +30,10 @@ Forwarded-clock outputs
      - lock point at least 112 mV inside the control window at every corner (drift bench)
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
-     - model not built yet
+     - 5.6, 6.5 and 4.4 ps at tt, ss_hot and ff_cold, not met (model bench, pending)
    * - lock
      - from reset, band search included, within 2 µs
-     - model and logic not built yet
+     - 1.20, 1.20 and 1.13 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic)
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is

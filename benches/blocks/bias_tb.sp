@@ -7,7 +7,7 @@
 
 Vdd vdd 0 pwl(0 0 50n 0 100n {vdd})
 Vpd power_down 0 pwl(0 0 200n 0 200.03n {vdd} 300n {vdd} 300.03n 0)
-Xbias vdd 0 power_down vbn vbp bias
+Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
 
 * unit legs
 Vn_drain n_drain 0 0.35
@@ -18,6 +18,8 @@ Np_leg p_drain vbp vdd vdd pmos_rvt l=40n nfin=2
 * gate load of the tails and the pump
 Cload_n vbn 0 {load}
 Cload_p vbp vdd {load}
+Cload_tail vtail 0 {load}
+Cload_tail_p vtail_p vdd {load}
 
 .options method=trap
 .control

@@ -165,6 +165,7 @@ void figures(const Arguments& arguments)
     auto runs = tisane::lock_runs(p, [] { return std::make_unique<tisane::VerilatedLogic>(); });
     const tisane::LockRun* slowest = nullptr;
     bool all_locked = true;
+    int unlocked = 0;
     for (const auto& run : runs) {
         std::cerr << "# lock run: N = " << run.ratio << ", start " << run.start_v << " V: ";
         if (run.lock_time)
@@ -172,6 +173,7 @@ void figures(const Arguments& arguments)
         else
             std::cerr << "no lock within " << tisane::lock_time_limit_s * 1e6 << " us\n";
         all_locked = all_locked && run.lock_time;
+        unlocked += run.lock_time ? 0 : 1;
         if (run.lock_time && (!slowest || *run.lock_time > *slowest->lock_time))
             slowest = &run;
     }
@@ -185,6 +187,8 @@ void figures(const Arguments& arguments)
     print("jitter_resistor_ps", jitter.resistor * 1e12);
     if (all_locked)
         print("lock_time_us", *slowest->lock_time * 1e6);
+    else  // a loop that never locks reads as the whole run, a lower bound
+        print("lock_time_us", tisane::lock_time_limit_s * 1e6);
 
     print_candidate("bandwidth_min", corner.bandwidth_min);
     print_candidate("bandwidth_max", corner.bandwidth_max);
@@ -204,11 +208,8 @@ void figures(const Arguments& arguments)
         print("lock_time_ratio", slowest->ratio);
         print("lock_time_start_v", slowest->start_v);
     }
+    print("lock_runs_unlocked", static_cast<double>(unlocked));
     print("model_cpu_s", cpu_seconds());
-
-    if (!all_locked)
-        throw tisane::MeasureError("a lock-time run did not lock within "
-                                   + tisane::text(tisane::lock_time_limit_s * 1e6) + " us");
 }
 
 void response(const Arguments& arguments)

@@ -123,20 +123,23 @@ measured block parameters):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 11.08 | 15.30 | 8.31 (pending) |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 24.99 | 26.45 (pending) | 21.39 |
+| least closed-loop bandwidth (MHz) | at least 10 | 11.05 | 15.33 | 8.31 (pending) |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 25.01 (pending) | 26.45 (pending) | 21.38 |
 | least phase margin (degrees) | at least 50 | 55.7 | 51.6 | 40.7 (pending) |
 | jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 5.63 (pending) | 6.47 (pending) | 4.40 (pending) |
 | jitter from the ring, the pump, the filter resistor (ps) | design figure | 5.61, 0.44, 0.37 | 6.43, 0.48, 0.55 | 4.36, 0.45, 0.36 |
-| lock time from reset, band search included (µs) | at most 2 | 1.20 | 1.27 | 1.13 |
-| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 1.77 to 4.12 | 2.26 to 4.05 | 1.36 to 4.13 |
+| lock time from reset, band search included (µs) | at most 2 | 1.20 | 1.20 | 1.13 |
+| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 1.77 to 4.13 | 2.26 to 4.05 | 1.36 to 4.13 |
 | pump current at icp = 1 over the window and 20 seeds (µA) | design figure | 63.3 to 74.7 | 55.3 to 61.2 | 63.6 to 80.3 |
 | pump up against down over 20 seeds, σ (%) | design figure | 3.2 | 2.6 | 4.3 |
 | lock sampler window (ps) | design figure | ±155 | ±143 | ±151 |
-| CPU seconds (ring, noise, blocks, sampler) | design figure | 370, 165, 87, 21 | 365, 154, 88, 23 | 384, 174, 101, 22 |
+| CPU seconds (ring, noise, blocks, sampler), three corners at once | design figure | 275, 160, 89, 23 | 280, 151, 82, 24 | 298, 171, 105, 23 |
 
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
 the resistor's thermal noise, shaped by the loop; reference and divider noise are not modelled.
+
+Each lock-time run lasts 10 µs. A loop that has not locked by then reads as 10 µs, and the bench
+prints how many runs did not lock (lock_runs_unlocked).
 
 Logic bench (`tisane-logic-bench` on the three measured loops above and the synthetic tables,
 run by hand on this version; the Icarus reset test alongside it):
@@ -161,6 +164,15 @@ Recorded runs outside CI:
 
 In the phase-loads run the cases with fewer loads run faster (5.5 to 6.6 GHz), because the ring
 sits at the band and control voltage of 4.8 GHz as built.
+
+Planted faults (`tests/faults/`, each applied by signoff to a copy of the project in CI):
+
+| fault | row that must catch it | seen |
+|---|---|---|
+| divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught in CI |
+| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | 1600 unknown bits against 0, on a copy by hand |
+| pump_segment_half: the pump's second segment drawn at half its fins | bandwidth_low | 9.03 MHz against 11.08 at tt on a copy by hand; cannot count as caught while the row fails at ff_cold without it (pending) |
+| pump_reference_tenth: the pump's reference mirror drawn with 17 fins for 174 | lock_time | no lock in any of the six runs, 10 µs against 1.20 at tt, `signoff sim` on a patched copy |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
 `signoff/pending`, which CI prints.
