@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases hold-start phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases flow logic-layout hold-start phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -36,6 +36,13 @@ signoff: tools
 # remakes them from the schematic and rewrites tests/cases/model_CORNER.params.
 model-cases: tools
 	bash benches/model_cases.sh
+
+# the logic through the stock OpenROAD flow, and its picture
+flow:
+	bash flow/run.sh build/flow
+
+logic-layout: flow
+	$(PYTHON_EXE) flow/layout_image.py build/flow
 
 # recorded runs outside CI
 hold-start:

@@ -372,8 +372,10 @@ divider noise are not modelled.
 Results
 -------
 
-The ring, drift, phases, divider, noise and loop benches run in CI at every corner, and their
-figures are in the README. The block figures below come from the block testbenches in
+The ring, drift, phases, divider, model and loop benches run in CI at every corner, and the logic
+and flow benches once, and their figures are in the README. The control logic is placed and routed
+by the kit's stock OpenROAD flow on a 20 by 20 µm die, and it closes timing with a 5 % derate at the
+slow and fast corners. The block figures below come from the block testbenches in
 ``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
 part of CI. The divider's range is now held by the divider bench in CI.
 

@@ -25,13 +25,11 @@ locked).
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from one whole `bash .ci/run` of the previous version on a
-clean clone with an empty HOME (commit ab040a0, 39 minutes of wall time and 142 CPU minutes on 8
-cores, verdict SIGNOFF OPEN with every failing row on the pending list). This version resized the
-beta multiplier and the pump and added a 1 TΩ node shunt to the oscillator decks. The ring's tails
-come from the unchanged tail reference, and the phases bench rerun at tt on this version gave the
-same figures to the last digit; the ring, drift and divider benches were not rerun on this
-version. The model, logic and loop tables below name their own runs.
+The tables marked as CI figures come from one whole `bash .ci/run` of commit 334a144 on a clean
+clone with an empty HOME: 79 minutes of wall time, and 280 CPU minutes summed over the CPU figures
+that the benches print, on a machine of 8 cores that other runs shared at the time. Its verdict
+was SIGNOFF OPEN, with every failing row and fault on the pending list. The flow bench came after
+that run, and its table names its own run.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages, the oscillator
 with its bias block and the core's phase-buffer loads, vslow at mid-window):
@@ -42,9 +40,9 @@ with its bias block and the core's phase-buffer loads, vslow at mid-window):
 | highest frequency of band 7 (GHz) | at least 4.8 | 6.65 | 5.11 | 8.33 |
 | least overlap of adjacent bands (%) | at least 10 | 26.8 | 32.3 | 27.5 |
 | Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.40, 3.61, 2.45 (band 4) | 3.48, 3.89, 3.01 (band 7) | 3.27, 3.47, 1.81 (band 2) |
-| ring power at 4.8 GHz, with bias, tune converter and re-centering path (mW) | design figure | 1.25 | 0.94 | 1.54 |
+| ring power at 4.8 GHz, with bias, tune converter and re-centering path (mW) | design figure | 1.29 | 0.97 | 1.57 |
 | nominal tap spacing error (ps) | design figure | 0.59 | 1.15 | 0.15 |
-| CPU seconds | design figure | 414 | 416 | 442 |
+| CPU seconds | design figure | 462 | 459 | 491 |
 
 Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
 process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz):
@@ -53,7 +51,7 @@ process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz
 |---|---|---|---|---|
 | least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.6 | 112.4 | 114.8 |
 | frequency change over temperature at a fixed code and vctrl (%) | design figure | 7.4 | 12.3 | 3.7 |
-| CPU seconds | design figure | 484 | 465 | 275 |
+| CPU seconds | design figure | 528 | 516 | 353 |
 
 Phases bench (CI figures; band and vctrl of 4.8 GHz, nominal run and 20 mismatch seeds with
 delvtrand of 20 mV over the root of the fin count on every IP transistor, each run retuned to
@@ -62,11 +60,11 @@ delvtrand of 20 mV over the root of the fin count on every IP transistor, each r
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.68 (pending) | 4.14 (pending) | 5.99 (pending) |
-| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.70 | 48.04 | 49.01 |
+| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.70 | 48.05 | 49.01 |
 | highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.37 (pending) | 51.90 | 53.03 (pending) |
-| nominal spacing error (ps) | design figure | 0.024 | 0.018 | 0.17 |
+| nominal spacing error (ps) | design figure | 0.024 | 0.019 | 0.17 |
 | spacing error σ over the seeds (ps) | design figure | 1.57 | 1.50 | 2.30 |
-| CPU seconds | design figure | 436 | 414 | 466 |
+| CPU seconds | design figure | 477 | 454 | 508 |
 
 Divider bench (CI figures; phase-buffer copy, divide-by-2, counter and the detector's input, five
 frequencies from band 0's lowest to 10 % above band 7's highest; every ratio at the top, N = 12
@@ -76,50 +74,37 @@ below it):
 |---|---|---|---|---|
 | points that miscount | 0 | 0 | 0 | 0 |
 | frequencies swept (GHz) | design figure | 2.56 to 7.31 | 2.10 to 5.63 | 3.12 to 9.17 |
-| CPU seconds | design figure | 104 | 102 | 117 |
+| CPU seconds | design figure | 128 | 139 | 172 |
 
-Ring noise bench (`make bench BENCH=noise` at each corner on this version, which CI also runs after
-the signoff run because no row reads these figures yet; estimates from 20 charge kicks for the ISF
-and .noise at 16 bias points of the cycle, free-running ring at 4.8 GHz, no loop):
+Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, then the loop model on the
+same stimulus):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | 5.12 | 6.06 | 3.02 |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 5.06 | 5.64 | 3.35 |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 5.12 | 6.06 | 3.35 |
+| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -67.4 | -70.4 | -68.6 |
+| supply power, held cycles (mW) | at most 20 at tt | 2.74 | 2.27 | 3.48 |
+| model against the held cycles after the phase step (%) | at most 20 | 7.5 | 2.9 | 2.4 |
+| model against the settling run after the frequency step (%) | at most 20 | 8.8 | 17.3 | 10.3 |
+| band, lock vctrl (V) | design figure | 5, 0.246 | 7, 0.370 | 2, 0.377 |
+| first free-running pass from the ring bench's preset (ppm); passes | design figure | -1955; 2 | -1080; 2 | -2415; 2 |
+| CPU seconds (settling run, passes, held run, all) | design figure | 571, 141, 1062, 2000 | 568, 122, 933, 1844 | 566, 242, 1687, 2731 |
+
+Ring noise (CI figures, the noise step inside the model bench; estimates from 20 charge kicks
+for the ISF and .noise at 16 bias points of the cycle, free-running ring at 4.8 GHz, no loop):
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -37.4, -68.3, -92.6 | -36.8, -68.1, -90.5 | -38.7, -67.5, -94.5 |
+| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -37.4, -68.3, -92.6 | -36.8, -68.2, -90.5 | -38.7, -67.5, -94.5 |
 | at 1 MHz: thermal, flicker, tail legs, bias and tail line (dBc/Hz) | -81.6, -92.8, -94.4, -68.5 | -79.3, -92.9, -95.7, -68.5 | -83.2, -94.6, -94.7, -67.6 |
-| CPU seconds | 110 | 126 | 122 |
+| CPU seconds | 170 | 159 | 186 |
 
-Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz):
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | 2.60 | 6.34 | 1.88 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 2.54 | 5.99 | 2.26 |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 2.61 | 6.34 | 2.26 |
-| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -66.9 | -70.2 | -69.0 |
-| supply power, held cycles (mW) | at most 20 at tt | 2.62 | 2.17 | 3.38 |
-| band, lock vctrl (V) | design figure | 5, 0.246 | 7, 0.370 | 2, 0.377 |
-| first free-running pass from the ring bench's preset (ppm); passes | design figure | -1974; 2 | -1079; 2 | -2416; 2 |
-| CPU seconds | design figure | 1210 | 1136 | 1729 |
-
-
-Loop bench on this version (ss_hot and ff_cold: `signoff sim signoff/tisane.toml loop` on a copy
-of the final tree; tt: the same script by hand through `benches/loop_full.sh tt two-run`, whose
-model step stopped on a netlist it could not read, so the tt agreement figures were worked out by
-hand from that run's lists with `tisane-model response` and `agree`):
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lock_error_ps, settling run and held cycles (ps) | at most 10 | 5.21 | 6.06 | 3.35 |
-| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
-| reference spur (dBc) | at most -32 | -68.5 (hand, Kvco 3.4 GHz/V) | -70.4 | -68.6 |
-| model against held cycles after the phase step (%) | at most 20 | 7.3 | 2.9 | 2.4 |
-| model against the settling run after the frequency step (%) | at most 20 | 8.8 | 17.3 | 10.3 |
-| CPU seconds | design figure | not recorded | 1489 | 2235 |
-
-Model bench (`make model-cases` on this version: the model bench at each corner by hand, with the
-same script that CI runs; these are the measured loops in `tests/cases/`; model figures from
-measured block parameters):
+Model bench (CI figures; model figures from block parameters measured at the corner. `make
+model-cases` ran the same script by hand on this version and wrote the measured loops in
+`tests/cases/`; it gave the same figures, except a lock time of 1.20 µs at ss_hot):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -133,7 +118,7 @@ measured block parameters):
 | pump current at icp = 1 over the window and 20 seeds (µA) | design figure | 63.3 to 74.7 | 55.3 to 61.2 | 63.6 to 80.3 |
 | pump up against down over 20 seeds, σ (%) | design figure | 3.2 | 2.6 | 4.3 |
 | lock sampler window (ps) | design figure | ±155 | ±143 | ±151 |
-| CPU seconds (ring, noise, blocks, sampler), three corners at once | design figure | 275, 160, 89, 23 | 280, 151, 82, 24 | 298, 171, 105, 23 |
+| CPU seconds, whole bench | design figure | 651 | 616 | 695 |
 
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
 the resistor's thermal noise, shaped by the loop; reference and divider noise are not modelled.
@@ -141,15 +126,32 @@ the resistor's thermal noise, shaped by the loop; reference and divider noise ar
 Each lock-time run lasts 10 µs. A loop that has not locked by then reads as 10 µs, and the bench
 prints how many runs did not lock (lock_runs_unlocked).
 
-Logic bench (`tisane-logic-bench` on the three measured loops above and the synthetic tables,
-run by hand on this version; the Icarus reset test alongside it):
+Logic bench (CI figures; `tisane-logic-bench` on the three measured loops above and the synthetic
+tables, with the Icarus reset test alongside it):
 
 | figure | limit | result |
 |---|---|---|
 | failed checks | 0 | 0 of 96 cases |
 | unknown output bits after reset | 0 | 0 over 200 cycles |
-| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 19.1 tt, 12.7 ss_hot, 23.9 ff_cold |
-| CPU seconds | design figure | 32 |
+| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 19.4 tt, 12.9 ss_hot, 23.9 ff_cold |
+| CPU seconds | design figure | 36 |
+
+Flow bench (`signoff sim signoff/tisane.toml flow` on a copy of this version; the control logic
+through the kit's stock OpenROAD flow with the project's `flow/config.mk` and constraints, timed
+after routing with the parasitics the flow extracts, one corner a session, 5 % derate early and
+late):
+
+| figure | limit | result |
+|---|---|---|
+| routing and DRC violations after detailed routing | 0 | 0 |
+| derate, early and late (%) | at least 5 | 5 |
+| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.590 and 0.054 |
+| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.719 and 0.020 |
+| die and core (µm) | design figure | 20 by 20, 17.84 by 17.84 |
+| cells after synthesis; instances after the flow, and with fill | design figure | 667 (121 flops); 999, 2575 |
+| CPU seconds | design figure | 667 |
+
+The routed logic is drawn in `doc/plots/logic_layout.png` (metal layers only).
 
 Recorded runs outside CI:
 
@@ -169,10 +171,11 @@ Planted faults (`tests/faults/`, each applied by signoff to a copy of the projec
 
 | fault | row that must catch it | seen |
 |---|---|---|
-| divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught in CI |
-| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | 1600 unknown bits against 0, on a copy by hand |
-| pump_segment_half: the pump's second segment drawn at half its fins | bandwidth_low | 9.03 MHz against 11.08 at tt on a copy by hand; cannot count as caught while the row fails at ff_cold without it (pending) |
-| pump_reference_tenth: the pump's reference mirror drawn with 17 fins for 174 | lock_time | no lock in any of the six runs, 10 µs against 1.20 at tt, `signoff sim` on a patched copy |
+| divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught in CI: 2 points miscount at every corner |
+| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught in CI: 1600 unknown bits |
+| pump_reference_tenth: the pump's reference mirror drawn with 17 fins for 174 | lock_time | caught in CI: no run locks within 10 µs at any corner |
+| pump_segment_half: the pump's second segment drawn at half its fins | bandwidth_low | 9.03 MHz against 11.08 at tt, `signoff sim` on a patched copy; cannot count as caught while the row fails at ff_cold without it (pending) |
+| ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | setup slack -1.88 ns at the slow corner and -1.78 at the fast one, `flow/run.sh` by hand on a patched copy |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
 `signoff/pending`, which CI prints.
@@ -187,6 +190,7 @@ everything that failed is on the pending list.
 |---|---|
 | `make loop` | the main job: the loop bench at the typical corner, printing its figures (about 20 CPU minutes) |
 | `make test` | builds the measurement code, the loop model and the Verilated logic, runs their tests and the logic's directed Icarus test; CI calls this |
+| `make flow` | takes the logic through the stock OpenROAD flow into `build/flow` and prints its slack; `make logic-layout` then draws `doc/plots/logic_layout.png` |
 | `make model-cases` | reruns the model bench at every corner outside signoff and rewrites the measured loops in `tests/cases/` that the logic bench reads |
 
 Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make bench BENCH=drift
@@ -252,6 +256,7 @@ the transistor run, with the loop locked at each step.
 | `spice/` | one block a file; `pll_core.sp` is the analog top; `behavioural/` holds the fitted oscillator |
 | `benches/` | the command benches (`ring.sh`, `loop.sh`), recorded runs and block testbenches |
 | `rtl/` | the control logic in SystemVerilog |
+| `flow/` | the logic's OpenROAD configuration, constraints, flow script and layout picture |
 | `model/` | C++ measurement code (`tisane-measure`), the loop model (`tisane-model`), the logic bench (`tisane-logic-bench`) and their ctest tests |
 | `tests/` | measured loops and synthetic tables for the logic bench (`cases/`), planted faults (`faults/`) |
 | `signoff/` | the configuration, the locked limits and the pending list |

@@ -12,3 +12,6 @@ version.
 
     bash doc/plots/make_plots.sh build/signoff/tisane/spec                      # tuning curves only
     bash doc/plots/make_plots.sh build/signoff/tisane/spec build/loop_full_tt  # and the lock transient
+
+`logic_layout.png` is the routed control logic, drawn by `flow/layout_image.py` (`make
+logic-layout`) from the GDS of `make flow`. Only the metal layers are drawn.
