@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases flow logic-layout hold-start phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads flow logic-layout hold-start phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -36,6 +36,10 @@ signoff: tools
 # remakes them from the schematic and rewrites tests/cases/model_CORNER.params.
 model-cases: tools
 	bash benches/model_cases.sh
+
+# every analog bench at every corner with wire = 2, outside CI, into build/wire_2
+wire-loads:
+	bash benches/wire_loads.sh 2
 
 # the logic through the stock OpenROAD flow, and its picture
 flow:

@@ -253,3 +253,9 @@ Logic fault did not build
    The fault's copy of the project lives in another folder, and the copied CMake cache still named
    the original one, so ``make tools`` stopped before the fault could be tried. The fault's build
    now removes ``build/model`` and configures afresh.
+
+Layout fault repaired by the flow
+   The first layout fault left out the timing repair after the clock tree. The stock flow repairs
+   timing again after global routing, so hold slack stayed at 40 and 19 ps at the slow and fast
+   corners and the fault was not caught. The fault now writes the reference clock's period in ns,
+   which no later stage can repair.

@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# Every analog bench at every corner with the wire loads scaled, outside CI: wire_loads.sh [WIRE]
+set -euo pipefail
+ROOT=$(pwd)
+source "$ROOT/benches/lib/common.sh"
+
+wire=${1:-2}
+out=$ROOT/build/wire_$wire
+benches="ring phases drift divider model loop"
+rm -rf "$out"
+mkdir -p "$out"
+
+# one tree a corner
+# signoff sim empties a bench's run folder when it starts, so corners run side by side only in
+# copies of the sources.
+run_corner() {
+  local corner=$1 tree=$out/tree_$1 bench
+  mkdir -p "$tree"
+  git -C "$ROOT" ls-files | tar -C "$ROOT" -cf - -T - | tar -C "$tree" -xf -
+  (cd "$tree" && make tools > "$out/tools_$corner.log" 2>&1) || die "tools did not build for $corner"
+  for bench in $benches; do
+    (cd "$tree" && signoff sim signoff/tisane.toml "$bench" --corner "$corner" --at "wire=$wire") \
+      > "$out/${bench}_$corner.txt" 2>&1 || echo "$bench at $corner stopped (see $out/${bench}_$corner.txt)" >&2
+  done
+}
+
+pids=()
+for corner in tt ss_hot ff_cold; do
+  run_corner "$corner" &
+  pids+=($!)
+done
+status=0
+for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+
+# rows, met or missed
+grep -h '^row ' "$out"/*.txt | sort > "$out/rows.txt" || true
+cat "$out/rows.txt"
+exit $status
