@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases wire-loads flow logic-layout hold-start phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -40,6 +40,10 @@ model-cases: tools
 # every analog bench at every corner with wire = 2, outside CI, into build/wire_2
 wire-loads:
 	bash benches/wire_loads.sh 2
+
+# the ring, divider, phases and model benches at the crossings of the ranges, outside CI
+crossings:
+	bash benches/crossings.sh
 
 # the logic through the stock OpenROAD flow, and its picture
 flow:

@@ -23,11 +23,4 @@ run_corner() {
   } > "$ROOT/tests/cases/model_$corner.params"
 }
 
-pids=()
-for corner in tt ss_hot ff_cold; do
-  run_corner "$corner" &
-  pids+=($!)
-done
-status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
-exit $status
+on_every_corner run_corner

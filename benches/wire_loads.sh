@@ -24,13 +24,8 @@ run_corner() {
   done
 }
 
-pids=()
-for corner in tt ss_hot ff_cold; do
-  run_corner "$corner" &
-  pids+=($!)
-done
 status=0
-for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+on_every_corner run_corner || status=1
 
 # rows, met or missed
 grep -h '^row ' "$out"/*.txt | sort > "$out/rows.txt" || true

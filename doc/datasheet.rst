@@ -464,8 +464,9 @@ part of CI. The divider's range is now held by the divider bench in CI.
      - 605
 
 The search voltage is a resistor ratio of vdd, so it misses its formula by 8 mV at ss_hot and
-ff_cold. Whether the band search keeps its margin with these values is open until the logic and
-model exist.
+ff_cold. The band search keeps its margin with these values: in the logic bench's sweep of targets
+across every band edge, the lock point stays at least 19.4, 12.9 and 23.9 % of the window from its
+edges at tt, ss_hot and ff_cold (CI run of commit 334a144).
 
 Changes from the 65 nm design
 -----------------------------

@@ -268,7 +268,10 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
      - Loop bench held cycles. A hand run of ``tisane-model response`` on the ss_hot loop of
        ``tests/cases``, started in lock in band 7 about 30 mV from mid-window with the path on,
        read -15 ps at cycle 24, just before its frequency step, against 0.7 ps with the path off.
-       Still open.
+       ``make loop-full`` at tt (whole transistor loop, band 5, vctrl 0.246 V, 104 mV below
+       mid-window) settled to 11 ps after its phase step, drifted to 18 ps by cycle 60 and sat at
+       31 to 33 ps after its frequency step, against 10 ps for lock_error. The two-run form's
+       settling run has no slow path, so CI does not see this. Still open.
    * - R32
      - Figures in the first text disagreed (36 % against 66 %, a span of 20 or 25 %).
      - minor

@@ -32,3 +32,15 @@ figure() {
 value() {
   awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }'
 }
+
+# on_every_corner FUNCTION runs FUNCTION CORNER at tt, ss_hot and ff_cold side by side
+on_every_corner() {
+  local corner pid status=0
+  local pids=()
+  for corner in tt ss_hot ff_cold; do
+    "$1" "$corner" &
+    pids+=($!)
+  done
+  for pid in "${pids[@]}"; do wait "$pid" || status=1; done
+  return $status
+}

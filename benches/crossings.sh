@@ -1,0 +1,43 @@
+#!/usr/bin/env bash
+# Each block's bench at the crossings of the specification's ranges, outside CI: crossings.sh [CASE ...]
+set -euo pipefail
+ROOT=$(pwd)
+source "$ROOT/benches/lib/common.sh"
+
+out=$ROOT/build/crossings
+benches="ring divider phases model"
+cases=${*:-ss_cold ff_hot_low ff_passives_high ss_passives_low}
+mkdir -p "$out"
+
+# corner and settings of each case
+settings() {
+  case $1 in
+    ss_cold)          echo "--corner ss_hot --at temp=-40" ;;
+    ff_hot_low)       echo "--corner ff_cold --at temp=125 --at vdd=0.665" ;;
+    ff_passives_high) echo "--corner ff_cold --at rscale=1.2 --at cscale=1.2" ;;
+    ss_passives_low)  echo "--corner ss_hot --at rscale=0.8 --at cscale=0.8" ;;
+    *) die "unknown crossing $1" ;;
+  esac
+}
+
+make tools > "$out/tools.log" 2>&1 || die "tools did not build (see $out/tools.log)"
+
+# two cases at a time
+run_case() {
+  signoff sim signoff/tisane.toml $benches $(settings "$1") -j 1 --out "$out/$1" > "$out/$1.txt" 2>&1 \
+    || echo "crossing $1 stopped (see $out/$1.txt)" >&2
+}
+running=0
+for name in $cases; do
+  settings "$name" > /dev/null
+  run_case "$name" &
+  running=$((running + 1))
+  if (( running == 2 )); then
+    wait -n || true
+    running=$((running - 1))
+  fi
+done
+wait
+
+grep -H '^row ' "$out"/*.txt | sed "s|^$out/||" | sort > "$out/rows.txt" || true
+cat "$out/rows.txt"

@@ -25,11 +25,13 @@ locked).
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from one whole `bash .ci/run` of commit 334a144 on a clean
+The tables marked as CI figures come from a whole `bash .ci/run` of commit 334a144 on a clean
 clone with an empty HOME: 79 minutes of wall time, and 280 CPU minutes summed over the CPU figures
-that the benches print, on a machine of 8 cores that other runs shared at the time. Its verdict
-was SIGNOFF OPEN, with every failing row and fault on the pending list. The flow bench came after
-that run, and its table names its own run.
+that the benches print, on a machine of 8 cores that other runs shared at the time. A second whole
+run, of commit b9a1ef4 with the flow bench and the layout fault added, gave the same figures to the
+last digit, 104 minutes of wall time and 321 CPU minutes, with more runs sharing the machine. Both
+verdicts were SIGNOFF OPEN, with every failing row and fault on the pending list. The CPU minutes
+are well over the 150 that CI should stay under (see the end of this section).
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages, the oscillator
 with its bias block and the core's phase-buffer loads, vslow at mid-window):
@@ -136,7 +138,7 @@ tables, with the Icarus reset test alongside it):
 | least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 19.4 tt, 12.9 ss_hot, 23.9 ff_cold |
 | CPU seconds | design figure | 36 |
 
-Flow bench (`signoff sim signoff/tisane.toml flow` on a copy of this version; the control logic
+Flow bench (CI figures of the second run; the control logic
 through the kit's stock OpenROAD flow with the project's `flow/config.mk` and constraints, timed
 after routing with the parasitics the flow extracts, one corner a session, 5 % derate early and
 late):
@@ -149,7 +151,7 @@ late):
 | worst setup and hold slack at the fast corner (ns) | at least 0 | 0.719 and 0.020 |
 | die and core (µm) | design figure | 20 by 20, 17.84 by 17.84 |
 | cells after synthesis; instances after the flow, and with fill | design figure | 667 (121 flops); 999, 2575 |
-| CPU seconds | design figure | 667 |
+| CPU seconds | design figure | 764 |
 
 The routed logic is drawn in `doc/plots/logic_layout.png` (metal layers only).
 
@@ -160,7 +162,7 @@ Recorded runs outside CI:
 | `make hold-start` (review finding R3), before this version's ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
 | `make phase-loads` (R4, R18), this version, nominal, ring at the band and vctrl of 4.8 GHz as built | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | tt: 0.007, 6.19, 0.22 and 0.004 ps; ss_hot: 0.011, 5.23, 0.22 and 0.015 ps; ff_cold: 0.001, 6.66, 0.27 and 0.001 ps |
 | `make loop-timing` (R8), first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
-| `make loop-full` at tt, first ring | largest phase error over the last ten cycles of the whole transistor settling run | 1.06 ps, 80 CPU minutes, phase step only; not repeated on this version |
+| `make loop-full` at tt, this version | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64; largest phase error over the last ten cycles; model against it | 32.5 ps, against 10 for lock_error (not met; the re-centering path slews, review finding R31); model against the phase step 21.1 % and against the frequency step 31.9 %, with the model's slow path off as in the two-run form; 125 CPU minutes |
 | re-centering path, hand DC run over 20 seeds at tt | transconductor balance offset | 9.4 mV σ, worst -33 mV |
 | re-centering path, hand transient at ss, -40 C, 0.665 V | vslow within 8 mV of mid-window after vc_hold rises, from 0 V and from vdd | 54 and 66 ns; 2 mV left at the end |
 
@@ -175,10 +177,29 @@ Planted faults (`tests/faults/`, each applied by signoff to a copy of the projec
 | logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught in CI: 1600 unknown bits |
 | pump_reference_tenth: the pump's reference mirror drawn with 17 fins for 174 | lock_time | caught in CI: no run locks within 10 µs at any corner |
 | pump_segment_half: the pump's second segment drawn at half its fins | bandwidth_low | 9.03 MHz against 11.08 at tt, `signoff sim` on a patched copy; cannot count as caught while the row fails at ff_cold without it (pending) |
-| ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | setup slack -1.88 ns at the slow corner and -1.78 at the fast one, `flow/run.sh` by hand on a patched copy |
+| ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught in CI: setup slack -1.88 ns at the slow corner |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
 `signoff/pending`, which CI prints.
+
+CPU of the second whole run, by bench, summed over the corners (minutes, as the benches print it;
+`.ci/run` prints the same list at its end):
+
+| bench | clean runs | fault runs | total |
+|---|---|---|---|
+| loop | 116 | | 116 |
+| model | 34 | 54 (two faults, three corners each) | 88 |
+| ring, phases, drift | 24, 25, 24 | | 73 |
+| divider | 8 | 7 | 15 |
+| flow | 13 | 15 | 27 |
+| logic | 1 | 1 | 2 |
+
+The machine also ran other long simulations at the time, which inflates these figures by about a
+third against a run alone (the model bench took 476 CPU seconds at tt alone against 673 here). Even
+so the whole run is near 220 CPU minutes, against 150, and on two cores its wall time could come
+close to CI's limit. The loop bench's held run at ff_cold (1 ps steps, because with a 2 ps limit the run
+stops 8 ps after its start with "timestep too small"; this version tried a 2 ps limit with a 2 ps
+and with a 1 ps print step) and the model bench, run nine times, are where it must come down.
 
 ## Running it
 
