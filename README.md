@@ -172,14 +172,13 @@ sits at the band and control voltage of 4.8 GHz as built.
 Doubled wire loads (`make wire-loads`) and the crossings of the ranges (`make crossings`), first
 runs on this version, outside CI. Both were paused part way to keep the CI rehearsal's machine
 free. The benches that ran past their time limits while paused were run again alone with the same
-`signoff sim` settings, and those results are in the table. "Running" marks a run that had not
-finished when these notes were written.
+`signoff sim` settings, and those results are in the table.
 
 | run | ring | divider | phases | drift | model | loop |
 |---|---|---|---|---|---|---|
 | wire = 2, tt | 2.51 to 6.55 GHz, overlap 26.3 % | 0 miscounts | 4.56 ps; duty 48.7 to 52.4 % (high side missed) | 113.0 mV | stopped: the lock sampler's bench found early and late both high after a pulse at zero phase error | lock_error 4.67 ps, spur -65.8 dBc, 2.82 mW, model agreement 4.6 and 9.5 % |
 | wire = 2, ss_hot | 2.06 to 5.03 GHz, overlap 32.0 % | 0 miscounts | stopped: a mismatch seed reaches 4.8 GHz in no band | 109.4 mV | stopped: the detector's reset-pulse step found no up and dn pulse in each of two cycles | stopped, as the model |
-| wire = 2, ff_cold | 3.07 to 8.24 GHz, overlap 27.0 % | 0 miscounts | 6.01 ps; duty 49.0 to 53.1 % (high side missed) | 114.2 mV | stopped, as at tt | running |
+| wire = 2, ff_cold | 3.07 to 8.24 GHz, overlap 27.0 % | 0 miscounts | 6.01 ps; duty 49.0 to 53.1 % (high side missed) | 114.2 mV | stopped, as at tt | lock_error 8.19 ps, spur -61.7 dBc, 3.55 mW, model agreement 10.5 and 8.9 % |
 | ss, -40 C, 0.665 V | 2.30 to 5.49 GHz, overlap 7.0 % (missed) | 0 miscounts | 4.11 ps; duty 48.8 to 52.5 % (high side missed) | not run | stopped, as at tt with wire = 2 | not run |
 | ff, 125 C, 0.665 V | 3.21 to 7.67 GHz, overlap 32.3 % | 0 miscounts | 6.78 ps; duty 47.8 to 53.1 % (both sides missed) | not run | bandwidth 17.1 to 30.1 MHz (high missed), margin 54.6°, jitter 5.3 ps, lock 1.12 µs | not run |
 | ff with R and C at +20 % | 2.12 to 5.77 GHz, overlap 32.5 % | 0 miscounts | 5.37 ps; duty 48.6 to 52.9 % (high side missed) | not run | bandwidth 6.7 to 19.6 MHz (low missed), margin 55.9°, jitter 5.8 ps, lock 1.19 µs | not run |
