@@ -164,7 +164,6 @@ void figures(const Arguments& arguments)
     // lock from reset through the logic
     auto runs = tisane::lock_runs(p, [] { return std::make_unique<tisane::VerilatedLogic>(); });
     const tisane::LockRun* slowest = nullptr;
-    bool all_locked = true;
     int unlocked = 0;
     for (const auto& run : runs) {
         std::cerr << "# lock run: N = " << run.ratio << ", start " << run.start_v << " V: ";
@@ -172,7 +171,6 @@ void figures(const Arguments& arguments)
             std::cerr << *run.lock_time * 1e6 << " us\n";
         else
             std::cerr << "no lock within " << tisane::lock_time_limit_s * 1e6 << " us\n";
-        all_locked = all_locked && run.lock_time;
         unlocked += run.lock_time ? 0 : 1;
         if (run.lock_time && (!slowest || *run.lock_time > *slowest->lock_time))
             slowest = &run;
@@ -185,7 +183,7 @@ void figures(const Arguments& arguments)
     print("jitter_ring_ps", jitter.ring * 1e12);
     print("jitter_pump_ps", jitter.pump * 1e12);
     print("jitter_resistor_ps", jitter.resistor * 1e12);
-    if (all_locked)
+    if (unlocked == 0)
         print("lock_time_us", *slowest->lock_time * 1e6);
     else  // a loop that never locks reads as the whole run, a lower bound
         print("lock_time_us", tisane::lock_time_limit_s * 1e6);
@@ -204,7 +202,7 @@ void figures(const Arguments& arguments)
     print("jitter_vctrl_v", jitter.point.vctrl);
     print("static_offset_ps", offsets.nominal * 1e12);
     print("static_offset_seeds_ps", offsets.seeds * 1e12);
-    if (all_locked) {
+    if (unlocked == 0) {
         print("lock_time_ratio", slowest->ratio);
         print("lock_time_start_v", slowest->start_v);
     }
