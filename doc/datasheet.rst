@@ -30,10 +30,12 @@ Forwarded-clock outputs
      - lock point at least 112 mV inside the control window at every corner (drift bench)
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
-     - 5.6, 6.5 and 4.4 ps at tt, ss_hot and ff_cold, not met (model bench, pending)
+     - 5.6, 6.5 and 4.4 ps at tt, ss_hot and ff_cold, not met (model bench, CI run of commit
+       334a144, model; pending)
    * - lock
      - from reset, band search included, within 2 µs
-     - 1.20, 1.20 and 1.13 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic)
+     - 1.20, 1.20 and 1.13 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic, CI
+       run of commit 334a144, model)
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
@@ -375,7 +377,7 @@ Results
 The ring, drift, phases, divider, model and loop benches run in CI at every corner, and the logic
 and flow benches once, and their figures are in the README. The control logic is placed and routed
 by the kit's stock OpenROAD flow on a 20 by 20 µm die, and it closes timing with a 5 % derate at the
-slow and fast corners. The block figures below come from the block testbenches in
+slow and fast corners (flow bench, CI run of commit b9a1ef4). The block figures below come from the block testbenches in
 ``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
 part of CI. The divider's range is now held by the divider bench in CI.
 

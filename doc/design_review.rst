@@ -119,6 +119,9 @@ finding is carried by that part's row in ``signoff/pending`` and is met only whe
        search when lock is lost and not regained within a fixed time, unless the band is overridden.
      - Datasheet, Control. Logic bench cases ``synthetic.dead_oscillator`` (cal_fail),
        ``relock.band_lost`` (restart and lock in the new band) and ``override.no_restart``.
+       The fault pump_reference_tenth in the model bench, a pump at a tenth of its current whose
+       loop never locks before the timeout, is caught by lock_time at every corner (CI run of
+       commit b9a1ef4).
    * - R14
      - Bandwidth and phase margin are checked only at the nine lock points, while a part can lock
        anywhere from 10 to 90 % of the window where Kvco differs.
