@@ -18,7 +18,7 @@ module logic_reset_tb;
   logic late = 1'b0;
   logic [2:0] band;
   logic [1:0] ratio;
-  logic [1:0] icp;
+  logic [3:0] icp;
   logic pump_en;
   logic vc_hold;
   logic power_down;
@@ -48,7 +48,7 @@ module logic_reset_tb;
     int previous = unknowns;
     unknowns += count_unknown({5'd0, band});
     unknowns += count_unknown({6'd0, ratio});
-    unknowns += count_unknown({6'd0, icp});
+    unknowns += count_unknown({4'd0, icp});
     unknowns += count_unknown({4'd0, pump_en, vc_hold, power_down, lock});
     for (int addr = 0; addr < 4; addr++) begin
       cfg_addr = 2'(addr);

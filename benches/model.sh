@@ -52,6 +52,10 @@ params=$dir/model.params
   echo "vdd_v = $vdd"
   echo "temp_c = $temp"
   echo "ratio_default = 16"
+  echo "gain_design_hz = 6.048e7  # Icp R Kvco / N at the design point: 70 uA, 4.8 kohm, 2.88 GHz/V, N = 16"
+  if pole=$(value tune_pole_mhz < "$dir/ring.out"); then
+    awk -v f="$pole" 'BEGIN { printf "tune_pole_hz = %.4e  # from the ring bench\n", f * 1e6 }'
+  fi
   awk -v e="$early" -v l="$late" 'BEGIN { printf "early_threshold_s = %.4e\nlate_threshold_s = %.4e\n", e * 1e-12, l * 1e-12 }'
   echo "noise_carrier_hz = $(awk '$1 == "f_osc_ghz" { printf "%.6e", $3 * 1e9 }' "$dir/noise.out")"
   cat "$dir/blocks.params"

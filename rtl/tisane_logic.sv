@@ -11,7 +11,7 @@ module tisane_logic (
   input  logic       late,
   output logic [2:0] band,
   output logic [1:0] ratio,
-  output logic [1:0] icp,
+  output logic [3:0] icp,
   output logic       pump_en,
   output logic       vc_hold,
   output logic       power_down,
@@ -21,6 +21,8 @@ module tisane_logic (
   localparam int COUNT_WIDTH = 10;
 
   logic override;
+  logic pump_override;
+  logic [3:0] override_icp;
   logic [2:0] override_band;
   logic ratio_write;
   logic [7:0] status;
@@ -45,7 +47,8 @@ module tisane_logic (
     .ratio        (ratio),
     .override     (override),
     .override_band(override_band),
-    .icp          (icp),
+    .pump_override(pump_override),
+    .override_icp (override_icp),
     .ratio_write  (ratio_write)
   );
 
@@ -98,6 +101,17 @@ module tisane_logic (
     .early     (early),
     .late      (late),
     .lock      (lock_held)
+  );
+
+  // pump code, from the table by the band applied or from register 2
+  tisane_pump_table pump_table (
+    .ref_clk      (ref_clk),
+    .rst_n        (rst_n),
+    .band         (band),
+    .ratio        (ratio),
+    .pump_override(pump_override),
+    .override_icp (override_icp),
+    .icp          (icp)
   );
 
   // outputs to the core

@@ -4,7 +4,8 @@ module tisane_registers (
   input  logic       rst_n,
   input  logic       cfg_we,
   input  logic [1:0] cfg_addr,
-  // Bits 7:4 of every register and bit 2 and up of ratio and icp are not implemented.
+  // Bits 7:5 of every register, bit 4 of registers 0 and 1 and bit 2 and up of ratio are not
+  // implemented.
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [7:0] cfg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
@@ -13,7 +14,8 @@ module tisane_registers (
   output logic [1:0] ratio,
   output logic       override,
   output logic [2:0] override_band,
-  output logic [1:0] icp,
+  output logic       pump_override,
+  output logic [3:0] override_icp,
   output logic       ratio_write
 );
 
@@ -41,10 +43,15 @@ module tisane_registers (
     end
   end
 
-  // pump current
+  // pump override and code
   always_ff @(posedge ref_clk or negedge rst_n) begin
-    if (!rst_n) icp <= 2'd1;
-    else if (cfg_we && (cfg_addr == ADDR_ICP)) icp <= cfg_wdata[1:0];
+    if (!rst_n) begin
+      pump_override <= 1'b0;
+      override_icp  <= 4'd0;
+    end else if (cfg_we && (cfg_addr == ADDR_ICP)) begin
+      pump_override <= cfg_wdata[4];
+      override_icp  <= cfg_wdata[3:0];
+    end
   end
 
   // read
@@ -52,7 +59,7 @@ module tisane_registers (
     case (cfg_addr)
       ADDR_RATIO:  cfg_rdata = {6'd0, ratio};
       ADDR_BAND:   cfg_rdata = {4'd0, override, override_band};
-      ADDR_ICP:    cfg_rdata = {6'd0, icp};
+      ADDR_ICP:    cfg_rdata = {3'd0, pump_override, override_icp};
       ADDR_STATUS: cfg_rdata = status;
       default:     cfg_rdata = status;
     endcase

@@ -1,6 +1,7 @@
 #include "logic_bench.hpp"
 
 #include "loop_figures.hpp"
+#include "loop_runs.hpp"
 #include "measure.hpp"
 
 #include <algorithm>
@@ -38,6 +39,10 @@ constexpr double drift_s = 100e-6;
 constexpr double drift_change = 0.1;
 constexpr double drift_tail_s = 5e-6;
 constexpr double drift_settle_s = 10e-6;
+constexpr double override_hold_s = 0.5e-6;
+// A mid-window reference bypassed to a 1 MHz corner and not precharged, for a file that gives none
+constexpr double settle_default_s = 159e-9;
+const int override_codes[] = {12, 5};
 
 // The model's default step of 10 ps is for the step responses. Every case here comes out the same
 // at 200 ps, for a fraction of the CPU time.
@@ -152,6 +157,7 @@ struct Corner {
     std::string prefix;
     Tuning tuning;
     const LogicFactory& factory;
+    PumpCodes codes = design_codes();
 
     std::string name(const std::string& what) const { return prefix + "." + what; }
 
@@ -657,6 +663,176 @@ CaseResult override_case(const Corner& corner, bool lose_lock)
     return check.result();
 }
 
+// The first record from a time on whose icp port reads the code, and whether every record before
+// it since then read the old code
+struct CodeChange {
+    const LogicRecord* record = nullptr;
+    bool clean = true;
+};
+
+CodeChange code_change(const Harness& harness, double from, int old_code, int code)
+{
+    CodeChange change;
+    for (const auto& record : harness.records()) {
+        if (record.time < from)
+            continue;
+        if (record.outputs.icp == code) {
+            change.record = &record;
+            return change;
+        }
+        change.clean = change.clean && record.outputs.icp == old_code;
+    }
+    return change;
+}
+
+// 10. the band overridden while locked: the pump code follows the band applied
+CaseResult trim_override_case(const Corner& corner)
+{
+    Check check(corner.name("trim.band_override_locked"));
+    const auto& p = corner.p;
+
+    // a ratio whose target two bands hold, so that the loop can lock again in the other
+    int ratio = 0;
+    for (int candidate : loop_ratios)
+        if (bands_holding(p, corner.tuning, candidate * reference_hz).size() >= 2)
+            ratio = candidate;
+    if (!check.require(ratio != 0, "no ratio whose target two bands hold"))
+        return check.result();
+    double fout = ratio * reference_hz;
+    auto ratio_index = static_cast<std::size_t>(code_of_ratio(ratio));
+
+    BenchRun run(p, corner.factory, corner.setup(fout, ratio));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock at N = " + std::to_string(ratio)))
+        return check.result();
+    int other = -1;
+    double spare = -1.0;
+    for (int band : bands_holding(p, corner.tuning, fout)) {
+        auto vctrl = corner.tuning.vctrl_for(band, fout, p.window_low_v, p.window_high_v);
+        if (band != lock.band && vctrl && window_spare(p, *vctrl) > spare) {
+            spare = window_spare(p, *vctrl);
+            other = band;
+        }
+    }
+    if (!check.require(other >= 0, "no other band holds the target"))
+        return check.result();
+
+    run.run_to(*lock.time + settle_after_lock_s);
+    const auto& harness = run.harness();
+    int old_code = harness.last().outputs.icp;
+    int code = corner.codes[static_cast<std::size_t>(other)][ratio_index];
+    check.require(old_code == corner.codes[static_cast<std::size_t>(lock.band)][ratio_index],
+                  "icp port " + std::to_string(old_code) + " in lock, the table gives "
+                      + std::to_string(corner.codes[static_cast<std::size_t>(lock.band)][ratio_index]));
+    long write_cycle = harness.cycle() + 2;
+    run.harness().write(write_cycle, 1, 8 | other);
+    double written = run.model().time();
+
+    auto applied = run.run_until(written + 6.0 * run.period(),
+                                 [&](const LogicRecord& r) { return r.outputs.band == other; });
+    if (!check.require(applied.has_value(), "the band port never took the override band " + std::to_string(other)))
+        return check.result();
+    run.run_to(*applied + 3.0 * run.period());
+    check.require(harness.at(*applied).cycle - write_cycle <= 1,
+                  "band applied " + std::to_string(harness.at(*applied).cycle - write_cycle) + " cycles after the write");
+    auto change = code_change(harness, written, old_code, code);
+    if (check.require(change.record != nullptr, "icp port never read the table's " + std::to_string(code)
+                                                    + " for band " + std::to_string(other)))
+        check.require(change.record->cycle - harness.at(*applied).cycle <= 1 && change.clean,
+                      "icp reached " + std::to_string(code) + " " + std::to_string(change.record->cycle - write_cycle)
+                          + " cycles after the write" + (change.clean ? "" : ", through another code"));
+
+    auto again = run.run_until(*applied + lock_limit_s, locked);
+    if (!check.require(again.has_value(), "no lock in band " + std::to_string(other) + " within " + us(lock_limit_s)))
+        return check.result();
+    run.run_to(*again + stay_locked_s);
+    auto dropped = harness.first(unlocked, *again);
+    check.require(!dropped, dropped ? "lock fell at " + us(dropped->time) : "");
+    auto left = harness.first(
+        [&](const LogicRecord& r) {
+            return r.status.state != state_closed || r.outputs.band != other || r.outputs.icp != code;
+        },
+        change.record ? change.record->time : *applied);
+    check.require(!left, left ? "state, band or icp moved at " + us(left->time) : "");
+    return check.result();
+}
+
+// 10. register 2's override while locked: its codes one after the other, then the table's again
+CaseResult pump_override_case(const Corner& corner)
+{
+    Check check(corner.name("trim.pump_override_locked"));
+    BenchRun run(corner.p, corner.factory, corner.setup(16 * reference_hz));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock"))
+        return check.result();
+    run.run_to(*lock.time + settle_after_lock_s);
+
+    const auto& harness = run.harness();
+    int table_code = corner.codes[static_cast<std::size_t>(lock.band)][static_cast<std::size_t>(code_of_ratio(16))];
+    int old_code = harness.last().outputs.icp;
+    std::vector<std::pair<int, int>> steps;
+    for (int code : override_codes)
+        steps.push_back({0x10 | code, code});
+    steps.push_back({0x00, table_code});
+    for (const auto& [data, code] : steps) {
+        long write_cycle = harness.cycle() + 2;
+        run.harness().write(write_cycle, 2, data);
+        double written = run.model().time();
+        run.run_to(written + override_hold_s);
+        auto change = code_change(harness, written, old_code, code);
+        if (check.require(change.record != nullptr, "icp port never read " + std::to_string(code) + " after a write of "
+                                                        + std::to_string(data)))
+            check.require(change.record->cycle - write_cycle <= 1 && change.clean,
+                          "icp reached " + std::to_string(code) + " "
+                              + std::to_string(change.record->cycle - write_cycle) + " cycles after a write of "
+                              + std::to_string(data) + (change.clean ? "" : ", through another code"));
+        old_code = code;
+    }
+    auto dropped = harness.first(unlocked, *lock.time);
+    check.require(!dropped, dropped ? "lock fell at " + us(dropped->time) : "");
+    auto left = harness.first([](const LogicRecord& r) { return r.status.state != state_closed; }, *lock.time);
+    check.require(!left, left ? "state " + std::to_string(left->status.state) + " at " + us(left->time) : "");
+    check.require(harness.last().outputs.icp == table_code, "icp port " + std::to_string(harness.last().outputs.icp)
+                                                                + " after the override, not the table's "
+                                                                + std::to_string(table_code));
+    return check.result();
+}
+
+// 11. lock from reset with the mid-window reference still settling through the first counts
+// The ring runs fast while the reference settles, so the search may keep a band below the one the
+// rule gives a settled ring. That passes as long as the loop locks with room in the window.
+CaseResult settle_case(const Corner& corner, int ratio)
+{
+    Check check(corner.name("ref_settle.n" + std::to_string(ratio)));
+    auto p = corner.p;
+    if (!(p.ref_settle_s > 0.0))
+        p.ref_settle_s = settle_default_s;
+    double fout = ratio * reference_hz;
+    BenchRun run(p, corner.factory, corner.setup(fout, ratio));
+    std::string tau = fixed(p.ref_settle_s * 1e9, 0) + " ns";
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no lock within " + us(lock_limit_s) + " with the reference settling in "
+                                                  + tau))
+        return check.result();
+    check_sequence(check, run.harness(), 0.0, *lock.time);
+    run.run_to(*lock.time + stay_locked_s);
+    auto dropped = run.harness().first(unlocked, *lock.time);
+    check.require(!dropped, dropped ? "lock fell at " + us(dropped->time) : "");
+    check.require(!run.harness().first([](const LogicRecord& r) { return r.status.cal_fail; }), "cal_fail was set");
+    double spare = window_spare(p, lock.vctrl);
+    check.require(spare >= spare_needed, "vctrl " + fixed(lock.vctrl, 3) + " V at lock leaves "
+                                             + fixed(spare * 100.0, 1) + " % of the window");
+    if (check.failed())
+        return check.result();
+
+    auto bands = corner.expected(fout);
+    std::string note = "tau " + tau + ", band " + std::to_string(lock.status.band_found) + ", "
+                       + fixed(spare * 100.0, 1) + " % spare at lock";
+    if (!bands.count(lock.status.band_found))
+        note += ", the rule gives a settled ring " + band_list(bands);
+    return {check.result().name, true, note};
+}
+
 // 8. the ring drifts while locked and the slow path takes it
 CaseResult drift_case(const Corner& corner, double change)
 {
@@ -705,8 +881,8 @@ CaseResult dead_case(const Parameters& p, const LogicFactory& factory)
     check.require(run.harness().last().status.state == state_failed, "left state failed with no write");
     check_timeout(check, run.harness(), 0.0);
 
-    // any register write restarts it, here the pump current at its reset value
-    run.harness().write(run.harness().cycle() + 2, 2, 1);
+    // any register write restarts it, here register 2 at its reset value
+    run.harness().write(run.harness().cycle() + 2, 2, 0);
     double written = run.model().time();
     auto restarted = run.run_until(written + 10.0 * run.period(), in_state(state_hold));
     if (check.require(restarted.has_value(), "no restart after a register write")) {
@@ -952,7 +1128,7 @@ std::vector<CaseResult> corner_cases(const Parameters& p, const std::string& pre
                                      Notes& notes)
 {
     p.require({"tuning", "pump"});
-    Corner corner{p, prefix, Tuning(p.table("tuning")), factory};
+    Corner corner{p, prefix, Tuning(p.table("tuning")), factory, pump_codes(factory)};
     for (int band = 0; band < 8; ++band)
         if (!corner.tuning.has(band))
             throw ParameterError(p.path + ": the tuning table has no band " + std::to_string(band));
@@ -987,6 +1163,10 @@ std::vector<CaseResult> corner_cases(const Parameters& p, const std::string& pre
     cases.push_back(override_case(corner, true));
     cases.push_back(drift_case(corner, -drift_change));
     cases.push_back(drift_case(corner, drift_change));
+    cases.push_back(trim_override_case(corner));
+    cases.push_back(pump_override_case(corner));
+    for (int ratio : loop_ratios)
+        cases.push_back(settle_case(corner, ratio));
     return cases;
 }
 
@@ -1090,7 +1270,7 @@ void expect_read(Check& check, Bus& bus, int addr, int expected, const std::stri
 std::vector<CaseResult> register_cases(const LogicFactory& factory)
 {
     std::vector<CaseResult> cases;
-    const int reset_values[4] = {2, 0, 1, 0};
+    const int reset_values[4] = {2, 0, 0, 0};
 
     {
         Check check("registers.reset_values");
@@ -1128,7 +1308,8 @@ std::vector<CaseResult> register_cases(const LogicFactory& factory)
             int data;
         };
         for (const auto& access : {Access{0, 0}, Access{0, 1}, Access{0, 2}, Access{1, 0x0d}, Access{1, 0x03},
-                                   Access{1, 0x08}, Access{2, 0}, Access{2, 3}, Access{2, 2}}) {
+                                   Access{1, 0x08}, Access{2, 0x00}, Access{2, 0x13}, Access{2, 0x0a},
+                                   Access{2, 0x1f}, Access{2, 0x00}}) {
             bus.write(access.addr, access.data);
             expect_read(check, bus, access.addr, access.data, "after a write of " + hex(access.data));
         }
@@ -1161,14 +1342,27 @@ std::vector<CaseResult> register_cases(const LogicFactory& factory)
         auto logic = factory();
         Bus bus(*logic);
         bus.cycle();
-        check.require(bus.outputs().icp == 1, "icp port " + std::to_string(bus.outputs().icp) + " in reset, not 1");
+        int table_code = bus.outputs().icp;
         bus.reset(false);
         bus.cycle();
-        for (int code : {3, 0, 2, 1}) {
-            bus.write(2, code);
+        bus.cycle();
+        check.require(bus.outputs().icp == table_code, "icp port " + std::to_string(bus.outputs().icp)
+                                                           + " after release, " + std::to_string(table_code)
+                                                           + " in reset");
+
+        // the override's code one clock after the write, then the table's again
+        for (int code : {15, 0, 9, 3}) {
+            bus.write(2, 0x10 | code);
+            bus.cycle();
             check.require(bus.outputs().icp == code, "icp port " + std::to_string(bus.outputs().icp)
-                                                         + " after a write of " + std::to_string(code));
+                                                         + " after a write of " + hex(0x10 | code));
         }
+        bus.write(2, 0xe6);
+        expect_read(check, bus, 2, 0x06, "after a write of 0xe6");
+        bus.cycle();
+        check.require(bus.outputs().icp == table_code, "icp port " + std::to_string(bus.outputs().icp)
+                                                           + " with the override off, not the table's "
+                                                           + std::to_string(table_code));
         cases.push_back(check.result());
     }
     return cases;

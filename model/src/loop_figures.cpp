@@ -36,7 +36,9 @@ std::vector<double> span_voltages(const Parameters& p)
 // Each seed's up + dn over the nominal pump's at mid-window, with the nominal itself as 1
 std::vector<double> seed_factors(const Parameters& p, const Pump& pump)
 {
-    auto nominal = pump.at(mid_window(p));
+    if (pump.per_band() && p.pump_seeds_band < 0)
+        throw ParameterError(p.path + ": a pump table by band needs pump_seeds_band, the band of table pump_seeds");
+    auto nominal = pump.at(std::max(0, p.pump_seeds_band), mid_window(p));
     const auto& seeds = p.table("pump_seeds");
     auto up = seeds.column("up_a");
     auto dn = seeds.column("dn_a");
@@ -87,6 +89,37 @@ LoopFilter loop_filter(const Parameters& p)
     return {p.r_ohm, p.c1_f, p.c2_f};
 }
 
+PumpCodes design_codes()
+{
+    PumpCodes codes;
+    for (auto& row : codes)
+        row.fill(Pump::design_code);
+    return codes;
+}
+
+KvcoSpread kvco_spread(const Parameters& p, int band)
+{
+    KvcoSpread spread;
+    if (!p.has("kvco_seeds"))
+        return spread;
+    const auto& table = p.table("kvco_seeds");
+    auto bands = table.column("band");
+    auto scales = table.column("kvco_scale");
+    bool listed = std::find(bands.begin(), bands.end(), static_cast<double>(band)) != bands.end();
+    for (std::size_t k = 0; k < scales.size(); ++k) {
+        if (bands[k] != std::floor(bands[k]) || bands[k] < 0.0 || bands[k] > 7.0)
+            throw ParameterError(table.path + ": table kvco_seeds: band must be a whole number from 0 to 7, got "
+                                 + text(bands[k]));
+        if (!(scales[k] > 0.0))
+            throw ParameterError(table.path + ": table kvco_seeds: kvco_scale must be positive, got " + text(scales[k]));
+        if (listed && bands[k] != band)
+            continue;
+        spread.low = std::min(spread.low, scales[k]);
+        spread.high = std::max(spread.high, scales[k]);
+    }
+    return spread;
+}
+
 const Candidate& worst_of(const std::vector<Candidate>& candidates, Worst worst)
 {
     if (candidates.empty())
@@ -100,7 +133,7 @@ const Candidate& worst_of(const std::vector<Candidate>& candidates, Worst worst)
     return *pick;
 }
 
-std::vector<BandSpan> band_spans(const Parameters& p)
+std::vector<BandSpan> band_spans(const Parameters& p, const PumpCodes& codes)
 {
     Tuning tuning(p.table("tuning"));
     Pump pump(p.table("pump"));
@@ -115,12 +148,18 @@ std::vector<BandSpan> band_spans(const Parameters& p)
         for (int band : tuning.bands()) {
             if (!tuning.vctrl_for(band, fout, p.window_low_v, p.window_high_v))
                 continue;
-            BandSpan span{ratio, band, std::numeric_limits<double>::infinity(),
-                          -std::numeric_limits<double>::infinity(), std::numeric_limits<double>::infinity(),
-                          -std::numeric_limits<double>::infinity()};
+            int code = codes.at(static_cast<std::size_t>(band)).at(static_cast<std::size_t>(code_of_ratio(ratio)));
+            BandSpan span{ratio,
+                          band,
+                          std::numeric_limits<double>::infinity(),
+                          -std::numeric_limits<double>::infinity(),
+                          std::numeric_limits<double>::infinity(),
+                          -std::numeric_limits<double>::infinity(),
+                          code,
+                          kvco_spread(p, band)};
             for (double vctrl : voltages) {
                 double kvco = tuning.kvco(band, vctrl);
-                double icp = pump.icp(vctrl);
+                double icp = pump.icp(band, vctrl, code);
                 span.kvco_min = std::min(span.kvco_min, kvco);
                 span.kvco_max = std::max(span.kvco_max, kvco);
                 span.icp_min = std::min(span.icp_min, icp * *factor_min);
@@ -145,7 +184,7 @@ double slow_zero(const Parameters& p, double fout, double kvco)
     return kslow * gm / (kvco * p.slow_c_f);
 }
 
-CornerFigures corner_figures(const Parameters& p)
+CornerFigures corner_figures(const Parameters& p, const PumpCodes& codes)
 {
     auto filter = loop_filter(p);
     std::vector<Candidate> slowest;
@@ -156,12 +195,17 @@ CornerFigures corner_figures(const Parameters& p)
     figures.kvco_min = figures.icp_min = std::numeric_limits<double>::infinity();
     figures.kvco_max = figures.icp_max = -std::numeric_limits<double>::infinity();
 
-    for (const auto& span : band_spans(p)) {
+    for (const auto& span : band_spans(p, codes)) {
         double fout = span.ratio * reference_hz;
-        for (double kvco : {span.kvco_min, span.kvco_max}) {
-            for (double icp : {span.icp_min, span.icp_max}) {
+        // the worst Kvco seed at each end
+        double kvco_low = span.kvco_min * span.kvco_seeds.low;
+        double kvco_high = span.kvco_max * span.kvco_seeds.high;
+        for (bool kvco_end : {false, true}) {
+            for (bool icp_end : {false, true}) {
+                double kvco = kvco_end ? kvco_high : kvco_low;
+                double icp = icp_end ? span.icp_max : span.icp_min;
                 LoopGain gain{icp, kvco, static_cast<double>(span.ratio), 1.0 / reference_hz, p.divider_delay_s,
-                              slow_zero(p, fout, kvco)};
+                              slow_zero(p, fout, kvco), p.tune_pole_hz};
                 auto loop = analyse(filter, gain);
                 Candidate at{0.0, span.ratio, span.band, kvco, icp};
 
@@ -169,11 +213,11 @@ CornerFigures corner_figures(const Parameters& p)
                 margins.back().value = loop.phase_margin;
                 crossovers.push_back(at);
                 crossovers.back().value = loop.crossover;
-                if (kvco == span.kvco_min && icp == span.icp_min) {
+                if (!kvco_end && !icp_end) {
                     slowest.push_back(at);
                     slowest.back().value = loop.bandwidth;
                 }
-                if (kvco == span.kvco_max && icp == span.icp_max) {
+                if (kvco_end && icp_end) {
                     fastest.push_back(at);
                     fastest.back().value = loop.bandwidth;
                 }
@@ -193,7 +237,7 @@ CornerFigures corner_figures(const Parameters& p)
     return figures;
 }
 
-LockPoint lock_point(const Parameters& p, int ratio)
+LockPoint lock_point(const Parameters& p, int ratio, const PumpCodes& codes)
 {
     Tuning tuning(p.table("tuning"));
     Pump pump(p.table("pump"));
@@ -212,14 +256,45 @@ LockPoint lock_point(const Parameters& p, int ratio)
         throw ParameterError(p.path + ": no band reaches " + text(fout * 1e-9) + " GHz (N = " + std::to_string(ratio)
                              + ") inside the control window");
     best.kvco = tuning.kvco(best.band, best.vctrl);
-    best.icp = pump.icp(best.vctrl);
+    best.icp_code = codes.at(static_cast<std::size_t>(best.band)).at(static_cast<std::size_t>(code_of_ratio(ratio)));
+    best.icp = pump.icp(best.band, best.vctrl, best.icp_code);
     return best;
+}
+
+std::vector<GainPoint> gain_points(const Parameters& p, const PumpCodes& codes)
+{
+    if (!(p.gain_design_hz > 0.0))
+        throw ParameterError(p.path + ": the loop gain figures need gain_design_hz");
+    Tuning tuning(p.table("tuning"));
+    Pump pump(p.table("pump"));
+
+    std::vector<GainPoint> points;
+    for (int ratio : loop_ratios) {
+        double fout = ratio * reference_hz;
+        for (int band : tuning.bands()) {
+            auto vctrl = tuning.vctrl_for(band, fout, p.window_low_v, p.window_high_v);
+            if (!vctrl)
+                continue;
+            GainPoint point{ratio, band, *vctrl, tuning.kvco(band, *vctrl), 0.0, 0, 0.0, 0.0};
+            point.icp_code = codes.at(static_cast<std::size_t>(band)).at(static_cast<std::size_t>(code_of_ratio(ratio)));
+            point.icp = pump.icp(band, *vctrl, point.icp_code);
+            point.gain_hz = point.icp * p.r_ohm * point.kvco / ratio;
+            point.share = point.gain_hz / p.gain_design_hz;
+            points.push_back(point);
+        }
+    }
+    return points;
 }
 
 LoopGain lock_gain(const Parameters& p, const LockPoint& point)
 {
-    return {point.icp,        point.kvco, static_cast<double>(point.ratio), 1.0 / reference_hz, p.divider_delay_s,
-            slow_zero(p, point.fout, point.kvco)};
+    return {point.icp,
+            point.kvco,
+            static_cast<double>(point.ratio),
+            1.0 / reference_hz,
+            p.divider_delay_s,
+            slow_zero(p, point.fout, point.kvco),
+            p.tune_pole_hz};
 }
 
 Jitter jitter(const Parameters& p, const LockPoint& point)
@@ -254,7 +329,8 @@ Jitter jitter(const Parameters& p, const LockPoint& point)
         double ring_l = ring.ratio(f) * carrier_scale * high_pass;
 
         // pump: both sources on for the reset pulse, referred to the reference phase
-        double pump_current = (up.ratio(f) + dn.ratio(f)) * both_on;
+        // The segments that the code switches in add their noise power, so the density follows the code.
+        double pump_current = (up.ratio(f) + dn.ratio(f)) * both_on * Pump::code_scale(point.icp_code);
         double pump_phase = pump_current * std::pow(2.0 * pi / gain.icp, 2);
         double pump_l = pump_phase * low_pass / 2.0;
 
@@ -283,12 +359,12 @@ Jitter jitter(const Parameters& p, const LockPoint& point)
     return result;
 }
 
-Jitter worst_jitter(const Parameters& p)
+Jitter worst_jitter(const Parameters& p, const PumpCodes& codes)
 {
     std::vector<Jitter> all;
     std::vector<Candidate> totals;
     for (int ratio : loop_ratios) {
-        all.push_back(jitter(p, lock_point(p, ratio)));
+        all.push_back(jitter(p, lock_point(p, ratio, codes)));
         totals.push_back({all.back().total, ratio, all.back().point.band, all.back().point.kvco, all.back().point.icp});
     }
     const auto& worst = worst_of(totals, Worst::largest);
@@ -307,7 +383,7 @@ double static_offset(double up, double dn, double leak, double period, double re
     return -early;
 }
 
-StaticOffsets static_offsets(const Parameters& p)
+StaticOffsets static_offsets(const Parameters& p, const PumpCodes& codes)
 {
     Pump pump(p.table("pump"));
     double period = 1.0 / reference_hz;
@@ -315,7 +391,8 @@ StaticOffsets static_offsets(const Parameters& p)
 
     StaticOffsets offsets{0.0, 0.0};
     for (int ratio : loop_ratios) {
-        auto currents = pump.at(lock_point(p, ratio).vctrl);
+        auto point = lock_point(p, ratio, codes);
+        auto currents = pump.at(point.band, point.vctrl, point.icp_code);
         double offset = static_offset(currents.up, currents.dn, p.leak_a, period, p.pfd_reset_s);
         offsets.nominal = larger(offsets.nominal, offset);
     }

@@ -3,6 +3,7 @@
 
 #include "loop_linear.hpp"
 #include "loop_params.hpp"
+#include "loop_tables.hpp"
 
 #include <array>
 #include <string>
@@ -19,6 +20,21 @@ int code_of_ratio(int ratio);
 
 LoopFilter loop_filter(const Parameters& p);
 
+// Pump code that the logic applies in each band (rows) at each ratio code (0 to 2)
+using PumpCodes = std::array<std::array<int, 3>, 8>;
+
+// The design code everywhere, for a loop with no logic
+PumpCodes design_codes();
+
+// Least and greatest Kvco scale over the mismatch seeds of table kvco_seeds, each with the nominal
+// part as 1. A band the table leaves out takes the spread of every seed in the table.
+struct KvcoSpread {
+    double low = 1.0;
+    double high = 1.0;
+};
+
+KvcoSpread kvco_spread(const Parameters& p, int band);
+
 // One loop condition and a figure found there
 struct Candidate {
     double value = 0.0;
@@ -33,7 +49,8 @@ enum class Worst { smallest, largest };
 // First of equals wins. Throws on an empty list.
 const Candidate& worst_of(const std::vector<Candidate>& candidates, Worst worst);
 
-// Kvco and Icp over 10 % to 90 % of the window of a band that reaches fout there
+// Kvco and Icp over 10 % to 90 % of the window of a band that reaches fout there, Icp at the
+// logic's code and over the pump's seeds, Kvco nominal
 struct BandSpan {
     int ratio;
     int band;
@@ -41,9 +58,11 @@ struct BandSpan {
     double kvco_max;
     double icp_min;
     double icp_max;
+    int icp_code;
+    KvcoSpread kvco_seeds;
 };
 
-std::vector<BandSpan> band_spans(const Parameters& p);
+std::vector<BandSpan> band_spans(const Parameters& p, const PumpCodes& codes = design_codes());
 
 // wz = kslow gm / (kvco slow_c), with kslow = fout d(f_factor)/d(vslow) at slow_mid_v and gm the
 // integrator's slope at mid-window
@@ -61,7 +80,8 @@ struct CornerFigures {
     double icp_max;
 };
 
-CornerFigures corner_figures(const Parameters& p);
+// Bandwidth and margin take Kvco over its seeds as well
+CornerFigures corner_figures(const Parameters& p, const PumpCodes& codes = design_codes());
 
 // Band and vctrl where a ratio locks: the band whose curve puts fout nearest mid-window
 struct LockPoint {
@@ -71,9 +91,25 @@ struct LockPoint {
     double vctrl;
     double kvco;
     double icp;
+    int icp_code = Pump::design_code;
 };
 
-LockPoint lock_point(const Parameters& p, int ratio);
+LockPoint lock_point(const Parameters& p, int ratio, const PumpCodes& codes = design_codes());
+
+// Icp R Kvco / N of the nominal part where a band locks, over gain_design_hz
+struct GainPoint {
+    int ratio;
+    int band;
+    double vctrl;
+    double kvco;
+    double icp;
+    int icp_code;
+    double gain_hz; // Icp R Kvco / N
+    double share;   // over the design point
+};
+
+// Every band and ratio the corner can lock, ratio by ratio; needs gain_design_hz
+std::vector<GainPoint> gain_points(const Parameters& p, const PumpCodes& codes = design_codes());
 
 LoopGain lock_gain(const Parameters& p, const LockPoint& point);
 
@@ -102,7 +138,7 @@ inline constexpr double jitter_to_hz = 150e6;
 Jitter jitter(const Parameters& p, const LockPoint& point);
 
 // The ratio with the largest total
-Jitter worst_jitter(const Parameters& p);
+Jitter worst_jitter(const Parameters& p, const PumpCodes& codes = design_codes());
 
 // Phase error (div rise minus ref rise) at which a locked cycle's net charge is zero: up and dn
 // both on for reset after the later edge, leak into vctrl while neither is on
@@ -113,6 +149,6 @@ struct StaticOffsets {
     double seeds;   // s, the pump of each mismatch seed at mid-window, worst
 };
 
-StaticOffsets static_offsets(const Parameters& p);
+StaticOffsets static_offsets(const Parameters& p, const PumpCodes& codes = design_codes());
 
 }  // namespace tisane

@@ -54,7 +54,8 @@ std::complex<double> open_loop(const LoopFilter& filter, const LoopGain& gain, d
     auto vco = gain.kvco / gain.ratio / s;
     auto lag = std::exp(-s * (gain.period / 2.0 + gain.delay));
     auto slow_path = 1.0 + gain.wz / s;
-    return gain.icp * z * vco * lag * slow_path;
+    auto tune_path = gain.tune_pole > 0.0 ? 1.0 / (1.0 + s / (two_pi * gain.tune_pole)) : 1.0;
+    return gain.icp * z * vco * lag * slow_path * tune_path;
 }
 
 double open_loop_phase(const LoopFilter& filter, const LoopGain& gain, double f)
@@ -67,7 +68,8 @@ double open_loop_phase(const LoopFilter& filter, const LoopGain& gain, double f)
     double pole = -std::atan(w * tp);
     double lag = -w * (gain.period / 2.0 + gain.delay);
     double slow_path = -std::atan2(gain.wz, w);
-    return integrators + zero + pole + lag + slow_path;
+    double tune_path = gain.tune_pole > 0.0 ? -std::atan(f / gain.tune_pole) : 0.0;
+    return integrators + zero + pole + lag + slow_path + tune_path;
 }
 
 double crossover(const LoopFilter& filter, const LoopGain& gain)

@@ -19,6 +19,7 @@ struct LoopGain {
     double period = 0.0; // reference period T, s; zero drops the PFD's sampling lag
     double delay = 0.0;  // divider delay tau, s
     double wz = 0.0;     // slow path zero, rad/s; zero without the slow path
+    double tune_pole = 0.0; // tune path pole, Hz; zero for none
 };
 
 struct LoopFigures {
@@ -30,7 +31,7 @@ struct LoopFigures {
 // Z(s), V/A
 std::complex<double> filter_impedance(const LoopFilter& filter, double f);
 
-// L(s) = icp Z(s) (kvco / N) / s exp(-s T/2) exp(-s tau) (1 + wz / s)
+// L(s) = icp Z(s) (kvco / N) / s exp(-s T/2) exp(-s tau) (1 + wz / s) / (1 + s / wp)
 std::complex<double> open_loop(const LoopFilter& filter, const LoopGain& gain, double f);
 
 // arg L(j 2 pi f), radians, summed term by term so it needs no unwrapping

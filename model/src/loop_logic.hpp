@@ -18,7 +18,7 @@ struct LogicInputs {
 struct LogicOutputs {
     int band = 0;
     int ratio = 2;
-    int icp = 1;
+    int icp = 8;
     bool pump_en = false;
     bool vc_hold = true;
     bool power_down = true;
@@ -46,7 +46,7 @@ private:
 };
 
 // Closed loop: pump on, hold off, bias on
-inline LogicOutputs closed_loop_codes(int band, int ratio_code, int icp_code = 1)
+inline LogicOutputs closed_loop_codes(int band, int ratio_code, int icp_code = 8)
 {
     LogicOutputs codes;
     codes.band = band;

@@ -210,7 +210,7 @@ void LoopModel::restart_segment()
     // pump current at vctrl at the interval's start
     double current = p_.leak_a;
     if (outputs_.pump_en && !outputs_.power_down && (up_ || dn_)) {
-        auto pump = pump_.at(state_.vctrl, outputs_.icp);
+        auto pump = pump_.at(outputs_.band, state_.vctrl, outputs_.icp);
         current = (up_ ? pump.up : 0.0) - (dn_ ? pump.dn : 0.0);
     }
     // A source has no headroom left beyond the rails, so the current stops there.
@@ -228,7 +228,17 @@ double LoopModel::frequency_at(double vctrl, double vslow, double t) const
     if (outputs_.power_down)
         return 0.0;
     double factor = slow_factor_.empty() ? 1.0 : slow_factor_(vslow);
-    return tuning_.frequency(outputs_.band, vctrl) * factor * options_.drift.factor(t);
+    return tuning_.frequency(outputs_.band, vctrl + reference_shortfall(t)) * factor * options_.drift.factor(t);
+}
+
+// The tune converter compares vctrl with the mid-window reference, which rises from 0 V when the
+// bias turns on. While it is short the ring runs as if vctrl stood higher by the shortfall.
+double LoopModel::reference_shortfall(double t) const
+{
+    if (!(p_.ref_settle_s > 0.0) || !std::isfinite(bias_on_))
+        return 0.0;
+    double mid = 0.5 * (p_.window_low_v + p_.window_high_v);
+    return mid * std::exp(-std::max(0.0, t - bias_on_) / p_.ref_settle_s);
 }
 
 double LoopModel::frequency() const
@@ -342,6 +352,10 @@ bool LoopModel::div_level(double t) const
 void LoopModel::evaluate_logic()
 {
     auto outputs = logic_.evaluate(inputs_, now_);
+    if (outputs.power_down)
+        bias_on_ = infinity;
+    else if (outputs_.power_down)
+        bias_on_ = now_;
     if (outputs.lock && !outputs_.lock && !lock_rise_) {
         lock_rise_ = now_;
         if (options_.stop_at_lock)

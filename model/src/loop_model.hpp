@@ -148,6 +148,7 @@ private:
     double sub_vslow_ = 0.0;
     double sub_rate_ = 0.0;
     double ref_nominal_ = 0.0;
+    double bias_on_ = std::numeric_limits<double>::infinity();
 
     std::priority_queue<Event, std::vector<Event>, std::greater<Event>> events_;
     long order_ = 0;
@@ -177,6 +178,7 @@ private:
     void set_write(long cycle, bool on);
 
     double frequency_at(double vctrl, double vslow, double t) const;
+    double reference_shortfall(double t) const;
     double frequency_at_time(double t) const;
     double slow_rate(double vctrl) const;
     double vslow_at(double t) const;

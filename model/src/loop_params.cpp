@@ -35,9 +35,21 @@ const std::map<std::string, double Parameters::*> numeric_keys = {
     {"noise_carrier_hz", &Parameters::noise_carrier_hz},
 };
 
+const std::map<std::string, double Parameters::*> optional_keys = {
+    {"tune_pole_hz", &Parameters::tune_pole_hz},
+    {"gain_design_hz", &Parameters::gain_design_hz},
+    {"ref_settle_s", &Parameters::ref_settle_s},
+};
+
+// The pump table's first form, with no band column, still reads as one table for every band.
+const std::map<std::string, std::vector<std::vector<std::string>>> other_columns = {
+    {"pump", {{"vctrl_v", "up_a", "dn_a"}}},
+};
+
 const std::map<std::string, std::vector<std::string>> table_columns = {
     {"tuning", {"band", "vctrl_v", "f_hz"}},
-    {"pump", {"vctrl_v", "up_a", "dn_a"}},
+    {"pump", {"band", "vctrl_v", "up_a", "dn_a"}},
+    {"kvco_seeds", {"seed", "band", "kvco_scale"}},
     {"pump_seeds", {"seed", "up_a", "dn_a"}},
     {"pump_noise", {"offset_hz", "up_a2_per_hz", "dn_a2_per_hz"}},
     {"slow_integrator", {"vctrl_v", "i_a"}},
@@ -122,7 +134,8 @@ private:
         const auto& key = key_words.front();
         const auto& value = value_words.front();
 
-        if (key != "corner" && key != "ratio_default" && !numeric_keys.count(key))
+        if (key != "corner" && key != "ratio_default" && key != "pump_seeds_band" && !numeric_keys.count(key)
+            && !optional_keys.count(key))
             throw fail("unknown key '" + key + "'");
         if (!seen_.emplace(key, line_number_).second)
             throw fail("key '" + key + "' given twice");
@@ -138,6 +151,16 @@ private:
             if (number != 12.0 && number != 14.0 && number != 16.0)
                 throw fail("ratio_default must be 12, 14 or 16, got " + value);
             parameters_.ratio_default = static_cast<int>(number);
+            return;
+        }
+        if (key == "pump_seeds_band") {
+            if (number != std::floor(number) || number < 0.0 || number > 7.0)
+                throw fail("pump_seeds_band must be a whole number from 0 to 7, got " + value);
+            parameters_.pump_seeds_band = static_cast<int>(number);
+            return;
+        }
+        if (optional_keys.count(key)) {
+            parameters_.*optional_keys.at(key) = number;
             return;
         }
         parameters_.*numeric_keys.at(key) = number;
@@ -164,7 +187,11 @@ private:
         if (!next(line))
             throw fail("table '" + name + "' (opened on line " + std::to_string(opened) + ") has no 'end'");
         table.columns = split_words(line);
-        if (table.columns != expected->second)
+        bool other_form = false;
+        if (other_columns.count(name))
+            for (const auto& columns : other_columns.at(name))
+                other_form = other_form || table.columns == columns;
+        if (table.columns != expected->second && !other_form)
             throw fail("table '" + name + "' needs the columns '" + join(expected->second) + "', found '"
                        + join(table.columns) + "'");
 
@@ -227,6 +254,13 @@ private:
             throw at("window_high_v", "window_low_v must lie below window_high_v");
         if (!(p.slow_low_v < p.slow_mid_v && p.slow_mid_v < p.slow_high_v))
             throw at("slow_mid_v", "slow_mid_v must lie between slow_low_v and slow_high_v");
+        auto optional_positive = [&](const char* key, double value) {
+            if (seen_.count(key) && !(value > 0.0))
+                throw at(key, std::string(key) + " must be positive");
+        };
+        optional_positive("tune_pole_hz", p.tune_pole_hz);
+        optional_positive("gain_design_hz", p.gain_design_hz);
+        optional_positive("ref_settle_s", p.ref_settle_s);
         if (!(p.early_threshold_s < p.late_threshold_s) || !(p.late_threshold_s < sampler_read_s)
             || !(p.early_threshold_s > -sampler_read_s))
             throw at("late_threshold_s", "the sampler thresholds must satisfy -400 ps < early < late < 400 ps");

@@ -79,6 +79,54 @@ LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, d
     return {ratio, start_v, model.lock_rise()};
 }
 
+PumpCodes pump_codes(const std::function<std::unique_ptr<Logic>()>& make_logic)
+{
+    // past the 32-cycle hold and the band's hand-over to the pump code
+    constexpr int settle_cycles = 48;
+    const double half = 0.5 / reference_hz;
+
+    PumpCodes codes{};
+    for (int band = 0; band < 8; ++band) {
+        for (int ratio_code = 0; ratio_code < 3; ++ratio_code) {
+            auto logic = make_logic();
+            LogicInputs inputs;
+            LogicOutputs outputs;
+            double t = 0.0;
+            auto cycle = [&] {
+                t += half;
+                inputs.ref_clk = true;
+                outputs = logic->evaluate(inputs, t);
+                t += half;
+                inputs.ref_clk = false;
+                outputs = logic->evaluate(inputs, t);
+            };
+            auto write = [&](int addr, int data) {
+                inputs.cfg_we = true;
+                inputs.cfg_addr = addr;
+                inputs.cfg_wdata = data;
+                cycle();
+                inputs.cfg_we = false;
+                inputs.cfg_addr = 3;
+                inputs.cfg_wdata = 0;
+            };
+
+            inputs.rst_n = false;
+            cycle();
+            inputs.rst_n = true;
+            cycle();
+            write(0, ratio_code);
+            write(1, 8 | band);
+            for (int k = 0; k < settle_cycles; ++k)
+                cycle();
+            if (outputs.band != band || outputs.ratio != ratio_code || outputs.vc_hold)
+                throw ParameterError("the logic did not close the loop in band " + std::to_string(band) + " at N = "
+                                     + std::to_string(ratio_of_code(ratio_code)) + " for the pump code read");
+            codes[static_cast<std::size_t>(band)][static_cast<std::size_t>(ratio_code)] = outputs.icp;
+        }
+    }
+    return codes;
+}
+
 std::vector<LockRun> lock_runs(const Parameters& p, const std::function<std::unique_ptr<Logic>()>& make_logic)
 {
     std::vector<LockRun> runs;

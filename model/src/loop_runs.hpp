@@ -1,6 +1,7 @@
 // Time-domain runs of the loop model: a step response in lock, and lock from reset
 #pragma once
 
+#include "loop_figures.hpp"
 #include "loop_model.hpp"
 
 #include <functional>
@@ -49,6 +50,10 @@ inline constexpr double lock_time_limit_s = 10e-6;
 // Reset released at t = 0 with vctrl, vc1 and vslow at start_v; ratio written on the first cycle
 // unless it is 16 (the reset value)
 LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, double limit = lock_time_limit_s);
+
+// Pump code of the logic in every band at every ratio, read from its icp port with the band
+// overridden through register 1
+PumpCodes pump_codes(const std::function<std::unique_ptr<Logic>()>& make_logic);
 
 // The six runs of the lock-time figure, each with a fresh logic
 std::vector<LockRun> lock_runs(const Parameters& p, const std::function<std::unique_ptr<Logic>()>& make_logic);

@@ -151,29 +151,66 @@ Pump::Pump(const ParameterTable& table)
 {
     std::string what = table.path + ": table pump";
     auto vctrl = table.column("vctrl_v");
-    up_ = Curve(vctrl, table.column("up_a"), what);
-    dn_ = Curve(vctrl, table.column("dn_a"), what);
-    double mid = 0.5 * (vctrl.front() + vctrl.back());
-    if (!(up_(mid) > 0.0) || !(dn_(mid) > 0.0))
-        throw ParameterError(what + ": up_a and dn_a are magnitudes and must be positive");
+    auto up = table.column("up_a");
+    auto dn = table.column("dn_a");
+    shared_ = std::find(table.columns.begin(), table.columns.end(), "band") == table.columns.end();
+
+    std::map<int, std::vector<std::size_t>> rows;
+    if (shared_) {
+        for (std::size_t k = 0; k < vctrl.size(); ++k)
+            rows[-1].push_back(k);
+    } else {
+        auto band = table.column("band");
+        for (std::size_t k = 0; k < band.size(); ++k) {
+            if (band[k] != std::floor(band[k]) || band[k] < 0.0 || band[k] > 7.0)
+                throw ParameterError(what + ": band must be a whole number from 0 to 7, got " + number_text(band[k]));
+            rows[static_cast<int>(band[k])].push_back(k);
+        }
+    }
+
+    for (const auto& [band, list] : rows) {
+        std::string where = shared_ ? what : what + ", band " + std::to_string(band);
+        std::vector<double> x;
+        std::vector<double> up_band;
+        std::vector<double> dn_band;
+        for (std::size_t k : list) {
+            x.push_back(vctrl[k]);
+            up_band.push_back(up[k]);
+            dn_band.push_back(dn[k]);
+        }
+        Currents currents{Curve(x, up_band, where), Curve(x, dn_band, where)};
+        double mid = 0.5 * (x.front() + x.back());
+        if (!(currents.up(mid) > 0.0) || !(currents.dn(mid) > 0.0))
+            throw ParameterError(where + ": up_a and dn_a are magnitudes and must be positive");
+        curves_.emplace(band, std::move(currents));
+    }
+}
+
+const Pump::Currents& Pump::of(int band) const
+{
+    auto found = curves_.find(shared_ ? -1 : band);
+    if (found == curves_.end())
+        throw ParameterError("the pump table has no band " + std::to_string(band));
+    return found->second;
 }
 
 double Pump::code_scale(int icp_code)
 {
-    if (icp_code < 0 || icp_code > 3)
-        throw ParameterError("icp code " + std::to_string(icp_code) + " is not 0 to 3");
-    return (1.0 + (icp_code & 1) + 2.0 * ((icp_code >> 1) & 1)) / 2.0;
+    if (icp_code < 0 || icp_code > 15)
+        throw ParameterError("icp code " + std::to_string(icp_code) + " is not 0 to 15");
+    return icp_code / static_cast<double>(design_code);
 }
 
-PumpCurrents Pump::at(double vctrl, int icp_code) const
+PumpCurrents Pump::at(int band, double vctrl, int icp_code) const
 {
     double scale = code_scale(icp_code);
-    return {scale * up_(vctrl), scale * dn_(vctrl)};
+    const auto& currents = of(band);
+    return {scale * currents.up(vctrl), scale * currents.dn(vctrl)};
 }
 
-double Pump::icp(double vctrl, int icp_code) const
+double Pump::icp(int band, double vctrl, int icp_code) const
 {
-    auto currents = at(vctrl, icp_code);
+    auto currents = at(band, vctrl, icp_code);
     return 0.5 * (currents.up + currents.dn);
 }
 

@@ -54,21 +54,34 @@ struct PumpCurrents {
     double dn;
 };
 
-// Pump table at icp = 1, scaled by the icp code
+// Pump table at the design code, one set of curves a band or one for every band, scaled by the
+// four-bit code as code / 8
 class Pump {
 public:
+    static constexpr int design_code = 8;
+
     Pump() = default;
     explicit Pump(const ParameterTable& table);
 
-    PumpCurrents at(double vctrl, int icp_code = 1) const;
-    double icp(double vctrl, int icp_code = 1) const;
+    PumpCurrents at(int band, double vctrl, int icp_code = design_code) const;
+    double icp(int band, double vctrl, int icp_code = design_code) const;
 
-    // (1 + icp0 + 2 icp1) / 2, so code 1 is the table itself
+    // True when the table gives each band its own currents
+    bool per_band() const { return !shared_; }
+    bool has(int band) const { return shared_ || curves_.count(band) != 0; }
+
     static double code_scale(int icp_code);
 
 private:
-    Curve up_;
-    Curve dn_;
+    struct Currents {
+        Curve up;
+        Curve dn;
+    };
+
+    bool shared_ = true;
+    std::map<int, Currents> curves_;
+
+    const Currents& of(int band) const;
 };
 
 // Straight in log frequency between the offsets of a table in dB. Offsets outside throw.

@@ -153,16 +153,31 @@ void figures(const Arguments& arguments)
     auto p = tisane::read_parameters(arguments.positional[0]);
     p.require({"tuning", "pump", "pump_seeds", "pump_noise", "slow_integrator", "slow_gain", "ring_noise"});
 
+    // pump codes as the logic applies them
+    auto make_logic = [] { return std::make_unique<tisane::VerilatedLogic>(); };
+    auto codes = tisane::pump_codes(make_logic);
+    std::cerr << "# pump codes by band, N = 12, 14, 16:";
+    for (const auto& row : codes)
+        std::cerr << ' ' << row[0] << '/' << row[1] << '/' << row[2];
+    std::cerr << '\n';
+
     // linear loop over ratios, bands and spreads
-    auto corner = tisane::corner_figures(p);
-    auto jitter = tisane::worst_jitter(p);
-    auto offsets = tisane::static_offsets(p);
+    auto corner = tisane::corner_figures(p, codes);
+    auto jitter = tisane::worst_jitter(p, codes);
+    auto offsets = tisane::static_offsets(p, codes);
+    std::vector<tisane::GainPoint> gains;
+    if (p.gain_design_hz > 0.0)
+        gains = tisane::gain_points(p, codes);
+    else
+        std::cerr << "# no gain_design_hz in the file, so the loop gain over its design point is left out\n";
     if (arguments.paths.count("noise-table"))
         write_noise_table(arguments.paths.at("noise-table"), jitter);
     std::cerr << "# jitter leaves out reference and divider noise, which the model does not hold\n";
+    if (!(p.tune_pole_hz > 0.0))
+        std::cerr << "# no tune_pole_hz in the file, so the tune path's pole is left out of the loop\n";
 
     // lock from reset through the logic
-    auto runs = tisane::lock_runs(p, [] { return std::make_unique<tisane::VerilatedLogic>(); });
+    auto runs = tisane::lock_runs(p, make_logic);
     const tisane::LockRun* slowest = nullptr;
     int unlocked = 0;
     for (const auto& run : runs) {
@@ -207,6 +222,23 @@ void figures(const Arguments& arguments)
         print("lock_time_start_v", slowest->start_v);
     }
     print("lock_runs_unlocked", static_cast<double>(unlocked));
+
+    // Icp R Kvco / N over its design point, wherever the corner can lock
+    if (!gains.empty()) {
+        const tisane::GainPoint* least = &gains.front();
+        const tisane::GainPoint* greatest = &gains.front();
+        for (const auto& point : gains) {
+            print("gain_n" + std::to_string(point.ratio) + "_band" + std::to_string(point.band), point.share);
+            least = point.share < least->share ? &point : least;
+            greatest = point.share > greatest->share ? &point : greatest;
+        }
+        print("gain_min", least->share);
+        print("gain_min_ratio", least->ratio);
+        print("gain_min_band", least->band);
+        print("gain_max", greatest->share);
+        print("gain_max_ratio", greatest->ratio);
+        print("gain_max_band", greatest->band);
+    }
     print("model_cpu_s", cpu_seconds());
 }
 

@@ -321,25 +321,29 @@ public:
         if (!in.rst_n) {
             ratio_ = 2;
             band_ = 0;
-            icp_ = 1;
+            pump_ = 0;
+            icp_ = table_code;
             powered_ = false;
         } else if (in.ref_clk && !clock_) {
             powered_ = true;
         }
+        // the pump code is registered, so it takes register 2 one clock after the write
+        if (in.rst_n && in.ref_clk && !clock_)
+            icp_ = (pump_ & 0x10) ? (pump_ & 0x0f) : table_code;
         if (in.rst_n && in.ref_clk && !clock_ && in.cfg_we) {
             if (in.cfg_addr == 0)
                 ratio_ = (in.cfg_wdata & 3) == 3 && fault_ != Fault::three_stored ? 2 : in.cfg_wdata & 3;
             if (in.cfg_addr == 1)
                 band_ = in.cfg_wdata & 0x0f;
             if (in.cfg_addr == 2)
-                icp_ = in.cfg_wdata & 3;
+                pump_ = in.cfg_wdata & 0x1f;
         }
         clock_ = in.ref_clk;
         tisane::LogicOutputs out;
         out.power_down = !powered_;
         out.ratio = ratio_;
-        out.icp = fault_ == Fault::icp_port_stuck ? 1 : icp_;
-        const int values[4] = {ratio_, band_, icp_, 0};
+        out.icp = fault_ == Fault::icp_port_stuck ? table_code : icp_;
+        const int values[4] = {ratio_, band_, pump_, 0};
         out.cfg_rdata = values[in.cfg_addr & 3];
         return out;
     }
@@ -348,9 +352,11 @@ private:
     Fault fault_;
     bool clock_ = false;
     bool powered_ = false;
+    static constexpr int table_code = 8;
     int ratio_ = 2;
     int band_ = 0;
-    int icp_ = 1;
+    int pump_ = 0;
+    int icp_ = table_code;
 };
 
 std::vector<std::string> failed(FakeRegisters::Fault fault)

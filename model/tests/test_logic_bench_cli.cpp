@@ -91,7 +91,7 @@ int main(int argc, char** argv)
         failures += verdict.rfind("FAIL ", 0) == 0 ? 1 : 0;
     }
     assert(cases == figure(output, "cases") && failures == figure(output, "failures"));
-    assert(cases == 38);
+    assert(cases == 43);
     assert(contains(output, "\nlogic_cpu_s = "));
     assert(contains(output, "\n# least spare test = "));
 
@@ -102,7 +102,8 @@ int main(int argc, char** argv)
           "test.slip.window_rule_quiet_sampler", "test.slip.offset_after_lock", "test.out_of_range.above_band7",
           "test.relock.band_lost", "test.ratio_change.n16_to_n14", "test.ref_stop.low", "test.ref_stop.high",
           "test.ref_jitter.n14",
-          "test.override.lock", "test.override.no_restart", "synthetic.dead_oscillator",
+          "test.override.lock", "test.override.no_restart", "test.trim.band_override_locked",
+          "test.trim.pump_override_locked", "test.ref_settle.n16", "synthetic.dead_oscillator",
           "synthetic.band7_target.lock.n16.from_0v", "synthetic.band0_target.lock.n12.from_vdd"})
         assert(contains(output, std::string("case ") + name + ": pass"));
     return 0;

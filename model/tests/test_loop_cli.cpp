@@ -67,6 +67,27 @@ int main(int argc, char** argv)
     auto noise = read("model_noise.csv");
     assert(noise.rfind("offset_hz,total_dbc,ring_dbc,pump_dbc,resistor_dbc\n", 0) == 0);
 
+    assert(!has("gain_min") && read("model_errors.txt").find("no gain_design_hz") != std::string::npos);
+    assert(read("model_errors.txt").find("pump codes by band, N = 12, 14, 16: 8/8/8") != std::string::npos);
+
+    // The loop gain over its design point at every band and ratio that locks, with the tune pole
+    double margin = value_of("phase_margin_min_deg");
+    double bandwidth = value_of("bandwidth_min_mhz");
+    {
+        auto text = read(cases + "/loop_corner.params");
+        auto at = text.find("r_ohm = 4800");
+        text.insert(at, "gain_design_hz = 6.048e7\ntune_pole_hz = 2.6e8\n");
+        std::ofstream("model_gain.params") << text;
+    }
+    assert(run("figures model_gain.params") == 0);
+    for (const char* name : {"gain_min", "gain_min_ratio", "gain_min_band", "gain_max", "gain_max_ratio",
+                             "gain_max_band", "gain_n16_band5", "gain_n12_band2"})
+        assert(has(name));
+    assert(value_of("gain_min") <= value_of("gain_n16_band5") && value_of("gain_n16_band5") <= value_of("gain_max"));
+    assert(value_of("gain_min") > 0.5 && value_of("gain_max") < 2.0);
+    assert(value_of("phase_margin_min_deg") < margin - 1.0);
+    assert(std::abs(value_of("bandwidth_min_mhz") - bandwidth) < 0.1 * bandwidth);
+
     // Response: a 50 ps reference step that the loop pulls back
     assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 40 --phase-step-ps 50 "
                "--phase-step-cycle 5") == 0);

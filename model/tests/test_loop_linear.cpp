@@ -2,6 +2,7 @@
 
 #include "loop_figures.hpp"
 #include "loop_linear.hpp"
+#include "loop_params.hpp"
 #include "measure.hpp"
 
 #include <string>
@@ -51,6 +52,25 @@ int main(int argc, char** argv)
     slow.wz = 2.0 * tisane::pi * 100e3;
     assert(tisane::analyse(filter, slow).phase_margin < with_lag.phase_margin - 0.4);
 
+    // The tune path's pole: 45 degrees and 3 dB at the pole, atan(0.1) a decade below
+    {
+        tisane::LoopGain pole = lagged;
+        pole.tune_pole = 260e6;
+        for (double f : {26e6, 260e6}) {
+            double lost = tisane::open_loop_phase(filter, lagged, f) - tisane::open_loop_phase(filter, pole, f);
+            assert(test::near(lost * 180.0 / tisane::pi, std::atan(f / 260e6) * 180.0 / tisane::pi, 1e-9));
+            auto ratio = tisane::open_loop(filter, pole, f) / tisane::open_loop(filter, lagged, f);
+            assert(test::near(std::arg(ratio), -lost, 1e-9));
+        }
+        assert(test::near(tisane::open_loop_phase(filter, lagged, 260e6) - tisane::open_loop_phase(filter, pole, 260e6),
+                          tisane::pi / 4.0, 1e-12));
+        assert(test::near(std::abs(tisane::open_loop(filter, pole, 260e6) / tisane::open_loop(filter, lagged, 260e6)),
+                          1.0 / std::sqrt(2.0), 1e-12));
+        // at the crossover of 10.65 MHz the pole costs atan(10.65 / 260), 2.35 degrees
+        double cost = with_lag.phase_margin - tisane::analyse(filter, pole).phase_margin;
+        assert(test::near(cost, 2.35, 0.05));
+    }
+
     // Worst of unequal values, in both orders
     tisane::Candidate low{10.0, 12, 1, 0, 0};
     tisane::Candidate high{20.0, 16, 5, 0, 0};
@@ -78,6 +98,62 @@ int main(int argc, char** argv)
     assert(corner.kvco_min < corner.kvco_max && corner.icp_min < corner.icp_max);
     assert(tisane::lock_point(p, 16).band == 5);
     assert(tisane::lock_point(p, 12).band == 2);
+
+    // Pump codes from the logic scale the band's current, and the seeds of Kvco widen the spread
+    {
+        auto codes = tisane::design_codes();
+        auto nominal = tisane::band_spans(p, codes);
+        codes[5][2] = 4;
+        auto halved = tisane::band_spans(p, codes);
+        bool seen = false;
+        for (std::size_t k = 0; k < nominal.size(); ++k) {
+            bool changed = nominal[k].band == 5 && nominal[k].ratio == 16;
+            double expected = changed ? 0.5 : 1.0;
+            assert(halved[k].icp_code == (changed ? 4 : 8));
+            assert(test::near(halved[k].icp_min, expected * nominal[k].icp_min, 1e-15));
+            seen = seen || changed;
+        }
+        assert(seen);
+        assert(tisane::lock_point(p, 16, codes).icp_code == 4);
+        assert(test::near(tisane::lock_point(p, 16, codes).icp, 0.5 * tisane::lock_point(p, 16).icp, 1e-15));
+
+        auto seeded = p;
+        tisane::ParameterTable kvco;
+        kvco.name = "kvco_seeds";
+        kvco.columns = {"seed", "band", "kvco_scale"};
+        kvco.rows = {{1, 5, 0.8}, {2, 5, 1.3}, {1, 2, 0.95}, {2, 2, 1.02}};
+        seeded.tables["kvco_seeds"] = kvco;
+        assert(tisane::kvco_spread(seeded, 5).low == 0.8 && tisane::kvco_spread(seeded, 5).high == 1.3);
+        assert(tisane::kvco_spread(seeded, 2).low == 0.95 && tisane::kvco_spread(seeded, 2).high == 1.02);
+        assert(tisane::kvco_spread(seeded, 7).low == 0.8 && tisane::kvco_spread(seeded, 7).high == 1.3);
+        assert(tisane::kvco_spread(p, 5).low == 1.0 && tisane::kvco_spread(p, 5).high == 1.0);
+        auto wide = tisane::corner_figures(seeded);
+        assert(wide.bandwidth_min.value < corner.bandwidth_min.value);
+        assert(wide.bandwidth_max.value > corner.bandwidth_max.value);
+        assert(wide.phase_margin_min.value <= corner.phase_margin_min.value);
+        assert(wide.kvco_min == corner.kvco_min && wide.kvco_max == corner.kvco_max);
+    }
+
+    // Icp R Kvco / N over its design point: a straight band and a flat pump give it exactly
+    {
+        auto straight = p;
+        double fout = 16 * 300e6;
+        set_straight_band(straight, fout, 2.88e9, 0.15, 70e-6);
+        straight.gain_design_hz = 70e-6 * straight.r_ohm * 2.88e9 / 16;
+        auto points = tisane::gain_points(straight);
+        assert(points.size() == 1 && points[0].ratio == 16 && points[0].band == 0);
+        assert(test::near(points[0].share, 1.0, 1e-9));
+        auto codes = tisane::design_codes();
+        codes[0][2] = 10;
+        assert(test::near(tisane::gain_points(straight, codes)[0].share, 1.25, 1e-9));
+        bool refused = false;
+        try {
+            tisane::gain_points(p);
+        } catch (const tisane::ParameterError&) {
+            refused = true;
+        }
+        assert(refused);
+    }
 
     // Ring and resistor through a loop too weak to act: the free-running integrals
     {

@@ -72,14 +72,101 @@ int main(int argc, char** argv)
     tisane::Tuning tuning(p.table("tuning"));
     assert(tuning.bands().size() == 8);
     assert(test::near(tuning.frequency(0, 0.3), 2756e6, 1.0));
-    assert(test::near(tisane::Pump::code_scale(0), 0.5, 0.0));
-    assert(test::near(tisane::Pump::code_scale(3), 2.0, 0.0));
+
+    // Pump codes in eighths of the design current
+    assert(tisane::Pump::code_scale(0) == 0.0);
+    assert(tisane::Pump::code_scale(8) == 1.0);
+    assert(tisane::Pump::code_scale(12) == 1.5);
+    assert(tisane::Pump::code_scale(15) == 1.875);
+    bool code_refused = false;
+    for (int code : {-1, 16}) {
+        try {
+            tisane::Pump::code_scale(code);
+        } catch (const tisane::ParameterError&) {
+            code_refused = true;
+        }
+        assert(code_refused);
+        code_refused = false;
+    }
+
+    // The first form of the pump table serves every band, scaled by the code
+    tisane::Pump shared(p.table("pump"));
+    assert(!shared.per_band() && shared.has(0) && shared.has(7));
+    assert(test::near(shared.at(0, 0.3).dn, 69e-6, 1e-15));
+    assert(test::near(shared.at(6, 0.3).dn, 69e-6, 1e-15));
+    assert(test::near(shared.at(6, 0.3, 4).dn, 34.5e-6, 1e-15));
+    assert(test::near(shared.icp(2, 0.3, 12), 1.5 * 69.5e-6, 1e-15));
+
+    // The table by band: each band its own curves, a band left out refused when asked for
+    const std::string shared_pump = "vctrl_v up_a dn_a\n0.0 74e-6 30e-6\n0.1 72e-6 58e-6\n0.2 71e-6 66e-6\n"
+                                    "0.3 70e-6 69e-6\n0.4 69e-6 71e-6\n0.5 67e-6 72e-6\n0.6 60e-6 73e-6\n"
+                                    "0.7 40e-6 74e-6\n";
+    const std::string by_band = "band vctrl_v up_a dn_a\n0 0.2 60e-6 58e-6\n0 0.5 62e-6 64e-6\n"
+                                "5 0.2 80e-6 78e-6\n5 0.35 81e-6 80e-6\n5 0.5 82e-6 84e-6\n";
+    auto banded = tisane::read_parameters(write("pump_by_band", replaced(good, shared_pump, by_band)));
+    tisane::Pump pump(banded.table("pump"));
+    assert(pump.per_band() && pump.has(0) && pump.has(5) && !pump.has(3));
+    assert(test::near(pump.at(0, 0.2).up, 60e-6, 1e-15));
+    assert(test::near(pump.at(5, 0.35).dn, 80e-6, 1e-15));
+    assert(test::near(pump.at(5, 0.35, 6).dn, 60e-6, 1e-15));
+    assert(test::near(pump.icp(0, 0.5, 4), 31.5e-6, 1e-15));
+    bool refused = false;
+    try {
+        pump.at(3, 0.35);
+    } catch (const tisane::ParameterError& error) {
+        refused = mentions(error.what(), "no band 3");
+    }
+    assert(refused);
+
+    // Garbled tables by band fail, at reading or when the curves are built
+    auto pump_refusal = [&](const std::string& name, const std::string& table) {
+        std::string path = write(name, replaced(good, shared_pump, table));
+        std::string message = refusal(path);
+        if (!message.empty())
+            return message;
+        try {
+            tisane::Pump garbled(tisane::read_parameters(path).table("pump"));
+        } catch (const tisane::ParameterError& error) {
+            return std::string(error.what());
+        }
+        return std::string();
+    };
+    assert(mentions(pump_refusal("pump_band_column_short", "band vctrl_v up_a dn_a\n0 0.2 60e-6\n0 0.5 62e-6 64e-6\n"),
+                    "expected 4 fields"));
+    assert(mentions(pump_refusal("pump_columns", "band vctrl_v up_a\n0 0.2 60e-6\n0 0.5 62e-6\n"), "needs the columns"));
+    assert(mentions(pump_refusal("pump_band_fraction", "band vctrl_v up_a dn_a\n0.5 0.2 60e-6 58e-6\n0.5 0.5 6e-5 6e-5\n"),
+                    "whole number"));
+    assert(mentions(pump_refusal("pump_band_eight", "band vctrl_v up_a dn_a\n8 0.2 60e-6 58e-6\n8 0.5 6e-5 6e-5\n"),
+                    "whole number"));
+    assert(mentions(pump_refusal("pump_one_point", "band vctrl_v up_a dn_a\n0 0.2 60e-6 58e-6\n1 0.2 6e-5 6e-5\n"
+                                                   "1 0.5 6e-5 6e-5\n"),
+                    "band 0: a curve needs at least two points"));
+    assert(mentions(pump_refusal("pump_folded", "band vctrl_v up_a dn_a\n2 0.2 60e-6 58e-6\n2 0.5 6e-5 6e-5\n"
+                                                "2 0.4 6e-5 6e-5\n"),
+                    "must rise strictly"));
+    assert(mentions(pump_refusal("pump_negative", "band vctrl_v up_a dn_a\n2 0.2 -60e-6 58e-6\n2 0.5 -6e-5 6e-5\n"),
+                    "magnitudes"));
+
+    // Optional keys and tables
+    assert(p.tune_pole_hz == 0.0 && p.gain_design_hz == 0.0 && p.ref_settle_s == 0.0 && p.pump_seeds_band < 0);
+    assert(!p.has("kvco_seeds"));
+    auto extras = tisane::read_parameters(write(
+        "extras", replaced(good, "r_ohm = 4800", "r_ohm = 4800\ntune_pole_hz = 2.6e8\ngain_design_hz = 6.048e7\n"
+                                                 "ref_settle_s = 1.59e-7\npump_seeds_band = 5")
+                      + "\ntable kvco_seeds\nseed band kvco_scale\n1 5 0.9\n2 5 1.2\n1 4 1.05\nend\n"));
+    assert(extras.tune_pole_hz == 2.6e8 && extras.gain_design_hz == 6.048e7 && extras.ref_settle_s == 1.59e-7);
+    assert(extras.pump_seeds_band == 5 && extras.table("kvco_seeds").rows.size() == 3);
+    assert(mentions(refusal(write("negative_pole", replaced(good, "r_ohm = 4800", "r_ohm = 4800\ntune_pole_hz = -1"))),
+                    "tune_pole_hz must be positive"));
+    assert(mentions(refusal(write("seeds_band", replaced(good, "r_ohm = 4800", "r_ohm = 4800\npump_seeds_band = 8"))),
+                    "pump_seeds_band"));
+    assert(!refusal(write("kvco_columns", good + "\ntable kvco_seeds\nseed kvco_scale\n1 0.9\nend\n")).empty());
 
     // Optional tables: present only where a command asks for them
     auto no_tables = write("no_tables", good.substr(0, good.find("table tuning")));
     auto scalars = tisane::read_parameters(no_tables);
     assert(!scalars.has("tuning"));
-    bool refused = false;
+    refused = false;
     try {
         scalars.require({"pump"});
     } catch (const tisane::ParameterError& error) {

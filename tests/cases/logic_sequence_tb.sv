@@ -18,7 +18,7 @@ module logic_sequence_tb;
   bit aligned = 1'b0;
   logic [2:0] band;
   logic [1:0] ratio;
-  logic [1:0] icp;
+  logic [3:0] icp;
   logic pump_en;
   logic vc_hold;
   logic power_down;
@@ -174,7 +174,7 @@ module logic_sequence_tb;
     #10 rst_n = 1'b0;
     repeat (5) @(posedge ref_clk);
     #1 check(power_down && vc_hold && !pump_en && !lock, "outputs in reset");
-    check(ratio == 2'd2 && icp == 2'd1 && band == 3'd0, "register outputs in reset");
+    check(ratio == 2'd2 && icp == dut.pump_table.trim_code(3'd0, 2'd2) && band == 3'd0, "register outputs in reset");
     @(negedge ref_clk) rst_n = 1'b1;
     cycle = 0;
     @(posedge ref_clk);
@@ -235,9 +235,36 @@ module logic_sequence_tb;
     cfg_addr = 2'd0;
     #1 check(cfg_rdata == 8'd2, "ratio reads back");
     cfg_addr = 2'd2;
-    #1 check(cfg_rdata == 8'd1, "icp reads back");
-    write(2'd2, 8'd3);
-    check(icp == 2'd3 && seq_state() == 2'd2, "icp write, no restart");
+    #1 check(cfg_rdata == 8'd0, "register 2 reads its reset value");
+    check(icp == dut.pump_table.trim_code(band, ratio), "icp from the table while locked");
+
+    // pump override while locked: register 2's code, no restart, then the table again
+    write(2'd2, 8'h13);
+    @(posedge ref_clk);
+    #1 check(icp == 4'd3 && seq_state() == 2'd2 && lock, "pump override sets icp, no restart");
+    cfg_addr = 2'd2;
+    #1 check(cfg_rdata == 8'h13, "register 2 reads back");
+    write(2'd2, 8'hf5);
+    @(posedge ref_clk);
+    #1 check(icp == 4'd5, "pump override with the upper bits set");
+    cfg_addr = 2'd2;
+    #1 check(cfg_rdata == 8'h15, "register 2 drops bits 7:5");
+    write(2'd2, 8'h06);
+    @(posedge ref_clk);
+    #1 check(icp == dut.pump_table.trim_code(band, ratio) && lock, "override off, icp from the table");
+
+    // band override while locked: the table follows the band applied
+    t0 = int'(band);
+    write(2'd1, 8'h08 | 8'((t0 == 7) ? 6 : t0 + 1));
+    repeat (2) @(posedge ref_clk);
+    #1 check(int'(band) == ((t0 == 7) ? 6 : t0 + 1), "band follows the override while locked");
+    check(icp == dut.pump_table.trim_code(band, ratio), "icp follows the overridden band");
+    write(2'd1, 8'h00);
+    repeat (2) @(posedge ref_clk);
+    #1 check(int'(band) == t0 && icp == dut.pump_table.trim_code(band, ratio), "band and icp return with the override off");
+    wait_lock(1'b1, 200, waited);
+    check(lock && seq_state() == 2'd2, "lock regained in the band found");
+    write(2'd2, 8'h00);
 
     // dead oscillator: calibration fails 256 cycles after the hand-over
     dead = 1'b1;

@@ -1,0 +1,47 @@
+// Pump current code to the core
+//
+// The pump's current already follows the ring's tail current, so a small table only trims what
+// remains of the loop gain's spread, by the band applied to the core and the ratio. The pump
+// override in register 2 replaces the table's code with the register's own. The code is
+// registered in the reference domain, so a band, ratio or register change reaches the core on
+// one clock edge with no glitch between codes.
+module tisane_pump_table (
+  input  logic       ref_clk,
+  input  logic       rst_n,
+  input  logic [2:0] band,
+  input  logic [1:0] ratio,
+  input  logic       pump_override,
+  input  logic [3:0] override_icp,
+  output logic [3:0] icp
+);
+
+  localparam int RATIOS = 3;
+  localparam int ENTRIES = 8 * RATIOS;
+
+  // trim codes in eighths of the design current
+  // One row a band from band 0, columns N = 12, 14, 16. Icarus takes no array parameters, so the
+  // table is one vector and its first entry sits in the top bits.
+  localparam logic [4*ENTRIES-1:0] TRIM_CODES = {
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8,
+    4'd8, 4'd8, 4'd8
+  };
+
+  function automatic logic [3:0] trim_code(input logic [2:0] band_index, input logic [1:0] ratio_code);
+    int entry;
+    entry = RATIOS * int'(band_index) + ((ratio_code == 2'd3) ? 2 : int'(ratio_code));
+    return TRIM_CODES[4*(ENTRIES-1-entry) +: 4];
+  endfunction
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) icp <= trim_code(3'd0, 2'd2);
+    else if (pump_override) icp <= override_icp;
+    else icp <= trim_code(band, ratio);
+  end
+
+endmodule
