@@ -62,9 +62,9 @@ Ports
    * - ratio[1:0]
      - in
      - 0: N = 12, 1: N = 14, 2: N = 16
-   * - icp[1:0]
+   * - icp[3:0]
      - in
-     - pump current 35·(code + 1) µA, design code 1
+     - pump current in eighths of its design point, code 8
    * - pump_en
      - in
      - low steers both pump sources to the dummy node, so C1 holds
@@ -287,13 +287,24 @@ domain has seen it, and the search then restarts.
      - 0
      - override skips the search and uses this band
    * - 2
-     - [1:0] icp
-     - 1
-     - pump current 35·(1 + icp0 + 2·icp1) µA, 70 µA by default
+     - [4] pump override, [3:0] icp
+     - 0
+     - override drives the core's icp from this field instead of the trim table
    * - 3 (read)
      - [7] lock, [6] cal_fail, [5] ref_lost, [4:2] band found, [1:0] state
      - 0
      - state 0 hold, 1 search, 2 closed loop, 3 failed
+
+The pump code to the core comes from a small trim table in the logic
+(``rtl/tisane_pump_table.sv``), indexed by the band applied to the core and the ratio. The band
+applied is the trial code during the search, the band found afterwards, or register 1's band
+when it is overridden, so an override made while locked moves the code with it. The pump's own
+current already follows the ring's tail current, and the table only trims what is left of the
+loop gain's spread, in eighths of the design current. Every entry is 8 until the model's figures
+set them. With bit 4 of register 2 set, bits 3:0 drive the core directly. The code is a register
+on ref_clk, so a write or a band change reaches the core one reference edge later as a single
+step between two codes. A write to register 2 while locked neither restarts the search nor drops
+lock.
 
 In the failed state any register write restarts the sequence. ref_lost reads high while the
 watchdog's flag is set and until the reference domain has taken it, a few cycles after the
@@ -321,7 +332,7 @@ the restart are the reliable indications.
    * - div_clk, early, late
      - in
      - from the analog core: divided clock and the lock sampler
-   * - band[2:0], ratio[1:0], icp[1:0], pump_en, vc_hold, power_down
+   * - band[2:0], ratio[1:0], icp[3:0], pump_en, vc_hold, power_down
      - out
      - to the analog core
    * - lock
@@ -354,19 +365,38 @@ while neither source is on. The oscillator's phase is integrated from the band's
 curve times the re-centering path's gain at vslow, and vslow integrates the measured
 transconductor current on Cslow. A divider edge falls where the phase crosses a multiple of N,
 one divider delay later. The detector holds both currents on for its measured reset pulse, and
-the lock sampler reads the divider's level at its measured window edges.
+the lock sampler reads the divider's level at its measured window edges. The pump's table may
+give each band its own currents (a band column) or one set for every band, measured at code 8,
+and the logic's icp port scales it by code/8.
+
+After reset the mid-window reference of the tune converter rises from 0 V with the time constant
+ref_settle_s, when the parameter file gives one. While it is short, the ring runs as if vctrl
+stood higher by the shortfall, which is the mid-window voltage times exp(-t/ref_settle_s) from
+the bias turning on, so the first counts of the search read fast.
 
 Bandwidth and phase margin come from the linear phase-domain loop gain with the same values,
 
 .. math::
 
-   L(s) = I_{cp} Z(s) \frac{K_{vco}}{N s} \left(1 + \frac{\omega_z}{s}\right) e^{-sT/2} e^{-s\tau},
+   L(s) = I_{cp} Z(s) \frac{K_{vco}}{N s} \left(1 + \frac{\omega_z}{s}\right)
+   \frac{1}{1 + s/\omega_p} e^{-sT/2} e^{-s\tau},
    \qquad Z(s) = \frac{1 + sRC_1}{s(C_1 + C_2)(1 + sRC_1C_2/(C_1+C_2))}
 
-where T/2 is the detector's sampling lag, τ the divider delay and ω_z the re-centering path's
-zero. Each corner's figures are the worst over ratios 12, 14 and 16, over every band that reaches
-the target inside the window, over Kvco from 10 to 90 % of the window in that band, and over the
-pump currents of the window and the mismatch seeds. Jitter integrates the closed loop's phase
+where T/2 is the detector's sampling lag, τ the divider delay, ω_z the re-centering path's zero
+and ω_p the tune path's pole (2π·tune_pole_hz, left out when the file gives none). Each corner's
+figures are the worst over ratios 12, 14 and 16, over every band that reaches the target inside
+the window, over Kvco from 10 to 90 % of the window in that band, over the pump currents of the
+window and the mismatch seeds, and over the Kvco mismatch seeds (table kvco_seeds, a scale a seed
+and band) when the file has them. The pump current is the band's at the code that the Verilated
+logic applies in that band at that ratio, read from its icp port before the figures are made.
+
+The model also prints the loop gain Icp·R·Kvco/N over its design point (gain_design_hz, 70 µA ×
+4.8 kΩ × 2.88 GHz/V / 16 = 60.48 MHz) where each band that can lock a ratio does so, nominal
+devices, as gain_nN_bandB, with the least and greatest as gain_min and gain_max. The room that 10
+to 25 MHz and 50 degrees leave is about 0.68 to 1.53 of the design point with R and C at their
+spread. For example, the measured loops in ``tests/cases``, which were written before the
+constant and were run with it added, give 0.74 (N = 14, band 2) to 1.36 (N = 14, band 3) at tt,
+1.18 to 1.50 at ss_hot and 1.02 to 1.05 at ff_cold. Jitter integrates the closed loop's phase
 noise from 100 kHz to 150 MHz, with the ring's phase noise from the noise bench shaped by
 1/(1 + L), and the pump's and the filter resistor's noise by their own transfers. Reference and
 divider noise are not modelled.

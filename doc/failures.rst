@@ -33,6 +33,12 @@ No operating point for the core
    preset vctrl, C1 and ring nodes, and with the bias nodes taken from a 300 ns start-up run of
    the bias block alone, so neither run waits 60 to 90 ns for the reference to start.
 
+Verilated logic not rebuilt
+   Verilator's CMake package learns which files the top pulls in from its previous run, so a file
+   newly added to ``rtl/`` was no dependency in an existing build folder, and edits to it left the
+   old logic in the model and the logic bench. Every file in ``rtl/`` is now a named source of the
+   verilation.
+
 Loop runs
 ---------
 
