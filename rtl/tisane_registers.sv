@@ -4,8 +4,7 @@ module tisane_registers (
   input  logic       rst_n,
   input  logic       cfg_we,
   input  logic [1:0] cfg_addr,
-  // Bits 7:5 of every register, bit 4 of registers 0 and 1 and bit 2 and up of ratio are not
-  // implemented.
+  // Bits 7:5, bit 4 of registers 0 and 1 and the bits of ratio above bit 1 are not implemented.
   /* verilator lint_off UNUSEDSIGNAL */
   input  logic [7:0] cfg_wdata,
   /* verilator lint_on UNUSEDSIGNAL */
