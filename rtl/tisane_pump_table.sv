@@ -32,10 +32,13 @@ module tisane_pump_table (
     4'd8, 4'd8, 4'd8
   };
 
+  // The entry is four-state, so an unknown band or ratio reads as an unknown code in simulation.
   function automatic logic [3:0] trim_code(input logic [2:0] band_index, input logic [1:0] ratio_code);
-    int entry;
-    entry = RATIOS * int'(band_index) + ((ratio_code == 2'd3) ? 2 : int'(ratio_code));
-    return TRIM_CODES[4*(ENTRIES-1-entry) +: 4];
+    logic [6:0] column;
+    logic [6:0] bit_index;
+    column = (ratio_code == 2'd3) ? 7'd2 : 7'(ratio_code);
+    bit_index = 7'(4 * (ENTRIES - 1)) - 7'(4 * RATIOS) * 7'(band_index) - 7'd4 * column;
+    return TRIM_CODES[bit_index +: 4];
   endfunction
 
   always_ff @(posedge ref_clk or negedge rst_n) begin
