@@ -303,8 +303,8 @@ current already follows the ring's tail current, and the table only trims what i
 loop gain's spread, in eighths of the design current. Every entry is 8 until the model's figures
 set them. With bit 4 of register 2 set, bits 3:0 drive the core directly. The code is a register
 on ref_clk, so a write or a band change reaches the core one reference edge later as a single
-step between two codes. A write to register 2 while locked neither restarts the search nor drops
-lock.
+step between two codes. A write to register 2 while locked does not restart the search, and in
+the logic bench the loop stays locked through codes 12 and 5 at every corner.
 
 In the failed state any register write restarts the sequence. ref_lost reads high while the
 watchdog's flag is set and until the reference domain has taken it, a few cycles after the
@@ -367,7 +367,8 @@ transconductor current on Cslow. A divider edge falls where the phase crosses a 
 one divider delay later. The detector holds both currents on for its measured reset pulse, and
 the lock sampler reads the divider's level at its measured window edges. The pump's table may
 give each band its own currents (a band column) or one set for every band, measured at code 8,
-and the logic's icp port scales it by code/8.
+and the logic's icp port scales it by code/8. The pump's mismatch seeds are taken relative to the
+nominal current of one band, so a table by band needs pump_seeds_band to name it.
 
 After reset the mid-window reference of the tune converter rises from 0 V with the time constant
 ref_settle_s, when the parameter file gives one. While it is short, the ring runs as if vctrl
