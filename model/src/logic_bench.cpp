@@ -754,7 +754,11 @@ CaseResult trim_override_case(const Corner& corner)
         },
         change.record ? change.record->time : *applied);
     check.require(!left, left ? "state, band or icp moved at " + us(left->time) : "");
-    return check.result();
+    if (check.failed())
+        return check.result();
+    return {check.result().name, true,
+            "N = " + std::to_string(ratio) + ", band " + std::to_string(lock.band) + " to " + std::to_string(other)
+                + ", icp " + std::to_string(old_code) + " to " + std::to_string(code)};
 }
 
 // 10. register 2's override while locked: its codes one after the other, then the table's again
