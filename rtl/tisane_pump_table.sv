@@ -1,10 +1,9 @@
 // Pump current code to the core
 //
-// The pump's current already follows the ring's tail current, so a small table only trims what
-// remains of the loop gain's spread, by the band applied to the core and the ratio. The pump
-// override in register 2 replaces the table's code with the register's own. The code is
-// registered in the reference domain, so a band, ratio or register change reaches the core on
-// one clock edge with no glitch between codes.
+// The pump's current already follows the ring's tail current, so this table only trims what is
+// left of the loop gain's spread, by the band applied to the core and the ratio. Register 2's
+// override replaces the table's code with its own. The code is registered on ref_clk, so a band,
+// ratio or register change reaches the core as one step between two codes.
 module tisane_pump_table (
   input  logic       ref_clk,
   input  logic       rst_n,

@@ -53,7 +53,7 @@ struct Parameters {
     double tune_pole_hz = 0.0;      // the tune path's pole, none when zero
     double gain_design_hz = 0.0;    // Icp R Kvco / N at the design point
     double ref_settle_s = 0.0;      // mid-window reference's time constant from the bias turning on
-    int pump_seeds_band = -1;       // band of table pump_seeds when table pump has one row set a band
+    int pump_seeds_band = -1;       // band that table pump_seeds was drawn in, for a pump table by band
     std::map<std::string, ParameterTable> tables;
 
     bool has(const std::string& table_name) const { return tables.count(table_name) != 0; }

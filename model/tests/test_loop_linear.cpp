@@ -134,6 +134,38 @@ int main(int argc, char** argv)
         assert(wide.kvco_min == corner.kvco_min && wide.kvco_max == corner.kvco_max);
     }
 
+    // A pump table by band: each band's own current, the seeds taken against the band they name
+    {
+        auto banded = p;
+        auto& pump = banded.tables.at("pump");
+        pump.columns = {"band", "vctrl_v", "up_a", "dn_a"};
+        pump.rows.clear();
+        for (int band = 0; band < 8; ++band) {
+            double current = (band == 5 ? 140e-6 : 70e-6);
+            pump.rows.push_back({static_cast<double>(band), 0.0, current, current});
+            pump.rows.push_back({static_cast<double>(band), 0.7, current, current});
+        }
+        bool refused = false;
+        try {
+            tisane::band_spans(banded);
+        } catch (const tisane::ParameterError& error) {
+            refused = std::string(error.what()).find("pump_seeds_band") != std::string::npos;
+        }
+        assert(refused);
+        banded.pump_seeds_band = 2;
+        auto spans = tisane::band_spans(banded);
+        banded.pump_seeds_band = 5;
+        auto against_five = tisane::band_spans(banded);
+        // the least seed's share of the nominal is the same in every band
+        double least_share = spans[0].icp_min / (spans[0].band == 5 ? 140e-6 : 70e-6);
+        assert(least_share < 1.0);
+        for (std::size_t k = 0; k < spans.size(); ++k) {
+            assert(test::near(spans[k].icp_min, least_share * (spans[k].band == 5 ? 140e-6 : 70e-6), 1e-15));
+            assert(test::near(against_five[k].icp_min, 0.5 * spans[k].icp_min, 1e-15));
+        }
+        assert(test::near(tisane::lock_point(banded, 16).icp, 140e-6, 1e-15));
+    }
+
     // Icp R Kvco / N over its design point: a straight band and a flat pump give it exactly
     {
         auto straight = p;
