@@ -168,6 +168,7 @@ module logic_sequence_tb;
     int waited;
     int t0;
     int edges0;
+    int found_band;
     logic [1:0] last_state;
 
     // reset
@@ -254,14 +255,15 @@ module logic_sequence_tb;
     #1 check(icp == dut.pump_table.trim_code(band, ratio) && lock, "override off, icp from the table");
 
     // band override while locked: the table follows the band applied
-    t0 = int'(band);
-    write(2'd1, 8'h08 | 8'((t0 == 7) ? 6 : t0 + 1));
+    found_band = int'(band);
+    write(2'd1, 8'h08 | 8'((found_band == 7) ? 6 : found_band + 1));
     repeat (2) @(posedge ref_clk);
-    #1 check(int'(band) == ((t0 == 7) ? 6 : t0 + 1), "band follows the override while locked");
+    #1 check(int'(band) == ((found_band == 7) ? 6 : found_band + 1), "band follows the override while locked");
     check(icp == dut.pump_table.trim_code(band, ratio), "icp follows the overridden band");
     write(2'd1, 8'h00);
     repeat (2) @(posedge ref_clk);
-    #1 check(int'(band) == t0 && icp == dut.pump_table.trim_code(band, ratio), "band and icp return with the override off");
+    #1 check(int'(band) == found_band && icp == dut.pump_table.trim_code(band, ratio),
+             "band and icp return with the override off");
     wait_lock(1'b1, 200, waited);
     check(lock && seq_state() == 2'd2, "lock regained in the band found");
     write(2'd2, 8'h00);
