@@ -9,6 +9,9 @@ dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 model=$ROOT/build/bin/tisane-model
+# "gain" leaves out the ring's noise and the jitter, for faults aimed at the loop gain
+mode=${1:-figures}
+case $mode in figures | gain) ;; *) die "mode must be figures or gain, not $mode" ;; esac
 [ -x "$model" ] || die "build/bin/tisane-model is missing (make tools)"
 prepare_folder "$dir"
 dir=$(cd "$dir" && pwd)
@@ -36,8 +39,10 @@ RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=
 [ -s "$dir/ring/tuning.csv" ] || die "no tuning table from the ring runs"
 
 # ring phase noise, pump, filter, detector, divider, leakage and slow path
-sub_bench noise noise.sh
-[ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
+if [ "$mode" = figures ]; then
+  sub_bench noise noise.sh
+  [ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
+fi
 SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
   2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
 sub_bench sampler lock_sampler.sh
@@ -57,28 +62,40 @@ params=$dir/model.params
     awk -v f="$pole" 'BEGIN { printf "tune_pole_hz = %.4e  # from the ring bench\n", f * 1e6 }'
   fi
   awk -v e="$early" -v l="$late" 'BEGIN { printf "early_threshold_s = %.4e\nlate_threshold_s = %.4e\n", e * 1e-12, l * 1e-12 }'
-  echo "noise_carrier_hz = $(awk '$1 == "f_osc_ghz" { printf "%.6e", $3 * 1e9 }' "$dir/noise.out")"
+  if [ "$mode" = figures ]; then
+    echo "noise_carrier_hz = $(awk '$1 == "f_osc_ghz" { printf "%.6e", $3 * 1e9 }' "$dir/noise.out")"
+  else
+    echo "noise_carrier_hz = 4.8e9  # not used without the noise tables"
+  fi
   cat "$dir/blocks.params"
   echo
   echo "table tuning"
   echo "band vctrl_v f_hz"
   awk -F, 'NR > 1 { printf "%d %s %.6e\n", $1, $2, $3 * 1e9 }' "$dir/ring/tuning.csv"
   echo "end"
-  echo
-  echo "table ring_noise"
-  echo "offset_hz total_dbc thermal_dbc flicker_dbc tail_dbc bias_dbc"
-  awk -F, 'NR > 1 { print $1, $2, $3, $4, $5, $6 }' "$dir/noise/phase_noise_estimate.csv"
-  echo "end"
+  if [ "$mode" = figures ]; then
+    echo
+    echo "table ring_noise"
+    echo "offset_hz total_dbc thermal_dbc flicker_dbc tail_dbc bias_dbc"
+    awk -F, 'NR > 1 { print $1, $2, $3, $4, $5, $6 }' "$dir/noise/phase_noise_estimate.csv"
+    echo "end"
+  fi
 } > "$params"
 grep -q "^noise_carrier_hz = [0-9]" "$params" || die "no oscillator frequency in $dir/noise.out"
 
 # the model
-"$model" figures "$params" --noise-table "$dir/noise_by_source.csv" > "$dir/figures.out" 2> "$dir/figures.err" \
-  || die "the loop model failed (see $dir/figures.err)"
+if [ "$mode" = figures ]; then
+  "$model" figures "$params" --noise-table "$dir/noise_by_source.csv" > "$dir/figures.out" 2> "$dir/figures.err" \
+    || die "the loop model failed (see $dir/figures.err)"
+else
+  "$model" gain "$params" > "$dir/figures.out" 2> "$dir/figures.err" || die "the loop model failed (see $dir/figures.err)"
+fi
 cat "$dir/figures.out"
-for name in pn_1m_dbc f_osc_ghz; do
-  figure "ring_$name" "$(value "$name" < "$dir/noise.out")"
-done
+if [ "$mode" = figures ]; then
+  for name in pn_1m_dbc f_osc_ghz; do
+    figure "ring_$name" "$(value "$name" < "$dir/noise.out")"
+  done
+fi
 figure pump_mismatch_sigma_pct "$(awk '$1 == "#" && $2 == "mismatch_sigma_pct" { print $4 }' "$dir/blocks.params" | head -1)"
 
 # CPU of every run this bench started

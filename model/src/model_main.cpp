@@ -14,6 +14,7 @@
 #include <iomanip>
 #include <iostream>
 #include <map>
+#include <optional>
 #include <set>
 #include <string>
 #include <vector>
@@ -23,6 +24,7 @@ namespace {
 const char* const usage_text =
     "usage:\n"
     "  tisane-model figures PARAMS [--noise-table OUT]\n"
+    "  tisane-model gain PARAMS\n"
     "  tisane-model response PARAMS --band B --ratio N (--vctrl V | --in-lock 1) --cycles K [--vslow V]\n"
     "                        [--phase-step-ps P --phase-step-cycle A]\n"
     "                        [--frequency-step-ppm F --frequency-step-cycle C]\n"
@@ -81,12 +83,13 @@ Arguments parse(int argc, char** argv)
     static const std::set<std::string> path_valued = {"noise-table"};
     static const std::map<std::string, std::set<std::string>> allowed = {
         {"figures", {"noise-table"}},
+        {"gain", {}},
         {"response",
          {"band", "ratio", "vctrl", "in-lock", "cycles", "vslow", "phase-step-ps", "phase-step-cycle", "frequency-step-ppm",
           "frequency-step-cycle"}},
         {"agree", {"from-cycle", "to-cycle", "offset"}},
     };
-    static const std::map<std::string, std::size_t> positional_count = {{"figures", 1}, {"response", 1}, {"agree", 2}};
+    static const std::map<std::string, std::size_t> positional_count = {{"figures", 1}, {"gain", 1}, {"response", 1}, {"agree", 2}};
 
     if (argc < 2)
         throw UsageError("no command");
@@ -150,8 +153,13 @@ void write_noise_table(const std::string& path, const tisane::Jitter& jitter)
 
 void figures(const Arguments& arguments)
 {
+    // gain leaves out the noise tables and the jitter, for runs aimed at the loop gain alone
+    const bool with_noise = arguments.command == "figures";
     auto p = tisane::read_parameters(arguments.positional[0]);
-    p.require({"tuning", "pump", "pump_seeds", "pump_noise", "slow_integrator", "slow_gain", "ring_noise"});
+    if (with_noise)
+        p.require({"tuning", "pump", "pump_seeds", "pump_noise", "slow_integrator", "slow_gain", "ring_noise"});
+    else
+        p.require({"tuning", "pump", "pump_seeds", "slow_integrator", "slow_gain"});
 
     // pump codes as the logic applies them
     auto make_logic = [] { return std::make_unique<tisane::VerilatedLogic>(); };
@@ -163,16 +171,19 @@ void figures(const Arguments& arguments)
 
     // linear loop over ratios, bands and spreads
     auto corner = tisane::corner_figures(p, codes);
-    auto jitter = tisane::worst_jitter(p, codes);
+    std::optional<tisane::Jitter> jitter;
+    if (with_noise)
+        jitter = tisane::worst_jitter(p, codes);
     auto offsets = tisane::static_offsets(p, codes);
     std::vector<tisane::GainPoint> gains;
     if (p.gain_design_hz > 0.0)
         gains = tisane::gain_points(p, codes);
     else
         std::cerr << "# no gain_design_hz in the file, so the loop gain over its design point is left out\n";
-    if (arguments.paths.count("noise-table"))
-        write_noise_table(arguments.paths.at("noise-table"), jitter);
-    std::cerr << "# jitter leaves out reference and divider noise, which the model does not hold\n";
+    if (jitter && arguments.paths.count("noise-table"))
+        write_noise_table(arguments.paths.at("noise-table"), *jitter);
+    if (jitter)
+        std::cerr << "# jitter leaves out reference and divider noise, which the model does not hold\n";
     if (!(p.tune_pole_hz > 0.0))
         std::cerr << "# no tune_pole_hz in the file, so the tune path's pole is left out of the loop\n";
 
@@ -194,10 +205,12 @@ void figures(const Arguments& arguments)
     print("bandwidth_min_mhz", corner.bandwidth_min.value * 1e-6);
     print("bandwidth_max_mhz", corner.bandwidth_max.value * 1e-6);
     print("phase_margin_min_deg", corner.phase_margin_min.value);
-    print("jitter_rms_ps", jitter.total * 1e12);
-    print("jitter_ring_ps", jitter.ring * 1e12);
-    print("jitter_pump_ps", jitter.pump * 1e12);
-    print("jitter_resistor_ps", jitter.resistor * 1e12);
+    if (jitter) {
+        print("jitter_rms_ps", jitter->total * 1e12);
+        print("jitter_ring_ps", jitter->ring * 1e12);
+        print("jitter_pump_ps", jitter->pump * 1e12);
+        print("jitter_resistor_ps", jitter->resistor * 1e12);
+    }
     if (unlocked == 0)
         print("lock_time_us", *slowest->lock_time * 1e6);
     else  // a loop that never locks reads as the whole run, a lower bound
@@ -212,9 +225,11 @@ void figures(const Arguments& arguments)
     print("kvco_max_ghz_per_v", corner.kvco_max * 1e-9);
     print("icp_min_ua", corner.icp_min * 1e6);
     print("icp_max_ua", corner.icp_max * 1e6);
-    print("jitter_ratio", jitter.point.ratio);
-    print("jitter_band", jitter.point.band);
-    print("jitter_vctrl_v", jitter.point.vctrl);
+    if (jitter) {
+        print("jitter_ratio", jitter->point.ratio);
+        print("jitter_band", jitter->point.band);
+        print("jitter_vctrl_v", jitter->point.vctrl);
+    }
     print("static_offset_ps", offsets.nominal * 1e12);
     print("static_offset_seeds_ps", offsets.seeds * 1e12);
     if (unlocked == 0) {
@@ -326,7 +341,7 @@ void agree(const Arguments& arguments)
 int main(int argc, char** argv)
 {
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
-        {"figures", figures}, {"response", response}, {"agree", agree}};
+        {"figures", figures}, {"gain", figures}, {"response", response}, {"agree", agree}};
 
     std::cout << std::setprecision(7);
     std::cerr << std::setprecision(5);

@@ -88,6 +88,24 @@ int main(int argc, char** argv)
     assert(value_of("phase_margin_min_deg") < margin - 1.0);
     assert(std::abs(value_of("bandwidth_min_mhz") - bandwidth) < 0.1 * bandwidth);
 
+    // Gain alone: the same loop figures without the noise tables, and no jitter
+    {
+        auto text = read(cases + "/loop_corner.params");
+        for (const char* table : {"table ring_noise", "table pump_noise"}) {
+            auto from = text.find(table);
+            assert(from != std::string::npos);
+            auto to = text.find("\nend\n", from);
+            assert(to != std::string::npos);
+            text.erase(from, to + 5 - from);
+        }
+        std::ofstream("model_quiet.params") << text;
+    }
+    assert(run("gain model_quiet.params") == 0);
+    assert(test::near(value_of("bandwidth_min_mhz"), bandwidth, 1e-9 * bandwidth));
+    assert(has("lock_time_us") && has("phase_margin_min_deg") && !has("jitter_rms_ps"));
+    assert(run("figures model_quiet.params") == 1);
+    assert(run("gain model_quiet.params --noise-table model_noise.csv") == 2);
+
     // Response: a 50 ps reference step that the loop pulls back
     assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 40 --phase-step-ps 50 "
                "--phase-step-cycle 5") == 0);
