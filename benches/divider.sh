@@ -98,7 +98,7 @@ for step in $steps; do
     | awk -v runs="$runs" '$0 == "@RUNS@" { printf "%s", runs; next } { print }' > "$dir/$deck"
   (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice failed on $deck (see $dir/$log)"
   if grep -v -E -i "timestep too small|simulation\(s\) aborted" "$dir/$log" \
-      | grep -E -q -i "interrupted due to error|^error|singular matrix|no such command|measure .* failed"; then
+      | grep -E -q -i "interrupted due to error|^error|singular matrix|no such command|measure .* failed|dc solution failed|op failed|operating point could not"; then
     die "ngspice reported an error on $deck (see $dir/$log)"
   fi
   unfinished=""
@@ -125,6 +125,10 @@ while read -r i f code ratio lead stop; do
   wave=$dir/wave_f${i}_code$code.txt
   input=$("$measure" frequency "$wave" drive --level 0) || die "no drive cycles in $wave"
   f_in=$(value frequency_ghz <<< "$input") || die "no drive frequency from $wave"
+  # Every run must reach its planned frequency, which shows that alterparam took hold.
+  awk -v a="$f_in" -v b="$f" 'BEGIN { exit !((a * 1e9 / b - 1) ^ 2 <= 0.005 ^ 2) }' \
+    || die "run $i at ratio code $code is driven at $f_in GHz, more than 0.5 % from its planned $f Hz"
+  reached=$f_in
   # An output that never rises is a miscount, not a failed check
   if output=$("$measure" edges "$wave" 'v(div_clk)' --level "$half" --from "$settle_s" 2> "$dir/edges.err"); then
     :
@@ -168,6 +172,7 @@ if passing:
 else:
     print("divider.sh: no frequency counted right at every ratio", file=sys.stderr)
 PY
+figure f_reached_ghz "$reached"
 figure retried_runs "$retried"
 figure drive_swing_mv "$(awk -v s="$swing" 'BEGIN { printf "%.1f", s * 1000 }')"
 

@@ -30,7 +30,7 @@ def run_ngspice(deck, log):
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
     text = open(log).read()
-    if status != 0 or re.search(r"simulation\(s\) aborted|timestep too small|^error", text, re.I | re.M):
+    if status != 0 or re.search(r"simulation\(s\) aborted|timestep too small|^error|dc solution failed|op failed|operating point could not", text, re.I | re.M):
         fail(f"ngspice stopped on {deck} (see {log})")
     return text
 
@@ -258,7 +258,15 @@ def main():
             values = [tables[(temp, vdd)][band] for temp in TEMPERATURES]
             change = max(change, 100 * (max(values) / min(values) - 1))
 
+    # the worst lock point, run once to check the interpolation that placed it
     margin, calibration, run, target, band, vctrl = worst
+    slow = interpolate(sorted(static[run][1]), vctrl)
+    reached = frequencies(*run, [(band, vctrl, slow)], "reached")[0]
+    print(f"f_reached_ghz = {reached:.4f}")
+    if abs(reached / target - 1) > 0.005:
+        fail(f"the worst lock point (band {band}, vctrl {vctrl:.4f} V at {run}) runs at {reached:.4f} GHz, "
+             f"more than 0.5 % from {target} GHz")
+
     print(f"window_margin_mv = {margin:.2f}")
     print(f"temperature_change_pct = {change:.2f}")
     print(f"worst_calibration_temp = {calibration[0]}")

@@ -52,57 +52,15 @@ cpu_since() {
 cpu_now
 bench_start=$cpu
 
-# band, as the three-step search picks it: the highest band still below target at the search voltage
-band=0
-for bit in 4 2 1; do
-  trial=$((band + bit))
-  RING_BANDS=$trial RING_POINTS=2 SIGNOFF_DIR=$dir/search$trial bash "$ROOT/benches/ring.sh" \
-    > "$dir/search$trial.log" || die "ring bench failed on band $trial (see $dir/search$trial.log)"
-  if awk -F, -v target="$target_ghz" -v vs="$search_v" '
-      NR == 2 { v0 = $2; f0 = $3 }
-      NR == 3 { v1 = $2; f1 = $3 }
-      END { exit !(NR == 3 && f0 + (f1 - f0) * (vs - v0) / (v1 - v0) < target) }' \
-      "$dir/search$trial/tuning.csv"; then
-    band=$trial
-  fi
-done
-
-# that band's curve over the window
-RING_BANDS=$band RING_POINTS=7 SIGNOFF_DIR=$dir/curve bash "$ROOT/benches/ring.sh" > "$dir/curve.log" \
-  || die "ring bench failed on band $band (see $dir/curve.log)"
-tuning=$dir/curve/tuning.csv
+# band, as the three-step search picks it, its curve over the window and the lock point on it
+bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
+  || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
+band=$(value band < "$dir/operating_point/operating_point.out")
+lock_v=$(value vctrl_v < "$dir/operating_point/operating_point.out")
+kvco_ghz=$(value kvco_ghz_per_v < "$dir/operating_point/operating_point.out")
+tuning=$dir/operating_point/tuning.csv
 cpu_since "$bench_start"
 ring_cpu=$elapsed
-
-# lock point on the cubic through the four samples nearest the target
-read -r lock_v kvco_ghz < <(awk -F, -v target="$target_ghz" '
-  NR > 1 { n++; v[n] = $2; f[n] = $3 }
-  function curve(x,   i, j, term, sum) {
-    sum = 0
-    for (i = first; i < first + 4; i++) {
-      term = f[i]
-      for (j = first; j < first + 4; j++)
-        if (j != i) term *= (x - v[j]) / (v[i] - v[j])
-      sum += term
-    }
-    return sum
-  }
-  END {
-    for (k = 1; k < n; k++)
-      if ((f[k] - target) * (f[k + 1] - target) <= 0) break
-    if (k >= n || n < 4) exit 1
-    first = k - 1
-    if (first < 1) first = 1
-    if (first + 3 > n) first = n - 3
-    low = v[k]; high = v[k + 1]
-    rising = curve(high) > curve(low)
-    for (step = 0; step < 60; step++) {
-      middle = (low + high) / 2
-      if ((curve(middle) < target) == rising) low = middle; else high = middle
-    }
-    h = 1e-4
-    printf "%.5f %.4f\n", middle, (curve(middle + h) - curve(middle - h)) / (2 * h)
-  }' "$tuning") || die "band $band does not reach $target_ghz GHz inside the window"
 
 # behavioural oscillator fit: the seven measured points
 fit=$(awk -F, 'NR > 1 { printf ".param fit_v%d=%s fit_f%d=%s\n", NR - 2, $2, NR - 2, $3 }' "$tuning")

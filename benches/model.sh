@@ -75,6 +75,7 @@ cat "$dir/figures.out"
 for name in pn_1m_dbc f_osc_ghz; do
   figure "ring_$name" "$(value "$name" < "$dir/noise.out")"
 done
+figure f_reached_ghz "$(value f_reached_ghz < "$dir/noise.out")"
 figure pump_mismatch_sigma_pct "$(awk '$1 == "#" && $2 == "mismatch_sigma_pct" { print $4 }' "$dir/blocks.params" | head -1)"
 
 # CPU of every run this bench started

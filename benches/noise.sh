@@ -116,55 +116,20 @@ calc() {
 kick_charge=$(calc "$kick_current * 2e-12")
 
 # operating point
-# Bands 3 and 5 at mid-window place the band that holds 4.8 GHz nearest its middle, and secant
-# steps on vctrl in that band find 4.8 GHz within 0.2 %.
-low_v=0.2
-high_v=$(calc "$vdd - 0.2")
-middle_v=$(calc "$vdd / 2")
-f_low_band=$(frequency_at search_band3 3 "$middle_v" 1.2n)
-f_high_band=$(frequency_at search_band5 5 "$middle_v" 1.2n)
-band=$(awk -v a="$f_low_band" -v b="$f_high_band" -v t="$target_ghz" 'BEGIN {
-  if (b <= a) exit 1
-  best = -1
-  for (k = 0; k < 8; k++) {
-    middle = a + (k - 3) * (b - a) / 2
-    if (middle <= 0) continue
-    distance = (t - middle) / middle
-    distance = distance < 0 ? -distance : distance
-    if (best < 0 || distance < best) { best = distance; choice = k }
-  }
-  print choice }') || die "band 5 ($f_high_band GHz) is not faster than band 3 ($f_low_band GHz)"
-
-v0=$middle_v
-case $band in
-  3) f0=$f_low_band ;;
-  5) f0=$f_high_band ;;
-  *) f0=$(frequency_at search_middle "$band" "$middle_v" 1.0n) ;;
-esac
-clip() {
-  awk -v v="$1" -v low="$low_v" -v high="$high_v" 'BEGIN { printf "%.5f", v < low ? low : (v > high ? high : v) }'
-}
-v1=$(clip "$(calc "$v0 + ($target_ghz - $f0) / (0.8 * $f0)")")
-last_run=search_step1
-f1=$(frequency_at "$last_run" "$band" "$v1" 1.0n)
-for attempt in 2 3 4; do
-  if awk -v f="$f1" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.002 * t) ^ 2) }'; then
-    break
-  fi
-  awk -v a="$f0" -v b="$f1" 'BEGIN { exit !(a != b) }' || die "vctrl does not move the ring in band $band"
-  v2=$(clip "$(calc "$v1 + ($target_ghz - $f1) * ($v1 - $v0) / ($f1 - $f0)")")
-  v0=$v1
-  f0=$f1
-  v1=$v2
-  last_run=search_step$attempt
-  f1=$(frequency_at "$last_run" "$band" "$v1" 1.0n)
-done
-if ! awk -v f="$f1" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.01 * t) ^ 2) }'; then
-  die "band $band reaches $f1 GHz at vctrl = $v1 V, not within 1 % of $target_ghz GHz"
-fi
-vctrl=$v1
-ring_ma=$("$measure" power "$dir/$last_run.txt" ring_current --vdd "$vdd" --from 0.3e-9 | value current_ma) \
-  || die "no ring current from $last_run"
+# Band and vctrl come from the shared step, and every oscillator deck starts its operating
+# point from the shared step's solution there. From zero, the whole load's operating point
+# (32 receivers, each at its trip point behind a buffer at its own) fails at some bias points.
+bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
+  || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
+band=$(value band < "$dir/operating_point/operating_point.out")
+vctrl=$(value vctrl_v < "$dir/operating_point/operating_point.out")
+extra+=".include $dir/operating_point/lock.nodeset"$'\n'
+f1=$(frequency_at reached "$band" "$vctrl" 1.0n)
+figure f_reached_ghz "$f1"
+awk -v f="$f1" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.005 * t) ^ 2) }' \
+  || die "band $band reaches $f1 GHz at vctrl = $vctrl V, more than 0.5 % from $target_ghz GHz"
+ring_ma=$("$measure" power "$dir/reached.txt" ring_current --vdd "$vdd" --from 0.3e-9 | value current_ma) \
+  || die "no ring current from the run at the operating point"
 
 # kicked and plain runs, then a raised tail current
 # The plain run's start, before the first kick, is the tail run's reference.

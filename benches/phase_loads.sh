@@ -9,15 +9,7 @@ template=$ROOT/benches/phase_loads_tb.sp
 measure=$ROOT/build/bin/tisane-measure
 [ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
 
-# band and control voltage near 4.8 GHz as built, from the phases bench
-case $corner in
-  tt)      band=4; vctrl=0.356 ;;
-  ss_hot)  band=7; vctrl=0.368 ;;
-  ff_cold) band=2; vctrl=0.372 ;;
-  *) die "unknown corner $corner" ;;
-esac
-band=${PHASE_LOADS_BAND:-$band}
-vctrl=${PHASE_LOADS_VCTRL:-$vctrl}
+target_ghz=4.8
 stop=${PHASE_LOADS_STOP:-7e-9}
 from=${PHASE_LOADS_FROM:-4e-9}
 
@@ -29,6 +21,13 @@ for block in ring_cell bias tune_converter recenter ring vco phase_buffer tx_buf
 done > "$run/netlist.sp"
 vdd=$(sed -n -E 's/^\.param vdd *= *([0-9.eE+-]+).*/\1/p' "$run/header.sp")
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
+
+# band and control voltage for 4.8 GHz, as the band search and the loop would set them
+SIGNOFF_HEADER=$run/header.sp SIGNOFF_NETLIST=$run/netlist.sp \
+  bash "$ROOT/benches/lib/operating_point.sh" "$run/operating_point" "$target_ghz" > "$run/operating_point.out" \
+  || die "no band and control voltage for $target_ghz GHz (see $run/operating_point.out)"
+band=${PHASE_LOADS_BAND:-$(value band < "$run/operating_point/operating_point.out")}
+vctrl=${PHASE_LOADS_VCTRL:-$(value vctrl_v < "$run/operating_point/operating_point.out")}
 
 # deck NAME BUFFERS COPIES DUMMIES OPPOSITES KICK START_LINE CONTROL_LINES
 deck() {
@@ -43,12 +42,13 @@ deck() {
 # start state
 # The whole deck's operating point does not converge from zero, so every case starts (uic)
 # from the oscillator's own, found without the loads, and a kick on stage 0. The loads are
-# AC coupled and do not move it.
+# AC coupled and do not move it. The supplies stay in the .ic, because under uic every
+# capacitor tied to a supply would otherwise kick its other node when the supply comes up.
 deck start 0 0 0 0 0 "* from zero" "op"$'\n'"print all > $run/start.txt"$'\n'
 run_ngspice "$run/start.sp" "$run/start.log"
-awk '$2 == "=" && $1 !~ /#|_src$/ && $1 != "vdd_ring" && $1 != "vdd_load" { printf ".ic v(%s)=%s\n", $1, $3 }' \
-  "$run/start.txt" > "$run/start.ic"
-[ -s "$run/start.ic" ] || die "no operating point in $run/start.txt"
+awk '$2 == "=" && $1 !~ /#|_src$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$run/start.txt" > "$run/start.ic"
+grep -q "^\.ic v(vdd_ring)=" "$run/start.ic" && grep -q "^\.ic v(vdd_load)=" "$run/start.ic" \
+  || die "no supplies in the operating point $run/start.txt"
 
 # cases
 results=$run/spacing.txt
@@ -69,13 +69,14 @@ for entry in bare:0:0:0 copies:1:0:0 single:1:1:0 balanced:1:1:1; do
 done
 
 # spacing figures
-python3 - "$results" <<'PY'
+python3 - "$results" <<'PY' | tee "$run/figures.txt"
 import sys
 
 def edges(path):
     return [float(line.split()[2]) * 1e-9 for line in open(path) if line.startswith("edge ")]
 
 cases = {}
+frequencies = {}
 for line in open(sys.argv[1]):
     name, stem = line.split()
     phases = [edges(f"{stem}{k}.txt") for k in range(8)]
@@ -97,10 +98,15 @@ for line in open(sys.argv[1]):
     worst = max(mean, key=abs)
     frequency = len(periods) / sum(periods) * 1e-9
     cases[name] = worst
+    frequencies[name] = frequency
     print(f"frequency_ghz_{name} = {frequency:.4f}")
     print(f"spacing_error_max_ps_{name} = {worst:.3f}")
     print(f"spacing_errors_ps_{name} = " + " ".join(f"{value:.3f}" for value in mean), file=sys.stderr)
 
 for name in ("copies", "single", "balanced"):
     print(f"spacing_error_difference_ps_{name} = {abs(cases[name]) - abs(cases['bare']):.3f}")
+print(f"f_reached_ghz = {frequencies['balanced']:.4f}")
 PY
+reached=$(value f_reached_ghz < "$run/figures.txt")
+awk -v f="$reached" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.005 * t) ^ 2) }' \
+  || die "the balanced case reaches $reached GHz at band $band and vctrl = $vctrl V, more than 0.5 % from $target_ghz GHz"

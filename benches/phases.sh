@@ -44,39 +44,11 @@ for block in ring vco tx_buffer phase_buffer div2_tspc; do
 done
 bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
 
-# band and control voltage for 4.8 GHz
-# The ring bench measures bands 3 and 7 at the window's ends, the other bands are interpolated
-# in the band code, and the band whose 4.8 GHz point lies nearest mid-window is taken, because
-# the re-centering path holds vctrl there in a long lock.
-SIGNOFF_DIR=$dir/ring RING_BANDS="3 7" RING_POINTS=2 bash "$ROOT/benches/ring.sh" > "$dir/ring.log" 2>&1 \
-  || die "ring bench failed on bands 3 and 7 (see $dir/ring.log)"
-read -r band vctrl_start slope < <(python3 - "$dir/ring/tuning.csv" "$target_ghz" <<'PY'
-import csv
-import sys
-
-path, target = sys.argv[1], float(sys.argv[2])
-curves = {}
-for row in csv.DictReader(open(path)):
-    curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
-if sorted(curves) != [3, 7] or any(len(points) != 2 for points in curves.values()):
-    sys.exit(f"phases.sh: {path} does not hold bands 3 and 7 at two points")
-low, high = sorted(curves[3]), sorted(curves[7])
-v_low, v_high = low[0][0], low[1][0]
-middle = (v_low + v_high) / 2
-best = None
-for band in range(8):
-    share = (band - 3) / 4
-    f_low = low[0][1] + share * (high[0][1] - low[0][1])
-    f_high = low[1][1] + share * (high[1][1] - low[1][1])
-    slope = (f_high - f_low) / (v_high - v_low)
-    v = v_low + (target - f_low) / slope
-    if v_low <= v <= v_high and (best is None or abs(v - middle) < abs(best[1] - middle)):
-        best = (band, v, slope)
-if best is None:
-    sys.exit(f"phases.sh: no band reaches {target} GHz inside the window")
-print(best[0], f"{best[1]:.4f}", f"{best[2]:.4f}")
-PY
-) || die "no band and control voltage found for $target_ghz GHz"
+# band and control voltage for 4.8 GHz, as the band search and the loop would set them
+bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
+  || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
+band=$(value band < "$dir/operating_point/operating_point.out")
+vctrl=$(value vctrl_v < "$dir/operating_point/operating_point.out")
 
 # deck NAME LOADS KICK VCTRL START_LINE RUNS_FILE
 deck() {
@@ -113,17 +85,26 @@ PY
 }
 
 # oscillator operating point
+# It starts from the shared step's solution at the same band and vctrl, whose ring nodes are
+# named ph0 to ph7 there.
+awk '$2 == "=" && $1 ~ /^(xvco\.[a-z0-9_.]+|ph[0-7]|vbn|vbp|vslow|vc_hold|power_down|vctrl)$/ {
+  name = $1; sub(/^ph/, "ring", name); printf ".nodeset v(%s)=%s\n", name, $3 }' \
+  "$dir/operating_point/lock.txt" > "$dir/lock.nodeset"
 cat > "$dir/operating_point.control" <<END
 op
 print all > $dir/operating_point.txt
 END
-deck operating_point 0 0 "$vctrl_start" "* from zero" "$dir/operating_point.control"
+deck operating_point 0 0 "$vctrl" ".include $dir/lock.nodeset" "$dir/operating_point.control"
 run_ngspice "$dir/operating_point.sp" "$dir/operating_point.log"
-awk '$2 == "=" && $1 !~ /#|_src$/ && $1 != "vdd" && $1 != "vdd_load" { printf ".ic v(%s)=%s\n", $1, $3 }' \
-  "$dir/operating_point.txt" > "$dir/operating_point.ic"
-[ -s "$dir/operating_point.ic" ] || die "no operating point in $dir/operating_point.txt"
 
-# start-up at the first control voltage
+# The supplies stay in the .ic, because under uic a node left out starts at 0 V, and every
+# capacitor tied to vdd would then kick its other node by a whole vdd when the supply comes up.
+awk '$2 == "=" && $1 !~ /#|_src$/ { printf ".ic v(%s)=%s\n", $1, $3 }' \
+  "$dir/operating_point.txt" > "$dir/operating_point.ic"
+grep -q "^\.ic v(vdd)=" "$dir/operating_point.ic" && grep -q "^\.ic v(vdd_load)=" "$dir/operating_point.ic" \
+  || die "no supplies in the operating point $dir/operating_point.txt"
+
+# start-up at the control voltage
 # The loads start from zero (uic) on the oscillator's operating point, and a current kick on
 # stage 0 starts the ring.
 cat > "$dir/start.control" <<END
@@ -133,18 +114,12 @@ let rise0 = v(phase0)
 wrdata $dir/start_wave.txt rise0
 rusage
 END
-deck start 1 0.4m "$vctrl_start" ".include $dir/operating_point.ic" "$dir/start.control"
+deck start 1 0.4m "$vctrl" ".include $dir/operating_point.ic" "$dir/start.control"
 run_ngspice "$dir/start.sp" "$dir/start.log"
-f_start=$("$measure" frequency "$dir/start_wave.txt" rise0 --level "$half" --from 0.8e-9 --to 1.6e-9 | value frequency_ghz) \
+"$measure" frequency "$dir/start_wave.txt" rise0 --level "$half" --from 0.8e-9 --to 1.6e-9 > /dev/null \
   || die "phase 0 does not toggle in the start-up run (see $dir/start_wave.txt)"
 
-# one secant step to 4.8 GHz
-vctrl=$(awk -v v="$vctrl_start" -v f="$f_start" -v slope="$slope" -v target="$target_ghz" \
-  'BEGIN { printf "%.4f", v + (target - f) / slope }')
-awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { exit !(v >= 0.2 && v <= vdd - 0.2) }' \
-  || die "band $band needs vctrl = $vctrl V for $target_ghz GHz, outside the window"
-
-# settling at the chosen control voltage
+# settling
 initial_state "$dir/start_state.txt" "$dir/start.ic"
 cat > "$dir/settle.control" <<END
 tran $step 2n 1.9n $step
@@ -265,6 +240,9 @@ f_nominal=$("$measure" frequency "$dir/tune0.txt" rise0 --level "$half" --from 0
   || die "phase 0 does not toggle in the nominal run (see $dir/tune0.txt)"
 f_nudge=$("$measure" frequency "$dir/tune_slope.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
   || die "phase 0 does not toggle in the slope run (see $dir/tune_slope.txt)"
+figure f_reached_ghz "$f_nominal"
+awk -v f="$f_nominal" -v target="$target_ghz" 'BEGIN { exit !((f - target) ^ 2 <= (0.005 * target) ^ 2) }' \
+  || die "the nominal run reaches $f_nominal GHz at band $band and vctrl = $vctrl V, more than 0.5 % from $target_ghz GHz"
 slope=$(awk -v v0="$vctrl" -v f0="$f_nominal" -v v1="$nudge" -v f1="$f_nudge" 'BEGIN { printf "%.4f", (f1 - f0) / (v1 - v0) }')
 awk -v slope="$slope" 'BEGIN { exit !(slope > 0) }' || die "the tuning slope near $vctrl V is not positive ($slope GHz/V)"
 : > "$dir/tune_frequency.txt"
@@ -275,26 +253,51 @@ for run in $(seq 0 "$runs"); do
 done
 
 # A run that cannot reach 4.8 GHz inside the window moves to the next band, as the band search
-# would move that part. Its control voltage there comes from the ring bench's two bands, scaled
-# by the run's own offset from them.
-python3 - "$dir/ring/tuning.csv" "$dir/tune_frequency.txt" "$band" "$vctrl" "$slope" "$target_ghz" "$vdd" \
-  > "$dir/vctrl.txt" <<'PY' || die "a mismatch run cannot be brought to $target_ghz GHz in any band"
+# would move that part. Its control voltage there comes from the shared step's curve, scaled by
+# the run's own offset from it and by the band step that the search's trials measured.
+python3 - "$dir/operating_point/tuning.csv" "$dir/operating_point/search.csv" "$dir/tune_frequency.txt" "$band" \
+  "$vctrl" "$slope" "$target_ghz" "$vdd" > "$dir/vctrl.txt" <<'PY' || die "a mismatch run cannot be brought to $target_ghz GHz in any band"
 import csv
 import sys
 
-ring_path, tune_path, band, vctrl, slope, target, vdd = sys.argv[1:8]
+curve_path, search_path, tune_path, band, vctrl, slope, target, vdd = sys.argv[1:9]
 band, vctrl, slope, target, vdd = int(band), float(vctrl), float(slope), float(target), float(vdd)
 v_low, v_high = 0.2, vdd - 0.2
-curves = {}
-for row in csv.DictReader(open(ring_path)):
-    curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
-low, high = sorted(curves[3]), sorted(curves[7])
+curve = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in csv.DictReader(open(curve_path)))
+search = {int(row["band"]): (float(row["vctrl_v"]), float(row["f_ghz"])) for row in csv.DictReader(open(search_path))}
+
+def along(v):
+    index = 1
+    while index < len(curve) - 1 and v > curve[index][0]:
+        index += 1
+    (v0, f0), (v1, f1) = curve[index - 1], curve[index]
+    return f0 + (f1 - f0) * (v - v0) / (v1 - v0)
+
+# band step at the search voltage, from the chosen band's neighbour that the search tried
+if band + 1 in search:
+    v, f = search[band + 1]
+    step = f / along(v)
+elif band - 1 in search:
+    v, f = search[band - 1]
+    step = along(v) / f
+else:
+    sys.exit("phases.sh: the search tried no band next to the chosen one")
 
 def model(code, v):
-    share = (code - 3) / 4
-    f_low = low[0][1] + share * (high[0][1] - low[0][1])
-    f_high = low[1][1] + share * (high[1][1] - low[1][1])
-    return f_low + (f_high - f_low) * (v - low[0][0]) / (low[1][0] - low[0][0])
+    return along(v) * step ** (code - band)
+
+def solve(code, scale):
+    # control voltage at which the scaled curve of this code meets the target
+    low, high = v_low, v_high
+    if not scale * model(code, low) <= target <= scale * model(code, high):
+        return low - 1 if scale * model(code, low) > target else high + 1
+    for _ in range(50):
+        middle = (low + high) / 2
+        if scale * model(code, middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 for line in open(tune_path):
     run, f = int(line.split()[0]), float(line.split()[1])
@@ -306,8 +309,7 @@ for line in open(tune_path):
         if not 0 <= code <= 7 or code in tried:
             sys.exit(f"phases.sh: run {run} runs at {f} GHz and no band reaches {target} GHz")
         tried.add(code)
-        rate = scale * (model(code, v_high) - model(code, v_low)) / (v_high - v_low)
-        tuned = v_low + (target - scale * model(code, v_low)) / rate
+        tuned = solve(code, scale)
     print(f"{run} {f:.5f} {code} {tuned:.5f}")
 PY
 

@@ -33,6 +33,26 @@ No operating point for the core
    preset vctrl, C1 and ring nodes, and with the bias nodes taken from a 300 ns start-up run of
    the bias block alone, so neither run waits 60 to 90 ns for the reference to start.
 
+Phases bench started the ring slow
+   The phases bench started its runs with ``uic`` from the oscillator's operating point, but its
+   .ic left out the supplies. ngspice then charged every capacitor as if vdd were 0 V, and when
+   the supply came up each capacitor tied to vdd kicked its other node by a whole vdd. With the
+   quieter tune converter, whose two filters (4 pF and 16 pF, about 400 ns) are tied to vdd, the
+   mid-window node started near vdd and vtune near 0 V, and the ring ran at 4.0 GHz in band 4
+   where the ring bench, which solves its operating point first, ran at 4.8 GHz. The phase-loads
+   bench had the same start. Every ``uic`` start now keeps its supplies in the .ic, and both
+   benches print the frequency they reached and fail when it is more than 0.5 % from 4.8 GHz.
+
+No operating point for the noise bench at ff_cold
+   Each deck of the noise bench solved the loaded ring's operating point from zero. With the
+   ring at DC balance, each of the 32 receivers sits at its trip point behind a phase buffer at
+   its own, and Newton's method converged or failed on that chain by chance. With the quieter
+   converter at ff_cold, band 3 at mid-window failed gmin and source stepping after 50 CPU
+   seconds, while band 4, a vctrl of 0.45 V or lumped receivers converged in about 1 s. The node
+   that ngspice named (power_down) is only the first of its list, and every node was NaN. The
+   decks now start from the shared operating point's solution as a nodeset and converge
+   without stepping.
+
 Loop runs
 ---------
 
@@ -241,7 +261,9 @@ Quieter tune converter taken out
    bench's oscillator ran at 4.0 GHz where the ring bench's ran at 4.8 GHz, the noise bench
    stopped at ff_cold, and the held cycles of the transistor loop started 10 to 21 ps from lock
    (2 to 5 ps with the first converter, same bias and pump). The cause is not found, so the first
-   converter is back and the jitter, bandwidth and margin rows stay open.
+   converter is back and the jitter, bandwidth and margin rows stay open. The phases bench's
+   4.0 GHz and the noise bench's stop were later traced to the benches (Phases bench started
+   the ring slow, and No operating point for the noise bench at ff_cold, above).
 
 
 Logic bench refused by the sign-off

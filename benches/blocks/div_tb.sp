@@ -41,6 +41,9 @@ Cwire2 out2 0 '0.15f*wire'
 * start states
 * The latches have no unique operating point, so the run starts from these nodes with the rest at zero.
 * The lone counter starts in 0100, a state outside every count loop, to show that it recovers.
+* Supplies and sources start at their values at time zero.
+.ic v(vdd)='vdd' v(vdd_div)='vdd' v(vdd_cnt)='vdd' v(vdd_cnt2)='vdd' v(vss)=0
+.ic v(ratio0)='ratio_code==1 ? vdd : 0' v(ratio1)='ratio_code>=2 ? vdd : 0' v(inp)=0.55 v(inn)=0.25 v(cin)=0
 .ic v(xpb.gp)=0.45 v(xpb.gn)=0.25
 .ic v(xcnt2.xf0.s)='vdd' v(xcnt2.q0)=0 v(xcnt2.xf0.m)='vdd' v(xcnt2.xf0.mb)=0
 .ic v(xcnt2.xf1.s)=0 v(xcnt2.q1)='vdd' v(xcnt2.xf1.m)=0 v(xcnt2.xf1.mb)='vdd'

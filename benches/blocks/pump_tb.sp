@@ -36,6 +36,8 @@ Xloop_amp loop_vdd 0 vctrl loop_dummy vbn unity_gain_amp
 Vsense vctrl cap_top 0
 Cfilter cap_top 0 14p
 .ic v(cap_top)='vstart' v(vctrl)='vstart'
+* The loop runs start with uic, so the supplies and static inputs take their values too.
+.ic v(vdd)='vdd' v(loop_vdd)='vdd' v(enable)='vdd' v(code0)='vdd' v(code1)=0 v(up)=0 v(dn)=0 v(out)=0.35
 
 * The follower's first stage can start latched at ff_cold without these
 .nodeset v(dummy)=0.35 v(loop_dummy)='vstart' v(xamp.mirror)=0.45 v(xamp.stage1)=0.45

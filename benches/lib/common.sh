@@ -5,14 +5,19 @@ die() {
   exit 1
 }
 
-# ngspice can exit 0 after an abort, so the log is read as well.
+# ngspice can exit 0 after an abort, or carry on after a failed operating point, so the log is
+# read as well.
 run_ngspice() {
   local deck=$1 log=$2
   ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck (see $log)"
-  if grep -E -q -i "simulation\(s\) aborted|timestep too small|interrupted due to error|^error|singular matrix|no such command|measure .* failed" "$log"; then
+  if grep -E -q -i "$ngspice_failures" "$log"; then
     die "ngspice reported an error on $deck (see $log)"
   fi
 }
+
+ngspice_failures="simulation\(s\) aborted|timestep too small|interrupted due to error|^error|singular matrix"
+ngspice_failures+="|no such command|measure .* failed|dc solution failed|op failed|operating point could not"
+ngspice_failures+="|transient solution failed"
 
 # Run folder: signoff provides SPICE_USERINIT_DIR; by hand we write our own .spiceinit.
 prepare_folder() {

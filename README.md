@@ -251,8 +251,12 @@ installed on these machines.
 A full transistor loop cannot settle within the time a corner allows, so the loop bench uses two
 runs at every corner, as the specification permits.
 
-- The band comes from a three-step search emulated on the ring bench (three bands at two points,
-  then the chosen band's curve at seven points), and the lock point from a cubic through the curve.
+- The band comes from a three-step search emulated on the oscillator with the ring bench's loads
+  (three bands at the search voltage, then the chosen band's curve at seven points), and the lock
+  point from a cubic through the curve. This step (`benches/lib/operating_point.sh`) solves one
+  operating point and uses short runs. The phases, phase-loads and noise benches take their band
+  and vctrl from it as well, and every bench prints the frequency that its own run reached
+  (`f_reached_ghz`) and fails when that is more than 0.5 % from its target.
   Both runs start with `uic` from a solved state of the core's analog blocks at that point, with
   vslow at mid-window, where the hold leaves it.
 - The settling run has the detector, pump, follower, loop filter, search voltage and bias as
