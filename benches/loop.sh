@@ -18,7 +18,6 @@ target_ghz=4.8
 period=3.333333333e-9
 tolerance_ppm=200
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
-search_v=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", 0.2 + 0.10 * (vdd - 0.4) }')
 
 prepare_folder "$dir"
 bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"

@@ -255,8 +255,8 @@ runs at every corner, as the specification permits.
   (three bands at the search voltage, then the chosen band's curve at seven points), and the lock
   point from a cubic through the curve. This step (`benches/lib/operating_point.sh`) solves one
   operating point and uses short runs. The phases, phase-loads and noise benches take their band
-  and vctrl from it as well, and every bench prints the frequency that its own run reached
-  (`f_reached_ghz`) and fails when that is more than 0.5 % from its target.
+  and vctrl from it as well. They, and the drift, divider and model benches, print the frequency
+  that their own run reached (`f_reached_ghz`) and fail when it is more than 0.5 % from target.
   Both runs start with `uic` from a solved state of the core's analog blocks at that point, with
   vslow at mid-window, where the hold leaves it.
 - The settling run has the detector, pump, follower, loop filter, search voltage and bias as
