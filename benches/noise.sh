@@ -96,18 +96,6 @@ oscillator_deck() {
     "TAIL1=${tails[1]}" "TAIL2=${tails[2]}" "TAIL3=${tails[3]}" "RUNS=$runs" > "$dir/$name.sp"
 }
 
-# frequency_at NAME BAND VCTRL STOP prints GHz from one short run
-frequency_at() {
-  local name=$1 band=$2 vctrl=$3 stop=$4
-  oscillator_deck "$name" "$band" "$vctrl" 1n "tran $step $stop 0 $step
-let node = v(ph0) - v(ph4)
-let ring_current = i(vring)
-wrdata $dir/$name.txt node ring_current"
-  simulate "$name"
-  "$measure" frequency "$dir/$name.txt" node --level 0 --from 0.3e-9 | value frequency_ghz \
-    || die "no frequency from $name (see $dir/$name.log)"
-}
-
 calc() {
   awk "BEGIN { printf \"%.6g\", $1 }"
 }
@@ -119,17 +107,13 @@ kick_charge=$(calc "$kick_current * 2e-12")
 # Band and vctrl come from the shared step, and every oscillator deck starts its operating
 # point from the shared step's solution there. From zero, the whole load's operating point
 # (32 receivers, each at its trip point behind a buffer at its own) fails at some bias points.
-bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
+bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" secant > "$dir/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
-band=$(value band < "$dir/operating_point/operating_point.out")
-vctrl=$(value vctrl_v < "$dir/operating_point/operating_point.out")
+band=$(value band < "$dir/operating_point.out")
+vctrl=$(value vctrl_v < "$dir/operating_point.out")
+f1=$(value f_ghz < "$dir/operating_point.out")
+ring_ma=$(value ring_ma < "$dir/operating_point.out")
 extra+=".include $dir/operating_point/lock.nodeset"$'\n'
-f1=$(frequency_at reached "$band" "$vctrl" 1.0n)
-figure f_reached_ghz "$f1"
-awk -v f="$f1" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.005 * t) ^ 2) }' \
-  || die "band $band reaches $f1 GHz at vctrl = $vctrl V, more than 0.5 % from $target_ghz GHz"
-ring_ma=$("$measure" power "$dir/reached.txt" ring_current --vdd "$vdd" --from 0.3e-9 | value current_ma) \
-  || die "no ring current from the run at the operating point"
 
 # kicked and plain runs, then a raised tail current
 # The plain run's start, before the first kick, is the tail run's reference.
@@ -171,8 +155,9 @@ simulate isf
   --spacing "$spacing" --count "$kicks" --duration "$kick_duration" --charge "$kick_charge" --alternate \
   --table "$dir/isf.csv" > "$dir/isf.out" || die "ISF measurement failed"
 f_osc=$(value frequency_ghz < "$dir/isf.out")
-if ! awk -v f="$f_osc" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.01 * t) ^ 2) }'; then
-  die "the plain run runs at $f_osc GHz, not within 1 % of $target_ghz GHz"
+figure f_reached_ghz "$f_osc"
+if ! awk -v f="$f_osc" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.005 * t) ^ 2) }'; then
+  die "the plain run reaches $f_osc GHz at band $band and vctrl = $vctrl V, more than 0.5 % from $target_ghz GHz"
 fi
 f_up=$("$measure" frequency "$dir/tail_up.txt" node --level 0 --from 0.3e-9 | value frequency_ghz) \
   || die "no frequency from the raised tail run"

@@ -24,7 +24,7 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # band and control voltage for 4.8 GHz, as the band search and the loop would set them
 SIGNOFF_HEADER=$run/header.sp SIGNOFF_NETLIST=$run/netlist.sp \
-  bash "$ROOT/benches/lib/operating_point.sh" "$run/operating_point" "$target_ghz" > "$run/operating_point.out" \
+  bash "$ROOT/benches/lib/operating_point.sh" "$run/operating_point" "$target_ghz" secant > "$run/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $run/operating_point.out)"
 band=${PHASE_LOADS_BAND:-$(value band < "$run/operating_point/operating_point.out")}
 vctrl=${PHASE_LOADS_VCTRL:-$(value vctrl_v < "$run/operating_point/operating_point.out")}
