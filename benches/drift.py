@@ -98,6 +98,26 @@ def interpolate(points, x):
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
 
 
+def lock_point(curve, points, target):
+    """vctrl at which the ring meets the target along the integrator's curve.
+
+    Between the anchors vslow moves steeply and the frequency follows vslow almost linearly, so
+    the target is placed in vslow and taken back to vctrl through the curve. Where vslow stands
+    at a rail, the frequency follows vctrl and the target is placed in vctrl.
+    """
+    points = sorted(points)
+    index = 1
+    while index < len(points) - 1 and (points[index][2] - target) * (points[index - 1][2] - target) > 0:
+        index += 1
+    (v0, s0, f0), (v1, s1, f1) = points[index - 1], points[index]
+    share = (target - f0) / (f1 - f0)
+    if abs(s1 - s0) >= 0.01:
+        v = inverse(curve, s0 + share * (s1 - s0))
+        if v is not None:
+            return v
+    return v0 + share * (v1 - v0)
+
+
 def inverse(points, y):
     """x at which a rising curve first reaches y, or None outside its range."""
     for (x0, y0), (x1, y1) in zip(points, points[1:]):
@@ -227,13 +247,13 @@ def main():
         points = [(band, v, s) for band in bands for v, s in anchors]
         along = {}
         for (band, v, s), f in zip(points, frequencies(*run, points, "hold")):
-            along.setdefault(band, []).append((v, f))
+            along.setdefault(band, []).append((v, s, f))
 
         # a target beyond the integrator's reach moves vctrl off its curve's steep part
         edges = []
         for (calibration, target), ends in chosen.items():
             for band in ends:
-                reach = sorted(f for _, f in along[band])
+                reach = sorted(f for _, _, f in along[band])
                 if target < reach[0] and (band, low) not in edges:
                     edges.append((band, low))
                 if target > reach[-1] and (band, high) not in edges:
@@ -241,11 +261,11 @@ def main():
         if edges:
             points = [(band, v, interpolate(curve, v)) for band, v in edges]
             for (band, v, s), f in zip(points, frequencies(*run, points, "edge")):
-                along[band].append((v, f))
+                along[band].append((v, s, f))
 
         for (calibration, target), ends in chosen.items():
             for band in ends:
-                vctrl = interpolate([(f, v) for v, f in along[band]], target)
+                vctrl = lock_point(curve, along[band], target)
                 margin = 1000 * min(vctrl - low, high - vctrl)
                 if worst is None or margin < worst[0]:
                     worst = (margin, calibration, run, target, band, vctrl)
