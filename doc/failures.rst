@@ -53,6 +53,14 @@ No operating point for the noise bench at ff_cold
    decks now start from the shared operating point's solution as a nodeset and converge
    without stepping.
 
+Drift bench's lock point off its frequency
+   The drift bench placed each lock point by interpolating the frequency in vctrl between two
+   points on the re-centering integrator's curve. On that curve vslow moves 0.3 V for about
+   11 mV of vctrl, and not in proportion, so at tt the worst lock point (band 6, 125 C, 0.665 V)
+   ran at 4.68 GHz instead of 4.8 GHz when it was simulated. The frequency follows vslow almost
+   linearly there, so the lock point is now placed in vslow and taken back to vctrl through the
+   curve. That point ran at 4.815 GHz, and the margin moved from 112.6 to 113.1 mV.
+
 Loop runs
 ---------
 
