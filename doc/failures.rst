@@ -50,8 +50,8 @@ No operating point for the noise bench at ff_cold
    converter at ff_cold, band 3 at mid-window failed gmin and source stepping after 50 CPU
    seconds, while band 4, a vctrl of 0.45 V or lumped receivers converged in about 1 s. The node
    that ngspice named (power_down) is only the first of its list, and every node was NaN. The
-   decks now start from the shared operating point's solution as a nodeset and converge
-   without stepping.
+   decks now start from a nodeset, the shared step's solution at the same band and vctrl, and
+   with it the ff_cold decks converge without any stepping.
 
 Drift bench's lock point off its frequency
    The drift bench placed each lock point by interpolating the frequency in vctrl between two

@@ -21,7 +21,7 @@ dir=$(cd "$dir" && pwd)
 
 # Short runs. From 0.4 ns to 1.3 ns a run reads within about 120 ppm of a run to 1.55 ns at
 # tt, and bands 0 and 1 run longer so that three periods fit at ss_hot. The search's trials
-# read about 0.2 % fast with their coarser step, well inside the count's 1/64.
+# take a coarser step and read within about 0.1 %, well inside the count's 1/64.
 step=3p
 stop=1.3e-9
 stop_low=2.0e-9
@@ -70,7 +70,7 @@ deck() {
   run_ngspice "$dir/$1.sp" "$dir/$1.log"
 }
 
-# nodeset FILE < print all listing
+# nodeset < listing of print all
 nodeset() {
   awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ } END { exit !n }'
 }
