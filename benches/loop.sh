@@ -54,9 +54,9 @@ bench_start=$cpu
 # band, as the three-step search picks it, its curve over the window and the lock point on it
 bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
-band=$(value band < "$dir/operating_point/operating_point.out")
-lock_v=$(value vctrl_v < "$dir/operating_point/operating_point.out")
-kvco_ghz=$(value kvco_ghz_per_v < "$dir/operating_point/operating_point.out")
+band=$(value band < "$dir/operating_point.out")
+lock_v=$(value vctrl_v < "$dir/operating_point.out")
+kvco_ghz=$(value kvco_ghz_per_v < "$dir/operating_point.out")
 tuning=$dir/operating_point/tuning.csv
 cpu_since "$bench_start"
 ring_cpu=$elapsed

@@ -26,8 +26,8 @@ half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 SIGNOFF_HEADER=$run/header.sp SIGNOFF_NETLIST=$run/netlist.sp \
   bash "$ROOT/benches/lib/operating_point.sh" "$run/operating_point" "$target_ghz" secant > "$run/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $run/operating_point.out)"
-band=${PHASE_LOADS_BAND:-$(value band < "$run/operating_point/operating_point.out")}
-vctrl=${PHASE_LOADS_VCTRL:-$(value vctrl_v < "$run/operating_point/operating_point.out")}
+band=$(value band < "$run/operating_point.out")
+vctrl=$(value vctrl_v < "$run/operating_point.out")
 
 # deck NAME BUFFERS COPIES DUMMIES OPPOSITES KICK START_LINE CONTROL_LINES
 deck() {

@@ -47,8 +47,8 @@ bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
 # band and control voltage for 4.8 GHz, as the band search and the loop would set them
 bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
-band=$(value band < "$dir/operating_point/operating_point.out")
-vctrl=$(value vctrl_v < "$dir/operating_point/operating_point.out")
+band=$(value band < "$dir/operating_point.out")
+vctrl=$(value vctrl_v < "$dir/operating_point.out")
 
 # deck NAME LOADS KICK VCTRL START_LINE RUNS_FILE
 deck() {
