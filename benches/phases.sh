@@ -45,7 +45,7 @@ done
 bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
 
 # band and control voltage for 4.8 GHz, as the band search and the loop would set them
-bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" > "$dir/operating_point.out" \
+bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" secant > "$dir/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
 band=$(value band < "$dir/operating_point.out")
 vctrl=$(value vctrl_v < "$dir/operating_point.out")
@@ -253,63 +253,40 @@ for run in $(seq 0 "$runs"); do
 done
 
 # A run that cannot reach 4.8 GHz inside the window moves to the next band, as the band search
-# would move that part. Its control voltage there comes from the shared step's curve, scaled by
-# the run's own offset from it and by the band step that the search's trials measured.
-python3 - "$dir/operating_point/tuning.csv" "$dir/operating_point/search.csv" "$dir/tune_frequency.txt" "$band" \
-  "$vctrl" "$slope" "$target_ghz" "$vdd" > "$dir/vctrl.txt" <<'PY' || die "a mismatch run cannot be brought to $target_ghz GHz in any band"
+# would move that part. Its control voltage there comes from the nominal run's line through
+# vctrl, scaled by the run's own offset from it and by the band step that the search's trials
+# measured at the search voltage.
+python3 - "$dir/operating_point/search.csv" "$dir/tune_frequency.txt" "$band" "$vctrl" "$slope" "$f_nominal" \
+  "$target_ghz" "$vdd" > "$dir/vctrl.txt" <<'PY' || die "a mismatch run cannot be brought to $target_ghz GHz in any band"
 import csv
 import sys
 
-curve_path, search_path, tune_path, band, vctrl, slope, target, vdd = sys.argv[1:9]
-band, vctrl, slope, target, vdd = int(band), float(vctrl), float(slope), float(target), float(vdd)
+search_path, tune_path, band, vctrl, slope, f_nominal, target, vdd = sys.argv[1:9]
+band, vctrl, slope, f_nominal, target, vdd = int(band), float(vctrl), float(slope), float(f_nominal), float(target), float(vdd)
 v_low, v_high = 0.2, vdd - 0.2
-curve = sorted((float(row["vctrl_v"]), float(row["f_ghz"])) for row in csv.DictReader(open(curve_path)))
-search = {int(row["band"]): (float(row["vctrl_v"]), float(row["f_ghz"])) for row in csv.DictReader(open(search_path))}
-
-def along(v):
-    index = 1
-    while index < len(curve) - 1 and v > curve[index][0]:
-        index += 1
-    (v0, f0), (v1, f1) = curve[index - 1], curve[index]
-    return f0 + (f1 - f0) * (v - v0) / (v1 - v0)
-
-# band step at the search voltage, from the chosen band's neighbour that the search tried
-if band + 1 in search:
-    v, f = search[band + 1]
-    step = f / along(v)
-elif band - 1 in search:
-    v, f = search[band - 1]
-    step = along(v) / f
+search = {int(row["band"]): float(row["f_ghz"]) for row in csv.DictReader(open(search_path))}
+if band in search and band + 1 in search:
+    step = search[band + 1] / search[band]
+elif band in search and band - 1 in search:
+    step = search[band] / search[band - 1]
 else:
-    sys.exit("phases.sh: the search tried no band next to the chosen one")
+    sys.exit(f"phases.sh: the search tried no band next to band {band}")
 
 def model(code, v):
-    return along(v) * step ** (code - band)
-
-def solve(code, scale):
-    # control voltage at which the scaled curve of this code meets the target
-    low, high = v_low, v_high
-    if not scale * model(code, low) <= target <= scale * model(code, high):
-        return low - 1 if scale * model(code, low) > target else high + 1
-    for _ in range(50):
-        middle = (low + high) / 2
-        if scale * model(code, middle) < target:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return (f_nominal + slope * (v - vctrl)) * step ** (code - band)
 
 for line in open(tune_path):
     run, f = int(line.split()[0]), float(line.split()[1])
     code, tuned = band, vctrl + (target - f) / slope
-    scale = f / model(band, vctrl)
+    scale = f / f_nominal
     tried = {band}
     while not v_low <= tuned <= v_high:
         code += 1 if tuned > v_high else -1
         if not 0 <= code <= 7 or code in tried:
             sys.exit(f"phases.sh: run {run} runs at {f} GHz and no band reaches {target} GHz")
         tried.add(code)
-        tuned = solve(code, scale)
+        rate = scale * (model(code, v_high) - model(code, v_low)) / (v_high - v_low)
+        tuned = v_low + (target - scale * model(code, v_low)) / rate
     print(f"{run} {f:.5f} {code} {tuned:.5f}")
 PY
 

@@ -254,9 +254,9 @@ runs at every corner, as the specification permits.
 - The band comes from a three-step search emulated on the oscillator with the ring bench's loads
   (three bands at the search voltage, then the chosen band's curve at seven points), and the lock
   point from a cubic through the curve. This step (`benches/lib/operating_point.sh`) solves one
-  operating point and uses short runs. The phases bench takes its band and vctrl from it as well,
-  and the noise and phase-loads benches, which need no curve, take the same band and reach vctrl
-  by secant steps from the search's own point in that band. They, and the drift, divider and model benches, print the frequency
+  operating point and uses short runs. The phases, noise and phase-loads benches, which need no
+  curve, take the same band from it and reach vctrl by secant steps from the search's own point
+  in that band. They, and the drift, divider and model benches, print the frequency
   that their own run reached (`f_reached_ghz`) and fail when it is more than 0.5 % from target.
   Both runs start with `uic` from a solved state of the core's analog blocks at that point, with
   vslow at mid-window, where the hold leaves it.
