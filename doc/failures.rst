@@ -42,6 +42,8 @@ Phases bench started the ring slow
    where the ring bench, which solves its operating point first, ran at 4.8 GHz. The phase-loads
    bench had the same start. Every ``uic`` start now keeps its supplies in the .ic, and both
    benches print the frequency they reached and fail when it is more than 0.5 % from 4.8 GHz.
+   With the quieter converter swapped in, the phases bench's nominal run at tt now reaches
+   4.788 GHz, and its start-up run with the supplies left out again ran at 4.40 GHz (band 5).
 
 No operating point for the noise bench at ff_cold
    Each deck of the noise bench solved the loaded ring's operating point from zero. With the
