@@ -30,7 +30,7 @@ def run_ngspice(deck, log):
     with open(log, "w") as out:
         status = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=out, stderr=subprocess.STDOUT).returncode
     text = open(log).read()
-    if status != 0 or re.search(r"simulation\(s\) aborted|timestep too small|^error", text, re.I | re.M):
+    if status != 0 or re.search(r"simulation\(s\) aborted|timestep too small|^error|dc solution failed|op failed|operating point could not", text, re.I | re.M):
         fail(f"ngspice stopped on {deck} (see {log})")
     return text
 
@@ -96,6 +96,26 @@ def interpolate(points, x):
         index += 1
     (x0, y0), (x1, y1) = points[index - 1], points[index]
     return y0 + (y1 - y0) * (x - x0) / (x1 - x0)
+
+
+def lock_point(curve, points, target):
+    """vctrl at which the ring meets the target along the integrator's curve.
+
+    Between the anchors vslow moves steeply and the frequency follows vslow almost linearly, so
+    the target is placed in vslow and taken back to vctrl through the curve. Where vslow stands
+    at a rail, the frequency follows vctrl and the target is placed in vctrl.
+    """
+    points = sorted(points)
+    index = 1
+    while index < len(points) - 1 and (points[index][2] - target) * (points[index - 1][2] - target) > 0:
+        index += 1
+    (v0, s0, f0), (v1, s1, f1) = points[index - 1], points[index]
+    share = (target - f0) / (f1 - f0)
+    if abs(s1 - s0) >= 0.01:
+        v = inverse(curve, s0 + share * (s1 - s0))
+        if v is not None:
+            return v
+    return v0 + share * (v1 - v0)
 
 
 def inverse(points, y):
@@ -227,13 +247,13 @@ def main():
         points = [(band, v, s) for band in bands for v, s in anchors]
         along = {}
         for (band, v, s), f in zip(points, frequencies(*run, points, "hold")):
-            along.setdefault(band, []).append((v, f))
+            along.setdefault(band, []).append((v, s, f))
 
         # a target beyond the integrator's reach moves vctrl off its curve's steep part
         edges = []
         for (calibration, target), ends in chosen.items():
             for band in ends:
-                reach = sorted(f for _, f in along[band])
+                reach = sorted(f for _, _, f in along[band])
                 if target < reach[0] and (band, low) not in edges:
                     edges.append((band, low))
                 if target > reach[-1] and (band, high) not in edges:
@@ -241,11 +261,11 @@ def main():
         if edges:
             points = [(band, v, interpolate(curve, v)) for band, v in edges]
             for (band, v, s), f in zip(points, frequencies(*run, points, "edge")):
-                along[band].append((v, f))
+                along[band].append((v, s, f))
 
         for (calibration, target), ends in chosen.items():
             for band in ends:
-                vctrl = interpolate([(f, v) for v, f in along[band]], target)
+                vctrl = lock_point(curve, along[band], target)
                 margin = 1000 * min(vctrl - low, high - vctrl)
                 if worst is None or margin < worst[0]:
                     worst = (margin, calibration, run, target, band, vctrl)
@@ -258,7 +278,15 @@ def main():
             values = [tables[(temp, vdd)][band] for temp in TEMPERATURES]
             change = max(change, 100 * (max(values) / min(values) - 1))
 
+    # the worst lock point, run once to check the interpolation that placed it
     margin, calibration, run, target, band, vctrl = worst
+    slow = interpolate(sorted(static[run][1]), vctrl)
+    reached = frequencies(*run, [(band, vctrl, slow)], "reached")[0]
+    print(f"f_reached_ghz = {reached:.4f}")
+    if abs(reached / target - 1) > 0.005:
+        fail(f"the worst lock point (band {band}, vctrl {vctrl:.4f} V at {run}) runs at {reached:.4f} GHz, "
+             f"more than 0.5 % from {target} GHz")
+
     print(f"window_margin_mv = {margin:.2f}")
     print(f"temperature_change_pct = {change:.2f}")
     print(f"worst_calibration_temp = {calibration[0]}")

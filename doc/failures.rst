@@ -39,6 +39,36 @@ Verilated logic not rebuilt
    old logic in the model and the logic bench. Every file in ``rtl/`` is now a named source of the
    verilation.
 
+Phases bench started the ring slow
+   The phases bench started its runs with ``uic`` from the oscillator's operating point, but its
+   .ic left out the supplies. ngspice then charged every capacitor as if vdd were 0 V, and when
+   the supply came up each capacitor tied to vdd kicked its other node by a whole vdd. With the
+   quieter tune converter, whose two filters (4 pF and 16 pF, about 400 ns) are tied to vdd, the
+   mid-window node started near vdd and vtune near 0 V, and the ring ran at 4.0 GHz in band 4
+   where the ring bench, which solves its operating point first, ran at 4.8 GHz. The phase-loads
+   bench had the same start. Every ``uic`` start now keeps its supplies in the .ic, and both
+   benches print the frequency they reached and fail when it is more than 0.5 % from 4.8 GHz.
+   With the quieter converter swapped in, the phases bench's nominal run at tt now reaches
+   4.788 GHz, and its start-up run with the supplies left out again ran at 4.40 GHz (band 5).
+
+No operating point for the noise bench at ff_cold
+   Each deck of the noise bench solved the loaded ring's operating point from zero. With the
+   ring at DC balance, each of the 32 receivers sits at its trip point behind a phase buffer at
+   its own, and Newton's method converged or failed on that chain by chance. With the quieter
+   converter at ff_cold, band 3 at mid-window failed gmin and source stepping after 50 CPU
+   seconds, while band 4, a vctrl of 0.45 V or lumped receivers converged in about 1 s. The node
+   that ngspice named (power_down) is only the first of its list, and every node was NaN. The
+   decks now start from a nodeset, the shared step's solution at the same band and vctrl, and
+   with it the ff_cold decks converge without any stepping.
+
+Drift bench's lock point off its frequency
+   The drift bench placed each lock point by interpolating the frequency in vctrl between two
+   points on the re-centering integrator's curve. On that curve vslow moves 0.3 V for about
+   11 mV of vctrl, and not in proportion, so at tt the worst lock point (band 6, 125 C, 0.665 V)
+   ran at 4.68 GHz instead of 4.8 GHz when it was simulated. The frequency follows vslow almost
+   linearly there, so the lock point is now placed in vslow and taken back to vctrl through the
+   curve. That point ran at 4.815 GHz, and the margin moved from 112.6 to 113.1 mV.
+
 Loop runs
 ---------
 
@@ -247,7 +277,9 @@ Quieter tune converter taken out
    bench's oscillator ran at 4.0 GHz where the ring bench's ran at 4.8 GHz, the noise bench
    stopped at ff_cold, and the held cycles of the transistor loop started 10 to 21 ps from lock
    (2 to 5 ps with the first converter, same bias and pump). The cause is not found, so the first
-   converter is back and the jitter, bandwidth and margin rows stay open.
+   converter is back and the jitter, bandwidth and margin rows stay open. The phases bench's
+   4.0 GHz and the noise bench's stop were later traced to the benches (Phases bench started
+   the ring slow, and No operating point for the noise bench at ff_cold, above).
 
 
 Logic bench refused by the sign-off
