@@ -31,7 +31,7 @@ retried=0
 # It prints its figures only after every run has finished, so a failure of its own checks
 # after that (the mode check) still leaves a measured range, which is used with a note.
 ring_status=0
-RING_BANDS="0 7" RING_POINTS=2 SIGNOFF_DIR=$dir/ring bash "$ROOT/benches/ring.sh" > "$dir/ring.out" || ring_status=$?
+RING_BANDS="0 7" RING_POINTS=2 RING_PUSHING=0 SIGNOFF_DIR=$dir/ring bash "$ROOT/benches/ring.sh" > "$dir/ring.out" || ring_status=$?
 f_low=$(value f_low_ghz < "$dir/ring.out") || die "ring bench gave no f_low_ghz (see $dir/ring.out and $dir/ring)"
 f_high=$(value f_high_ghz < "$dir/ring.out") || die "ring bench gave no f_high_ghz (see $dir/ring.out and $dir/ring)"
 if (( ring_status != 0 )); then

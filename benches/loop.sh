@@ -56,7 +56,7 @@ bench_start=$cpu
 band=0
 for bit in 4 2 1; do
   trial=$((band + bit))
-  RING_BANDS=$trial RING_POINTS=2 SIGNOFF_DIR=$dir/search$trial bash "$ROOT/benches/ring.sh" \
+  RING_BANDS=$trial RING_POINTS=2 RING_PUSHING=0 SIGNOFF_DIR=$dir/search$trial bash "$ROOT/benches/ring.sh" \
     > "$dir/search$trial.log" || die "ring bench failed on band $trial (see $dir/search$trial.log)"
   if awk -F, -v target="$target_ghz" -v vs="$search_v" '
       NR == 2 { v0 = $2; f0 = $3 }
@@ -68,7 +68,7 @@ for bit in 4 2 1; do
 done
 
 # that band's curve over the window
-RING_BANDS=$band RING_POINTS=7 SIGNOFF_DIR=$dir/curve bash "$ROOT/benches/ring.sh" > "$dir/curve.log" \
+RING_BANDS=$band RING_POINTS=7 RING_PUSHING=0 SIGNOFF_DIR=$dir/curve bash "$ROOT/benches/ring.sh" > "$dir/curve.log" \
   || die "ring bench failed on band $band (see $dir/curve.log)"
 tuning=$dir/curve/tuning.csv
 cpu_since "$bench_start"

@@ -32,7 +32,7 @@ sub_bench() {
 # Five points a band over the window are enough for a smooth local slope, and the runs are short
 # and without taps, because the model needs frequency and not the tap placement that the ring
 # bench checks. Bands 0 and 1 run longer so that three periods fit at ss_hot.
-RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=0 sub_bench ring ring.sh
+RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=0 RING_PUSHING=0 sub_bench ring ring.sh
 [ -s "$dir/ring/tuning.csv" ] || die "no tuning table from the ring runs"
 
 # ring phase noise, pump, filter, detector, divider, leakage and slow path

@@ -48,7 +48,7 @@ bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
 # The ring bench measures bands 3 and 7 at the window's ends, the other bands are interpolated
 # in the band code, and the band whose 4.8 GHz point lies nearest mid-window is taken, because
 # the re-centering path holds vctrl there in a long lock.
-SIGNOFF_DIR=$dir/ring RING_BANDS="3 7" RING_POINTS=2 bash "$ROOT/benches/ring.sh" > "$dir/ring.log" 2>&1 \
+SIGNOFF_DIR=$dir/ring RING_BANDS="3 7" RING_POINTS=2 RING_PUSHING=0 bash "$ROOT/benches/ring.sh" > "$dir/ring.log" 2>&1 \
   || die "ring bench failed on bands 3 and 7 (see $dir/ring.log)"
 read -r band vctrl_start slope < <(python3 - "$dir/ring/tuning.csv" "$target_ghz" <<'PY'
 import csv

@@ -49,10 +49,10 @@ fi
 bash "$repo/benches/lib/kitcells.sh" "$dir/kitcells.sp"
 bash "$repo/benches/lib/ring_load.sh" "$dir/kitcells.sp" "$load" lumped
 
-# deck for one band: write_deck BAND KICK RUNS EXTRA
+# deck for one band: write_deck BAND KICK RUNS EXTRA [SUPPLY_STEP HOLD_STEP]
 write_deck() {
   sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$load|" \
-      -e "s|@BAND@|$1|g" "$repo/benches/ring_tb.sp" \
+      -e "s|@BAND@|$1|g" -e "s|@RING_STEP@|${5:-}|" -e "s|@HOLD_STEP@|${6:-}|" "$repo/benches/ring_tb.sp" \
     | awk -v extra="$4" -v runs="$3" -v kick="$2" '
         $0 == "@EXTRA@" { printf "%s", extra; next }
         $0 == "@KICK@" { printf "%s", kick; next }
@@ -79,6 +79,26 @@ write_deck 4 "" "op"$'\n'"print all > $dir/op.txt"$'\n' "$extra" > "$dir/ring_op
 run_deck "$dir/ring_op.sp" "$dir/ring_op.log" "the operating point"
 awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' "$dir/op.txt" > "$dir/nodeset.sp"
 extra+=".include $dir/nodeset.sp"$'\n'
+
+# tune path pole
+# Band 7 puts every tune leg on vtune. The pole is lowest where the converter's diode carries
+# least, so we take the lowest of the bottom, middle and top of the window.
+pole_runs=""
+i=0
+for vctrl in $(awk -v vdd="$vdd" 'BEGIN { printf "0.2 %.4f %.4f", vdd / 2, vdd - 0.2 }'); do
+  pole_runs+="alter vctrl dc=$vctrl"$'\n'"ac dec 50 1e6 1e11"$'\n'
+  pole_runs+="let gain = mag(v(xvco.vtune) / v(vctrl))"$'\n'"let edge = 0.7071 * gain[0]"$'\n'
+  pole_runs+="meas ac pole$i when gain=\$&edge fall=1"$'\n'"echo pole_hz = \$&pole$i"$'\n'
+  i=$((i + 1))
+done
+write_deck 7 "" "$pole_runs" "$extra" > "$dir/ring_pole.sp"
+run_deck "$dir/ring_pole.sp" "$dir/ring_pole.log" "the tune path's pole"
+tune_pole_mhz=$(awk '$1 == "pole_hz" && $3 + 0 > 0 { n++; if (n == 1 || $3 < low) low = $3 }
+  END { if (n == 3) printf "%.1f", low / 1e6 }' "$dir/ring_pole.log")
+if [[ -z $tune_pole_mhz ]]; then
+  echo "ring.sh: no tune path pole in $dir/ring_pole.log" >&2
+  exit 1
+fi
 
 # simulate each band
 step=3p
@@ -150,13 +170,59 @@ for band in $bands; do
   done
 done
 
-# figures
-status=0
-python3 - "$csv.work" "$csv" "$taps" <<'PY' || status=$?
+# supply pushing
+# One run at the band and vctrl of 4.8 GHz, with vc_hold released as in lock: the ring's supply
+# steps 10 mV up and then 10 mV below nominal, and each level is read from 1 to 2 ns after its
+# step. By then the bias has followed, while the filtered window middle and tail line still
+# hold, so the figure is the pushing above their corners.
+if [[ ${RING_PUSHING:-1} == 1 ]]; then
+  read -r push_band push_vctrl < <(python3 - "$csv.work" <<'PY'
 import csv
 import sys
 
-source, target, tap_source = sys.argv[1:4]
+curves = {}
+for row in csv.DictReader(open(sys.argv[1])):
+    curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+target = 4.8
+def distance(band):
+    frequencies = [f for _, f in curves[band]]
+    return abs((target - min(frequencies)) / (max(frequencies) - min(frequencies)) - 0.5)
+band = min(curves, key=distance)
+points = sorted(curves[band])
+vctrl = points[0][0] if target < points[0][1] else points[-1][0]
+for (v0, f0), (v1, f1) in zip(points, points[1:]):
+    if f0 <= target <= f1:
+        vctrl = v0 + (v1 - v0) * (target - f0) / (f1 - f0)
+print(band, f"{vctrl:.4f}")
+PY
+  )
+  stage=$((push_band % 4))
+  kick="Ikick$stage ph$((stage + 4)) ph$stage PULSE(0 0.4m 10p 5p 5p 20p 1)"$'\n'
+  supply_step="pwl(0 {vdd} 0.5n {vdd} 0.52n {vdd+0.01} 2.5n {vdd+0.01} 2.54n {vdd-0.01})"
+  runs="alter vctrl dc=$push_vctrl"$'\n'"tran 3p 4.5n"$'\n'"let ring_diff = v(ph0) - v(ph4)"$'\n'
+  runs+="wrdata $dir/pushing.txt ring_diff"$'\n'
+  hold_release="pwl(0 {vdd} 0.1n {vdd} 0.15n 0)"
+  write_deck "$push_band" "$kick" "$runs" "$extra" "$supply_step" "$hold_release" > "$dir/ring_pushing.sp"
+  run_deck "$dir/ring_pushing.sp" "$dir/ring_pushing.log" "the supply step"
+  for window in "1.5e-9 2.5e-9" "3.5e-9 4.5e-9"; do
+    read -r from to <<< "$window"
+    if ! result=$("$measure" frequency "$dir/pushing.txt" ring_diff --level 0 --from "$from" --to "$to" 2>&1); then
+      echo "ring.sh: no frequency after the supply step: $result" >&2
+      exit 1
+    fi
+    awk '$1 == "frequency_ghz" {print $3}' <<< "$result"
+  done > "$dir/pushing.csv"
+  pushing=$(awk 'NR == 1 {up = $1} NR == 2 {down = $1; n = 2} END { if (n == 2) printf "%.4f", (up - down) * 1e3 / 20 }' "$dir/pushing.csv")
+  [[ -n $pushing ]] || { echo "ring.sh: supply step gave no pushing figure" >&2; exit 1; }
+fi
+
+# figures
+status=0
+python3 - "$csv.work" "$csv" "$taps" "$tune_pole_mhz" "${pushing:-}" <<'PY' || status=$?
+import csv
+import sys
+
+source, target, tap_source, tune_pole, pushing = sys.argv[1:6]
 rows = list(csv.DictReader(open(source)))
 curves = {}
 for row in rows:
@@ -213,6 +279,20 @@ if len(points) >= 3:
         v = first + (last - first) * share / 100
         show(f"kvco{share}_ghz_per_v", slope(points, v))
 show("kvco_band", band)
+
+# flatness over 10 to 90 % of the window, every band
+if all(len(curves[b]) >= 3 for b in curves):
+    flatness = 0.0
+    for each in curves.values():
+        first, last = min(each)[0], max(each)[0]
+        middle = slope(each, (first + last) / 2)
+        for share in (10, 90):
+            edge = slope(each, first + (last - first) * share / 100)
+            flatness = max(flatness, abs(edge / middle - 1))
+    show("kvco_flatness_pct", 100 * flatness)
+show("tune_pole_mhz", float(tune_pole))
+if pushing:
+    show("supply_pushing_mhz_per_mv", float(pushing))
 for (v0, f0, p0), (v1, f1, p1) in zip(points, points[1:]):
     if f0 <= target <= f1:
         show("power_ring_mw", p0 + (p1 - p0) * (target - f0) / (f1 - f0))

@@ -6,15 +6,16 @@
 .param vctrl_dc=0.45
 
 * supplies
-Vring vdd_ring 0 'vdd'
+Vring vdd_ring 0 dc 'vdd' @RING_STEP@
 Vload vdd_load 0 'vdd'
 
 * held as in the band search: re-centering path at mid-window
 Rpower_down power_down 0 1k
-Rvc_hold vdd_ring vc_hold 1k
+Vhold hold_src 0 dc 'vdd' @HOLD_STEP@
+Rvc_hold hold_src vc_hold 1k
 
 * control voltage through the loop filter's series resistor
-Vctrl vctrl_src 0 'vctrl_dc'
+Vctrl vctrl_src 0 dc 'vctrl_dc' ac 1
 Rctrl vctrl_src vctrl '4.8k*rscale'
 
 * band code through logic output impedance

@@ -4,7 +4,7 @@
 
 Xbias vdd vss power_down vbn vbp vtail vtail_p bias
 Xrecenter vdd vss vctrl vc_hold vtail_p vtail vslow recenter
-Xtune vdd vss vctrl vtail_ring vtune tune_converter
+Xtune vdd vss vctrl vc_hold vtail_ring vtune tune_converter
 Xring vdd vss vtune band0 band1 band2 vtail_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
 
 * tail line filter
@@ -13,8 +13,31 @@ Xring vdd vss vtune band0 band1 band2 vtail_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 Rtail_filter vtail vtail_ring '25k*rscale'  $ low, so its own noise stays under the diode's
 Ctail_filter vtail_ring vss '16p*cscale'
 
+* tail line precharge while vc_hold is high
+* The unit diode alone would take near 600 ns to charge Ctail_filter. During the hold 42 copies
+* of the tail output and their share of unit diodes join it, and Rtail_filter is shorted.
+* The copies' gates are switched, so each keeps the Vds of the device it copies, and the source
+* copy also has a drain switch, because 294 idle lvt fins leak 10 % of the line at 125 C.
+Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=4  $ drives near 1000 switch fins
+Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
+Npre_source pre_source pre_source_gate vdd vdd pmos_lvt l=40n nfin=294  $ 42 times Ntail_out
+Npre_source_drain vtail vc_hold_n pre_source vdd pmos_slvt l=20n nfin=128  $ 5 mV at full current
+Npre_source_on_n vtail_p vc_hold pre_source_gate vss nmos_lvt l=20n nfin=8
+Npre_source_on_p vtail_p vc_hold_n pre_source_gate vdd pmos_lvt l=20n nfin=8
+Npre_source_off pre_source_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
+Npre_diode vtail pre_diode_gate vss vss nmos_rvt l=40n nfin=60  $ Ntail_out carries 0.72 of the line at tt and ff_cold, 0.78 at ss_hot
+Npre_diode_on_n vtail vc_hold pre_diode_gate vss nmos_lvt l=20n nfin=8
+Npre_diode_on_p vtail vc_hold_n pre_diode_gate vdd pmos_lvt l=20n nfin=8
+Npre_diode_off pre_diode_gate vc_hold_n vss vss nmos_lvt l=20n nfin=2
+Npre_bypass_n vtail vc_hold vtail_ring vss nmos_lvt l=20n nfin=64
+Npre_bypass_p vtail vc_hold_n vtail_ring vdd pmos_lvt l=20n nfin=64
+
 * local nets
 Cvtail vtail vss '0.15f*wire'
 Cvtail_p vtail_p vss '0.15f*wire'
 Cvtune vtune vss '0.15f*wire'
+Cvc_hold_n vc_hold_n vss '0.15f*wire'
+Cpre_source pre_source vss '0.15f*wire'
+Cpre_source_gate pre_source_gate vss '0.15f*wire'
+Cpre_diode_gate pre_diode_gate vss '0.15f*wire'
 .ends vco
