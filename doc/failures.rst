@@ -243,6 +243,24 @@ Quieter tune converter taken out
    (2 to 5 ps with the first converter, same bias and pump). The cause is not found, so the first
    converter is back and the jitter, bandwidth and margin rows stay open.
 
+Supply pushing with the window middle held to ground
+   The quieter converter came back with its mid-window divider lowered to 2 × 20 kΩ and bypassed
+   by 16 pF to ground, so that the supply could not reach vtune. The ring bench's new supply step
+   then gave 2.1, 2.1 and 1.9 MHz/mV at tt, ss_hot and ff_cold, against 0.28 MHz/mV at tt with the
+   first converter. The ring alone speeds up with its supply, because its tail legs gain current as
+   their drains rise, and the first converter's vmid at half the supply had been pulling vtune down
+   by nearly as much. The bypass is now split, 8 pF to each rail, so vmid stays at half the supply
+   at every frequency while both capacitors still filter the divider. The pushing fell to between
+   -0.04 and 0.07 MHz/mV at the three corners, and to 0.19 and 0.27 MHz/mV in bands 7 and 2 at tt.
+
+Precharge moved by leakage at 125 C
+   The first precharge of the tail line added 63 copies of the tail output with gates switched off
+   between holds. At ss_hot the idle copies leaked 0.94 µA into a line that carries 6.4 µA, so the
+   line sat 6 mV apart between the hold and lock, about 5 % of ring current. The same happened on a
+   smaller scale at the mid-window divider's upper switch. The copies now have a drain switch as
+   well, the divider's upper switch is two devices in series, and the ring current in the hold is
+   within 0.6 % of its value in lock at every corner (operating points with vslow held).
+
 
 Logic bench refused by the sign-off
    The logic bench was configured with the analog core as its cell, but it reads no netlist, and

@@ -19,7 +19,7 @@ Npre_top pre_top vc_hold_n pre_stack vdd pmos_rvt l=20n nfin=448  $ stacked: one
 Npre_stack pre_stack vc_hold_n vdd vdd pmos_rvt l=20n nfin=448
 Rpre_top pre_top vmid '1k*rscale'  $ settles vmid within 1 mV in 50 ns from 0 V
 Rpre_bottom vmid pre_bottom '1k*rscale'
-Npre_bottom pre_bottom vc_hold vss vss nmos_rvt l=20n nfin=176
+Npre_bottom pre_bottom vc_hold vss vss nmos_rvt l=20n nfin=176  $ matched to the stack: vmid within 0.5 mV of vdd/2 at tt and ff_cold
 
 * control side source
 * Its noise mostly returns through the control device, so it needs no filter.
@@ -39,19 +39,19 @@ Nhalf_mid source_mid gate_mid half_mid_s vdd pmos_lvt l=40n nfin=512  $ the midd
 Rhalf_mid vdd half_mid_s '300*rscale'
 
 * middle side precharge while vc_hold is high
-* Rgate is shorted and two more copies of the mirror join it at the same density, so Cgate
+* Rgate is shorted and four more copies of the mirror join it at the same density, so Cgate
 * follows the tail line within the hold. Their gates are switched, so each keeps its Vds, and
 * the pmos copy also has a drain switch against its leakage at 125 C.
-Ngate_pre mirror_mid vc_hold_n gate_mid vdd pmos_lvt l=20n nfin=32
-Npre_copy mirror_mid pre_copy_gate vss vss nmos_rvt l=40n nfin=32
-Npre_copy_on_n vtail vc_hold pre_copy_gate vss nmos_lvt l=20n nfin=4
-Npre_copy_on_p vtail vc_hold_n pre_copy_gate vdd pmos_lvt l=20n nfin=4
+Ngate_pre mirror_mid vc_hold_n gate_mid vdd pmos_lvt l=20n nfin=64  $ well under Rgate
+Npre_copy mirror_mid pre_copy_gate vss vss nmos_rvt l=40n nfin=64  $ four times Ncopy_mid
+Npre_copy_on_n vtail vc_hold pre_copy_gate vss nmos_lvt l=20n nfin=8  $ gate switches carry no current: sized for speed only
+Npre_copy_on_p vtail vc_hold_n pre_copy_gate vdd pmos_lvt l=20n nfin=8
 Npre_copy_off pre_copy_gate vc_hold_n vss vss nmos_lvt l=20n nfin=2
-Npre_mirror pre_mirror pre_mirror_gate pre_mirror_s vdd pmos_lvt l=40n nfin=512
-Npre_mirror_drain mirror_mid vc_hold_n pre_mirror vdd pmos_slvt l=20n nfin=64
-Rpre_mirror vdd pre_mirror_s '0.3k*rscale'
-Npre_mirror_on_n mirror_mid vc_hold pre_mirror_gate vss nmos_lvt l=20n nfin=4
-Npre_mirror_on_p mirror_mid vc_hold_n pre_mirror_gate vdd pmos_lvt l=20n nfin=4
+Npre_mirror pre_mirror pre_mirror_gate pre_mirror_s vdd pmos_lvt l=40n nfin=1024  $ four times Nmirror_mid, a quarter of its resistor
+Npre_mirror_drain mirror_mid vc_hold_n pre_mirror vdd pmos_lvt l=20n nfin=128  $ lvt: an slvt switch leaks 1 % of the mirror at 125 C
+Rpre_mirror vdd pre_mirror_s '0.15k*rscale'
+Npre_mirror_on_n mirror_mid vc_hold pre_mirror_gate vss nmos_lvt l=20n nfin=8
+Npre_mirror_on_p mirror_mid vc_hold_n pre_mirror_gate vdd pmos_lvt l=20n nfin=8
 Npre_mirror_off pre_mirror_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
 
 * pmos pair, degenerated

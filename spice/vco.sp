@@ -18,19 +18,19 @@ Ctail_filter vtail_ring vss '16p*cscale'
 * of the tail output and their share of unit diodes join it, and Rtail_filter is shorted.
 * The copies' gates are switched, so each keeps the Vds of the device it copies, and the source
 * copy also has a drain switch, because 294 idle lvt fins leak 10 % of the line at 125 C.
-Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=4  $ drives near 1000 switch fins
+Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=4  $ drives about 500 switch fins
 Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
-Npre_source pre_source pre_source_gate vdd vdd pmos_lvt l=40n nfin=294  $ 42 times Ntail_out
+Npre_source pre_source pre_source_gate vdd vdd pmos_lvt l=40n nfin=294  $ 42 times Ntail_out: the line slews 10 mV/ns at ss_hot
 Npre_source_drain vtail vc_hold_n pre_source vdd pmos_slvt l=20n nfin=128  $ 5 mV at full current
-Npre_source_on_n vtail_p vc_hold pre_source_gate vss nmos_lvt l=20n nfin=8
+Npre_source_on_n vtail_p vc_hold pre_source_gate vss nmos_lvt l=20n nfin=8  $ gate switches carry no current: sized for speed only
 Npre_source_on_p vtail_p vc_hold_n pre_source_gate vdd pmos_lvt l=20n nfin=8
 Npre_source_off pre_source_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
-Npre_diode vtail pre_diode_gate vss vss nmos_rvt l=40n nfin=60  $ Ntail_out carries 0.72 of the line at tt and ff_cold, 0.78 at ss_hot
+Npre_diode vtail pre_diode_gate vss vss nmos_rvt l=40n nfin=60  $ trimmed so ring current in the hold is within 0.6 % of lock
 Npre_diode_on_n vtail vc_hold pre_diode_gate vss nmos_lvt l=20n nfin=8
 Npre_diode_on_p vtail vc_hold_n pre_diode_gate vdd pmos_lvt l=20n nfin=8
 Npre_diode_off pre_diode_gate vc_hold_n vss vss nmos_lvt l=20n nfin=2
-Npre_bypass_n vtail vc_hold vtail_ring vss nmos_lvt l=20n nfin=64
-Npre_bypass_p vtail vc_hold_n vtail_ring vdd pmos_lvt l=20n nfin=64
+Npre_bypass_n vtail vc_hold vtail_ring vss nmos_lvt l=20n nfin=128  $ small against the copies' own 1/gm at mid-rail
+Npre_bypass_p vtail vc_hold_n vtail_ring vdd pmos_lvt l=20n nfin=128
 
 * local nets
 Cvtail vtail vss '0.15f*wire'
