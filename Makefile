@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -55,6 +55,9 @@ logic-layout: flow
 # recorded runs outside CI
 hold-start:
 	bash benches/hold_start.sh $(CORNER)
+
+tune-start:
+	bash benches/tune_start.sh $(CORNER)
 
 phase-loads: tools
 	bash benches/phase_loads.sh $(CORNER)

@@ -196,6 +196,10 @@ for (v0, f0), (v1, f1) in zip(points, points[1:]):
 print(band, f"{vctrl:.4f}")
 PY
   )
+  if [[ -z ${push_vctrl:-} ]]; then
+    echo "ring.sh: no band and vctrl for the supply step" >&2
+    exit 1
+  fi
   stage=$((push_band % 4))
   kick="Ikick$stage ph$((stage + 4)) ph$stage PULSE(0 0.4m 10p 5p 5p 20p 1)"$'\n'
   supply_step="pwl(0 {vdd} 0.5n {vdd} 0.52n {vdd+0.01} 2.5n {vdd+0.01} 2.54n {vdd-0.01})"
