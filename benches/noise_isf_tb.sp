@@ -11,9 +11,12 @@
 Vring vdd_ring 0 'vdd'
 Vload vdd_load 0 'vdd'
 
-* held as in the band search: re-centering path at mid-window
+* released as in lock, with vslow held at mid-window
+* The tune path's precharge shorts its filters while vc_hold is high, so the noise is taken
+* with vc_hold low. vslow is held by a source, because it moves far slower than the noise band.
 Rpower_down power_down 0 1k
-Rvc_hold vdd_ring vc_hold 1k
+Rvc_hold vc_hold 0 1k
+Vslow vslow 0 'vdd/2'
 
 * control voltage through the loop filter's series resistor
 Vctrl vctrl_src 0 'vctrl_dc'

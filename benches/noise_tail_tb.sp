@@ -4,10 +4,15 @@
 @EXTRA@
 .param band_code=@BAND@
 
-* supply, held as in the band search
+* supply
 Vring vdd_ring 0 'vdd'
+
+* released as in lock, with vslow held at mid-window
+* The tune path's precharge shorts its filters while vc_hold is high, so the noise is taken
+* with vc_hold low. vslow is held by a source, because it moves far slower than the noise band.
 Rpower_down power_down 0 1k
-Rvc_hold vdd_ring vc_hold 1k
+Rvc_hold vc_hold 0 1k
+Vslow vslow 0 'vdd/2'
 
 * A source alone drives vctrl, because the loop filter's noise belongs to the loop.
 Vctrl vctrl 0 dc @VCTRL@ ac 1

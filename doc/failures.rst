@@ -261,6 +261,14 @@ Precharge moved by leakage at 125 C
    well, the divider's upper switch is two devices in series, and the ring current in the hold is
    within 0.6 % of its value in lock at every corner (operating points with vslow held).
 
+Ring noise taken in the hold
+   The noise bench held vc_hold high, as the band search does, which with the precharge above
+   shorts the tail line filter and the middle source's gate filter and drives vmid from 1 kΩ. The
+   model then put the jitter at 12.3 ps at tt, nearly all of it from the bias lines, and at ff_cold
+   the kicked and plain oscillator runs drifted a whole period apart. The noise decks now release
+   vc_hold, as in lock, and hold vslow at mid-window with a source. The jitter fell to 2.43 ps at
+   tt and 2.31 ps at ff_cold (model bench).
+
 
 Logic bench refused by the sign-off
    The logic bench was configured with the analog core as its cell, but it reads no netlist, and
