@@ -26,11 +26,11 @@ fi
 # distance from the final value at the first count
 echo "corner = $corner"
 awk -F' = ' '
-  $1 ~ /_(final|count)_v$/ { value[$1] = $2 }
+  $1 ~ /^[a-z]+_(final|count)$/ { value[$1] = $2 }
   END {
     split("vmid gate tail vtune", node, " ")
     for (k = 1; k <= 4; k++) {
-      final = node[k] "_final_v"; count = node[k] "_count_v"
+      final = node[k] "_final"; count = node[k] "_count"
       if (!(final in value) || !(count in value)) { print "tune_start: no figure for " node[k] > "/dev/stderr"; exit 1 }
       error = 1e3 * (value[count] - value[final])
       printf "%s_error_mv = %.4g\n", node[k], error

@@ -18,14 +18,11 @@ Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 .options method=gear rshunt=1e12
 .control
 op
-let final_vmid = v(xvco.xtune.vmid)
-let final_gate = v(xvco.xtune.gate_mid)
-let final_tail = v(xvco.vtail_ring)
-let final_vtune = v(xvco.vtune)
-echo vmid_final_v = $&final_vmid
-echo gate_final_v = $&final_gate
-echo tail_final_v = $&final_tail
-echo vtune_final_v = $&final_vtune
+let vmid_final = v(xvco.xtune.vmid)
+let gate_final = v(xvco.xtune.gate_mid)
+let tail_final = v(xvco.vtail_ring)
+let vtune_final = v(xvco.vtune)
+print vmid_final gate_final tail_final vtune_final
 
 * first count after the 32-cycle wait
 tran 5p 110n 0 10p uic
@@ -33,10 +30,7 @@ meas tran vmid_count find v(xvco.xtune.vmid) at=107n
 meas tran gate_count find v(xvco.xtune.gate_mid) at=107n
 meas tran tail_count find v(xvco.vtail_ring) at=107n
 meas tran vtune_count find v(xvco.vtune) at=107n
-echo vmid_count_v = $&vmid_count
-echo gate_count_v = $&gate_count
-echo tail_count_v = $&tail_count
-echo vtune_count_v = $&vtune_count
+print vmid_count gate_count tail_count vtune_count
 quit
 .endc
 .end

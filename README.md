@@ -128,6 +128,47 @@ the resistor's thermal noise, shaped by the loop; reference and divider noise ar
 Each lock-time run lasts 10 µs. A loop that has not locked by then reads as 10 µs, and the bench
 prints how many runs did not lock (lock_runs_unlocked).
 
+The tables above predate the present tune converter (datasheet, Operation). The tables below are
+hand runs of `signoff sim signoff/tisane.toml BENCH --corner X` on commit 96382d6, one corner at a
+time. The loop, phases and divider benches were not rerun on it, and the drift bench was run at tt
+only when this was written.
+
+Ring bench with the present tune converter (hand runs, commit 96382d6). Its power figure is taken in
+the hold, as the band search sees the ring, so it includes the precharge current of the tune path
+(about 0.84, 0.55 and 1.2 mW at tt, ss_hot and ff_cold, from operating points), which stops in
+lock:
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.54 | 2.16 | 3.11 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 6.72 | 5.39 | 8.43 |
+| least overlap of adjacent bands (%) | at least 10 | 33.2 | 39.8 | 32.3 |
+| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.71, 3.64, 3.38 (band 4) | 4.26, 4.22, 3.86 (band 7) | 3.37, 3.30, 3.03 (band 2) |
+| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | design figure | 8.4 | 8.4 | 9.3 |
+| pole of the tune path, band 7, lowest over the window (MHz) | design figure | 2537 | 1501 | 3613 |
+| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | 0.013 | 0.006 | -0.089 |
+| ring power at 4.8 GHz in the hold (mW) | design figure | 2.26 | 1.57 | 3.01 |
+| nominal tap spacing error (ps) | design figure | 0.59 | 1.13 | 0.16 |
+| CPU seconds | design figure | 189 | 164 | 200 |
+
+Model bench with the present tune converter (hand runs, commit 96382d6):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| least closed-loop bandwidth (MHz) | at least 10 | 15.07 | 18.81 | 12.43 |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 24.61 | 26.61 (missed) | 19.79 |
+| least phase margin (degrees) | at least 50 | 55.8 | 51.5 | 51.2 |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.43 | 2.95 | 2.31 |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.36, 0.47, 0.40 | 2.85, 0.50, 0.58 | 2.24, 0.44, 0.35 |
+| ring phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | design figure | -37.4, -70.6, -99.9 | -36.8, -71.5, -97.5 | -38.7, -68.7, -101.2 |
+| lock time from reset, band search included (µs) | at most 2 | 1.17 | 1.28 | 1.14 |
+| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
+| CPU seconds, whole bench | design figure | 271 | 242 | 287 |
+
+Drift bench at tt (hand run, commit b93164e, the same circuit): the lock point stays at least
+112.2 mV from the window's edges, and the frequency changes by 4.4 % over temperature at a fixed
+code and vctrl.
+
 Logic bench (CI figures; `tisane-logic-bench` on the three measured loops above and the synthetic
 tables, with the Icarus reset test alongside it):
 
