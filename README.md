@@ -130,8 +130,7 @@ prints how many runs did not lock (lock_runs_unlocked).
 
 The tables above predate the present tune converter (datasheet, Operation). The tables below are
 hand runs of `signoff sim signoff/tisane.toml BENCH --corner X` on commit 96382d6, one corner at a
-time. The loop, phases and divider benches were not rerun on it, and the drift bench was run at tt
-only when this was written.
+time. The loop, phases and divider benches were not rerun on it.
 
 Ring bench with the present tune converter (hand runs, commit 96382d6). Its power figure is taken in
 the hold, as the band search sees the ring, so it includes the precharge current of the tune path
@@ -165,9 +164,14 @@ Model bench with the present tune converter (hand runs, commit 96382d6):
 | Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
 | CPU seconds, whole bench | design figure | 271 | 242 | 287 |
 
-Drift bench at tt (hand run, commit b93164e, the same circuit): the lock point stays at least
-112.2 mV from the window's edges, and the frequency changes by 4.4 % over temperature at a fixed
-code and vctrl.
+Drift bench with the present tune converter (hand runs; tt on commit b93164e, the same circuit,
+and the other corners on 96382d6):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.2 | 111.5 | 113.9 |
+| frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.4 | 9.2 | 6.8 |
+| CPU seconds | design figure | 215 | 182 | 128 |
 
 Logic bench (CI figures; `tisane-logic-bench` on the three measured loops above and the synthetic
 tables, with the Icarus reset test alongside it):
