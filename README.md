@@ -129,8 +129,9 @@ Each lock-time run lasts 10 µs. A loop that has not locked by then reads as 10 
 prints how many runs did not lock (lock_runs_unlocked).
 
 The tables above predate the present tune converter (datasheet, Operation). The tables below are
-hand runs of `signoff sim signoff/tisane.toml BENCH --corner X` on commit 96382d6, one corner at a
-time. The loop, phases and divider benches were not rerun on it.
+hand runs of `signoff sim signoff/tisane.toml BENCH --corner X`, one corner at a time, on the
+commits they name. The loop, phases and divider benches were not rerun on this converter, and the
+measured loops in `tests/cases/` were not remade.
 
 Ring bench with the present tune converter (hand runs, commit 96382d6). Its power figure is taken in
 the hold, as the band search sees the ring, so it includes the precharge current of the tune path
@@ -150,19 +151,26 @@ lock:
 | nominal tap spacing error (ps) | design figure | 0.59 | 1.13 | 0.16 |
 | CPU seconds | design figure | 189 | 164 | 200 |
 
-Model bench with the present tune converter (hand runs, commit 96382d6):
+Model bench with the present tune converter (hand runs, commit 820326f, which adds the pump table
+by band and the tune path's pole, taken from the ring bench, to the model):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 15.07 | 18.81 | 12.43 |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 24.61 | 26.61 (missed) | 19.79 |
-| least phase margin (degrees) | at least 50 | 55.8 | 51.5 | 51.2 |
-| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.43 | 2.95 | 2.31 |
-| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.36, 0.47, 0.40 | 2.85, 0.50, 0.58 | 2.24, 0.44, 0.35 |
+| least closed-loop bandwidth (MHz) | at least 10 | 15.14 | 18.95 | 12.46 |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 24.76 | 26.78 (missed) | 19.87 |
+| least phase margin (degrees) | at least 50 | 55.5 | 50.9 | 51.1 |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.44 | 2.97 | 2.32 |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.36, 0.47, 0.41 | 2.86, 0.51, 0.58 | 2.25, 0.44, 0.35 |
 | ring phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | design figure | -37.4, -70.6, -99.9 | -36.8, -71.5, -97.5 | -38.7, -68.7, -101.2 |
 | lock time from reset, band search included (µs) | at most 2 | 1.17 | 1.28 | 1.14 |
 | Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
-| CPU seconds, whole bench | design figure | 271 | 242 | 287 |
+| loop gain over its design point, least and greatest | design figure | 1.04, 1.40 | 1.27, 1.61 | 0.95, 1.11 |
+| CPU seconds, whole bench | design figure | 257 | 234 | 285 |
+
+The greatest bandwidth at ss_hot (N = 12, band 4) is over its limit because the pump table was set
+on the earlier converter's gain. Lowering Kvco everywhere by raising the pair's degeneration to
+2.25 kΩ brought it to 25.5 MHz, but took the jitter at ss_hot to 3.00 ps and the margin at ff_cold
+to 50.2 degrees, so the degeneration stays at 2.1 kΩ and the table is where this is to be closed.
 
 Drift bench with the present tune converter (hand runs; tt on commit b93164e, the same circuit,
 and the other corners on 96382d6):
