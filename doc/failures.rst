@@ -281,6 +281,32 @@ Quieter tune converter taken out
    4.0 GHz and the noise bench's stop were later traced to the benches (Phases bench started
    the ring slow, and No operating point for the noise bench at ff_cold, above).
 
+Supply pushing with the window middle held to ground
+   The quieter converter came back with its mid-window divider lowered to 2 × 20 kΩ and bypassed
+   by 16 pF to ground, so that the supply could not reach vtune. The ring bench's new supply step
+   then gave 2.1, 2.1 and 1.9 MHz/mV at tt, ss_hot and ff_cold, against 0.28 MHz/mV at tt with the
+   first converter. The ring alone speeds up with its supply, because its tail legs gain current as
+   their drains rise, and the first converter's vmid at half the supply had been pulling vtune down
+   by nearly as much. The bypass is now split, 8 pF to each rail, so vmid stays at half the supply
+   at every frequency while both capacitors still filter the divider. The pushing fell to between
+   -0.04 and 0.07 MHz/mV at the three corners, and to 0.19 and 0.27 MHz/mV in bands 7 and 2 at tt.
+
+Precharge moved by leakage at 125 C
+   The first precharge of the tail line added 63 copies of the tail output with gates switched off
+   between holds. At ss_hot the idle copies leaked 0.94 µA into a line that carries 6.4 µA, so the
+   line sat 6 mV apart between the hold and lock, about 5 % of ring current. The same happened on a
+   smaller scale at the mid-window divider's upper switch. The copies now have a drain switch as
+   well, the divider's upper switch is two devices in series, and the ring current in the hold is
+   within 0.6 % of its value in lock at every corner (operating points with vslow held).
+
+Ring noise taken in the hold
+   The noise bench held vc_hold high, as the band search does, which with the precharge above
+   shorts the tail line filter and the middle source's gate filter and drives vmid from 1 kΩ. The
+   model then put the jitter at 12.3 ps at tt, nearly all of it from the bias lines, and at ff_cold
+   the kicked and plain oscillator runs drifted a whole period apart. The noise decks now release
+   vc_hold, as in lock, and hold vslow at mid-window with a source. The jitter fell to 2.43 ps at
+   tt and 2.31 ps at ff_cold (model bench).
+
 
 Logic bench refused by the sign-off
    The logic bench was configured with the analog core as its cell, but it reads no netlist, and

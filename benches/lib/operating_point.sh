@@ -61,7 +61,7 @@ deck() {
     fi
   done
   sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$dir/ring_load.sp|" \
-      -e "s|@BAND@|$band|g" "$ROOT/benches/ring_tb.sp" \
+      -e "s|@BAND@|$band|g" -e "s|@RING_STEP@||" -e "s|@HOLD_STEP@||" "$ROOT/benches/ring_tb.sp" \
     | awk -v extra="$extra" -v runs="$3" -v kick="$kick" '
         $0 == "@EXTRA@" { printf "%s", extra; next }
         $0 == "@KICK@" { printf "%s", kick; next }
