@@ -37,6 +37,8 @@ sub_bench() {
 # bench checks. Bands 0 and 1 run longer so that three periods fit at ss_hot.
 RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=0 sub_bench ring ring.sh
 [ -s "$dir/ring/tuning.csv" ] || die "no tuning table from the ring runs"
+SIGNOFF_DIR=$dir/kvco_seeds bash "$ROOT/benches/model_kvco_seeds.sh" "$dir/ring/tuning.csv" "$dir/kvco_seeds.params" \
+  > "$dir/kvco_seeds.out" 2> "$dir/kvco_seeds.err" || die "Kvco over the seeds failed (see $dir/kvco_seeds.err)"
 
 # ring phase noise, pump, filter, detector, divider, leakage and slow path
 if [ "$mode" = figures ]; then
@@ -73,6 +75,8 @@ params=$dir/model.params
   echo "band vctrl_v f_hz"
   awk -F, 'NR > 1 { printf "%d %s %.6e\n", $1, $2, $3 * 1e9 }' "$dir/ring/tuning.csv"
   echo "end"
+  echo
+  cat "$dir/kvco_seeds.params"
   if [ "$mode" = figures ]; then
     echo
     echo "table ring_noise"
