@@ -141,13 +141,13 @@ session() {
   (( status == 0 )) || die "a Kvco session failed (see $dir/$1_*.log)"
 }
 
-# measure_point BAND RUN SIDE STOP: frequency in GHz from the rising crossings after the kick,
-# nothing when there is no whole period
+# measure_point BAND RUN SIDE STOP: frequency in GHz from the rising crossings after the kick and
+# the last crossing in ns, nothing when there is no whole period
 measure_point() {
   local edges
   edges=$("$measure" edges "$dir/band${1}_run${2}_$3.txt" ring_diff --level 0 --from "$from" --to "$4") || return 1
   awk '$1 == "edge" { count++; if (count == 1) first = $3; last = $3 }
-    END { if (count >= 2) printf "%.6f\n", (count - 1) / (last - first) }' <<< "$edges"
+    END { if (count >= 2) printf "%.6f %s\n", (count - 1) / (last - first), last }' <<< "$edges"
 }
 
 # one session a band, run 0 nominal
@@ -192,24 +192,23 @@ fi
 
 # table and figures
 times > "$dir/times.txt"
-python3 - "$dir/frequency.txt" "$runs" "$seed_base" "$v_low" "$v_high" "$from" "$dir/times.txt" "$table" "$dir/again.txt" <<'PY'
+python3 - "$dir/frequency.txt" "$runs" "$seed_base" "$v_low" "$v_high" "$dir/times.txt" "$table" "$dir/again.txt" <<'PY'
 import sys
 
-frequency_path, runs, seed_base, v_low, v_high, start, times_path, table_path, again_path = sys.argv[1:10]
+frequency_path, runs, seed_base, v_low, v_high, times_path, table_path, again_path = sys.argv[1:9]
 runs, seed_base = int(runs), int(seed_base)
-v_low, v_high, start = float(v_low), float(v_high), float(start)
+v_low, v_high = float(v_low), float(v_high)
 
-def swing(path):
-    # differential swing over the last quarter of the run
+def swing(path, f_ghz, last_ns):
+    # differential swing over the last whole period
     rows = [line.split() for line in open(path)][1:]
-    end = float(rows[-1][0])
-    values = [float(row[1]) for row in rows if float(row[0]) >= start + 0.75 * (end - start)]
+    values = [float(row[1]) for row in rows if last_ns - 1 / f_ghz <= float(row[0]) * 1e9 <= last_ns]
     return max(values) - min(values)
 
 points = {}
 for line in open(frequency_path):
-    band, run, side, f, wave = line.split()
-    points[int(band), int(run), side] = (float(f), swing(wave))
+    band, run, side, f, last, wave = line.split()
+    points[int(band), int(run), side] = (float(f), swing(wave, float(f), float(last)))
 
 def middle(band, run):
     return (points[band, run, "low"][0] + points[band, run, "high"][0]) / 2

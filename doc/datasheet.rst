@@ -391,6 +391,19 @@ window and the mismatch seeds, and over the Kvco mismatch seeds (table kvco_seed
 and band) when the file has them. The pump current is the band's at the code that the Verilated
 logic applies in that band at that ratio, read from its icp port before the figures are made.
 
+Mismatch in the tune path moves the Kvco of every stage together, so the loop sees all of it. The
+model bench therefore measures table kvco_seeds itself (``benches/model_kvco_seeds.sh``). It takes
+the bands whose mid-window frequency lies nearest 4.8 and 3.6 GHz in the bench's own tuning
+curves and runs the ring, with its bias block and phase-buffer loads, 50 mV either side of
+mid-window, once nominal and once for each of the corner's mismatch seeds. A seed draws
+delvtrand on every transistor of the tune converter, on the ring's tune and tail legs (the
+ring's transistors gated by its vtune and vtail ports) and on the bias block's tail reference
+(its tail_* devices), and leaves the rest nominal. Kvco is the slope between the two points and
+kvco_scale is a seed's Kvco over the nominal's. A band without rows of its own, such as the one
+that locks 4.2 GHz, takes the least and greatest scale of both bands. The draws are the phases
+bench's (``benches/lib/mismatch_draws.py``): a Gaussian of vt_sigma over the root of the fin
+count, seeded by the seed and the device's path, with run k on seed k + 1000·SIGNOFF_SEED.
+
 The model also prints the loop gain Icp·R·Kvco/N over its design point (gain_design_hz, 70 µA ×
 4.8 kΩ × 2.88 GHz/V / 16 = 60.48 MHz) where each band that can lock a ratio does so, nominal
 devices, as gain_nN_bandB, with the least and greatest as gain_min and gain_max. The room that 10

@@ -280,8 +280,9 @@ phase-error responses over the transistor response's peak, with each response ta
 pre-step mean.
 
 The model bench measures what the model takes at the corner (every band's tuning curve with the
-bias block, the ring's phase noise from the ISF and .noise, pump currents over the window and over
-20 mismatch seeds, pump noise, leakage onto vctrl, the detector's reset pulse, the divider's delay,
+bias block, Kvco over 20 mismatch seeds of the tune path in the bands nearest 4.8 and 3.6 GHz, the
+ring's phase noise from the ISF and .noise, pump currents over the window and over 20 mismatch
+seeds, pump noise, leakage onto vctrl, the detector's reset pulse, the divider's delay,
 the re-centering path and the lock sampler's window) and runs `tisane-model figures`. The logic
 bench runs once: `tisane-logic-bench` closes the Verilated logic around the model on each
 corner's measured loop from `tests/cases/` and on synthetic tables for the edge cases, and an
