@@ -1,10 +1,5 @@
 #!/usr/bin/env python3
-"""Transistor lists and delvtrand draws for the mismatch benches.
-
-A device's delvtrand is a Gaussian of vt_sigma over the root of its fin count, from a generator
-seeded with the run's seed and the device's flattened path, so a device keeps its draw whatever
-else is in the deck. Run k of 1 to mismatch_runs uses seed k + 1000 * SIGNOFF_SEED.
-"""
+"""Transistor lists and delvtrand draws for the mismatch benches"""
 import argparse
 import math
 import random
@@ -12,10 +7,13 @@ import re
 import sys
 
 
+# run k of 1 to mismatch_runs
 def seed_of(run, seed_base):
     return run + 1000 * seed_base
 
 
+# The generator is seeded with the seed and the device's flattened path, so a device keeps its
+# draw whatever else the deck holds.
 def delvtrand(seed, path, fins, sigma):
     return random.Random(f"{seed}:{path}").gauss(0.0, sigma / math.sqrt(fins))
 
@@ -157,7 +155,7 @@ def draws_command(arguments):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
     devices = commands.add_parser("devices", help="list transistors as 'n.PATH FINS'")
     devices.add_argument("deck")
