@@ -145,7 +145,10 @@ session() {
 # the last crossing in ns, nothing when there is no whole period
 measure_point() {
   local edges
-  edges=$("$measure" edges "$dir/band${1}_run${2}_$3.txt" ring_diff --level 0 --from "$from" --to "$4") || return 1
+  if ! edges=$("$measure" edges "$dir/band${1}_run${2}_$3.txt" ring_diff --level 0 --from "$from" --to "$4" 2>&1); then
+    grep -q "no rising edge" <<< "$edges" || { echo "$edges" >&2; return 1; }
+    edges=""
+  fi
   awk '$1 == "edge" { count++; if (count == 1) first = $3; last = $3 }
     END { if (count >= 2) printf "%.6f %s\n", (count - 1) / (last - first), last }' <<< "$edges"
 }
