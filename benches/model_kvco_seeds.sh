@@ -128,7 +128,7 @@ point() {
   echo "wrdata $dir/band${band}_run${1}_$2.txt ring_diff"
 }
 
-# session NAME: runs every band's control file NAME_BAND, two at a time
+# session NAME: every band's control file NAME_BAND, one ngspice a band side by side
 session() {
   local pids=() pid status=0
   for band in $bands; do

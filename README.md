@@ -165,16 +165,16 @@ Recorded runs outside CI:
 | `make loop-full` at tt, this version | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64; largest phase error over the last ten cycles; model against it | 32.5 ps, against 10 for lock_error (not met; the re-centering path slews, review finding R31); model against the phase step 21.1 % and against the frequency step 31.9 %, with the model's slow path off as in the two-run form; 125 CPU minutes |
 | re-centering path, hand DC run over 20 seeds at tt | transconductor balance offset | 9.4 mV σ, worst -33 mV |
 | re-centering path, hand transient at ss, -40 C, 0.665 V | vslow within 8 mV of mid-window after vc_hold rises, from 0 V and from vdd | 54 and 66 ns; 2 mV left at the end |
-| `signoff sim signoff/tisane.toml model` at tt and ff_cold with the Kvco seeds, commit 4ef6fcf | kvco_scale over 20 seeds, band nearest 4.8 GHz and band nearest 3.6 GHz; least and greatest bandwidth and least margin with table kvco_seeds, and without it (the same parameter file without the table); CPU seconds of the Kvco step | tt: 0.76 to 1.20 (band 4) and 0.81 to 1.22 (band 1); 8.60, 30.86 MHz and 53.0 degrees, against 11.05, 25.01 MHz and 55.7 degrees; 133 s. ff_cold: 0.78 to 1.23 (band 2) and 0.80 to 1.26 (band 0); 7.01, 27.70 MHz and 33.4 degrees, against 8.31, 21.38 MHz and 40.7 degrees; 129 s |
+| `signoff sim signoff/tisane.toml model` with the Kvco seeds, commit 4ef6fcf at tt and ff_cold, eded21b at ss_hot | kvco_scale over 20 seeds, band nearest 4.8 GHz and band nearest 3.6 GHz; least and greatest bandwidth and least margin with table kvco_seeds, and without it (the same parameter file without the table); CPU seconds of the Kvco step | tt: 0.76 to 1.20 (band 4) and 0.81 to 1.22 (band 1); 8.60, 30.86 MHz and 53.0 degrees, against 11.05, 25.01 MHz and 55.7 degrees; 133 s. ff_cold: 0.78 to 1.23 (band 2) and 0.80 to 1.26 (band 0); 7.01, 27.70 MHz and 33.4 degrees, against 8.31, 21.38 MHz and 40.7 degrees; 129 s. ss_hot: 0.78 to 1.17 (band 7) and 0.77 to 1.14 (band 4); 11.50, 30.28 MHz and 48.5 degrees, against 15.33, 26.45 MHz and 51.6 degrees; 116 s |
 
 In the phase-loads run the cases with fewer loads run faster (5.5 to 6.6 GHz), because the ring
 sits at the band and control voltage of 4.8 GHz as built.
 
 The Kvco step draws on the tail reference too, and over the same 20 seeds the ring's frequency at
-the nominal's band and vctrl ranges from 0.47 to 1.55 times nominal at tt and from 0.41 to 1.62
-at ff_cold. Such a part would lock in another band, where the table, taken at the nominal's band
+the nominal's band and vctrl ranges from 0.47 to 1.55 times nominal at tt, from 0.56 to 1.48 at
+ss_hot and from 0.41 to 1.62 at ff_cold. Such a part would lock in another band, where the table, taken at the nominal's band
 and vctrl, is an estimate. Seeds under two thirds of the nominal frequency need the longer second
-run (3 of the 84 points at tt, 4 at ff_cold).
+run (3 of the 84 points at tt, 2 at ss_hot, 4 at ff_cold).
 
 Doubled wire loads (`make wire-loads`) and the crossings of the ranges (`make crossings`), first
 runs on this version, outside CI. Both were paused part way to keep the CI rehearsal's machine
