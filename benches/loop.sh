@@ -111,7 +111,7 @@ fit=$(awk -F, 'NR > 1 { printf ".param fit_v%d=%s fit_f%d=%s\n", NR - 2, $2, NR 
 # static codes through a logic output's impedance
 code_levels() {
   echo "band0:$((band & 1)) band1:$(((band >> 1) & 1)) band2:$(((band >> 2) & 1))"
-  echo "ratio0:0 ratio1:1 icp0:1 icp1:0 vc_hold:0 power_down:0"
+  echo "ratio0:0 ratio1:1 icp0:0 icp1:0 icp2:0 icp3:1 vc_hold:0 power_down:0"
 }
 
 codes() {

@@ -38,7 +38,7 @@ RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=
 # ring phase noise, pump, filter, detector, divider, leakage and slow path
 sub_bench noise noise.sh
 [ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
-SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
+SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" "$dir/ring/tuning.csv" > "$dir/blocks.out" \
   2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
 sub_bench sampler lock_sampler.sh
 

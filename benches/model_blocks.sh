@@ -1,11 +1,21 @@
 #!/usr/bin/env bash
-# Block measurements for the loop model at the header's corner: model_blocks.sh OUTFILE
+# Block measurements for the loop model at the header's corner: model_blocks.sh OUTFILE TUNING_CSV|loop
 set -euo pipefail
 
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/benches/lib/common.sh"
 
-[ $# -eq 1 ] || die "usage: model_blocks.sh OUTFILE"
+[ $# -eq 2 ] || die "usage: model_blocks.sh OUTFILE TUNING_CSV|loop"
+
+# The loop bench's model run reads only the pump table, the leakage and hold path, the reset pulse
+# and the divider delay, so "loop" skips the pump's seeds and noise and the slow path's gain.
+if [ "$2" = loop ]; then
+  full=0
+else
+  full=1
+  tuning=$(realpath "$2")
+  [ -s "$tuning" ] || die "no tuning table $2"
+fi
 header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
 netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
 [ -n "${SIGNOFF_DIR:-}" ] || die "SIGNOFF_DIR is not set"
@@ -209,7 +219,7 @@ slow_high_v=$(awk -v a="$slow_at_low" -v b="$slow_at_high" 'BEGIN { printf "%.6g
 # The tail line's filter settles in hundreds of ns, so each point starts from its own operating
 # point at the new vslow and only the kick and the ring's start-up fall inside the run. The run
 # holds three whole periods after 0.5 ns down to 3 GHz.
-slow_points=$(awk -v m="$slow_mid_v" 'BEGIN { for (k = -2; k <= 2; k++) printf "%.4f ", m + 0.05 * k }')
+slow_points=$(awk -v m="$slow_mid_v" -v full=$full 'BEGIN { for (k = -2; k <= 2; k++) if (full || k == 0) printf "%.4f ", m + 0.05 * k }')
 slow_stop=1.5e-9
 {
   echo "set numdgt=10"
@@ -233,8 +243,9 @@ for vslow in $slow_points; do
   echo "$vslow $f" >> slow_gain.txt
   k=$((k + 1))
 done
+middle=$((full ? 2 : 0))
 swing=$(awk 'NR > 1 && $1 >= 0.5e-9 { if (!n++) { top = $2; bottom = $2 } if ($2 > top) top = $2; if ($2 < bottom) bottom = $2 }
-  END { if (n < 100) exit 1; printf "%.4f", (top - bottom) / 2 }' slow2.txt) || die "too few samples in slow2.txt"
+  END { if (n < 100) exit 1; printf "%.4f", (top - bottom) / 2 }' slow$middle.txt) || die "too few samples in slow$middle.txt"
 
 # divider latency
 # The counter starts three of its clocks before its output rises, so div_clk rises near 1.2 ns
@@ -284,10 +295,41 @@ print(f"{delay:.6g}")
 PY
 ) || die "no divider delay from divider.txt"
 
-# pump: currents, noise, then the mismatch seeds
-# Each seed gives every transistor of the bias, pump and follower its own delvtrand, a Gaussian of
-# vt_sigma over the root of its fin count from a generator seeded with the seed and the device's
-# path. Seed k is k + 1000 SIGNOFF_SEED, as in the phases bench.
+# pump: currents over the window in every band, then noise and the mismatch seeds
+# The pump's reference copies the oscillator's tail current, so its output and vctrl are one node.
+# Seeds and noise are taken in the band nearest 4.8 GHz at mid-window, from the tuning table.
+# Each seed gives every transistor of the pump, its follower and the oscillator's bias and pump
+# reference its own delvtrand, a Gaussian of vt_sigma over the root of its fin count from a generator seeded
+# with the seed and the device's path. Seed k is k + 1000 SIGNOFF_SEED, as in the phases bench.
+# The tail reference, tune converter and ring legs are left out, because what they move the ring
+# follows as well.
+if (( full )); then
+  seed_band=$(python3 - "$tuning" "$mid" <<'PY'
+import csv
+import sys
+
+path, middle = sys.argv[1], float(sys.argv[2])
+curves = {}
+for row in csv.DictReader(open(path)):
+    curves.setdefault(int(row["band"]), []).append((float(row["vctrl_v"]), float(row["f_ghz"])))
+best = None
+for band, points in sorted(curves.items()):
+    points.sort()
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= middle <= v1:
+            f = f0 + (f1 - f0) * (middle - v0) / (v1 - v0)
+            if best is None or abs(f - 4.8) < best[0]:
+                best = (abs(f - 4.8), band)
+if best is None:
+    sys.exit("model_blocks.sh: the tuning table does not span mid-window")
+print(best[1])
+PY
+  ) || die "no band for the pump's seeds from $tuning"
+fi
+levels() {
+  awk -v b="$1" -v v="$vdd" 'BEGIN { printf "alter vband0 dc=%s\nalter vband1 dc=%s\nalter vband2 dc=%s\n",
+    (b % 2) * v, int(b / 2) % 2 * v, int(b / 4) * v }'
+}
 : > pump.control
 deck model_pump_tb.sp pump pump.control
 python3 - pump.sp "$netlist" > devices.txt <<'PY'
@@ -308,7 +350,7 @@ def logical_lines(path):
     return [line.lower().split() for line in joined]
 
 blocks, top, current = {}, [], None
-for path in (netlist, deck):
+for path in [netlist] + [line.split()[1] for line in open(deck) if line.lower().startswith(".include ")][2:] + [deck]:
     for words in logical_lines(path):
         if words[0] == ".subckt":
             current = blocks.setdefault(words[1], [])
@@ -316,6 +358,9 @@ for path in (netlist, deck):
             current = None
         elif not words[0].startswith("."):
             (top if current is None else current).append(words)
+
+def target(words):
+    return [word for word in words if "=" not in word][-1]
 
 def walk(lines, path):
     for words in lines:
@@ -326,15 +371,23 @@ def walk(lines, path):
                 sys.exit(f"model_blocks.sh: {'.'.join(path + [name])} has no single nfin")
             print("n." + ".".join(path + [name]), int(fins[0]))
         elif name.startswith("x"):
-            target = [word for word in words if "=" not in word][-1]
-            if target not in blocks:
-                sys.exit(f"model_blocks.sh: {name} is an instance of unknown cell {target}")
-            walk(blocks[target], path + [name])
+            if target(words) not in blocks:
+                sys.exit(f"model_blocks.sh: {name} is an instance of unknown cell {target(words)}")
+            walk(blocks[target(words)], path + [name])
 
-walk([words for words in top if words[0] in ("xbias", "xpump", "xfollow")], [])
+walk([words for words in top if words[0] in ("xpump", "xfollow")], [])
+vco = [words for words in top if words[0] == "xvco"]
+if len(vco) != 1 or target(vco[0]) not in blocks:
+    sys.exit("model_blocks.sh: the pump deck has no single oscillator")
+walk([words for words in blocks[target(vco[0])] if target(words) == "pump_reference"], ["xvco"])
+bias = [words for words in blocks[target(vco[0])] if target(words) == "bias"]
+if len(bias) != 1:
+    sys.exit("model_blocks.sh: the oscillator has no single bias block")
+walk([words for words in blocks["bias"] if not words[0].startswith("ntail_")], ["xvco", bias[0][0]])
 PY
-[ "$(cut -d. -f2 devices.txt | sort -u | tr '\n' ' ')" = "xbias xfollow xpump " ] \
-  || die "the mismatch list does not cover the bias, pump and follower (see devices.txt)"
+[ "$(awk '{ print $1 }' devices.txt | cut -d. -f2,3 | sed -E 's/\.n[a-z0-9_]*$//' | sort -u | tr '\n' ' ')" \
+  = "xfollow xpump xvco.xbias xvco.xpump_reference " ] \
+  || die "the mismatch list does not cover the pump, follower, bias and pump reference (see devices.txt)"
 python3 - devices.txt "$vt_sigma" "$runs" "$seed_base" > draws.txt <<'PY'
 import math
 import random
@@ -351,47 +404,56 @@ for run in range(1, runs + 1):
 PY
 {
   echo "set numdgt=10"
-  echo "alter vup dc=$vdd"
-  echo "dc vout $low $high $step8"
-  echo "let up_current = i(vout)"
-  echo "wrdata $dir/pump_up.txt up_current"
-  echo "alter vup dc=0"
-  echo "alter vdn dc=$vdd"
-  echo "dc vout $low $high $step8"
-  echo "let dn_current = -i(vout)"
-  echo "wrdata $dir/pump_dn.txt dn_current"
-  echo "alter vout dc=$mid"
-  while read -r side up dn; do
-    echo "alter vup dc=$up"
-    echo "alter vdn dc=$dn"
-    echo "noise v(sense) vnoise_in dec 5 10k 1g"
-    echo "setplot previous"
-    echo "wrdata $dir/noise_$side.txt onoise_spectrum"
-  done <<< "up $vdd 0"$'\n'"dn 0 $vdd"
-  for run in $(seq 1 "$runs"); do
-    seed=$(awk -v run="$run" '$1 == run { print $2; exit }' draws.txt)
-    awk -v run="$run" '$1 == run { print "alter " $3 " delvtrand=" $4 }' draws.txt
+  for band in 0 1 2 3 4 5 6 7; do
+    levels $band
     echo "alter vup dc=$vdd"
     echo "alter vdn dc=0"
-    echo "op"
-    echo "let current = i(vout)"
-    echo "echo \"result up$seed \$&current\""
+    echo "dc vout $low $high $step8"
+    echo "let up_current = i(vout)"
+    echo "wrdata $dir/pump_up$band.txt up_current"
     echo "alter vup dc=0"
     echo "alter vdn dc=$vdd"
-    echo "op"
-    echo "let current = -i(vout)"
-    echo "echo \"result dn$seed \$&current\""
+    echo "dc vout $low $high $step8"
+    echo "let dn_current = -i(vout)"
+    echo "wrdata $dir/pump_dn$band.txt dn_current"
   done
+  if (( full )); then
+    levels "$seed_band"
+    echo "alter vout dc=$mid"
+    while read -r side up dn; do
+      echo "alter vup dc=$up"
+      echo "alter vdn dc=$dn"
+      echo "noise v(sense) vnoise_in dec 5 10k 1g"
+      echo "setplot previous"
+      echo "wrdata $dir/noise_$side.txt onoise_spectrum"
+    done <<< "up $vdd 0"$'\n'"dn 0 $vdd"
+    for run in $(seq 1 "$runs"); do
+      seed=$(awk -v run="$run" '$1 == run { print $2; exit }' draws.txt)
+      awk -v run="$run" '$1 == run { print "alter " $3 " delvtrand=" $4 }' draws.txt
+      echo "alter vup dc=$vdd"
+      echo "alter vdn dc=0"
+      echo "op"
+      echo "let current = i(vout)"
+      echo "echo \"result up$seed \$&current\""
+      echo "alter vup dc=0"
+      echo "alter vdn dc=$vdd"
+      echo "op"
+      echo "let current = -i(vout)"
+      echo "echo \"result dn$seed \$&current\""
+    done
+  fi
   echo "rusage"
 } > pump.control
 deck model_pump_tb.sp pump pump.control
 simulate pump.sp pump.log
 : > pump_seeds.txt
-while read -r seed; do
-  up=$(result pump.log up$seed)
-  dn=$(result pump.log dn$seed)
-  echo "$seed $up $dn" >> pump_seeds.txt
-done < <(awk '{ print $2 }' draws.txt | uniq)
+if (( full )); then
+  while read -r seed; do
+    up=$(result pump.log up$seed)
+    dn=$(result pump.log dn$seed)
+    echo "$seed $up $dn" >> pump_seeds.txt
+  done < <(awk '{ print $2 }' draws.txt | uniq)
+fi
 
 # reset pulse
 # Two cycles, each measured from the later rising edge of up and dn to the earlier falling one.
@@ -435,11 +497,12 @@ PY
 ) || die "no reset pulse from pfd.txt"
 
 # parameter file
-python3 - "$out" "$dir" "$vdd" "$low" "$high" <<PY || die "parameter file not written"
+python3 - "$out" "$dir" "$vdd" "$low" "$high" "$full" "${seed_band:-}" <<PY || die "parameter file not written"
 import math
 import sys
 
 out, folder, vdd, low, high = sys.argv[1], sys.argv[2], *map(float, sys.argv[3:6])
+full, seed_band = sys.argv[6] == "1", sys.argv[7]
 
 def rows(path, skip_names=True):
     lines = [line.split() for line in open(f"{folder}/{path}") if line.strip()]
@@ -452,12 +515,11 @@ lines = []
 def scalar(name, value, note=""):
     lines.append(f"{name} = {number(float(value))}" + (f"  # {note}" if note else ""))
 
-up = rows("pump_up.txt")
-dn = rows("pump_dn.txt")
+pump = {band: (rows(f"pump_up{band}.txt"), rows(f"pump_dn{band}.txt")) for band in range(8)}
 sweep = rows("vctrl_sweep.txt")
-if len(up) != 9 or len(dn) != 9 or len(sweep) != 33:
+if any(len(up) != 9 or len(dn) != 9 for up, dn in pump.values()) or len(sweep) != 33:
     sys.exit("model_blocks.sh: a sweep missed points")
-for table in (up, dn, sweep):
+for table in [sweep] + [side for pair in pump.values() for side in pair]:
     if abs(table[0][0] - low) > 1e-5 or abs(table[-1][0] - high) > 1e-5:
         sys.exit("model_blocks.sh: a sweep does not span the window")
 middle = sweep[16]
@@ -480,47 +542,52 @@ scalar("slow_low_v", "$slow_low_v")
 scalar("slow_high_v", "$slow_high_v")
 scalar("slow_mid_v", "$slow_mid_v", "vslow preset while vc_hold = 1")
 
-lines += ["", "table pump  # icp = 1, nominal devices, DC, both currents as magnitudes", "vctrl_v up_a dn_a"]
-for (v, i_up), (_, i_dn) in zip(up, dn):
-    lines.append(f"{number(v)} {number(i_up)} {number(i_dn)}")
+lines += ["", "table pump  # icp = 8, nominal devices, DC, vctrl and the pump output one node, both currents as magnitudes",
+          "band vctrl_v up_a dn_a"]
+for band, (up, dn) in pump.items():
+    for (v, i_up), (_, i_dn) in zip(up, dn):
+        lines.append(f"{band} {number(v)} {number(i_up)} {number(i_dn)}")
 lines.append("end")
 
-seeds = rows("pump_seeds.txt", skip_names=False)
-if len(seeds) != $runs:
-    sys.exit("model_blocks.sh: pump_seeds.txt does not hold every seed")
-shares = [(i_up - i_dn) / ((i_up + i_dn) / 2) for _, i_up, i_dn in seeds]
-mean = sum(shares) / len(shares)
-sigma = math.sqrt(sum((s - mean) ** 2 for s in shares) / (len(shares) - 1))
-lines += ["", "table pump_seeds  # icp = 1 at mid-window", "seed up_a dn_a"]
-for seed, i_up, i_dn in seeds:
-    lines.append(f"{int(seed)} {number(i_up)} {number(i_dn)}")
-lines.append("end")
-lines.append(f"# mismatch_mean_pct = {number(100 * mean)}  (up - dn) / ((up + dn) / 2) over {len(seeds)} seeds")
-lines.append(f"# mismatch_sigma_pct = {number(100 * sigma)}")
+if full:
+    seeds = rows("pump_seeds.txt", skip_names=False)
+    if len(seeds) != $runs:
+        sys.exit("model_blocks.sh: pump_seeds.txt does not hold every seed")
+    shares = [(i_up - i_dn) / ((i_up + i_dn) / 2) for _, i_up, i_dn in seeds]
+    mean = sum(shares) / len(shares)
+    sigma = math.sqrt(sum((s - mean) ** 2 for s in shares) / (len(shares) - 1))
+    lines += ["", f"table pump_seeds  # icp = 8 at mid-window, band {seed_band}", "seed up_a dn_a"]
+    for seed, i_up, i_dn in seeds:
+        lines.append(f"{int(seed)} {number(i_up)} {number(i_dn)}")
+    lines.append("end")
+    lines.append(f"# mismatch_mean_pct = {number(100 * mean)}  (up - dn) / ((up + dn) / 2) over {len(seeds)} seeds")
+    lines.append(f"# mismatch_sigma_pct = {number(100 * sigma)}")
 
-noise_up = rows("noise_up.txt")
-noise_dn = rows("noise_dn.txt")
-if len(noise_up) != len(noise_dn) or len(noise_up) < 20:
-    sys.exit("model_blocks.sh: noise spectra are short or unequal")
-lines += ["", "table pump_noise  # output current, icp = 1, source on", "offset_hz up_a2_per_hz dn_a2_per_hz"]
-for (f, a_up), (f_dn, a_dn) in zip(noise_up, noise_dn):
-    if abs(f - f_dn) > 1e-6 * f:
-        sys.exit("model_blocks.sh: noise spectra at different frequencies")
-    lines.append(f"{number(f)} {number(a_up ** 2)} {number(a_dn ** 2)}")
-lines.append("end")
+    noise_up = rows("noise_up.txt")
+    noise_dn = rows("noise_dn.txt")
+    if len(noise_up) != len(noise_dn) or len(noise_up) < 20:
+        sys.exit("model_blocks.sh: noise spectra are short or unequal")
+    lines += ["", f"table pump_noise  # output current, icp = 8, band {seed_band}, source on",
+              "offset_hz up_a2_per_hz dn_a2_per_hz"]
+    for (f, a_up), (f_dn, a_dn) in zip(noise_up, noise_dn):
+        if abs(f - f_dn) > 1e-6 * f:
+            sys.exit("model_blocks.sh: noise spectra at different frequencies")
+        lines.append(f"{number(f)} {number(a_up ** 2)} {number(a_dn ** 2)}")
+    lines.append("end")
 
 lines += ["", "table slow_integrator  # vslow held at slow_mid_v, vc_hold = 0", "vctrl_v i_a"]
 for row in sweep[::4]:
     lines.append(f"{number(row[0])} {number(row[2])}")
 lines.append("end")
 
-gain = rows("slow_gain.txt", skip_names=False)
-centre = gain[2][1]
-lines += ["", "table slow_gain  # band 4 at mid-window vctrl", "vslow_v f_factor"]
-for vslow, f in gain:
-    lines.append(f"{number(vslow)} {number(f / centre)}")
-lines.append("end")
-lines.append(f"# band 4 at slow_mid_v: {number(centre * 1e9)} Hz")
+if full:
+    gain = rows("slow_gain.txt", skip_names=False)
+    centre = gain[2][1]
+    lines += ["", "table slow_gain  # band 4 at mid-window vctrl", "vslow_v f_factor"]
+    for vslow, f in gain:
+        lines.append(f"{number(vslow)} {number(f / centre)}")
+    lines.append("end")
+    lines.append(f"# band 4 at slow_mid_v: {number(centre * 1e9)} Hz")
 
 with open(out, "w") as target:
     target.write("\n".join(lines) + "\n")

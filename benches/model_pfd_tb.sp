@@ -17,14 +17,15 @@ Xdiv_driver 0 vdd div_src div BUFx2_ASAP7_75t_R
 Rpower_down power_down 0 1k
 Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
 Venable pump_en_src 0 'vdd'
-Vicp0 icp0_src 0 'vdd'
-Vicp1 icp1_src 0 0
+Vicp3 icp3_src 0 'vdd'
 Renable pump_en_src pump_en 1k
-Ricp0 icp0_src icp0 1k
-Ricp1 icp1_src icp1 1k
+Ricp0 icp0 0 1k
+Ricp1 icp1 0 1k
+Ricp2 icp2 0 1k
+Ricp3 icp3_src icp3 1k
 Xpfd vdd 0 ref div up dn pfd
 Vout out 0 '@MID@'
-Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp out dummy charge_pump
+Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp out dummy charge_pump
 Xfollow vdd 0 out dummy vbn unity_gain_amp
 
 * local nets

@@ -1,30 +1,41 @@
-* Charge pump currents, mismatch and output noise (filled in by benches/model_blocks.sh)
+* Charge pump currents, mismatch and output noise with the oscillator's pump reference (filled in by benches/model_blocks.sh)
 .include @HEADER@
 .include @NETLIST@
+@EXTRA@
+.param band_code=4
 
 * supply
 Vdd vdd 0 'vdd'
 
-* bias block as in the core
+* controls through logic output impedance, icp = 8
 Rpower_down power_down 0 1k
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
-
-* controls through logic output impedance, icp = 1
+Vhold vc_hold_src 0 'vdd'
+Rhold vc_hold_src vc_hold 1k
 Vup up_src 0 0
 Vdn dn_src 0 0
 Venable pump_en_src 0 'vdd'
-Vicp0 icp0_src 0 'vdd'
-Vicp1 icp1_src 0 0
+Vicp3 icp3_src 0 'vdd'
 Rup up_src up 1k
 Rdn dn_src dn 1k
 Renable pump_en_src pump_en 1k
-Ricp0 icp0_src icp0 1k
-Ricp1 icp1_src icp1 1k
+Ricp0 icp0 0 1k
+Ricp1 icp1 0 1k
+Ricp2 icp2 0 1k
+Ricp3 icp3_src icp3 1k
+Vband0 band0_src 0 'vdd*(band_code-2*floor(band_code/2))'
+Vband1 band1_src 0 'vdd*(floor(band_code/2)-2*floor(band_code/4))'
+Vband2 band2_src 0 'vdd*floor(band_code/4)'
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
+Rband2 band2_src band2 1k
 
-* pump into a held output, follower on the dummy
+* pump into a held vctrl, follower on the dummy
+* The held output is the oscillator's vctrl as well, so the pump current follows the tune path.
 Vout out 0 '@MID@'
-Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp out dummy charge_pump
+Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp out dummy charge_pump
 Xfollow vdd 0 out dummy vbn unity_gain_amp
+Xvco vdd 0 out vc_hold power_down band0 band1 band2 vbn vbp vslow
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
 
 * output current as a voltage for .noise
 Hsense sense 0 Vout 1
@@ -34,11 +45,18 @@ Rnoise_in noise_in 0 1k
 * local nets
 Cvbn vbn 0 '0.15f*wire'
 Cvbp vbp 0 '0.15f*wire'
-Cvtail vtail 0 '0.15f*wire'
-Cvtail_p vtail_p 0 '0.15f*wire'
 Cup up 0 '0.15f*wire'
 Cdn dn 0 '0.15f*wire'
 Cdummy dummy 0 '0.15f*wire'
+Cvslow vslow 0 '0.15f*wire'
+Cring0 ring0 0 '0.15f*wire'
+Cring1 ring1 0 '0.15f*wire'
+Cring2 ring2 0 '0.15f*wire'
+Cring3 ring3 0 '0.15f*wire'
+Cring4 ring4 0 '0.15f*wire'
+Cring5 ring5 0 '0.15f*wire'
+Cring6 ring6 0 '0.15f*wire'
+Cring7 ring7 0 '0.15f*wire'
 
 * KLU breaks .noise
 .options klu=0

@@ -6,7 +6,7 @@
 * supply
 Vdd vdd 0 'vdd'
 
-* controls through logic output impedance: band 4, icp = 1, pump steered to its dummy
+* controls through logic output impedance: band 4, icp = 8, pump steered to its dummy
 * up and dn stay high. With them low as well as pump_en, the steering gates' stack nodes sit
 * between two off devices and the operating point fails at ff_cold.
 Rpower_down power_down 0 1k
@@ -16,16 +16,18 @@ Renable pump_en 0 1k
 Vupdn updn_src 0 'vdd'
 Rup updn_src up 1k
 Rdn updn_src dn 1k
-Vicp0 icp0_src 0 'vdd'
-Ricp0 icp0_src icp0 1k
+Ricp0 icp0 0 1k
 Ricp1 icp1 0 1k
+Ricp2 icp2 0 1k
+Vicp3 icp3_src 0 'vdd'
+Ricp3 icp3_src icp3 1k
 Rband0 band0 0 1k
 Rband1 band1 0 1k
 Vband2 band2_src 0 'vdd'
 Rband2 band2_src band2 1k
 
 * core blocks on vctrl
-Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
+Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage

@@ -1,11 +1,11 @@
 * tisane-ring analog core
-.subckt pll_core vdd vss ref_clk band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down
+.subckt pll_core vdd vss ref_clk band0 band1 band2 ratio0 ratio1 icp0 icp1 icp2 icp3 pump_en vc_hold power_down
 + div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late
 
 
 * detector, pump and filter
 Xpfd vdd vss ref_clk div_clk up dn pfd
-Xpump vdd vss up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
+Xpump vdd vss up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd vss vctrl dummy vbn unity_gain_amp
 Xfilter vdd vss vctrl vsearch vc_hold loop_filter
 Xsearch vdd vss vc_hold vsearch search_voltage

@@ -1,4 +1,7 @@
 * Charge pump testbench: currents over the window, leakage, charge per cycle with the PFD
+* The vbn line stands for the pump reference's, 40 uA at tt at the band and vctrl of 4.8 GHz.
+* A vbn_current setting of run_block.sh comes later in the header and follows a slower or faster band.
+.param vbn_current=40u
 .include header.sp
 .include kit.sp
 .include spice/pfd.sp
@@ -8,9 +11,9 @@
 .param period=3.3333n offset=0 vstart=0.35
 Vsupply vdd 0 'vdd'
 
-* unit-leg bias
-Ibias_n vdd vbn 10u
-Nbias_n vbn vbn 0 0 nmos_rvt l=40n nfin=2
+* bias lines
+Ibias_n vdd vbn 'vbn_current'
+Nbias_n vbn vbn 0 0 nmos_rvt l=1280n nfin=188
 Ibias_p vbp 0 10u
 Nbias_p vbp vbp vdd vdd pmos_rvt l=40n nfin=2
 
@@ -18,10 +21,12 @@ Nbias_p vbp vbp vdd vdd pmos_rvt l=40n nfin=2
 Vup up 0 0
 Vdn dn 0 0
 Venable enable 0 'vdd'
-Vcode0 code0 0 'vdd'
+Vcode0 code0 0 0
 Vcode1 code1 0 0
+Vcode2 code2 0 0
+Vcode3 code3 0 'vdd'
 Vout out 0 0.35
-Xpump vdd 0 up dn enable code0 code1 vbn vbp out dummy charge_pump
+Xpump vdd 0 up dn enable code0 code1 code2 code3 vbn vbp out dummy charge_pump
 Xamp vdd 0 out dummy vbn unity_gain_amp
 
 * pfd and pump into an ideal 14 pF
@@ -31,7 +36,7 @@ Xref_buffer 0 vdd ref_src ref BUFx2_ASAP7_75t_R
 Xdiv_buffer 0 vdd div_src div BUFx2_ASAP7_75t_R
 Vloop_supply loop_vdd 0 'vdd'
 Xpfd loop_vdd 0 ref div loop_up loop_dn pfd
-Xloop_pump loop_vdd 0 loop_up loop_dn loop_vdd loop_vdd 0 vbn vbp vctrl loop_dummy charge_pump
+Xloop_pump loop_vdd 0 loop_up loop_dn loop_vdd 0 0 0 loop_vdd vbn vbp vctrl loop_dummy charge_pump
 Xloop_amp loop_vdd 0 vctrl loop_dummy vbn unity_gain_amp
 Vsense vctrl cap_top 0
 Cfilter cap_top 0 14p
@@ -51,7 +56,7 @@ set top = "$&top"
 let supply = v(vdd)
 set supply = "$&supply"
 
-* up and down currents over the window at code 1
+* up and down currents over the window at code 8
 alter Vup dc = $supply
 dc Vout 0.2 $top 0.025
 let up_current = i(Vout)*1e6
@@ -68,36 +73,38 @@ alter Vdn dc = 0
 
 * currents at each code, mid window
 echo "codes: code up_ua dn_ua"
-foreach code 0 1 2 3
-  if $code = 0
-    alter Vcode0 dc = 0
-    alter Vcode1 dc = 0
+foreach bit3 0 1
+  foreach bit2 0 1
+    foreach bit1 0 1
+      foreach bit0 0 1
+        let level = $bit0*$supply
+        alter Vcode0 dc = $&level
+        let level = $bit1*$supply
+        alter Vcode1 dc = $&level
+        let level = $bit2*$supply
+        alter Vcode2 dc = $&level
+        let level = $bit3*$supply
+        alter Vcode3 dc = $&level
+        let code_value = 8*$bit3 + 4*$bit2 + 2*$bit1 + $bit0
+        set code_value = "$&code_value"
+        alter Vup dc = $supply
+        alter Vdn dc = 0
+        op
+        let code_up = i(Vout)*1e6
+        set code_up = "$&code_up"
+        alter Vup dc = 0
+        alter Vdn dc = $supply
+        op
+        let code_dn = -i(Vout)*1e6
+        echo "code $code_value $code_up $&code_dn"
+      end
+    end
   end
-  if $code = 1
-    alter Vcode0 dc = $supply
-    alter Vcode1 dc = 0
-  end
-  if $code = 2
-    alter Vcode0 dc = 0
-    alter Vcode1 dc = $supply
-  end
-  if $code = 3
-    alter Vcode0 dc = $supply
-    alter Vcode1 dc = $supply
-  end
-  alter Vup dc = $supply
-  alter Vdn dc = 0
-  op
-  let code_up = i(Vout)*1e6
-  set code_up = "$&code_up"
-  alter Vup dc = 0
-  alter Vdn dc = $supply
-  op
-  let code_dn = -i(Vout)*1e6
-  echo "code $code $code_up $&code_dn"
 end
-alter Vcode0 dc = $supply
+alter Vcode0 dc = 0
 alter Vcode1 dc = 0
+alter Vcode2 dc = 0
+alter Vcode3 dc = $supply
 alter Vdn dc = 0
 
 * leakage with pump_en low, both sources on the dummy
