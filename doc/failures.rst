@@ -166,6 +166,20 @@ Pump stack floated with the pump off
    between two off transistors, and the operating point failed at ff_cold. One-fin keepers now
    tie them to vdd while pump_en is low.
 
+Pump reference followed the band
+   The first tracking pump reference copied the whole tail of one ring cell, band legs included,
+   so that Icp·R·Kvco/N would become a ratio of like parts. The tune legs scale with the band just
+   as the tail legs do, so Kvco/N at lock is already the same in every band, and the switched copy
+   spread the loop gain 2.1 times over the bands at ss_hot (each band at its centre, N = f/fref).
+   The copy now holds only the base legs, which follow the tail current per unit leg in any band.
+   That copy alone left the loop gain 1.55 times higher at ff_cold than at ss_hot, because the
+   ring's frequency rises more slowly than its tail current, and the beta multiplier's fixed
+   current alone gives 1.41 times the other way. We now take 63 % of the reference at tt from the
+   beta multiplier and the rest from the copy, and every band's centre stays within 0.93 to 1.02
+   of band 5 at tt over the three corners. The copy's short 9- and 20-fin legs and the mirrors
+   behind it widen the pump current's spread over the mismatch seeds, 5.6 % σ at tt against 5.0 %
+   before. With the mirror at 320 nm it was 6.8 %, so the mirror is now 1280 nm long.
+
 Drift bench too slow
    The ring's operating point needed dynamic gmin stepping, about 3 s a point, and the first drift
    bench took 11 CPU minutes a corner. Each temperature and supply now finds the operating point
