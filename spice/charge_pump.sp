@@ -2,8 +2,8 @@
 .subckt charge_pump vdd vss up dn pump_en icp0 icp1 icp2 icp3 vbn vbp out dummy
 
 * reference current from the vbn line
-* The vbn line carries a copy of the selected band's tail current (pump_reference), so every
-* current below follows the ring.
+* The vbn line comes from the pump reference in the oscillator and follows the ring's tail
+* current per unit leg, so every current below does too.
 * Mirror devices are long and many-fin so that their offsets stay near 2 to 3 mV. Sources and
 * cascodes of references and outputs share one density, so the currents follow the fin counts.
 Nref pref vbn vss vss nmos_rvt l=1280n nfin=174 ; the vbn diode's density: 35 uA, four units
@@ -63,9 +63,9 @@ Nng3_tn ncas icp3 ngate3 vss nmos_rvt l=20n nfin=1
 Nng3_tp ncas icp3_b ngate3 vdd pmos_rvt l=20n nfin=1
 Nng3_off ngate3 icp3_b vss vss nmos_rvt l=20n nfin=1
 
-* up sources, binary weighted, 11 fins a unit of 8.75 uA
+* up sources, binary weighted: 11 fins a unit, 8.75 uA at tt, code 8 the design point
 Nup_src0 up_mid0 pref vdd vdd pmos_slvt l=320n nfin=11
-Nup_cas0 up_node pgate0 up_mid0 vdd pmos_slvt l=40n nfin=15 ; cascodes at the reference's density, 220 fins in all on up_node
+Nup_cas0 up_node pgate0 up_mid0 vdd pmos_slvt l=40n nfin=15 ; 220 cascode fins in all, since more load on up_node moves the locked phase
 Nup_src1 up_mid1 pref vdd vdd pmos_slvt l=320n nfin=22
 Nup_cas1 up_node pgate1 up_mid1 vdd pmos_slvt l=40n nfin=29
 Nup_src2 up_mid2 pref vdd vdd pmos_slvt l=320n nfin=44
