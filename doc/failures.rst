@@ -176,9 +176,10 @@ Pump reference followed the band
    ring's frequency rises more slowly than its tail current, and the beta multiplier's fixed
    current alone gives 1.41 times the other way. We now take 63 % of the reference at tt from the
    beta multiplier and the rest from the copy, and every band's centre stays within 0.93 to 1.02
-   of band 5 at tt over the three corners. The copy's short 9- and 20-fin legs and the mirrors
-   behind it widen the pump current's spread over the mismatch seeds, 5.6 % σ at tt against 5.0 %
-   before. With the mirror at 320 nm it was 6.8 %, so the mirror is now 1280 nm long.
+   of band 5 at tt over the three corners. The copy and the mirrors behind it widened the pump
+   current's spread over the mismatch seeds to 6.8 % σ at tt, against 5.0 % before, with a copy of
+   a third of the base legs and a 320 nm mirror. A 1280 nm mirror gave 5.6 %, and a copy of two
+   thirds of the legs with a vbn line of 80 µA gives 4.9 %, for about 0.25 mW in all.
 
 Drift bench too slow
    The ring's operating point needed dynamic gmin stepping, about 3 s a point, and the first drift

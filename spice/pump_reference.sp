@@ -1,22 +1,22 @@
 * Pump reference: the ring's tail current per unit leg plus a fixed share, onto the vbn line
 .subckt pump_reference vdd vss power_down vtail vtune vbn_fixed vbn
 
-* replica of one ring cell's base legs, a third of their fins
+* replica of one ring cell's base legs, two thirds of their fins
 * The tune legs scale with the band, so Kvco/N is already the same in every band at lock. What
 * remains is the per-unit current, which the unswitched base legs copy in any band.
-Nleg replica vtail vss vss nmos_rvt l=40n nfin=9  $ 27/3, same device as the cell's tail legs
-Ntune replica vtune vss vss nmos_rvt l=40n nfin=20  $ 61/3 rounded down, as the cell's tune legs
+Nleg replica vtail vss vss nmos_rvt l=40n nfin=18  $ 2/3 of 27, same device as the cell's tail legs
+Ntune replica vtune vss vss nmos_rvt l=40n nfin=41  $ 2/3 of 61, as the cell's tune legs
 
 * fixed share from the bias block's vbn line
 * The ring's frequency rises more slowly than its tail current, so a pump that followed the tail
 * current alone would overshoot by 1.5 times from ss_hot to ff_cold. Nearly two thirds of the
 * reference current comes from the beta multiplier instead.
-Nfixed replica vbn_fixed vss vss nmos_rvt l=1280n nfin=430  $ the bias's vbn density: 63 % of the sum at tt
+Nfixed replica vbn_fixed vss vss nmos_rvt l=1280n nfin=860  $ the bias's vbn density: 63 % of the sum at tt
 
 * pmos mirror onto the vbn diode
-Nload replica replica vdd vdd pmos_slvt l=1280n nfin=394  $ long for matching, slvt leaves the replica 0.29 V
-Ncopy vbn_raw replica vdd vdd pmos_slvt l=1280n nfin=113  $ 40 uA at tt at the band and vctrl of 4.8 GHz
-Nvbn_diode vbn_raw vbn_raw vss vss nmos_rvt l=1280n nfin=188  $ the bias's vbn density, so the pump and follower keep their sizes
+Nload replica replica vdd vdd pmos_slvt l=1280n nfin=788  $ long for matching, slvt leaves the replica 0.29 V
+Ncopy vbn_raw replica vdd vdd pmos_slvt l=1280n nfin=226  $ 80 uA at tt at the band and vctrl of 4.8 GHz
+Nvbn_diode vbn_raw vbn_raw vss vss nmos_rvt l=1280n nfin=376  $ the bias's vbn density, so the pump and follower keep their sizes
 Rvbn vbn_raw vbn '2k*rscale'
 Cvbn vbn vss '3p*cscale'
 
