@@ -10,7 +10,7 @@ rm -rf "$dir"
 mkdir -p "$dir"
 bash "$ROOT/benches/lib/header.sh" "$corner" "$dir/header.sp"
 for block in ring_cell phase_buffer div2_tspc counter678 pfd charge_pump unity_gain_amp \
-  loop_filter search_voltage bias tune_converter recenter lock_sampler; do
+  loop_filter search_voltage bias tune_converter pump_reference recenter lock_sampler; do
   cat "$ROOT/spice/$block.sp"
 done > "$dir/netlist.sp"
 

@@ -24,7 +24,7 @@ from=${PHASE_LOADS_FROM:-4e-9}
 prepare_folder "$run"
 bash "$ROOT/benches/lib/header.sh" "$corner" "$run/header.sp"
 bash "$ROOT/benches/lib/kitcells.sh" "$run/kit.sp"
-for block in ring_cell bias tune_converter recenter ring vco phase_buffer tx_buffer div2_tspc counter678; do
+for block in ring_cell bias tune_converter pump_reference recenter ring vco phase_buffer tx_buffer div2_tspc counter678; do
   echo ".include $ROOT/spice/$block.sp"
 done > "$run/netlist.sp"
 vdd=$(sed -n -E 's/^\.param vdd *= *([0-9.eE+-]+).*/\1/p' "$run/header.sp")

@@ -62,9 +62,9 @@ Ports
    * - ratio[1:0]
      - in
      - 0: N = 12, 1: N = 14, 2: N = 16
-   * - icp[1:0]
+   * - icp[3:0]
      - in
-     - pump current 35·(code + 1) µA, design code 1
+     - pump current code/8 of the design point, steps near 8.8 µA at tt, design code 8
    * - pump_en
      - in
      - low steers both pump sources to the dummy node, so C1 holds
@@ -95,16 +95,24 @@ self-correcting Johnson ring, so the counter runs at no more than 2.4 GHz. The d
 rising edges at 300 MHz. It is a tri-state PFD whose flip-flops are reset by a NAND of up and down
 through two inverters, which keeps both pump currents on for 35 to 60 ps and removes the dead zone.
 
-The pump steers two always-on cascoded sources either to vctrl or to a dummy node that a
-rail-to-rail follower holds at vctrl. Switching a source between two nodes at the same voltage
+The pump steers four binary-weighted cascoded sources, switched by icp[3:0], either to vctrl or
+to a dummy node that a rail-to-rail follower holds at vctrl. Switching a source between two nodes at the same voltage
 keeps the current sources out of triode, so the pulse charge depends on the pulse width alone.
 The up and down switch pairs carry equal gate loads and hand over at the same instant. Before this
 was done, the loop settled with the divider 10 ps late (design failures).
 
-The loop filter is R = 4.8 kΩ in series with C1 = 14 pF, with C2 = 0.7 pF in shunt. The bias is a
-beta multiplier whose resistor is of the same kind as R, so Icp·R follows a device voltage and not
-the resistor spread (0.335 V at tt, 0.341 V at ss_hot and 0.279 V at ff_cold, from the pump
-currents of a hand run of the model bench's block measurements). Its core devices are long and
+The loop filter is R = 4.8 kΩ in series with C1 = 14 pF, with C2 = 0.7 pF in shunt. The pump's
+reference (``pump_reference``, inside the oscillator) follows the ring. A copy of two thirds of
+one ring cell's base legs, on the cell's own tail and tune lines, carries the ring's tail current
+per unit leg, and a mirror of the bias block's vbn line adds a fixed share, 63 % of the sum at tt.
+The tune legs scale with the band just as the tail legs do, so Kvco/N at lock is the same in
+every band, and what moves with the corner is the current per unit leg. The ring's frequency rises
+more slowly than that current, so a pump that followed it alone would overshoot, and the mix keeps
+Icp·R·Kvco/N at each band's centre within 0.93 to 1.02 of band 5 at tt over the three corners,
+where the fixed reference alone gives 0.80 to 1.15 (hand runs against the ring bench's tuning).
+The code-8 current is 70 µA at tt, 50 µA at ss_hot and 89 µA at ff_cold at mid-window.
+
+The bias is a beta multiplier whose resistor is of the same kind as R. Its core devices are long and
 wide (96 and 768 fins at 640 nm) and run 40 µA a branch, because with 2-fin devices two of twenty
 mismatch seeds left the reference nearly off (design failures). Over the twenty seeds the pump's
 current stays within 84 to 112 % of nominal, and up against down within 2.6 to 4.3 % σ.

@@ -1,7 +1,7 @@
 * Charge pump testbench: currents over the window, leakage, charge per cycle with the PFD
-* The vbn line stands for the pump reference's, 40 uA at tt at the band and vctrl of 4.8 GHz.
+* The vbn line stands for the pump reference's, 80 uA at tt at the band and vctrl of 4.8 GHz.
 * A vbn_current setting of run_block.sh comes later in the header and follows a slower or faster band.
-.param vbn_current=40u
+.param vbn_current=80u
 .include header.sp
 .include kit.sp
 .include spice/pfd.sp
@@ -13,7 +13,7 @@ Vsupply vdd 0 'vdd'
 
 * bias lines
 Ibias_n vdd vbn 'vbn_current'
-Nbias_n vbn vbn 0 0 nmos_rvt l=1280n nfin=188
+Nbias_n vbn vbn 0 0 nmos_rvt l=1280n nfin=376
 Ibias_p vbp 0 10u
 Nbias_p vbp vbp vdd vdd pmos_rvt l=40n nfin=2
 
