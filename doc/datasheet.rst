@@ -115,7 +115,8 @@ The code-8 current is 70 µA at tt, 50 µA at ss_hot and 89 µA at ff_cold at mi
 The bias is a beta multiplier whose resistor is of the same kind as R. Its core devices are long and
 wide (96 and 768 fins at 640 nm) and run 40 µA a branch, because with 2-fin devices two of twenty
 mismatch seeds left the reference nearly off (design failures). Over the twenty seeds the pump's
-current stays within 84 to 112 % of nominal, and up against down within 2.6 to 4.3 % σ.
+current at code 8 stays within 87 to 111 % of nominal, and up against down within 2.6 to 3.5 % σ
+(hand runs of the block measurements).
 
 The ring has four differential cells. Each has an NMOS pair on its main input, from the stage
 before, and a pair of 0.375 its size on its auxiliary input, from two stages before with the sign
@@ -389,7 +390,12 @@ slow and fast corners (flow bench, CI run of commit b9a1ef4). The block figures 
 ``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
 part of CI. The divider's range is now held by the divider bench in CI.
 
-.. list-table:: Detector and pump (pfd_tb, pump_tb; pump code 1)
+The pump rows are hand runs of the four-bit pump, with the bench's vbn line at the pump
+reference's current for the corner (80 µA at tt, 56.5 µA at ss_hot). At ff_cold the bench finds no
+operating point, with the earlier two-bit pump as well. There the model bench's block measurements
+stand in: 89 µA at mid-window, and up against down within 3.7 % over the window.
+
+.. list-table:: Detector and pump (pfd_tb, pump_tb; pump code 8)
    :header-rows: 1
 
    * - figure
@@ -401,25 +407,25 @@ part of CI. The divider's range is now held by the divider bench in CI.
      - 59
      - 34
    * - up and down current at 0.35 V (µA)
-     - 66.9, 67.1
-     - 64.2, 64.1
+     - 71.0, 71.2
+     - 49.6, 49.6
      - not measured
    * - worst up/down mismatch over the window (%)
-     - 5.4
-     - 7.2
+     - 4.3
+     - 4.8
      - not measured
    * - net charge a cycle at zero offset, vctrl 0.35 V (fC)
-     - -0.17
-     - -0.23
-     - -0.10
+     - -0.47
+     - -0.37
+     - not measured
    * - leakage onto vctrl with the pump off (nA)
      - 0.06
-     - 1.2
-     - 0.12
+     - 0.97
+     - not measured
    * - power of detector, pump and follower (µW)
-     - 279
-     - 263
-     - 298
+     - 349
+     - 244
+     - not measured
 
 .. list-table:: Buffers and dividers (phase_buffer_tb, div_tb)
    :header-rows: 1
