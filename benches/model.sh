@@ -45,7 +45,7 @@ if [ "$mode" = figures ]; then
   sub_bench noise noise.sh
   [ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
 fi
-SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
+SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" "$dir/ring/tuning.csv" > "$dir/blocks.out" \
   2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
 sub_bench sampler lock_sampler.sh
 

@@ -2,10 +2,11 @@
 .subckt vco vdd vss vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
-Xbias vdd vss power_down vbn vbp vtail vtail_p bias
+Xbias vdd vss power_down vbn_bias vbp vtail vtail_p bias
 Xrecenter vdd vss vctrl vc_hold vtail_p vtail vslow recenter
 Xtune vdd vss vctrl vc_hold vtail_ring vtune tune_converter
 Xring vdd vss vtune band0 band1 band2 vtail_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
+Xpump_reference vdd vss power_down vtail_ring vtune vbn_bias vbn pump_reference
 
 * tail line filter
 * The unit diode and the reference would otherwise modulate every tail at once. The corner
@@ -40,4 +41,5 @@ Cvc_hold_n vc_hold_n vss '0.15f*wire'
 Cpre_source pre_source vss '0.15f*wire'
 Cpre_source_gate pre_source_gate vss '0.15f*wire'
 Cpre_diode_gate pre_diode_gate vss '0.15f*wire'
+Cvbn_bias vbn_bias vss '0.15f*wire'
 .ends vco
