@@ -78,10 +78,11 @@ bash "$ROOT/benches/lib/kitcells.sh" "$dir/kitcells.sp"
 bash "$ROOT/benches/lib/ring_load.sh" "$dir/kitcells.sp" "$dir/ring_load.sp" lumped
 
 # deck NAME BAND CONTROL_FILE
-# One kick on stage 0 starts the ring from the operating point of every run.
+# One kick on stage 0 starts the ring from the operating point of every run. The supplies and
+# the hold stay at DC, as in the ring bench's tuning runs.
 deck() {
   sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@LOAD@|$dir/ring_load.sp|" \
-      -e "s|@BAND@|$2|g" "$ROOT/benches/ring_tb.sp" \
+      -e "s|@BAND@|$2|g" -e "s|@RING_STEP@||" -e "s|@HOLD_STEP@||" "$ROOT/benches/ring_tb.sp" \
     | awk -v extra="$extra" -v control="$3" '
         $0 == "@EXTRA@" { printf "%s", extra; next }
         $0 == "@KICK@" { print "Ikick0 ph4 ph0 PULSE(0 0.4m 10p 5p 5p 20p 1)"; next }
@@ -107,8 +108,11 @@ extra+=".include $dir/nodeset.sp"$'\n'
 python3 "$draws" devices "$dir/op.sp" "${sources[@]}" --kit "$dir/kitcells.sp" \
   --take tune_converter --take ring:gate=vtune,vtail --take 'bias:name=^ntail_' \
   > "$dir/devices.txt" 2> "$dir/devices.log" || die "$(cat "$dir/devices.log")"
+# KVCO_SEEDS_ONLY, a pattern on the device path, keeps the draws of a subset and zeroes the rest.
+# It is for runs by hand that split Kvco's spread among the devices, and no bench sets it.
+only=${KVCO_SEEDS_ONLY:-.}
 python3 "$draws" draws "$dir/devices.txt" --sigma "$vt_sigma" --runs "$runs" --seed-base "$seed_base" \
-  > "$dir/draws.csv" || die "no mismatch draws"
+  --only "$only" > "$dir/draws.csv" || die "no mismatch draws"
 
 # alters RUN: the run's delvtrand on every drawn device, zero for the nominal run
 alters() {
