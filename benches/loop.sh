@@ -129,10 +129,10 @@ ic_failure() {
 }
 
 # Presets
-# Both runs start from uic. Their analog blocks are first solved at the preset control voltage, with
-# vslow at mid-window where vc_hold leaves it after the band search, and those node voltages become
-# the initial conditions. The detector is left out of that solution and started idle by hand,
-# because its keepers give the operating point a choice of states.
+# The analog blocks of both runs are first solved at the preset control voltage, with vslow where
+# vc_hold leaves it after the band search, and those node voltages become the initial conditions.
+# The detector is left out of that solution and started idle by hand, because its keepers give the
+# operating point a choice of states.
 core_text() {
   local source=$netlist
   grep -qiE "^\.subckt +pll_core " "$netlist" || source=$ROOT/spice/pll_core.sp
@@ -141,10 +141,41 @@ core_text() {
     keep && tolower($1) == ".ends" { keep = 0; print line; line = "" }' "$source"
 }
 
+# vslow under the hold, from the re-centering path's own preset divider
+# The ring bench's curve is taken there. Mid-supply is a few mV off it, and one mV of vslow moves
+# the ring by several hundred ppm.
+hold_vslow() {
+  local name=$1 lines=$2
+  {
+    echo "* tisane-ring vslow under the hold"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $parents"
+    echo "Vdd vdd 0 {vdd}"
+    codes | sed 's/^Rvc_hold 0 /Rvc_hold high /'
+    echo "Rpump_en 0 pump_en 1k"
+    echo "Rup 0 up 1k"
+    echo "Rdn 0 dn 1k"
+    echo "$lines"
+    cat <<EOF
+.options rshunt=1e10
+.control
+op
+print v(vslow)
+.endc
+.end
+EOF
+  } > "$dir/$name.hold.sp"
+  run_ngspice "$dir/$name.hold.sp" "$dir/$name.hold.log"
+  vslow_held=$(awk '$1 == "v(vslow)" && $2 == "=" { print $3 }' "$dir/$name.hold.log")
+  [ -n "$vslow_held" ] || die "preset: no vslow under the hold in $dir/$name.hold.log"
+}
+
 # preset NAME PREFIX PUMP_LEVEL VCTRL, with the instance lines on stdin
 preset() {
   local name=$1 prefix=$2 pump_level=$3 vctrl=$4 lines
   lines=$(cat)
+  grep -q " vco$" <<< "$lines" && hold_vslow "$name" "$lines"
   {
     echo "* tisane-ring analog preset"
     echo ".include $header"
@@ -157,7 +188,7 @@ preset() {
     echo "Rdn 0 dn 1k"
     echo "$lines"
     echo ".ic v(vctrl)=$vctrl v(xfilter.c1_top)=$vctrl"
-    grep -q " vco$" <<< "$lines" && echo ".ic v(vslow)=$half"
+    grep -q " vco$" <<< "$lines" && echo ".ic v(vslow)=$vslow_held"
     cat <<EOF
 .options method=trap rshunt=1e10
 .tran 1p 1p
@@ -189,6 +220,53 @@ EOF
       }
       if (found < 20) exit 1
     }' "$dir/$name.preset.raw" > "$dir/$name.ic" || die "preset: too few nodes in $dir/$name.preset.raw"
+}
+
+# divider start: a short run of the divider alone with its input low, from all nodes at zero
+# Its latches give the operating point a choice of states, so any state the run settles in serves,
+# and every start state of the counter falls into its counting loop.
+divider_state() {
+  local lines
+  lines=$(core_text | awk '/^X/ && $NF ~ /^(div2_tspc|counter678)$/' | sed -E 's/ vss( |$)/ 0\1/g')
+  [ "$(grep -c . <<< "$lines")" -eq 2 ] || die "the core has no divide-by-2 and counter to start"
+  {
+    echo "* tisane-ring divider start state"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo "Vdd vdd 0 {vdd}"
+    codes
+    echo "Rdivider_in 0 divider_in 1k"
+    echo "$lines"
+    cat <<EOF
+.options method=trap rshunt=1e10
+.tran 1p 300p 0 2p uic
+.control
+set filetype=ascii
+run
+write $dir/divider.raw
+.endc
+.end
+EOF
+  } > "$dir/divider.sp"
+  run_ngspice "$dir/divider.sp" "$dir/divider.log"
+  awk '
+    /^No. Variables:/ { count = $3 }
+    /^Variables:/ { names = 1; next }
+    /^Values:/ { names = 0; values = 1; k = 0; next }
+    names { name[$1] = $2; kind[$1] = $3 }
+    values { value[k] = (k == 0) ? $2 : $1; k = (k + 1) % count }
+    END {
+      for (i = 1; i < count; i++) {
+        node = name[i]
+        sub(/^v\(/, "", node)
+        sub(/\)$/, "", node)
+        if (kind[i] != "voltage" || node ~ /#/) continue
+        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[01]|pump_en|vc_hold|power_down|divider_in)$/) continue
+        printf ".ic v(%s%s)=%.6g\n", (node == "div_clk") ? "" : "xcore.", node, value[i]
+        found++
+      }
+      if (found < 10) exit 1
+    }' "$dir/divider.raw" > "$dir/divider.ic" || die "divider start: too few nodes in $dir/divider.raw"
 }
 
 # idle detector, kit drivers and static codes
@@ -286,9 +364,7 @@ EOF
 free_from=5.5e-9
 free_stop=7.5e-9
 
-# At -40 C the whole core stops at 2 ps steps at any point of the run, with "timestep too small" on
-# no particular node, so below 0 C the step is held to 1 ps.
-transistor_step=$(awk -v t="${SIGNOFF_TEMP:-25}" 'BEGIN { print (t < 0) ? "1p" : "2p" }')
+transistor_step=2p
 
 session() {
   local name=$1 vctrl=$2 layout=$3 last=$4
@@ -297,6 +373,7 @@ session() {
   fast_period=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 1.0025 }')
   fast_width=$(awk -v p="$fast_period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
   static_offset=$(awk -v m="${settle_mean:-0}" 'BEGIN { printf "%.4e", m * 1e-12 }')
+  [ -s "$dir/divider.ic" ] || divider_state
   preset "$name" xcore. 0 "$vctrl" < <(core_text \
     | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' | sed -E 's/ vss( |$)/ 0\1/g')
   {
@@ -329,7 +406,9 @@ EOF
 Xcore vdd 0 ref band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down div_clk
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late pll_core
 
-* receivers
+* receivers with their fan-out
+* An output that drives nothing stops the run at -40 C with "timestep too small" from 2 ps steps
+* on: the kit model's gate-tunnelling current leaves Newton no solution on a bare drain node.
 Xreceiver0 0 vdd phase0 received0 INVx2_ASAP7_75t_R
 Xreceiver1 0 vdd phase1 received1 INVx2_ASAP7_75t_R
 Xreceiver2 0 vdd phase2 received2 INVx2_ASAP7_75t_R
@@ -338,19 +417,36 @@ Xreceiver4 0 vdd phase4 received4 INVx2_ASAP7_75t_R
 Xreceiver5 0 vdd phase5 received5 INVx2_ASAP7_75t_R
 Xreceiver6 0 vdd phase6 received6 INVx2_ASAP7_75t_R
 Xreceiver7 0 vdd phase7 received7 INVx2_ASAP7_75t_R
+Cfanout0 received0 0 0.5f
+Cfanout1 received1 0 0.5f
+Cfanout2 received2 0 0.5f
+Cfanout3 received3 0 0.5f
+Cfanout4 received4 0 0.5f
+Cfanout5 received5 0 0.5f
+Cfanout6 received6 0 0.5f
+Cfanout7 received7 0 0.5f
 Ctx_line tx_clk 0 '2f*wire'
+Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
+Cfanout_tx tx_received 0 0.5f
+
 * the logic's synchroniser inputs
 Cearly_input early 0 0.6f
 Clate_input late 0 0.6f
-Xtx_receiver 0 vdd tx_clk tx_received BUFx4_ASAP7_75t_R
 
-* start: the preset, an idle detector, the drivers and a kick on the ring
+* start: the preset, the divider's state, an idle detector, the drivers and a kick on the ring
+* The operating point is solved with these nodes held, and only the rest is free. A uic start
+* would leave the transistors' internal drain nodes at zero, and their charge would kick the
+* filtered bias and mid-window nodes at the first step. The receivers' outputs are held too,
+* because a drain node with nothing else on it has no DC solution under the kit's gate tunnelling.
 .include $dir/$name.ic
+.include $dir/divider.ic
 $(start_state xcore.)
 .ic v(pump_en)=$pump_level v(xcore.ring0)=$vdd v(xcore.ring4)=0.3
+.ic v(received0)=0 v(received1)=0 v(received2)=0 v(received3)=0 v(received4)=0 v(received5)=0
+.ic v(received6)=0 v(received7)=0 v(tx_received)=0
 
 .options method=trap rshunt=1e10
-.tran $transistor_step $(session_stop "$layout") 0 $transistor_step uic
+.tran $transistor_step $(session_stop "$layout") 0 $transistor_step
 .control
 set wr_singlescale
 set wr_vecnames
@@ -447,13 +543,67 @@ EOF
   return 0
 }
 
-# Free-running passes: the ring bench's curve places the first, and the pass that lands within the
-# tolerance runs on into the held or full run. The ring bench's gain corrects the first miss, then
-# the secant through the last two passes.
+# Step gain: the oscillator with its core loads, free-running from the preset, once at the ring
+# bench's 3 ps step and once at the transistor run's. Trap integration slows a ring more at the
+# longer step (about 800 ppm from 2 to 3 ps at ff_cold), so the first pass takes the ring bench's
+# curve at the target over this ratio.
+step_ratio() {
+  local lines step
+  lines=$(core_text | awk '(/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco|phase_buffer|tx_buffer)$/) || /^C/' \
+    | sed -E 's/ vss( |$)/ 0\1/g')
+  {
+    echo "* tisane-ring oscillator at two steps"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $parents"
+    echo "Vdd vdd 0 {vdd}"
+    codes
+    echo "Rpump_en 0 pump_en 1k"
+    echo "Rup 0 up 1k"
+    echo "Rdn 0 dn 1k"
+    echo "$lines"
+    echo "* the transmit line, and the divide-by-2's clock gates"
+    echo "Ctx_line tx_clk 0 '2f*wire'"
+    echo "Cdivider_input divider_in 0 0.5f"
+    sed 's/^\.ic v(xcore\./.ic v(/' "$dir/pass1.ic"
+    echo ".ic v(ring0)=$vdd v(ring4)=0.3"
+    echo ".options method=trap rshunt=1e10"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    for step in 3p $transistor_step; do
+      echo "tran $step 2.2n 0 $step"
+      echo "wrdata $dir/step_$step.dat v(phase0)"
+    done
+    echo "rusage all"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/step.sp"
+  run_ngspice "$dir/step.sp" "$dir/step.log"
+  ic_failure "$dir/step.log"
+  for step in 3p $transistor_step; do
+    "$measure" frequency "$dir/step_$step.dat" 'v(phase0)' --level "$half" --from 0.6e-9 --to 2.2e-9 \
+      > "$dir/step_$step.frequency" || die "step gain: the ring does not oscillate at $step (see $dir/step.log)"
+  done
+  step_gain=$(awk -v a="$(value frequency_ghz < "$dir/step_$transistor_step.frequency")" \
+    -v b="$(value frequency_ghz < "$dir/step_3p.frequency")" 'BEGIN { printf "%.7f", a / b }')
+}
+
+# Free-running passes: the ring bench's curve and the step gain place the first, and the pass that
+# lands within the tolerance runs on into the held or full run. The ring bench's gain corrects the
+# first miss, then the secant through the last two passes.
 passes() {
   local layout=$1 start f_ghz f_last v_last slope
-  vctrl=$lock_v
   pass_cpu=0
+  cpu_now
+  start=$cpu
+  preset pass1 xcore. 0 "$lock_v" < <(core_text \
+    | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' | sed -E 's/ vss( |$)/ 0\1/g')
+  step_ratio
+  vctrl=$(awk -v v="$lock_v" -v t="$target_ghz" -v g="$step_gain" -v k="$kvco_ghz" \
+    'BEGIN { printf "%.5f", v + (t / g - t) / k }')
+  cpu_since "$start"
+  step_cpu=$elapsed
   for pass in 1 2 3; do
     cpu_now
     start=$cpu
@@ -608,6 +758,7 @@ case ${LOOP_RUN:-two-run} in
     figure step_error_first_ps "$(awk '$1 == "edge" { print $4; exit }' "$dir/step.phase")"
     figure step_error_last_ps "$(awk '$1 == "edge" { e = $4 } END { print e }' "$dir/step.phase")"
     figure ring_cpu_s "$ring_cpu"
+    figure step_cpu_s "$step_cpu"
     figure settle_cpu_s "$settle_cpu"
     figure pass_cpu_s "$pass_cpu"
     figure held_cpu_s "$held_cpu"
@@ -638,6 +789,7 @@ case ${LOOP_RUN:-two-run} in
     "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$last10_from" > "$dir/full.phase" \
       || die "full transistor run: phase measurement failed"
     pass_figures
+    figure step_cpu_s "$step_cpu"
     figure full_cpu_s "$held_cpu"
     cpu_since "$bench_start"
     figure cpu_s "$elapsed"
