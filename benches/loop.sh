@@ -445,7 +445,9 @@ $(start_state xcore.)
 .ic v(received0)=0 v(received1)=0 v(received2)=0 v(received3)=0 v(received4)=0 v(received5)=0
 .ic v(received6)=0 v(received7)=0 v(tx_received)=0
 
-.options method=trap rshunt=1e10
+* The first Newton step from all nodes at zero finds the matrix singular at the devices' internal
+* nodes, so the solution starts with gmin stepping.
+.options method=trap rshunt=1e10 noopiter
 .tran $transistor_step $(session_stop "$layout") 0 $transistor_step
 .control
 set wr_singlescale
@@ -567,7 +569,7 @@ step_ratio() {
     echo "Cdivider_input divider_in 0 0.5f"
     sed 's/^\.ic v(xcore\./.ic v(/' "$dir/pass1.ic"
     echo ".ic v(ring0)=$vdd v(ring4)=0.3"
-    echo ".options method=trap rshunt=1e10"
+    echo ".options method=trap rshunt=1e10 noopiter"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
