@@ -445,8 +445,6 @@ $(start_state xcore.)
 .ic v(received0)=0 v(received1)=0 v(received2)=0 v(received3)=0 v(received4)=0 v(received5)=0
 .ic v(received6)=0 v(received7)=0 v(tx_received)=0
 
-* The first Newton step from all nodes at zero finds the matrix singular at the devices' internal
-* nodes, so the solution starts with gmin stepping.
 .options method=trap rshunt=1e10 noopiter
 .tran $transistor_step $(session_stop "$layout") 0 $transistor_step
 .control
@@ -460,8 +458,34 @@ rusage all
 .end
 EOF
   } > "$dir/$name.sp"
+  op_settings "$name"
+  sed -i "s/^\.options method=trap rshunt=1e10 noopiter\$/.options method=trap rshunt=1e10 $op_options/" "$dir/$name.sp"
   run_ngspice "$dir/$name.sp" "$dir/$name.log"
   ic_failure "$dir/$name.log"
+}
+
+# Operating point settings for the transistor run, tried on 10 ps of its deck
+# The first Newton step from all nodes at zero finds the matrix singular at the devices' internal
+# nodes, so the solution starts with gmin or source stepping. Which of the two gets through
+# without a singular matrix on the way depends on the corner (gmin stepping at ff_cold, source
+# stepping at tt), so each is tried in turn and the first clean one serves every pass.
+op_settings() {
+  local name=$1 candidate attempt=0
+  [ -n "${op_options:-}" ] && return 0
+  for candidate in "noopiter" "noopiter gminsteps=0"; do
+    attempt=$((attempt + 1))
+    awk -v options="$candidate" '
+      /^\.options/ { print ".options method=trap rshunt=1e10 " options; next }
+      /^\.tran/ { print $1, $2, "10p", $4, $5; next }
+      /^\.control/ { print; print "run"; skip = 1; next }
+      /^\.endc/ { skip = 0 }
+      !skip { print }' "$dir/$name.sp" > "$dir/op_probe$attempt.sp"
+    if (run_ngspice "$dir/op_probe$attempt.sp" "$dir/op_probe$attempt.log") 2> /dev/null; then
+      op_options=$candidate
+      return 0
+    fi
+  done
+  die "transistor run: no operating point without a singular matrix (see $dir/op_probe*.log)"
 }
 
 # longest run a layout can need, from the pause to the last edge it measures
