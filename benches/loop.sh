@@ -459,16 +459,22 @@ rusage all
 EOF
   } > "$dir/$name.sp"
   op_settings "$name"
-  sed -i "s/^\.options method=trap rshunt=1e10 noopiter\$/.options method=trap rshunt=1e10 $op_options/" "$dir/$name.sp"
+  if [ "$op_options" = uic ]; then
+    sed -i -e 's/^\.options method=trap rshunt=1e10 noopiter$/.options method=trap rshunt=1e10/' \
+      -e 's/^\(\.tran .*\)$/\1 uic/' "$dir/$name.sp"
+  else
+    sed -i "s/^\.options method=trap rshunt=1e10 noopiter\$/.options method=trap rshunt=1e10 $op_options/" "$dir/$name.sp"
+  fi
   run_ngspice "$dir/$name.sp" "$dir/$name.log"
   ic_failure "$dir/$name.log"
 }
 
 # Operating point settings for the transistor run, tried on 10 ps of its deck
 # The first Newton step from all nodes at zero finds the matrix singular at the devices' internal
-# nodes, so the solution starts with gmin or source stepping. Which of the two gets through
-# without a singular matrix on the way depends on the corner (gmin stepping at ff_cold, source
-# stepping at tt), so each is tried in turn and the first clean one serves every pass.
+# nodes, so the solution starts with gmin or source stepping. Whether either gets through without
+# a singular matrix on the way depends on the corner (gmin stepping at ff_cold, source stepping at
+# tt, neither at ss_hot), so each is tried in turn and the first clean one serves every pass.
+# When neither is clean the run starts from uic, with the internal nodes at zero.
 op_settings() {
   local name=$1 candidate attempt=0
   [ -n "${op_options:-}" ] && return 0
@@ -482,10 +488,12 @@ op_settings() {
       !skip { print }' "$dir/$name.sp" > "$dir/op_probe$attempt.sp"
     if (run_ngspice "$dir/op_probe$attempt.sp" "$dir/op_probe$attempt.log") 2> /dev/null; then
       op_options=$candidate
+      echo "$op_options" > "$dir/op_settings.txt"
       return 0
     fi
   done
-  die "transistor run: no operating point without a singular matrix (see $dir/op_probe*.log)"
+  op_options=uic
+  echo "$op_options" > "$dir/op_settings.txt"
 }
 
 # longest run a layout can need, from the pause to the last edge it measures
