@@ -186,14 +186,17 @@ Loop bench timed out in CI
    takes about 45 minutes of wall time. The bench's limit is now 100 minutes.
 
 Cold start stopped on the reference net
-   At ff_cold the transistor run stopped with "timestep too small" 8 ps after a ``uic`` start,
-   whatever the integration method, tolerance or iteration limit. The node that ngspice names
-   changes from run to run (ref, band0, icp0, vdd), so the net was not the cause. At tt, steps
-   over 2 ps stop at the first detector edge because of the clocked PMOS in the detector's
-   flip-flop, whose source and drain both sit at vdd while its gate moves: without the model's
-   gate-tunnelling term for that one device (a scratch copy of the model) the run goes through.
-   At -40 C the whole core also stops at 2 ps with tunnelling and GIDL off, at any time of the
-   run, and that cause is not found. The transistor runs keep 1 ps below 0 C and 2 ps elsewhere.
+   At ff_cold the transistor run stopped with "timestep too small" about 8 ps after its start at a
+   2 ps step, whatever the integration method, tolerance or iteration limit, and the node that
+   ngspice named changed from run to run (ref, band0, icp0, vdd). The bench's receivers were the
+   cause. Their outputs drove nothing, and on a drain node with nothing else on it the kit model's
+   gate-tunnelling current leaves Newton no solution. With tunnelling turned off in the INVx2
+   receivers alone (a scratch copy of the model), or with 0.5 fF on each receiver's output, the run
+   went through, also when started from a settled state 300 ps into the run. Every receiver now
+   drives 0.5 fF, and the transistor runs take 2 ps at every corner. A bare output also stops a
+   deck at DC, so the receivers' outputs are held while the operating point is solved. Steps over
+   2 ps still stop the run at a detector edge (37 ns into the run at 3 ps, ff_cold), where the
+   clocked PMOS of the detector's flip-flop has its source and drain at vdd while its gate moves.
 
 Free-running pass misread at its window
    ngspice's ``meas ... when ... rise=1 from=`` places a crossing that falls in the step across
@@ -204,6 +207,37 @@ Ring bench and core disagreed at ss_hot
    The ring bench fed the tails from an ideal 10 µA unit leg, but the core's bias gave 8.7 µA at
    ss_hot, so the core ran about 7 % slower than the bench's curve at the same vctrl. Every bench
    that feeds the ring now instantiates the oscillator parent with the bias block inside it.
+
+First free-running pass 1000 to 2400 ppm slow
+   The first pass of the transistor run always missed 4.8 GHz by more than the 200 ppm tolerance,
+   so every corner ran a second pass. We traced three causes at ff_cold, each with a 7.5 ns
+   free-running run of the whole core.
+
+   - The core's preset put vslow at vdd / 2, but the ring bench takes its curve with vslow held by
+     the re-centering path's preset divider, 3.1 mV higher (370.6 against 367.5 mV). The ring moves
+     by about 1300 ppm per mV of vslow, so the pass ran 2905 ppm slow at a 2 ps step. With vslow
+     from an operating point of the same blocks under the hold it ran 1246 ppm fast.
+   - The ``uic`` start left the transistors' internal drain nodes at zero, and their charge kicked
+     the re-centering path's mid-window node from 0.37 to 0.78 V at the first step. Its integrator
+     then moved vslow while the node recovered. Solving the operating point with the preset nodes
+     held took the pass to 786 ppm fast.
+   - Trap integration slows the ring at longer steps. The ring bench runs at 3 ps and the
+     transistor run at 2 ps, and the same pass at 3 ps landed 1 ppm from target.
+
+   The first pass now takes the curve at the target divided by the ratio of the oscillator's
+   frequencies at 2 and 3 ps, from a 2.2 ns run of the oscillator with its core loads (1.00087 at
+   ff_cold). In the loop bench it then landed 53 ppm slow at ff_cold and 61 ppm slow at ss_hot
+   (one pass each), and 210 ppm fast at tt, just outside the tolerance, where the ratio was
+   1.00047 and a second pass still runs.
+
+Solved start stopped by a singular matrix
+   The transistor run now solves its operating point with the preset, divider and detector nodes
+   held. On the way to the solution, ngspice warns of a singular matrix at the internal nodes of
+   devices that sit at zero drain-source voltage (the tx receiver's output stage, the lock
+   sampler's MOS capacitors), and the bench rightly treats that as a failure. Whether a corner
+   gets through cleanly depends on the method: dynamic gmin stepping at ff_cold, source stepping
+   (``gminsteps=0``) at tt, and neither at ss_hot. The bench tries both on 10 ps of the deck and
+   keeps the first clean one; when neither is clean the run starts from ``uic`` as before.
 
 Whole-core run without its frequency step
    The whole transistor settling run at tt was meant to take the 0.25 % frequency step 200 ns after

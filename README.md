@@ -219,9 +219,23 @@ CPU of the second whole run, by bench, summed over the corners (minutes, as the 
 The machine also ran other long simulations at the time, which inflates these figures by about a
 third against a run alone (the model bench took 476 CPU seconds at tt alone against 673 here). Even
 so the whole run is near 220 CPU minutes, against 150, and on two cores its wall time could come
-close to CI's limit. The loop bench's held run at ff_cold (1 ps steps, because with a 2 ps limit the run
-stops 8 ps after its start with "timestep too small"; this version tried a 2 ps limit with a 2 ps
-and with a 1 ps print step) and the model bench, run nine times, are where it must come down.
+close to CI's limit. The loop bench and the model bench, run nine times, are where it must come
+down.
+
+The loop bench has since come down. Its transistor run takes 2 ps steps at every corner (the 1 ps
+step at ff_cold was forced by the receivers' bare outputs, see design failures), and the first
+free-running pass now lands within the tolerance at ss_hot and ff_cold. Each corner was run once
+with `signoff sim signoff/tisane.toml loop --corner CORNER` on a shared machine, so CPU seconds
+from different runs compare only roughly. The ff_cold run is of 3a14baa, which differs from this
+version only in not trying its operating point settings on a short run first (it took the first
+of them).
+
+| loop bench CPU seconds | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| CI run of 334a144, a loaded machine (settling run, passes, held run, all) | 571, 141, 1062, 2000 | 568, 122, 933, 1844 | 566, 242, 1687, 2731 |
+| 5574704, same day as below (ring, settling run, passes, held run, model, all) | not run | not run | 69, 224, 90, 720, 37, 1142 |
+| this version (ring, step gain, settling run, passes, held run, model, all) | 46, 20, 179, 103, 397, 36, 782 | 50, 17, 200, 0, 415, 30, 712 | 50, 20, 176, 0, 418, 41, 706 |
+| first free-running pass (ppm); passes, this version | 210; 2 | -61; 1 | -53; 1 |
 
 ## Running it
 
@@ -253,15 +267,23 @@ runs at every corner, as the specification permits.
 
 - The band comes from a three-step search emulated on the ring bench (three bands at two points,
   then the chosen band's curve at seven points), and the lock point from a cubic through the curve.
-  Both runs start with `uic` from a solved state of the core's analog blocks at that point, with
-  vslow at mid-window, where the hold leaves it.
+  Both runs start from a solved state of the core's analog blocks at that point, with vslow where
+  the hold leaves it (the re-centering path's preset divider, as in the ring bench).
 - The settling run has the detector, pump, follower, loop filter, search voltage and bias as
   transistors, and a behavioural oscillator and divider (a phase integrator) through all seven
   points of the curve. It takes a 50 ps reference phase step after 3 cycles and a 0.25 %
   frequency step 20 cycles later, runs 60 more cycles, and reports the largest phase error over
   its last ten reference cycles.
-- The transistor run has every block as transistors, in one ngspice session a pass. The core runs
-  free with the pump off to 7.5 ns and its frequency is measured over the last 2 ns. The session
+- The transistor run has every block as transistors, in one ngspice session a pass, at a 2 ps
+  step. Its operating point is solved with the analog nodes held at that state and the divider
+  and detector held in a start state, so that no node starts out of step with the devices'
+  internal nodes. Where neither gmin nor source stepping reaches that solution without a
+  singular-matrix warning (ss_hot today), the run starts from `uic` instead. The first pass
+  starts from the curve's lock point corrected for the step: the
+  ring bench runs at 3 ps, and trap integration runs a ring slower at a longer step (about
+  870 ppm at ff_cold), so a 2.2 ns run of the oscillator with its loads at both steps gives the
+  ratio. The core runs free with the pump off to 7.5 ns and its frequency is measured over the
+  last 2 ns. The session
   then pauses, places the reference edges on the divider's, turns the pump on and resumes for ten
   held cycles (count, phase error, spur and power) and a 50 ps reference phase step that shows the
   correction's sign. A pass more than 200 ppm from 4.8 GHz stops at the pause and the next starts
