@@ -277,6 +277,17 @@ Quieter tune converter taken out
    (2 to 5 ps with the first converter, same bias and pump). The cause is not found, so the first
    converter is back and the jitter, bandwidth and margin rows stay open.
 
+   The held cycles' start was later traced to the loop bench's ``uic`` start, not to a missing
+   supply (vdd is in the loop bench's initial conditions). Under ``uic`` the transistors' internal
+   drain nodes start at zero, and their charge kicks the converter's filtered nodes at the first
+   step. With 400 ns filters the nodes are still recovering through the held cycles, so the loop
+   tracks a drifting oscillator. With the quieter converter in a scratch copy at tt, the loop bench
+   found no clean solved start and fell back to ``uic``: its first pass ran 959 ppm slow and the
+   held cycles sat 9.2 to 13.8 ps from lock (spur -50.3 dBc). The same deck with its operating
+   point solved by gmin stepping (a hand run, since its log has singular-matrix warnings) started
+   the held cycles 3.5 ps from lock and settled to 0.8 to 1.5 ps. The quieter converter needs a
+   solved start that runs clean at every corner.
+
 
 Logic bench refused by the sign-off
    The logic bench was configured with the analog core as its cell, but it reads no netlist, and
