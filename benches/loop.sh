@@ -132,7 +132,7 @@ EOF
 preset() {
   local name=$1 prefix=$2 pump_level=$3 vctrl=$4 lines
   lines=$(cat)
-  grep -q " vco$" <<< "$lines" && hold_vslow "$name" "$lines"
+  grep -qE " (vco|recenter)$" <<< "$lines" && hold_vslow "$name" "$lines"
   {
     echo "* tisane-ring analog preset"
     echo ".include $header"
@@ -145,7 +145,7 @@ preset() {
     echo "Rdn 0 dn 1k"
     echo "$lines"
     echo ".ic v(vctrl)=$vctrl v(xfilter.c1_top)=$vctrl"
-    grep -q " vco$" <<< "$lines" && echo ".ic v(vslow)=$vslow_held"
+    grep -qE " (vco|recenter)$" <<< "$lines" && echo ".ic v(vslow)=$vslow_held"
     cat <<EOF
 .options method=trap rshunt=1e10
 .tran 1p 1p
@@ -171,7 +171,7 @@ EOF
         sub(/^v\(/, "", node)
         sub(/\)$/, "", node)
         if (kind[i] != "voltage" || node ~ /#/) continue
-        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[01]|pump_en|vc_hold|power_down|ring0|ring4)$/) continue
+        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[0-3]|pump_en|vc_hold|power_down|ring0|ring4)$/) continue
         printf ".ic v(%s%s)=%.6g\n", prefix, node, value[i]
         found++
       }
@@ -218,7 +218,7 @@ EOF
         sub(/^v\(/, "", node)
         sub(/\)$/, "", node)
         if (kind[i] != "voltage" || node ~ /#/) continue
-        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[01]|pump_en|vc_hold|power_down|divider_in)$/) continue
+        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[0-3]|pump_en|vc_hold|power_down|divider_in)$/) continue
         printf ".ic v(%s%s)=%.6g\n", (node == "div_clk") ? "" : "xcore.", node, value[i]
         found++
       }
@@ -246,8 +246,11 @@ settle_run() {
   cpu_now
   start=$cpu
   preset settle "" 1 "$lock_v" <<EOF
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
-Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
+Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
+Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
+Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
+Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
+Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage
@@ -272,9 +275,12 @@ EOF
     codes
     cat <<EOF
 Rpump_en high pump_en 1k
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
+Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
+Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
+Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
+Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpfd vdd 0 ref div up dn pfd
-Xpump vdd 0 up dn pump_en icp0 icp1 vbn vbp vctrl dummy charge_pump
+Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage
@@ -360,7 +366,7 @@ EOF
       echo "Rpump_en pump_en_src pump_en 1k"
     fi
     cat <<EOF
-Xcore vdd 0 ref band0 band1 band2 ratio0 ratio1 icp0 icp1 pump_en vc_hold power_down div_clk
+Xcore vdd 0 ref band0 band1 band2 ratio0 ratio1 icp0 icp1 icp2 icp3 pump_en vc_hold power_down div_clk
 + phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late pll_core
 
 * receivers with their fan-out
@@ -673,7 +679,7 @@ held_figures() {
 # without the slow path, as the settling run's behavioural oscillator does, and without a sampler
 # or logic, since the codes are static here.
 write_model_params() {
-  SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" > "$dir/blocks.out" \
+  SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" loop > "$dir/blocks.out" \
     2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
   {
     echo "# loop bench model: ${SIGNOFF_CORNER:-corner}, band $band only, written by benches/loop.sh"
