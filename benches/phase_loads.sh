@@ -40,15 +40,42 @@ deck() {
 }
 
 # start state
-# The whole deck's operating point does not converge from zero, so every case starts (uic)
-# from the oscillator's own, found without the loads, and a kick on stage 0. The loads are
-# AC coupled and do not move it. The supplies stay in the .ic, because under uic every
-# capacitor tied to a supply would otherwise kick its other node when the supply comes up.
+# The whole deck's operating point does not converge from zero, and with the divider's latches
+# it fails from the shared step's solution too, so every case starts from the oscillator's own,
+# found without the loads, and a kick on stage 0. The loads start at 0 V. They are AC coupled
+# and do not move it. Each case holds every named node at that state while ngspice solves the
+# transistors' internal drain nodes, and only then starts. A uic start is avoided, because
+# those internal nodes, which no .ic can name, then start at 0 V, and the kick left the bias
+# block and the tail line off their operating point for more than 10 ns.
 deck start 0 0 0 0 0 "* from zero" "op"$'\n'"print all > $run/start.txt"$'\n'
 run_ngspice "$run/start.sp" "$run/start.log"
 awk '$2 == "=" && $1 !~ /#|_src$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$run/start.txt" > "$run/start.ic"
 grep -q "^\.ic v(vdd_ring)=" "$run/start.ic" && grep -q "^\.ic v(vdd_load)=" "$run/start.ic" \
   || die "no supplies in the operating point $run/start.txt"
+
+# held_state CASE: .ic of every named node of the case's deck
+# The oscillator's nodes take the operating point and the loads' nodes the case's first uic
+# point. That point cannot serve for the oscillator, because the internal nodes at 0 V have
+# already pulled the bias block off by then (pgate by 80 mV at tt).
+held_state() {
+  python3 - "$run/start.ic" "$run/$1_initial.txt" "$run/$1.ic" <<'PY'
+import sys
+
+solved, source, target = sys.argv[1:4]
+held = {}
+for line in open(solved):
+    name, value = line.split("(", 1)[1].split(")=")
+    held[name] = value.strip()
+rows = [line.split() for line in open(source) if line.strip()]
+if len(rows) < 2 or len(rows[0]) != len(rows[1]):
+    sys.exit(f"phase_loads: no initial state in {source}")
+driven = {"time", "vdd_ring", "vdd_load", "vctrl"}
+with open(target, "w") as out:
+    for name, value in zip(rows[0], rows[1]):
+        if "#" not in name and not name.endswith("_src") and name not in driven:
+            out.write(f".ic v({name})={held.get(name, value)}\n")
+PY
+}
 
 # cases
 results=$run/spacing.txt
@@ -56,10 +83,14 @@ results=$run/spacing.txt
 for entry in bare:0:0:0 copies:1:0:0 single:1:1:0 balanced:1:1:1; do
   IFS=: read -r name copies dummies opposites <<< "$entry"
   wave=$run/$name.txt
+  deck "${name}_initial" 1 "$copies" "$dummies" "$opposites" 0 ".include $run/start.ic" \
+    "tran 1p 1p 0 1p uic"$'\n'"wrdata $run/${name}_initial.txt all"$'\n'
+  run_ngspice "$run/${name}_initial.sp" "$run/${name}_initial.log"
+  held_state "$name"
   control="save out0 out1 out2 out3 out4 out5 out6 out7"$'\n'
-  control+="tran 1p $stop 0 1p uic"$'\n'
+  control+="tran 1p $stop 0 1p"$'\n'
   control+="wrdata $wave out0 out1 out2 out3 out4 out5 out6 out7"$'\n'
-  deck "$name" 1 "$copies" "$dummies" "$opposites" 0.4m ".include $run/start.ic" "$control"
+  deck "$name" 1 "$copies" "$dummies" "$opposites" 0.4m ".include $run/$name.ic" "$control"
   run_ngspice "$run/$name.sp" "$run/$name.log"
   for k in 0 1 2 3 4 5 6 7; do
     "$measure" edges "$wave" "out$k" --level "$half" --from "$from" --to "$stop" > "$run/${name}_edges$k.txt" \

@@ -69,6 +69,23 @@ Drift bench's lock point off its frequency
    linearly there, so the lock point is now placed in vslow and taken back to vctrl through the
    curve. That point ran at 4.815 GHz, and the margin moved from 112.6 to 113.1 mV.
 
+Phases bench ran 2.8 % slow after a uic start
+   The phases bench's nominal run at tt reached 4.664 GHz at band 5 and vctrl = 0.24734 V, where
+   the shared step reached 4.801 GHz, although the two operating points agreed node for node.
+   Under ``uic`` the transistors' internal drain nodes start at 0 V, and an .ic cannot set them
+   (ngspice ignores it as a node that does not exist). At the first time point pgate in the bias
+   block was already 79 mV low, and by 1 ns vbp was 59 mV low, the tail line 5 mV low and vctrl
+   8 mV high. The bias took more than 10 ns to come back, and the ring ran at 4.66 GHz at 2 ns
+   and 4.75 GHz at 10 ns. The same start without the loads moved the bias block exactly as much,
+   and the same deck started from its operating point held every bias node to four digits. The
+   phases bench now solves the whole loaded deck from the shared step's solution, with the
+   divide-by-2's clock and latch nodes held during the solution because they have no DC state of
+   their own, and starts without ``uic``. Its nominal run at tt reaches 4.803 GHz. In the
+   phase-loads bench the counter keeps the loaded operating point from converging cleanly, so
+   each case holds every named node at the oscillator's operating point (loads at 0 V) while
+   ngspice solves the internal nodes, and then starts. The loop bench's two runs also start with
+   ``uic`` and were not changed.
+
 Loop runs
 ---------
 
