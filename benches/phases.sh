@@ -50,12 +50,12 @@ bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz"
 band=$(value band < "$dir/operating_point.out")
 vctrl=$(value vctrl_v < "$dir/operating_point.out")
 
-# deck NAME KICK VCTRL START_LINE RUNS_FILE
+# deck NAME LOADS KICK VCTRL START_LINE RUNS_FILE
 deck() {
   sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@KIT@|$dir/kit.sp|" \
-      -e "s|@BAND@|$band|" -e "s|@KICK@|$2|" -e "s|@VCTRL@|$3|" \
-      -e "s|@START@|$4|" "$ROOT/benches/phases_tb.sp" \
-    | awk -v extra="$extra" -v runs="$5" '
+      -e "s|@BAND@|$band|" -e "s|@LOADS@|$2|" -e "s|@KICK@|$3|" -e "s|@VCTRL@|$4|" \
+      -e "s|@START@|$5|" "$ROOT/benches/phases_tb.sp" \
+    | awk -v extra="$extra" -v runs="$6" '
         $0 == "@EXTRA@" { printf "%s", extra; next }
         $0 == "@RUNS@" { while ((getline line < runs) > 0) print line; next }
         { print }' > "$dir/$1.sp"
@@ -84,22 +84,59 @@ with open(target, "w") as out:
 PY
 }
 
-# start-up at the control voltage
-# The whole deck starts from its operating point, found from the shared step's solution at the
-# same band and vctrl (ring nodes ph0 to ph7 there), and a current kick on stage 0 starts the
-# ring. The divide-by-2 has no DC solution of its own, so its clock and latch nodes are held
-# during the operating point. A uic start is avoided, because the transistors' internal drain
-# nodes, which no .ic can name, then start at 0 V, and the kick left the bias block and the
-# tail line off their operating point for more than 10 ns.
+# oscillator operating point
+# It starts from the shared step's solution at the same band and vctrl, whose ring nodes are
+# named ph0 to ph7 there.
 awk '$2 == "=" && $1 ~ /^(xvco\.[a-z0-9_.]+|ph[0-7]|vbn|vbp|vslow|vc_hold|power_down|vctrl)$/ {
   name = $1; sub(/^ph/, "ring", name); printf ".nodeset v(%s)=%s\n", name, $3 }' \
   "$dir/operating_point/lock.txt" > "$dir/lock.nodeset"
-[ -s "$dir/lock.nodeset" ] || die "no operating point in $dir/operating_point/lock.txt"
-cat > "$dir/start.init" <<END
-.include $dir/lock.nodeset
-.ic v(divider_in)=0 v(xdiv2.a)=0 v(xdiv2.n1)=0 v(xdiv2.n2)=0 v(xdiv2.n3)=0
-.ic v(xdiv2.b)=$vdd v(xdiv2.qb)=$vdd v(half)=0
+cat > "$dir/operating_point.control" <<END
+op
+print all > $dir/operating_point.txt
 END
+deck operating_point 0 0 "$vctrl" ".include $dir/lock.nodeset" "$dir/operating_point.control"
+run_ngspice "$dir/operating_point.sp" "$dir/operating_point.log"
+
+# The supplies stay in the .ic, because under uic a node left out starts at 0 V, and every
+# capacitor tied to vdd would then kick its other node by a whole vdd when the supply comes up.
+awk '$2 == "=" && $1 !~ /#|_src$/ { printf ".ic v(%s)=%s\n", $1, $3 }' \
+  "$dir/operating_point.txt" > "$dir/operating_point.ic"
+grep -q "^\.ic v(vdd)=" "$dir/operating_point.ic" && grep -q "^\.ic v(vdd_load)=" "$dir/operating_point.ic" \
+  || die "no supplies in the operating point $dir/operating_point.txt"
+
+# start state
+# The loaded deck's operating point fails at ff_cold even from that solution, so the start
+# holds every named node while ngspice solves the transistors' internal drain nodes. The
+# oscillator's nodes take its operating point, and the loads' nodes the first point of a uic
+# run, where they sit near 0 V. The loads are AC coupled and do not move the oscillator. A uic
+# start itself is avoided, because the internal nodes, which no .ic can name, then start at
+# 0 V, and the kick left the bias block and the tail line off their operating point for more
+# than 10 ns.
+cat > "$dir/initial.control" <<END
+tran 1p 1p 0 1p uic
+wrdata $dir/initial_state.txt all
+END
+deck initial 1 0 "$vctrl" ".include $dir/operating_point.ic" "$dir/initial.control"
+run_ngspice "$dir/initial.sp" "$dir/initial.log"
+python3 - "$dir/operating_point.ic" "$dir/initial_state.txt" "$dir/start.init" <<'PY'
+import sys
+
+solved, source, target = sys.argv[1:4]
+held = {}
+for line in open(solved):
+    name, value = line.split("(", 1)[1].split(")=")
+    held[name] = value.strip()
+rows = [line.split() for line in open(source) if line.strip()]
+if len(rows) < 2 or len(rows[0]) != len(rows[1]):
+    sys.exit(f"phases.sh: no initial state in {source}")
+driven = {"time", "vdd", "vdd_load", "vctrl"}
+with open(target, "w") as out:
+    for name, value in zip(rows[0], rows[1]):
+        if "#" not in name and not name.endswith("_src") and name not in driven:
+            out.write(f".ic v({name})={held.get(name, value)}\n")
+PY
+
+# start-up at the control voltage, with a current kick on stage 0
 cat > "$dir/start.control" <<END
 tran $step 1.6n 0.7n $step
 wrdata $dir/start_state.txt all
@@ -107,7 +144,7 @@ let rise0 = v(phase0)
 wrdata $dir/start_wave.txt rise0
 rusage
 END
-deck start 0.4m "$vctrl" ".include $dir/start.init" "$dir/start.control"
+deck start 1 0.4m "$vctrl" ".include $dir/start.init" "$dir/start.control"
 run_ngspice "$dir/start.sp" "$dir/start.log"
 "$measure" frequency "$dir/start_wave.txt" rise0 --level "$half" --from 0.8e-9 --to 1.6e-9 > /dev/null \
   || die "phase 0 does not toggle in the start-up run (see $dir/start_wave.txt)"
@@ -119,7 +156,7 @@ tran $step 2n 1.9n $step
 wrdata $dir/settle_state.txt all
 rusage
 END
-deck settle 0 "$vctrl" ".include $dir/start.ic" "$dir/settle.control"
+deck settle 1 0 "$vctrl" ".include $dir/start.ic" "$dir/settle.control"
 run_ngspice "$dir/settle.sp" "$dir/settle.log"
 initial_state "$dir/settle_state.txt" "$dir/settle.ic"
 
@@ -227,7 +264,7 @@ nudge=$(awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { printf "%.4f", (v + 0.02 <= vdd
   done
   echo "rusage"
 } > "$dir/tune.control"
-deck tune 0 "$vctrl" ".include $dir/settle.ic" "$dir/tune.control"
+deck tune 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/tune.control"
 run_ngspice "$dir/tune.sp" "$dir/tune.log"
 f_nominal=$("$measure" frequency "$dir/tune0.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
   || die "phase 0 does not toggle in the nominal run (see $dir/tune0.txt)"
@@ -303,7 +340,7 @@ signals="rise0 rise1 rise2 rise3 rise4 rise5 rise6 rise7 tx_rise fall0 fall1 fal
   done < "$dir/vctrl.txt"
   echo "rusage"
 } > "$dir/mismatch.control"
-deck mismatch 0 "$vctrl" ".include $dir/settle.ic" "$dir/mismatch.control"
+deck mismatch 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/mismatch.control"
 run_ngspice "$dir/mismatch.sp" "$dir/mismatch.log"
 
 # edges at the receiver inputs

@@ -5,6 +5,7 @@
 .include @KIT@
 .param band_code=@BAND@
 .param vctrl_dc=@VCTRL@
+.param loads=@LOADS@
 .param kick=@KICK@
 
 * supplies
@@ -31,6 +32,10 @@ Rband2 band2_src band2 1k
 
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 + ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
+
+* The loads are left out while the oscillator's operating point is found, because the whole
+* deck's operating point does not converge from zero. They are AC coupled and do not move it.
+.if (loads == 1)
 
 * phase buffers
 Xphase0 vdd 0 ring0 ring4 phase0 phase_buffer
@@ -100,6 +105,8 @@ Ctx_fanout tx_received 0 0.5f
 * divider nets
 Cdivider_in divider_in 0 '0.15f*wire'
 Chalf half 0 '0.15f*wire'
+
+.endif
 
 * local nets
 Cvbn vbn 0 '0.15f*wire'
