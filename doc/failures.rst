@@ -78,13 +78,27 @@ Phases bench ran 2.8 % slow after a uic start
    8 mV high. The bias took more than 10 ns to come back, and the ring ran at 4.66 GHz at 2 ns
    and 4.75 GHz at 10 ns. The same start without the loads moved the bias block exactly as much,
    and the same deck started from its operating point held every bias node to four digits. The
-   phases bench now solves the whole loaded deck from the shared step's solution, with the
-   divide-by-2's clock and latch nodes held during the solution because they have no DC state of
-   their own, and starts without ``uic``. Its nominal run at tt reaches 4.803 GHz. In the
-   phase-loads bench the counter keeps the loaded operating point from converging cleanly, so
-   each case holds every named node at the oscillator's operating point (loads at 0 V) while
-   ngspice solves the internal nodes, and then starts. The loop bench's two runs also start with
-   ``uic`` and were not changed.
+   loaded deck's own operating point converged at tt from the shared step's solution, with the
+   divide-by-2's latch nodes held, but failed at ff_cold. The phases and phase-loads benches now
+   hold every named node while ngspice solves the internal nodes, the oscillator's at its
+   operating point and the loads' at the first point of a uic run (near 0 V), and start from
+   there without ``uic``. The phases bench's nominal run then reached 4.804 GHz at tt. The loop
+   bench's two runs also start with ``uic`` and were not changed.
+
+Mismatch runs drifted from their tuned frequency
+   Each mismatch run of the phases bench starts with every node held at the nominal run's
+   settled state, and the bench had counted on the tail line's 400 ns filter to keep an offset of
+   the bias block out of the ring within a run. With vc_hold high, though, the precharge shorts
+   that filter, so the offsets of the bias block, tune converter and re-centering path reached
+   every tail within nanoseconds. A seed's frequency then moved between its tuning run and its
+   judged run, and the retuned runs spread from 4.52 to 5.07 GHz at tt. At ff_cold one seed's
+   period grew from 206 ps while it was tuned to 236 ps while it was judged, which left three
+   rising edges in the window, and the bench stopped. Solving those blocks for each draw instead
+   put the seeds at 2.8 to 6.4 GHz at tt, too far for the tuning runs. Taking the runs with
+   vc_hold released as in lock failed the oscillator's operating point at tt and ff_cold, and at
+   ss_hot the nominal run reached 4.775 GHz, 0.5 % below the hold. Those blocks drive every tail
+   alike, and the loop takes their offsets out, so the draws now leave them nominal. The retuned
+   runs then lie between 4.79 and 4.81 GHz at every corner.
 
 Loop runs
 ---------

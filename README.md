@@ -130,8 +130,8 @@ prints how many runs did not lock (lock_runs_unlocked).
 
 The tables above predate the present tune converter (datasheet, Operation). The tables below are
 hand runs of `signoff sim signoff/tisane.toml BENCH --corner X`, one corner at a time, on the
-commits they name. The loop, phases and divider benches were not rerun on this converter, and the
-measured loops in `tests/cases/` were not remade.
+commits they name. The loop bench was not rerun on this converter, and the measured loops in
+`tests/cases/` were not remade.
 
 Ring bench with the present tune converter (hand runs, commit 96382d6). Its power figure is taken in
 the hold, as the band search sees the ring, so it includes the precharge current of the tune path
@@ -180,6 +180,33 @@ and the other corners on 96382d6):
 | least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.2 | 111.5 | 113.9 |
 | frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.4 | 9.2 | 6.8 |
 | CPU seconds | design figure | 215 | 182 | 128 |
+
+Phases bench with the present tune converter (hand runs, commit f8d81b9, the three corners in one
+`signoff sim signoff/tisane.toml phases --corner tt,ss_hot,ff_cold -j 3`). Its mismatch draws cover
+the ring, the buffers and the divider, and leave the bias block, tune converter and re-centering
+path nominal, because in the hold their offsets reach every tail within a run (Design failures,
+Mismatch runs drifted from their tuned frequency):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.63 (missed) | 4.08 (missed) | 5.98 (missed) |
+| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.72 | 48.06 | 49.04 |
+| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.35 (missed) | 51.89 | 53.06 (missed) |
+| nominal spacing error (ps) | design figure | 0.050 | 0.018 | 0.150 |
+| spacing error σ over the seeds (ps) | design figure | 1.53 | 1.48 | 2.25 |
+| nominal run at the shared step's band and vctrl (GHz) | within 0.5 % of 4.8 | 4.804 (band 5) | 4.798 (band 7) | 4.801 (band 2) |
+| retuned runs (GHz) | design figure | 4.793 to 4.804 | 4.796 to 4.803 | 4.791 to 4.808 |
+| CPU seconds | design figure | 173 | 162 | 183 |
+
+At tt on commit 78d6125, the noise bench's ring ran at 4.810 GHz and gave -36.5, -69.8 and
+-99.9 dBc/Hz at 100 kHz, 1 MHz and 10 MHz (67 CPU seconds). The drift bench gave a margin of
+112.8 mV and a change of 4.4 % over temperature, with its worst lock point at 4.199 GHz for
+4.2 GHz (181 CPU seconds). The divider bench miscounted at no point from 2.54 to 7.39 GHz
+(46 CPU seconds). The other corners of these three benches were not run on this commit.
+`bash benches/phase_loads.sh tt` on commit f8d81b9 gave a worst spacing error of 0.003, 6.02,
+0.24 and 0.004 ps with no extra loads, with the divider and transmit copies alone, with one copy
+a stage and as built, with the as-built case at 4.808 GHz (164 CPU seconds). It was not run at
+the other corners.
 
 Logic bench (CI figures; `tisane-logic-bench` on the three measured loops above and the synthetic
 tables, with the Icarus reset test alongside it):
