@@ -40,13 +40,13 @@ deck() {
 }
 
 # start state
-# The whole deck's operating point does not converge from zero, and with the divider's latches
-# it fails from the shared step's solution too, so every case starts from the oscillator's own,
-# found without the loads, and a kick on stage 0. The loads start at 0 V. They are AC coupled
-# and do not move it. Each case holds every named node at that state while ngspice solves the
-# transistors' internal drain nodes, and only then starts. A uic start is avoided, because
-# those internal nodes, which no .ic can name, then start at 0 V, and the kick left the bias
-# block and the tail line off their operating point for more than 10 ns.
+# The whole deck's operating point does not converge from zero, nor cleanly from the shared
+# step's solution with the divider's latches, so every case starts from the oscillator's own,
+# found without the loads, and a kick on stage 0. The loads are AC coupled and do not move it.
+# Each case holds every named node at that state while ngspice solves the transistors' internal
+# drain nodes, and only then starts. A uic start is avoided, because those internal nodes,
+# which no .ic can name, then start at 0 V, and the kick left the bias block and the tail line
+# off their operating point for more than 10 ns.
 deck start 0 0 0 0 0 "* from zero" "op"$'\n'"print all > $run/start.txt"$'\n'
 run_ngspice "$run/start.sp" "$run/start.log"
 awk '$2 == "=" && $1 !~ /#|_src$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$run/start.txt" > "$run/start.ic"

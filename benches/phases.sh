@@ -107,11 +107,10 @@ grep -q "^\.ic v(vdd)=" "$dir/operating_point.ic" && grep -q "^\.ic v(vdd_load)=
 # start state
 # The loaded deck's operating point fails at ff_cold even from that solution, so the start
 # holds every named node while ngspice solves the transistors' internal drain nodes. The
-# oscillator's nodes take its operating point, and the loads' nodes the first point of a uic
-# run, where they sit near 0 V. The loads are AC coupled and do not move the oscillator. A uic
-# start itself is avoided, because the internal nodes, which no .ic can name, then start at
-# 0 V, and the kick left the bias block and the tail line off their operating point for more
-# than 10 ns.
+# oscillator's nodes take its operating point, and the loads' nodes the first time point of a
+# uic run. The loads are AC coupled and do not move the oscillator. A uic start itself is
+# avoided, because the internal nodes, which no .ic can name, then start at 0 V, and the kick
+# left the bias block and the tail line off their operating point for more than 10 ns.
 cat > "$dir/initial.control" <<END
 tran 1p 1p 0 1p uic
 wrdata $dir/initial_state.txt all

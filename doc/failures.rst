@@ -81,8 +81,8 @@ Phases bench ran 2.8 % slow after a uic start
    loaded deck's own operating point converged at tt from the shared step's solution, with the
    divide-by-2's latch nodes held, but failed at ff_cold. The phases and phase-loads benches now
    hold every named node while ngspice solves the internal nodes, the oscillator's at its
-   operating point and the loads' at the first point of a uic run (near 0 V), and start from
-   there without ``uic``. The phases bench's nominal run then reached 4.804 GHz at tt. The loop
+   operating point and the loads' at the first time point of a uic run, and start from there
+   without ``uic``. The phases bench's nominal run then reached 4.804 GHz at tt. The loop
    bench's two runs also start with ``uic`` and were not changed.
 
 Mismatch runs drifted from their tuned frequency
