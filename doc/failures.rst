@@ -69,6 +69,37 @@ Drift bench's lock point off its frequency
    linearly there, so the lock point is now placed in vslow and taken back to vctrl through the
    curve. That point ran at 4.815 GHz, and the margin moved from 112.6 to 113.1 mV.
 
+Phases bench ran 2.8 % slow after a uic start
+   The phases bench's nominal run at tt reached 4.664 GHz at band 5 and vctrl = 0.24734 V, where
+   the shared step reached 4.801 GHz, although the two operating points agreed node for node.
+   Under ``uic`` the transistors' internal drain nodes start at 0 V, and an .ic cannot set them
+   (ngspice ignores it as a node that does not exist). At the first time point pgate in the bias
+   block was already 79 mV low, and by 1 ns vbp was 59 mV low, the tail line 5 mV low and vctrl
+   8 mV high. The bias took more than 10 ns to come back, and the ring ran at 4.66 GHz at 2 ns
+   and 4.75 GHz at 10 ns. The same start without the loads moved the bias block exactly as much,
+   and the same deck started from its operating point held every bias node to four digits. The
+   loaded deck's own operating point converged at tt from the shared step's solution, with the
+   divide-by-2's latch nodes held, but failed at ff_cold. The phases and phase-loads benches now
+   hold every named node while ngspice solves the internal nodes, the oscillator's at its
+   operating point and the loads' at the first time point of a uic run, and start from there
+   without ``uic``. The phases bench's nominal run then reached 4.804 GHz at tt. The loop
+   bench's two runs also start with ``uic`` and were not changed.
+
+Mismatch runs drifted from their tuned frequency
+   Each mismatch run of the phases bench starts with every node held at the nominal run's
+   settled state, and the bench had counted on the tail line's 400 ns filter to keep an offset of
+   the bias block out of the ring within a run. With vc_hold high, though, the precharge shorts
+   that filter, so the offsets of the bias block, tune converter and re-centering path reached
+   every tail within nanoseconds. A seed's frequency then moved between its tuning run and its
+   judged run, and the retuned runs spread from 4.52 to 5.07 GHz at tt. At ff_cold one seed's
+   period grew from 206 ps while it was tuned to 236 ps while it was judged, which left three
+   rising edges in the window, and the bench stopped. Solving those blocks for each draw instead
+   put the seeds at 2.8 to 6.4 GHz at tt, too far for the tuning runs. Taking the runs with
+   vc_hold released as in lock failed the oscillator's operating point at tt and ff_cold, and at
+   ss_hot the nominal run reached 4.775 GHz, 0.5 % below the hold. Those blocks drive every tail
+   alike, and the loop takes their offsets out, so the draws now leave them nominal. The retuned
+   runs then lie between 4.79 and 4.81 GHz at every corner.
+
 Loop runs
 ---------
 
