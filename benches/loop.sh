@@ -679,7 +679,7 @@ held_figures() {
 # without the slow path, as the settling run's behavioural oscillator does, and without a sampler
 # or logic, since the codes are static here.
 write_model_params() {
-  SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" loop > "$dir/blocks.out" \
+  SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" loop "$band" > "$dir/blocks.out" \
     2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
   {
     echo "# loop bench model: ${SIGNOFF_CORNER:-corner}, band $band only, written by benches/loop.sh"

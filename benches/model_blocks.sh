@@ -5,12 +5,14 @@ set -euo pipefail
 ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 source "$ROOT/benches/lib/common.sh"
 
-[ $# -eq 2 ] || die "usage: model_blocks.sh OUTFILE TUNING_CSV|loop"
+[ $# -ge 2 ] || die "usage: model_blocks.sh OUTFILE TUNING_CSV | OUTFILE loop BAND"
 
 # The loop bench's model run reads only the pump table, the leakage and hold path, the reset pulse
 # and the divider delay, so "loop" skips the pump's seeds and noise and the slow path's gain.
 if [ "$2" = loop ]; then
   full=0
+  seed_band=${3:-}
+  [[ $seed_band =~ ^[0-7]$ ]] || die "loop needs the band, 0 to 7, got '$seed_band'"
 else
   full=1
   tuning=$(realpath "$2")
@@ -295,9 +297,10 @@ print(f"{delay:.6g}")
 PY
 ) || die "no divider delay from divider.txt"
 
-# pump: currents over the window in every band, then noise and the mismatch seeds
+# pump: currents over the window, then noise and the mismatch seeds
 # The pump's reference copies the oscillator's tail current, so its output and vctrl are one node.
-# Seeds and noise are taken in the band nearest 4.8 GHz at mid-window, from the tuning table.
+# It copies the cell's unswitched legs only, so one band serves for all: the band nearest 4.8 GHz
+# at mid-window, from the tuning table, or the loop bench's own band.
 # Each seed gives every transistor of the pump, its follower and the oscillator's bias and pump
 # reference its own delvtrand, a Gaussian of vt_sigma over the root of its fin count from a generator seeded
 # with the seed and the device's path. Seed k is k + 1000 SIGNOFF_SEED, as in the phases bench.
@@ -404,7 +407,7 @@ for run in range(1, runs + 1):
 PY
 {
   echo "set numdgt=10"
-  for band in 0 1 2 3 4 5 6 7; do
+  for band in $seed_band; do
     levels $band
     echo "alter vup dc=$vdd"
     echo "alter vdn dc=0"
@@ -515,7 +518,7 @@ lines = []
 def scalar(name, value, note=""):
     lines.append(f"{name} = {number(float(value))}" + (f"  # {note}" if note else ""))
 
-pump = {band: (rows(f"pump_up{band}.txt"), rows(f"pump_dn{band}.txt")) for band in range(8)}
+pump = {band: (rows(f"pump_up{band}.txt"), rows(f"pump_dn{band}.txt")) for band in [int(seed_band)]}
 sweep = rows("vctrl_sweep.txt")
 if any(len(up) != 9 or len(dn) != 9 for up, dn in pump.values()) or len(sweep) != 33:
     sys.exit("model_blocks.sh: a sweep missed points")
@@ -542,11 +545,11 @@ scalar("slow_low_v", "$slow_low_v")
 scalar("slow_high_v", "$slow_high_v")
 scalar("slow_mid_v", "$slow_mid_v", "vslow preset while vc_hold = 1")
 
-lines += ["", "table pump  # icp = 8, nominal devices, DC, vctrl and the pump output one node, both currents as magnitudes",
-          "band vctrl_v up_a dn_a"]
+lines += ["", f"table pump  # icp = 8, band {seed_band} for every band, nominal devices, DC, vctrl and the pump output one node, both currents as magnitudes",
+          "vctrl_v up_a dn_a"]
 for band, (up, dn) in pump.items():
     for (v, i_up), (_, i_dn) in zip(up, dn):
-        lines.append(f"{band} {number(v)} {number(i_up)} {number(i_dn)}")
+        lines.append(f"{number(v)} {number(i_up)} {number(i_dn)}")
 lines.append("end")
 
 if full:
