@@ -448,6 +448,25 @@ PY
   echo "rusage"
 } > pump.control
 deck model_pump_tb.sp pump pump.control
+
+# The seeds start from the nominal solution, because at ff_cold one seed's operating point does
+# not converge from zero even with gmin or source stepping.
+if (( full )); then
+  {
+    levels "$seed_band"
+    echo "alter vout dc=$mid"
+    echo "alter vup dc=$vdd"
+    echo "alter vdn dc=0"
+    echo "op"
+    echo "print all > $dir/pump_op.txt"
+  } > pump_op.control
+  deck model_pump_tb.sp pump_op pump_op.control
+  simulate pump_op.sp pump_op.log
+  awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' pump_op.txt > pump_op.nodeset
+  [ -s pump_op.nodeset ] || die "no nominal operating point in pump_op.txt"
+  awk -v nodeset="$dir/pump_op.nodeset" '!done && $1 == ".control" { print ".include " nodeset; done = 1 } { print }' \
+    pump.sp > pump_seeded.sp && mv pump_seeded.sp pump.sp
+fi
 simulate pump.sp pump.log
 : > pump_seeds.txt
 if (( full )); then
