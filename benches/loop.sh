@@ -57,6 +57,10 @@ bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz"
 band=$(value band < "$dir/operating_point.out")
 lock_v=$(value vctrl_v < "$dir/operating_point.out")
 kvco_ghz=$(value kvco_ghz_per_v < "$dir/operating_point.out")
+
+# pump code as the logic's trim table sets it for this band and ratio
+icp_code=$("$model" codes | value "icp_code_n${ratio}_band$band") \
+  || die "no pump code from the logic for band $band at N = $ratio"
 tuning=$dir/operating_point/tuning.csv
 cpu_since "$bench_start"
 ring_cpu=$elapsed
@@ -68,7 +72,8 @@ fit=$(awk -F, 'NR > 1 { printf ".param fit_v%d=%s fit_f%d=%s\n", NR - 2, $2, NR 
 # static codes through a logic output's impedance
 code_levels() {
   echo "band0:$((band & 1)) band1:$(((band >> 1) & 1)) band2:$(((band >> 2) & 1))"
-  echo "ratio0:0 ratio1:1 icp0:0 icp1:0 icp2:0 icp3:1 vc_hold:0 power_down:0"
+  echo "ratio0:0 ratio1:1 icp0:$((icp_code & 1)) icp1:$(((icp_code >> 1) & 1)) icp2:$(((icp_code >> 2) & 1)) icp3:$(((icp_code >> 3) & 1))"
+  echo "vc_hold:0 power_down:0"
 }
 
 codes() {
@@ -709,7 +714,7 @@ model_agreement() {
   "$measure" phase "$dir/settle.dat" 'v(ref)' 'v(div)' --level "$half" \
     --from "$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.6e", s - 0.2 * p }')" --list \
     > "$dir/settle.list" || die "settling run: phase list failed"
-  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles "$cycles" \
+  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles "$cycles" \
     --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 24 \
     > "$dir/settle_model.list" 2> "$dir/settle_model.err" || die "model: settling stimulus failed (see $dir/settle_model.err)"
   "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle 18 > "$dir/agree_frequency.out" \
@@ -718,7 +723,7 @@ model_agreement() {
   # phase step: the held cycles on transistors, ten before the late edges
   "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$held_from" --list \
     > "$dir/held.list" || die "transistor run: phase list failed"
-  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles 15 \
+  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles 15 \
     --phase-step-ps 50 --phase-step-cycle 11 > "$dir/held_model.list" 2> "$dir/held_model.err" \
     || die "model: held stimulus failed (see $dir/held_model.err)"
   # Three cycles before the step make the pre-step mean, so that a slow drift of the held
@@ -729,6 +734,7 @@ model_agreement() {
 
 pass_figures() {
   figure band "$band"
+  figure icp_code "$icp_code"
   figure lock_vctrl_v "$vctrl"
   figure kvco_lock_ghz_per_v "$kvco_ghz"
   figure free_running_passes "$pass"
@@ -798,7 +804,7 @@ case ${LOOP_RUN:-two-run} in
     "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" \
       --from "$(awk -v e="$aligned" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')" --list \
       > "$dir/full.list" || die "full transistor run: phase list failed"
-    "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --in-lock 1 --cycles 123 \
+    "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles 123 \
       --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 64 \
       > "$dir/full_model.list" 2> "$dir/full_model.err" || die "model: full stimulus failed (see $dir/full_model.err)"
     "$model" agree "$dir/full.list" "$dir/full_model.list" --to-cycle 60 > "$dir/agree_phase_full.out" \

@@ -39,7 +39,7 @@ Response run_response(const Parameters& p, const ResponseSettings& settings)
     options.start_frequency = f0;
     options.divider_share = f0 * p.divider_delay_s / settings.ratio;
 
-    StaticLogic logic(closed_loop_codes(settings.band, code_of_ratio(settings.ratio)));
+    StaticLogic logic(closed_loop_codes(settings.band, code_of_ratio(settings.ratio), settings.icp_code));
     LoopModel model(p, logic, stimulus, options);
     model.run_until(stimulus.rise_time(settings.cycles) + period / 2.0);
 

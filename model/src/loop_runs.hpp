@@ -22,6 +22,7 @@ struct ResponseSettings {
     long frequency_step_cycle = 0;
     double frequency_step_ppm = 0.0;
     std::optional<double> vslow;
+    int icp_code = 8;
 };
 
 struct CycleError {

@@ -25,6 +25,7 @@ const char* const usage_text =
     "usage:\n"
     "  tisane-model figures PARAMS [--noise-table OUT]\n"
     "  tisane-model gain PARAMS\n"
+    "  tisane-model codes\n"
     "  tisane-model response PARAMS --band B --ratio N (--vctrl V | --in-lock 1) --cycles K [--vslow V]\n"
     "                        [--phase-step-ps P --phase-step-cycle A]\n"
     "                        [--frequency-step-ppm F --frequency-step-cycle C]\n"
@@ -84,12 +85,13 @@ Arguments parse(int argc, char** argv)
     static const std::map<std::string, std::set<std::string>> allowed = {
         {"figures", {"noise-table"}},
         {"gain", {}},
+        {"codes", {}},
         {"response",
-         {"band", "ratio", "vctrl", "in-lock", "cycles", "vslow", "phase-step-ps", "phase-step-cycle", "frequency-step-ppm",
+         {"band", "ratio", "icp", "vctrl", "in-lock", "cycles", "vslow", "phase-step-ps", "phase-step-cycle", "frequency-step-ppm",
           "frequency-step-cycle"}},
         {"agree", {"from-cycle", "to-cycle", "offset"}},
     };
-    static const std::map<std::string, std::size_t> positional_count = {{"figures", 1}, {"gain", 1}, {"response", 1}, {"agree", 2}};
+    static const std::map<std::string, std::size_t> positional_count = {{"figures", 1}, {"gain", 1}, {"codes", 0}, {"response", 1}, {"agree", 2}};
 
     if (argc < 2)
         throw UsageError("no command");
@@ -257,6 +259,17 @@ void figures(const Arguments& arguments)
     print("model_cpu_s", cpu_seconds());
 }
 
+// The pump code that the logic applies in every band at every ratio
+void codes(const Arguments&)
+{
+    auto codes = tisane::pump_codes([] { return std::make_unique<tisane::VerilatedLogic>(); });
+    const int ratios[] = {12, 14, 16};
+    for (int band = 0; band < 8; ++band)
+        for (int column = 0; column < 3; ++column)
+            print("icp_code_n" + std::to_string(ratios[column]) + "_band" + std::to_string(band),
+                  codes[static_cast<std::size_t>(band)][static_cast<std::size_t>(column)]);
+}
+
 void response(const Arguments& arguments)
 {
     auto p = tisane::read_parameters(arguments.positional[0]);
@@ -278,6 +291,11 @@ void response(const Arguments& arguments)
         throw UsageError("--ratio must be 12, 14 or 16");
     if (settings.cycles < 1)
         throw UsageError("--cycles must be at least 1");
+    if (arguments.has("icp")) {
+        settings.icp_code = static_cast<int>(arguments.whole("icp"));
+        if (settings.icp_code < 0 || settings.icp_code > 15)
+            throw UsageError("--icp must be 0 to 15");
+    }
     if (arguments.has("vslow"))
         settings.vslow = arguments.required("vslow");
     if (arguments.pair("phase-step-ps", "phase-step-cycle")) {
@@ -341,7 +359,7 @@ void agree(const Arguments& arguments)
 int main(int argc, char** argv)
 {
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
-        {"figures", figures}, {"gain", figures}, {"response", response}, {"agree", agree}};
+        {"figures", figures}, {"gain", figures}, {"codes", codes}, {"response", response}, {"agree", agree}};
 
     std::cout << std::setprecision(7);
     std::cerr << std::setprecision(5);

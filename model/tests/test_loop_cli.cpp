@@ -116,6 +116,28 @@ int main(int argc, char** argv)
     assert(std::abs(value_of("error_last_ps")) < 10.0);
     std::ofstream("model_response.txt") << response;
 
+    // The logic's pump codes, and a response at a lower code that settles more slowly
+    assert(run("codes") == 0);
+    for (const char* name : {"icp_code_n12_band0", "icp_code_n14_band3", "icp_code_n16_band7"}) {
+        assert(has(name));
+        assert(value_of(name) >= 0.0 && value_of(name) <= 15.0 && value_of(name) == std::floor(value_of(name)));
+    }
+    assert(run("codes " + corner) == 2);
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 40 --phase-step-ps 50 "
+               "--phase-step-cycle 5 --icp 8") == 0);
+    auto at_cycle = [](const std::string& text, const std::string& cycle) {
+        auto found = text.find("\ncycle " + cycle + " ");
+        assert(found != std::string::npos);
+        return std::strtod(text.c_str() + found + cycle.size() + 8, nullptr);
+    };
+    assert(at_cycle(read("model_output.txt"), "10") == at_cycle(response, "10"));
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 40 --phase-step-ps 50 "
+               "--phase-step-cycle 5 --icp 4") == 0);
+    // Half the pump current halves the loop's pull, so the error at cycle 10 stays near twice as large.
+    auto slow = read("model_output.txt");
+    assert(std::abs(at_cycle(slow, "10")) > 1.4 * std::abs(at_cycle(response, "10")));
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 10 --icp 16") == 2);
+
     // Agreement of the model with itself
     assert(run("agree model_response.txt model_response.txt") == 0);
     assert(test::near(value_of("agree_pct"), 0.0, 1e-9));
