@@ -268,7 +268,7 @@ def main():
                 vctrl = lock_point(curve, along[band], target)
                 margin = 1000 * min(vctrl - low, high - vctrl)
                 if worst is None or margin < worst[0]:
-                    worst = (margin, calibration, run, target, band, vctrl)
+                    worst = (margin, calibration, run, target, band, vctrl, list(along[band]))
 
     # frequency change over temperature at a fixed code and the search voltage
     change = 0.0
@@ -278,14 +278,24 @@ def main():
             values = [tables[(temp, vdd)][band] for temp in TEMPERATURES]
             change = max(change, 100 * (max(values) / min(values) - 1))
 
-    # the worst lock point, run once to check the interpolation that placed it
-    margin, calibration, run, target, band, vctrl = worst
-    slow = interpolate(sorted(static[run][1]), vctrl)
-    reached = frequencies(*run, [(band, vctrl, slow)], "reached")[0]
+    # the worst lock point, run to check the interpolation that placed it
+    # A point more than 0.5 % off joins the interpolation and the lock point is placed again, up
+    # to twice, because the integrator's curve bends between the two anchors.
+    margin, calibration, run, target, band, vctrl, points = worst
+    curve = sorted(static[run][1])
+    for attempt in range(3):
+        slow = interpolate(curve, vctrl)
+        reached = frequencies(*run, [(band, vctrl, slow)], f"reached{attempt}")[0]
+        if abs(reached / target - 1) <= 0.005:
+            break
+        points.append((vctrl, slow, reached))
+        vctrl = lock_point(curve, points, target)
     print(f"f_reached_ghz = {reached:.4f}")
+    print(f"lock_point_runs = {attempt + 1}")
     if abs(reached / target - 1) > 0.005:
         fail(f"the worst lock point (band {band}, vctrl {vctrl:.4f} V at {run}) runs at {reached:.4f} GHz, "
              f"more than 0.5 % from {target} GHz")
+    margin = 1000 * min(vctrl - 0.2, run[1] - 0.2 - vctrl)
 
     print(f"window_margin_mv = {margin:.2f}")
     print(f"temperature_change_pct = {change:.2f}")
