@@ -115,6 +115,23 @@ f1=$(value f_ghz < "$dir/operating_point.out")
 ring_ma=$(value ring_ma < "$dir/operating_point.out")
 extra+=".include $dir/operating_point/lock.nodeset"$'\n'
 
+# vctrl in the noise decks' own state
+# The shared step tunes in the hold, where the precharge and the preset vslow differ from the
+# decks' released state by a few tenths of a percent at ss_hot. The kicks must fall a whole
+# cycle's spread apart, so the deck's own frequency is measured and vctrl corrected to 0.1 %.
+kvco=$(value kvco_ghz_per_v < "$dir/operating_point.out")
+for attempt in 1 2 3; do
+  oscillator_deck tune "$band" "$vctrl" 1e-9 "tran $step 2n 0 $step
+let node = v(ph0) - v(ph4)
+wrdata $dir/tune$attempt.txt node"
+  simulate tune
+  f1=$("$measure" frequency "$dir/tune$attempt.txt" node --level 0 --from 0.8e-9 | value frequency_ghz) \
+    || die "no frequency in the tuning run (see $dir/tune$attempt.txt)"
+  awk -v f="$f1" -v t="$target_ghz" 'BEGIN { exit !((f - t) ^ 2 <= (0.001 * t) ^ 2) }' && break
+  vctrl=$(calc "$vctrl + ($target_ghz - $f1) / $kvco")
+done
+figure tune_runs "$attempt"
+
 # kicked and plain runs, then a raised tail current
 # The plain run's start, before the first kick, is the tail run's reference.
 period=$(calc "1e-9 / $f1")

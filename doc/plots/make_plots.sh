@@ -33,6 +33,36 @@ do for [corner in "tt ss_hot ff_cold"] {
 }
 unset multiplot
 GNUPLOT
+# phase noise by source at tt, from the model bench
+# The ring's own curves are free-running; the rest are at the output, shaped by the loop.
+model_run=$runs/model/tt
+if [ -s "$model_run/noise_by_source.csv" ]; then
+  awk -F, 'NR > 1 { print $1, $2, $3, $4, $5 }' "$model_run/noise_by_source.csv" > "$work/closed.dat"
+  awk '/^table ring_noise/ { keep = 1; next } keep && $1 == "end" { keep = 0 } keep && $1 ~ /^[0-9]/ { print }' \
+    "$model_run/model.params" > "$work/ring.dat"
+  [ -s "$work/closed.dat" ] && [ -s "$work/ring.dat" ] || { echo "make_plots.sh: no noise tables in $model_run" >&2; exit 1; }
+  gnuplot <<GNUPLOT
+set terminal pngcairo size 900,480 font ",10" noenhanced
+set grid
+set output "$here/phase_noise.png"
+set title "Phase noise at 4.8 GHz by source, tt (model, from the ISF and .noise; buffers, divider and detector left out)"
+set logscale x
+set format x "%.0e"
+set xlabel "offset (Hz)"
+set ylabel "dBc/Hz"
+set xrange [1e5:1.5e8]
+set key bottom left font ",8"
+plot "$work/closed.dat" using 1:2 with lines lw 2 title "locked output, total", \
+     "$work/closed.dat" using 1:3 with lines lw 1.5 title "locked: ring", \
+     "$work/closed.dat" using 1:4 with lines lw 1.5 title "locked: pump", \
+     "$work/closed.dat" using 1:5 with lines lw 1.5 title "locked: filter resistor", \
+     "$work/ring.dat" using 1:2 with lines dt 2 title "free ring, total", \
+     "$work/ring.dat" using 1:3 with lines dt 3 title "free ring: thermal", \
+     "$work/ring.dat" using 1:4 with lines dt 3 title "free ring: flicker", \
+     "$work/ring.dat" using 1:5 with lines dt 3 title "free ring: tail legs", \
+     "$work/ring.dat" using 1:6 with lines dt 3 title "free ring: bias and tail line"
+GNUPLOT
+fi
 [ -n "$full" ] || exit 0
 
 # lock transient of the settling run
