@@ -23,4 +23,9 @@ run_corner() {
   } > "$ROOT/tests/cases/model_$corner.params"
 }
 
-on_every_corner run_corner
+# CORNERS picks some corners, one after another, for a rerun of those alone
+if [ -n "${CORNERS:-}" ]; then
+  for corner in $CORNERS; do run_corner "$corner"; done
+else
+  on_every_corner run_corner
+fi
