@@ -69,6 +69,20 @@ Drift bench's lock point off its frequency
    linearly there, so the lock point is now placed in vslow and taken back to vctrl through the
    curve. That point ran at 4.815 GHz, and the margin moved from 112.6 to 113.1 mV.
 
+Drift bench's worst lock point 0.9 % off at ss_hot
+   With the pump reference on the tail line and the tune path's precharge, the drift bench's
+   check run of its worst lock point at ss_hot (4.2 GHz) ran 0.88 % from its target, because the
+   integrator's curve bends between the two anchors that the lock point is interpolated from. A
+   check run that misses by more than 0.5 % now joins the interpolation and the point is placed
+   again, at most twice. At ss_hot the second run reached 4.197 GHz and the margin read 111.7 mV.
+
+Noise bench's kicks left a gap in the cycle at ss_hot
+   The shared step tunes vctrl in the hold, and the noise decks run released, with vslow held at
+   mid-window by a source. At ss_hot the two differ by about 0.7 % in frequency, and the 20 kicks,
+   spaced for the step's frequency, slid 1.98 rad across the cycle, so the ISF could not be built.
+   The bench now measures the ring's frequency in its decks' own state and corrects vctrl by the
+   step's Kvco to within 0.1 % before the kicks. One or two short runs suffice at every corner.
+
 Phases bench ran 2.8 % slow after a uic start
    The phases bench's nominal run at tt reached 4.664 GHz at band 5 and vctrl = 0.24734 V, where
    the shared step reached 4.801 GHz, although the two operating points agreed node for node.
@@ -232,6 +246,18 @@ Pump stack floated with the pump off
    With pump_en, up and dn all low, the nodes between the steering gates' series devices sat
    between two off transistors, and the operating point failed at ff_cold. One-fin keepers now
    tie them to vdd while pump_en is low.
+
+Pump seed without an operating point at ff_cold
+   With the pump reference inside the oscillator, the pump's mismatch run needs the whole vco's
+   operating point for every seed, and at ff_cold seed 6 found none from zero, with or without
+   gmin or source stepping. The seeds now start from the nominal solution as a nodeset, and every
+   seed converges.
+
+Pump measured in every band for nothing
+   The model bench measured the pump's current over the window in all eight bands, although the
+   pump reference copies only the cell's unswitched legs. One band's sweep failed its operating
+   point at ff_cold. The pump is now measured in one band (the band nearest 4.8 GHz, or the loop
+   bench's own), and the model takes that table for every band.
 
 Pump reference followed the band
    The first tracking pump reference copied the whole tail of one ring cell, band legs included,
