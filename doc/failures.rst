@@ -247,6 +247,15 @@ Pump stack floated with the pump off
    between two off transistors, and the operating point failed at ff_cold. One-fin keepers now
    tie them to vdd while pump_en is low.
 
+Held cycles 22 ps from lock at ss_hot with the quiet converter
+   The loop bench tries gmin and then source stepping for the transistor run's operating point
+   and falls back to ``uic`` when neither runs clean. At ss_hot both got through, but each met one
+   singular-matrix warning on the way (at a device's thermal node in the lock sampler), and the
+   bench read that warning as a failure, so the run started from ``uic``. The kick of the internal
+   nodes then moved the tune path's filtered nodes, and the held cycles sat 22 ps from lock with a
+   spur of -50 dBc. A singular-matrix warning that gmin or source stepping gets past is no longer
+   read as a failure. One that ends the stepping, or comes anywhere else, still is.
+
 Pump seed without an operating point at ff_cold
    With the pump reference inside the oscillator, the pump's mismatch run needs the whole vco's
    operating point for every seed, and at ff_cold seed 6 found none from zero, with or without

@@ -10,9 +10,20 @@ die() {
 run_ngspice() {
   local deck=$1 log=$2
   ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck (see $log)"
-  if grep -E -q -i "$ngspice_failures" "$log"; then
+  if unrecovered "$log" | grep -E -q -i "$ngspice_failures"; then
     die "ngspice reported an error on $deck (see $log)"
   fi
+}
+
+# unrecovered LOG: the log without the singular-matrix warnings that gmin or source stepping
+# met and got past, which the kit's thermal nodes give on the way to an operating point
+unrecovered() {
+  awk 'tolower($0) ~ /starting (dynamic gmin|source) stepping/ { stepping = 1; held = ""; print; next }
+    stepping && tolower($0) ~ /warning: singular matrix/ { held = held $0 "\n"; next }
+    stepping && tolower($0) ~ /stepping completed/ { stepping = 0; held = ""; print; next }
+    stepping && tolower($0) ~ /stepping failed/ { stepping = 0; printf "%s", held; held = ""; print; next }
+    { print }
+    END { printf "%s", held }' "$1"
 }
 
 ngspice_failures="simulation\(s\) aborted|timestep too small|interrupted due to error|^error|singular matrix"
