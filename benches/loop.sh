@@ -252,7 +252,7 @@ settle_run() {
   start=$cpu
   preset settle "" 1 "$lock_v" <<EOF
 Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
+Xrecenter vdd 0 vctrl high vtail_p vtail vslow recenter
 Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
@@ -280,8 +280,10 @@ EOF
     codes
     cat <<EOF
 Rpump_en high pump_en 1k
+* The pump reference sees the core's tail line and tune line. The re-centering path is held at
+* its preset, where the ring bench took the curve, because the fitted oscillator does not take vslow.
 Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
+Xrecenter vdd 0 vctrl high vtail_p vtail vslow recenter
 Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpfd vdd 0 ref div up dn pfd
