@@ -332,8 +332,53 @@ The pump code to the core comes from a small trim table in the logic
 applied is the trial code during the search, the band found afterwards, or register 1's band
 when it is overridden, so an override made while locked moves the code with it. The pump's own
 current already follows the ring's tail current, and the table only trims what is left of the
-loop gain's spread, in eighths of the design current. Every entry is 8 until the model's figures
-set them. With bit 4 of register 2 set, bits 3:0 drive the core directly. The code is a register
+loop gain's spread, in eighths of the design current. The entries were set from the model's
+loop gain (gain_nN_bandB) at the three corners, each to bring the bands that lock a ratio near the
+design point, and then adjusted so that no corner leaves 10 to 25 MHz at its low end or 50 degrees
+of margin:
+
+.. list-table:: Trim codes
+   :header-rows: 1
+
+   * - band
+     - N = 12
+     - N = 14
+     - N = 16
+   * - 0
+     - 8
+     - 8
+     - 8
+   * - 1
+     - 7
+     - 8
+     - 8
+   * - 2
+     - 6
+     - 7
+     - 8
+   * - 3
+     - 6
+     - 6
+     - 7
+   * - 4
+     - 6
+     - 7
+     - 7
+   * - 5
+     - 7
+     - 7
+     - 6
+   * - 6
+     - 7
+     - 6
+     - 7
+   * - 7
+     - 7
+     - 7
+     - 7
+
+Entries that no corner locks (for example N = 12 in bands 5 to 7) hold 7, the middle of their
+neighbours. With bit 4 of register 2 set, bits 3:0 drive the core directly. The code is a register
 on ref_clk, so a write or a band change reaches the core one reference edge later as a single
 step between two codes. A write to register 2 while locked does not restart the search, and in
 the logic bench the loop stays locked through codes 12 and 5 at every corner.
@@ -440,12 +485,15 @@ The model also prints the loop gain Icp·R·Kvco/N over its design point (gain_d
 4.8 kΩ × 2.88 GHz/V / 16 = 60.48 MHz) where each band that can lock a ratio does so, nominal
 devices, as gain_nN_bandB, with the least and greatest as gain_min and gain_max. The room that 10
 to 25 MHz and 50 degrees leave is about 0.68 to 1.53 of the design point with R and C at their
-spread. For example, the measured loops in ``tests/cases``, which were written before the
-constant and were run with it added, give 0.74 (N = 14, band 2) to 1.36 (N = 14, band 3) at tt,
-1.18 to 1.50 at ss_hot and 1.02 to 1.05 at ff_cold. Jitter integrates the closed loop's phase
+spread. For example, the measured loops in ``tests/cases`` (``make model-cases`` on this
+design, with the trim table above) give 0.96 (N = 14, band 3) to 1.12 at tt, 0.95 to 1.12 at
+ss_hot and 1.11 to 1.19 at ff_cold. With every entry at 8 the same loops gave 1.10 to 1.37 at
+tt, 1.12 to 1.35 at ss_hot and 1.18 to 1.27 at ff_cold (gain bench by hand). Jitter integrates the closed loop's phase
 noise from 100 kHz to 150 MHz, with the ring's phase noise from the noise bench shaped by
-1/(1 + L), and the pump's and the filter resistor's noise by their own transfers. Reference and
-divider noise are not modelled.
+1/(1 + L), and the pump's and the filter resistor's noise by their own transfers. The phase
+buffers, the divider, the detector and the reference are not modelled, so the jitter figure
+leaves them out. The plan's budget puts the buffers at 0.8 ps and the divider and detector at
+0.5 ps, which would add about 0.2 ps in quadrature to a figure near 2.7 ps.
 
 Results
 -------

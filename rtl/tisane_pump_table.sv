@@ -17,7 +17,7 @@ module tisane_pump_table (
   localparam int RATIOS = 3;
   localparam int ENTRIES = 8 * RATIOS;
 
-  // trim codes in eighths of the design current
+  // trim codes in eighths of the design current, from the model's loop gain at the three corners
   // One row a band from band 0, columns N = 12, 14, 16. Icarus takes no array parameters, so the
   // table is one vector and its first entry sits in the top bits.
   localparam logic [4*ENTRIES-1:0] TRIM_CODES = {
