@@ -244,8 +244,10 @@ start_state() {
   done
 }
 
-# Settling run: 50 ps reference phase step after three cycles, a 0.25 % frequency step 20 cycles later,
+# Settling run: 50 ps reference phase step after three cycles, a 0.25 % frequency step 38 cycles later,
 # and 60 cycles for the filter zero's slow tail to settle
+# The frequency step waits until the phase step's tail has settled at the slowest corner, so the
+# agreement's pre-step mean is not taken on a drifting error.
 settle_run() {
   local start
   cpu_now
@@ -261,9 +263,9 @@ Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage
 EOF
   settle_start=1e-9
-  settle_cycles=83
+  settle_cycles=101
   step_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 2.5 * p }')
-  fstep_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 22.5 * p }')
+  fstep_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 40.5 * p }')
   settle_end=$(awk -v s="$settle_start" -v n="$settle_cycles" -v p="$period" 'BEGIN { printf "%.4e", s + (n - 0.5) * p }')
   first_phase=$(awk -v s="$settle_start" -v r="$ratio" -v t="$target_ghz" 'BEGIN { printf "%.6f", 1 - s * t * 1e9 / r }')
   {
@@ -717,9 +719,9 @@ model_agreement() {
     --from "$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.6e", s - 0.2 * p }')" --list \
     > "$dir/settle.list" || die "settling run: phase list failed"
   "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles "$cycles" \
-    --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 24 \
+    --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 42 \
     > "$dir/settle_model.list" 2> "$dir/settle_model.err" || die "model: settling stimulus failed (see $dir/settle_model.err)"
-  "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle 18 > "$dir/agree_frequency.out" \
+  "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle 36 > "$dir/agree_frequency.out" \
     || die "model: frequency-step agreement failed"
 
   # phase step: the held cycles on transistors, ten before the late edges
