@@ -19,23 +19,32 @@ Forwarded-clock outputs
    * - phase[7:0]
      - 3.6, 4.2 or 4.8 GHz; phase k lags phase 0 by 45k degrees; adjacent spacing error at most
        3 ps at 4.8 GHz over mismatch, untrimmed
-     - frequency: locked at 4.8 GHz (loop bench). Spacing over 20 mismatch seeds: 4.7, 4.1 and
-       6.0 ps at tt, ss_hot and ff_cold, not met (phases bench, pending)
+     - frequency: locked at 4.8 GHz (loop bench). Spacing over 20 mismatch seeds: 4.63, 4.08 and
+       6.01 ps at tt, ss_hot and ff_cold, not met (phases bench, CI run of commit cb1f046,
+       schematic; pending)
    * - phase[7:0], tx_clk
      - 50 ±2 % duty at 4.8 GHz over mismatch
-     - 48.7 to 52.4 % at tt, 48.0 to 51.9 % at ss_hot, 49.0 to 53.0 % at ff_cold; the high side is
-       not met at tt and ff_cold (phases bench, pending)
+     - 48.72 to 52.35 % at tt, 48.06 to 51.89 % at ss_hot, 49.04 to 53.06 % at ff_cold; the high
+       side is not met at tt and ff_cold (phases bench, CI run of commit cb1f046, schematic;
+       pending)
    * - phase[7:0], tx_clk
      - held in lock from -40 to 125 C and 0.665 to 0.735 V after one calibration
-     - lock point at least 112 mV inside the control window at every corner (drift bench)
+     - lock point at least 111.7 mV inside the control window at every corner (drift bench, CI run
+       of commit cb1f046, schematic)
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
-     - 5.6, 6.5 and 4.4 ps at tt, ss_hot and ff_cold, not met (model bench, CI run of commit
-       334a144, model; pending)
+     - 2.67, 3.52 and 2.06 ps at tt, ss_hot and ff_cold (model bench, CI run of commit cb1f046,
+       model); the phase buffers, divider and detector are left out
    * - lock
      - from reset, band search included, within 2 µs
-     - 1.20, 1.20 and 1.13 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic, CI
-       run of commit 334a144, model)
+     - 1.18, 1.31 and 1.14 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic, CI
+       run of commit cb1f046, model)
+   * - loop
+     - closed-loop bandwidth 10 to 25 MHz with at least 50 degrees of margin at every corner and
+       ratio
+     - 10.25 to 22.45, 10.14 to 20.61 and 12.19 to 25.84 MHz, margin 56.3, 55.5 and 50.5 degrees
+       at tt, ss_hot and ff_cold; the greatest bandwidth at ff_cold is not met (model bench, CI
+       run of commit cb1f046, model; pending)
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
@@ -501,7 +510,7 @@ Results
 The ring, drift, phases, divider, model and loop benches run in CI at every corner, and the logic
 and flow benches once, and their figures are in the README. The control logic is placed and routed
 by the kit's stock OpenROAD flow on a 20 by 20 µm die, and it closes timing with a 5 % derate at the
-slow and fast corners (flow bench, CI run of commit b9a1ef4). The block figures below come from the block testbenches in
+slow and fast corners (flow bench, CI run of commit cb1f046). The block figures below come from the block testbenches in
 ``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
 part of CI. The divider's range is now held by the divider bench in CI.
 
@@ -596,8 +605,8 @@ stand in: 89 µA at mid-window, and up against down within 3.7 % over the window
 
 The search voltage is a resistor ratio of vdd, so it misses its formula by 8 mV at ss_hot and
 ff_cold. The band search keeps its margin with these values: in the logic bench's sweep of targets
-across every band edge, the lock point stays at least 19.4, 12.9 and 23.9 % of the window from its
-edges at tt, ss_hot and ff_cold (CI run of commit 334a144).
+across every band edge, the lock point stays at least 18.9, 11.8 and 24.1 % of the window from its
+edges at tt, ss_hot and ff_cold (CI run of commit cb1f046, model).
 
 Changes from the 65 nm design
 -----------------------------

@@ -280,3 +280,97 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
      - minor
      - Text corrected.
      - Datasheet.
+
+Review of the calibrated loop
+-----------------------------
+
+The calibrated core, its logic, model and flow were read again as a designer would, with a
+sign-off run repeated on a clean clone. Ids continue from R32. The findings on the tune path,
+listed below, were fixed in this version. The findings on the re-centering path inside the lock
+runs (R33, R42, R45, R54) and on the core's sizing for matching (R37 to R40, R43, R44, R47, R53)
+are not covered yet and are not listed here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R34
+     - The ring's noise from 3 to 30 MHz, which set the jitter (5.6, 6.5 and 4.4 ps), was the tune
+       converter's own: an unbypassed 2 x 400 kΩ mid-window divider and 10 µA devices copied 29 to
+       39 times into the tune legs.
+     - serious
+     - Mid-window reference of 2 x 20 kΩ bypassed by 8 pF to each rail, converter devices copied
+       at most 4.9 times into the legs.
+     - Jitter row at every corner (2.67, 3.52 and 2.06 ps at tt, ss_hot and ff_cold in CI, against 5.63, 6.47 and 4.40 ps before). ``doc/plots/phase_noise.png``.
+   * - R35
+     - Loop gain spread about 5x inside one corner against the 2.5x that 10 to 25 MHz allows; Kvco
+       at 90 % of the window was half of mid-window at ff_cold; the crossover fell on the zero.
+     - serious
+     - Converter with its own source for each half, Kvco flatness under 10 % from 10 to 90 % of
+       the window; pump reference that follows the ring's tail current; trim table by band and
+       ratio.
+     - Ring bench prints ``kvco_flatness_pct`` (8.4, 8.4 and 9.3 % in CI). bandwidth_low, bandwidth_high and
+       phase_margin at every corner (10.25 to 22.45, 10.14 to 20.61 and 12.19 to 25.84 MHz, margin 56.3, 55.5 and 50.5 degrees in CI. The greatest bandwidth at ff_cold is still 0.84 MHz over its limit (pending)).
+   * - R36
+     - The model drew mismatch on the bias, pump and follower only, so Kvco's spread over seeds
+       never reached the loop rows.
+     - serious
+     - The model bench's Kvco step draws on the tune converter, the ring's tune and tail legs and
+       the tail reference, and the model takes the least and greatest seed into bandwidth and
+       margin.
+     - Model and gain benches, table ``kvco_seeds`` (σ of 6.8, 7.0 and 6.7 % in the band nearest 4.8 GHz in CI. The seeds are taken with vc_hold high, as the ring bench takes its curves, and there the precharge copies carry most of the converter's middle source. A hand run with vc_hold released gave 9.1 % at tt (band 4), so the figures understate the spread. Open).
+   * - R41
+     - vctrl was compared with vdd/2 from an unbypassed divider, so supply noise reached the ring
+       at about 1.7 MHz/mV.
+     - moderate
+     - The bypassed mid-window reference, split between the rails so the ring's own supply
+       pushing is cancelled.
+     - Ring bench prints ``supply_pushing_mhz_per_mv`` (0.013, 0.006 and -0.089 MHz/mV in CI).
+   * - R46
+     - The jitter summed ring, pump and filter resistor only; buffers, divider and detector were
+       left out silently.
+     - minor
+     - Stated plainly in the datasheet and on the plot; not modelled.
+     - Datasheet, Jitter.
+   * - R48
+     - CI took 90 minutes of wall time and 313 CPU minutes; the held run at ff_cold needed 1 ps
+       steps; the pump faults reran the whole model bench.
+     - moderate
+     - Receivers loaded so the held run takes 2 ps everywhere; the first pass corrected for the
+       step size; the pump faults aimed at a gain bench without the noise steps.
+     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, against 90 and 313 before).
+   * - R49
+     - A pump table indexed by the band found cannot see corner, seed or drift.
+     - serious
+     - Pump reference copying the ring's unswitched tail legs, mixed with the beta multiplier's
+       current; the table trims by the band applied and the ratio, register 2 overrides it.
+     - Model prints ``gain_nN_bandB`` (0.96 to 1.12, 0.95 to 1.12 and 1.11 to 1.19 in CI). Logic bench cases ``trim.band_override_locked``
+       and ``trim.pump_override_locked``.
+   * - R50
+     - The tune path's pole added lag that the loop equation did not hold.
+     - serious
+     - Pole held above 260 MHz; the model includes it.
+     - Ring bench prints ``tune_pole_mhz`` (2480, 1470 and 3527 MHz in CI); the model reads it.
+   * - R51
+     - A Kvco count during the search costs more than the lock time allows.
+     - serious
+     - Dropped; the tracking pump serves instead.
+     - None needed.
+   * - R52
+     - A filtered mid-window reference was still 91 mV short during the first count.
+     - serious
+     - The reference and the tail line are precharged while vc_hold is high.
+     - ``make tune-start`` (cold start, worst node within 0.22 mV at 107 ns at ss_hot). Logic bench
+       cases ``ref_settle.n12/n14/n16``.
+   * - R55
+     - The phases bench's ``uic`` start left the supplies out of its .ic, so the quieter converter
+       ran at 4.0 GHz there; the noise bench's operating point failed at ff_cold.
+     - serious
+     - Supplies kept; every bench finds its band and vctrl through one shared step and starts
+       from a solved state.
+     - Every bench prints ``f_reached_ghz`` and fails beyond 0.5 % (design failures).

@@ -1,8 +1,8 @@
 #!/usr/bin/env bash
 # Datasheet plots: make_plots.sh RUNS [FULL]
-# RUNS holds ring/CORNER/tuning.csv and loop/tt/settle.dat, as signoff leaves them.
+# RUNS holds ring/CORNER/tuning.csv, model/tt and loop/tt/settle.dat, as signoff leaves them.
 # FULL is the folder of a whole transistor settling run (make loop-full), with full.dat; without
-# it only the tuning curves are drawn.
+# it only the tuning curves and the phase noise are drawn.
 set -euo pipefail
 runs=${1:?usage: make_plots.sh RUNS [FULL]}
 full=${2:-}

@@ -20,53 +20,64 @@ ref_clk ─► BUF ─► PFD ─up/dn─► charge pump ─► loop filter ─v
 The ring holds lock over temperature and supply after one calibration: its tails come from a
 threshold-referenced current that falls as the ring's load speeds up, and a slow re-centering
 path integrates vctrl's distance from mid-window into the tail current (datasheet, Drift while
-locked).
+locked). The tune converter compares vctrl with a bypassed mid-window reference, so Kvco stays
+within 10 % across the window and the converter adds little noise. The pump's reference copies the
+ring cell's unswitched tail legs, mixed with the beta multiplier's current, so the loop gain
+follows the part, and a trim table in the logic sets the pump code by band and ratio (datasheet,
+Operation and Control).
 
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from a whole `bash .ci/run` of commit 334a144 on a clean
-clone with an empty HOME: 79 minutes of wall time, and 280 CPU minutes summed over the CPU figures
-that the benches print, on a machine of 8 cores that other runs shared at the time. A second whole
-run, of commit b9a1ef4 with the flow bench and the layout fault added, gave the same figures to the
-last digit, 104 minutes of wall time and 321 CPU minutes, with more runs sharing the machine. Both
-verdicts were SIGNOFF OPEN, with every failing row and fault on the pending list. The CPU minutes
-are well over the 150 that CI should stay under (see the end of this section).
+The tables marked as CI figures come from a whole `bash .ci/run` of commit cb1f046 on a clean clone
+with an empty HOME: 40 minutes of wall time and 181 CPU minutes summed over the figures that
+the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
+pending list.
 
-Ring bench (CI figures, one run a corner, eight bands by five control voltages, the oscillator
-with its bias block and the core's phase-buffer loads, vslow at mid-window):
+Ring bench (CI figures, one run a corner, eight bands by five control voltages in the hold, as the
+band search sees the ring, with the bias block, the tune converter and the core's phase-buffer
+loads). The power is taken in the hold too, so it includes the tune path's precharge current, about
+0.84, 0.55 and 1.2 mW at tt, ss_hot and ff_cold, which stops in lock:
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.6 | 2.56 | 2.10 | 3.12 |
-| highest frequency of band 7 (GHz) | at least 4.8 | 6.65 | 5.11 | 8.33 |
-| least overlap of adjacent bands (%) | at least 10 | 26.8 | 32.3 | 27.5 |
-| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.40, 3.61, 2.45 (band 4) | 3.48, 3.89, 3.01 (band 7) | 3.27, 3.47, 1.81 (band 2) |
-| ring power at 4.8 GHz, with bias, tune converter and re-centering path (mW) | design figure | 1.29 | 0.97 | 1.57 |
-| nominal tap spacing error (ps) | design figure | 0.59 | 1.15 | 0.15 |
-| CPU seconds | design figure | 462 | 459 | 491 |
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.54 | 2.16 | 3.11 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 6.72 | 5.39 | 8.43 |
+| least overlap of adjacent bands (%) | at least 10 | 33.2 | 39.8 | 32.3 |
+| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.71, 3.64, 3.38 (band 4) | 4.26, 4.22, 3.86 (band 7) | 3.37, 3.30, 3.03 (band 2) |
+| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | about 10 | 8.4 | 8.4 | 9.3 |
+| pole of the tune path, band 7, lowest over the window (MHz) | above about 260 | 2480 | 1470 | 3527 |
+| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | 0.013 | 0.006 | -0.089 |
+| ring power at 4.8 GHz in the hold (mW) | design figure | 2.52 | 1.76 | 3.35 |
+| nominal tap spacing error (ps) | design figure | 0.59 | 1.13 | 0.16 |
+| CPU seconds | design figure | 211 | 206 | 221 |
 
 Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
-process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz):
+process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz; the worst lock
+point is simulated and placed again while it misses its target by more than 0.5 %):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.6 | 112.4 | 114.8 |
-| frequency change over temperature at a fixed code and vctrl (%) | design figure | 7.4 | 12.3 | 3.7 |
-| CPU seconds | design figure | 528 | 516 | 353 |
+| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.8 | 111.7 | 114.7 |
+| frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.4 | 9.2 | 6.8 |
+| worst lock point, simulated (GHz, target 4.2) | within 0.5 % | 4.199 | 4.197 | 4.202 |
+| CPU seconds | design figure | 205 | 227 | 152 |
 
-Phases bench (CI figures; band and vctrl of 4.8 GHz, nominal run and 20 mismatch seeds with
-delvtrand of 20 mV over the root of the fin count on every IP transistor, each run retuned to
-4.8 GHz):
+Phases bench (CI figures; band and vctrl of 4.8 GHz from the shared step, nominal run and 20
+mismatch seeds with delvtrand of 20 mV over the root of the fin count on the ring, the buffers and
+the divider, each run retuned to 4.8 GHz; the bias block, tune converter, pump reference and
+re-centering path stay nominal, because their offsets move every tail alike and the loop takes
+them out):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.68 (pending) | 4.14 (pending) | 5.99 (pending) |
-| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.70 | 48.05 | 49.01 |
-| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.37 (pending) | 51.90 | 53.03 (pending) |
-| nominal spacing error (ps) | design figure | 0.024 | 0.019 | 0.17 |
-| spacing error σ over the seeds (ps) | design figure | 1.57 | 1.50 | 2.30 |
-| CPU seconds | design figure | 477 | 454 | 508 |
+| worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.63 (pending) | 4.08 (pending) | 6.01 (pending) |
+| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.72 | 48.06 | 49.04 |
+| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.35 (pending) | 51.89 | 53.06 (pending) |
+| nominal spacing error (ps) | design figure | 0.050 | 0.020 | 0.147 |
+| spacing error σ over the seeds (ps) | design figure | 1.53 | 1.48 | 2.25 |
+| nominal run (GHz) | within 0.5 % of 4.8 | 4.804 | 4.798 | 4.801 |
+| CPU seconds | design figure | 198 | 188 | 212 |
 
 Divider bench (CI figures; phase-buffer copy, divide-by-2, counter and the detector's input, five
 frequencies from band 0's lowest to 10 % above band 7's highest; every ratio at the top, N = 12
@@ -75,191 +86,140 @@ below it):
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | points that miscount | 0 | 0 | 0 | 0 |
-| frequencies swept (GHz) | design figure | 2.56 to 7.31 | 2.10 to 5.63 | 3.12 to 9.17 |
-| CPU seconds | design figure | 128 | 139 | 172 |
+| highest frequency driven (GHz) | design figure | 7.39 | 5.93 | 9.27 |
+| CPU seconds | design figure | 51 | 52 | 61 |
 
-Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, then the loop model on the
-same stimulus):
+Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, at the pump code that the
+logic's trim table gives for the band, then the loop model on the same stimulus):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | 5.12 | 6.06 | 3.02 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 5.06 | 5.64 | 3.35 |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 5.12 | 6.06 | 3.35 |
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | 6.34 | 4.58 | 3.93 |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 5.82 | 4.00 | 4.01 |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 6.34 | 4.58 | 4.01 |
 | correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -67.4 | -70.4 | -68.6 |
-| supply power, held cycles (mW) | at most 20 at tt | 2.74 | 2.27 | 3.48 |
-| model against the held cycles after the phase step (%) | at most 20 | 7.5 | 2.9 | 2.4 |
-| model against the settling run after the frequency step (%) | at most 20 | 8.8 | 17.3 | 10.3 |
-| band, lock vctrl (V) | design figure | 5, 0.246 | 7, 0.370 | 2, 0.377 |
-| first free-running pass from the ring bench's preset (ppm); passes | design figure | -1955; 2 | -1080; 2 | -2415; 2 |
-| CPU seconds (settling run, passes, held run, all) | design figure | 571, 141, 1062, 2000 | 568, 122, 933, 1844 | 566, 242, 1687, 2731 |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -74.3 | -77.1 | -77.4 |
+| supply power, held cycles (mW) | at most 20 at tt | 3.25 | 2.58 | 4.31 |
+| model against the held cycles after the phase step (%) | at most 20 | 6.1 | 3.0 | 2.8 |
+| model against the settling run after the frequency step (%) | at most 20 | 16.9 | 18.9 | 9.2 |
+| band, pump code, lock vctrl (V) | design figure | 5, 6, 0.240 | 7, 7, 0.325 | 2, 8, 0.373 |
+| first free-running pass from the curve (ppm); passes | design figure | 5304; 2 | -5442; 2 | 5134; 2 |
+| CPU seconds (settling run, passes, held run, all) | design figure | 380, 130, 492, 1073 | 381, 122, 480, 1050 | 381, 140, 513, 1109 |
 
-Ring noise (CI figures, the noise step inside the model bench; estimates from 20 charge kicks
-for the ISF and .noise at 16 bias points of the cycle, free-running ring at 4.8 GHz, no loop):
+The first free-running pass now misses by about 0.5 % at every corner, where it landed within
+210 ppm on the earlier tune path. The cause is not found yet (the curve is taken in the hold and
+the transistor run is released, which is the first suspect), and the second pass lands within
+30 ppm, at a cost of about two CPU minutes a corner.
 
-| figure | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | -37.4, -68.3, -92.6 | -36.8, -68.2, -90.5 | -38.7, -67.5, -94.5 |
-| at 1 MHz: thermal, flicker, tail legs, bias and tail line (dBc/Hz) | -81.6, -92.8, -94.4, -68.5 | -79.3, -92.9, -95.7, -68.5 | -83.2, -94.6, -94.7, -67.6 |
-| CPU seconds | 170 | 159 | 186 |
-
-Model bench (CI figures; model figures from block parameters measured at the corner. `make
-model-cases` ran the same script by hand on this version and wrote the measured loops in
-`tests/cases/`; it gave the same figures, except a lock time of 1.20 µs at ss_hot):
+Model bench (CI figures; model figures from block parameters measured at the corner, with Kvco
+over 20 mismatch seeds of the tune path, and the pump code that the Verilated logic applies in
+each band at each ratio):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 11.05 | 15.33 | 8.31 (pending) |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 25.01 (pending) | 26.45 (pending) | 21.38 |
-| least phase margin (degrees) | at least 50 | 55.7 | 51.6 | 40.7 (pending) |
-| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 5.63 (pending) | 6.47 (pending) | 4.40 (pending) |
-| jitter from the ring, the pump, the filter resistor (ps) | design figure | 5.61, 0.44, 0.37 | 6.43, 0.48, 0.55 | 4.36, 0.45, 0.36 |
-| lock time from reset, band search included (µs) | at most 2 | 1.20 | 1.20 | 1.13 |
-| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 1.77 to 4.13 | 2.26 to 4.05 | 1.36 to 4.13 |
-| pump current at icp = 1 over the window and 20 seeds (µA) | design figure | 63.3 to 74.7 | 55.3 to 61.2 | 63.6 to 80.3 |
-| pump up against down over 20 seeds, σ (%) | design figure | 3.2 | 2.6 | 4.3 |
-| lock sampler window (ps) | design figure | ±155 | ±143 | ±151 |
-| CPU seconds, whole bench | design figure | 651 | 616 | 695 |
+| least closed-loop bandwidth (MHz) | at least 10 | 10.25 | 10.14 | 12.19 |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 22.45 | 20.61 | 25.84 (pending) |
+| least phase margin (degrees) | at least 50 | 56.3 | 55.5 | 50.5 |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.67 | 3.52 | 2.06 |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.56, 0.57, 0.50 | 3.39, 0.65, 0.70 | 1.98, 0.45, 0.32 |
+| ring phase noise at 1 MHz, free-running (dBc/Hz) | design figure | -69.8 | -71.5 | -68.6 |
+| lock time from reset, band search included (µs) | at most 2 | 1.18 | 1.31 | 1.14 |
+| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
+| Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.84 to 1.09, 6.8 % (band 4) | 0.82 to 1.07, 7.0 % (band 7) | 0.86 to 1.10, 6.7 % (band 2) |
+| pump current over the window and the seeds, at the logic's codes (µA) | design figure | 44.9 to 68.9 | 33.2 to 46.8 | 64.0 to 103.8 |
+| loop gain Icp·R·Kvco/N over its design point, least and greatest | design figure | 0.96, 1.12 | 0.95, 1.12 | 1.11, 1.19 |
+| least crossover (MHz) | design figure | 6.45 | 6.31 | 7.56 |
+| CPU seconds, whole bench | design figure | 455 | 430 | 482 |
 
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
-the resistor's thermal noise, shaped by the loop; reference and divider noise are not modelled.
+the resistor's thermal noise, shaped by the loop. The phase buffers, divider, detector and
+reference are not modelled and are left out. `doc/plots/phase_noise.png` draws the tt curves by
+source. Each lock-time run lasts 10 µs, and a loop that has not locked by then reads as 10 µs
+(lock_runs_unlocked counts them; 0 at every corner here).
 
-Each lock-time run lasts 10 µs. A loop that has not locked by then reads as 10 µs, and the bench
-prints how many runs did not lock (lock_runs_unlocked).
+The gain bench (CI figures) repeats the model bench without the ring's and the pump's noise, for
+the two pump faults. It gave the same bandwidth_low and lock_time figures at every corner, in 398,
+379 and 448 CPU seconds against 455, 430 and 482 for the model bench, because the tuning curves and
+the Kvco seeds, which it keeps, take most of the time.
 
-The tables above predate the present tune converter (datasheet, Operation). The tables below are
-hand runs of `signoff sim signoff/tisane.toml BENCH --corner X`, one corner at a time, on the
-commits they name. The loop bench was not rerun on this converter, and the measured loops in
-`tests/cases/` were not remade.
-
-Ring bench with the present tune converter (hand runs, commit 96382d6). Its power figure is taken in
-the hold, as the band search sees the ring, so it includes the precharge current of the tune path
-(about 0.84, 0.55 and 1.2 mW at tt, ss_hot and ff_cold, from operating points), which stops in
-lock:
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.6 | 2.54 | 2.16 | 3.11 |
-| highest frequency of band 7 (GHz) | at least 4.8 | 6.72 | 5.39 | 8.43 |
-| least overlap of adjacent bands (%) | at least 10 | 33.2 | 39.8 | 32.3 |
-| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.71, 3.64, 3.38 (band 4) | 4.26, 4.22, 3.86 (band 7) | 3.37, 3.30, 3.03 (band 2) |
-| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | design figure | 8.4 | 8.4 | 9.3 |
-| pole of the tune path, band 7, lowest over the window (MHz) | design figure | 2537 | 1501 | 3613 |
-| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | 0.013 | 0.006 | -0.089 |
-| ring power at 4.8 GHz in the hold (mW) | design figure | 2.26 | 1.57 | 3.01 |
-| nominal tap spacing error (ps) | design figure | 0.59 | 1.13 | 0.16 |
-| CPU seconds | design figure | 189 | 164 | 200 |
-
-Model bench with the present tune converter (hand runs, commit 820326f, which adds the pump table
-by band and the tune path's pole, taken from the ring bench, to the model):
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 15.14 | 18.95 | 12.46 |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 24.76 | 26.78 (missed) | 19.87 |
-| least phase margin (degrees) | at least 50 | 55.5 | 50.9 | 51.1 |
-| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.44 | 2.97 | 2.32 |
-| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.36, 0.47, 0.41 | 2.86, 0.51, 0.58 | 2.25, 0.44, 0.35 |
-| ring phase noise at 100 kHz, 1 MHz, 10 MHz (dBc/Hz) | design figure | -37.4, -70.6, -99.9 | -36.8, -71.5, -97.5 | -38.7, -68.7, -101.2 |
-| lock time from reset, band search included (µs) | at most 2 | 1.17 | 1.28 | 1.14 |
-| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
-| loop gain over its design point, least and greatest | design figure | 1.04, 1.40 | 1.27, 1.61 | 0.95, 1.11 |
-| CPU seconds, whole bench | design figure | 257 | 234 | 285 |
-
-The greatest bandwidth at ss_hot (N = 12, band 4) is over its limit because the pump table was set
-on the earlier converter's gain. Lowering Kvco everywhere by raising the pair's degeneration to
-2.25 kΩ brought it to 25.5 MHz, but took the jitter at ss_hot to 3.00 ps and the margin at ff_cold
-to 50.2 degrees, so the degeneration stays at 2.1 kΩ and the table is where this is to be closed.
-
-Drift bench with the present tune converter (hand runs; tt on commit b93164e, the same circuit,
-and the other corners on 96382d6):
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.2 | 111.5 | 113.9 |
-| frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.4 | 9.2 | 6.8 |
-| CPU seconds | design figure | 215 | 182 | 128 |
-
-Phases bench with the present tune converter (hand runs, commit f8d81b9, the three corners in one
-`signoff sim signoff/tisane.toml phases --corner tt,ss_hot,ff_cold -j 3`). Its mismatch draws cover
-the ring, the buffers and the divider, and leave the bias block, tune converter and re-centering
-path nominal, because in the hold their offsets reach every tail within a run (Design failures,
-Mismatch runs drifted from their tuned frequency):
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.63 (missed) | 4.08 (missed) | 5.98 (missed) |
-| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.72 | 48.06 | 49.04 |
-| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.35 (missed) | 51.89 | 53.06 (missed) |
-| nominal spacing error (ps) | design figure | 0.050 | 0.018 | 0.150 |
-| spacing error σ over the seeds (ps) | design figure | 1.53 | 1.48 | 2.25 |
-| nominal run at the shared step's band and vctrl (GHz) | within 0.5 % of 4.8 | 4.804 (band 5) | 4.798 (band 7) | 4.801 (band 2) |
-| retuned runs (GHz) | design figure | 4.793 to 4.804 | 4.796 to 4.803 | 4.791 to 4.808 |
-| CPU seconds | design figure | 173 | 162 | 183 |
-
-At tt on commit 78d6125, the noise bench's ring ran at 4.810 GHz and gave -36.5, -69.8 and
--99.9 dBc/Hz at 100 kHz, 1 MHz and 10 MHz (67 CPU seconds). The drift bench gave a margin of
-112.8 mV and a change of 4.4 % over temperature, with its worst lock point at 4.199 GHz for
-4.2 GHz (181 CPU seconds). The divider bench miscounted at no point from 2.54 to 7.39 GHz
-(46 CPU seconds). The other corners of these three benches were not run on this commit.
-`bash benches/phase_loads.sh tt` on commit f8d81b9 gave a worst spacing error of 0.003, 6.02,
-0.24 and 0.004 ps with no extra loads, with the divider and transmit copies alone, with one copy
-a stage and as built, with the as-built case at 4.808 GHz (164 CPU seconds). It was not run at
-the other corners.
-
-Logic bench (CI figures; `tisane-logic-bench` on the three measured loops above and the synthetic
-tables, with the Icarus reset test alongside it):
+Logic bench (CI figures; `tisane-logic-bench` on the three measured loops in `tests/cases/`,
+remade by `make model-cases` on this design, and the synthetic tables, with the Icarus reset test
+alongside it):
 
 | figure | limit | result |
 |---|---|---|
-| failed checks | 0 | 0 of 96 cases |
-| unknown output bits after reset | 0 | 0 over 200 cycles |
-| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 19.4 tt, 12.9 ss_hot, 23.9 ff_cold |
-| CPU seconds | design figure | 36 |
+| failed checks | 0 | 0 of 111 cases |
+| unknown output bits after reset | 0 | 0 |
+| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 18.9 tt, 11.8 ss_hot, 24.1 ff_cold |
+| CPU seconds | design figure | 13 |
 
-Flow bench (CI figures of the second run; the control logic
-through the kit's stock OpenROAD flow with the project's `flow/config.mk` and constraints, timed
-after routing with the parasitics the flow extracts, one corner a session, 5 % derate early and
-late):
+Flow bench (CI figures; the control logic through the kit's stock OpenROAD flow with the project's
+`flow/config.mk` and constraints, timed after routing with the parasitics the flow extracts, 5 %
+derate early and late):
 
 | figure | limit | result |
 |---|---|---|
 | routing and DRC violations after detailed routing | 0 | 0 |
-| derate, early and late (%) | at least 5 | 5 |
-| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.590 and 0.054 |
-| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.719 and 0.020 |
-| die and core (µm) | design figure | 20 by 20, 17.84 by 17.84 |
-| cells after synthesis; instances after the flow, and with fill | design figure | 667 (121 flops); 999, 2575 |
-| CPU seconds | design figure | 764 |
+| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.588 and 0.059 |
+| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.719 and 0.022 |
+| CPU seconds | design figure | 306 |
 
 The routed logic is drawn in `doc/plots/logic_layout.png` (metal layers only).
+
+Planted faults (`tests/faults/`, each applied by signoff to a copy of the project in CI):
+
+| fault | row that must catch it | seen in CI |
+|---|---|---|
+| divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught: 2 points miscount at every corner |
+| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits |
+| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | gain_lock_time | caught: no run locks within 10 µs at any corner |
+| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | gain_bandwidth_low | caught: 6.26 to 7.89 MHz over the corners, against 10.14 to 12.19 clean |
+| ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught: setup slack -1.88 ns at the slow corner |
+
+Rows that are not met or not built yet are listed, with their reasons and figures, in
+`signoff/pending`, which CI prints.
+
+CPU of the CI run by bench, summed over the corners (minutes, as the benches print it; `.ci/run`
+prints the list at its end):
+
+| bench | clean runs | fault runs | total |
+|---|---|---|---|
+| loop | 53.9 | | 53.9 |
+| model | 22.8 | | 22.8 |
+| gain | 20.4 | 34.3 (two faults, three corners each) | 54.7 |
+| ring, phases, drift | 10.6, 10.0, 9.7 | | 30.3 |
+| divider | 2.7 | 2.9 | 5.6 |
+| flow | 5.1 | 8.4 | 13.5 |
+| logic | 0.2 | 0.3 | 0.5 |
+| all | 135.4 | 45.9 | 181.3 |
+
+The whole run took 40 minutes of wall time against 90 in the last review, and 181 CPU minutes
+against 313, still over the 150 that CI should stay near. The loop bench's two passes at every
+corner (about 2 CPU minutes each) and the gain bench, which saves little over the model bench, are
+where it can come down next.
 
 Recorded runs outside CI:
 
 | run | figure | result |
 |---|---|---|
-| `make hold-start` (review finding R3), before this version's ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
-| `make phase-loads` (R4, R18), this version, nominal, ring at the band and vctrl of 4.8 GHz as built | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | tt: 0.007, 6.19, 0.22 and 0.004 ps; ss_hot: 0.011, 5.23, 0.22 and 0.015 ps; ff_cold: 0.001, 6.66, 0.27 and 0.001 ps |
-| `make loop-timing` (R8), first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
-| `make loop-full` at tt, this version | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64; largest phase error over the last ten cycles; model against it | 32.5 ps, against 10 for lock_error (not met; the re-centering path slews, review finding R31); model against the phase step 21.1 % and against the frequency step 31.9 %, with the model's slow path off as in the two-run form; 125 CPU minutes |
+| `make hold-start` (review finding R3), the first ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
+| `bash benches/phase_loads.sh tt` (R4, R18), this tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz; not run at the other corners on this tune path |
+| `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
+| `make loop-full` at tt, the earlier tune path | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | 32.5 ps against 10 for lock_error (the re-centering path slews, review finding R31); model against the phase step 21.1 % and the frequency step 31.9 %, with the model's slow path off; 125 CPU minutes. Not repeated on this design |
+| `make tune-start CORNER=ss_hot`, this tune path (commit 62dbcb2) | cold start with vdd ramped over 1 ns, band 7: worst tune-path node from its settled value at the first count (107 ns) | 0.22 mV at ss_hot, under 1 µV at tt and ff_cold |
+| gain bench by hand on this design with every trim entry at 8 | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
+| gain bench at ff_cold on a copy with pump_segment_half applied, this design | least bandwidth | 7.89 MHz against 12.19 clean |
 | re-centering path, hand DC run over 20 seeds at tt | transconductor balance offset | 9.4 mV σ, worst -33 mV |
 | re-centering path, hand transient at ss, -40 C, 0.665 V | vslow within 8 mV of mid-window after vc_hold rises, from 0 V and from vdd | 54 and 66 ns; 2 mV left at the end |
-| `signoff sim signoff/tisane.toml model` with the Kvco seeds, commit 4ef6fcf at tt and ff_cold, eded21b at ss_hot | kvco_scale over 20 seeds, band nearest 4.8 GHz and band nearest 3.6 GHz; least and greatest bandwidth and least margin with table kvco_seeds, and without it (the same parameter file without the table); CPU seconds of the Kvco step | tt: 0.76 to 1.20 (band 4) and 0.81 to 1.22 (band 1); 8.60, 30.86 MHz and 53.0 degrees, against 11.05, 25.01 MHz and 55.7 degrees; 133 s. ff_cold: 0.78 to 1.23 (band 2) and 0.80 to 1.26 (band 0); 7.01, 27.70 MHz and 33.4 degrees, against 8.31, 21.38 MHz and 40.7 degrees; 129 s. ss_hot: 0.78 to 1.17 (band 7) and 0.77 to 1.14 (band 4); 11.50, 30.28 MHz and 48.5 degrees, against 15.33, 26.45 MHz and 51.6 degrees; 116 s |
 
-In the phase-loads run the cases with fewer loads run faster (5.5 to 6.6 GHz), because the ring
-sits at the band and control voltage of 4.8 GHz as built.
+In the Kvco step of the model bench the tail reference's mismatch moves the ring's frequency at a
+fixed band and vctrl from 0.61 to 1.35 times nominal at tt (band 4) over 20 seeds. Such a part
+locks in another band, where the Kvco table, taken at the nominal's band and vctrl, is an
+estimate. The tail reference is not yet sized for matching (pending, reach_seeds).
 
-The Kvco step draws on the tail reference too, and over the same 20 seeds the ring's frequency at
-the nominal's band and vctrl ranges from 0.47 to 1.55 times nominal at tt, from 0.56 to 1.48 at
-ss_hot and from 0.41 to 1.62 at ff_cold. Such a part would lock in another band, where the table, taken at the nominal's band
-and vctrl, is an estimate. Seeds under two thirds of the nominal frequency need the longer second
-run (3 of the 84 points at tt, 2 at ss_hot, 4 at ff_cold).
+Doubled wire loads (`make wire-loads`) and the crossings of the ranges (`make crossings`) were run
+once, outside CI, on the earlier tune path, and are not repeated on this design:
 
-Doubled wire loads (`make wire-loads`) and the crossings of the ranges (`make crossings`), first
-runs on this version, outside CI. Both were paused part way to keep the CI rehearsal's machine
-free. The benches that ran past their time limits while paused were run again alone with the same
-`signoff sim` settings, and those results are in the table.
 
 | run | ring | divider | phases | drift | model | loop |
 |---|---|---|---|---|---|---|
@@ -271,58 +231,12 @@ free. The benches that ran past their time limits while paused were run again al
 | ff with R and C at +20 % | 2.12 to 5.77 GHz, overlap 32.5 % | 0 miscounts | 5.37 ps; duty 48.6 to 52.9 % (high side missed) | not run | bandwidth 6.7 to 19.6 MHz (low missed), margin 55.9°, jitter 5.8 ps, lock 1.19 µs | not run |
 | ss with R and C at -20 % | 3.04 to 7.06 GHz, overlap 26.3 % | 0 miscounts | 4.88 ps; duty 48.1 to 52.2 % (high side missed) | not run | bandwidth 10.7 to 18.2 MHz, margin 49.5° (missed), jitter 6.7 ps, lock 1.22 µs | not run |
 
-Phase spacing and jitter miss their limits everywhere, as at the corners. The new failures are the
+On that tune path phase spacing and jitter missed their limits everywhere, as at the corners then. The other failures were the
 band overlap at ss, -40 C and 0.665 V (7.0 % against 10), the lock sampler at ss and -40 C and with
 doubled wire loads, the detector's reset-pulse measurement
 at ss_hot with doubled wire loads, a mismatch seed out of range at ss_hot with doubled wire loads,
 the duty cycle's low side at ff, 125 C and 0.665 V, and the bandwidth and margin at the passives'
-opposite spread. None of these is mended yet.
-
-Planted faults (`tests/faults/`, each applied by signoff to a copy of the project in CI):
-
-| fault | row that must catch it | seen |
-|---|---|---|
-| divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught in CI: 2 points miscount at every corner |
-| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught in CI: 1600 unknown bits |
-| pump_reference_tenth: the pump's reference mirror drawn with 17 fins for 174 | lock_time | caught in CI: no run locks within 10 µs at any corner |
-| pump_segment_half: the pump's second segment drawn at half its fins | bandwidth_low | 9.03 MHz against 11.08 at tt, `signoff sim` on a patched copy; cannot count as caught while the row fails at ff_cold without it (pending) |
-| ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught in CI: setup slack -1.88 ns at the slow corner |
-
-Rows that are not met or not built yet are listed, with their reasons and figures, in
-`signoff/pending`, which CI prints.
-
-CPU of the second whole run, by bench, summed over the corners (minutes, as the benches print it;
-`.ci/run` prints the same list at its end):
-
-| bench | clean runs | fault runs | total |
-|---|---|---|---|
-| loop | 116 | | 116 |
-| model | 34 | 54 (two faults, three corners each) | 88 |
-| ring, phases, drift | 24, 25, 24 | | 73 |
-| divider | 8 | 7 | 15 |
-| flow | 13 | 15 | 27 |
-| logic | 1 | 1 | 2 |
-
-The machine also ran other long simulations at the time, which inflates these figures by about a
-third against a run alone (the model bench took 476 CPU seconds at tt alone against 673 here). Even
-so the whole run is near 220 CPU minutes, against 150, and on two cores its wall time could come
-close to CI's limit. The loop bench and the model bench, run nine times, are where it must come
-down.
-
-The loop bench has since come down. Its transistor run takes 2 ps steps at every corner (the 1 ps
-step at ff_cold was forced by the receivers' bare outputs, see design failures), and the first
-free-running pass now lands within the tolerance at ss_hot and ff_cold. Each corner was run once
-with `signoff sim signoff/tisane.toml loop --corner CORNER` on a shared machine, so CPU seconds
-from different runs compare only roughly. The ff_cold run is of 3a14baa, which differs from this
-version only in not trying its operating point settings on a short run first (it took the first
-of them).
-
-| loop bench CPU seconds | tt | ss_hot | ff_cold |
-|---|---|---|---|
-| CI run of 334a144, a loaded machine (settling run, passes, held run, all) | 571, 141, 1062, 2000 | 568, 122, 933, 1844 | 566, 242, 1687, 2731 |
-| 5574704, same day as below (ring, settling run, passes, held run, model, all) | not run | not run | 69, 224, 90, 720, 37, 1142 |
-| this version (ring, step gain, settling run, passes, held run, model, all) | 46, 20, 179, 103, 397, 36, 782 | 50, 17, 200, 0, 415, 30, 712 | 50, 20, 176, 0, 418, 41, 706 |
-| first free-running pass (ppm); passes, this version | 210; 2 | -61; 1 | -53; 1 |
+opposite spread. None of these has been run again on this design.
 
 ## Running it
 
@@ -339,8 +253,9 @@ everything that failed is on the pending list.
 
 Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make bench BENCH=drift
 CORNER=ss_hot` (any bench at one corner), `make signoff` (the whole
-configuration), `make hold-start`, `make phase-loads`, `make loop-timing` and `make loop-full`
-(recorded runs, below). `bash .ci/run` is the CI job: it installs what it needs, runs `make test`
+configuration), `make hold-start`, `make tune-start`, `make phase-loads`, `make loop-timing` and
+`make loop-full` (recorded runs, above). `make model-cases CORNERS=ss_hot` reruns some corners of
+the measured loops alone. `bash .ci/run` is the CI job: it installs what it needs, runs `make test`
 and then `signoff run` on every configuration in `signoff/`.
 
 The kit is found under `$PDK_ROOT/asap7`. ngspice 45 loads the kit's BSIM-CMG model through OSDI.
@@ -362,16 +277,21 @@ runs at every corner, as the specification permits.
   Both runs of the loop bench start from a solved state of the core's analog blocks at that
   point, with vslow where the hold leaves it (the re-centering path's preset divider, as in the
   ring bench).
-- The settling run has the detector, pump, follower, loop filter, search voltage and bias as
-  transistors, and a behavioural oscillator and divider (a phase integrator) through all seven
-  points of the curve. It takes a 50 ps reference phase step after 3 cycles and a 0.25 %
-  frequency step 20 cycles later, runs 60 more cycles, and reports the largest phase error over
-  its last ten reference cycles.
+- The settling run has the detector, pump, follower, loop filter, search voltage, bias, tune
+  converter and pump reference as transistors, so the pump's current follows the tail line and
+  vctrl as in the core, and a behavioural oscillator and divider (a phase integrator) through all
+  seven points of the curve. The re-centering path is held at its preset, where the curve was
+  taken, because the fitted oscillator does not take vslow. It takes a 50 ps reference phase step
+  after 3 cycles and a 0.25 % frequency step 38 cycles later, runs 60 more cycles, and reports the
+  largest phase error over its last ten reference cycles.
+- Both runs use the pump code that the logic's trim table gives for the band and N = 16, read from
+  the Verilated logic (`tisane-model codes`), and the model's runs take the same code.
 - The transistor run has every block as transistors, in one ngspice session a pass, at a 2 ps
   step. Its operating point is solved with the analog nodes held at that state and the divider
   and detector held in a start state, so that no node starts out of step with the devices'
-  internal nodes. Where neither gmin nor source stepping reaches that solution without a
-  singular-matrix warning (ss_hot today), the run starts from `uic` instead. The first pass
+  internal nodes. Gmin stepping, then source stepping, is tried on 10 ps of the deck, and the
+  run starts from `uic` only where neither reaches a solution. A singular-matrix warning that the
+  stepping gets past is not counted as a failure (design failures). The first pass
   starts from the curve's lock point corrected for the step: the
   ring bench runs at 3 ps, and trap integration runs a ring slower at a longer step (about
   870 ppm at ff_cold), so a 2.2 ns run of the oscillator with its loads at both steps gives the
@@ -398,7 +318,10 @@ The model bench measures what the model takes at the corner (every band's tuning
 bias block, Kvco over 20 mismatch seeds of the tune path in the bands nearest 4.8 and 3.6 GHz, the
 ring's phase noise from the ISF and .noise, pump currents over the window and over 20 mismatch
 seeds, pump noise, leakage onto vctrl, the detector's reset pulse, the divider's delay,
-the re-centering path and the lock sampler's window) and runs `tisane-model figures`. The logic
+the re-centering path and the lock sampler's window) and runs `tisane-model figures`. The gain
+bench is the same script without the ring's noise and the pump's noise (`benches/model.sh gain`,
+`tisane-model gain`); its two rows repeat bandwidth_low and lock_time, so that the two pump faults
+rerun about a third of the model bench. The logic
 bench runs once: `tisane-logic-bench` closes the Verilated logic around the model on each
 corner's measured loop from `tests/cases/` and on synthetic tables for the edge cases, and an
 Icarus test counts unknown outputs after reset.
