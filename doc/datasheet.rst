@@ -489,6 +489,9 @@ kvco_scale is a seed's Kvco over the nominal's. A band without rows of its own, 
 that locks 4.2 GHz, takes the least and greatest scale of both bands. The draws are the phases
 bench's (``benches/lib/mismatch_draws.py``): a Gaussian of vt_sigma over the root of the fin
 count, seeded by the seed and the device's path, with run k on seed k + 1000·SIGNOFF_SEED.
+The runs hold vc_hold high, as the ring bench does. There the tune path's precharge copies carry
+most of the converter's middle source, so the table understates the spread in lock: a hand run
+with vc_hold released gave 9.1 % σ at tt in band 4, against 6.8 % in the hold.
 
 The model also prints the loop gain Icp·R·Kvco/N over its design point (gain_design_hz, 70 µA ×
 4.8 kΩ × 2.88 GHz/V / 16 = 60.48 MHz) where each band that can lock a ratio does so, nominal
