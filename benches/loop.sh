@@ -699,7 +699,6 @@ write_model_params() {
     echo "# not used by the response runs"
     echo "early_threshold_s = -1.5e-10"
     echo "late_threshold_s = 1.5e-10"
-    echo "noise_carrier_hz = ${target_ghz}e9"
     awk '/^table slow_/ { skip = 1 } !skip { print } skip && $1 == "end" { skip = 0 }' "$dir/blocks.params"
     echo
     echo "table tuning"

@@ -52,6 +52,10 @@ sub_bench sampler lock_sampler.sh
 # parameter file
 early=$(value early_threshold_ps < "$dir/sampler.out") || die "no early threshold in $dir/sampler.out"
 late=$(value late_threshold_ps < "$dir/sampler.out") || die "no late threshold in $dir/sampler.out"
+pole=$(value tune_pole_mhz < "$dir/ring.out") || die "no tune_pole_mhz in $dir/ring.out"
+if [ "$mode" = figures ]; then
+  carrier=$(value f_osc_ghz < "$dir/noise.out") || die "no oscillator frequency in $dir/noise.out"
+fi
 params=$dir/model.params
 {
   echo "# tisane loop model parameters: ${SIGNOFF_CORNER:-corner of $header}, written by benches/model.sh"
@@ -60,14 +64,10 @@ params=$dir/model.params
   echo "temp_c = $temp"
   echo "ratio_default = 16"
   echo "gain_design_hz = 6.048e7  # Icp R Kvco / N at the design point: 70 uA, 4.8 kohm, 2.88 GHz/V, N = 16"
-  if pole=$(value tune_pole_mhz < "$dir/ring.out"); then
-    awk -v f="$pole" 'BEGIN { printf "tune_pole_hz = %.4e  # from the ring bench\n", f * 1e6 }'
-  fi
+  awk -v f="$pole" 'BEGIN { printf "tune_pole_hz = %.4e  # from the ring bench\n", f * 1e6 }'
   awk -v e="$early" -v l="$late" 'BEGIN { printf "early_threshold_s = %.4e\nlate_threshold_s = %.4e\n", e * 1e-12, l * 1e-12 }'
   if [ "$mode" = figures ]; then
-    echo "noise_carrier_hz = $(awk '$1 == "f_osc_ghz" { printf "%.6e", $3 * 1e9 }' "$dir/noise.out")"
-  else
-    echo "noise_carrier_hz = 4.8e9  # not used without the noise tables"
+    awk -v f="$carrier" 'BEGIN { printf "noise_carrier_hz = %.6e\n", f * 1e9 }'
   fi
   cat "$dir/blocks.params"
   echo
@@ -85,7 +85,6 @@ params=$dir/model.params
     echo "end"
   fi
 } > "$params"
-grep -q "^noise_carrier_hz = [0-9]" "$params" || die "no oscillator frequency in $dir/noise.out"
 
 # the model
 if [ "$mode" = figures ]; then
@@ -96,12 +95,14 @@ else
 fi
 cat "$dir/figures.out"
 if [ "$mode" = figures ]; then
-  for name in pn_1m_dbc f_osc_ghz; do
-    figure "ring_$name" "$(value "$name" < "$dir/noise.out")"
+  for name in pn_1m_dbc f_osc_ghz f_reached_ghz; do
+    number=$(value "$name" < "$dir/noise.out") || die "no $name in $dir/noise.out"
+    case $name in f_reached_ghz) figure "$name" "$number" ;; *) figure "ring_$name" "$number" ;; esac
   done
-  figure f_reached_ghz "$(value f_reached_ghz < "$dir/noise.out")"
 fi
-figure pump_mismatch_sigma_pct "$(awk '$1 == "#" && $2 == "mismatch_sigma_pct" { print $4 }' "$dir/blocks.params" | head -1)"
+sigma=$(awk '$1 == "#" && $2 == "mismatch_sigma_pct" { print $4; found = 1; exit } END { exit !found }' "$dir/blocks.params") \
+  || die "no pump mismatch sigma in $dir/blocks.params"
+figure pump_mismatch_sigma_pct "$sigma"
 
 # CPU of every run this bench started
 times > "$dir/times.txt"

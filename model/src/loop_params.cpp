@@ -226,8 +226,9 @@ private:
         std::vector<std::string> required = {"corner", "ratio_default"};
         for (const auto& entry : numeric_keys)
             required.push_back(entry.first);
+        // The carrier scales the ring's noise table, so a file without that table needs none.
         for (const auto& key : required)
-            if (!seen_.count(key))
+            if (!seen_.count(key) && !(key == "noise_carrier_hz" && !parameters_.tables.count("ring_noise")))
                 throw fail("missing key '" + key + "' (end of file)");
     }
 
@@ -247,7 +248,8 @@ private:
         positive("c2_f", p.c2_f);
         positive("hold_ohm", p.hold_ohm);
         positive("slow_c_f", p.slow_c_f);
-        positive("noise_carrier_hz", p.noise_carrier_hz);
+        if (seen_.count("noise_carrier_hz"))
+            positive("noise_carrier_hz", p.noise_carrier_hz);
         if (p.pfd_reset_s < 0.0 || p.divider_delay_s < 0.0)
             throw at(p.pfd_reset_s < 0.0 ? "pfd_reset_s" : "divider_delay_s", "a delay cannot be negative");
         if (!(p.window_low_v < p.window_high_v))

@@ -99,7 +99,20 @@ int main(int argc, char** argv)
             text.erase(from, to + 5 - from);
         }
         std::ofstream("model_quiet.params") << text;
+        // The carrier only scales the ring's noise table, so without that table it may be left out.
+        auto carrier = text.find("noise_carrier_hz = ");
+        assert(carrier != std::string::npos);
+        text.erase(carrier, text.find('\n', carrier) + 1 - carrier);
+        std::ofstream("model_no_carrier.params") << text;
+        auto whole = read(cases + "/loop_corner.params");
+        carrier = whole.find("noise_carrier_hz = ");
+        whole.erase(carrier, whole.find('\n', carrier) + 1 - carrier);
+        std::ofstream("model_noise_no_carrier.params") << whole;
     }
+    assert(run("gain model_no_carrier.params") == 0);
+    assert(test::near(value_of("bandwidth_min_mhz"), bandwidth, 1e-9 * bandwidth));
+    assert(run("figures model_noise_no_carrier.params") == 1);
+    assert(read("model_errors.txt").find("noise_carrier_hz") != std::string::npos);
     assert(run("gain model_quiet.params") == 0);
     assert(test::near(value_of("bandwidth_min_mhz"), bandwidth, 1e-9 * bandwidth));
     assert(has("lock_time_us") && has("phase_margin_min_deg") && !has("jitter_rms_ps"));
