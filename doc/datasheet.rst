@@ -118,14 +118,15 @@ The tune legs scale with the band just as the tail legs do, so Kvco/N at lock is
 every band, and what moves with the corner is the current per unit leg. The ring's frequency rises
 more slowly than that current, so a pump that followed it alone would overshoot, and the mix keeps
 Icp·R·Kvco/N at each band's centre within 0.93 to 1.02 of band 5 at tt over the three corners,
-where the fixed reference alone gives 0.80 to 1.15 (hand runs against the ring bench's tuning).
+where the fixed reference alone gives 0.80 to 1.15 (hand runs against the ring bench's tuning,
+on the earlier tune converter, commit 75dca9e).
 The code-8 current is 70 µA at tt, 50 µA at ss_hot and 89 µA at ff_cold at mid-window.
 
 The bias is a beta multiplier whose resistor is of the same kind as R. Its core devices are long and
 wide (96 and 768 fins at 640 nm) and run 40 µA a branch, because with 2-fin devices two of twenty
 mismatch seeds left the reference nearly off (design failures). Over the twenty seeds the pump's
 current at code 8 stays within 87 to 111 % of nominal, and up against down within 2.6 to 3.5 % σ
-(hand runs of the block measurements).
+(hand runs of the block measurements, commit ee975e8).
 
 The ring has four differential cells. Each has an NMOS pair on its main input, from the stage
 before, and a pair of 0.375 its size on its auxiliary input, from two stages before with the sign
@@ -491,16 +492,18 @@ bench's (``benches/lib/mismatch_draws.py``): a Gaussian of vt_sigma over the roo
 count, seeded by the seed and the device's path, with run k on seed k + 1000·SIGNOFF_SEED.
 The runs hold vc_hold high, as the ring bench does. There the tune path's precharge copies carry
 most of the converter's middle source, so the table understates the spread in lock: a hand run
-with vc_hold released gave 9.1 % σ at tt in band 4, against 6.8 % in the hold.
+of the step with vc_hold released, on a copy outside the project's history, gave 9.1 % σ at tt in
+band 4, against 6.8 % in the hold (CI run of cb1f046).
 
 The model also prints the loop gain Icp·R·Kvco/N over its design point (gain_design_hz, 70 µA ×
 4.8 kΩ × 2.88 GHz/V / 16 = 60.48 MHz) where each band that can lock a ratio does so, nominal
 devices, as gain_nN_bandB, with the least and greatest as gain_min and gain_max. The room that 10
 to 25 MHz and 50 degrees leave is about 0.68 to 1.53 of the design point with R and C at their
-spread. For example, the measured loops in ``tests/cases`` (``make model-cases`` on this
-design, with the trim table above) give 0.96 (N = 14, band 3) to 1.12 at tt, 0.95 to 1.12 at
+spread. For example, the measured loops in ``tests/cases`` (``make model-cases`` on commit
+f9217cb, with the trim table above) give 0.96 (N = 14, band 3) to 1.12 at tt, 0.95 to 1.12 at
 ss_hot and 1.11 to 1.19 at ff_cold. With every entry at 8 the same loops gave 1.10 to 1.37 at
-tt, 1.12 to 1.35 at ss_hot and 1.18 to 1.27 at ff_cold (gain bench by hand). Jitter integrates the closed loop's phase
+tt, 1.12 to 1.35 at ss_hot and 1.18 to 1.27 at ff_cold (gain bench by hand, tt on commit
+3a4c512, ss_hot on 2ffd35b and ff_cold on ca0d7f8). Jitter integrates the closed loop's phase
 noise from 100 kHz to 150 MHz, with the ring's phase noise from the noise bench shaped by
 1/(1 + L), and the pump's and the filter resistor's noise by their own transfers. The phase
 buffers, the divider, the detector and the reference are not modelled, so the jitter figure

@@ -256,6 +256,29 @@ Held cycles 22 ps from lock at ss_hot with the quiet converter
    spur of -50 dBc. A singular-matrix warning that gmin or source stepping gets past is no longer
    read as a failure. One that ends the stepping, or comes anywhere else, still is.
 
+Loop bench at a pump code the logic never applies
+   With the trim table in the logic, the loop bench still drove the core at code 8, so its
+   transistor runs and the model's responses ran at another loop gain than the part (code 6 at tt
+   in band 5). The bench now reads the code for its band and N = 16 from the Verilated logic
+   (``tisane-model codes``) and passes it to both runs and to the model.
+
+Frequency-step agreement of 22.7 % at ss_hot
+   With the pump trimmed to code 7 and following the tail current, the loop at ss_hot is slower,
+   and the settling run's frequency step, 20 cycles after its phase step, came while the phase
+   step's error was still falling from 8 to 5 ps. The agreement takes each response from its own
+   pre-step mean, so the drift read as disagreement (22.7 % against 20; 18.5 % at tt, which had
+   been 8.8 %). Holding the re-centering path at its preset in the settling run changed nothing.
+   The frequency step now comes 38 cycles after the phase step, and the CI run read 16.9, 18.9
+   and 9.2 % at tt, ss_hot and ff_cold.
+
+Model bench printed blank figures
+   The model bench printed the ring's noise figures and the pump's mismatch sigma straight from a
+   command substitution, so a missing line gave a blank figure, and it left the tune path's pole
+   out of the model when the ring bench did not print it. Every such figure is now read first and
+   the bench stops when one is missing. The gain bench wrote a fixed 4.8 GHz noise carrier that
+   nothing used; the model now needs the carrier only with the ring's noise table, and the gain
+   and loop benches write none.
+
 Pump seed without an operating point at ff_cold
    With the pump reference inside the oscillator, the pump's mismatch run needs the whole vco's
    operating point for every seed, and at ff_cold seed 6 found none from zero, with or without

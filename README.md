@@ -107,7 +107,8 @@ logic's trim table gives for the band, then the loop model on the same stimulus)
 | CPU seconds (settling run, passes, held run, all) | design figure | 380, 130, 492, 1073 | 381, 122, 480, 1050 | 381, 140, 513, 1109 |
 
 The first free-running pass now misses by about 0.5 % at every corner, where it landed within
-210 ppm on the earlier tune path. The cause is not found yet (the curve is taken in the hold and
+210 ppm on the earlier tune path (loop bench by hand, commits d214844 at tt and 6a30025 at ss_hot
+and 3a14baa at ff_cold). The cause is not found yet (the curve is taken in the hold and
 the transistor run is released, which is the first suspect), and the second pass lands within
 30 ppm, at a cost of about two CPU minutes a corner.
 
@@ -207,13 +208,14 @@ Recorded runs outside CI:
 | `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
 | `make loop-full` at tt, the earlier tune path | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | 32.5 ps against 10 for lock_error (the re-centering path slews, review finding R31); model against the phase step 21.1 % and the frequency step 31.9 %, with the model's slow path off; 125 CPU minutes. Not repeated on this design |
 | `make tune-start CORNER=ss_hot`, this tune path (commit 62dbcb2) | cold start with vdd ramped over 1 ns, band 7: worst tune-path node from its settled value at the first count (107 ns) | 0.22 mV at ss_hot, under 1 µV at tt and ff_cold |
-| gain bench by hand on this design with every trim entry at 8 | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
-| gain bench at ff_cold on a copy with pump_segment_half applied, this design | least bandwidth | 7.89 MHz against 12.19 clean |
+| gain bench by hand with every trim entry at 8 (tt on commit 3a4c512, ss_hot on 2ffd35b, ff_cold on ca0d7f8) | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
+| gain bench at ff_cold on a copy of commit 88a71be with pump_segment_half applied | least bandwidth | 7.89 MHz against 12.19 clean |
 | re-centering path, hand DC run over 20 seeds at tt | transconductor balance offset | 9.4 mV σ, worst -33 mV |
 | re-centering path, hand transient at ss, -40 C, 0.665 V | vslow within 8 mV of mid-window after vc_hold rises, from 0 V and from vdd | 54 and 66 ns; 2 mV left at the end |
 
-In the Kvco step of the model bench the tail reference's mismatch moves the ring's frequency at a
-fixed band and vctrl from 0.61 to 1.35 times nominal at tt (band 4) over 20 seeds. Such a part
+In the Kvco step of the model bench (CI run of cb1f046) the tail reference's mismatch moves the
+ring's frequency at a fixed band and vctrl from 0.61 to 1.35 times nominal at tt (band 4) over 20
+seeds. Such a part
 locks in another band, where the Kvco table, taken at the nominal's band and vctrl, is an
 estimate. The tail reference is not yet sized for matching (pending, reach_seeds).
 
