@@ -335,76 +335,16 @@ levels() {
 }
 : > pump.control
 deck model_pump_tb.sp pump pump.control
-python3 - pump.sp "$netlist" > devices.txt <<'PY'
-import sys
-
-deck, netlist = sys.argv[1:3]
-
-def logical_lines(path):
-    joined = []
-    for raw in open(path):
-        line = raw.split(" $ ")[0].split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return [line.lower().split() for line in joined]
-
-blocks, top, current = {}, [], None
-for path in [netlist] + [line.split()[1] for line in open(deck) if line.lower().startswith(".include ")][2:] + [deck]:
-    for words in logical_lines(path):
-        if words[0] == ".subckt":
-            current = blocks.setdefault(words[1], [])
-        elif words[0] == ".ends":
-            current = None
-        elif not words[0].startswith("."):
-            (top if current is None else current).append(words)
-
-def target(words):
-    return [word for word in words if "=" not in word][-1]
-
-def walk(lines, path):
-    for words in lines:
-        name = words[0]
-        if name.startswith("n"):
-            fins = [word.split("=")[1] for word in words if word.startswith("nfin=")]
-            if len(fins) != 1:
-                sys.exit(f"model_blocks.sh: {'.'.join(path + [name])} has no single nfin")
-            print("n." + ".".join(path + [name]), int(fins[0]))
-        elif name.startswith("x"):
-            if target(words) not in blocks:
-                sys.exit(f"model_blocks.sh: {name} is an instance of unknown cell {target(words)}")
-            walk(blocks[target(words)], path + [name])
-
-walk([words for words in top if words[0] in ("xpump", "xfollow")], [])
-vco = [words for words in top if words[0] == "xvco"]
-if len(vco) != 1 or target(vco[0]) not in blocks:
-    sys.exit("model_blocks.sh: the pump deck has no single oscillator")
-walk([words for words in blocks[target(vco[0])] if target(words) == "pump_reference"], ["xvco"])
-bias = [words for words in blocks[target(vco[0])] if target(words) == "bias"]
-if len(bias) != 1:
-    sys.exit("model_blocks.sh: the oscillator has no single bias block")
-walk([words for words in blocks["bias"] if not words[0].startswith("ntail_")], ["xvco", bias[0][0]])
-PY
+# The parents that the deck includes after the header and the netlist define the oscillator.
+mapfile -t parents < <(awk 'tolower($1) == ".include" { print $2 }' pump.sp | tail -n +3)
+python3 "$ROOT/benches/lib/mismatch_draws.py" devices pump.sp "$netlist" "${parents[@]}" \
+  --take charge_pump --take unity_gain_amp --take pump_reference --take 'bias:name=^(?!ntail_)' \
+  > devices.txt 2> devices.log || die "no mismatch list for the pump: $(cat devices.log)"
 [ "$(awk '{ print $1 }' devices.txt | cut -d. -f2,3 | sed -E 's/\.n[a-z0-9_]*$//' | sort -u | tr '\n' ' ')" \
   = "xfollow xpump xvco.xbias xvco.xpump_reference " ] \
   || die "the mismatch list does not cover the pump, follower, bias and pump reference (see devices.txt)"
-python3 - devices.txt "$vt_sigma" "$runs" "$seed_base" > draws.txt <<'PY'
-import math
-import random
-import sys
-
-path, sigma, runs, seed_base = sys.argv[1:5]
-sigma, runs, seed_base = float(sigma), int(runs), int(seed_base)
-devices = [line.split() for line in open(path)]
-for run in range(1, runs + 1):
-    seed = run + 1000 * seed_base
-    for device, fins in devices:
-        value = random.Random(f"{seed}:{device}").gauss(0.0, sigma / math.sqrt(int(fins)))
-        print(run, seed, device, f"{value:.6e}")
-PY
+python3 "$ROOT/benches/lib/mismatch_draws.py" draws devices.txt --sigma "$vt_sigma" --runs "$runs" \
+  --seed-base "$seed_base" > draws.csv || die "no mismatch draws for the pump"
 {
   echo "set numdgt=10"
   for band in $seed_band; do
@@ -431,8 +371,8 @@ PY
       echo "wrdata $dir/noise_$side.txt onoise_spectrum"
     done <<< "up $vdd 0"$'\n'"dn 0 $vdd"
     for run in $(seq 1 "$runs"); do
-      seed=$(awk -v run="$run" '$1 == run { print $2; exit }' draws.txt)
-      awk -v run="$run" '$1 == run { print "alter " $3 " delvtrand=" $4 }' draws.txt
+      seed=$(awk -F, -v run="$run" '$1 == run { print $2; exit }' draws.csv)
+      awk -F, -v run="$run" '$1 == run { print "alter " $3 " delvtrand=" $5 }' draws.csv
       echo "alter vup dc=$vdd"
       echo "alter vdn dc=0"
       echo "op"
@@ -474,7 +414,7 @@ if (( full )); then
     up=$(result pump.log up$seed)
     dn=$(result pump.log dn$seed)
     echo "$seed $up $dn" >> pump_seeds.txt
-  done < <(awk '{ print $2 }' draws.txt | uniq)
+  done < <(awk -F, 'NR > 1 { print $2 }' draws.csv | uniq)
 fi
 
 # reset pulse

@@ -166,78 +166,12 @@ initial_state "$dir/settle_state.txt" "$dir/settle.ic"
 # every tail alike through vtune and the tail line, so the loop takes their offsets out. In the
 # hold the precharge shorts the tail line's filter, and such an offset then reaches the ring
 # within a run: with them drawn, a seed tuned to 4.8 GHz drifted to 4.35 GHz at ff_cold.
-python3 - "$dir/start.sp" "$dir/kit.sp" "$netlist" "${includes[@]}" > "$dir/devices.txt" <<'PY'
-import sys
-
-deck, kit, *sources = sys.argv[1:]
-
-def logical_lines(path):
-    joined = []
-    for raw in open(path):
-        line = raw.split(" $ ")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.startswith("+") and joined:
-            joined[-1] += " " + line[1:]
-        else:
-            joined.append(line)
-    return [line.lower().split() for line in joined]
-
-def read_blocks(paths):
-    blocks, top, current = {}, [], None
-    for path in paths:
-        for words in logical_lines(path):
-            if words[0] == ".subckt":
-                current = blocks.setdefault(words[1], [])
-            elif words[0] == ".ends":
-                current = None
-            else:
-                (top if current is None else current).append(words)
-    return blocks, top
-
-blocks, _ = read_blocks(sources)
-kit_blocks, _ = read_blocks([kit])
-_, top = read_blocks([deck])
-
-def cell(words):
-    return [word for word in words if "=" not in word][-1]
-
-def walk(lines, path):
-    for words in lines:
-        name = words[0]
-        if name.startswith("n"):
-            fins = [word.split("=")[1] for word in words if word.startswith("nfin=")]
-            if len(fins) != 1:
-                sys.exit(f"phases.sh: {'.'.join(path + [name])} has no single nfin")
-            print("n." + ".".join(path + [name]), int(fins[0]))
-        elif name.startswith("x"):
-            target = cell(words)
-            if target in blocks:
-                walk(blocks[target], path + [name])
-            elif target not in kit_blocks:
-                sys.exit(f"phases.sh: {name} is an instance of unknown cell {target}")
-
-walk(top, [])
-PY
+python3 "$ROOT/benches/lib/mismatch_draws.py" devices "$dir/start.sp" "$netlist" "${includes[@]}" --kit "$dir/kit.sp" \
+  > "$dir/devices.txt" || die "no transistor list for the mismatch runs"
 [ -s "$dir/devices.txt" ] || die "no transistors found for the mismatch runs"
-python3 - "$dir/devices.txt" "$vt_sigma" "$runs" "$seed_base" "$only" > "$dir/draws.csv" <<'PY'
-import math
-import random
-import re
-import sys
-
-devices_path, sigma, runs, seed_base, only = sys.argv[1:6]
-sigma, runs, seed_base = float(sigma), int(runs), int(seed_base)
-devices = [line.split() for line in open(devices_path)]
-print("run,seed,device,nfin,delvtrand_v")
-for run in range(1, runs + 1):
-    seed = run + 1000 * seed_base
-    for path, fins in devices:
-        value = 0.0
-        if re.search(only, path) and not re.match(r"n\.xvco\.(?!xring\.)", path):
-            value = random.Random(f"{seed}:{path}").gauss(0.0, sigma / math.sqrt(int(fins)))
-        print(f"{run},{seed},{path},{fins},{value:.6e}")
-PY
+python3 "$ROOT/benches/lib/mismatch_draws.py" draws "$dir/devices.txt" --sigma "$vt_sigma" --runs "$runs" \
+  --seed-base "$seed_base" --only "^(?!n\.xvco\.(?!xring\.)).*?(?:$only)" > "$dir/draws.csv" \
+  || die "no mismatch draws"
 
 # alters RUN: the run's delvtrand lines, none for the nominal run
 alters() {
