@@ -279,6 +279,12 @@ Model bench printed blank figures
    nothing used; the model now needs the carrier only with the ring's noise table, and the gain
    and loop benches write none.
 
+Kvco step stopped on the ring deck
+   The ring bench's deck gained two fields for its supply-pushing run, which the ring bench fills.
+   The Kvco step and the shared operating-point step use the same deck and left them unfilled, so
+   ngspice refused the deck and the model bench stopped at every corner. Both now fill them with
+   nothing.
+
 Pump seed without an operating point at ff_cold
    With the pump reference inside the oscillator, the pump's mismatch run needs the whole vco's
    operating point for every seed, and at ff_cold seed 6 found none from zero, with or without
