@@ -343,7 +343,7 @@ are not covered yet and are not listed here.
      - moderate
      - Receivers loaded so the held run takes 2 ps everywhere; the first pass corrected for the
        step size; the pump faults aimed at a gain bench without the noise steps.
-     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, against 90 and 313 before).
+     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, 36 and 172.5 in the repeat on cb5c02f, against 90 and 313 before).
    * - R49
      - A pump table indexed by the band found cannot see corner, seed or drift.
      - serious

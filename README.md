@@ -32,7 +32,9 @@ Every figure below is from the schematic (no layout exists yet), and each table 
 The tables marked as CI figures come from a whole `bash .ci/run` of commit cb1f046 on a clean clone
 with an empty HOME: 40 minutes of wall time and 181 CPU minutes summed over the figures that
 the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
-pending list.
+pending list. The whole run was repeated on commit cb5c02f, whose benches fail on a missing
+figure and take their mismatch draws from one shared file: every row's figure came out the same,
+in 36 minutes of wall time and 172.5 CPU minutes, again SIGNOFF OPEN.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages in the hold, as the
 band search sees the ring, with the bias block, the tune converter and the core's phase-buffer
