@@ -9,6 +9,9 @@ dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:?}
+temp_c=$(awk '$1 == ".temp" { print $2 }' "$header")
+[ -n "$temp_c" ] || die "no .temp in $header"
 measure=$ROOT/build/bin/tisane-measure
 model=$ROOT/build/bin/tisane-model
 [ -x "$measure" ] && [ -x "$model" ] || die "build/bin/tisane-measure or tisane-model is missing (make tools)"
@@ -262,6 +265,11 @@ Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage
 EOF
+  settle_vslow=$vslow_held
+  measure_blocks
+  slow_gain_at_hold
+  write_model_params
+  slow=$(awk '{ printf ".param slow_v%d=%s slow_g%d=%s\n", NR - 1, $1, NR - 1, $2 }' "$dir/slow_gain.txt")
   settle_start=1e-9
   settle_cycles=101
   step_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 2.5 * p }')
@@ -275,6 +283,7 @@ EOF
     echo ".include $dir/kit.sp"
     echo ".include $ROOT/spice/behavioural/vco_div.sp"
     echo "$fit"
+    echo "$slow"
     echo "Vdd vdd 0 {vdd}"
     echo "Vbench vbench 0 {vdd}"
     bash "$ROOT/benches/lib/ref_source.sh" Vref_src ref_src "$vdd" "$settle_start" "$settle_cycles" "$step_at" 50 "$fstep_at" 2500
@@ -282,10 +291,10 @@ EOF
     codes
     cat <<EOF
 Rpump_en high pump_en 1k
-* The pump reference sees the core's tail line and tune line. The re-centering path is held at
-* its preset, where the ring bench took the curve, because the fitted oscillator does not take vslow.
+* The pump reference sees the core's tail line and tune line. The re-centering path starts from
+* its preset and is released with the pump, and the fitted oscillator follows vslow.
 Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl high vtail_p vtail vslow recenter
+Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
 Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpfd vdd 0 ref div up dn pfd
@@ -293,7 +302,7 @@ Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage
-Xoscillator vdd 0 vctrl div_raw vco_div ratio=$ratio
+Xoscillator vdd 0 vctrl vslow div_raw vco_div ratio=$ratio
 * the counter's output stage, as a kit buffer
 Xdiv_drive 0 vdd div_raw div BUFx2_ASAP7_75t_R
 
@@ -310,7 +319,7 @@ $(start_state "")
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $dir/settle.dat v(ref) v(div) v(vctrl)
+wrdata $dir/settle.dat v(ref) v(div) v(vctrl) v(vslow)
 rusage all
 .endc
 .end
@@ -344,7 +353,12 @@ session() {
   width=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
   fast_period=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 1.0025 }')
   fast_width=$(awk -v p="$fast_period" 'BEGIN { printf "%.6e", p / 2 - 30e-12 }')
-  static_offset=$(awk -v m="${settle_mean:-0}" 'BEGIN { printf "%.4e", m * 1e-12 }')
+  # The whole run settles from wherever it starts, so only the held cycles take the settling run's offset.
+  static_offset=0
+  if [ "$layout" = held ]; then
+    [ -n "${settle_mean:-}" ] || die "held cycles: no static phase offset from the settling run"
+    static_offset=$(awk -v m="$settle_mean" 'BEGIN { printf "%.4e", m * 1e-12 }')
+  fi
   [ -s "$dir/divider.ic" ] || divider_state
   preset "$name" xcore. 0 "$vctrl" < <(core_text \
     | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' | sed -E 's/ vss( |$)/ 0\1/g')
@@ -513,7 +527,7 @@ EOF
   cat <<EOF
 let divider_period = $ratio / ring_hz
 let aligned = divider_last + divider_period * ceil(($free_stop + 0.3n - divider_last) / divider_period)
-let held_start = aligned - reference_delay - ($static_offset) - 15p
+let held_start = aligned - reference_delay - ($static_offset)
 let enable_at = aligned + 0.3n
 EOF
   case $layout in
@@ -684,22 +698,49 @@ held_figures() {
 }
 
 # The model on the loop bench's own stimulus
-# The model takes this band's seven points and the blocks measured again at this corner. It runs
-# without the slow path, as the settling run's behavioural oscillator does, and without a sampler
-# or logic, since the codes are static here.
-write_model_params() {
+# The model takes this band's seven points and the blocks measured again at this corner, with the
+# slow path on as in the settling run, and no sampler or logic, since the codes are static here.
+measure_blocks() {
   SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" loop "$band" > "$dir/blocks.out" \
     2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
+}
+
+# The slow path's gain, as a factor of one at the held vslow, where the ring bench took the curve
+slow_gain_at_hold() {
+  awk -v held="$vslow_held" '
+    $1 == "table" && $2 == "slow_gain" { inside = 1; next }
+    inside && $1 == "vslow_v" { next }
+    inside && $1 == "end" { inside = 0 }
+    inside { n++; v[n] = $1; g[n] = $2 }
+    END {
+      if (n != 5) exit 1
+      for (k = 1; k < n; k++) if (held >= v[k] && held <= v[k + 1]) break
+      if (k >= n) exit 1
+      at = g[k] + (g[k + 1] - g[k]) * (held - v[k]) / (v[k + 1] - v[k])
+      for (k = 1; k <= n; k++) printf "%s %.6f\n", v[k], g[k] / at
+    }' "$dir/blocks.params" > "$dir/slow_gain.txt" \
+    || die "no slow path gain around vslow = $vslow_held V in $dir/blocks.params"
+}
+
+write_model_params() {
+  [ -s "$dir/slow_gain.txt" ] || slow_gain_at_hold
   {
-    echo "# loop bench model: ${SIGNOFF_CORNER:-corner}, band $band only, written by benches/loop.sh"
-    echo "corner = ${SIGNOFF_CORNER:-unnamed}"
+    echo "# loop bench model: $corner, band $band only, written by benches/loop.sh"
+    echo "corner = $corner"
     echo "vdd_v = $vdd"
-    echo "temp_c = ${SIGNOFF_TEMP:-25}"
+    echo "temp_c = $temp_c"
     echo "ratio_default = $ratio"
     echo "# not used by the response runs"
     echo "early_threshold_s = -1.5e-10"
     echo "late_threshold_s = 1.5e-10"
-    awk '/^table slow_/ { skip = 1 } !skip { print } skip && $1 == "end" { skip = 0 }' "$dir/blocks.params"
+    awk '/^table slow_gain/ { skip = 1 } $1 == "slow_mid_v" { skip_line = 1 }
+      !skip && !skip_line { print } skip && $1 == "end" { skip = 0 } { skip_line = 0 }' "$dir/blocks.params"
+    echo "slow_mid_v = $vslow_held  # vslow under the hold, from the preset"
+    echo
+    echo "table slow_gain  # band 4 at mid-window vctrl, one at the held vslow"
+    echo "vslow_v f_factor"
+    cat "$dir/slow_gain.txt"
+    echo "end"
     echo
     echo "table tuning"
     echo "band vctrl_v f_hz"
@@ -710,7 +751,6 @@ write_model_params() {
 
 model_agreement() {
   local cycles
-  write_model_params
 
   # frequency step: the settling run, cycle 1 at its first reference edge
   cycles=$((settle_cycles - 1))
@@ -718,7 +758,7 @@ model_agreement() {
     --from "$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.6e", s - 0.2 * p }')" --list \
     > "$dir/settle.list" || die "settling run: phase list failed"
   "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles "$cycles" \
-    --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 42 \
+    --vslow "$settle_vslow" --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 42 \
     > "$dir/settle_model.list" 2> "$dir/settle_model.err" || die "model: settling stimulus failed (see $dir/settle_model.err)"
   "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle 36 > "$dir/agree_frequency.out" \
     || die "model: frequency-step agreement failed"
@@ -727,7 +767,7 @@ model_agreement() {
   "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$held_from" --list \
     > "$dir/held.list" || die "transistor run: phase list failed"
   "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles 15 \
-    --phase-step-ps 50 --phase-step-cycle 11 > "$dir/held_model.list" 2> "$dir/held_model.err" \
+    --vslow "$vslow_held" --phase-step-ps 50 --phase-step-cycle 11 > "$dir/held_model.list" 2> "$dir/held_model.err" \
     || die "model: held stimulus failed (see $dir/held_model.err)"
   # Three cycles before the step make the pre-step mean, so that a slow drift of the held
   # cycles is not taken for the step.

@@ -7,8 +7,8 @@ source "$ROOT/benches/lib/common.sh"
 
 [ $# -ge 2 ] || die "usage: model_blocks.sh OUTFILE TUNING_CSV | OUTFILE loop BAND"
 
-# The loop bench's model run reads only the pump table, the leakage and hold path, the reset pulse
-# and the divider delay, so "loop" skips the pump's seeds and noise and the slow path's gain.
+# The loop bench's model run reads the pump table, the leakage and hold path, the reset pulse, the
+# divider delay and the slow path, so "loop" skips only the pump's seeds and noise.
 if [ "$2" = loop ]; then
   full=0
   seed_band=${3:-}
@@ -221,7 +221,7 @@ slow_high_v=$(awk -v a="$slow_at_low" -v b="$slow_at_high" 'BEGIN { printf "%.6g
 # The tail line's filter settles in hundreds of ns, so each point starts from its own operating
 # point at the new vslow and only the kick and the ring's start-up fall inside the run. The run
 # holds three whole periods after 0.5 ns down to 3 GHz.
-slow_points=$(awk -v m="$slow_mid_v" -v full=$full 'BEGIN { for (k = -2; k <= 2; k++) if (full || k == 0) printf "%.4f ", m + 0.05 * k }')
+slow_points=$(awk -v m="$slow_mid_v" 'BEGIN { for (k = -2; k <= 2; k++) printf "%.4f ", m + 0.05 * k }')
 slow_stop=1.5e-9
 {
   echo "set numdgt=10"
@@ -245,9 +245,8 @@ for vslow in $slow_points; do
   echo "$vslow $f" >> slow_gain.txt
   k=$((k + 1))
 done
-middle=$((full ? 2 : 0))
 swing=$(awk 'NR > 1 && $1 >= 0.5e-9 { if (!n++) { top = $2; bottom = $2 } if ($2 > top) top = $2; if ($2 < bottom) bottom = $2 }
-  END { if (n < 100) exit 1; printf "%.4f", (top - bottom) / 2 }' slow$middle.txt) || die "too few samples in slow$middle.txt"
+  END { if (n < 100) exit 1; printf "%.4f", (top - bottom) / 2 }' slow2.txt) || die "too few samples in slow2.txt"
 
 # divider latency
 # The counter starts three of its clocks before its output rises, so div_clk rises near 1.2 ns
@@ -542,14 +541,15 @@ for row in sweep[::4]:
     lines.append(f"{number(row[0])} {number(row[2])}")
 lines.append("end")
 
-if full:
-    gain = rows("slow_gain.txt", skip_names=False)
-    centre = gain[2][1]
-    lines += ["", "table slow_gain  # band 4 at mid-window vctrl", "vslow_v f_factor"]
-    for vslow, f in gain:
-        lines.append(f"{number(vslow)} {number(f / centre)}")
-    lines.append("end")
-    lines.append(f"# band 4 at slow_mid_v: {number(centre * 1e9)} Hz")
+gain = rows("slow_gain.txt", skip_names=False)
+if len(gain) != 5:
+    sys.exit("model_blocks.sh: slow_gain.txt does not hold five points")
+centre = gain[2][1]
+lines += ["", "table slow_gain  # band 4 at mid-window vctrl", "vslow_v f_factor"]
+for vslow, f in gain:
+    lines.append(f"{number(vslow)} {number(f / centre)}")
+lines.append("end")
+lines.append(f"# band 4 at slow_mid_v: {number(centre * 1e9)} Hz")
 
 with open(out, "w") as target:
     target.write("\n".join(lines) + "\n")

@@ -14,33 +14,35 @@ Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=1
 * so vslow can swing from 0.1 V to vdd - 0.1 V whatever the pair's common mode, which sits near
 * mid-window. Every mirror is degenerated as the pair is, so no mirror's offset counts more than the pair's.
 Nota_enable ota_supply vc_hold vdd vdd pmos_lvt l=20n nfin=4  $ off during the hold, so no current fights the preset
-Nota_tail ota_tail vtail_p ota_supply vdd pmos_lvt l=40n nfin=1  $ 0.9 uA at 25 C
-Rota_ctrl ota_tail ota_source_ctrl '100k*rscale'
-Rota_mid ota_tail ota_source_mid '100k*rscale'
+Nota_tail ota_tail vtail_p ota_supply vdd pmos_lvt l=160n nfin=1  $ TAILCURRENT
+Rota_ctrl ota_tail ota_source_ctrl '400k*rscale'
+Rota_mid ota_tail ota_source_mid '400k*rscale'
 Nota_in_ctrl sink_diode vctrl ota_source_ctrl vdd pmos_slvt l=40n nfin=32  $ low density: Vsg leaves the tail 0.1 V at -40 C and 0.665 V
 Nota_in_mid source_diode vmid ota_source_mid vdd pmos_slvt l=40n nfin=32
 Nsink_diode sink_diode sink_diode sink_diode_s vss nmos_lvt l=100n nfin=16
-Rsink_diode sink_diode_s vss '100k*rscale'
-Nsink_out vslow sink_diode sink_out_s vss nmos_lvt l=100n nfin=16
-Rsink_out sink_out_s vss '100k*rscale'
+Rsink_diode sink_diode_s vss '400k*rscale'
+Nsink_out vslow sink_diode sink_out_s vss nmos_lvt l=100n nfin=4  $ a quarter of the pair's current
+Rsink_out sink_out_s vss '1.6meg*rscale'
 Nsource_diode source_diode source_diode source_diode_s vss nmos_lvt l=100n nfin=16
-Rsource_diode source_diode_s vss '100k*rscale'
+Rsource_diode source_diode_s vss '400k*rscale'
 Nsource_copy turn source_diode source_copy_s vss nmos_lvt l=100n nfin=16
-Rsource_copy source_copy_s vss '100k*rscale'
+Rsource_copy source_copy_s vss '400k*rscale'
 Nturn_diode turn turn turn_s vdd pmos_lvt l=100n nfin=16
-Rturn_diode vdd turn_s '100k*rscale'
-Nsource_out vslow turn source_out_s vdd pmos_lvt l=100n nfin=16
-Rsource_out vdd source_out_s '100k*rscale'
-Cslow vslow vss '10p*cscale'
+Rturn_diode vdd turn_s '400k*rscale'
+Nsource_out vslow turn source_out_s vdd pmos_lvt l=100n nfin=4  $ a quarter, as the sink
+Rsource_out vdd source_out_s '1.6meg*rscale'
+Cslow vslow vss '20p*cscale'
 
 * preset to mid-window while vc_hold is high
 * A 400 kohm divider would take 8 us to charge Cslow, so the preset has its own low divider, on only during the hold.
-Npreset_top preset_top vc_hold_n vdd vdd pmos_lvt l=20n nfin=64  $ near twice the lower switch: their drops cancel in the ratio
-Rpreset_top preset_top vpreset '1.5k*rscale'
-Rpreset_bottom vpreset preset_bottom '1.5k*rscale'
-Npreset_bottom preset_bottom vc_hold vss vss nmos_lvt l=20n nfin=40
-Nhold_n vslow vc_hold vpreset vss nmos_lvt l=20n nfin=32  $ mid-rail at 0.665 V and -40 C: both halves are weak
-Nhold_p vslow vc_hold_n vpreset vdd pmos_lvt l=20n nfin=32
+Npreset_top preset_top vc_hold_n vdd vdd pmos_rvt l=20n nfin=128  $ near twice the lower switch: their drops cancel in the ratio
+Rpreset_top preset_top vpreset '750*rscale'
+Rpreset_bottom vpreset preset_bottom '750*rscale'
+Rkeep_top vdd vpreset '1meg*rscale'
+Rkeep_bottom vpreset vss '1meg*rscale'
+Npreset_bottom preset_bottom vc_hold vss vss nmos_rvt l=20n nfin=80
+Nhold_n vslow vc_hold vpreset vss nmos_lvt l=20n nfin=64  $ mid-rail at 0.665 V and -40 C: both halves are weak
+Nhold_p vslow vc_hold_n vpreset vdd pmos_lvt l=20n nfin=64
 
 * slow V-to-I into the tail line, 0 to 0.6 of the reference
 Nvi_half_slow vi_source_slow vtail_p vdd vdd pmos_lvt l=40n nfin=3
