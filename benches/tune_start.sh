@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Cold start of the tune path: settling at the first count: tune_start.sh CORNER
+# Cold start of the tune path and vslow: settling at the first count: tune_start.sh CORNER
 set -euo pipefail
 corner=${1:?usage: tune_start.sh CORNER}
 root=$(cd "$(dirname "$0")/.." && pwd)
@@ -8,7 +8,7 @@ mkdir -p "$run"
 
 bash "$root/benches/lib/header.sh" "$corner" "$run/header.sp"
 bash "$root/benches/lib/spiceinit.sh" "$run"
-for block in bias recenter tune_converter ring_cell ring vco; do
+for block in bias recenter tune_converter pump_reference ring_cell ring vco; do
   cat "$root/spice/$block.sp"
 done > "$run/netlist.sp"
 
@@ -28,8 +28,8 @@ echo "corner = $corner"
 awk -F' = ' '
   $1 ~ /^[a-z]+_(final|count)$/ { value[$1] = $2 }
   END {
-    split("vmid gate tail vtune", node, " ")
-    for (k = 1; k <= 4; k++) {
+    split("vmid gate tail vtune vslow", node, " ")
+    for (k = 1; k <= 5; k++) {
       final = node[k] "_final"; count = node[k] "_count"
       if (!(final in value) || !(count in value)) { print "tune_start: no figure for " node[k] > "/dev/stderr"; exit 1 }
       error = 1e3 * (value[count] - value[final])

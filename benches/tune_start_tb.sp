@@ -22,7 +22,8 @@ let vmid_final = v(xvco.xtune.vmid)
 let gate_final = v(xvco.xtune.gate_mid)
 let tail_final = v(xvco.vtail_ring)
 let vtune_final = v(xvco.vtune)
-print vmid_final gate_final tail_final vtune_final
+let vslow_final = v(vslow)
+print vmid_final gate_final tail_final vtune_final vslow_final
 
 * first count after the 32-cycle wait
 tran 5p 110n 0 10p uic
@@ -30,7 +31,8 @@ meas tran vmid_count find v(xvco.xtune.vmid) at=107n
 meas tran gate_count find v(xvco.xtune.gate_mid) at=107n
 meas tran tail_count find v(xvco.vtail_ring) at=107n
 meas tran vtune_count find v(xvco.vtune) at=107n
-print vmid_count gate_count tail_count vtune_count
+meas tran vslow_count find v(vslow) at=107n
+print vmid_count gate_count tail_count vtune_count vslow_count
 quit
 .endc
 .end
