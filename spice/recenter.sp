@@ -6,15 +6,19 @@ Rmid_top vdd vmid '400k*rscale'
 Rmid_bottom vmid vss '400k*rscale'
 
 * hold complement
-Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=1
-Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=1
+* With one fin, the DC solution at ff and -40 C can settle with vc_hold_n low under the switches'
+* gate tunnelling. Four fins leave it one solution.
+Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=4
+Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
 
 * integrator, a degenerated pmos pair with mirrored outputs into Cslow
-* Gm near 3.5 uS puts the path's zero near 100 kHz, far below the loop. The outputs are mirrored
-* so vslow can swing from 0.1 V to vdd - 0.1 V whatever the pair's common mode, which sits near
-* mid-window. Every mirror is degenerated as the pair is, so no mirror's offset counts more than the pair's.
+* Gm near 0.4 uS into 20 pF keeps vslow's slew near 2 mV/us with vctrl 100 mV from mid-window, so
+* the frequency ramp it makes costs the loop about 2 ps of static phase error. The outputs are
+* mirrored so vslow can swing from 0.1 V to vdd - 0.1 V whatever the pair's common mode. Every
+* mirror drops as much on its degeneration as the pair does, so no mirror's offset counts more
+* than the pair's.
 Nota_enable ota_supply vc_hold vdd vdd pmos_lvt l=20n nfin=4  $ off during the hold, so no current fights the preset
-Nota_tail ota_tail vtail_p ota_supply vdd pmos_lvt l=160n nfin=1  $ TAILCURRENT
+Nota_tail ota_tail vtail_p ota_supply vdd pmos_lvt l=160n nfin=1  $ 0.2 uA at 25 C
 Rota_ctrl ota_tail ota_source_ctrl '400k*rscale'
 Rota_mid ota_tail ota_source_mid '400k*rscale'
 Nota_in_ctrl sink_diode vctrl ota_source_ctrl vdd pmos_slvt l=40n nfin=32  $ low density: Vsg leaves the tail 0.1 V at -40 C and 0.665 V
@@ -34,8 +38,11 @@ Rsource_out vdd source_out_s '1.6meg*rscale'
 Cslow vslow vss '20p*cscale'
 
 * preset to mid-window while vc_hold is high
-* A 400 kohm divider would take 8 us to charge Cslow, so the preset has its own low divider, on only during the hold.
-Npreset_top preset_top vc_hold_n vdd vdd pmos_rvt l=20n nfin=128  $ near twice the lower switch: their drops cancel in the ratio
+* A 400 kohm divider would take 16 us to charge Cslow, so the preset has its own low divider, on
+* only during the hold. Out of the hold, the 1 Mohm keepers hold vpreset near mid-rail. Left
+* floating, it rose to 0.63 V at ss and 125 C, where the pmos hold switch is barely off and leaked
+* 125 nA into Cslow, twice the integrator's full current.
+Npreset_top preset_top vc_hold_n vdd vdd pmos_rvt l=20n nfin=128  $ near twice the lower switch: their drops cancel in the ratio; rvt leaks less at 125 C
 Rpreset_top preset_top vpreset '750*rscale'
 Rpreset_bottom vpreset preset_bottom '750*rscale'
 Rkeep_top vdd vpreset '1meg*rscale'
