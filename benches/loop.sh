@@ -347,6 +347,10 @@ free_stop=7.5e-9
 
 transistor_step=2p
 
+# reference source edges, the early two at 1 ns mid-point
+edge=30e-12
+early_start=$(awk -v e="$edge" 'BEGIN { printf "%.4e", 1e-9 - e / 2 }')
+
 session() {
   local name=$1 vctrl=$2 layout=$3 last=$4
   local width fast_period fast_width pump_level static_offset
@@ -374,9 +378,9 @@ session() {
 
 * reference: held edges, late edges after the phase step, fast edges after the frequency step
 * Two early edges give the reference buffer's delay. The rest are placed at the pause.
-Vref_held ref_held 0 pulse(0 $vdd 0.985n 30p 30p $width $period 2)
-Vref_late ref_late ref_held pulse(0 $vdd 1 30p 30p $width $period 1)
-Vref_fast ref_src ref_late pulse(0 $vdd 1 30p 30p $fast_width $fast_period 1)
+Vref_held ref_held 0 pulse(0 $vdd $early_start $edge $edge $width $period 2)
+Vref_late ref_late ref_held pulse(0 $vdd 1 $edge $edge $width $period 1)
+Vref_fast ref_src ref_late pulse(0 $vdd 1 $edge $edge $fast_width $fast_period 1)
 Xref_drive 0 vbench ref_src ref BUFx2_ASAP7_75t_R
 EOF
     codes
@@ -494,7 +498,7 @@ session_stop() {
 session_control() {
   local name=$1 layout=$2 last=$3
   if [ "$layout" = timing ]; then
-    echo "alter @vref_held[pulse] = [ 0 $vdd 0.985n 30p 30p $width $period 6 ]"
+    echo "alter @vref_held[pulse] = [ 0 $vdd $early_start $edge $edge $width $period 6 ]"
     echo "run"
     echo "wrdata $dir/$name.dat v(ref) v(div_clk) v(phase0) v(xcore.vctrl) i(vdd)"
     return
@@ -514,7 +518,7 @@ meas tran reference_edge when v(ref)=$half rise=1
 let ring_cycles = floor((ring_last - ring_first) / (ring_second - ring_first) + 0.5)
 let ring_hz = ring_cycles / (ring_last - ring_first)
 let offset_ppm = (ring_hz / ${target_ghz}e9 - 1) * 1e6
-let reference_delay = reference_edge - 1n
+let reference_delay = reference_edge - ($early_start + $edge / 2)
 echo "pass_offset_ppm = \$&offset_ppm"
 EOF
   if [ "$last" = 0 ]; then
@@ -524,10 +528,11 @@ EOF
   fi
   # The reference edges lead the divider's by the reference buffer's delay and by the static phase
   # offset that the settling run ended with, so the held cycles start at the loop's own lock point.
+  # A pulse's delay is where its rise starts, so its mid-point comes half an edge later.
   cat <<EOF
 let divider_period = $ratio / ring_hz
 let aligned = divider_last + divider_period * ceil(($free_stop + 0.3n - divider_last) / divider_period)
-let held_start = aligned - reference_delay - ($static_offset)
+let held_start = aligned - reference_delay - ($static_offset) - $edge / 2
 let enable_at = aligned + 0.3n
 EOF
   case $layout in
@@ -535,8 +540,8 @@ EOF
       cat <<EOF
 let late_start = held_start + 11 * $period + 50p
 let run_stop = aligned + 14.6 * $period
-alter @vref_held[pulse] = [ 0 $vdd \$&held_start 30p 30p $width $period 11 ]
-alter @vref_late[pulse] = [ 0 $vdd \$&late_start 30p 30p $width $period 5 ]
+alter @vref_held[pulse] = [ 0 $vdd \$&held_start $edge $edge $width $period 11 ]
+alter @vref_late[pulse] = [ 0 $vdd \$&late_start $edge $edge $width $period 5 ]
 EOF
       ;;
     full)
@@ -544,9 +549,9 @@ EOF
 let late_start = held_start + 3 * $period + 50p
 let fast_start = late_start + 60 * $period
 let run_stop = fast_start + 60 * $fast_period
-alter @vref_held[pulse] = [ 0 $vdd \$&held_start 30p 30p $width $period 3 ]
-alter @vref_late[pulse] = [ 0 $vdd \$&late_start 30p 30p $width $period 60 ]
-alter @vref_fast[pulse] = [ 0 $vdd \$&fast_start 30p 30p $fast_width $fast_period 61 ]
+alter @vref_held[pulse] = [ 0 $vdd \$&held_start $edge $edge $width $period 3 ]
+alter @vref_late[pulse] = [ 0 $vdd \$&late_start $edge $edge $width $period 60 ]
+alter @vref_fast[pulse] = [ 0 $vdd \$&fast_start $edge $edge $fast_width $fast_period 61 ]
 EOF
       ;;
   esac
@@ -843,12 +848,13 @@ case ${LOOP_RUN:-two-run} in
 
     # the model on the whole transistor loop's stimulus: held cycles 1 to 3, late from cycle 4,
     # fast periods after cycle 64; the list starts at the second held edge
+    measure_blocks
     write_model_params
     "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" \
       --from "$(awk -v e="$aligned" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')" --list \
       > "$dir/full.list" || die "full transistor run: phase list failed"
     "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles 123 \
-      --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 64 \
+      --vslow "$vslow_held" --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 64 \
       > "$dir/full_model.list" 2> "$dir/full_model.err" || die "model: full stimulus failed (see $dir/full_model.err)"
     "$model" agree "$dir/full.list" "$dir/full_model.list" --to-cycle 60 > "$dir/agree_phase_full.out" \
       || die "model: phase-step agreement failed"
