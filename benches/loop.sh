@@ -780,6 +780,29 @@ model_agreement() {
     || die "model: phase-step agreement failed"
 }
 
+# Re-centering after the hand-over, in the model: vctrl's distance from the slow path's balance point
+# at the lock point and after 30 us, as a time constant
+recenter_time() {
+  local balance start left cycles=9000
+  balance=$(awk '
+    $1 == "table" && $2 == "slow_integrator" { inside = 1; next }
+    inside && $1 == "vctrl_v" { next }
+    inside && $1 == "end" { inside = 0 }
+    inside {
+      if (n++ && (last_i < 0) != ($2 < 0)) { printf "%.6f", last_v + (0 - last_i) * ($1 - last_v) / ($2 - last_i); found = 1; exit }
+      last_v = $1; last_i = $2
+    }
+    END { if (!found) exit 1 }' "$dir/model.params") || die "the slow path has no balance point inside the window"
+  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles "$cycles" \
+    --vslow "$settle_vslow" > "$dir/recenter.out" 2> "$dir/recenter.err" || die "model: re-centering run failed (see $dir/recenter.err)"
+  start=$(awk -v v="$lock_v" -v b="$balance" 'BEGIN { d = v - b; printf "%.6f", d < 0 ? -d : d }')
+  left=$(awk -v v="$(value vctrl_last_v < "$dir/recenter.out")" -v b="$balance" 'BEGIN { d = v - b; printf "%.6f", d < 0 ? -d : d }')
+  recenter_tau_us=$(awk -v a="$start" -v b="$left" -v t="$(awk -v n=$cycles -v p="$period" 'BEGIN { print n * p * 1e6 }')" \
+    'BEGIN { if (b <= 0 || b >= a) exit 1; printf "%.2f", t / log(a / b) }') \
+    || die "model: vctrl does not approach the slow path's balance point (see $dir/recenter.out)"
+  recenter_offset_mv=$(awk -v v="$lock_v" -v b="$balance" 'BEGIN { printf "%.1f", 1e3 * (v - b) }')
+}
+
 pass_figures() {
   figure band "$band"
   figure icp_code "$icp_code"
@@ -798,6 +821,7 @@ case ${LOOP_RUN:-two-run} in
     cpu_now
     model_start=$cpu
     model_agreement
+    recenter_time
     cpu_since "$model_start"
     model_cpu=$elapsed
     lock_error=$(awk -v a="$settle_error" -v b="$held_error" 'BEGIN {
@@ -824,6 +848,8 @@ case ${LOOP_RUN:-two-run} in
     figure power_mw "$(value power_mw < "$run.power")"
     figure agree_phase_step_pct "$(value agree_pct < "$dir/agree_phase.out")"
     figure agree_frequency_step_pct "$(value agree_pct < "$dir/agree_frequency.out")"
+    figure recenter_offset_mv "$recenter_offset_mv"
+    figure recenter_tau_us "$recenter_tau_us"
     ;;
   timing)
     # 20 ns of the whole transistor loop from its preset, pump on from the start
