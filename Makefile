@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -58,6 +58,10 @@ hold-start:
 
 tune-start:
 	bash benches/tune_start.sh $(CORNER)
+
+# the re-centering path's balance point over the mismatch seeds; TEMP= and VDD= move the corner
+recenter-balance:
+	bash benches/recenter_balance.sh $(CORNER)
 
 phase-loads: tools
 	bash benches/phase_loads.sh $(CORNER)

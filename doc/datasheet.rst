@@ -204,18 +204,38 @@ code and control voltage the frequency moves by 7.4 % at most from -40 to 125 C 
 and 3.7 % at ff (drift bench, worst band at either supply).
 
 **Slow re-centering path.** A second tuning path takes what the reference leaves, together with
-the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 3.2 µS)
-integrates vctrl's distance from vdd/2 onto Cslow = 10 pF. Its outputs are mirrored, so vslow
-swings from 0.06 V to above 0.6 V at every corner. The voltage vslow steers a second pair that adds
-0 to 0.6 of the reference to the tail line, whose own share is 0.7. The ring current therefore moves
-over ±30 %, about ±20 % in frequency (tt, 125 C, 0.665 V, band 3: 3.17 to 4.82 GHz as vslow goes
-from 0.18 to 0.48 V, drift bench). While vc_hold is high, the transconductor's tail is off and
-vslow is tied to a divider of 2 × 1.5 kΩ that is on only during the hold. From 0 V or from vdd,
-Cslow comes within 8 mV of mid-window in 66 ns at ss, -40 C and 0.665 V, inside the 107 ns of
-hold before the first count (hand run of the path), so the search always sees the same curve. After the hand-over vslow integrates until vctrl
-sits at the transconductor's balance point, within 20 mV of vdd/2 at every corner (the worst is
-125 C and 0.665 V, where the point sits 20 mV low). Over 20 mismatch
-seeds at tt the balance point moved by 9.4 mV σ, worst 33 mV (hand DC run of the path).
+the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 0.4 µS
+at tt) integrates vctrl's distance from vdd/2 onto Cslow = 20 pF. Its outputs are mirrored at a
+quarter of the pair's current, so vslow swings from 0.06 V to above 0.6 V at every corner. The
+voltage vslow steers a second pair that adds 0 to 0.6 of the reference to the tail line, whose own
+share is 0.7. The ring current therefore moves over ±30 %, about ±20 % in frequency. While
+vc_hold is high, the transconductor's tail is off and vslow is tied to a divider of 2 × 750 Ω that
+is on only during the hold. From a cold start at 0 V, vslow is within 0.43 mV of its preset at the
+first count (107 ns) at ss, -40 C and 0.665 V (``make tune-start CORNER=ss`` with TEMP=-40 and
+VDD=0.665), so the search always sees the same curve. Out of the hold, two 1 MΩ keepers hold the
+divider's middle near mid-rail. Left floating, it rose to 0.63 V at ss and 125 C, and the PMOS
+hold switch, barely off there, leaked 125 nA into Cslow, twice the integrator's full current.
+After the hand-over vslow integrates until vctrl sits at the transconductor's balance point,
+within 25 mV of vdd/2 at every corner and at 125 C (hand DC runs of the path at tt, ss and ff at
+125 C and at both supplies).
+
+The slew is kept low on purpose. While vctrl sits away from mid-window the path ramps the ring's
+frequency, and the main loop tracks that ramp with a static phase error of the ramp rate over the
+loop's gain. With Gm at 6 µS and 10 pF, the whole transistor loop at tt ended 32.5 ps from lock;
+with a fifteenth of the current and twice the capacitor the model puts the error at 2.4 ps for the
+108 mV hand-over offset at tt, and the settling run's mean rose from 5.9 to 7.7 ps.
+
+The slow path adds a pole at the origin and a zero at
+
+  ωz = (Kslow / Kvco) · Gm / Cslow ≈ 1.5 × 0.4 µS / 20 pF ≈ 3·10^4 rad/s (5 kHz),
+
+with Kslow near 1.3 f per volt of vslow and Kvco near 0.85 f per volt of vctrl. The phase it costs at
+the loop's crossover is negligible. The re-centering time constant Cslow · Kvco / (Gm · Kslow) is
+about 26 µs at tt (loop bench, ``recenter_tau_us``, the model on the loop's own blocks from a
+108 mV hand-over offset), so vctrl is within 10 mV of its balance point about 60 µs after the
+hand-over. That is far slower than the loop and far faster than any temperature ramp. Lock is
+declared well before re-centering ends. Because Kslow and Kvco both scale with the ring current,
+the zero does not move with vslow.
 
 The tail line carries the reference and the unit diode's noise to every tail at once, so it is
 filtered (25 kΩ and 16 pF, a corner near 400 kHz, where the loop still suppresses what passes).

@@ -25,7 +25,7 @@ Nota_in_ctrl sink_diode vctrl ota_source_ctrl vdd pmos_slvt l=40n nfin=32  $ low
 Nota_in_mid source_diode vmid ota_source_mid vdd pmos_slvt l=40n nfin=32
 Nsink_diode sink_diode sink_diode sink_diode_s vss nmos_lvt l=100n nfin=16
 Rsink_diode sink_diode_s vss '400k*rscale'
-Nsink_out vslow sink_diode sink_out_s vss nmos_lvt l=100n nfin=4  $ a quarter of the pair's current
+Nsink_out vslow sink_diode sink_out_s vss nmos_lvt l=400n nfin=16  $ a quarter of the pair's current by length, so the fins still match
 Rsink_out sink_out_s vss '1.6meg*rscale'
 Nsource_diode source_diode source_diode source_diode_s vss nmos_lvt l=100n nfin=16
 Rsource_diode source_diode_s vss '400k*rscale'
@@ -33,7 +33,7 @@ Nsource_copy turn source_diode source_copy_s vss nmos_lvt l=100n nfin=16
 Rsource_copy source_copy_s vss '400k*rscale'
 Nturn_diode turn turn turn_s vdd pmos_lvt l=100n nfin=16
 Rturn_diode vdd turn_s '400k*rscale'
-Nsource_out vslow turn source_out_s vdd pmos_lvt l=100n nfin=4  $ a quarter, as the sink
+Nsource_out vslow turn source_out_s vdd pmos_lvt l=400n nfin=16  $ a quarter, as the sink
 Rsource_out vdd source_out_s '1.6meg*rscale'
 Cslow vslow vss '20p*cscale'
 
