@@ -6,6 +6,10 @@ Each entry is a failure met while building the loop, with its cause and its fix.
 Benches and tools
 -----------------
 
+Tune-start run without the pump reference
+   ``make tune-start`` stopped on an unknown subcircuit after the pump reference moved into the
+   oscillator's tree, because the run lists its blocks by hand. It now lists the pump reference.
+
 Kit cells refused by ngspice
    The kit's netlists name their transistors M, and ngspice only accepts N names for the OSDI
    BSIM-CMG model. The bench cell script renames them and drops ``w``, which the model does not
@@ -128,6 +132,21 @@ Bias line started above the supply
    jumped to 0.88 V when the supply came up and took 10 ns to come back. The pump's cascodes moved
    with it. The decks now give vdd an initial value as well.
 
+Held cycles placed by a fixed 15 ps
+   The held run's reference edges were placed on the divider's predicted edge less the reference
+   buffer's delay, the settling run's offset and a fixed 15 ps with no stated reason. Taken out,
+   the held cycles at tt started at -7.2 ps and settled to +6.2 ps, so the start sat 13.5 ps off
+   the loop's own lock point. The cause is the source: a pulse's delay is where its 30 ps rise
+   starts, and its mid-point comes 15 ps later. The placement now takes half the source's edge,
+   from the same value the pulses use.
+
+Settling run blind to the re-centering path
+   The settling run held the re-centering path at its preset, because its fitted oscillator did not
+   take vslow, and the model's agreement ran with its slow path off. The whole transistor loop at
+   tt then ended 32.5 ps from lock while the two-run form passed. The settling run now releases
+   the path, the fitted oscillator multiplies its curve by the slow path's measured gain, and the
+   model runs with its slow path on.
+
 Loop locked 10 ps late
    With the transistor pump in the loop, the settling run locked with the divider about 10 ps behind
    the reference, the whole of the limit. The down switches carried two thirds of the up switches'
@@ -137,6 +156,26 @@ Loop locked 10 ps late
 
 Blocks
 ------
+
+Re-centering path slewed the loop off lock
+   With Gm near 6 µS into 10 pF, vslow slewed about 60 mV/µs while vctrl sat 100 mV below
+   mid-window after the hand-over at tt, and the main loop tracked that frequency ramp with a
+   static phase error of 20 to 30 ps. The transconductor now runs at about a quarter of its current
+   with four times the degeneration, its output mirrors copy a quarter, and Cslow is 20 pF. The
+   slew is a fifteenth of what it was, and the model's error for the same offset is 2.4 ps.
+
+Re-centering preset leaked into Cslow at 125 C
+   With the integrator's full current cut to about 50 nA, the preset's floating middle node rose
+   to 0.63 V at ss and 125 C. The pmos hold switch, whose gate sits at vdd, was then barely off and
+   leaked 125 nA into Cslow, so the path found no balance point at all. Two 1 MΩ keepers now hold
+   that node near mid-rail out of the hold, and the rail switches are rvt. The balance point lies
+   within 10 mV of vdd/2 at tt, ss and ff at 125 C (hand DC runs).
+
+Hold inverter with two DC solutions
+   At ff and -40 C a DC sweep of the re-centering path settled with the hold complement at 0.05 V
+   and the preset divider on, drawing 0.43 mA, while an operating point of the same deck was
+   right. The one-fin inverter drives 192 fins of switch gates, whose tunnelling current gave
+   Newton a second solution. Four fins leave one.
 
 Pump currents mismatched by 12 to 25 %
    ASAP7's output conductance is high even at long channels, so plain mirrors could not match up and
