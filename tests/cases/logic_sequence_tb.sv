@@ -363,10 +363,10 @@ module logic_sequence_tb;
     $display("FAIL cycle %0d: watchdog tripped with the reference running", cycle);
   end
 
+  // A hung sequence must fail the process, so the limit ends it through $fatal.
   initial begin
     #50_000_000;
-    $display("FAIL: time limit");
-    $finish;
+    $fatal(1, "time limit at cycle %0d, errors = %0d", cycle, errors);
   end
 
 endmodule
