@@ -43,6 +43,11 @@ constexpr double override_hold_s = 0.5e-6;
 // A mid-window reference bypassed to a 1 MHz corner and not precharged, for a file that gives none
 constexpr double settle_default_s = 159e-9;
 const int override_codes[] = {12, 5};
+constexpr long search_stop_cycles = 100; // into the search, in bit 1's count
+constexpr long restart_after_return_cycles = 4;
+const long reset_search_cycles[] = {2, 100, 203};
+constexpr long reset_cycles = 4;
+constexpr double code_hold_s = 0.3e-6;
 
 // The model's default step of 10 ps is for the step responses. Every case here comes out the same
 // at 200 ps, for a fraction of the CPU time.
@@ -72,6 +77,13 @@ std::string percent(double share)
 {
     std::ostringstream stream;
     stream << std::showpos << std::fixed << std::setprecision(1) << share * 100.0 << " %";
+    return stream.str();
+}
+
+std::string hex(int value)
+{
+    std::ostringstream stream;
+    stream << "0x" << std::hex << std::setw(2) << std::setfill('0') << value;
     return stream.str();
 }
 
@@ -226,16 +238,19 @@ void check_cycles(Check& check, std::optional<long> cycles, long expected, const
                       + std::to_string(expected));
 }
 
-// Hold of 32 cycles from the bias turning on or from a restart, then three bits of 4 + 64 cycles.
-// A restart for a lost reference lasts while the flag's handshake runs, which the hold may add.
-void check_sequence(Check& check, const Harness& harness, double from, double to, long handshake = 0)
+// Hold of 32 cycles from the bias turning on (after a reset) or from a restart, then three bits of
+// 4 + 64 cycles. A restart for a lost reference lasts while the flag's handshake runs, which the
+// hold may add.
+void check_sequence(Check& check, const Harness& harness, double from, double to, long handshake = 0,
+                    bool after_reset = false)
 {
     auto states = harness.states(from, to);
     std::vector<int> order = {state_hold, state_search, state_closed};
     check.require(std::search(states.begin(), states.end(), order.begin(), order.end()) != states.end(),
                   "no hold, search and closed loop in turn");
-    auto hold = from == 0.0 ? harness.first([](const LogicRecord& r) { return !r.outputs.power_down; })
-                            : harness.first(in_state(state_hold), from);
+    auto hold = from == 0.0 || after_reset
+                    ? harness.first([](const LogicRecord& r) { return !r.outputs.power_down; }, from)
+                    : harness.first(in_state(state_hold), from);
     auto search = hold ? harness.first(in_state(state_search), hold->time) : nullptr;
     auto closed = search ? harness.first(in_state(state_closed), search->time) : nullptr;
     auto held = cycles_between(hold, search);
@@ -802,6 +817,439 @@ CaseResult pump_override_case(const Corner& corner)
     return check.result();
 }
 
+// Records in [from, to) that break a rule, the one in force at from included
+const LogicRecord* broken(const Harness& harness, double from, double to,
+                          const std::function<bool(const LogicRecord&)>& rule)
+{
+    if (!rule(harness.at(from)))
+        return &harness.at(from);
+    return harness.first([&](const LogicRecord& r) { return r.time < to && !rule(r); }, from);
+}
+
+std::string record_text(const LogicRecord& record)
+{
+    const auto& out = record.outputs;
+    return "cycle " + std::to_string(record.cycle) + " (state " + std::to_string(record.status.state) + ", band "
+           + std::to_string(out.band) + ", icp " + std::to_string(out.icp) + ", pump_en "
+           + std::to_string(out.pump_en) + ", vc_hold " + std::to_string(out.vc_hold) + ", lock "
+           + std::to_string(out.lock) + ")";
+}
+
+// The largest ratio whose target two bands hold, or 0
+int shared_ratio(const Corner& corner)
+{
+    int ratio = 0;
+    for (int candidate : loop_ratios)
+        if (bands_holding(corner.p, corner.tuning, candidate * reference_hz).size() >= 2)
+            ratio = candidate;
+    return ratio;
+}
+
+// The band besides this one that holds fout with the most room, or -1
+int other_holder(const Corner& corner, double fout, int band)
+{
+    const auto& p = corner.p;
+    int other = -1;
+    double spare = -1.0;
+    for (int candidate : bands_holding(p, corner.tuning, fout)) {
+        auto vctrl = corner.tuning.vctrl_for(candidate, fout, p.window_low_v, p.window_high_v);
+        if (candidate != band && vctrl && window_spare(p, *vctrl) > spare) {
+            spare = window_spare(p, *vctrl);
+            other = candidate;
+        }
+    }
+    return other;
+}
+
+// A register write while locked that may drop lock: lock must be high again within the restart
+// timeout of the write, with the state closed all along. Runs past the timeout and returns the
+// time from which lock holds.
+std::optional<double> relock_after_write(Check& check, BenchRun& run, long write_cycle, const std::string& what)
+{
+    const auto& harness = run.harness();
+    double written = run.stimulus().rise_time(write_cycle);
+    run.run_to(written + (restart_cycles + 8) * run.period());
+    auto left = broken(harness, written, run.model().time(), in_state(state_closed));
+    check.require(!left, left ? what + ": the state left the closed loop at " + record_text(*left) : "");
+    auto drop = harness.first(unlocked, written);
+    if (!drop)
+        return written;
+    auto again = harness.first(locked, drop->time);
+    if (!check.require(again && again->cycle - write_cycle <= restart_cycles,
+                       what + ": lock fell " + std::to_string(drop->cycle - write_cycle)
+                           + " cycles after the write and "
+                           + (again ? "rose again after " + std::to_string(again->cycle - write_cycle) + " cycles"
+                                    : std::string("never rose again"))
+                           + ", not within " + std::to_string(restart_cycles)))
+        return std::nullopt;
+    return again->time;
+}
+
+// icp must step from the old code to the new one at most a cycle after the given cycle
+void check_code_step(Check& check, const Harness& harness, double from, long after_cycle, int old_code, int code,
+                     const std::string& what)
+{
+    auto change = code_change(harness, from, old_code, code);
+    if (check.require(change.record != nullptr, what + ": icp never read " + std::to_string(code)))
+        check.require(change.record->cycle - after_cycle <= 1 && change.clean,
+                      what + ": icp reached " + std::to_string(code) + " "
+                          + std::to_string(change.record->cycle - after_cycle) + " cycles late"
+                          + (change.clean ? "" : ", through another code"));
+}
+
+// 12. the reference stops in mid-search
+// The pump must stay off, vc_hold high and lock low through the stop and until the next
+// hand-over, ref_lost must read set, and on the return the search must restart within a few
+// cycles, run whole and lock in a band the rule gives.
+CaseResult search_stop_case(const Corner& corner, bool high)
+{
+    Check check(corner.name(high ? "ref_stop.search_high" : "ref_stop.search_low"));
+    double fout = 16 * reference_hz;
+    BenchRun run(corner.p, corner.factory, corner.setup(fout));
+    const auto& harness = run.harness();
+    auto search = run.run_until(lock_limit_s, in_state(state_search));
+    if (!check.require(search.has_value(), "the search never started"))
+        return check.result();
+
+    run.run_to(*search + search_stop_cycles * run.period());
+    long last_cycle = harness.cycle() + 2;
+    run.change_reference(stopped(run.stimulus(), last_cycle, stop_s, high));
+    double back = run.stimulus().restart_time;
+    run.run_to(back - run.period() / 4.0);
+    auto index = static_cast<std::size_t>(last_cycle - 1);
+    double last_edge = high ? harness.ref_rises()[index] : harness.ref_falls()[index];
+    if (!check.require(harness.at(last_edge).status.state == state_search,
+                       "the reference stopped at " + record_text(harness.at(last_edge)) + ", not in the search"))
+        return check.result();
+    auto lost = harness.first([](const LogicRecord& r) { return r.status.ref_lost; }, last_edge);
+    check.require(lost && lost->time < back, "ref_lost never read as set while the reference was stopped");
+
+    auto again = run.run_until(back + lock_limit_s + stay_locked_s,
+                               [&](const LogicRecord& r) { return r.time > back && r.outputs.lock; });
+    if (!check.require(again.has_value(), "no lock within " + us(lock_limit_s + stay_locked_s)
+                                              + " of the reference's return"))
+        return check.result();
+    auto restart = harness.first(in_state(state_hold), back);
+    if (check.require(restart != nullptr, "no restart after the return"))
+        check.require(restart->cycle - last_cycle <= restart_after_return_cycles,
+                      "restart " + std::to_string(restart->cycle - last_cycle)
+                          + " cycles after the reference returned, not within "
+                          + std::to_string(restart_after_return_cycles));
+    check_sequence(check, harness, back, *again, handshake_cycles);
+    auto handover = restart ? harness.first(in_state(state_closed), restart->time) : nullptr;
+    if (handover) {
+        auto opened = broken(harness, *search, handover->time, [](const LogicRecord& r) {
+            return !r.outputs.pump_en && r.outputs.vc_hold && !r.outputs.lock;
+        });
+        check.require(!opened, opened ? "before the new hand-over the loop opened at " + record_text(*opened) : "");
+    }
+    Locked relock{again, harness.at(*again).status, harness.at(*again).outputs.band, 0.0};
+    check_band(check, corner, relock, fout);
+    check.require(!relock.status.ref_lost, "ref_lost still set at the new lock");
+
+    run.run_to(*again + stay_locked_s);
+    auto dropped = harness.first(unlocked, *again);
+    check.require(!dropped, dropped ? "lock fell at " + us(dropped->time) : "");
+    check.require(!harness.first([](const LogicRecord& r) { return r.status.cal_fail; }), "cal_fail was set");
+    return check.result();
+}
+
+// 13. a reset in mid-search
+// While rst_n is low every output must hold its reset value (power_down and vc_hold high, pump_en
+// and lock low, band 0, N = 16 and the table's reset code). After the release the hold must count
+// again from the bias turning on, the search run whole and the loop lock within 2 us in a band
+// the rule gives.
+CaseResult reset_search_case(const Corner& corner, long search_cycle)
+{
+    Check check(corner.name("reset.search_cycle_" + std::to_string(search_cycle)));
+    double fout = 16 * reference_hz;
+    BenchRun run(corner.p, corner.factory, corner.setup(fout));
+    const auto& harness = run.harness();
+    auto search = run.run_until(lock_limit_s, in_state(state_search));
+    if (!check.require(search.has_value(), "the search never started"))
+        return check.result();
+
+    long first = harness.at(*search).cycle + search_cycle;
+    long last = first + reset_cycles;
+    run.harness().reset(first, last);
+    run.run_to(run.stimulus().rise_time(last + 1));
+    double asserted = harness.ref_falls()[static_cast<std::size_t>(first - 1)];
+    double released = harness.ref_falls()[static_cast<std::size_t>(last - 1)];
+    const auto& before = harness.at(asserted - run.period() / 4.0);
+    if (!check.require(before.status.state == state_search,
+                       "rst_n fell at " + record_text(before) + ", not in the search"))
+        return check.result();
+
+    int reset_code = corner.codes[0][static_cast<std::size_t>(code_of_ratio(16))];
+    auto wrong = broken(harness, asserted, released, [&](const LogicRecord& r) {
+        const auto& out = r.outputs;
+        return out.power_down && out.vc_hold && !out.pump_en && !out.lock && out.band == 0
+               && out.ratio == code_of_ratio(16) && out.icp == reset_code && r.status.state == state_hold;
+    });
+    check.require(!wrong, wrong ? "with rst_n low the logic read " + record_text(*wrong) : "");
+
+    auto lock = run.run_until(released + lock_limit_s, locked);
+    if (!check.require(lock.has_value(), "no lock within " + us(lock_limit_s) + " of the release"))
+        return check.result();
+    check_sequence(check, harness, released, *lock, 0, true);
+    Locked relock{lock, harness.at(*lock).status, harness.at(*lock).outputs.band, 0.0};
+    check_band(check, corner, relock, fout);
+    run.run_to(*lock + stay_locked_s);
+    auto dropped = harness.first(unlocked, *lock);
+    check.require(!dropped, dropped ? "lock fell at " + us(dropped->time) : "");
+    check.require(!harness.first([](const LogicRecord& r) { return r.status.cal_fail; }), "cal_fail was set");
+    if (check.failed())
+        return check.result();
+    return {check.result().name, true, "lock " + us(*lock - released) + " after the release"};
+}
+
+// 14. register 2 written while locked with every code from 1 to 15, then cleared
+// icp must take each code a reference edge after its write as a single step, the band and the
+// state must not move, and lock must never fall. Code 0 is left out because it turns the pump off,
+// and lock then lasts only as long as leakage allows. The codes start once the re-centering path
+// has settled, because its frequency ramp just after lock leaves more phase error than the lock
+// window takes at codes 1 and 2 (tt).
+CaseResult pump_codes_case(const Corner& corner)
+{
+    Check check(corner.name("pump_write.every_code_locked"));
+    BenchRun run(corner.p, corner.factory, corner.setup(16 * reference_hz));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock"))
+        return check.result();
+    run.run_to(*lock.time + drift_settle_s);
+
+    const auto& harness = run.harness();
+    int table_code = corner.codes[static_cast<std::size_t>(lock.band)][static_cast<std::size_t>(code_of_ratio(16))];
+    int old_code = harness.last().outputs.icp;
+    std::vector<std::pair<int, int>> steps;
+    for (int code = 1; code <= 15; ++code)
+        steps.push_back({0x10 | code, code});
+    steps.push_back({0x00, table_code});
+    for (const auto& [data, code] : steps) {
+        long write_cycle = harness.cycle() + 2;
+        run.harness().write(write_cycle, 2, data);
+        double written = run.model().time();
+        run.run_to(written + code_hold_s);
+        check_code_step(check, harness, written, write_cycle, old_code, code, "a write of " + hex(data));
+        old_code = code;
+    }
+    auto moved = broken(harness, *lock.time, run.model().time(), [&](const LogicRecord& r) {
+        return r.outputs.lock && r.status.state == state_closed && r.outputs.band == lock.band;
+    });
+    check.require(!moved, moved ? "lock, state or band moved at " + record_text(*moved) : "");
+    check.require(harness.last().outputs.icp == table_code, "icp port " + std::to_string(harness.last().outputs.icp)
+                                                                + " after register 2 was cleared, not the table's "
+                                                                + std::to_string(table_code));
+    return check.result();
+}
+
+// 14. register 2's code kept while the band override is set and cleared
+// icp must hold register 2's code while the band moves to another band that holds the target and
+// back, lock must return within 256 cycles of each band write without a search, and icp must take
+// the table's code for the band found a cycle after register 2 is cleared.
+CaseResult pump_band_case(const Corner& corner)
+{
+    Check check(corner.name("pump_write.held_through_band_override"));
+    int ratio = shared_ratio(corner);
+    if (!check.require(ratio != 0, "no ratio whose target two bands hold"))
+        return check.result();
+    double fout = ratio * reference_hz;
+    auto ratio_index = static_cast<std::size_t>(code_of_ratio(ratio));
+    BenchRun run(corner.p, corner.factory, corner.setup(fout, ratio));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock at N = " + std::to_string(ratio)))
+        return check.result();
+    int other = other_holder(corner, fout, lock.band);
+    if (!check.require(other >= 0, "no other band holds the target"))
+        return check.result();
+    run.run_to(*lock.time + settle_after_lock_s);
+
+    // a code that neither band's entry gives
+    const auto& harness = run.harness();
+    int found_code = corner.codes[static_cast<std::size_t>(lock.band)][ratio_index];
+    int code = 10;
+    while (code == found_code || code == corner.codes[static_cast<std::size_t>(other)][ratio_index])
+        ++code;
+    long write_cycle = harness.cycle() + 2;
+    run.harness().write(write_cycle, 2, 0x10 | code);
+    double written = run.model().time();
+    run.run_to(written + 4.0 * run.period());
+    check_code_step(check, harness, written, write_cycle, found_code, code, "register 2");
+
+    double held_from = run.model().time();
+    std::optional<double> settled = held_from;
+    for (int data : {8 | other, 0}) {
+        int band = data ? other : lock.band;
+        long band_cycle = harness.cycle() + 2;
+        run.harness().write(band_cycle, 1, data);
+        std::string what = data ? "override to band " + std::to_string(other) : "override cleared";
+        settled = relock_after_write(check, run, band_cycle, what);
+        auto applied = harness.first([&](const LogicRecord& r) { return r.outputs.band == band; },
+                                     run.stimulus().rise_time(band_cycle));
+        check.require(applied && applied->cycle - band_cycle <= 1,
+                      what + ": the band port did not take band " + std::to_string(band) + " a cycle after the write");
+        if (!settled)
+            return check.result();
+    }
+    auto moved = broken(harness, held_from, run.model().time(),
+                        [&](const LogicRecord& r) { return r.outputs.icp == code; });
+    check.require(!moved, moved ? "icp left register 2's code at " + record_text(*moved) : "");
+
+    long clear_cycle = harness.cycle() + 2;
+    run.harness().write(clear_cycle, 2, 0x00);
+    double cleared = run.model().time();
+    run.run_to(cleared + stay_locked_s);
+    check_code_step(check, harness, cleared, clear_cycle, code, found_code, "register 2 cleared");
+    auto dropped = harness.first(unlocked, *settled);
+    check.require(!dropped, dropped ? "lock fell at " + record_text(*dropped) : "");
+    return check.result();
+}
+
+// 15. the band override set and cleared while locked, to another band that holds the target
+// The band must follow each write a cycle later and icp the table's code for the band applied,
+// lock must return within 256 cycles of each write without a search, and the band found must
+// read unchanged. With the override cleared the table's code for the band found returns.
+CaseResult override_toggle_case(const Corner& corner)
+{
+    Check check(corner.name("override.toggle_other_band"));
+    int ratio = shared_ratio(corner);
+    if (!check.require(ratio != 0, "no ratio whose target two bands hold"))
+        return check.result();
+    double fout = ratio * reference_hz;
+    auto ratio_index = static_cast<std::size_t>(code_of_ratio(ratio));
+    BenchRun run(corner.p, corner.factory, corner.setup(fout, ratio));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock at N = " + std::to_string(ratio)))
+        return check.result();
+    int other = other_holder(corner, fout, lock.band);
+    if (!check.require(other >= 0, "no other band holds the target"))
+        return check.result();
+    run.run_to(*lock.time + settle_after_lock_s);
+
+    const auto& harness = run.harness();
+    int old_code = harness.last().outputs.icp;
+    std::optional<double> settled;
+    std::string relock_cycles;
+    for (int data : {8 | other, 0}) {
+        int band = data ? other : lock.band;
+        int code = corner.codes[static_cast<std::size_t>(band)][ratio_index];
+        long write_cycle = harness.cycle() + 2;
+        run.harness().write(write_cycle, 1, data);
+        std::string what = data ? "override to band " + std::to_string(other) : "override cleared";
+        settled = relock_after_write(check, run, write_cycle, what);
+        double written = run.stimulus().rise_time(write_cycle);
+        auto applied = harness.first([&](const LogicRecord& r) { return r.outputs.band == band; }, written);
+        if (check.require(applied && applied->cycle - write_cycle <= 1, what + ": the band port did not take band "
+                                                                            + std::to_string(band)
+                                                                            + " a cycle after the write"))
+            check_code_step(check, harness, written, applied->cycle, old_code, code, what);
+        if (settled)
+            relock_cycles += (relock_cycles.empty() ? "" : " and ")
+                             + std::to_string(harness.at(*settled).cycle - write_cycle);
+        old_code = code;
+        if (!settled)
+            return check.result();
+    }
+    auto found = broken(harness, *lock.time, run.model().time(),
+                        [&](const LogicRecord& r) { return r.status.band_found == lock.status.band_found; });
+    check.require(!found, found ? "the band found read " + std::to_string(found->status.band_found) : "");
+    run.run_to(*settled + stay_locked_s);
+    auto dropped = harness.first(unlocked, *settled);
+    check.require(!dropped, dropped ? "lock fell at " + record_text(*dropped) : "");
+    check.require(harness.last().outputs.icp == old_code && harness.last().outputs.band == lock.band,
+                  "after the override was cleared the logic read " + record_text(harness.last()));
+    if (check.failed())
+        return check.result();
+    return {check.result().name, true,
+            "N = " + std::to_string(ratio) + ", band " + std::to_string(lock.band) + " to " + std::to_string(other)
+                + " and back, lock again " + relock_cycles + " cycles after the writes"};
+}
+
+// 15. the band override set and cleared while locked, to the band in use
+// Nothing reaches the core: band and icp must not move and lock must never fall.
+CaseResult override_same_case(const Corner& corner)
+{
+    Check check(corner.name("override.toggle_same_band"));
+    BenchRun run(corner.p, corner.factory, corner.setup(16 * reference_hz));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock"))
+        return check.result();
+    run.run_to(*lock.time + settle_after_lock_s);
+
+    const auto& harness = run.harness();
+    int code = harness.last().outputs.icp;
+    for (int data : {8 | lock.band, 0}) {
+        run.harness().write(harness.cycle() + 2, 1, data);
+        run.run_to(run.model().time() + code_hold_s);
+    }
+    auto moved = broken(harness, *lock.time, run.model().time(), [&](const LogicRecord& r) {
+        return r.outputs.lock && r.status.state == state_closed && r.outputs.band == lock.band && r.outputs.icp == code;
+    });
+    check.require(!moved, moved ? "the logic moved at " + record_text(*moved) : "");
+    return check.result();
+}
+
+// 15. the band override set while locked to a band that cannot hold the target, then cleared
+// Lock must fall and stay low with the state closed for three restart timeouts (the override
+// stops the restart). Lock has then been lost for longer than the timeout, so the clearing write
+// must restart the search within 2 cycles, and the loop must lock within 2 us in a band the rule
+// gives.
+CaseResult override_beyond_case(const Corner& corner)
+{
+    Check check(corner.name("override.toggle_beyond_reach"));
+    double fout = 16 * reference_hz;
+    BenchRun run(corner.p, corner.factory, corner.setup(fout));
+    auto lock = lock_from_reset(run, lock_limit_s);
+    if (!check.require(lock.time.has_value(), "no first lock"))
+        return check.result();
+    // the nearest band that cannot reach the target, slow path included
+    int band = -1;
+    for (int distance = 1; distance < 8 && band < 0; ++distance)
+        for (int candidate : {lock.band - distance, lock.band + distance}) {
+            if (band >= 0 || candidate < 0 || candidate > 7)
+                continue;
+            auto reach = corner.reach(candidate);
+            if (fout > reach.high * (1.0 + move_margin) || fout < reach.low * (1.0 - move_margin))
+                band = candidate;
+        }
+    if (!check.require(band >= 0, "every band reaches the target"))
+        return check.result();
+    run.run_to(*lock.time + settle_after_lock_s);
+
+    const auto& harness = run.harness();
+    long write_cycle = harness.cycle() + 2;
+    run.harness().write(write_cycle, 1, 8 | band);
+    double written = run.stimulus().rise_time(write_cycle);
+    auto drop = run.run_until(written + stay_locked_s, unlocked);
+    if (!check.require(drop.has_value(), "lock still high " + us(stay_locked_s) + " after the override to band "
+                                             + std::to_string(band)))
+        return check.result();
+    run.run_to(*drop + 3.0 * restart_cycles * run.period());
+    auto moved = broken(harness, *drop, run.model().time(), [&](const LogicRecord& r) {
+        return !r.outputs.lock && r.status.state == state_closed && r.outputs.band == band;
+    });
+    check.require(!moved, moved ? "with the override set the logic moved at " + record_text(*moved) : "");
+
+    long clear_cycle = harness.cycle() + 2;
+    run.harness().write(clear_cycle, 1, 0);
+    double cleared = run.stimulus().rise_time(clear_cycle);
+    auto restart = run.run_until(cleared + 8.0 * run.period(), in_state(state_hold));
+    if (!check.require(restart.has_value(), "no restart after the override was cleared"))
+        return check.result();
+    check.require(harness.at(*restart).cycle - clear_cycle <= 2,
+                  "restart " + std::to_string(harness.at(*restart).cycle - clear_cycle) + " cycles after the write");
+    auto again = run.run_until(cleared + lock_limit_s, locked);
+    if (!check.require(again.has_value(), "no lock within " + us(lock_limit_s) + " of the clearing write"))
+        return check.result();
+    check_sequence(check, harness, cleared, *again);
+    Locked relock{again, harness.at(*again).status, harness.at(*again).outputs.band, 0.0};
+    check_band(check, corner, relock, fout);
+    check.require(!harness.first([](const LogicRecord& r) { return r.status.cal_fail; }), "cal_fail was set");
+    if (check.failed())
+        return check.result();
+    return {check.result().name, true, "band " + std::to_string(lock.band) + " to " + std::to_string(band)};
+}
+
 // 11. lock from reset with the mid-window reference still settling through the first counts
 // The ring runs fast while the reference settles, so the search may keep a band below the one the
 // rule gives a settled ring. That passes as long as the loop locks with room in the window.
@@ -922,6 +1370,13 @@ void Harness::write(long cycle, int addr, int data)
     writes_.push_back({cycle, addr, data});
 }
 
+void Harness::reset(long first_cycle, long last_cycle)
+{
+    if (first_cycle <= cycle_ || last_cycle <= first_cycle)
+        throw ParameterError("a reset must start on a reference cycle still to come and last at least one cycle");
+    resets_.push_back({first_cycle, last_cycle});
+}
+
 LogicOutputs Harness::evaluate(const LogicInputs& inputs, double t)
 {
     // levels in reset are where the clocks start, not edges
@@ -942,6 +1397,14 @@ LogicOutputs Harness::evaluate(const LogicInputs& inputs, double t)
     ref_level_ = inputs.ref_clk;
     div_level_ = inputs.div_clk;
 
+    if (fall)
+        for (const auto& reset : resets_) {
+            if (reset.first == cycle_)
+                reset_on_ = true;
+            if (reset.last == cycle_)
+                reset_on_ = false;
+        }
+
     // bus: a write from its rise to the next fall, else a read of status
     if (fall)
         bus_on_ = false;
@@ -952,6 +1415,7 @@ LogicOutputs Harness::evaluate(const LogicInputs& inputs, double t)
                 bus_on_ = true;
             }
     LogicInputs driven = inputs;
+    driven.rst_n = inputs.rst_n && !reset_on_;
     driven.cfg_we = bus_on_;
     driven.cfg_addr = bus_on_ ? bus_.addr : 3;
     driven.cfg_wdata = bus_on_ ? bus_.data : 0;
@@ -1169,6 +1633,15 @@ std::vector<CaseResult> corner_cases(const Parameters& p, const std::string& pre
     cases.push_back(drift_case(corner, drift_change));
     cases.push_back(trim_override_case(corner));
     cases.push_back(pump_override_case(corner));
+    cases.push_back(search_stop_case(corner, false));
+    cases.push_back(search_stop_case(corner, true));
+    for (long cycle : reset_search_cycles)
+        cases.push_back(reset_search_case(corner, cycle));
+    cases.push_back(pump_codes_case(corner));
+    cases.push_back(pump_band_case(corner));
+    cases.push_back(override_toggle_case(corner));
+    cases.push_back(override_same_case(corner));
+    cases.push_back(override_beyond_case(corner));
     for (int ratio : loop_ratios)
         cases.push_back(settle_case(corner, ratio));
     return cases;
@@ -1254,13 +1727,6 @@ private:
     double t_ = 0.0;
     double half_ = 0.5 / reference_hz;
 };
-
-std::string hex(int value)
-{
-    std::ostringstream stream;
-    stream << "0x" << std::hex << std::setw(2) << std::setfill('0') << value;
-    return stream.str();
-}
 
 void expect_read(Check& check, Bus& bus, int addr, int expected, const std::string& when)
 {

@@ -53,6 +53,10 @@ public:
     // Written on the rise of the given reference cycle, counted from 1 after reset release
     void write(long cycle, int addr, int data);
 
+    // rst_n held low from the fall of the first cycle to the fall of the last, while the
+    // reference runs on
+    void reset(long first_cycle, long last_cycle);
+
     bool quiet_sampler = false;
 
     long cycle() const { return cycle_; }
@@ -81,8 +85,15 @@ private:
         int data;
     };
 
+    struct Reset {
+        long first;
+        long last;
+    };
+
     Logic& logic_;
     std::vector<Write> writes_;
+    std::vector<Reset> resets_;
+    bool reset_on_ = false;
     bool bus_on_ = false;
     Write bus_{0, 3, 0};
     bool ref_level_ = false;

@@ -293,6 +293,8 @@ void harness(const tisane::Parameters& corner)
     }
     assert(writes >= 1);
     assert(throws([&] { harness.write(3, 0, 0); }));
+    assert(throws([&] { harness.reset(3, 6); }));
+    assert(throws([&] { harness.reset(20, 20); }));
 
     // one record a change, status held while the bus carries a write
     const auto& records = harness.records();
@@ -307,6 +309,34 @@ void harness(const tisane::Parameters& corner)
     assert(rises > 5);
     assert(harness.div_rises_between(0.0, 1.0) == rises);
     assert(harness.div_rises_between(harness.div_rises()[1], harness.div_rises()[4]) == 3);
+}
+
+// rst_n held low by the harness from the fall of one cycle to the fall of another
+void harness_reset(const tisane::Parameters& corner)
+{
+    Probe probe;
+    tisane::Harness harness(probe);
+    harness.reset(4, 7);
+    tisane::Stimulus stimulus;
+    stimulus.period = period;
+    stimulus.first_rise = period / 2.0;
+    tisane::ModelOptions options;
+    options.start = {0.3, 0.3, corner.slow_mid_v, 0.0};
+    tisane::LoopModel model(corner, harness, stimulus, options);
+    model.run_until(10 * period);
+
+    double from = stimulus.rise_time(4) + period / 2.0;
+    double to = stimulus.rise_time(7) + period / 2.0;
+    int low = 0;
+    for (const auto& seen : probe.seen) {
+        if (seen.t <= 0.0)
+            continue;
+        bool held = seen.t >= from && seen.t < to;
+        assert(seen.inputs.rst_n == !held);
+        low += held ? 1 : 0;
+    }
+    assert(low >= 6);
+    assert(harness.ref_rises().size() == 10);
 }
 
 // Registers in C++ with one fault at a time, to show the register cases catch it
@@ -401,6 +431,7 @@ int main(int argc, char** argv)
     drift(corner);
     reference_changes(corner);
     harness(corner);
+    harness_reset(corner);
     registers();
     synthetic_without_folder();
     return 0;

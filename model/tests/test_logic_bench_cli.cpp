@@ -91,7 +91,7 @@ int main(int argc, char** argv)
         failures += verdict.rfind("FAIL ", 0) == 0 ? 1 : 0;
     }
     assert(cases == figure(output, "cases") && failures == figure(output, "failures"));
-    assert(cases == 43);
+    assert(cases == 53);
     assert(contains(output, "\nlogic_cpu_s = "));
     assert(contains(output, "\n# least spare test = "));
 
@@ -103,7 +103,11 @@ int main(int argc, char** argv)
           "test.relock.band_lost", "test.ratio_change.n16_to_n14", "test.ref_stop.low", "test.ref_stop.high",
           "test.ref_jitter.n14",
           "test.override.lock", "test.override.no_restart", "test.trim.band_override_locked",
-          "test.trim.pump_override_locked", "test.ref_settle.n16", "synthetic.dead_oscillator",
+          "test.trim.pump_override_locked", "test.ref_stop.search_low", "test.ref_stop.search_high",
+          "test.reset.search_cycle_2", "test.reset.search_cycle_100", "test.reset.search_cycle_203",
+          "test.pump_write.every_code_locked", "test.pump_write.held_through_band_override",
+          "test.override.toggle_other_band", "test.override.toggle_same_band", "test.override.toggle_beyond_reach",
+          "test.ref_settle.n16", "synthetic.dead_oscillator",
           "synthetic.band7_target.lock.n16.from_0v", "synthetic.band0_target.lock.n12.from_vdd"})
         assert(contains(output, std::string("case ") + name + ": pass"));
     return 0;
