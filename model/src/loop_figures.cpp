@@ -404,4 +404,28 @@ StaticOffsets static_offsets(const Parameters& p, const PumpCodes& codes)
     return offsets;
 }
 
+PumpSeed weakest_pump_seed(const Parameters& p)
+{
+    Pump pump(p.table("pump"));
+    auto factors = seed_factors(p, pump);
+    auto nominal = pump.at(std::max(0, p.pump_seeds_band), mid_window(p));
+    const auto& seeds = p.table("pump_seeds");
+    auto numbers = seeds.column("seed");
+    auto up = seeds.column("up_a");
+    auto dn = seeds.column("dn_a");
+    if (numbers.empty())
+        throw ParameterError(seeds.path + ": table pump_seeds has no seed");
+
+    std::size_t weakest = 0;
+    for (std::size_t k = 0; k < numbers.size(); ++k) {
+        if (numbers[k] != std::floor(numbers[k]) || numbers[k] < 1.0 || numbers[k] > 1e6)
+            throw ParameterError(seeds.path + ": table pump_seeds: seed must be a whole number from 1, got "
+                                 + text(numbers[k]));
+        if (factors[k + 1] < factors[weakest + 1])
+            weakest = k;
+    }
+    return {static_cast<int>(numbers[weakest]), up[weakest] / nominal.up, dn[weakest] / nominal.dn,
+            factors[weakest + 1]};
+}
+
 }  // namespace tisane

@@ -151,4 +151,15 @@ struct StaticOffsets {
 
 StaticOffsets static_offsets(const Parameters& p, const PumpCodes& codes = design_codes());
 
+// The seed of table pump_seeds with the least up + dn, as its currents over the nominal pump's at
+// mid-window in the band the seeds were drawn in
+struct PumpSeed {
+    int seed;
+    double up_scale;
+    double dn_scale;
+    double share; // up + dn over the nominal's
+};
+
+PumpSeed weakest_pump_seed(const Parameters& p);
+
 }  // namespace tisane

@@ -147,6 +147,8 @@ LoopModel::LoopModel(const Parameters& p, Logic& logic, const Stimulus& stimulus
         throw ParameterError(p.path + ": vslow away from slow_mid_v needs table slow_gain");
     if (!(stimulus_.period > 0.0))
         throw ParameterError("the reference period must be positive");
+    if (!(options_.pump_up_scale > 0.0) || !(options_.pump_dn_scale > 0.0))
+        throw ParameterError("the pump's scales must be positive");
     if (!(stimulus_.jitter_rms >= 0.0 && stimulus_.jitter_rms < stimulus_.period / 20.0))
         throw ParameterError("the reference jitter must lie between 0 and a twentieth of the period");
 
@@ -211,7 +213,7 @@ void LoopModel::restart_segment()
     double current = p_.leak_a;
     if (outputs_.pump_en && !outputs_.power_down && (up_ || dn_)) {
         auto pump = pump_.at(outputs_.band, state_.vctrl, outputs_.icp);
-        current = (up_ ? pump.up : 0.0) - (dn_ ? pump.dn : 0.0);
+        current = (up_ ? pump.up * options_.pump_up_scale : 0.0) - (dn_ ? pump.dn * options_.pump_dn_scale : 0.0);
     }
     // A source has no headroom left beyond the rails, so the current stops there.
     if ((current > 0.0 && state_.vctrl >= p_.vdd_v) || (current < 0.0 && state_.vctrl <= 0.0))

@@ -66,6 +66,8 @@ struct ModelOptions {
     FrequencyDrift drift;
     bool stop_at_lock = false;
     double max_substep = 10e-12;
+    double pump_up_scale = 1.0; // a mismatch seed's currents over the nominal pump's
+    double pump_dn_scale = 1.0;
 };
 
 // Exact solution of the filter for a constant pump current: x' = A x + b with x = (vctrl, vc1)

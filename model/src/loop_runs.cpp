@@ -56,7 +56,8 @@ Response run_response(const Parameters& p, const ResponseSettings& settings)
     return response;
 }
 
-LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, double limit)
+LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, const std::optional<PumpSeed>& seed,
+                 double limit)
 {
     p.require({"tuning", "pump"});
     double period = 1.0 / reference_hz;
@@ -73,10 +74,14 @@ LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, d
     options.stop_at_lock = true;
     if (ratio != 16)
         options.writes.push_back({1, 0, code_of_ratio(ratio)});
+    if (seed) {
+        options.pump_up_scale = seed->up_scale;
+        options.pump_dn_scale = seed->dn_scale;
+    }
 
     LoopModel model(p, logic, stimulus, options);
     model.run_until(limit);
-    return {ratio, start_v, model.lock_rise()};
+    return {ratio, start_v, model.lock_rise(), seed ? seed->seed : 0};
 }
 
 PumpCodes pump_codes(const std::function<std::unique_ptr<Logic>()>& make_logic)
@@ -129,11 +134,17 @@ PumpCodes pump_codes(const std::function<std::unique_ptr<Logic>()>& make_logic)
 
 std::vector<LockRun> lock_runs(const Parameters& p, const std::function<std::unique_ptr<Logic>()>& make_logic)
 {
+    std::vector<std::optional<PumpSeed>> pumps = {std::nullopt};
+    if (p.has("pump_seeds"))
+        pumps.push_back(weakest_pump_seed(p));
+
     std::vector<LockRun> runs;
-    for (int ratio : loop_ratios) {
-        for (double start_v : {0.0, p.vdd_v}) {
-            auto logic = make_logic();
-            runs.push_back(run_lock(p, *logic, ratio, start_v));
+    for (const auto& pump : pumps) {
+        for (int ratio : loop_ratios) {
+            for (double start_v : {0.0, p.vdd_v}) {
+                auto logic = make_logic();
+                runs.push_back(run_lock(p, *logic, ratio, start_v, pump));
+            }
         }
     }
     return runs;

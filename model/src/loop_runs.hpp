@@ -44,19 +44,22 @@ struct LockRun {
     int ratio;
     double start_v;
     std::optional<double> lock_time; // s after reset release
+    int pump_seed = 0;               // 0 for the nominal pump, else the seed of table pump_seeds
 };
 
 inline constexpr double lock_time_limit_s = 10e-6;
 
 // Reset released at t = 0 with vctrl, vc1 and vslow at start_v; ratio written on the first cycle
-// unless it is 16 (the reset value)
-LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v, double limit = lock_time_limit_s);
+// unless it is 16 (the reset value); the pump's currents scaled by a seed's when one is given
+LockRun run_lock(const Parameters& p, Logic& logic, int ratio, double start_v,
+                 const std::optional<PumpSeed>& seed = std::nullopt, double limit = lock_time_limit_s);
 
 // Pump code of the logic in every band at every ratio, read from its icp port with the band
 // overridden through register 1
 PumpCodes pump_codes(const std::function<std::unique_ptr<Logic>()>& make_logic);
 
-// The six runs of the lock-time figure, each with a fresh logic
+// The runs of the lock-time figure, each with a fresh logic: both starts at every ratio at the
+// nominal pump, then again with the weakest pump seed when the file has table pump_seeds
 std::vector<LockRun> lock_runs(const Parameters& p, const std::function<std::unique_ptr<Logic>()>& make_logic);
 
 }  // namespace tisane

@@ -189,12 +189,18 @@ void figures(const Arguments& arguments)
     if (!(p.tune_pole_hz > 0.0))
         std::cerr << "# no tune_pole_hz in the file, so the tune path's pole is left out of the loop\n";
 
-    // lock from reset through the logic
+    // lock from reset through the logic, at the nominal pump and the weakest seed
+    auto weakest = tisane::weakest_pump_seed(p);
+    std::cerr << "# weakest pump seed " << weakest.seed << ": up " << weakest.up_scale << ", dn " << weakest.dn_scale
+              << " of the nominal\n";
     auto runs = tisane::lock_runs(p, make_logic);
     const tisane::LockRun* slowest = nullptr;
+    const tisane::LockRun* slowest_nominal = nullptr;
     int unlocked = 0;
     for (const auto& run : runs) {
-        std::cerr << "# lock run: N = " << run.ratio << ", start " << run.start_v << " V: ";
+        std::cerr << "# lock run: N = " << run.ratio << ", start " << run.start_v << " V, "
+                  << (run.pump_seed ? "pump seed " + std::to_string(run.pump_seed) : std::string("nominal pump"))
+                  << ": ";
         if (run.lock_time)
             std::cerr << *run.lock_time * 1e6 << " us\n";
         else
@@ -202,6 +208,8 @@ void figures(const Arguments& arguments)
         unlocked += run.lock_time ? 0 : 1;
         if (run.lock_time && (!slowest || *run.lock_time > *slowest->lock_time))
             slowest = &run;
+        if (run.lock_time && run.pump_seed == 0 && (!slowest_nominal || *run.lock_time > *slowest_nominal->lock_time))
+            slowest_nominal = &run;
     }
 
     print("bandwidth_min_mhz", corner.bandwidth_min.value * 1e-6);
@@ -237,7 +245,12 @@ void figures(const Arguments& arguments)
     if (unlocked == 0) {
         print("lock_time_ratio", slowest->ratio);
         print("lock_time_start_v", slowest->start_v);
+        print("lock_time_pump_seed", slowest->pump_seed);
+        print("lock_time_nominal_us", *slowest_nominal->lock_time * 1e6);
     }
+    print("pump_seed_weakest", weakest.seed);
+    print("pump_seed_weakest_share", weakest.share);
+    print("lock_runs", static_cast<double>(runs.size()));
     print("lock_runs_unlocked", static_cast<double>(unlocked));
 
     // Icp R Kvco / N over its design point, wherever the corner can lock

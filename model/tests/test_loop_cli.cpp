@@ -64,6 +64,20 @@ int main(int argc, char** argv)
     assert(test::near(value_of("jitter_rms_ps"), parts, 1e-4 * parts));
     assert(value_of("lock_time_us") > 0.3 && value_of("lock_time_us") < 10.0);
     assert(read("model_errors.txt").find("reference and divider noise") != std::string::npos);
+
+    // lock from both starts at every ratio, at the nominal pump and at seed 4, which has the least
+    // up + dn of the file's seeds
+    for (const char* name : {"lock_time_ratio", "lock_time_start_v", "lock_time_pump_seed", "lock_time_nominal_us",
+                             "pump_seed_weakest", "pump_seed_weakest_share", "lock_runs"})
+        assert(has(name));
+    assert(value_of("lock_runs") == 12 && value_of("lock_runs_unlocked") == 0);
+    assert(value_of("pump_seed_weakest") == 4);
+    assert(test::near(value_of("pump_seed_weakest_share"), 0.966, 0.002));
+    assert(value_of("lock_time_us") >= value_of("lock_time_nominal_us"));
+    assert(value_of("lock_time_pump_seed") == 0 || value_of("lock_time_pump_seed") == 4);
+    assert(read("model_errors.txt").find("N = 16, start 0.7 V, pump seed 4: ") != std::string::npos);
+    assert(read("model_errors.txt").find("N = 12, start 0 V, nominal pump: ") != std::string::npos);
+
     auto noise = read("model_noise.csv");
     assert(noise.rfind("offset_hz,total_dbc,ring_dbc,pump_dbc,resistor_dbc\n", 0) == 0);
 
@@ -173,5 +187,24 @@ int main(int argc, char** argv)
     assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 10 --phase-step-ps 50") == 2);
     assert(run("agree model_response.txt") == 2);
     assert(run("settle " + corner) == 2);
+
+    // a seed with 30 % of the current locks last and gives the figure
+    {
+        const std::string row = "\n3 70.5e-6 73e-6\n";
+        auto text = read(cases + "/loop_corner.params");
+        auto at = text.find(row);
+        assert(at != std::string::npos);
+        std::ofstream("model_weak_seed.params") << text.replace(at, row.size(), "\n3 21e-6 22e-6\n");
+        text = read(cases + "/loop_corner.params");
+        at = text.find("\n4 69e-6 66e-6\n");
+        assert(at != std::string::npos);
+        std::ofstream("model_half_seed.params") << text.replace(at, 2, "\n4.5");
+    }
+    assert(run("gain model_weak_seed.params") == 0);
+    assert(value_of("pump_seed_weakest") == 3 && value_of("lock_time_pump_seed") == 3);
+    assert(test::near(value_of("pump_seed_weakest_share"), 0.308, 0.002));
+    assert(value_of("lock_time_us") > value_of("lock_time_nominal_us") + 0.1);
+    assert(run("gain model_half_seed.params") == 1);
+    assert(read("model_errors.txt").find("seed must be a whole number") != std::string::npos);
     return 0;
 }

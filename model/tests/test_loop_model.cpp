@@ -13,6 +13,17 @@ const double fout = 16 * 300e6;
 const double kvco = 2.88e9;
 const double icp = 70e-6;
 
+template <typename Action>
+bool throws(Action action)
+{
+    try {
+        action();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
+}
+
 // One straight band through fout at 0.3 V, a flat pump, no slow path and no leak
 tisane::Parameters straight_loop(const tisane::Parameters& corner)
 {
@@ -311,6 +322,51 @@ void slow_path(const tisane::Parameters& corner)
     assert(model.state().vslow == p.slow_mid_v);
 }
 
+// A seed's scales on the pump: charge on the filter while up alone, then dn alone, is on
+void pump_scales(const tisane::Parameters& corner)
+{
+    auto p = straight_loop(corner);
+    tisane::StaticLogic logic(tisane::closed_loop_codes(0, 2));
+    auto charge = [&](double up_scale, double dn_scale, bool divider_first) {
+        auto stimulus = reference();
+        stimulus.first_rise = divider_first ? 2e-9 : 0.0;
+        tisane::ModelOptions options;
+        options.start = {0.3, 0.3, p.slow_mid_v, 0.0};
+        options.divider_share = divider_first ? 0.999 : 0.0;
+        options.pump_up_scale = up_scale;
+        options.pump_dn_scale = dn_scale;
+        tisane::LoopModel model(p, logic, stimulus, options);
+        model.run_until(1.5e-9);
+        return p.c1_f * (model.state().vc1 - 0.3) + p.c2_f * (model.state().vctrl - 0.3);
+    };
+    double up = charge(1.0, 1.0, false);
+    assert(test::near(up, icp * 1.5e-9, 1e-3 * icp * 1.5e-9));
+    assert(test::near(charge(0.5, 1.0, false), 0.5 * up, 1e-6 * up));
+    double dn = charge(1.0, 1.0, true);
+    assert(dn < -0.9 * icp * 1.4e-9);
+    assert(test::near(charge(1.0, 0.25, true), 0.25 * dn, 1e-6 * std::abs(dn)));
+
+    tisane::ModelOptions options;
+    options.pump_dn_scale = 0.0;
+    assert(throws([&] { tisane::LoopModel refused(p, logic, reference(), options); }));
+}
+
+// The weakest seed by up + dn against the nominal pump at mid-window
+void weakest_seed(const tisane::Parameters& corner)
+{
+    auto seed = tisane::weakest_pump_seed(corner);
+    tisane::Pump pump(corner.table("pump"));
+    auto nominal = pump.at(0, 0.5 * (corner.window_low_v + corner.window_high_v));
+    assert(seed.seed == 4);
+    assert(test::near(seed.up_scale, 69e-6 / nominal.up, 1e-12));
+    assert(test::near(seed.dn_scale, 66e-6 / nominal.dn, 1e-12));
+    assert(test::near(seed.share, 135e-6 / (nominal.up + nominal.dn), 1e-12));
+
+    auto renumbered = corner;
+    renumbered.tables.at("pump_seeds").rows[1][0] = 0.0;
+    assert(throws([&] { tisane::weakest_pump_seed(renumbered); }));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -326,5 +382,7 @@ int main(int argc, char** argv)
     sampler_thresholds(corner);
     reference_stop_and_power_down(corner);
     slow_path(corner);
+    pump_scales(corner);
+    weakest_seed(corner);
     return 0;
 }
