@@ -817,7 +817,7 @@ CaseResult pump_override_case(const Corner& corner)
     return check.result();
 }
 
-// Records in [from, to) that break a rule, the one in force at from included
+// The first record in [from, to) that breaks a rule, the one in force at from included
 const LogicRecord* broken(const Harness& harness, double from, double to,
                           const std::function<bool(const LogicRecord&)>& rule)
 {
