@@ -954,16 +954,16 @@ CaseResult search_stop_case(const Corner& corner, bool high)
     return check.result();
 }
 
-// 13. a reset in mid-search
+// 13. a reset in mid-search, started at N = 14
 // While rst_n is low every output must hold its reset value (power_down and vc_hold high, pump_en
 // and lock low, band 0, N = 16 and the table's reset code). After the release the hold must count
-// again from the bias turning on, the search run whole and the loop lock within 2 us in a band
-// the rule gives.
+// again from the bias turning on, the search run whole at N = 16, and the loop lock within 2 us
+// in a band the rule gives for 4.8 GHz.
 CaseResult reset_search_case(const Corner& corner, long search_cycle)
 {
     Check check(corner.name("reset.search_cycle_" + std::to_string(search_cycle)));
     double fout = 16 * reference_hz;
-    BenchRun run(corner.p, corner.factory, corner.setup(fout));
+    BenchRun run(corner.p, corner.factory, corner.setup(14 * reference_hz, 14));
     const auto& harness = run.harness();
     auto search = run.run_until(lock_limit_s, in_state(state_search));
     if (!check.require(search.has_value(), "the search never started"))
