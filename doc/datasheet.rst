@@ -216,8 +216,9 @@ VDD=0.665), so the search always sees the same curve. Out of the hold, two 1 MΩ
 divider's middle near mid-rail. Left floating, it rose to 0.63 V at ss and 125 C, and the PMOS
 hold switch, barely off there, leaked 125 nA into Cslow, twice the integrator's full current.
 After the hand-over vslow integrates until vctrl sits at the transconductor's balance point,
-within 25 mV of vdd/2 at every corner and at 125 C (hand DC runs of the path at tt, ss and ff at
-125 C and at both supplies).
+within 10 mV of vdd/2 nominally at every corner and at 125 C. Over 20 mismatch seeds the balance
+point moves by 16 to 17 mV σ, worst -40.5 mV at ss_hot (``make recenter-balance`` at tt, ss_hot,
+ff_cold, and at ff and 125 C at both supplies).
 
 The slew is kept low on purpose. While vctrl sits away from mid-window the path ramps the ring's
 frequency, and the main loop tracks that ramp with a static phase error of the ramp rate over the
@@ -298,7 +299,7 @@ vctrl from 0.2 V and vdd - 0.2 V.
 
 The slow path never reaches its ends in these runs, so the least distance is half the window at
 0.665 V less the transconductor's balance offset at 125 C. What the bench does not cover is written down
-here. It is nominal, without mismatch (the balance offset over seeds is the hand run above). It
+here. It is nominal, without mismatch (the balance offset over seeds is ``make recenter-balance`` above). It
 takes three temperatures, so the bowed residual between them is not sampled. It does not print
 where the lock point sits at the hand-over, before the slow path acts. A closed-loop temperature
 ramp belongs to the loop model.

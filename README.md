@@ -209,11 +209,10 @@ Recorded runs outside CI:
 | `bash benches/phase_loads.sh tt` (R4, R18), this tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz; not run at the other corners on this tune path |
 | `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
 | `make loop-full` at tt, the earlier tune path | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | 32.5 ps against 10 for lock_error (the re-centering path slews, review finding R31); model against the phase step 21.1 % and the frequency step 31.9 %, with the model's slow path off; 125 CPU minutes. Not repeated on this design |
-| `make tune-start CORNER=ss_hot`, this tune path (commit 62dbcb2) | cold start with vdd ramped over 1 ns, band 7: worst tune-path node from its settled value at the first count (107 ns) | 0.22 mV at ss_hot, under 1 µV at tt and ff_cold |
+| `make tune-start`, this version | cold start with vdd ramped over 1 ns, band 7: worst tune-path node and vslow from their settled values at the first count (107 ns) | vslow 0.46 mV at ss_hot and 0.43 mV at ss, -40 C, 0.665 V (TEMP=-40 VDD=0.665); every node under 0.02 mV at tt and ff_cold |
 | gain bench by hand with every trim entry at 8 (tt on commit 3a4c512, ss_hot on 2ffd35b, ff_cold on ca0d7f8) | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
 | gain bench at ff_cold on a copy of commit 88a71be with pump_segment_half applied | least bandwidth | 7.89 MHz against 12.19 clean |
-| re-centering path, hand DC run over 20 seeds at tt | transconductor balance offset | 9.4 mV σ, worst -33 mV |
-| re-centering path, hand transient at ss, -40 C, 0.665 V | vslow within 8 mV of mid-window after vc_hold rises, from 0 V and from vdd | 54 and 66 ns; 2 mV left at the end |
+| `make recenter-balance`, this version | the re-centering path's balance point against vdd/2 over 20 seeds, vslow held at mid-window: nominal, σ, worst | tt -2.7, 16.1, -32.2 mV; ss_hot -9.4, 16.7, -40.5 mV; ff_cold -1.6, 16.0, -31.0 mV; ff at 125 C and 0.735 V -9.0, 16.6, -39.3 mV; ff at 125 C and 0.665 V -8.9, 16.8, -39.7 mV |
 
 In the Kvco step of the model bench (CI run of cb1f046) the tail reference's mismatch moves the
 ring's frequency at a fixed band and vctrl from 0.61 to 1.35 times nominal at tt (band 4) over 20
