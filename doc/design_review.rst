@@ -274,7 +274,7 @@ section alone, with no simulation, before its blocks were finished. R23 to R32 a
        ``make loop-full`` at tt (whole transistor loop, band 5, vctrl 0.246 V, 104 mV below
        mid-window) settled to 11 ps after its phase step, drifted to 18 ps by cycle 60 and sat at
        31 to 33 ps after its frequency step, against 10 ps for lock_error. The two-run form's
-       settling run has no slow path, so CI does not see this. Still open.
+       settling run had no slow path, so CI did not see this. Closed by R33 below.
    * - R32
      - Figures in the first text disagreed (36 % against 66 %, a span of 20 or 25 %).
      - minor
@@ -286,9 +286,9 @@ Review of the calibrated loop
 
 The calibrated core, its logic, model and flow were read again as a designer would, with a
 sign-off run repeated on a clean clone. Ids continue from R32. The findings on the tune path,
-listed below, were fixed in this version. The findings on the re-centering path inside the lock
-runs (R33, R42, R45, R54) and on the core's sizing for matching (R37 to R40, R43, R44, R47, R53)
-are not covered yet and are not listed here.
+listed below, were fixed first. The findings on the lock runs (R33, R42, R45, R54) follow in the
+next table. The findings on the core's sizing for matching (R37 to R40, R43, R44, R47, R53) are
+not covered yet and are not listed here.
 
 .. list-table::
    :header-rows: 1
@@ -374,3 +374,43 @@ are not covered yet and are not listed here.
      - Supplies kept; every bench finds its band and vctrl through one shared step and starts
        from a solved state.
      - Every bench prints ``f_reached_ghz`` and fails beyond 0.5 % (design failures).
+
+The lock runs
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R33
+     - The settling run held the re-centering path at its preset and the model's agreement ran
+       with its slow path off, while the whole transistor loop at tt ended 32.5 ps from lock: the
+       slow path slewed vslow at about 60 mV/µs and the loop tracked that frequency ramp.
+     - serious
+     - The path's slew cut fifteenfold (a quarter of the current at four times the degeneration,
+       output mirrors at a quarter, Cslow 20 pF), with keepers so its preset switches do not leak
+       at 125 C. The settling run keeps the path released, the fitted oscillator takes vslow
+       through the path's measured gain, and the model runs with its slow path on.
+     - Loop bench at every corner (lock_error and both agreement rows), ``recenter_tau_us`` from the
+       model on the loop's own blocks, ``make recenter-balance``, ``make tune-start``, and
+       ``make loop-full`` at tt (README, recorded runs).
+   * - R42
+     - The directed Icarus test printed FAIL at its time limit and then called $finish, so
+       ``make test`` passed a hung test.
+     - moderate
+     - The time limit ends the run through $fatal, which exits 1.
+     - ``make test``. A copy of the test with a wait that never ends fails it.
+   * - R45
+     - No logic case for a reference lost during the search, a reset in mid-search, a pump-current
+       write while locked or the band override toggled while locked; lock time with the nominal
+       pump only.
+     - moderate
+     - Ten cases a corner (``ref_stop.*``, ``reset.*``, ``pump_write.*``, ``override.toggle_*``),
+       each with its expectation. The lock-time runs repeat with the pump seed of least current.
+     - Logic bench (141 cases). Model and gain benches print ``lock_time_pump_seed``; ctest
+       ``loop_model`` and ``loop_cli``.

@@ -10,6 +10,11 @@ Tune-start run without the pump reference
    ``make tune-start`` stopped on an unknown subcircuit after the pump reference moved into the
    oscillator's tree, because the run lists its blocks by hand. It now lists the pump reference.
 
+Directed logic test passed when hung
+   The directed Icarus test printed FAIL at its time limit and then called $finish, so vvp exited 0
+   and ``make test`` passed a test that had hung. The limit now ends the run through $fatal, which
+   exits 1.
+
 Kit cells refused by ngspice
    The kit's netlists name their transistors M, and ngspice only accepts N names for the OSDI
    BSIM-CMG model. The bench cell script renames them and drops ``w``, which the model does not
