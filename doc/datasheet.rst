@@ -412,7 +412,17 @@ Entries that no corner locks (for example N = 12 in bands 5 to 7) hold 7, the mi
 neighbours. With bit 4 of register 2 set, bits 3:0 drive the core directly. The code is a register
 on ref_clk, so a write or a band change reaches the core one reference edge later as a single
 step between two codes. A write to register 2 while locked does not restart the search, and in
-the logic bench the loop stays locked through codes 12 and 5 at every corner.
+the logic bench the loop stays locked through every code from 1 to 15 at every corner once the
+re-centering path has settled, 10 µs after lock. Written 0.3 µs after lock, code 1 dropped lock at
+tt while vctrl was still moving towards mid-window.
+
+A reset in mid-search returns every output and register to its reset value at once, and lock
+follows 1.05 to 1.19 µs after the release. A reference lost during the search keeps the pump off,
+and the search restarts within 4 cycles of its return. Set or cleared while locked, the band
+override moves the band and its trim code a cycle later, and the loop locks again without a
+search (106 to 132 cycles). If lock was lost for over 256 cycles while overridden, clearing the
+override restarts the search at once. These figures are from the logic bench on the measured loops
+in tests/cases.
 
 In the failed state any register write restarts the sequence. ref_lost reads high while the
 watchdog's flag is set and until the reference domain has taken it, a few cycles after the
