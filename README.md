@@ -138,7 +138,9 @@ The jitter is an estimate from the ISF and .noise of the free-running ring, the 
 the resistor's thermal noise, shaped by the loop. The phase buffers, divider, detector and
 reference are not modelled and are left out. `doc/plots/phase_noise.png` draws the tt curves by
 source. Each lock-time run lasts 10 µs, and a loop that has not locked by then reads as 10 µs
-(lock_runs_unlocked counts them; 0 at every corner here).
+(lock_runs_unlocked counts them; 0 at every corner here). The lock time is the slowest of twelve
+runs: both starts at every ratio, with the nominal pump and again with the pump seed of least
+current, and lock_time_pump_seed names the seed that set it (0 for the nominal pump).
 
 The gain bench (CI figures) repeats the model bench without the ring's and the pump's noise, for
 the two pump faults. It gave the same bandwidth_low and lock_time figures at every corner, in 398,
