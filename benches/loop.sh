@@ -549,16 +549,18 @@ EOF
   return 0
 }
 
-# Step gain: the oscillator with its core loads, free-running from the preset, once at the ring
-# bench's 3 ps step and once at the transistor run's. Trap integration slows a ring more at the
-# longer step (about 800 ppm from 2 to 3 ps at ff_cold), so the first pass takes the ring bench's
-# curve at the target over this ratio.
-step_ratio() {
-  local lines step
+# Released oscillator: the first pass without its divider and detector, from the same preset,
+# with the same kick, step and window
+# The ring bench's curve is taken in the hold, where the precharged tail line and window middle
+# leave the ring about 0.5 % off its released frequency at the same vctrl (4.803 against 4.825 GHz
+# at tt, 4.797 against 4.774 at ss_hot). The .ic kick also leaves the phase buffers' coupling
+# capacitors off their charge for about 4 ns, so a shorter run reads fast.
+released_frequency() {
+  local lines
   lines=$(core_text | awk '(/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco|phase_buffer|tx_buffer)$/) || /^C/' \
     | sed -E 's/ vss( |$)/ 0\1/g')
   {
-    echo "* tisane-ring oscillator at two steps"
+    echo "* tisane-ring oscillator released, free-running"
     echo ".include $header"
     echo ".include $netlist"
     echo ".include $parents"
@@ -574,30 +576,26 @@ step_ratio() {
     sed 's/^\.ic v(xcore\./.ic v(/' "$dir/pass1.ic"
     echo ".ic v(ring0)=$vdd v(ring4)=0.3"
     echo ".options method=trap rshunt=1e10 noopiter"
+    echo ".tran $transistor_step $free_stop 0 $transistor_step"
     echo ".control"
     echo "set wr_singlescale"
     echo "set wr_vecnames"
-    for step in 3p $transistor_step; do
-      echo "tran $step 2.2n 0 $step"
-      echo "wrdata $dir/step_$step.dat v(phase0)"
-    done
+    echo "run"
+    echo "wrdata $dir/released.dat v(phase0)"
     echo "rusage all"
     echo ".endc"
     echo ".end"
-  } > "$dir/step.sp"
-  run_ngspice "$dir/step.sp" "$dir/step.log"
-  ic_failure "$dir/step.log"
-  for step in 3p $transistor_step; do
-    "$measure" frequency "$dir/step_$step.dat" 'v(phase0)' --level "$half" --from 0.6e-9 --to 2.2e-9 \
-      > "$dir/step_$step.frequency" || die "step gain: the ring does not oscillate at $step (see $dir/step.log)"
-  done
-  step_gain=$(awk -v a="$(value frequency_ghz < "$dir/step_$transistor_step.frequency")" \
-    -v b="$(value frequency_ghz < "$dir/step_3p.frequency")" 'BEGIN { printf "%.7f", a / b }')
+  } > "$dir/released.sp"
+  run_ngspice "$dir/released.sp" "$dir/released.log"
+  ic_failure "$dir/released.log"
+  "$measure" frequency "$dir/released.dat" 'v(phase0)' --level "$half" --from "$free_from" --to "$free_stop" \
+    > "$dir/released.frequency" || die "released oscillator: the ring does not oscillate (see $dir/released.log)"
+  released_ghz=$(value frequency_ghz < "$dir/released.frequency")
 }
 
-# Free-running passes: the ring bench's curve and the step gain place the first, and the pass that
-# lands within the tolerance runs on into the held or full run. The ring bench's gain corrects the
-# first miss, then the secant through the last two passes.
+# Free-running passes: the released oscillator at the curve's lock point places the first, and the
+# pass that lands within the tolerance runs on into the held or full run. The ring bench's gain
+# corrects the first miss, then the secant through the last two passes.
 passes() {
   local layout=$1 start f_ghz f_last v_last slope
   pass_cpu=0
@@ -605,9 +603,9 @@ passes() {
   start=$cpu
   preset pass1 xcore. 0 "$lock_v" < <(core_text \
     | awk '/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco)$/' | sed -E 's/ vss( |$)/ 0\1/g')
-  step_ratio
-  vctrl=$(awk -v v="$lock_v" -v t="$target_ghz" -v g="$step_gain" -v k="$kvco_ghz" \
-    'BEGIN { printf "%.5f", v + (t / g - t) / k }')
+  released_frequency
+  vctrl=$(awk -v v="$lock_v" -v t="$target_ghz" -v f="$released_ghz" -v k="$kvco_ghz" \
+    'BEGIN { printf "%.5f", v + (t - f) / k }')
   cpu_since "$start"
   step_cpu=$elapsed
   for pass in 1 2 3; do
