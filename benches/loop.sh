@@ -552,9 +552,10 @@ EOF
 # Released oscillator: the first pass without its divider and detector, from the same preset,
 # with the same kick, step and window
 # The ring bench's curve is taken in the hold, where the precharged tail line and window middle
-# leave the ring about 0.5 % off its released frequency at the same vctrl (4.803 against 4.825 GHz
-# at tt, 4.797 against 4.774 at ss_hot). The .ic kick also leaves the phase buffers' coupling
-# capacitors off their charge for about 4 ns, so a shorter run reads fast.
+# leave the ring about 0.5 % off its released frequency at the same vctrl. Its deck run by hand at
+# the lock point, held and released, read 4.803 and 4.825 GHz at tt and 4.797 and 4.774 at ss_hot.
+# The .ic kick also leaves the phase buffers' coupling capacitors off their charge for about 4 ns,
+# so a shorter run reads fast.
 released_frequency() {
   local lines
   lines=$(core_text | awk '(/^X/ && $NF ~ /^(charge_pump|unity_gain_amp|loop_filter|search_voltage|vco|phase_buffer|tx_buffer)$/) || /^C/' \
