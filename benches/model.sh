@@ -9,9 +9,6 @@ dir=${SIGNOFF_DIR:?}
 header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 model=$ROOT/build/bin/tisane-model
-# "gain" leaves out the ring's noise and the jitter, for faults aimed at the loop gain
-mode=${1:-figures}
-case $mode in figures | gain) ;; *) die "mode must be figures or gain, not $mode" ;; esac
 [ -x "$model" ] || die "build/bin/tisane-model is missing (make tools)"
 prepare_folder "$dir"
 dir=$(cd "$dir" && pwd)
@@ -41,10 +38,8 @@ SIGNOFF_DIR=$dir/kvco_seeds bash "$ROOT/benches/model_kvco_seeds.sh" "$dir/ring/
   > "$dir/kvco_seeds.out" 2> "$dir/kvco_seeds.err" || die "Kvco over the seeds failed (see $dir/kvco_seeds.err)"
 
 # ring phase noise, pump, filter, detector, divider, leakage and slow path
-if [ "$mode" = figures ]; then
-  sub_bench noise noise.sh
-  [ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
-fi
+sub_bench noise noise.sh
+[ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
 SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" "$dir/ring/tuning.csv" > "$dir/blocks.out" \
   2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
 sub_bench sampler lock_sampler.sh
@@ -53,9 +48,7 @@ sub_bench sampler lock_sampler.sh
 early=$(value early_threshold_ps < "$dir/sampler.out") || die "no early threshold in $dir/sampler.out"
 late=$(value late_threshold_ps < "$dir/sampler.out") || die "no late threshold in $dir/sampler.out"
 pole=$(value tune_pole_mhz < "$dir/ring.out") || die "no tune_pole_mhz in $dir/ring.out"
-if [ "$mode" = figures ]; then
-  carrier=$(value f_osc_ghz < "$dir/noise.out") || die "no oscillator frequency in $dir/noise.out"
-fi
+carrier=$(value f_osc_ghz < "$dir/noise.out") || die "no oscillator frequency in $dir/noise.out"
 params=$dir/model.params
 {
   echo "# tisane loop model parameters: ${SIGNOFF_CORNER:-corner of $header}, written by benches/model.sh"
@@ -66,9 +59,7 @@ params=$dir/model.params
   echo "gain_design_hz = 6.048e7  # Icp R Kvco / N at the design point: 70 uA, 4.8 kohm, 2.88 GHz/V, N = 16"
   awk -v f="$pole" 'BEGIN { printf "tune_pole_hz = %.4e  # from the ring bench\n", f * 1e6 }'
   awk -v e="$early" -v l="$late" 'BEGIN { printf "early_threshold_s = %.4e\nlate_threshold_s = %.4e\n", e * 1e-12, l * 1e-12 }'
-  if [ "$mode" = figures ]; then
-    awk -v f="$carrier" 'BEGIN { printf "noise_carrier_hz = %.6e\n", f * 1e9 }'
-  fi
+  awk -v f="$carrier" 'BEGIN { printf "noise_carrier_hz = %.6e\n", f * 1e9 }'
   cat "$dir/blocks.params"
   echo
   echo "table tuning"
@@ -77,29 +68,21 @@ params=$dir/model.params
   echo "end"
   echo
   cat "$dir/kvco_seeds.params"
-  if [ "$mode" = figures ]; then
-    echo
-    echo "table ring_noise"
-    echo "offset_hz total_dbc thermal_dbc flicker_dbc tail_dbc bias_dbc"
-    awk -F, 'NR > 1 { print $1, $2, $3, $4, $5, $6 }' "$dir/noise/phase_noise_estimate.csv"
-    echo "end"
-  fi
+  echo
+  echo "table ring_noise"
+  echo "offset_hz total_dbc thermal_dbc flicker_dbc tail_dbc bias_dbc"
+  awk -F, 'NR > 1 { print $1, $2, $3, $4, $5, $6 }' "$dir/noise/phase_noise_estimate.csv"
+  echo "end"
 } > "$params"
 
 # the model
-if [ "$mode" = figures ]; then
-  "$model" figures "$params" --noise-table "$dir/noise_by_source.csv" > "$dir/figures.out" 2> "$dir/figures.err" \
-    || die "the loop model failed (see $dir/figures.err)"
-else
-  "$model" gain "$params" > "$dir/figures.out" 2> "$dir/figures.err" || die "the loop model failed (see $dir/figures.err)"
-fi
+"$model" figures "$params" --noise-table "$dir/noise_by_source.csv" > "$dir/figures.out" 2> "$dir/figures.err" \
+  || die "the loop model failed (see $dir/figures.err)"
 cat "$dir/figures.out"
-if [ "$mode" = figures ]; then
-  for name in pn_1m_dbc f_osc_ghz f_reached_ghz; do
-    number=$(value "$name" < "$dir/noise.out") || die "no $name in $dir/noise.out"
-    case $name in f_reached_ghz) figure "$name" "$number" ;; *) figure "ring_$name" "$number" ;; esac
-  done
-fi
+for name in pn_1m_dbc f_osc_ghz f_reached_ghz; do
+  number=$(value "$name" < "$dir/noise.out") || die "no $name in $dir/noise.out"
+  case $name in f_reached_ghz) figure "$name" "$number" ;; *) figure "ring_$name" "$number" ;; esac
+done
 sigma=$(awk '$1 == "#" && $2 == "mismatch_sigma_pct" { print $4; found = 1; exit } END { exit !found }' "$dir/blocks.params") \
   || die "no pump mismatch sigma in $dir/blocks.params"
 figure pump_mismatch_sigma_pct "$sigma"
