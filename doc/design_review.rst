@@ -343,7 +343,7 @@ not covered yet and are not listed here.
      - moderate
      - Receivers loaded so the held run takes 2 ps everywhere; the first pass corrected for the
        step size; the pump faults aimed at a gain bench without the noise steps.
-     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, 36 and 172.5 in the repeat on cb5c02f, against 90 and 313 before).
+     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, 36 and 172.5 in the repeat on cb5c02f, against 90 and 313 before). The gain bench later proved to cost as much as the model bench, because both spend their time on the curves and the Kvco seeds, so it was removed and the pump faults aim at bandwidth_low and lock_time (R56).
    * - R49
      - A pump table indexed by the band found cannot see corner, seed or drift.
      - serious
@@ -414,3 +414,12 @@ The lock runs
        each with its expectation. The lock-time runs repeat with the pump seed of least current.
      - Logic bench (141 cases). Model and gain benches print ``lock_time_pump_seed``; ctest
        ``loop_model`` and ``loop_cli``.
+   * - R56
+     - The loop bench's first free-running pass missed by about 0.5 % at every corner, because
+       the ring bench takes its curve in the hold and the transistor run is released; every
+       corner paid a second pass. The gain bench spent as much as the model bench.
+     - minor
+     - The first pass is placed from a released run of the oscillator over the pass's own window.
+       The gain bench is gone, and the pump faults rerun the model bench.
+     - Loop bench ``free_running_passes`` and ``free_running_offset_first_ppm``; the CPU table of
+       ``.ci/run``.

@@ -137,6 +137,18 @@ Bias line started above the supply
    jumped to 0.88 V when the supply came up and took 10 ns to come back. The pump's cascodes moved
    with it. The decks now give vdd an initial value as well.
 
+First free-running pass 0.5 % off on the precharged tune path
+   The first pass of the transistor run missed 4.8 GHz by +5304, -5442 and +5134 ppm at tt, ss_hot
+   and ff_cold, so every corner ran a second pass. The ring bench takes its curve in the hold,
+   where the tail line and the window middle sit on their precharge, while the transistor run is
+   released. At the lock point the ring bench's deck read 4.803 GHz held and 4.825 GHz released at
+   tt (tail line 0.68 mV higher released), 4.797 and 4.774 GHz at ss_hot (window middle 2.65 mV
+   higher) and 4.802 and 4.826 GHz at ff_cold. The 2.2 ns run that corrected the first pass for
+   its step read inside the recovery from the .ic kick, which leaves the phase buffers' coupling
+   capacitors off their charge for about 4 ns, so it could not show the offset. The first pass now
+   starts from a run of the released oscillator with its core loads, from the pass's preset, kick,
+   step and window, and one pass serves at every corner.
+
 Held cycles placed by a fixed 15 ps
    The held run's reference edges were placed on the divider's predicted edge less the reference
    buffer's delay, the settling run's offset and a fixed 15 ps with no stated reason. Taken out,
