@@ -142,10 +142,9 @@ source. Each lock-time run lasts 10 µs, and a loop that has not locked by then 
 runs: both starts at every ratio, with the nominal pump and again with the pump seed of least
 current, and lock_time_pump_seed names the seed that set it (0 for the nominal pump).
 
-The gain bench (CI figures) repeats the model bench without the ring's and the pump's noise, for
-the two pump faults. It gave the same bandwidth_low and lock_time figures at every corner, in 398,
-379 and 448 CPU seconds against 455, 430 and 482 for the model bench, because the tuning curves and
-the Kvco seeds, which it keeps, take most of the time.
+The two pump faults rerun the model bench. A shorter bench without the noise steps served them
+before, but it spent 398, 379 and 448 CPU seconds against 455, 430 and 482 for the whole model
+bench, because the tuning curves and the Kvco seeds take most of the time, so it was removed.
 
 Logic bench (CI figures; `tisane-logic-bench` on the three measured loops in `tests/cases/`,
 remade by `make model-cases` on this design, and the synthetic tables, with the Icarus reset test
@@ -177,8 +176,8 @@ Planted faults (`tests/faults/`, each applied by signoff to a copy of the projec
 |---|---|---|
 | divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught: 2 points miscount at every corner |
 | logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits |
-| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | gain_lock_time | caught: no run locks within 10 µs at any corner |
-| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | gain_bandwidth_low | caught: 6.26 to 7.89 MHz over the corners, against 10.14 to 12.19 clean |
+| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: no run locks within 10 µs at any corner |
+| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.26 to 7.89 MHz over the corners, against 10.14 to 12.19 clean |
 | ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught: setup slack -1.88 ns at the slow corner |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
@@ -323,10 +322,7 @@ The model bench measures what the model takes at the corner (every band's tuning
 bias block, Kvco over 20 mismatch seeds of the tune path in the bands nearest 4.8 and 3.6 GHz, the
 ring's phase noise from the ISF and .noise, pump currents over the window and over 20 mismatch
 seeds, pump noise, leakage onto vctrl, the detector's reset pulse, the divider's delay,
-the re-centering path and the lock sampler's window) and runs `tisane-model figures`. The gain
-bench is the same script without the ring's noise and the pump's noise (`benches/model.sh gain`,
-`tisane-model gain`); its two rows repeat bandwidth_low and lock_time, so that the two pump faults
-rerun about a third of the model bench. The logic
+the re-centering path and the lock sampler's window) and runs `tisane-model figures`. The logic
 bench runs once: `tisane-logic-bench` closes the Verilated logic around the model on each
 corner's measured loop from `tests/cases/` and on synthetic tables for the edge cases, and an
 Icarus test counts unknown outputs after reset.
