@@ -98,7 +98,7 @@ for step in $steps; do
     | awk -v runs="$runs" '$0 == "@RUNS@" { printf "%s", runs; next } { print }' > "$dir/$deck"
   (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice failed on $deck (see $dir/$log)"
   if grep -v -E -i "timestep too small|simulation\(s\) aborted" "$dir/$log" \
-      | grep -E -q -i "interrupted due to error|^error|singular matrix|no such command|measure .* failed|dc solution failed|op failed|operating point could not"; then
+      | grep -E -i "interrupted due to error|^error|singular matrix|no such command|measure .* failed|dc solution failed|op failed|operating point could not" > /dev/null; then
     die "ngspice reported an error on $deck (see $dir/$log)"
   fi
   unfinished=""

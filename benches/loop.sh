@@ -288,7 +288,10 @@ Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
 Xrecenter vdd 0 vctrl high vtail_p vtail vslow recenter
 Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
-Xpfd vdd 0 ref div up dn pfd
+Xref_input vdd 0 ref ref_edge ref_input
+Xdiv_input vdd 0 div div_edge ref_input
+.ic v(xref_input.inverted)=$vdd v(xref_input.extra)=$vdd v(ref_edge)=0 v(xdiv_input.inverted)=$vdd v(xdiv_input.extra)=$vdd v(div_edge)=0
+Xpfd vdd 0 ref_edge div_edge up dn pfd
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter

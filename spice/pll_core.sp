@@ -3,8 +3,13 @@
 + div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late
 
 
+* input stages
+* The divider's copy matches the reference's delay, so the lock point stays where it was at fast edges.
+Xref_input vdd vss ref_clk ref_edge ref_input
+Xdiv_input vdd vss div_clk div_edge ref_input
+
 * detector, pump and filter
-Xpfd vdd vss ref_clk div_clk up dn pfd
+Xpfd vdd vss ref_edge div_edge up dn pfd
 Xpump vdd vss up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd vss vctrl dummy vbn unity_gain_amp
 Xfilter vdd vss vctrl vsearch vc_hold loop_filter
@@ -41,7 +46,7 @@ Xdiv2 vdd vss divider_in half div2_tspc
 Xcount vdd vss half ratio0 ratio1 div_clk counter678
 
 * lock sampler, on the detector's own input nets
-Xsampler vdd vss ref_clk div_clk early late lock_sampler
+Xsampler vdd vss ref_edge div_edge early late lock_sampler
 
 * dummy outputs see a receiver's gate and line
 Cdummy1 dummy1 vss '1f*wire + 0.6f'
@@ -81,6 +86,8 @@ Cring7 ring7 vss '0.15f*wire'
 Cdivider_in divider_in vss '0.15f*wire'
 Chalf half vss '0.15f*wire'
 Cdiv_clk div_clk vss '0.15f*wire'
+Cref_edge ref_edge vss '0.15f*wire'
+Cdiv_edge div_edge vss '0.15f*wire'
 Cearly early vss '0.15f*wire'
 Clate late vss '0.15f*wire'
 .ends pll_core

@@ -6,11 +6,12 @@ die() {
 }
 
 # ngspice can exit 0 after an abort, or carry on after a failed operating point, so the log is
-# read as well.
+# read as well. grep reads the whole log without -q: under pipefail an early exit of grep -q
+# ends the awk with SIGPIPE, and the pipeline then reads as no match.
 run_ngspice() {
   local deck=$1 log=$2
   ngspice -b "$deck" > "$log" 2>&1 || die "ngspice failed on $deck (see $log)"
-  if unrecovered "$log" | grep -E -q -i "$ngspice_failures"; then
+  if unrecovered "$log" | grep -E -i "$ngspice_failures" > /dev/null; then
     die "ngspice reported an error on $deck (see $log)"
   fi
 }

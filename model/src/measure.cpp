@@ -96,6 +96,37 @@ std::vector<double> inside(const std::vector<double>& times, const Window& windo
     return kept;
 }
 
+std::vector<double> falling_crossings(const Trace& trace, double level)
+{
+    std::vector<double> crossings;
+    const auto& t = trace.time;
+    const auto& v = trace.value;
+    for (std::size_t i = 1; i < t.size(); ++i) {
+        if (v[i - 1] >= level && v[i] < level)
+            crossings.push_back(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]));
+    }
+    return crossings;
+}
+
+// Time above level between from and to, which must both find the trace low
+double high_time(const Trace& trace, double level, double from, double to, const std::string& name,
+                 std::size_t cycle)
+{
+    if (interpolate(trace, from) >= level || interpolate(trace, to) >= level)
+        throw MeasureError(name + " is high at an end of cycle " + std::to_string(cycle));
+    Trace part = clip(trace, Window{from, to});
+    auto rises = rising_crossings(part, level);
+    auto falls = falling_crossings(part, level);
+    if (rises.size() != falls.size())
+        throw MeasureError(name + " has unpaired edges in cycle " + std::to_string(cycle));
+    double total = 0.0;
+    for (std::size_t k = 0; k < rises.size(); ++k) {
+        if (!(falls[k] > rises[k]))
+            throw MeasureError(name + " falls before it rises in cycle " + std::to_string(cycle));
+        total += falls[k] - rises[k];
+    }
+    return total;
+}
 
 }  // namespace
 
@@ -143,6 +174,48 @@ Phase measure_phase(const Trace& ref, const Trace& div, double level, const Wind
     phase.error_last = phase.edges.back().error;
     phase.error_mean = sum / static_cast<double>(phase.edges.size());
     return phase;
+}
+
+Widths measure_widths(const Trace& ref, const Trace& div, const Trace& up, const Trace& dn, double level,
+                      const Window& window)
+{
+    auto ref_edges = rising_crossings(ref, level);
+    auto div_edges = rising_crossings(div, level);
+    if (div_edges.empty())
+        throw MeasureError("the divider has no rising crossing of " + text(level) + " V");
+
+    Widths widths{};
+    double offset_sum = 0.0;
+    double difference_sum = 0.0;
+    for (std::size_t k = 0; k + 1 < ref_edges.size(); ++k) {
+        double start = ref_edges[k];
+        if (!window.contains(start))
+            continue;
+        double period = ref_edges[k + 1] - start;
+        std::size_t cycle = widths.cycles.size() + 1;
+        if (start - period / 4 < up.time.front() || start - period / 4 < dn.time.front())
+            throw MeasureError("cycle " + std::to_string(cycle) + " starts before the trace");
+
+        double offset = nearest(div_edges, start) - start;
+        if (!(std::abs(offset) < period / 4))
+            throw MeasureError("no divider edge within a quarter period of reference edge " + std::to_string(cycle));
+        double from = start - period / 4;
+        double to = ref_edges[k + 1] - period / 4;
+        double difference = high_time(up, level, from, to, "up", cycle) - high_time(dn, level, from, to, "dn", cycle);
+        double error = difference - offset;
+
+        widths.cycles.push_back(WidthCycle{start, offset, difference, error});
+        offset_sum += offset;
+        difference_sum += difference;
+        if (std::abs(error) > std::abs(widths.error_max))
+            widths.error_max = error;
+    }
+    if (widths.cycles.empty())
+        throw MeasureError("no whole reference cycle starts in the window");
+    auto count = static_cast<double>(widths.cycles.size());
+    widths.offset_mean = offset_sum / count;
+    widths.difference_mean = difference_sum / count;
+    return widths;
 }
 
 Spur measure_spur(const Trace& signal, double fref, double kvco, const Window& window)

@@ -61,6 +61,26 @@ struct Phase {
 // Positive error means the divider edge comes after the reference edge
 Phase measure_phase(const Trace& ref, const Trace& div, double level, const Window& window);
 
+struct WidthCycle {
+    double ref_time;
+    double offset;
+    double difference;
+    double error;
+};
+
+struct Widths {
+    std::vector<WidthCycle> cycles;
+    double error_max;
+    double offset_mean;
+    double difference_mean;
+};
+
+// Per reference cycle, up's high time minus dn's against the divider's offset from the reference.
+// The cycle runs from a quarter period before its reference edge to a quarter period before the
+// next, and every pulse inside it counts, so a second pulse after a falling edge shows as error.
+Widths measure_widths(const Trace& ref, const Trace& div, const Trace& up, const Trace& dn, double level,
+                      const Window& window);
+
 struct Spur {
     double ripple;
     double dbc;

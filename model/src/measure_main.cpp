@@ -21,6 +21,7 @@ const char* const usage_text =
     "  tisane-measure edges FILE SIGNAL --level V [--from S] [--to S]\n"
     "  tisane-measure frequency FILE SIGNAL --level V [--from S] [--to S]\n"
     "  tisane-measure phase FILE REF DIV --level V [--from S] [--to S] [--list]\n"
+    "  tisane-measure widths FILE REF DIV UP DN --level V [--from S] [--to S] [--list]\n"
     "  tisane-measure spur FILE SIGNAL --fref HZ --kvco HZ_PER_V [--from S] [--to S]\n"
     "  tisane-measure power FILE CURRENT --vdd V [--from S] [--to S]\n"
     "  tisane-measure isf KICKED PLAIN NODE SINGLE [TAP...] --first S --spacing S --count N --duration S\n"
@@ -97,6 +98,7 @@ Arguments parse(int argc, char** argv)
         {"edges", {"level", "from", "to"}},
         {"frequency", {"level", "from", "to"}},
         {"phase", {"level", "from", "to", "list"}},
+        {"widths", {"level", "from", "to", "list"}},
         {"spur", {"fref", "kvco", "from", "to"}},
         {"power", {"vdd", "from", "to"}},
         {"isf", {"first", "spacing", "count", "duration", "charge", "alternate", "table"}},
@@ -105,8 +107,9 @@ Arguments parse(int argc, char** argv)
     };
     // fewest and most names
     static const std::map<std::string, std::pair<std::size_t, std::size_t>> positional_count = {
-        {"edges", {2, 2}}, {"frequency", {2, 2}}, {"phase", {3, 3}}, {"spur", {2, 2}}, {"power", {2, 2}},
-        {"isf", {4, 64}},  {"cycle", {3, 64}},    {"phase-noise", {10, 256}}};
+        {"edges", {2, 2}}, {"frequency", {2, 2}}, {"phase", {3, 3}},       {"widths", {5, 5}},
+        {"spur", {2, 2}},  {"power", {2, 2}},     {"isf", {4, 64}},        {"cycle", {3, 64}},
+        {"phase-noise", {10, 256}}};
 
     if (argc < 2)
         throw UsageError("no command");
@@ -198,6 +201,28 @@ void phase(const Arguments& arguments)
     print("phase_error_last_ps", result.error_last * 1e12);
     print("phase_error_mean_ps", result.error_mean * 1e12);
     print("edges", static_cast<double>(result.edges.size()));
+}
+
+void widths(const Arguments& arguments)
+{
+    auto table = tisane::read_wrdata(arguments.positional[0]);
+    auto ref = table.trace(arguments.positional[1]);
+    auto div = table.trace(arguments.positional[2]);
+    auto up = table.trace(arguments.positional[3]);
+    auto dn = table.trace(arguments.positional[4]);
+    auto result = tisane::measure_widths(ref, div, up, dn, arguments.required("level"), arguments.window());
+
+    if (arguments.list) {
+        for (std::size_t k = 0; k < result.cycles.size(); ++k) {
+            const auto& cycle = result.cycles[k];
+            std::cout << "cycle " << k + 1 << ' ' << cycle.ref_time * 1e9 << ' ' << cycle.offset * 1e12 << ' '
+                      << cycle.difference * 1e12 << ' ' << cycle.error * 1e12 << '\n';
+        }
+    }
+    print("width_error_max_ps", result.error_max * 1e12);
+    print("offset_mean_ps", result.offset_mean * 1e12);
+    print("difference_mean_ps", result.difference_mean * 1e12);
+    print("cycles", static_cast<double>(result.cycles.size()));
 }
 
 void spur(const Arguments& arguments)
@@ -310,8 +335,8 @@ void phase_noise(const Arguments& arguments)
 int main(int argc, char** argv)
 {
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
-        {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"spur", spur}, {"power", power},
-        {"isf", isf},     {"cycle", cycle},         {"phase-noise", phase_noise}};
+        {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"widths", widths}, {"spur", spur},
+        {"power", power}, {"isf", isf},             {"cycle", cycle}, {"phase-noise", phase_noise}};
 
     std::cout << std::setprecision(7);
     try {

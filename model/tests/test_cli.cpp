@@ -57,6 +57,25 @@ void write_good(const std::string& path)
     }
 }
 
+// 300 MHz reference, divider 20 ps late, up and dn as a detector that reads 20 ps
+void write_widths(const std::string& path)
+{
+    const double period = 1.0 / 300e6;
+    auto ref = test::periodic_clock(period, 0.5, 1e-9, 4, 30e-12, 0.7);
+    auto div = test::periodic_clock(period, 0.5, 1.02e-9, 4, 30e-12, 0.7);
+    auto up = test::periodic_clock(period, 80e-12 / period, 1.055e-9, 4, 8e-12, 0.7);
+    auto dn = test::periodic_clock(period, 60e-12 / period, 1.065e-9, 4, 8e-12, 0.7);
+
+    std::ofstream file(path);
+    file << " time            v(ref)          v(div)          v(up)           v(dn)\n";
+    char row[160];
+    for (int i = 0; i <= 7000; ++i) {
+        double t = i * 2e-12;
+        std::snprintf(row, sizeof row, " % .8e  % .8e  % .8e  % .8e  % .8e \n", t, ref(t), div(t), up(t), dn(t));
+        file << row;
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
@@ -64,6 +83,7 @@ int main(int argc, char** argv)
     assert(argc == 2);
     tool = argv[1];
     write_good("cli_good.dat");
+    write_widths("cli_widths.dat");
     std::ofstream("cli_garbled.dat") << "time v(ref)\n0 0\n1e-12 0.7\n2e-12 zero\n";
 
     // Measurements
@@ -89,17 +109,29 @@ int main(int argc, char** argv)
     assert(test::near(value_of("current_ma"), 10.0, 1e-6));
     assert(test::near(value_of("power_mw"), 7.0, 1e-6));
 
+    assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(up)' 'v(dn)' --level 0.35 --list") == 0);
+    assert(test::near(value_of("width_error_max_ps"), 0.0, 0.05));
+    assert(test::near(value_of("offset_mean_ps"), 20.0, 0.05));
+    assert(test::near(value_of("difference_mean_ps"), 20.0, 0.05));
+    assert(test::near(value_of("cycles"), 3, 0.0));
+    assert(output().rfind("cycle 1 1 ", 0) == 0);
+    assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(dn)' 'v(up)' --level 0.35") == 0);
+    assert(test::near(value_of("width_error_max_ps"), -40.0, 0.05));
+
     // Faults in the data
     assert(run("frequency cli_absent.dat 'v(ref)' --level 0.35") == 1);
     assert(run("frequency cli_good.dat 'v(missing)' --level 0.35") == 1);
     assert(run("frequency cli_garbled.dat 'v(ref)' --level 0.35") == 1);
     assert(run("frequency cli_good.dat 'v(ref)' --level 0.35 --from 5.9e-9") == 1);
     assert(run("power cli_good.dat 'v(ref)' --vdd 0.7") == 1);
+    assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(up)' 'v(missing)' --level 0.35") == 1);
+    assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(up)' 'v(dn)' --level 0.35 --from 9e-9") == 1);
 
     // Faults in the command line
     assert(run("frequency cli_good.dat 'v(ref)'") == 2);
     assert(run("frequency cli_good.dat 'v(ref)' --level half") == 2);
     assert(run("phase cli_good.dat 'v(ref)' --level 0.35") == 2);
+    assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(up)' --level 0.35") == 2);
     assert(run("power cli_good.dat 'i(vdd)' --vdd 0.7 --level 0.35") == 2);
     assert(run("jitter cli_good.dat 'v(ref)'") == 2);
     return 0;
