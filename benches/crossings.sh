@@ -5,7 +5,7 @@ ROOT=$(pwd)
 source "$ROOT/benches/lib/common.sh"
 
 out=$ROOT/build/crossings
-benches="ring divider phases model"
+benches="ring divider detector phases model"
 cases=${*:-ss_cold ff_hot_low ff_passives_high ss_passives_low}
 mkdir -p "$out"
 

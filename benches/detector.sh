@@ -11,7 +11,7 @@ netlist=${SIGNOFF_NETLIST:?}
 vdd=${SIGNOFF_VDD:?}
 measure=$ROOT/build/bin/tisane-measure
 [ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
-for cell in ref_input pfd lock_sampler charge_pump unity_gain_amp bias; do
+for cell in ref_input pfd; do
   grep -qiE "^\.subckt +$cell " "$netlist" || die "$netlist has no subcircuit $cell"
 done
 
@@ -24,18 +24,19 @@ period=3.3333333e-9
 first=1e-9
 transitions="30 60 100 200 300"
 offsets="-100 -20 20 100"
-# Each offset holds for one settling cycle and three measured cycles.
-group_cycles=4
+# The detector starts afresh every cycle, so the offset moves every cycle: one settling cycle at
+# the first offset, then every offset twice.
+cycle_offsets="-100 $offsets $offsets"
+cycles=$(wc -w <<< "$cycle_offsets")
 half=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", v / 2 }')
 low=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.2 * v }')
 high=$(awk -v v="$vdd" 'BEGIN { printf "%.6g", 0.8 * v }')
-groups=$(wc -w <<< "$offsets")
-stop=$(awk -v f="$first" -v p="$period" -v n=$((groups * group_cycles)) 'BEGIN { printf "%.6e", f + n * p + 0.2e-9 }')
+stop=$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + n * p + 0.2e-9 }')
 
 # deck NAME DIV_SOURCE RUNS_FILE writes NAME.sp
 deck() {
   sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@KIT@|$dir/kit.sp|" \
-      -e "s|@MID@|$half|" -e "s|@FIRST@|$first|" "$ROOT/benches/detector_tb.sp" \
+      -e "s|@FIRST@|$first|" "$ROOT/benches/detector_tb.sp" \
     | awk -v source="$2" -v runs="$3" '
         $0 == "@DIV_SOURCE@" { print source; next }
         $0 == "@RUNS@" { while ((getline line < runs) > 0) print line; next }
@@ -45,10 +46,12 @@ deck() {
   fi
 }
 
+# CPU seconds of every finished child, set in cpu because a command substitution's subshell has
+# no children of its own
 cpu_total() {
   times > "$dir/times.txt"
-  awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' \
-    "$dir/times.txt"
+  cpu=$(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' \
+    "$dir/times.txt")
 }
 
 # kit buffer's delay into the divider's input stage
@@ -61,24 +64,25 @@ wrdata $dir/detector_buffer.txt div_source_level div_pin
 END
 deck detector_buffer "Vdiv div_source 0 pwl(0 0 0.485n 0 0.515n 'vdd')" "$dir/buffer.control"
 run_ngspice "$dir/detector_buffer.sp" "$dir/detector_buffer.log"
-source_edge=$("$measure" edges "$dir/detector_buffer.txt" div_source_level --level "$half" | awk '$1 == "edge" { print $3; exit }')
-pin_edge=$("$measure" edges "$dir/detector_buffer.txt" div_pin --level "$half" | awk '$1 == "edge" { print $3; exit }')
+source_edge=$("$measure" edges "$dir/detector_buffer.txt" div_source_level --level "$half" | awk '$1 == "edge" && !seen++ { print $3 }')
+pin_edge=$("$measure" edges "$dir/detector_buffer.txt" div_pin --level "$half" | awk '$1 == "edge" && !seen++ { print $3 }')
 [ -n "$source_edge" ] && [ -n "$pin_edge" ] || die "no divider edges in detector_buffer.txt"
 buffer_delay=$(awk -v a="$source_edge" -v b="$pin_edge" 'BEGIN { printf "%.6e", (b - a) * 1e-9 }')
 
-# divider source: 30 ps edges, each group of cycles at its own offset from the reference
-divider_source=$(awk -v f="$first" -v p="$period" -v n="$group_cycles" -v d="$buffer_delay" -v list="$offsets" 'BEGIN {
+# divider source: 30 ps edges, each cycle at its own offset from the reference
+divider_source=$(awk -v f="$first" -v p="$period" -v d="$buffer_delay" -v list="$cycle_offsets" 'BEGIN {
   count = split(list, offset, " ")
   printf "Vdiv div_source 0 pwl(0 0"
-  for (g = 1; g <= count; g++)
-    for (k = 0; k < n; k++) {
-      rise = f + ((g - 1) * n + k) * p + offset[g] * 1e-12 - d
-      printf "\n+ %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", rise - 15e-12, rise + 15e-12, rise + p / 2 - 15e-12, rise + p / 2 + 15e-12
-    }
+  for (k = 1; k <= count; k++) {
+    rise = f + (k - 1) * p + offset[k] * 1e-12 - d
+    printf "\n+ %.6e 0 %.6e {vdd} %.6e {vdd} %.6e 0", rise - 15e-12, rise + 15e-12, rise + p / 2 - 15e-12, rise + p / 2 + 15e-12
+  }
   printf ")"
 }')
 
 # one run a transition
+# Steps over 2 ps stop the detector's flops with "timestep too small" at a clock edge, as in the
+# loop decks, so the whole run keeps them.
 {
   for transition in $transitions; do
     echo "alterparam transition=${transition}p"
@@ -99,40 +103,55 @@ run_ngspice "$dir/detector.sp" "$dir/detector.log"
 # per transition and offset
 worst=0
 power_worst=0
+points=0
 for transition in $transitions; do
   wave=$dir/detector_t$transition.txt
   [ -s "$wave" ] || die "no waveform for the $transition ps transition"
-  window_to=$(awk -v f="$first" -v p="$period" 'BEGIN { printf "%.6e", f + p / 4 }')
-  t20=$("$measure" edges "$wave" ref_pin --level "$low" --to "$window_to" | awk '$1 == "edge" { print $3; exit }')
-  t80=$("$measure" edges "$wave" ref_pin --level "$high" --to "$window_to" | awk '$1 == "edge" { print $3; exit }')
+  edge_to=$(awk -v f="$first" -v p="$period" 'BEGIN { printf "%.6e", f + p / 4 }')
+  t20=$("$measure" edges "$wave" ref_pin --level "$low" --to "$edge_to" | awk '$1 == "edge" && !seen++ { print $3 }')
+  t80=$("$measure" edges "$wave" ref_pin --level "$high" --to "$edge_to" | awk '$1 == "edge" && !seen++ { print $3 }')
   [ -n "$t20" ] && [ -n "$t80" ] || die "no first reference edge in $wave"
   figure "transition_t${transition}_ps" "$(awk -v a="$t20" -v b="$t80" 'BEGIN { printf "%.1f", (b - a) * 1e3 }')"
 
-  power_to=$(awk -v f="$first" -v p="$period" -v n=$((groups * group_cycles)) 'BEGIN { printf "%.6e", f + (n - 0.5) * p }')
-  power=$("$measure" power "$wave" input_current --vdd "$vdd" --from "$(awk -v f="$first" -v p="$period" 'BEGIN { printf "%.6e", f - p / 2 }')" \
-    --to "$power_to" | value power_mw) || die "no input-stage power in $wave"
+  power=$("$measure" power "$wave" input_current --vdd "$vdd" \
+    --from "$(awk -v f="$first" -v p="$period" 'BEGIN { printf "%.6e", f - p / 2 }')" \
+    --to "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + (n - 0.5) * p }')" \
+    | value power_mw) || die "no input-stage power in $wave"
   power_uw=$(awk -v p="$power" 'BEGIN { printf "%.2f", p * 1e3 }')
   figure "input_power_t${transition}_uw" "$power_uw"
   power_worst=$(awk -v a="$power_worst" -v b="$power_uw" 'BEGIN { print (b > a) ? b : a }')
 
-  group=0
-  for offset in $offsets; do
-    from=$(awk -v f="$first" -v p="$period" -v g=$group -v n=$group_cycles 'BEGIN { printf "%.6e", f + (g * n + 0.5) * p }')
-    to=$(awk -v f="$first" -v p="$period" -v g=$group -v n=$group_cycles 'BEGIN { printf "%.6e", f + (g * n + 3.5) * p }')
-    "$measure" widths "$wave" ref_pin div_pin up_out dn_out --level "$half" --from "$from" --to "$to" --list \
-      > "$dir/widths_t${transition}_${offset}.out" 2> "$dir/widths.err" \
-      || die "width measurement failed at $transition ps and $offset ps: $(cat "$dir/widths.err")"
-    out=$dir/widths_t${transition}_${offset}.out
-    [ "$(value cycles < "$out")" = 3 ] || die "expected 3 measured cycles at $transition ps and $offset ps (see $out)"
-    error=$(value width_error_max_ps < "$out")
-    name=$(awk -v o="$offset" 'BEGIN { printf "%s%d", (o < 0) ? "early" : "late", (o < 0) ? -o : o }')
-    figure "offset_t${transition}_${name}_ps" "$(value offset_mean_ps < "$out")"
+  # every cycle after the settling one
+  out=$dir/widths_t$transition.out
+  "$measure" widths "$wave" ref_pin div_pin up_out dn_out --level "$half" \
+    --from "$(awk -v f="$first" -v p="$period" 'BEGIN { printf "%.6e", f + 0.5 * p }')" \
+    --to "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + (n - 0.5) * p }')" --list \
+    > "$out" 2> "$dir/widths.err" || die "width measurement failed at $transition ps: $(cat "$dir/widths.err")"
+  [ "$(value cycles < "$out")" = $((cycles - 1)) ] || die "expected $((cycles - 1)) measured cycles at $transition ps (see $out)"
+  while read -r name offset error; do
+    figure "offset_t${transition}_${name}_ps" "$offset"
     figure "error_t${transition}_${name}_ps" "$error"
     worst=$(awk -v a="$worst" -v b="$error" 'BEGIN { b = (b < 0) ? -b : b; print (b > a) ? b : a }')
-    group=$((group + 1))
-  done
+    points=$((points + 1))
+  done < <(awk -v list="$cycle_offsets" '
+    BEGIN { split(list, offset, " ") }
+    $1 == "cycle" {
+      nominal = offset[$2 + 1]
+      sum[nominal] += $4; count[nominal]++
+      if (!(nominal in worst) || ($6 < 0 ? -$6 : $6) > (worst[nominal] < 0 ? -worst[nominal] : worst[nominal])) worst[nominal] = $6
+      if (!(nominal in order)) { order[nominal] = ++groups; name[groups] = nominal }
+    }
+    END {
+      for (g = 1; g <= groups; g++) {
+        o = name[g]
+        printf "%s%d %.2f %.3f\n", (o < 0) ? "early" : "late", (o < 0) ? -o : o, sum[o] / count[o], worst[o]
+      }
+    }' "$out")
 done
 
+[ "$points" -eq $(( $(wc -w <<< "$transitions") * $(wc -w <<< "$offsets") )) ] \
+  || die "only $points of the sweep's points have a figure"
+cpu_total
 figure input_power_uw "$power_worst"
-figure cpu_s "$(cpu_total)"
+figure cpu_s "$cpu"
 figure width_error_max_ps "$worst"

@@ -16,46 +16,59 @@ Vref ref_source 0 PULSE(0 'vdd' 'first - transition/1.2' 'transition/0.6' 'trans
 Rref_source ref_source ref_clk 200
 Cref_line ref_clk 0 '1f*wire'
 
-* divider: 30 ps edges through a kit buffer, offsets in groups of cycles
+* divider: 30 ps edges through a kit buffer, its offset moved every cycle
 @DIV_SOURCE@
 Xdiv_drive 0 vdd div_source div_clk BUFx2_ASAP7_75t_R
 Cdiv_line div_clk 0 '0.15f*wire'
 
-* input stages, detector and sampler as in the core
+* input stages and detector as in the core
 Xref_input input_vdd 0 ref_clk ref_edge ref_input
 Xdiv_input input_vdd 0 div_clk div_edge ref_input
 Xpfd vdd 0 ref_edge div_edge up dn pfd
-Xsampler vdd 0 ref_edge div_edge early late lock_sampler
-* receivers of the sampler's outputs
-Xearly_receiver 0 vdd early early_received INVx2_ASAP7_75t_R
-Xlate_receiver 0 vdd late late_received INVx2_ASAP7_75t_R
 
-* pump and follower as in the core, output held at mid-window
-Rpower_down power_down 0 1k
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
-Venable pump_en_src 0 'vdd'
-Renable pump_en_src pump_en 1k
-Vicp3 icp3_src 0 'vdd'
-Ricp3 icp3_src icp3 1k
-Ricp0 icp0 0 1k
-Ricp1 icp1 0 1k
-Ricp2 icp2 0 1k
-Vout out 0 '@MID@'
-Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp out dummy charge_pump
-Xfollow vdd 0 out dummy vbn unity_gain_amp
+* lock sampler's input inverters and their first delay stages, the load that it puts on each net
+* The whole sampler would more than double the run's CPU time, and its own bench tests it. The
+* delay stages sit on vdd here rather than on the sampler's rail.
+Nsampler_ref_p sampler_ref ref_edge vdd vdd pmos_slvt l=20n nfin=2
+Nsampler_ref_n sampler_ref ref_edge 0 0 nmos_slvt l=20n nfin=2
+Nsampler_ref_stage_p sampler_ref_stage sampler_ref vdd vdd pmos_slvt l=20n nfin=1
+Nsampler_ref_stage_n sampler_ref_stage sampler_ref 0 0 nmos_slvt l=20n nfin=1
+Nsampler_div_p sampler_div div_edge vdd vdd pmos_slvt l=20n nfin=2
+Nsampler_div_n sampler_div div_edge 0 0 nmos_slvt l=20n nfin=2
+Nsampler_div_stage_p sampler_div_stage sampler_div vdd vdd pmos_slvt l=20n nfin=1
+Nsampler_div_stage_n sampler_div_stage sampler_div 0 0 nmos_slvt l=20n nfin=1
+
+* pump's steering gates with the pump enabled, the load that the pump puts on up and dn
+* The whole pump with its bias and follower would treble the run's CPU time, and its inputs see
+* these gates and the inverters behind them.
+Npump_up_p1 pump_up up vdd vdd pmos_rvt l=20n nfin=3
+Npump_up_p2 pump_up vdd vdd vdd pmos_rvt l=20n nfin=3
+Npump_up_n1 pump_up up pump_up_stack 0 nmos_rvt l=20n nfin=3
+Npump_up_n2 pump_up_stack vdd 0 0 nmos_rvt l=20n nfin=3
+Npump_up_inv_p pump_up_inverted pump_up vdd vdd pmos_rvt l=20n nfin=4
+Npump_up_inv_n pump_up_inverted pump_up 0 0 nmos_rvt l=20n nfin=4
+Npump_dn_p1 pump_dn dn vdd vdd pmos_rvt l=20n nfin=3
+Npump_dn_p2 pump_dn vdd vdd vdd pmos_rvt l=20n nfin=3
+Npump_dn_n1 pump_dn dn pump_dn_stack 0 nmos_rvt l=20n nfin=3
+Npump_dn_n2 pump_dn_stack vdd 0 0 nmos_rvt l=20n nfin=3
+Npump_dn_inv_p pump_dn_inverted pump_dn vdd vdd pmos_rvt l=20n nfin=4
+Npump_dn_inv_n pump_dn_inverted pump_dn 0 0 nmos_rvt l=20n nfin=4
 
 * local nets
 Cref_edge ref_edge 0 '0.15f*wire'
 Cdiv_edge div_edge 0 '0.15f*wire'
 Cup up 0 '0.15f*wire'
 Cdn dn 0 '0.15f*wire'
-Cearly early 0 '0.15f*wire'
-Clate late 0 '0.15f*wire'
-Cvbn vbn 0 '0.15f*wire'
-Cvbp vbp 0 '0.15f*wire'
-Cvtail vtail 0 '0.15f*wire'
-Cvtail_p vtail_p 0 '0.15f*wire'
-Cdummy dummy 0 '0.15f*wire'
+Csampler_ref sampler_ref 0 '0.15f*wire'
+Csampler_div sampler_div 0 '0.15f*wire'
+Csampler_ref_stage sampler_ref_stage 0 '0.15f*wire'
+Csampler_div_stage sampler_div_stage 0 '0.15f*wire'
+Cpump_up pump_up 0 '0.15f*wire'
+Cpump_dn pump_dn 0 '0.15f*wire'
+Cpump_up_stack pump_up_stack 0 '0.15f*wire'
+Cpump_dn_stack pump_dn_stack 0 '0.15f*wire'
+Cpump_up_inverted pump_up_inverted 0 '0.15f*wire'
+Cpump_dn_inverted pump_dn_inverted 0 '0.15f*wire'
 
 * idle detector
 * Its reset loop has a midway operating point, so the detector is held idle for the operating
@@ -64,7 +77,6 @@ Cdummy dummy 0 '0.15f*wire'
 + v(xpfd.xref_flop.state)='vdd' v(xpfd.xdiv_flop.state)='vdd'
 + v(xpfd.xref_flop.arm)='vdd' v(xpfd.xdiv_flop.arm)='vdd'
 
-* Steps over 2 ps stop the detector's flops at some corners, as in the loop bench.
 .options method=trap
 .control
 set wr_singlescale

@@ -18,7 +18,7 @@ template=$ROOT/benches/divider_tb.sp
 [ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
 (( points >= 5 )) || die "DIVIDER_POINTS must be at least 5"
 (( periods >= 2 )) || die "DIVIDER_PERIODS must be at least 2"
-for cell in phase_buffer div2_tspc counter678 pfd_flop; do
+for cell in phase_buffer div2_tspc counter678 ref_input pfd_flop; do
   grep -qiE "^\\.subckt +$cell " "$netlist" || die "$netlist has no subcircuit $cell"
 done
 prepare_folder "$dir"

@@ -26,14 +26,16 @@ Xdiv2 vdd 0 divider_in half div2_tspc
 Xcount vdd 0 half ratio0 ratio1 div_clk counter678
 
 * detector input
-* Only the detector's divider flop sees div_clk. Its reset is held low, as in a detector
-* whose reference input stays low.
-Xdetector_flop vdd 0 div_clk 0 dn pfd_flop
+* Only the divider's input stage sees div_clk. It drives the detector's divider flop, whose reset
+* is held low, as in a detector whose reference input stays low.
+Xdiv_input vdd 0 div_clk div_edge ref_input
+Xdetector_flop vdd 0 div_edge 0 dn pfd_flop
 
 * local nets
 Cdivider_in divider_in 0 '0.15f*wire'
 Chalf half 0 '0.15f*wire'
 Cdiv_clk div_clk 0 '0.15f*wire'
+Cdiv_edge div_edge 0 '0.15f*wire'
 Cdn dn 0 '0.15f*wire'
 Cratio0 ratio0 0 '0.15f*wire'
 Cratio1 ratio1 0 '0.15f*wire'
@@ -57,7 +59,7 @@ Cratio1 ratio1 0 '0.15f*wire'
 .ic v(xcount.xf2.m)='lead <= 1 ? vdd : 0' v(xcount.xf2.mb)='lead <= 1 ? 0 : vdd'
 + v(xcount.xf2.s)='lead <= 1 ? 0 : vdd' v(xcount.q2)='lead <= 1 ? vdd : 0' v(xcount.q2b)='lead <= 1 ? 0 : vdd'
 .ic v(xcount.xf3.m)=0 v(xcount.xf3.mb)='vdd' v(xcount.xf3.s)='vdd' v(xcount.q3)=0 v(xcount.q3b)='vdd'
-.ic v(div_clk)=0
+.ic v(div_clk)=0 v(xdiv_input.inverted)='vdd' v(xdiv_input.extra)='vdd' v(div_edge)=0
 
 .options method=trap
 .control

@@ -59,7 +59,7 @@ step8=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.9g", (b - a) / 8 }')
 step32=$(awk -v a="$low" -v b="$high" 'BEGIN { printf "%.9g", (b - a) / 32 }')
 
 # blocks
-for cell in pfd charge_pump pump_reference unity_gain_amp loop_filter search_voltage bias recenter tune_converter \
+for cell in ref_input pfd charge_pump pump_reference unity_gain_amp loop_filter search_voltage bias recenter tune_converter \
             phase_buffer div2_tspc counter678 ring_cell; do
   grep -qiE "^\.subckt +$cell " "$netlist" || die "$netlist has no subcircuit $cell"
 done

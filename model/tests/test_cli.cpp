@@ -125,6 +125,7 @@ int main(int argc, char** argv)
     assert(run("frequency cli_good.dat 'v(ref)' --level 0.35 --from 5.9e-9") == 1);
     assert(run("power cli_good.dat 'v(ref)' --vdd 0.7") == 1);
     assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(up)' 'v(missing)' --level 0.35") == 1);
+    assert(run("widths cli_garbled.dat 'v(ref)' 'v(ref)' 'v(ref)' 'v(ref)' --level 0.35") == 1);
     assert(run("widths cli_widths.dat 'v(ref)' 'v(div)' 'v(up)' 'v(dn)' --level 0.35 --from 9e-9") == 1);
 
     // Faults in the command line
