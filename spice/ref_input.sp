@@ -3,7 +3,7 @@
 
 * input inverter
 * The detector times rising edges only, so the rising trip point is the one held near vdd/2. A trip
-* point off centre turns a slow reference edge into a phase offset of about 5 ps per 10 mV at 300 ps.
+* point off centre turns a slow reference edge into a phase offset of about 7 ps per 10 mV at 300 ps.
 Nin_p inverted in vdd vdd pmos_slvt l=20n nfin=5  $ with the extra leg, centres the delay change of slow edges over the corners
 Nin_n inverted in vss vss nmos_slvt l=20n nfin=6  $ against the main pmos alone, puts the falling trip point about 12 mV lower
 
