@@ -18,7 +18,7 @@ template=$ROOT/benches/divider_tb.sp
 [ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
 (( points >= 5 )) || die "DIVIDER_POINTS must be at least 5"
 (( periods >= 2 )) || die "DIVIDER_PERIODS must be at least 2"
-for cell in phase_buffer div2_tspc counter678 pfd_flop; do
+for cell in phase_buffer div2_tspc counter678 ref_input pfd_flop; do
   grep -qiE "^\\.subckt +$cell " "$netlist" || die "$netlist has no subcircuit $cell"
 done
 prepare_folder "$dir"
@@ -98,7 +98,7 @@ for step in $steps; do
     | awk -v runs="$runs" '$0 == "@RUNS@" { printf "%s", runs; next } { print }' > "$dir/$deck"
   (cd "$dir" && ngspice -b "$deck" > "$log" 2>&1) || die "ngspice failed on $deck (see $dir/$log)"
   if grep -v -E -i "timestep too small|simulation\(s\) aborted" "$dir/$log" \
-      | grep -E -q -i "interrupted due to error|^error|singular matrix|no such command|measure .* failed|dc solution failed|op failed|operating point could not"; then
+      | grep -E -i "interrupted due to error|^error|singular matrix|no such command|measure .* failed|dc solution failed|op failed|operating point could not" > /dev/null; then
     die "ngspice reported an error on $deck (see $dir/$log)"
   fi
   unfinished=""
