@@ -64,7 +64,7 @@ Ports
      - 0.7 V ±5 %
    * - ref_clk
      - in
-     - 300 MHz CMOS reference
+     - 300 MHz CMOS reference, 30 to 300 ps edges (20 to 80 %), 13 fins of gate
    * - band[2:0]
      - in
      - oscillator band, 0 lowest
@@ -103,6 +103,21 @@ The divider is a TSPC divide-by-2 followed by a divide-by-6, 7 or 8 counter buil
 self-correcting Johnson ring, so the counter runs at no more than 2.4 GHz. The detector compares
 rising edges at 300 MHz. It is a tri-state PFD whose flip-flops are reset by a NAND of up and down
 through two inverters, which keeps both pump currents on for 35 to 60 ps and removes the dead zone.
+
+The detector's flip-flops are dynamic, and fed directly they also fire on a slow falling edge, so
+ref_clk and div_clk each reach the detector and the lock sampler through an input stage that
+restores their edges. The stage is an inverter whose extra pull-up leg is switched off once the
+output rises, then an output inverter. The switched leg gives about 11 mV of hysteresis, so a slow
+edge cannot cross back, and it keeps the trip point a ratio of pmos to nmos, which moves little
+with temperature. The copy on div_clk matches the delays at fast edges, and div_clk's pin stays the
+counter's output. A slow reference edge still moves the detector's zero, because the rising trip
+point sits 12 to 18 mV below vdd/2. Over 30 to 300 ps edges the zero stays within 2.2 ps of the
+pins' offset at tt, 3.5 ps at ss_hot and 3.6 ps at ff_cold (detector bench, schematic), against
+3.5 ps that the lock rows leave (pending at ss_hot and ff_cold). By hand the bench gave 3.6 ps at
+ss and -40 C and 2.0 ps at ff, 125 C and 0.665 V. With 30 to 60 ps edges the zero stays within
+2.9 ps at every corner. The two stages draw 0.8 µW at tt with 30 ps edges and up to 4.4 µW at
+ff_cold with 300 ps edges. Their mismatch has not been analysed, so the static offset it adds is
+not known.
 
 The pump steers four binary-weighted cascoded sources, switched by icp[3:0], either to vctrl or
 to a dummy node that a rail-to-rail follower holds at vctrl. Switching a source between two nodes at the same voltage

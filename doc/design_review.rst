@@ -414,6 +414,16 @@ The lock runs
        each with its expectation. The lock-time runs repeat with the pump seed of least current.
      - Logic bench (141 cases). Model and gain benches print ``lock_time_pump_seed``; ctest
        ``loop_model`` and ``loop_cli``.
+   * - R54
+     - The detector's dynamic flip-flops fired on slow falling edges, and the core had no input
+       stage, while every bench drove ref_clk from a 30 ps edge; the datasheet gave no edge range.
+     - serious
+     - Matched input stages on ref_clk and div_clk ahead of the detector and the lock sampler (an
+       inverter with a switched pull-up leg, then an output inverter), and a stated ref_clk edge
+       range of 30 to 300 ps.
+     - Detector bench and row ``reference_edge`` at every corner, 30 to 300 ps edges (2.17, 3.51
+       and 3.59 ps against 3.5, pending at ss_hot and ff_cold). Without the stage the bench fails
+       at 100 ps edges at tt and at 60 ps at ss_hot (a pass-through copy, by hand).
    * - R56
      - The loop bench's first free-running pass missed by about 0.5 % at every corner, because
        the ring bench takes its curve in the hold and the transistor run is released; every

@@ -6,6 +6,18 @@ Each entry is a failure met while building the loop, with its cause and its fix.
 Benches and tools
 -----------------
 
+Failed runs read as clean under pipefail
+   ``run_ngspice`` piped the log into ``grep -q``. Under pipefail, grep's early exit ended the awk
+   before it with SIGPIPE, the pipeline failed, and the test read a log with an error as clean. A
+   failed operating point in the detector bench went through this way. grep now reads the whole
+   log, and the divider bench, which had the same pipe, is fixed alike. Earlier runs of every bench
+   that uses the helper could have passed over an error in a long log.
+
+Detector bench too slow
+   With the whole lock sampler and pump on the detector it took 410 CPU seconds at tt. The offset
+   now changes every cycle and the two blocks are replaced by their input gates. It takes 45
+   seconds, and the figures moved by at most 0.12 ps.
+
 Tune-start run without the pump reference
    ``make tune-start`` stopped on an unknown subcircuit after the pump reference moved into the
    oscillator's tree, because the run lists its blocks by hand. It now lists the pump reference.
@@ -173,6 +185,20 @@ Loop locked 10 ps late
 
 Blocks
 ------
+
+Detector fired on slow reference edges
+   The detector's flip-flops are dynamic, and the core fed ref_clk to them directly, while every
+   bench drove it through a kit buffer from a 30 ps edge. With slow edges each flop also fired on
+   the falling edge, so up minus dn read twice the offset with 100 ps edges at ss_hot and 200 ps at
+   tt, and the run stopped at ff_cold. The core now restores both clocks' edges in an input stage
+   ahead of the detector and the lock sampler, with a matched copy on div_clk so the two delays
+   cancel at fast edges.
+
+Input stage's trip point followed temperature
+   A six-transistor Schmitt trigger held the slow-edge delay within 2 ps at the three corners only
+   because heat and the slow process moved its source-follower trip point in opposite directions.
+   At ss and -40 C, and at ff, 125 C and 0.665 V, a 300 ps edge moved it by +12 and -10 ps. The stage
+   now switches a pull-up leg by ratio, which moves little with temperature.
 
 Re-centering path slewed the loop off lock
    With Gm near 6 µS into 10 pF, vslow slewed about 60 mV/µs while vctrl sat 100 mV below

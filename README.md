@@ -8,13 +8,13 @@ ASAP7 FinFETs. This is a pre-layout design on the kit's predictive models, writt
 SPICE.
 
 ```
-ref_clk ─► BUF ─► PFD ─up/dn─► charge pump ─► loop filter ─vctrl─┬─► tune converter ─vtune─► multipath ring
+ref_clk ─► IN ──► PFD ─up/dn─► charge pump ─► loop filter ─vctrl─┬─► tune converter ─vtune─► multipath ring
                    ▲            (follower on dummy)   ▲          └─► re-centering path ─vslow─┐   (4 stages, 8 bands)
                    │                          search voltage                                  ▼        │ 8 taps
                    │                             bias: beta multiplier (pump) and tail reference ─► tail line
                    │                                                            ├─► 8 phase buffers ─► phase[7:0]
                    │                                                            ├─► transmit buffer ─► tx_clk
-                   └── counter ÷6/7/8 ◄── TSPC ÷2 ◄── divider's buffer ◄────────┘   (two opposed copies a stage)
+                   IN ◄─ counter ÷6/7/8 ◄── TSPC ÷2 ◄── divider's buffer ◄─────┘   (two opposed copies a stage)
 ```
 
 The ring holds lock over temperature and supply after one calibration: its tails come from a
@@ -24,7 +24,9 @@ locked). The tune converter compares vctrl with a bypassed mid-window reference,
 within 10 % across the window and the converter adds little noise. The pump's reference copies the
 ring cell's unswitched tail legs, mixed with the beta multiplier's current, so the loop gain
 follows the part, and a trim table in the logic sets the pump code by band and ratio (datasheet,
-Operation and Control).
+Operation and Control). ref_clk and div_clk reach the detector and the lock sampler through
+matched input stages (IN) that restore slow edges, so a reference with 30 to 300 ps edges is
+taken (datasheet, Operation).
 
 ## Results
 
