@@ -8,6 +8,7 @@
 #include <cmath>
 #include <iomanip>
 #include <limits>
+#include <memory>
 #include <sstream>
 
 namespace tisane {
@@ -1043,6 +1044,34 @@ CaseResult pump_codes_case(const Corner& corner)
     return check.result();
 }
 
+// Locked and settled at a ratio whose target two bands hold, with the band that was not found
+struct SharedBandStart {
+    int ratio = 0;
+    std::size_t ratio_index = 0;
+    Locked lock;
+    int other = -1;
+    std::unique_ptr<BenchRun> run;
+};
+
+std::optional<SharedBandStart> shared_band_start(Check& check, const Corner& corner)
+{
+    SharedBandStart start;
+    start.ratio = shared_ratio(corner);
+    if (!check.require(start.ratio != 0, "no ratio whose target two bands hold"))
+        return std::nullopt;
+    double fout = start.ratio * reference_hz;
+    start.ratio_index = static_cast<std::size_t>(code_of_ratio(start.ratio));
+    start.run = std::make_unique<BenchRun>(corner.p, corner.factory, corner.setup(fout, start.ratio));
+    start.lock = lock_from_reset(*start.run, lock_limit_s);
+    if (!check.require(start.lock.time.has_value(), "no first lock at N = " + std::to_string(start.ratio)))
+        return std::nullopt;
+    start.other = other_holder(corner, fout, start.lock.band);
+    if (!check.require(start.other >= 0, "no other band holds the target"))
+        return std::nullopt;
+    start.run->run_to(*start.lock.time + settle_after_lock_s);
+    return start;
+}
+
 // 14. register 2's code kept while the band override is set and cleared
 // icp must hold register 2's code while the band moves to another band that holds the target and
 // back, lock must return within 256 cycles of each band write without a search, and icp must take
@@ -1050,19 +1079,13 @@ CaseResult pump_codes_case(const Corner& corner)
 CaseResult pump_band_case(const Corner& corner)
 {
     Check check(corner.name("pump_write.held_through_band_override"));
-    int ratio = shared_ratio(corner);
-    if (!check.require(ratio != 0, "no ratio whose target two bands hold"))
+    auto start = shared_band_start(check, corner);
+    if (!start)
         return check.result();
-    double fout = ratio * reference_hz;
-    auto ratio_index = static_cast<std::size_t>(code_of_ratio(ratio));
-    BenchRun run(corner.p, corner.factory, corner.setup(fout, ratio));
-    auto lock = lock_from_reset(run, lock_limit_s);
-    if (!check.require(lock.time.has_value(), "no first lock at N = " + std::to_string(ratio)))
-        return check.result();
-    int other = other_holder(corner, fout, lock.band);
-    if (!check.require(other >= 0, "no other band holds the target"))
-        return check.result();
-    run.run_to(*lock.time + settle_after_lock_s);
+    auto& run = *start->run;
+    const auto& lock = start->lock;
+    int other = start->other;
+    auto ratio_index = start->ratio_index;
 
     // a code that neither band's entry gives
     const auto& harness = run.harness();
@@ -1112,19 +1135,14 @@ CaseResult pump_band_case(const Corner& corner)
 CaseResult override_toggle_case(const Corner& corner)
 {
     Check check(corner.name("override.toggle_other_band"));
-    int ratio = shared_ratio(corner);
-    if (!check.require(ratio != 0, "no ratio whose target two bands hold"))
+    auto start = shared_band_start(check, corner);
+    if (!start)
         return check.result();
-    double fout = ratio * reference_hz;
-    auto ratio_index = static_cast<std::size_t>(code_of_ratio(ratio));
-    BenchRun run(corner.p, corner.factory, corner.setup(fout, ratio));
-    auto lock = lock_from_reset(run, lock_limit_s);
-    if (!check.require(lock.time.has_value(), "no first lock at N = " + std::to_string(ratio)))
-        return check.result();
-    int other = other_holder(corner, fout, lock.band);
-    if (!check.require(other >= 0, "no other band holds the target"))
-        return check.result();
-    run.run_to(*lock.time + settle_after_lock_s);
+    auto& run = *start->run;
+    const auto& lock = start->lock;
+    int other = start->other;
+    int ratio = start->ratio;
+    auto ratio_index = start->ratio_index;
 
     const auto& harness = run.harness();
     int old_code = harness.last().outputs.icp;
