@@ -39,7 +39,8 @@ constexpr double jitter_run_s = 20e-6;
 constexpr double drift_s = 100e-6;
 constexpr double drift_change = 0.1;
 constexpr double drift_tail_s = 5e-6;
-constexpr double drift_settle_s = 10e-6;
+// The re-centering path's time constant is 14 to 50 us (loop bench), so it has settled 200 us after lock.
+constexpr double recenter_settle_s = 200e-6;
 constexpr double override_hold_s = 0.5e-6;
 // A mid-window reference bypassed to a 1 MHz corner and not precharged, for a file that gives none
 constexpr double settle_default_s = 159e-9;
@@ -1017,7 +1018,7 @@ CaseResult pump_codes_case(const Corner& corner)
     auto lock = lock_from_reset(run, lock_limit_s);
     if (!check.require(lock.time.has_value(), "no first lock"))
         return check.result();
-    run.run_to(*lock.time + drift_settle_s);
+    run.run_to(*lock.time + recenter_settle_s);
 
     const auto& harness = run.harness();
     int table_code = corner.codes[static_cast<std::size_t>(lock.band)][static_cast<std::size_t>(code_of_ratio(16))];
@@ -1315,7 +1316,7 @@ CaseResult drift_case(const Corner& corner, double change)
     if (!check.require(lock.time.has_value(), "no first lock"))
         return check.result();
 
-    run.run_to(*lock.time + drift_settle_s);
+    run.run_to(*lock.time + recenter_settle_s);
     double start = run.model().time();
     auto factor = slow_factor(p);
     double factor_start = factor(run.model().state().vslow);
