@@ -257,17 +257,7 @@ The tail line carries the reference and the unit diode's noise to every tail at 
 filtered (25 kΩ and 16 pF, a corner near 400 kHz, where the loop still suppresses what passes).
 The tune converter's own output does not pass through that filter.
 
-The slow path adds a pole at the origin and a zero at
-
-  ωz = (Kslow / Kvco) · Gm / Cslow ≈ 1.4 × 3.2 µS / 10 pF ≈ 4.5·10^5 rad/s (72 kHz),
-
-with Kslow near 1.2 f per volt of vslow and Kvco near 0.8 f per volt of vctrl. The phase it costs at
-the loop's crossover (9.3 MHz) is atan(0.072 / 9.3), under half a degree, and the re-centering time
-constant Cslow · Kvco / (Gm · Kslow) is about 2 µs, far slower than the loop and far faster than any
-temperature ramp. Because Kslow and Kvco both scale with the ring current, the zero does not move
-with vslow.
-
-**Budget.** With the search voltage at p = 0.1 of the window, overlap o of at least 0.3 of the
+**Budget.** With the search voltage at p = 0.1 of the window or more, overlap o of at least 0.3 of the
 span and the count's error e = 1/(64 S) ≈ 0.06 for a span S of 25 %, the search leaves the lock
 point between 0.1 and 0.86 of the span. The count's error is one-sided: a band at or above the
 target always counts 64 or more, and only a band up to 1/64 below it can count either way. The

@@ -401,9 +401,12 @@ Drift bench too slow
    three steps, and each point runs 1.2 ns.
 
 Search voltage away from its formula
-   A resistor divider is a fixed share of vdd, so the search voltage is 8 mV below 0.2 + 0.1·(vdd -
-   0.4) at ss_hot and 8 mV above at ff_cold (p of 0.07 and 0.12). This is open, and the band search
-   margin must be checked with these values when the logic is built.
+   A resistor divider is a fixed share of vdd, so the search voltage was 8 mV below 0.2 + 0.1·(vdd -
+   0.4) at ss_hot and 8 mV above at ff_cold (p of 0.07 and 0.12). While the re-centering path was
+   fast it moved vctrl up by the time lock was declared, which hid this. Once its slew was cut, the
+   logic bench's band-edge sweep at ss_hot locked with vctrl 7.5 to 8.6 % of the window from its
+   lower edge, against the 10 % the bench asks. The divider's lower leg is now 0.85 kΩ, so the
+   search voltage sits at 0.1 of the window at ss_hot and above it elsewhere.
 
 Bias line slow to settle
    vbn took 108 ns to settle at ss_hot behind a 5 kΩ, 2 pF filter. The filter is now 2 kΩ and 3 pF.
