@@ -398,7 +398,8 @@ The lock runs
        through the path's measured gain, and the model runs with its slow path on.
      - Loop bench at every corner (lock_error and both agreement rows), ``recenter_tau_us`` from the
        model on the loop's own blocks, ``make recenter-balance``, ``make tune-start``, and
-       ``make loop-full`` at tt (README, recorded runs).
+       ``make loop-full`` at tt (7.08 ps in the last 10 cycles, model agreement 8.5 and 17.6 %,
+       against 32.5 ps, 21.1 and 31.9 % before).
    * - R42
      - The directed Icarus test printed FAIL at its time limit and then called $finish, so
        ``make test`` passed a hung test.

@@ -211,7 +211,7 @@ Recorded runs outside CI:
 | `make hold-start` (review finding R3), the first ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
 | `bash benches/phase_loads.sh tt` (R4, R18), this tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz; not run at the other corners on this tune path |
 | `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
-| `make loop-full` at tt, the earlier tune path | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | 32.5 ps against 10 for lock_error (the re-centering path slews, review finding R31); model against the phase step 21.1 % and the frequency step 31.9 %, with the model's slow path off; 125 CPU minutes. Not repeated on this design |
+| `make loop-full` at tt, this re-centering path before the input stages (commit 74fd206) | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | largest phase error of the last 10 cycles 7.08 ps against 10 for lock_error (6.40 ps at the last); model with its slow path on against the phase step 8.5 % and the frequency step 17.6 %, against 20; 42 CPU minutes. On the earlier re-centering path the same run ended at 32.5 ps, and agreed to 21.1 and 31.9 % with the model's slow path off |
 | `make tune-start`, this version | cold start with vdd ramped over 1 ns, band 7: worst tune-path node and vslow from their settled values at the first count (107 ns) | vslow 0.46 mV at ss_hot and 0.43 mV at ss, -40 C, 0.665 V (TEMP=-40 VDD=0.665); every node under 0.02 mV at tt and ff_cold |
 | gain bench by hand with every trim entry at 8 (tt on commit 3a4c512, ss_hot on 2ffd35b, ff_cold on ca0d7f8) | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
 | gain bench at ff_cold on a copy of commit 88a71be with pump_segment_half applied | least bandwidth | 7.89 MHz against 12.19 clean |
