@@ -237,9 +237,10 @@ ff_cold, and at ff and 125 C at both supplies).
 
 The slew is kept low on purpose. While vctrl sits away from mid-window the path ramps the ring's
 frequency, and the main loop tracks that ramp with a static phase error of the ramp rate over the
-loop's gain. With Gm at 6 µS and 10 pF, the whole transistor loop at tt ended 32.5 ps from lock;
-with a fifteenth of the current and twice the capacitor the model puts the error at 2.4 ps for the
-108 mV hand-over offset at tt, and the settling run's mean rose from 5.9 to 7.7 ps.
+loop's gain. With Gm at 6 µS and 10 pF, the whole transistor loop at tt ended 32.5 ps from lock.
+With a fifteenth of the current and twice the capacitor the model puts the error at 2.4 ps for the
+108 mV hand-over offset at tt, the settling run's mean rose from 5.9 to 7.7 ps, and the whole
+transistor loop ended within 7.1 ps (``make loop-full`` at tt).
 
 The slow path adds a pole at the origin and a zero at
 
