@@ -405,8 +405,9 @@ Search voltage away from its formula
    0.4) at ss_hot and 8 mV above at ff_cold (p of 0.07 and 0.12). While the re-centering path was
    fast it moved vctrl up by the time lock was declared, which hid this. Once its slew was cut, the
    logic bench's band-edge sweep at ss_hot locked with vctrl 7.5 to 8.6 % of the window from its
-   lower edge, against the 10 % the bench asks. The divider's lower leg is now 0.85 kΩ, so the
-   search voltage sits at 0.1 of the window at ss_hot and above it elsewhere.
+   lower edge, against the 10 % the bench asks. The divider's lower leg is now 0.86 kΩ. At 0.85 kΩ
+   one run at ss_hot still locked at 9.9 %, and at 0.87 kΩ one at ff_cold locked 9.7 % from the
+   upper edge (model on the measured loops), so the window has little room either way.
 
 Bias line slow to settle
    vbn took 108 ns to settle at ss_hot behind a 5 kΩ, 2 pF filter. The filter is now 2 kΩ and 3 pF.
