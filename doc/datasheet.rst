@@ -423,10 +423,10 @@ re-centering path has settled, 10 µs after lock. Written 0.3 µs after lock, co
 tt while vctrl was still moving towards mid-window.
 
 A reset in mid-search returns every output and register to its reset value at once, and lock
-follows 1.05 to 1.19 µs after the release. A reference lost during the search keeps the pump off,
+follows 1.08 to 1.21 µs after the release. A reference lost during the search keeps the pump off,
 and the search restarts within 4 cycles of its return. Set or cleared while locked, the band
 override moves the band and its trim code a cycle later, and the loop locks again without a
-search (106 to 132 cycles). If lock was lost for over 256 cycles while overridden, clearing the
+search (97 to 127 cycles). If lock was lost for over 256 cycles while overridden, clearing the
 override restarts the search at once. These figures are from the logic bench on the measured loops
 in tests/cases.
 
@@ -638,18 +638,21 @@ stand in: 89 µA at mid-window, and up against down within 3.7 % over the window
      - 83
      - 39
    * - search voltage (V), against 0.2 + 0.1·(vdd - 0.4)
-     - 0.230 (0.230)
-     - 0.219 (0.227)
-     - 0.241 (0.234)
+     - 0.238 (0.230)
+     - 0.226 (0.227)
+     - 0.250 (0.234)
    * - hold path to C1 (Ω)
      - 779
      - 988
      - 605
 
-The search voltage is a resistor ratio of vdd, so it misses its formula by 8 mV at ss_hot and
-ff_cold. The band search keeps its margin with these values: in the logic bench's sweep of targets
-across every band edge, the lock point stays at least 18.9, 11.8 and 24.1 % of the window from its
-edges at tt, ss_hot and ff_cold (CI run of commit cb1f046, model).
+The search voltage is a resistor ratio of vdd, so it cannot follow its formula at every supply.
+The ratio is set so that the lock point keeps a tenth of the window at both ends: in the logic
+bench's sweep of targets across every band edge, it stays at least 13.4, 10.5 and 10.5 % of the
+window from its edges at tt, ss_hot and ff_cold, with the least at ss_hot's lower end and at
+ff_cold's upper end (logic bench on the measured loops of this version, model). The search voltages
+in the table are the model bench's measurement (``make model-cases``); the other rows of the table
+are from the first bias runs.
 
 Changes from the 65 nm design
 -----------------------------
