@@ -651,8 +651,7 @@ The ratio is set so that the lock point keeps a tenth of the window at both ends
 bench's sweep of targets across every band edge, it stays at least 13.4, 10.5 and 10.5 % of the
 window from its edges at tt, ss_hot and ff_cold, with the least at ss_hot's lower end and at
 ff_cold's upper end (logic bench on the measured loops of this version, model). The search voltages
-in the table are the model bench's measurement (``make model-cases``); the other rows of the table
-are from the first bias runs.
+in the table are the model bench's measurement on this version (``make model-cases``).
 
 Changes from the 65 nm design
 -----------------------------
