@@ -20,31 +20,31 @@ Forwarded-clock outputs
      - 3.6, 4.2 or 4.8 GHz; phase k lags phase 0 by 45k degrees; adjacent spacing error at most
        3 ps at 4.8 GHz over mismatch, untrimmed
      - frequency: locked at 4.8 GHz (loop bench). Spacing over 20 mismatch seeds: 4.63, 4.08 and
-       6.01 ps at tt, ss_hot and ff_cold, not met (phases bench, CI run of commit cb1f046,
+       6.01 ps at tt, ss_hot and ff_cold, not met (phases bench, CI run of commit 3b162a6,
        schematic; pending)
    * - phase[7:0], tx_clk
      - 50 ±2 % duty at 4.8 GHz over mismatch
      - 48.72 to 52.35 % at tt, 48.06 to 51.89 % at ss_hot, 49.04 to 53.06 % at ff_cold; the high
-       side is not met at tt and ff_cold (phases bench, CI run of commit cb1f046, schematic;
+       side is not met at tt and ff_cold (phases bench, CI run of commit 3b162a6, schematic;
        pending)
    * - phase[7:0], tx_clk
      - held in lock from -40 to 125 C and 0.665 to 0.735 V after one calibration
-     - lock point at least 111.7 mV inside the control window at every corner (drift bench, CI run
-       of commit cb1f046, schematic)
+     - lock point at least 121.1 mV inside the control window at every corner (drift bench, CI run
+       of commit 3b162a6, schematic)
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
-     - 2.67, 3.52 and 2.06 ps at tt, ss_hot and ff_cold (model bench, CI run of commit cb1f046,
+     - 2.65, 3.50 and 2.03 ps at tt, ss_hot and ff_cold (model bench, CI run of commit 3b162a6,
        model); the phase buffers, divider and detector are left out
    * - lock
      - from reset, band search included, within 2 µs
-     - 1.18, 1.31 and 1.14 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic, CI
-       run of commit cb1f046, model)
+     - 1.15, 1.25 and 1.13 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic and
+       the weakest pump seed, CI run of commit 3b162a6, model)
    * - loop
      - closed-loop bandwidth 10 to 25 MHz with at least 50 degrees of margin at every corner and
        ratio
-     - 10.25 to 22.45, 10.14 to 20.61 and 12.19 to 25.84 MHz, margin 56.3, 55.5 and 50.5 degrees
+     - 10.10 to 22.35, 10.05 to 20.57 and 11.95 to 25.64 MHz, margin 57.1, 55.9 and 53.5 degrees
        at tt, ss_hot and ff_cold; the greatest bandwidth at ff_cold is not met (model bench, CI
-       run of commit cb1f046, model; pending)
+       run of commit 3b162a6, model; pending)
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
@@ -215,8 +215,9 @@ tail mirrored from the tail line between vctrl and mid-window (vdd/2), so the tu
 fixed share of the ring's own current and Kvco stays proportional to frequency wherever the slow
 path below sets that current. What remains is a bowed residual: the ring's speed-up grows faster
 at the hot end than a linear Vsg falls, and the low bands gain more than the high ones. At a fixed
-code and control voltage the frequency moves by 7.4 % at most from -40 to 125 C at tt, 12.3 % at ss
-and 3.7 % at ff (drift bench, worst band at either supply).
+code and control voltage the frequency moves by 4.2 % at most from -40 to 125 C at tt, 9.1 % at
+ss_hot's process and 6.8 % at ff_cold's (drift bench, CI run of commit 3b162a6, worst band at
+either supply).
 
 **Slow re-centering path.** A second tuning path takes what the reference leaves, together with
 the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 0.4 µS
@@ -274,34 +275,34 @@ voltage at which the integrator's own transfer (vslow against vctrl, from a DC r
 the ring's frequency in the chosen band meet the target, and prints the least distance of that
 vctrl from 0.2 V and vdd - 0.2 V.
 
-.. list-table:: Drift bench (schematic, CI run of this version, one run a corner)
+.. list-table:: Drift bench (schematic, CI run of commit 3b162a6, one run a corner)
    :header-rows: 1
 
    * - figure
      - limit
      - tt
-     - ss
-     - ff
+     - ss_hot
+     - ff_cold
    * - least distance of the lock point from the window's edges (mV)
      - at least 0
-     - 112.6
-     - 112.4
-     - 114.8
+     - 122.2
+     - 122.0
+     - 121.1
    * - frequency change over temperature at a fixed code and vctrl (%)
      - design figure
-     - 7.4
-     - 12.3
-     - 3.7
+     - 4.2
+     - 9.1
+     - 6.8
    * - worst case
      - 
-     - 4.8 GHz in band 6, calibrated and run at 125 C and 0.665 V
+     - 3.6 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
      - 4.2 GHz in band 6, calibrated and run at 125 C and 0.665 V
      - 4.2 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
    * - CPU seconds
      - 
-     - 484
-     - 465
-     - 275
+     - 174
+     - 199
+     - 139
 
 The slow path never reaches its ends in these runs, so the least distance is half the window at
 0.665 V less the transconductor's balance offset at 125 C. What the bench does not cover is written down
@@ -553,7 +554,7 @@ Results
 The ring, drift, phases, divider, model and loop benches run in CI at every corner, and the logic
 and flow benches once, and their figures are in the README. The control logic is placed and routed
 by the kit's stock OpenROAD flow on a 20 by 20 µm die, and it closes timing with a 5 % derate at the
-slow and fast corners (flow bench, CI run of commit cb1f046). The block figures below come from the block testbenches in
+slow and fast corners (flow bench, CI run of commit 3b162a6). The block figures below come from the block testbenches in
 ``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
 part of CI. The divider's range is now held by the divider bench in CI.
 

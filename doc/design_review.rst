@@ -323,7 +323,7 @@ not covered yet and are not listed here.
      - The model bench's Kvco step draws on the tune converter, the ring's tune and tail legs and
        the tail reference, and the model takes the least and greatest seed into bandwidth and
        margin.
-     - Model and gain benches, table ``kvco_seeds`` (σ of 6.8, 7.0 and 6.7 % in the band nearest 4.8 GHz in CI. The seeds are taken with vc_hold high, as the ring bench takes its curves, and there the precharge copies carry most of the converter's middle source. A hand run with vc_hold released gave 9.1 % at tt (band 4), so the figures understate the spread. Open).
+     - Model bench, table ``kvco_seeds`` (σ of 6.8, 7.0 and 6.7 % in the band nearest 4.8 GHz in CI. The seeds are taken with vc_hold high, as the ring bench takes its curves, and there the precharge copies carry most of the converter's middle source. A hand run with vc_hold released gave 9.1 % at tt (band 4), so the figures understate the spread. Open).
    * - R41
      - vctrl was compared with vdd/2 from an unbypassed divider, so supply noise reached the ring
        at about 1.7 MHz/mV.
@@ -343,7 +343,8 @@ not covered yet and are not listed here.
      - moderate
      - Receivers loaded so the held run takes 2 ps everywhere; the first pass corrected for the
        step size; the pump faults aimed at a gain bench without the noise steps.
-     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, 36 and 172.5 in the repeat on cb5c02f, against 90 and 313 before). The gain bench later proved to cost as much as the model bench, because both spend their time on the curves and the Kvco seeds, so it was removed and the pump faults aim at bandwidth_low and lock_time (R56).
+     - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, 36 and 172.5 in the repeat on cb5c02f, against 90 and 313 before). The gain bench later proved to cost as much as the model bench, because both spend their time on the curves and the Kvco seeds, so it was removed and the pump faults aim at bandwidth_low and lock_time (R56). The CI run of
+       3b162a6 took 37 minutes of wall time and 154.9 CPU minutes.
    * - R49
      - A pump table indexed by the band found cannot see corner, seed or drift.
      - serious
@@ -396,7 +397,8 @@ The lock runs
        output mirrors at a quarter, Cslow 20 pF), with keepers so its preset switches do not leak
        at 125 C. The settling run keeps the path released, the fitted oscillator takes vslow
        through the path's measured gain, and the model runs with its slow path on.
-     - Loop bench at every corner (lock_error and both agreement rows), ``recenter_tau_us`` from the
+     - Loop bench at every corner (lock_error 8.15, 4.56 and 3.32 ps, agreement 4.3, 3.1 and 3.5 %
+       and 14.6, 19.0 and 9.6 % in the CI run of 3b162a6), ``recenter_tau_us`` from the
        model on the loop's own blocks, ``make recenter-balance``, ``make tune-start``, and
        ``make loop-full`` at tt (7.08 ps in the last 10 cycles, model agreement 8.5 and 17.6 %,
        against 32.5 ps, 21.1 and 31.9 % before).
@@ -413,8 +415,8 @@ The lock runs
      - moderate
      - Ten cases a corner (``ref_stop.*``, ``reset.*``, ``pump_write.*``, ``override.toggle_*``),
        each with its expectation. The lock-time runs repeat with the pump seed of least current.
-     - Logic bench (141 cases). Model and gain benches print ``lock_time_pump_seed``; ctest
-       ``loop_model`` and ``loop_cli``.
+     - Logic bench (141 cases, 0 failures in the CI run of 3b162a6). The model bench prints
+       ``lock_time_pump_seed``; ctest ``loop_model`` and ``loop_cli``.
    * - R54
      - The detector's dynamic flip-flops fired on slow falling edges, and the core had no input
        stage, while every bench drove ref_clk from a 30 ps edge; the datasheet gave no edge range.
@@ -423,7 +425,7 @@ The lock runs
        inverter with a switched pull-up leg, then an output inverter), and a stated ref_clk edge
        range of 30 to 300 ps.
      - Detector bench and row ``reference_edge`` at every corner, 30 to 300 ps edges (2.17, 3.51
-       and 3.59 ps against 3.5, pending at ss_hot and ff_cold). Without the stage the bench fails
+       and 3.59 ps against 3.5 in the CI run of 3b162a6, pending at ss_hot and ff_cold). Without the stage the bench fails
        at 100 ps edges at tt and at 60 ps at ss_hot (a pass-through copy, by hand).
    * - R56
      - The loop bench's first free-running pass missed by about 0.5 % at every corner, because
@@ -432,5 +434,6 @@ The lock runs
      - minor
      - The first pass is placed from a released run of the oscillator over the pass's own window.
        The gain bench is gone, and the pump faults rerun the model bench.
-     - Loop bench ``free_running_passes`` and ``free_running_offset_first_ppm``; the CPU table of
-       ``.ci/run``.
+     - Loop bench ``free_running_passes`` and ``free_running_offset_first_ppm`` (one pass at
+       -11.5, 12.3 and 23.5 ppm in the CI run of 3b162a6); the CPU table of ``.ci/run`` (154.9 CPU
+       minutes, against 172.5 on cb5c02f).

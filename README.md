@@ -31,17 +31,16 @@ taken (datasheet, Operation).
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from a whole `bash .ci/run` of commit cb1f046 on a clean clone
-with an empty HOME: 40 minutes of wall time and 181 CPU minutes summed over the figures that
+The tables marked as CI figures come from a whole `bash .ci/run` of commit 3b162a6 on a clean clone
+with an empty HOME: 37 minutes of wall time and 154.9 CPU minutes summed over the figures that
 the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
-pending list. The whole run was repeated on commit cb5c02f, whose benches fail on a missing
-figure and take their mismatch draws from one shared file: every row's figure came out the same,
-in 36 minutes of wall time and 172.5 CPU minutes, again SIGNOFF OPEN.
+pending list.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages in the hold, as the
 band search sees the ring, with the bias block, the tune converter and the core's phase-buffer
 loads). The power is taken in the hold too, so it includes the tune path's precharge current, about
-0.84, 0.55 and 1.2 mW at tt, ss_hot and ff_cold, which stops in lock:
+0.84, 0.55 and 1.2 mW at tt, ss_hot and ff_cold, and the re-centering path's preset divider,
+about 0.33 mW, which both stop in lock:
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -51,10 +50,10 @@ loads). The power is taken in the hold too, so it includes the tune path's prech
 | Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.71, 3.64, 3.38 (band 4) | 4.26, 4.22, 3.86 (band 7) | 3.37, 3.30, 3.03 (band 2) |
 | Kvco flatness, worst of every band from 10 to 90 % of the window (%) | about 10 | 8.4 | 8.4 | 9.3 |
 | pole of the tune path, band 7, lowest over the window (MHz) | above about 260 | 2480 | 1470 | 3527 |
-| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | 0.013 | 0.006 | -0.089 |
-| ring power at 4.8 GHz in the hold (mW) | design figure | 2.52 | 1.76 | 3.35 |
+| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | 0.049 | 0.021 | -0.052 |
+| ring power at 4.8 GHz in the hold (mW) | design figure | 2.67 | 1.87 | 3.55 |
 | nominal tap spacing error (ps) | design figure | 0.59 | 1.13 | 0.16 |
-| CPU seconds | design figure | 211 | 206 | 221 |
+| CPU seconds | design figure | 177 | 174 | 190 |
 
 Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
 process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz; the worst lock
@@ -62,10 +61,10 @@ point is simulated and placed again while it misses its target by more than 0.5 
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 112.8 | 111.7 | 114.7 |
-| frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.4 | 9.2 | 6.8 |
+| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 122.2 | 122.0 | 121.1 |
+| frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.2 | 9.1 | 6.8 |
 | worst lock point, simulated (GHz, target 4.2) | within 0.5 % | 4.199 | 4.197 | 4.202 |
-| CPU seconds | design figure | 205 | 227 | 152 |
+| CPU seconds | design figure | 174 | 199 | 139 |
 
 Phases bench (CI figures; band and vctrl of 4.8 GHz from the shared step, nominal run and 20
 mismatch seeds with delvtrand of 20 mV over the root of the fin count on the ring, the buffers and
@@ -81,7 +80,7 @@ them out):
 | nominal spacing error (ps) | design figure | 0.050 | 0.020 | 0.147 |
 | spacing error σ over the seeds (ps) | design figure | 1.53 | 1.48 | 2.25 |
 | nominal run (GHz) | within 0.5 % of 4.8 | 4.804 | 4.798 | 4.801 |
-| CPU seconds | design figure | 198 | 188 | 212 |
+| CPU seconds | design figure | 168 | 159 | 181 |
 
 Divider bench (CI figures; phase-buffer copy, divide-by-2, counter and the detector's input, five
 frequencies from band 0's lowest to 10 % above band 7's highest; every ratio at the top, N = 12
@@ -91,30 +90,46 @@ below it):
 |---|---|---|---|---|
 | points that miscount | 0 | 0 | 0 | 0 |
 | highest frequency driven (GHz) | design figure | 7.39 | 5.93 | 9.27 |
-| CPU seconds | design figure | 51 | 52 | 61 |
+| CPU seconds | design figure | 46 | 49 | 55 |
 
-Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, at the pump code that the
-logic's trim table gives for the band, then the loop model on the same stimulus):
+Detector bench (CI figures; the core's two input stages and the detector, with the pump's and the
+sampler's input gates, ref_clk through 200 Ω with 30, 60, 100, 200 and 300 ps edges (20 to 80 %),
+div_clk from a kit buffer at -100, -20, +20 and +100 ps, the offset moved every cycle):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | 6.34 | 4.58 | 3.93 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 5.82 | 4.00 | 4.01 |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 6.34 | 4.58 | 4.01 |
-| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -74.3 | -77.1 | -77.4 |
-| supply power, held cycles (mW) | at most 20 at tt | 3.25 | 2.58 | 4.31 |
-| model against the held cycles after the phase step (%) | at most 20 | 6.1 | 3.0 | 2.8 |
-| model against the settling run after the frequency step (%) | at most 20 | 16.9 | 18.9 | 9.2 |
-| band, pump code, lock vctrl (V) | design figure | 5, 6, 0.240 | 7, 7, 0.325 | 2, 8, 0.373 |
-| first free-running pass from the curve (ppm); passes | design figure | 5304; 2 | -5442; 2 | 5134; 2 |
-| CPU seconds (settling run, passes, held run, all) | design figure | 380, 130, 492, 1073 | 381, 122, 480, 1050 | 381, 140, 513, 1109 |
+| worst difference of up minus dn width from the pins' offset (ps) | at most 3.5 | 2.17 | 3.51 (pending) | 3.59 (pending) |
+| edge that gives it (ps) | design figure | 100 | 100 | 300 |
+| both input stages at 30 ps edges (µW) | design figure | 0.78 | 0.92 | 0.98 |
+| CPU seconds | design figure | 47 | 51 | 52 |
 
-The first free-running pass now misses by about 0.5 % at every corner, where it landed within
-210 ppm on the earlier tune path (loop bench by hand, commits d214844 at tt and 6a30025 at ss_hot
-and 3a14baa at ff_cold). The cause is not found yet (the curve is taken in the hold and
-the transistor run is released, which is the first suspect), and the second pass lands within
-30 ppm, at a cost of about two CPU minutes a corner.
+Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, at the pump code that the
+logic's trim table gives for the band, with the re-centering path released in both runs, then the
+loop model with its slow path on the same stimulus):
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | 8.15 | 4.56 | 3.32 |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 7.63 | 3.91 | 3.21 |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 8.15 | 4.56 | 3.32 |
+| correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -75.6 | -86.1 | -80.6 |
+| supply power, held cycles (mW) | at most 20 at tt | 3.25 | 2.58 | 4.31 |
+| model against the held cycles after the phase step (%) | at most 20 | 4.3 | 3.1 | 3.5 |
+| model against the settling run after the frequency step (%) | at most 20 | 14.6 | 19.0 | 9.6 |
+| band, pump code, lock vctrl (V) | design figure | 5, 6, 0.240 | 7, 7, 0.325 | 2, 8, 0.373 |
+| hand-over offset from the slow path's balance point (mV); re-centering time constant, model (µs) | design figure | -100.2; 27.6 | -3.6; 49.5 | 15.8; 14.3 |
+| first free-running pass (ppm); passes | design figure | -11.5; 1 | 12.3; 1 | 23.5; 1 |
+| CPU seconds (settling run, released oscillator and passes, held run, all) | design figure | 398, 33, 557, 1016 | 400, 30, 533, 989 | 400, 37, 574, 1040 |
+
+The ring bench takes its curve in the hold, where the precharged tail line and window middle leave
+the ring about 0.5 % off its released frequency, so the first pass starts from a run of the released
+oscillator with its core loads over the pass's own window, and one pass serves at every corner. The
+settling run's fitted oscillator still takes the held curve, so its lock vctrl sits about 6 mV from
+the transistor run's. The tt settling run sits 1.8 ps further from lock than with the re-centering
+path held, because the path's ramp after the 100 mV hand-over costs that much; at ss_hot and
+ff_cold the hand-over offset is small. The ss_hot frequency-step agreement, 19.0 % against 20, has
+the least room of the loop rows.
 
 Model bench (CI figures; model figures from block parameters measured at the corner, with Kvco
 over 20 mismatch seeds of the tune path, and the pump code that the Verilated logic applies in
@@ -122,19 +137,19 @@ each band at each ratio):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 10.25 | 10.14 | 12.19 |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 22.45 | 20.61 | 25.84 (pending) |
-| least phase margin (degrees) | at least 50 | 56.3 | 55.5 | 50.5 |
-| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.67 | 3.52 | 2.06 |
-| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.56, 0.57, 0.50 | 3.39, 0.65, 0.70 | 1.98, 0.45, 0.32 |
+| least closed-loop bandwidth (MHz) | at least 10 | 10.10 | 10.05 | 11.95 |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 22.35 | 20.57 | 25.64 (pending) |
+| least phase margin (degrees) | at least 50 | 57.1 | 55.9 | 53.5 |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.65 | 3.50 | 2.03 |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.54, 0.56, 0.49 | 3.37, 0.65, 0.70 | 1.96, 0.44, 0.31 |
 | ring phase noise at 1 MHz, free-running (dBc/Hz) | design figure | -69.8 | -71.5 | -68.6 |
-| lock time from reset, band search included (µs) | at most 2 | 1.18 | 1.31 | 1.14 |
+| lock time from reset, band search included (µs); pump seed that set it (0 nominal) | at most 2 | 1.15; 0 | 1.25; 0 | 1.13; 2 |
 | Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
 | Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.84 to 1.09, 6.8 % (band 4) | 0.82 to 1.07, 7.0 % (band 7) | 0.86 to 1.10, 6.7 % (band 2) |
 | pump current over the window and the seeds, at the logic's codes (µA) | design figure | 44.9 to 68.9 | 33.2 to 46.8 | 64.0 to 103.8 |
 | loop gain Icp·R·Kvco/N over its design point, least and greatest | design figure | 0.96, 1.12 | 0.95, 1.12 | 1.11, 1.19 |
-| least crossover (MHz) | design figure | 6.45 | 6.31 | 7.56 |
-| CPU seconds, whole bench | design figure | 455 | 430 | 482 |
+| least crossover (MHz) | design figure | 6.45 | 6.30 | 7.55 |
+| CPU seconds, whole bench | design figure | 406 | 388 | 434 |
 
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
 the resistor's thermal noise, shaped by the loop. The phase buffers, divider, detector and
@@ -154,10 +169,10 @@ alongside it):
 
 | figure | limit | result |
 |---|---|---|
-| failed checks | 0 | 0 of 111 cases |
+| failed checks | 0 | 0 of 141 cases |
 | unknown output bits after reset | 0 | 0 |
-| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 18.9 tt, 11.8 ss_hot, 24.1 ff_cold |
-| CPU seconds | design figure | 13 |
+| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 13.4 tt, 10.5 ss_hot, 10.5 ff_cold |
+| CPU seconds | design figure | 18 |
 
 Flow bench (CI figures; the control logic through the kit's stock OpenROAD flow with the project's
 `flow/config.mk` and constraints, timed after routing with the parasitics the flow extracts, 5 %
@@ -168,7 +183,7 @@ derate early and late):
 | routing and DRC violations after detailed routing | 0 | 0 |
 | worst setup and hold slack at the slow corner (ns) | at least 0 | 0.588 and 0.059 |
 | worst setup and hold slack at the fast corner (ns) | at least 0 | 0.719 and 0.022 |
-| CPU seconds | design figure | 306 |
+| CPU seconds | design figure | 258 |
 
 The routed logic is drawn in `doc/plots/logic_layout.png` (metal layers only).
 
@@ -177,9 +192,9 @@ Planted faults (`tests/faults/`, each applied by signoff to a copy of the projec
 | fault | row that must catch it | seen in CI |
 |---|---|---|
 | divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught: 2 points miscount at every corner |
-| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits |
-| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: no run locks within 10 µs at any corner |
-| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.26 to 7.89 MHz over the corners, against 10.14 to 12.19 clean |
+| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits, and 79 logic-bench cases fail |
+| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: none of the 12 lock-time runs locks within 10 µs at any corner |
+| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.19 to 7.69 MHz over the corners, against 10.05 to 11.95 clean |
 | ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught: setup slack -1.88 ns at the slow corner |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
@@ -190,19 +205,19 @@ prints the list at its end):
 
 | bench | clean runs | fault runs | total |
 |---|---|---|---|
-| loop | 53.9 | | 53.9 |
-| model | 22.8 | | 22.8 |
-| gain | 20.4 | 34.3 (two faults, three corners each) | 54.7 |
-| ring, phases, drift | 10.6, 10.0, 9.7 | | 30.3 |
-| divider | 2.7 | 2.9 | 5.6 |
-| flow | 5.1 | 8.4 | 13.5 |
-| logic | 0.2 | 0.3 | 0.5 |
-| all | 135.4 | 45.9 | 181.3 |
+| loop | 50.8 | | 50.8 |
+| model | 20.5 | 37.6 (two faults, three corners each) | 58.1 |
+| ring, phases, drift | 9.0, 8.5, 8.5 | | 26.0 |
+| divider, detector | 2.5, 2.5 | 2.6 | 7.6 |
+| flow | 4.3 | 7.5 | 11.8 |
+| logic | 0.3 | 0.3 | 0.6 |
+| all | 106.8 | 48.1 | 154.9 |
 
-The whole run took 40 minutes of wall time against 90 in the last review, and 181 CPU minutes
-against 313, still over the 150 that CI should stay near. The loop bench's two passes at every
-corner (about 2 CPU minutes each) and the gain bench, which saves little over the model bench, are
-where it can come down next.
+The whole run took 37 minutes of wall time against 90 in the last review, and 154.9 CPU minutes
+against 313. The loop bench's first pass now lands at every corner, and the pump faults rerun the
+model bench, whose curves and Kvco seeds a shorter bench had to repeat anyway. The settling and
+held runs (about 16 CPU minutes a corner) and the pump faults' model runs (38 CPU minutes) are
+most of what is left.
 
 Recorded runs outside CI:
 
@@ -286,8 +301,10 @@ runs at every corner, as the specification permits.
 - The settling run has the detector, pump, follower, loop filter, search voltage, bias, tune
   converter and pump reference as transistors, so the pump's current follows the tail line and
   vctrl as in the core, and a behavioural oscillator and divider (a phase integrator) through all
-  seven points of the curve. The re-centering path is held at its preset, where the curve was
-  taken, because the fitted oscillator does not take vslow. It takes a 50 ps reference phase step
+  seven points of the curve. The re-centering path starts from its preset and is released, and
+  the fitted oscillator multiplies the curve by the path's gain at vslow (five points in band 4
+  from the model's block step, as a factor of one at the held vslow). The detector sees both
+  clocks through the core's input stages. It takes a 50 ps reference phase step
   after 3 cycles and a 0.25 % frequency step 38 cycles later, runs 60 more cycles, and reports the
   largest phase error over its last ten reference cycles.
 - Both runs use the pump code that the logic's trim table gives for the band and N = 16, read from
@@ -297,13 +314,12 @@ runs at every corner, as the specification permits.
   and detector held in a start state, so that no node starts out of step with the devices'
   internal nodes. Gmin stepping, then source stepping, is tried on 10 ps of the deck, and the
   run starts from `uic` only where neither reaches a solution. A singular-matrix warning that the
-  stepping gets past is not counted as a failure (design failures). The first pass
-  starts from the curve's lock point corrected for the step: the
-  ring bench runs at 3 ps, and trap integration runs a ring slower at a longer step (about
-  870 ppm at ff_cold), so a 2.2 ns run of the oscillator with its loads at both steps gives the
-  ratio. The core runs free with the pump off to 7.5 ns and its frequency is measured over the
-  last 2 ns. The session
-  then pauses, places the reference edges on the divider's, turns the pump on and resumes for ten
+  stepping gets past is not counted as a failure (design failures). The first pass starts from
+  a run of the released oscillator with its core loads, from the pass's preset, kick, step and
+  window, because the ring bench's curve is taken in the hold, about 0.5 % away. The core runs
+  free with the pump off to 7.5 ns and its frequency is measured over the last 2 ns. The session
+  then pauses, places the reference edges on the divider's (the reference buffer's delay, the
+  settling run's static offset and half the source's edge), turns the pump on and resumes for ten
   held cycles (count, phase error, spur and power) and a 50 ps reference phase step that shows the
   correction's sign. A pass more than 200 ppm from 4.8 GHz stops at the pause and the next starts
   from a corrected vctrl. The bench prints the first pass's offset and the number of passes.
