@@ -96,16 +96,18 @@ std::vector<double> inside(const std::vector<double>& times, const Window& windo
     return kept;
 }
 
-std::vector<double> falling_crossings(const Trace& trace, double level)
+// Interpolated times at which the trace passes level going up (rising) or down
+std::vector<double> crossings(const Trace& trace, double level, bool rising)
 {
-    std::vector<double> crossings;
+    std::vector<double> found;
     const auto& t = trace.time;
     const auto& v = trace.value;
     for (std::size_t i = 1; i < t.size(); ++i) {
-        if (v[i - 1] >= level && v[i] < level)
-            crossings.push_back(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]));
+        bool passes = rising ? (v[i - 1] < level && v[i] >= level) : (v[i - 1] >= level && v[i] < level);
+        if (passes)
+            found.push_back(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]));
     }
-    return crossings;
+    return found;
 }
 
 // Time above level between from and to, which must both find the trace low
@@ -116,7 +118,7 @@ double high_time(const Trace& trace, double level, double from, double to, const
         throw MeasureError(name + " is high at an end of cycle " + std::to_string(cycle));
     Trace part = clip(trace, Window{from, to});
     auto rises = rising_crossings(part, level);
-    auto falls = falling_crossings(part, level);
+    auto falls = crossings(part, level, false);
     if (rises.size() != falls.size())
         throw MeasureError(name + " has unpaired edges in cycle " + std::to_string(cycle));
     double total = 0.0;
@@ -132,14 +134,7 @@ double high_time(const Trace& trace, double level, double from, double to, const
 
 std::vector<double> rising_crossings(const Trace& trace, double level)
 {
-    std::vector<double> crossings;
-    const auto& t = trace.time;
-    const auto& v = trace.value;
-    for (std::size_t i = 1; i < t.size(); ++i) {
-        if (v[i - 1] < level && v[i] >= level)
-            crossings.push_back(t[i - 1] + (level - v[i - 1]) * (t[i] - t[i - 1]) / (v[i] - v[i - 1]));
-    }
-    return crossings;
+    return crossings(trace, level, true);
 }
 
 Frequency measure_frequency(const Trace& signal, double level, const Window& window)
