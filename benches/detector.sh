@@ -128,10 +128,11 @@ for transition in $transitions; do
     --to "$(awk -v f="$first" -v p="$period" -v n="$cycles" 'BEGIN { printf "%.6e", f + (n - 0.5) * p }')" --list \
     > "$out" 2> "$dir/widths.err" || die "width measurement failed at $transition ps: $(cat "$dir/widths.err")"
   [ "$(value cycles < "$out")" = $((cycles - 1)) ] || die "expected $((cycles - 1)) measured cycles at $transition ps (see $out)"
+  transition_worst=$(value width_error_max_ps < "$out") || die "no worst error at $transition ps (see $out)"
+  worst=$(awk -v a="$worst" -v b="$transition_worst" 'BEGIN { b = (b < 0) ? -b : b; print (b > a) ? b : a }')
   while read -r name offset error; do
     figure "offset_t${transition}_${name}_ps" "$offset"
     figure "error_t${transition}_${name}_ps" "$error"
-    worst=$(awk -v a="$worst" -v b="$error" 'BEGIN { b = (b < 0) ? -b : b; print (b > a) ? b : a }')
     points=$((points + 1))
   done < <(awk -v list="$cycle_offsets" '
     BEGIN { split(list, offset, " ") }
