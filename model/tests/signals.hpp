@@ -9,6 +9,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <exception>
 #include <functional>
 #include <random>
 #include <vector>
@@ -20,6 +21,18 @@ constexpr double pi = 3.14159265358979323846;
 inline bool near(double value, double expected, double tolerance)
 {
     return std::abs(value - expected) <= tolerance;
+}
+
+// true when the action throws a standard exception
+template <typename Action>
+bool throws(Action action)
+{
+    try {
+        action();
+    } catch (const std::exception&) {
+        return true;
+    }
+    return false;
 }
 
 // Steps drawn from [min_step, max_step] with a fixed seed

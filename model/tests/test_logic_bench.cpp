@@ -10,17 +10,6 @@ namespace {
 
 const double period = 1.0 / 300e6;
 
-template <typename Action>
-bool throws(Action action)
-{
-    try {
-        action();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
-
 // Straight bands, each 12 % above the one below
 tisane::ParameterTable straight_bands()
 {
@@ -159,7 +148,7 @@ void jitter_in_the_model(const tisane::Parameters& corner)
     }
 
     stimulus.jitter_rms = period / 10.0;
-    assert(throws([&] { tisane::LoopModel wide(corner, harness, stimulus, options); }));
+    assert(test::throws([&] { tisane::LoopModel wide(corner, harness, stimulus, options); }));
 }
 
 void drift(const tisane::Parameters& corner)
@@ -192,7 +181,7 @@ void drift(const tisane::Parameters& corner)
     assert(test::near(model.frequency(), 0.95 * f0, 1.0));
     model.run_until(4e-6);
     assert(test::near(model.frequency(), 0.9 * f0, 1.0));
-    assert(throws([&] { model.change_drift({1e-6, 1e-6, 0.1}); }));
+    assert(test::throws([&] { model.change_drift({1e-6, 1e-6, 0.1}); }));
 }
 
 // A stop and a frequency step set while the model runs
@@ -292,9 +281,9 @@ void harness(const tisane::Parameters& corner)
         assert(!seen.inputs.early && !seen.inputs.late);
     }
     assert(writes >= 1);
-    assert(throws([&] { harness.write(3, 0, 0); }));
-    assert(throws([&] { harness.reset(3, 6); }));
-    assert(throws([&] { harness.reset(20, 20); }));
+    assert(test::throws([&] { harness.write(3, 0, 0); }));
+    assert(test::throws([&] { harness.reset(3, 6); }));
+    assert(test::throws([&] { harness.reset(20, 20); }));
 
     // one record a change, status held while the bus carries a write
     const auto& records = harness.records();

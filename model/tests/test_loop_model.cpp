@@ -13,17 +13,6 @@ const double fout = 16 * 300e6;
 const double kvco = 2.88e9;
 const double icp = 70e-6;
 
-template <typename Action>
-bool throws(Action action)
-{
-    try {
-        action();
-    } catch (const std::exception&) {
-        return true;
-    }
-    return false;
-}
-
 // One straight band through fout at 0.3 V, a flat pump, no slow path and no leak
 tisane::Parameters straight_loop(const tisane::Parameters& corner)
 {
@@ -348,7 +337,7 @@ void pump_scales(const tisane::Parameters& corner)
 
     tisane::ModelOptions options;
     options.pump_dn_scale = 0.0;
-    assert(throws([&] { tisane::LoopModel refused(p, logic, reference(), options); }));
+    assert(test::throws([&] { tisane::LoopModel refused(p, logic, reference(), options); }));
 }
 
 // The weakest seed by up + dn against the nominal pump at mid-window
@@ -364,7 +353,7 @@ void weakest_seed(const tisane::Parameters& corner)
 
     auto renumbered = corner;
     renumbered.tables.at("pump_seeds").rows[1][0] = 0.0;
-    assert(throws([&] { tisane::weakest_pump_seed(renumbered); }));
+    assert(test::throws([&] { tisane::weakest_pump_seed(renumbered); }));
 }
 
 }  // namespace
