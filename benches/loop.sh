@@ -730,7 +730,6 @@ slow_gain_at_hold() {
 }
 
 write_model_params() {
-  [ -s "$dir/slow_gain.txt" ] || slow_gain_at_hold
   {
     echo "# loop bench model: $corner, band $band only, written by benches/loop.sh"
     echo "corner = $corner"
@@ -877,6 +876,7 @@ case ${LOOP_RUN:-two-run} in
     # the model on the whole transistor loop's stimulus: held cycles 1 to 3, late from cycle 4,
     # fast periods after cycle 64; the list starts at the second held edge
     measure_blocks
+    slow_gain_at_hold
     write_model_params
     "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" \
       --from "$(awk -v e="$aligned" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')" --list \
