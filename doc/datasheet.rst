@@ -107,16 +107,18 @@ through two inverters, which keeps both pump currents on for 35 to 60 ps and rem
 The detector's flip-flops are dynamic, and fed directly they also fire on a slow falling edge, so
 ref_clk and div_clk each reach the detector and the lock sampler through an input stage that
 restores their edges. The stage is an inverter whose extra pull-up leg is switched off once the
-output rises, then an output inverter. The switched leg gives about 11 mV of hysteresis, so a slow
+output rises, then an output inverter. The switched leg gives about 11 mV of hysteresis (hand runs of the stage with a slow triangle, not
+kept), so a slow
 edge cannot cross back, and it keeps the trip point a ratio of pmos to nmos, which moves little
 with temperature. The copy on div_clk matches the delays at fast edges, and div_clk's pin stays the
 counter's output. A slow reference edge still moves the detector's zero, because the rising trip
-point sits 12 to 18 mV below vdd/2. Over 30 to 300 ps edges the zero stays within 2.2 ps of the
-pins' offset at tt, 3.5 ps at ss_hot and 3.6 ps at ff_cold (detector bench, schematic), against
-3.5 ps that the lock rows leave (pending at ss_hot and ff_cold). By hand the bench gave 3.6 ps at
-ss and -40 C and 2.0 ps at ff, 125 C and 0.665 V. With 30 to 60 ps edges the zero stays within
-2.9 ps at every corner. The two stages draw 0.8 µW at tt with 30 ps edges and up to 4.4 µW at
-ff_cold with 300 ps edges. Their mismatch has not been analysed, so the static offset it adds is
+point sits 12 to 18 mV below vdd/2 (the same hand runs). Over 30 to 300 ps edges the zero stays
+within 2.2 ps of the pins' offset at tt, 3.5 ps at ss_hot and 3.6 ps at ff_cold (detector bench,
+CI run of commit 3b162a6, schematic), against 3.5 ps that the lock rows leave (pending at ss_hot
+and ff_cold). With 30 to 60 ps edges it stays within 2.9 ps at every corner (same run). The same
+bench run by hand at crossings on commit ca9df44 gave 3.6 ps at ss and -40 C and 2.0 ps at ff,
+125 C and 0.665 V. The two stages draw 0.8 µW at tt with 30 ps edges and up to 4.4 µW at ff_cold
+with 300 ps edges (same CI run). Their mismatch has not been analysed, so the static offset it adds is
 not known.
 
 The pump steers four binary-weighted cascoded sources, switched by icp[3:0], either to vctrl or
@@ -221,7 +223,7 @@ either supply).
 
 **Slow re-centering path.** A second tuning path takes what the reference leaves, together with
 the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 0.4 µS
-at tt) integrates vctrl's distance from vdd/2 onto Cslow = 20 pF. Its outputs are mirrored at a
+at tt, the slope of the slow_integrator table in the loop bench's model parameters) integrates vctrl's distance from vdd/2 onto Cslow = 20 pF. Its outputs are mirrored at a
 quarter of the pair's current, so vslow swings from 0.06 V to above 0.6 V at every corner. The
 voltage vslow steers a second pair that adds 0 to 0.6 of the reference to the tail line, whose own
 share is 0.7. The ring current therefore moves over ±30 %, about ±20 % in frequency. While
@@ -239,19 +241,23 @@ ff_cold, and at ff and 125 C at both supplies).
 The slew is kept low on purpose. While vctrl sits away from mid-window the path ramps the ring's
 frequency, and the main loop tracks that ramp with a static phase error of the ramp rate over the
 loop's gain. With Gm at 6 µS and 10 pF, the whole transistor loop at tt ended 32.5 ps from lock.
-With a fifteenth of the current and twice the capacitor the model puts the error at 2.4 ps for the
-108 mV hand-over offset at tt, the settling run's mean rose from 5.9 to 7.7 ps, and the whole
-transistor loop ended within 7.1 ps (``make loop-full`` at tt).
+With a fifteenth of the current and twice the capacitor, the settling run's mean error at tt rose
+from 5.9 ps (CI run of commit cb5c02f, path held) to 7.7 ps (CI run of commit 3b162a6, path
+released), and the whole transistor loop ended within 7.1 ps (``make loop-full`` at tt on commit
+74fd206). A hand run of ``tisane-model response`` on the loop bench's own parameters at tt, which
+is not kept as a target, put the ramp's share at 2.4 ps.
 
 The slow path adds a pole at the origin and a zero at
 
   ωz = (Kslow / Kvco) · Gm / Cslow ≈ 1.5 × 0.4 µS / 20 pF ≈ 3·10^4 rad/s (5 kHz),
 
-with Kslow near 1.3 f per volt of vslow and Kvco near 0.85 f per volt of vctrl. The phase it costs at
+with Kslow near 1.3 f per volt of vslow (the slow_gain table) and Kvco near 0.85 f per volt of
+vctrl (4.07 GHz/V at 4.8 GHz, loop bench at tt). The phase it costs at
 the loop's crossover is negligible. The re-centering time constant Cslow · Kvco / (Gm · Kslow) is
-about 26 µs at tt (loop bench, ``recenter_tau_us``, the model on the loop's own blocks from a
-108 mV hand-over offset), so vctrl is within 10 mV of its balance point about 60 µs after the
-hand-over. That is far slower than the loop and far faster than any temperature ramp. Lock is
+27.6 µs at tt (loop bench, ``recenter_tau_us``, the model on the loop's own blocks from a
+100 mV hand-over offset, CI run of commit 3b162a6), so by that time constant vctrl is within
+10 mV of its balance point about 65 µs after the hand-over. At ss_hot and ff_cold the loop bench
+gives 49.5 and 14.3 µs. That is far slower than the loop and far faster than any temperature ramp. Lock is
 declared well before re-centering ends. Because Kslow and Kvco both scale with the ring current,
 the zero does not move with vslow.
 
@@ -429,7 +435,7 @@ and the search restarts within 4 cycles of its return. Set or cleared while lock
 override moves the band and its trim code a cycle later, and the loop locks again without a
 search (97 to 127 cycles). If lock was lost for over 256 cycles while overridden, clearing the
 override restarts the search at once. These figures are from the logic bench on the measured loops
-in tests/cases.
+in tests/cases (CI run of commit 3b162a6, model).
 
 In the failed state any register write restarts the sequence. ref_lost reads high while the
 watchdog's flag is set and until the reference domain has taken it, a few cycles after the

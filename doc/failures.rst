@@ -18,6 +18,12 @@ Detector bench too slow
    now changes every cycle and the two blocks are replaced by their input gates. It takes 45
    seconds, and the figures moved by at most 0.12 ps.
 
+Logic bench's drift case started while re-centering
+   The drift case and the register-2 code case started 10 µs after lock, which had been long
+   enough for the re-centering path to settle. With the path's time constant at 14 to 50 µs, the
+   path was still ramping from the hand-over at tt when the drift began, and the case read that
+   the slow path took only 26 % of the drift. Both cases now start 200 µs after lock.
+
 Tune-start run without the pump reference
    ``make tune-start`` stopped on an unknown subcircuit after the pump reference moved into the
    oscillator's tree, because the run lists its blocks by hand. It now lists the pump reference.
