@@ -224,7 +224,8 @@ either supply).
 **Slow re-centering path.** A second tuning path takes what the reference leaves, together with
 the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 0.4 µS
 at tt, the slope of the slow_integrator table in the loop bench's model parameters) integrates vctrl's distance from vdd/2 onto Cslow = 20 pF. Its outputs are mirrored at a
-quarter of the pair's current, so vslow swings from 0.06 V to above 0.6 V at every corner. The
+quarter of the pair's current, so vslow swings from 0.03 to 0.68 V at tt and from 0.08 to 0.58 V at
+ss_hot, its narrowest (slow_low_v and slow_high_v of the measured loops, ``make model-cases``). The
 voltage vslow steers a second pair that adds 0 to 0.6 of the reference to the tail line, whose own
 share is 0.7. The ring current therefore moves over ±30 %, about ±20 % in frequency. While
 vc_hold is high, the transconductor's tail is off and vslow is tied to a divider of 2 × 750 Ω that
