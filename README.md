@@ -34,7 +34,10 @@ Every figure below is from the schematic (no layout exists yet), and each table 
 The tables marked as CI figures come from a whole `bash .ci/run` of commit 3b162a6 on a clean clone
 with an empty HOME: 37 minutes of wall time and 154.9 CPU minutes summed over the figures that
 the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
-pending list.
+pending list. The whole run was repeated on commit dd6a419, after small changes to the measurement
+code, the detector bench and the tests: every row's figure came out the same, in 37 minutes of
+wall time and 162.0 CPU minutes (the benches' CPU varies by a few percent with the machine's load),
+again SIGNOFF OPEN.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages in the hold, as the
 band search sees the ring, with the bias block, the tune converter and the core's phase-buffer
