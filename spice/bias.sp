@@ -63,6 +63,7 @@ Npd_tail_mirror tail_mirror power_down vss vss nmos_rvt l=20n nfin=2
 Npd_vtail vtail power_down vss vss nmos_rvt l=20n nfin=2
 
 * wire load
+Cw_power_down power_down vss '0.15f*wire'
 Cw_power_down_n power_down_n vss '0.15f*wire'
 Cw_pgate pgate vss '0.15f*wire'
 Cw_ngate ngate vss '0.15f*wire'

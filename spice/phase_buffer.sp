@@ -3,23 +3,23 @@
 
 * input coupling
 * The pair is AC coupled and its gates sit at its own trip point, so the ring common mode can move freely.
-Ccp inp gp '12f*cscale'
-Ccn inn gn '12f*cscale'
+Ccp inp gp '48f*cscale'
+Ccn inn gn '48f*cscale'
 * 40k: corner near 300 MHz with the gate load
-Rgp gp bias '40k*rscale'
-Rgn gn bias '40k*rscale'
+Rgp gp bias '10k*rscale'
+Rgn gn bias '10k*rscale'
 
 * complementary self-biased pair
 * 24 fins: tail shared by both halves, no offset
-Ntp sp bias vdd vdd pmos_slvt l=20n nfin=24
+Ntp sp bias vdd vdd pmos_slvt l=20n nfin=96
 * 48 fins: offset sigma near 4 mV at the input
-Npa bias gp sp vdd pmos_slvt l=20n nfin=48
-Npb amp gn sp vdd pmos_slvt l=20n nfin=48
+Npa bias gp sp vdd pmos_slvt l=20n nfin=192
+Npb amp gn sp vdd pmos_slvt l=20n nfin=192
 * 48 fins: offset sigma near 4 mV at the input
-Nna bias gp sn vss nmos_slvt l=20n nfin=48
-Nnb amp gn sn vss nmos_slvt l=20n nfin=48
+Nna bias gp sn vss nmos_slvt l=20n nfin=192
+Nnb amp gn sn vss nmos_slvt l=20n nfin=192
 * 24 fins: tail shared by both halves, no offset
-Ntn sn bias vss vss nmos_slvt l=20n nfin=24
+Ntn sn bias vss vss nmos_slvt l=20n nfin=96
 
 * output inverters
 * 5 fins n, 4 fins p: trip point below the amplifier midpoint centers the duty cycle

@@ -2,8 +2,8 @@
 .subckt tune_converter vdd vss vctrl vc_hold vtail vtune
 
 * hold complement
-Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=4  $ drives near 1000 switch fins
-Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
+Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=16  $ drives near 1000 switch fins
+Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=16
 
 * window middle
 * Both capacitors filter the divider's noise above 1 MHz. They are split between the rails so
@@ -23,33 +23,33 @@ Npre_bottom pre_bottom vc_hold vss vss nmos_rvt l=20n nfin=176  $ matched to the
 
 * control side source
 * Its noise mostly returns through the control device, so it needs no filter.
-Ncopy_ctrl mirror_ctrl vtail vss vss nmos_rvt l=40n nfin=4
-Nmirror_ctrl mirror_ctrl mirror_ctrl vdd vdd pmos_lvt l=40n nfin=64
-Nhalf_ctrl source_ctrl mirror_ctrl vdd vdd pmos_lvt l=40n nfin=416  $ low density: 65 mV is all it keeps at the top of the window at ff_cold
+Ncopy_ctrl mirror_ctrl vtail vss vss nmos_rvt l=40n nfin=16
+Nmirror_ctrl mirror_ctrl mirror_ctrl vdd vdd pmos_lvt l=40n nfin=256
+Nhalf_ctrl source_ctrl mirror_ctrl vdd vdd pmos_lvt l=40n nfin=1664  $ low density: 65 mV is all it keeps at the top of the window at ff_cold
 
 * middle side source
 * Its noise reaches vtune whole. The gate line is filtered, and the mirror drops 50 mV in a
 * source resistor at each end, which lowers the gain from gate noise and the device's own noise.
-Ncopy_mid mirror_mid vtail vss vss nmos_rvt l=40n nfin=16  $ 85 uA: copied only twice, and it slews Cgate within the hold
-Nmirror_mid mirror_mid mirror_mid mirror_mid_s vdd pmos_lvt l=40n nfin=256
-Rmirror_mid vdd mirror_mid_s '0.6k*rscale'
+Ncopy_mid mirror_mid vtail vss vss nmos_rvt l=40n nfin=64  $ 85 uA: copied only twice, and it slews Cgate within the hold
+Nmirror_mid mirror_mid mirror_mid mirror_mid_s vdd pmos_lvt l=40n nfin=1024
+Rmirror_mid vdd mirror_mid_s '0.15k*rscale'
 Rgate mirror_mid gate_mid '25k*rscale'
 Cgate gate_mid vdd '8p*cscale'  $ 800 kHz, and small enough to precharge in the hold
-Nhalf_mid source_mid gate_mid half_mid_s vdd pmos_lvt l=40n nfin=512  $ the middle device keeps about half of this at the bottom of the window
-Rhalf_mid vdd half_mid_s '300*rscale'
+Nhalf_mid source_mid gate_mid half_mid_s vdd pmos_lvt l=40n nfin=2048  $ the middle device keeps about half of this at the bottom of the window
+Rhalf_mid vdd half_mid_s '75*rscale'
 
 * middle side precharge while vc_hold is high
 * Rgate is shorted and four more copies of the mirror join it at the same density, so Cgate
 * follows the tail line within the hold. Their gates are switched, so each keeps its Vds, and
 * the pmos copy also has a drain switch against its leakage at 125 C.
 Ngate_pre mirror_mid vc_hold_n gate_mid vdd pmos_lvt l=20n nfin=64  $ well under Rgate
-Npre_copy mirror_mid pre_copy_gate vss vss nmos_rvt l=40n nfin=64  $ four times Ncopy_mid
+Npre_copy mirror_mid pre_copy_gate vss vss nmos_rvt l=40n nfin=256  $ four times Ncopy_mid
 Npre_copy_on_n vtail vc_hold pre_copy_gate vss nmos_lvt l=20n nfin=8  $ gate switches carry no current: sized for speed only
 Npre_copy_on_p vtail vc_hold_n pre_copy_gate vdd pmos_lvt l=20n nfin=8
 Npre_copy_off pre_copy_gate vc_hold_n vss vss nmos_lvt l=20n nfin=2
-Npre_mirror pre_mirror pre_mirror_gate pre_mirror_s vdd pmos_lvt l=40n nfin=1024  $ four times Nmirror_mid, a quarter of its resistor
-Npre_mirror_drain mirror_mid vc_hold_n pre_mirror vdd pmos_lvt l=20n nfin=128  $ lvt: an slvt switch leaks 1 % of the mirror at 125 C
-Rpre_mirror vdd pre_mirror_s '0.15k*rscale'
+Npre_mirror pre_mirror pre_mirror_gate pre_mirror_s vdd pmos_lvt l=40n nfin=4096  $ four times Nmirror_mid, a quarter of its resistor
+Npre_mirror_drain mirror_mid vc_hold_n pre_mirror vdd pmos_lvt l=20n nfin=512  $ lvt: an slvt switch leaks 1 % of the mirror at 125 C
+Rpre_mirror vdd pre_mirror_s '0.0375k*rscale'
 Npre_mirror_on_n mirror_mid vc_hold pre_mirror_gate vss nmos_lvt l=20n nfin=8
 Npre_mirror_on_p mirror_mid vc_hold_n pre_mirror_gate vdd pmos_lvt l=20n nfin=8
 Npre_mirror_off pre_mirror_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
@@ -57,17 +57,17 @@ Npre_mirror_off pre_mirror_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
 * pmos pair, degenerated
 * Both devices are wide and short for the least Vsg at the top of the window. They run at
 * nearly equal density at mid-window, so no Vsg difference shifts the curve with temperature.
-Rdegen source_ctrl source_mid '2.1k*rscale'  $ sets Kvco at mid-window
-Nin_ctrl vss vctrl source_ctrl vdd pmos_slvt l=20n nfin=2048
-Nin_mid vtune vmid source_mid vdd pmos_slvt l=20n nfin=2048
+Rdegen source_ctrl source_mid '0.525k*rscale'  $ sets Kvco at mid-window
+Nin_ctrl vss vctrl source_ctrl vdd pmos_slvt l=20n nfin=8192
+Nin_mid vtune vmid source_mid vdd pmos_slvt l=20n nfin=8192
 
 * offset sink
 * The sink takes the middle side's standing excess, so the diode falls to about a quarter of its
 * mid-window current at the bottom of the window while neither pair device runs short.
-Nsink vtune vtail vss vss nmos_rvt l=40n nfin=16
+Nsink vtune vtail vss vss nmos_rvt l=40n nfin=64
 
 * vtune diode, same device and density as the tune legs
-Ndiode vtune vtune vss vss nmos_rvt l=40n nfin=128  $ the legs copy it at most 4.9 times, which keeps its noise near the ring's own
+Ndiode vtune vtune vss vss nmos_rvt l=40n nfin=512  $ the legs copy it at most 4.9 times, which keeps its noise near the ring's own
 
 * wire load
 Cvmid vmid vss '0.15f*wire'

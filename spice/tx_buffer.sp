@@ -5,11 +5,11 @@ Xconv vdd vss inp inn ph phase_buffer
 
 * line driver
 * 4 fins: light load on the converter output
-Nd1n phb ph vss vss nmos_lvt l=20n nfin=4
-Nd1p phb ph vdd vdd pmos_lvt l=20n nfin=4
+Nd1n phb ph vss vss nmos_lvt l=20n nfin=16
+Nd1p phb ph vdd vdd pmos_lvt l=20n nfin=16
 * 8 fins: BUFx4 behind 2 fF
-Nd2n out phb vss vss nmos_lvt l=20n nfin=8
-Nd2p out phb vdd vdd pmos_lvt l=20n nfin=8
+Nd2n out phb vss vss nmos_lvt l=20n nfin=32
+Nd2p out phb vdd vdd pmos_lvt l=20n nfin=32
 
 * wire load
 Cph ph vss '0.15f*wire'
