@@ -1,10 +1,12 @@
-// tisane-measure: measurements on ngspice wrdata files
+// tisane-measure: measurements on ngspice wrdata files and the benches' own listings
+#include "bench_figures.hpp"
 #include "measure.hpp"
 #include "phase_noise.hpp"
 #include "waveform.hpp"
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <iomanip>
@@ -27,7 +29,12 @@ const char* const usage_text =
     "  tisane-measure isf KICKED PLAIN NODE SINGLE [TAP...] --first S --spacing S --count N --duration S\n"
     "                     --charge C [--alternate] --table OUT\n"
     "  tisane-measure cycle FILE REF SIGNAL... --level V --points N [--from S] [--to S]\n"
-    "  tisane-measure phase-noise ISF TAIL POINT... --qmax C --tail-gain HZ_PER_A --table OUT\n";
+    "  tisane-measure phase-noise ISF TAIL POINT... --qmax C --tail-gain HZ_PER_A --table OUT\n"
+    "  tisane-measure phases PREFIX... --table OUT\n"
+    "  tisane-measure bands TUNING_CSV\n"
+    "  tisane-measure correction FILE REF DIV CONTROL --level V --period S --settle S [--from S] [--to S] [--list]\n"
+    "  tisane-measure miscounts COUNTS_CSV --points N\n"
+    "  tisane-measure window-margin LOCK_POINTS_CSV --edge V\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -92,7 +99,8 @@ double parse_value(const std::string& option, const std::string& word)
 Arguments parse(int argc, char** argv)
 {
     static const std::set<std::string> valued = {"level", "from", "to", "fref", "kvco", "vdd", "first", "spacing",
-                                                 "count", "duration", "charge", "points", "qmax", "tail-gain"};
+                                                 "count", "duration", "charge", "points", "qmax", "tail-gain",
+                                                 "period", "settle", "edge"};
     static const std::set<std::string> path_valued = {"table"};
     static const std::map<std::string, std::set<std::string>> allowed = {
         {"edges", {"level", "from", "to"}},
@@ -104,12 +112,18 @@ Arguments parse(int argc, char** argv)
         {"isf", {"first", "spacing", "count", "duration", "charge", "alternate", "table"}},
         {"cycle", {"level", "points", "from", "to"}},
         {"phase-noise", {"qmax", "tail-gain", "table"}},
+        {"phases", {"table"}},
+        {"bands", {}},
+        {"correction", {"level", "period", "settle", "from", "to", "list"}},
+        {"miscounts", {"points"}},
+        {"window-margin", {"edge"}},
     };
     // fewest and most names
     static const std::map<std::string, std::pair<std::size_t, std::size_t>> positional_count = {
         {"edges", {2, 2}}, {"frequency", {2, 2}}, {"phase", {3, 3}},       {"widths", {5, 5}},
         {"spur", {2, 2}},  {"power", {2, 2}},     {"isf", {4, 64}},        {"cycle", {3, 64}},
-        {"phase-noise", {10, 256}}};
+        {"phase-noise", {10, 256}}, {"phases", {1, 256}},   {"bands", {1, 1}},
+        {"correction", {4, 4}},     {"miscounts", {1, 1}},  {"window-margin", {1, 1}}};
 
     if (argc < 2)
         throw UsageError("no command");
@@ -157,6 +171,14 @@ Arguments parse(int argc, char** argv)
 void print(const std::string& name, double value)
 {
     std::cout << name << " = " << value << '\n';
+}
+
+// name = value in a printf format, where a bench's figure has its own rounding
+void print(const std::string& name, double value, const char* format)
+{
+    char number[64];
+    std::snprintf(number, sizeof number, format, value);
+    std::cout << name << " = " << number << '\n';
 }
 
 void edges(const Arguments& arguments)
@@ -330,13 +352,180 @@ void phase_noise(const Arguments& arguments)
     print("pn_1m_bias_dbc", tisane::dbc(split.bias));
 }
 
+void phases(const Arguments& arguments)
+{
+    std::string path = arguments.path("table");
+    std::vector<tisane::PhaseRun> runs;
+    for (const auto& prefix : arguments.positional) {
+        auto listing = [&](const std::string& signal) { return tisane::read_edges(prefix + "_" + signal + ".edges"); };
+        tisane::PhaseEdges edges;
+        for (std::size_t k = 0; k < 8; ++k) {
+            edges.rises[k] = listing("rise" + std::to_string(k));
+            edges.falls[k] = listing("fall" + std::to_string(k));
+        }
+        edges.tx_rises = listing("tx_rise");
+        edges.tx_falls = listing("tx_fall");
+        try {
+            runs.push_back(tisane::judge_phases(edges));
+        } catch (const tisane::MeasureError& error) {
+            throw tisane::MeasureError(prefix + ": " + error.what());
+        }
+    }
+    auto figures = tisane::phase_figures(runs);
+
+    std::ofstream file(path);
+    file << "run,f_ghz";
+    for (std::size_t k = 0; k < 8; ++k)
+        file << ",spacing" << k << "_ps";
+    for (std::size_t k = 0; k < 8; ++k)
+        file << ",duty" << k << "_pct";
+    file << ",duty_tx_pct\n";
+    char field[64];
+    for (std::size_t r = 0; r < runs.size(); ++r) {
+        std::snprintf(field, sizeof field, "%zu,%.5f", r, runs[r].frequency * 1e-9);
+        file << field;
+        for (double spacing : runs[r].spacing) {
+            std::snprintf(field, sizeof field, ",%.4f", spacing * 1e12);
+            file << field;
+        }
+        for (double duty : runs[r].duty) {
+            std::snprintf(field, sizeof field, ",%.4f", duty * 100);
+            file << field;
+        }
+        file << '\n';
+    }
+    if (!file)
+        throw tisane::MeasureError(path + ": cannot write file");
+
+    print("spacing_error_ps", figures.spacing_error * 1e12, "%.4g");
+    print("duty_min_pct", figures.duty_min * 100, "%.4g");
+    print("duty_max_pct", figures.duty_max * 100, "%.4g");
+    print("spacing_error_nominal_ps", figures.spacing_error_nominal * 1e12, "%.4g");
+    print("duty_min_nominal_pct", figures.duty_min_nominal * 100, "%.4g");
+    print("duty_max_nominal_pct", figures.duty_max_nominal * 100, "%.4g");
+    if (figures.seeded) {
+        print("spacing_error_sigma_ps", figures.spacing_sigma * 1e12, "%.4g");
+        print("duty_sigma_pct", figures.duty_sigma * 100, "%.4g");
+    }
+    print("spacing_error_worst_run", static_cast<double>(figures.worst_run), "%.4g");
+    print("f_ghz", figures.frequency_nominal * 1e-9, "%.4g");
+    print("f_min_ghz", figures.frequency_min * 1e-9, "%.4g");
+    print("f_max_ghz", figures.frequency_max * 1e-9, "%.4g");
+    print("runs", static_cast<double>(runs.size()), "%.4g");
+}
+
+void bands(const Arguments& arguments)
+{
+    auto csv = tisane::read_csv(arguments.positional[0]);
+    std::vector<tisane::TuningPoint> points;
+    for (std::size_t row = 0; row < csv.rows.size(); ++row)
+        points.push_back(tisane::TuningPoint{csv.whole(row, "band"), csv.number(row, "vctrl_v"),
+                                             csv.number(row, "f_ghz") * 1e9});
+    auto figures = tisane::band_figures(points);
+
+    for (const auto& span : figures.spans) {
+        if (span.band == 0)
+            print("f_low_ghz", span.low * 1e-9, "%.4g");
+        if (span.band == 7)
+            print("f_high_ghz", span.high * 1e-9, "%.4g");
+    }
+    for (const auto& overlap : figures.overlaps)
+        print("overlap_pct_band" + std::to_string(overlap.band), overlap.share * 100, "%.4g");
+    if (!figures.overlaps.empty())
+        print("overlap_min_pct", figures.overlap_min * 100, "%.4g");
+}
+
+void correction(const Arguments& arguments)
+{
+    double level = arguments.required("level");
+    double period = arguments.required("period");
+    double settle = arguments.required("settle");
+    auto window = arguments.window();
+    auto table = tisane::read_wrdata(arguments.positional[0]);
+    auto ref = table.trace(arguments.positional[1]);
+    auto div = table.trace(arguments.positional[2]);
+    auto control = table.trace(arguments.positional[3]);
+    auto result = tisane::measure_correction(ref, div, control, level, window, period, settle);
+
+    if (arguments.list) {
+        for (std::size_t k = 0; k < result.edges.size(); ++k)
+            std::cout << "edge " << k + 1 << ' ' << result.edges[k].ref_time * 1e9 << ' '
+                      << result.edges[k].error * 1e12 << '\n';
+    }
+    print("correction_sign", result.sign);
+    print("step_error_first_ps", result.edges.front().error * 1e12);
+    print("step_error_last_ps", result.edges.back().error * 1e12);
+    print("control_before_v", result.control_before);
+    print("control_after_v", result.control_after);
+    print("step_edges", static_cast<double>(result.edges.size()));
+}
+
+void miscounts(const Arguments& arguments)
+{
+    std::size_t points = arguments.whole("points");
+    auto csv = tisane::read_csv(arguments.positional[0]);
+    std::vector<tisane::CountRun> runs;
+    for (std::size_t row = 0; row < csv.rows.size(); ++row) {
+        tisane::CountRun run{csv.number(row, "f_hz"), csv.whole(row, "code"), csv.whole(row, "ratio"),
+                             csv.whole(row, "periods"), {}};
+        for (const auto& word : tisane::split_words(csv.text(row, "counts"))) {
+            double count = 0.0;
+            if (!tisane::parse_number(word, count))
+                throw tisane::MeasureError(csv.path + ": row " + std::to_string(row + 1) + ", count '" + word
+                                           + "' is not a number");
+            run.counts.push_back(count);
+        }
+        runs.push_back(run);
+    }
+    auto figures = tisane::count_figures(runs, points);
+
+    for (const auto& miss : figures.misses)
+        std::cerr << "tisane-measure: " << miss << '\n';
+    print("miscounts", static_cast<double>(figures.miscounts));
+    print("f_min_ghz", figures.frequency_min * 1e-9, "%.4g");
+    print("f_max_ghz", figures.frequency_max * 1e-9, "%.4g");
+    print("frequency_points", static_cast<double>(figures.frequencies));
+    if (figures.counted) {
+        print("f_counted_low_ghz", figures.counted_low * 1e-9, "%.4g");
+        print("f_counted_high_ghz", figures.counted_high * 1e-9, "%.4g");
+    } else {
+        std::cerr << "tisane-measure: no frequency counted right at every ratio\n";
+    }
+}
+
+void window_margin(const Arguments& arguments)
+{
+    double edge = arguments.required("edge");
+    auto csv = tisane::read_csv(arguments.positional[0]);
+    std::vector<tisane::LockPoint> points;
+    for (std::size_t row = 0; row < csv.rows.size(); ++row)
+        points.push_back(tisane::LockPoint{csv.number(row, "calibration_temp_c"), csv.number(row, "calibration_vdd_v"),
+                                           csv.number(row, "run_temp_c"), csv.number(row, "run_vdd_v"),
+                                           csv.number(row, "target_ghz"), csv.whole(row, "band"),
+                                           csv.number(row, "vctrl_v")});
+    auto worst = tisane::window_margin(points, edge);
+    const auto& point = points[worst.worst];
+
+    print("window_margin_mv", worst.margin * 1e3, "%.2f");
+    print("worst_calibration_temp", point.calibration_temp);
+    print("worst_calibration_vdd", point.calibration_vdd);
+    print("worst_run_temp", point.run_temp);
+    print("worst_run_vdd", point.run_vdd);
+    print("worst_target_ghz", point.target);
+    print("worst_band", point.band);
+    print("worst_vctrl_v", point.control, "%.4f");
+    print("worst_row", static_cast<double>(worst.worst + 1));
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
         {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"widths", widths}, {"spur", spur},
-        {"power", power}, {"isf", isf},             {"cycle", cycle}, {"phase-noise", phase_noise}};
+        {"power", power}, {"isf", isf},             {"cycle", cycle}, {"phase-noise", phase_noise},
+        {"phases", phases}, {"bands", bands},       {"correction", correction}, {"miscounts", miscounts},
+        {"window-margin", window_margin}};
 
     std::cout << std::setprecision(7);
     try {
