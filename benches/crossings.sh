@@ -23,21 +23,30 @@ settings() {
 make tools > "$out/tools.log" 2>&1 || die "tools did not build (see $out/tools.log)"
 
 # two cases at a time
+# A case whose benches stop still lets the others run, and the script exits 1 at the end.
 run_case() {
-  signoff sim signoff/tisane.toml $benches $(settings "$1") -j 1 --out "$out/$1" > "$out/$1.txt" 2>&1 \
-    || echo "crossing $1 stopped (see $out/$1.txt)" >&2
+  if ! signoff sim signoff/tisane.toml $benches $(settings "$1") -j 1 --out "$out/$1" > "$out/$1.txt" 2>&1 \
+      && stopped "$out/$1.txt"; then
+    echo "crossing $1 stopped (see $out/$1.txt)" >&2
+    return 1
+  fi
 }
+status=0
 running=0
 for name in $cases; do
   settings "$name" > /dev/null
   run_case "$name" &
   running=$((running + 1))
   if (( running == 2 )); then
-    wait -n || true
+    wait -n || status=1
     running=$((running - 1))
   fi
 done
-wait
+while (( running > 0 )); do
+  wait -n || status=1
+  running=$((running - 1))
+done
 
-grep -H '^row ' "$out"/*.txt | sed "s|^$out/||" | sort > "$out/rows.txt" || true
+for name in $cases; do grep -H '^row ' "$out/$name.txt" || true; done | sed "s|^$out/||" | sort > "$out/rows.txt"
 cat "$out/rows.txt"
+exit $status

@@ -142,36 +142,9 @@ while read -r i f code ratio lead stop; do
 done < "$plan"
 
 # figures
-python3 - "$dir/counts.csv" "$points" <<'PY'
-import csv
-import sys
-
-points = {}
-for row in csv.DictReader(open(sys.argv[1])):
-    f = float(row["f_hz"]) * 1e-9
-    ratio = int(row["ratio"])
-    counts = [float(c) for c in row["counts"].split()]
-    right = len(counts) >= int(row["periods"]) and all(abs(c - ratio) < 0.25 for c in counts)
-    if not right:
-        shown = " ".join(f"{c:.2f}" for c in counts) or "no output period"
-        print(f"divider.sh: ratio code {row['code']} (N = {ratio}) at {f:.3f} GHz counts {shown}", file=sys.stderr)
-    points.setdefault(f, []).append(right)
-
-expected = [1] * (int(sys.argv[2]) - 1) + [3]
-if [len(points[f]) for f in sorted(points)] != expected:
-    sys.exit(f"divider.sh: {sys.argv[1]} does not hold three ratio codes at the top and one below it")
-
-passing = [f for f, results in points.items() if all(results)]
-print(f"miscounts = {sum(not right for results in points.values() for right in results)}")
-print(f"f_min_ghz = {min(points):.4g}")
-print(f"f_max_ghz = {max(points):.4g}")
-print(f"frequency_points = {len(points)}")
-if passing:
-    print(f"f_counted_low_ghz = {min(passing):.4g}")
-    print(f"f_counted_high_ghz = {max(passing):.4g}")
-else:
-    print("divider.sh: no frequency counted right at every ratio", file=sys.stderr)
-PY
+"$measure" miscounts "$dir/counts.csv" --points "$points" > "$dir/miscounts.out" \
+  || die "the counts could not be judged (see $dir/counts.csv)"
+cat "$dir/miscounts.out"
 figure f_reached_ghz "$reached"
 figure retried_runs "$retried"
 figure drive_swing_mv "$(awk -v s="$swing" 'BEGIN { printf "%.1f", s * 1000 }')"

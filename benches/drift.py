@@ -35,6 +35,23 @@ def run_ngspice(deck, log):
     return text
 
 
+# lock points and the tool's judgement of their distance from the window's edges
+LOCK_POINT_COLUMNS = "calibration_temp_c,calibration_vdd_v,run_temp_c,run_vdd_v,target_ghz,band,vctrl_v"
+
+
+def window_margin(name, points):
+    path = os.path.join(folder, f"{name}.csv")
+    with open(path, "w") as out:
+        out.write(LOCK_POINT_COLUMNS + "\n")
+        for calibration, run, target, band, vctrl in points:
+            out.write(",".join(repr(value) for value in (*calibration, *run, target, band, vctrl)) + "\n")
+    answer = subprocess.run([measure, "window-margin", path, "--edge", "0.2"], capture_output=True, text=True)
+    if answer.returncode != 0:
+        fail(f"no window margin from {path}: {answer.stderr.strip()}")
+    open(os.path.join(folder, f"{name}.out"), "w").write(answer.stdout)
+    return [line.split(" = ") for line in answer.stdout.splitlines()]
+
+
 def condition_name(temp, vdd):
     return f"t{temp:+d}_v{round(vdd * 1000)}".replace("+", "p").replace("-", "m")
 
@@ -231,7 +248,7 @@ def main():
 
     # hold: each chosen band on the integrator's curve at every condition
     bands = sorted({band for ends in chosen.values() for band in ends})
-    worst = None
+    lock_points = []
     for run in conditions:
         vdd = run[1]
         vmid = vdd / 2
@@ -266,9 +283,7 @@ def main():
         for (calibration, target), ends in chosen.items():
             for band in ends:
                 vctrl = lock_point(curve, along[band], target)
-                margin = 1000 * min(vctrl - low, high - vctrl)
-                if worst is None or margin < worst[0]:
-                    worst = (margin, calibration, run, target, band, vctrl, list(along[band]))
+                lock_points.append((calibration, run, target, band, vctrl, list(along[band])))
 
     # frequency change over temperature at a fixed code and the search voltage
     change = 0.0
@@ -281,7 +296,8 @@ def main():
     # the worst lock point, run to check the interpolation that placed it
     # A point more than 0.5 % off joins the interpolation and the lock point is placed again, up
     # to twice, because the integrator's curve bends between the two anchors.
-    margin, calibration, run, target, band, vctrl, points = worst
+    judged = dict(window_margin("lock_points", [point[:5] for point in lock_points]))
+    calibration, run, target, band, vctrl, points = lock_points[int(judged["worst_row"]) - 1]
     curve = sorted(static[run][1])
     for attempt in range(3):
         slow = interpolate(curve, vctrl)
@@ -295,17 +311,11 @@ def main():
     if abs(reached / target - 1) > 0.005:
         fail(f"the worst lock point (band {band}, vctrl {vctrl:.4f} V at {run}) runs at {reached:.4f} GHz, "
              f"more than 0.5 % from {target} GHz")
-    margin = 1000 * min(vctrl - 0.2, run[1] - 0.2 - vctrl)
 
-    print(f"window_margin_mv = {margin:.2f}")
+    for name, value in window_margin("lock_point_checked", [(calibration, run, target, band, vctrl)]):
+        if name != "worst_row":
+            print(f"{name} = {value}")
     print(f"temperature_change_pct = {change:.2f}")
-    print(f"worst_calibration_temp = {calibration[0]}")
-    print(f"worst_calibration_vdd = {calibration[1]}")
-    print(f"worst_run_temp = {run[0]}")
-    print(f"worst_run_vdd = {run[1]}")
-    print(f"worst_target_ghz = {target}")
-    print(f"worst_band = {band}")
-    print(f"worst_vctrl_v = {vctrl:.4f}")
     times = os.times()
     print(f"cpu_s = {times.children_user + times.children_system:.1f}")
 

@@ -664,13 +664,9 @@ passes() {
   [ -n "$aligned" ] && [ -n "$run_stop" ] || die "transistor run: no aligned edge in $run.log"
 }
 
-vctrl_at() {
-  awk -v t="$1" 'NR > 1 && $1 >= t { print $5; exit }' "$run.dat"
-}
-
 # Held cycles: count, phase error, spur and power in lock, then the correction after the 50 ps step
 held_figures() {
-  local after_from first_late vctrl_before vctrl_after
+  local after_from
   held_from=$(awk -v e="$aligned" -v p="$period" 'BEGIN { printf "%.6e", e + 0.5 * p }')
   held_to=$(awk -v f="$held_from" -v p="$period" 'BEGIN { printf "%.6e", f + 10 * p }')
   "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$held_from" --to "$held_to" \
@@ -688,20 +684,12 @@ held_figures() {
     || die "transistor run: power measurement failed"
 
   # correction: after the reference steps late, vctrl must fall and the error must shrink
+  # vctrl is read 1.5 ns after an edge, once a cycle before the first late edge and once two
+  # cycles after it, at the same point of the cycle.
   after_from=$(awk -v t="$held_to" -v p="$period" 'BEGIN { printf "%.6e", t + 0.1 * p }')
-  "$measure" phase "$run.dat" 'v(ref)' 'v(div_clk)' --level "$half" --from "$after_from" --list \
-    > "$dir/step.phase" || die "transistor run: phase step measurement failed"
-  # vctrl a cycle before the first late edge and two cycles after it, at the same point of the cycle
-  first_late=$(awk '$1 == "edge" { print $3 * 1e-9; exit }' "$dir/step.phase")
-  vctrl_before=$(vctrl_at "$(awk -v t="$first_late" -v p="$period" 'BEGIN { print t - p + 1.5e-9 }')")
-  vctrl_after=$(vctrl_at "$(awk -v t="$first_late" -v p="$period" 'BEGIN { print t + 2 * p + 1.5e-9 }')")
-  correction=$(awk -v before="$vctrl_before" -v after="$vctrl_after" '
-    $1 == "edge" { n++; e[n] = $4 }
-    END {
-      first = e[1] < 0 ? -e[1] : e[1]
-      last = e[n] < 0 ? -e[n] : e[n]
-      print (n >= 4 && e[1] < 0 && after < before && last < first) ? 1 : -1
-    }' "$dir/step.phase")
+  "$measure" correction "$run.dat" 'v(ref)' 'v(div_clk)' 'v(xcore.vctrl)' --level "$half" --from "$after_from" \
+    --period "$period" --settle 1.5e-9 --list > "$dir/step.phase" || die "transistor run: correction measurement failed"
+  correction=$(value correction_sign < "$dir/step.phase") || die "transistor run: no correction sign in $dir/step.phase"
 }
 
 # The model on the loop bench's own stimulus
@@ -831,8 +819,8 @@ case ${LOOP_RUN:-two-run} in
     figure lock_error_settle_ps "$settle_error"
     figure lock_error_transistor_ps "$held_error"
     figure ring_cycles_per_divider_cycle "$count"
-    figure step_error_first_ps "$(awk '$1 == "edge" { print $4; exit }' "$dir/step.phase")"
-    figure step_error_last_ps "$(awk '$1 == "edge" { e = $4 } END { print e }' "$dir/step.phase")"
+    figure step_error_first_ps "$(value step_error_first_ps < "$dir/step.phase")"
+    figure step_error_last_ps "$(value step_error_last_ps < "$dir/step.phase")"
     figure ring_cpu_s "$ring_cpu"
     figure step_cpu_s "$step_cpu"
     figure settle_cpu_s "$settle_cpu"

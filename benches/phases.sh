@@ -290,98 +290,29 @@ done
 
 # figures
 times > "$dir/times.txt"
-python3 - "$dir" "$runs" "$band" "$slope" "$dir/vctrl.txt" "$dir/times.txt" <<'PY'
-import math
-import sys
+prefixes=()
+for run in $(seq 0 "$runs"); do prefixes+=("$dir/run$run"); done
+"$measure" phases "${prefixes[@]}" --table "$dir/runs.csv" > "$dir/phases.out" \
+  || die "the phases and tx_clk could not be judged from $dir/run*_*.edges"
+cat "$dir/phases.out"
 
-folder, runs, band, slope, tuning_path, times_path = sys.argv[1:7]
-runs = int(runs)
-tuning = [line.split() for line in open(tuning_path)]
-
-def edges(run, signal):
-    path = f"{folder}/run{run}_{signal}.edges"
-    return [float(line.split()[2]) * 1e-9 for line in open(path) if line.startswith("edge ")]
-
-def nearest(times, aim):
-    return min(times, key=lambda t: abs(t - aim))
-
-def duty(rises, falls):
-    shares = []
-    for start, end in zip(rises, rises[1:]):
-        inside = [t for t in falls if start < t < end]
-        if len(inside) != 1:
-            sys.exit(f"phases.sh: {len(inside)} falling edges in one period")
-        shares.append((inside[0] - start) / (end - start))
-    if len(shares) < 3:
-        sys.exit(f"phases.sh: only {len(shares)} whole periods to judge the duty cycle")
-    return 100 * sum(shares) / len(shares)
-
-def judge(run):
-    rises = [edges(run, f"rise{k}") for k in range(8)]
-    falls = [edges(run, f"fall{k}") for k in range(8)]
-    errors = [[] for _ in range(8)]
-    for start, end in zip(rises[0], rises[0][1:]):
-        period = end - start
-        times = [start]
-        for k in range(1, 8):
-            aim = start + k * period / 8
-            if not rises[k] or abs(nearest(rises[k], aim) - aim) > period / 8:
-                sys.exit(f"phases.sh: phase {k} is not near its 45 degree place in run {run}")
-            times.append(nearest(rises[k], aim))
-        times.append(end)
-        for k in range(8):
-            errors[k].append(times[k + 1] - times[k] - period / 8)
-    if len(errors[0]) < 3:
-        sys.exit(f"phases.sh: only {len(errors[0])} whole periods in run {run}")
-    spacing = [1e12 * sum(e) / len(e) for e in errors]
-    duties = [duty(rises[k], falls[k]) for k in range(8)]
-    duties.append(duty(edges(run, "tx_rise"), edges(run, "tx_fall")))
-    period = (rises[0][-1] - rises[0][0]) / (len(rises[0]) - 1)
-    return spacing, duties, 1e-9 / period
-
-results = [judge(run) for run in range(runs + 1)]
-with open(f"{folder}/runs.csv", "w") as out:
-    out.write("run,f_ghz," + ",".join(f"spacing{k}_ps" for k in range(8)) + ","
-              + ",".join(f"duty{k}_pct" for k in range(8)) + ",duty_tx_pct\n")
-    for run, (spacing, duties, frequency) in enumerate(results):
-        out.write(f"{run},{frequency:.5f}," + ",".join(f"{s:.4f}" for s in spacing) + ","
-                  + ",".join(f"{d:.4f}" for d in duties) + "\n")
-
-def show(name, value):
-    print(f"{name} = {value:.4g}")
-
-worst_run = max(range(runs + 1), key=lambda run: max(abs(s) for s in results[run][0]))
-show("spacing_error_ps", max(abs(s) for s in results[worst_run][0]))
-show("duty_min_pct", min(min(duties) for _, duties, _ in results))
-show("duty_max_pct", max(max(duties) for _, duties, _ in results))
-spacing, duties, frequency = results[0]
-show("spacing_error_nominal_ps", max(abs(s) for s in spacing))
-show("duty_min_nominal_pct", min(duties))
-show("duty_max_nominal_pct", max(duties))
-seeds = results[1:]
-if seeds:
-    shifts = [s - s0 for other, _, _ in seeds for s, s0 in zip(other, spacing)]
-    show("spacing_error_sigma_ps", math.sqrt(sum(x * x for x in shifts) / len(shifts)))
-    shifts = [d - d0 for _, other, _ in seeds for d, d0 in zip(other, duties)]
-    show("duty_sigma_pct", math.sqrt(sum(x * x for x in shifts) / len(shifts)))
-show("spacing_error_worst_run", worst_run)
-show("band", int(band))
-show("vctrl_v", float(tuning[0][3]))
-show("vctrl_min_v", min(float(row[3]) for row in tuning))
-show("vctrl_max_v", max(float(row[3]) for row in tuning))
-show("runs_in_other_bands", sum(int(row[2]) != int(band) for row in tuning))
-show("kvco_ghz_per_v", float(slope))
-show("f_ghz", frequency)
-show("f_min_ghz", min(f for _, _, f in results))
-show("f_max_ghz", max(f for _, _, f in results))
-show("f_untuned_min_ghz", min(float(row[1]) for row in tuning))
-show("f_untuned_max_ghz", max(float(row[1]) for row in tuning))
-show("runs", runs + 1)
-
-def seconds(word):
-    minutes, rest = word.rstrip("s").split("m")
-    return 60 * float(minutes) + float(rest)
-
-children = open(times_path).read().split("\n")[1].split()
-show("cpu_s", seconds(children[0]) + seconds(children[1]))
-PY
+# tuning of the runs: run, untuned GHz, band, vctrl
+awk -v band="$band" -v slope="$slope" '
+  NF != 4 { bad = 1; exit }
+  NR == 1 { first = $4; low = high = $4; f_low = f_high = $2 }
+  {
+    if ($4 < low) low = $4
+    if ($4 > high) high = $4
+    if ($2 < f_low) f_low = $2
+    if ($2 > f_high) f_high = $2
+    other += $3 != band
+  }
+  END {
+    if (bad || NR == 0) exit 1
+    printf "band = %.4g\nvctrl_v = %.4g\nvctrl_min_v = %.4g\nvctrl_max_v = %.4g\n", band, first, low, high
+    printf "runs_in_other_bands = %d\nkvco_ghz_per_v = %.4g\n", other, slope
+    printf "f_untuned_min_ghz = %.4g\nf_untuned_max_ghz = %.4g\n", f_low, f_high
+  }' "$dir/vctrl.txt" || die "unreadable tuning list $dir/vctrl.txt"
+awk 'NR == 2 {
+  for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] }
+  printf "cpu_s = %.4g\n", total }' "$dir/times.txt"

@@ -220,6 +220,13 @@ PY
   [[ -n $pushing ]] || { echo "ring.sh: supply step gave no pushing figure" >&2; exit 1; }
 fi
 
+# range and band overlap
+if ! "$measure" bands "$csv.work" > "$dir/bands.out"; then
+  echo "ring.sh: no range or band overlap from $csv.work" >&2
+  exit 1
+fi
+cat "$dir/bands.out"
+
 # figures
 status=0
 python3 - "$csv.work" "$csv" "$taps" "$tune_pole_mhz" "${pushing:-}" <<'PY' || status=$?
@@ -252,23 +259,6 @@ def slope(points, v):
 
 def show(name, value):
     print(f"{name} = {value:.4g}")
-
-if 0 in curves:
-    show("f_low_ghz", span(0)[0])
-if 7 in curves:
-    show("f_high_ghz", span(7)[1])
-
-overlaps = []
-for band in sorted(curves):
-    if band + 1 in curves:
-        low_a, high_a = span(band)
-        low_b, high_b = span(band + 1)
-        narrower = min(high_a - low_a, high_b - low_b)
-        share = 100 * (min(high_a, high_b) - max(low_a, low_b)) / narrower
-        overlaps.append(share)
-        show(f"overlap_pct_band{band}", share)
-if overlaps:
-    show("overlap_min_pct", min(overlaps))
 
 # gain and power of the band that holds 4.8 GHz nearest its middle
 target = 4.8

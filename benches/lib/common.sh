@@ -41,13 +41,22 @@ prepare_folder() {
 }
 
 # figure NAME VALUE prints one judged line
+# A value that is empty or not a number stops the bench, so that a failed measurement never
+# reaches the rows as a blank line.
 figure() {
+  [[ $2 =~ ^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$ ]] || die "figure $1 is not a number: '$2'"
   printf '%s = %s\n' "$1" "$2"
 }
 
 # value NAME < measure output
 value() {
   awk -v name="$1" '$1 == name && $2 == "=" { print $3; found = 1 } END { if (!found) exit 1 }'
+}
+
+# stopped LOG: true when a signoff sim log shows a bench that gave no figures, or no row at all.
+# signoff sim also exits 1 when a row is only missed, which is a result and not a stop.
+stopped() {
+  grep -q -E '^row .*, not measured:' "$1" || ! grep -q '^row ' "$1"
 }
 
 # on_every_corner FUNCTION runs FUNCTION CORNER at tt, ss_hot and ff_cold side by side

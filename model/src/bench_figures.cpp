@@ -371,12 +371,11 @@ CountFigures count_figures(const std::vector<CountRun>& runs, std::size_t points
     }
 
     std::size_t index = 0;
-    for (const auto& [frequency, results] : by_frequency) {
+    for (const auto& entry : by_frequency) {
         std::size_t expected = ++index == by_frequency.size() ? 3 : 1;
-        if (by_frequency.size() != points || results.size() != expected)
+        if (by_frequency.size() != points || entry.second.size() != expected)
             throw MeasureError("the runs do not hold three ratio codes at the top frequency and one at each of the "
                                + std::to_string(points - 1) + " below it");
-        (void)frequency;
     }
 
     figures.frequencies = by_frequency.size();
