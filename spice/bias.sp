@@ -38,15 +38,24 @@ Cvbp vbp vdd '1p*cscale'
 * tail reference
 * The ring's swing follows the load's pmos Vsg, which falls with temperature, so the tail
 * current is that Vsg over a resistor and the ring's frequency stays put.
-Rtail_ref vdd tail_gate '22k*rscale'
-Ntail_sense tail_drain tail_gate vdd vdd pmos_lvt l=40n nfin=44  $ low density: Vsg falls 40 % from -40 to 125 C
-Ntail_follow tail_mirror tail_drain tail_gate vdd pmos_slvt l=20n nfin=8
-Ntail_diode tail_mirror tail_mirror vss vss nmos_slvt l=40n nfin=8  $ slvt: leaves the follower Vds
-Ntail_sink tail_drain tail_mirror vss vss nmos_slvt l=40n nfin=8
-Ntail_copy vtail_p tail_mirror vss vss nmos_slvt l=40n nfin=8
-Ntail_pdiode vtail_p vtail_p vdd vdd pmos_lvt l=40n nfin=10  $ ten fins a reference: copies in tenths
-Ntail_out vtail vtail_p vdd vdd pmos_lvt l=40n nfin=7  $ 0.7 of the reference: the re-centering path adds 0 to 0.6
-Ntail_unit vtail vtail vss vss nmos_rvt l=40n nfin=2  $ one unit leg at 10 uA, as the tail legs
+* Every mirror below is degenerated, with its resistor a fixed ratio of Rtail_ref, so each drop
+* is a fixed share of the sense device's Vsg. At this low density the drop takes about two thirds
+* off each offset, so the reference holds the ring's current within a few percent.
+Rtail_ref vdd tail_gate '5.5k*rscale'  $ 42 uA at tt
+Ntail_sense tail_drain tail_gate vdd vdd pmos_lvt l=40n nfin=176  $ low density: Vsg falls 40 % from -40 to 125 C
+Ntail_follow tail_mirror tail_drain tail_gate vdd pmos_slvt l=20n nfin=64  $ low Vsg raises tail_drain over the sink's resistor
+Ntail_diode tail_mirror tail_mirror tail_diode_s vss nmos_slvt l=40n nfin=128  $ slvt: leaves the follower Vds
+Rtail_diode tail_diode_s vss '1.6k*rscale'  $ 0.29 of the sense Vsg, near 70 mV: the sink keeps 70 mV at ss and -40 C
+Ntail_sink tail_drain tail_mirror tail_sink_s vss nmos_slvt l=40n nfin=128
+Rtail_sink tail_sink_s vss '1.6k*rscale'
+Ntail_copy vtail_p tail_mirror tail_copy_s vss nmos_slvt l=40n nfin=256  $ twice the reference into the pmos mirror
+Rtail_copy tail_copy_s vss '0.8k*rscale'
+Ntail_pdiode vtail_p vtail_p tail_pdiode_s vdd pmos_lvt l=40n nfin=160  $ 160 fins a reference: copies in tenths of 160
+Rtail_pdiode vdd tail_pdiode_s '700*rscale'  $ near 60 mV: Ntail_out keeps its Vsd at ss_hot
+Ntail_out vtail vtail_p tail_out_s vdd pmos_lvt l=40n nfin=112  $ 0.7 of the pmos reference: the re-centering path adds 0 to 0.6
+Rtail_out vdd tail_out_s '1k*rscale'
+Ntail_unit vtail vtail tail_unit_s vss nmos_rvt l=40n nfin=64  $ eight unit legs, as the tail legs
+Rtail_unit tail_unit_s vss '1125*rscale'  $ the legs' 72 kohm over the fin count
 
 * tail reference start-up
 Rtail_start start_supply tail_kick '400k*rscale'
@@ -78,5 +87,11 @@ Cw_tail_gate tail_gate vss '0.15f*wire'
 Cw_tail_drain tail_drain vss '0.15f*wire'
 Cw_tail_mirror tail_mirror vss '0.15f*wire'
 Cw_tail_kick tail_kick vss '0.15f*wire'
+Cw_tail_diode_s tail_diode_s vss '0.15f*wire'
+Cw_tail_sink_s tail_sink_s vss '0.15f*wire'
+Cw_tail_copy_s tail_copy_s vss '0.15f*wire'
+Cw_tail_pdiode_s tail_pdiode_s vss '0.15f*wire'
+Cw_tail_out_s tail_out_s vss '0.15f*wire'
+Cw_tail_unit_s tail_unit_s vss '0.15f*wire'
 Cvtail vtail vss '1p*cscale'
 .ends

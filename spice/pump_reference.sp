@@ -4,8 +4,9 @@
 * replica of one ring cell's base legs, two thirds of their fins
 * The tune legs scale with the band, so Kvco/N is already the same in every band at lock. What
 * remains is the per-unit current, which the unswitched base legs copy in any band.
-Nleg replica vtail vss vss nmos_rvt l=40n nfin=18  $ 2/3 of 27, same device as the cell's tail legs
-Ntune replica vtune vss vss nmos_rvt l=40n nfin=41  $ 2/3 of 61, as the cell's tune legs
+Nleg replica vtail leg_s vss nmos_rvt l=40n nfin=72  $ a sixth of the base leg, same device as the cell's tail legs
+Rleg leg_s vss '1k*rscale'
+Ntune replica vtune vss vss nmos_rvt l=40n nfin=82  $ a sixth of the base tune leg, same device
 
 * fixed share from the bias block's vbn line
 * The ring's frequency rises more slowly than its tail current, so a pump that followed the tail
@@ -30,4 +31,5 @@ Npd_vbn vbn power_down vss vss nmos_rvt l=20n nfin=2
 Cw_replica replica vss '0.15f*wire'
 Cw_vbn_raw vbn_raw vss '0.15f*wire'
 Cw_power_down_n power_down_n vss '0.15f*wire'
+Cw_leg_s leg_s vss '0.15f*wire'
 .ends pump_reference

@@ -52,11 +52,14 @@ Nhold_n vslow vc_hold vpreset vss nmos_lvt l=20n nfin=64  $ mid-rail at 0.665 V 
 Nhold_p vslow vc_hold_n vpreset vdd pmos_lvt l=20n nfin=64
 
 * slow V-to-I into the tail line, 0 to 0.6 of the reference
-Nvi_half_slow vi_source_slow vtail_p vdd vdd pmos_lvt l=40n nfin=3
-Nvi_half_mid vi_source_mid vtail_p vdd vdd pmos_lvt l=40n nfin=3
-Rvi vi_source_slow vi_source_mid '27k*rscale'  $ full steering near 0.15 V from mid
-Nvi_slow vss vslow vi_source_slow vdd pmos_slvt l=40n nfin=24
-Nvi_mid vtail vmid vi_source_mid vdd pmos_slvt l=40n nfin=24
+* The halves are copies of the bias block's degenerated pmos reference, resistor and all.
+Nvi_half_slow vi_source_slow vtail_p vi_half_slow_s vdd pmos_lvt l=40n nfin=48  $ 0.3 of the reference each
+Rvi_half_slow vdd vi_half_slow_s '2.33k*rscale'
+Nvi_half_mid vi_source_mid vtail_p vi_half_mid_s vdd pmos_lvt l=40n nfin=48
+Rvi_half_mid vdd vi_half_mid_s '2.33k*rscale'
+Rvi vi_source_slow vi_source_mid '3.4k*rscale'  $ full steering near 0.15 V from mid
+Nvi_slow vss vslow vi_source_slow vdd pmos_slvt l=40n nfin=192
+Nvi_mid vtail vmid vi_source_mid vdd pmos_slvt l=40n nfin=192
 
 * wire load
 Cvmid vmid vss '0.15f*wire'
@@ -79,4 +82,6 @@ Cvpreset vpreset vss '0.15f*wire'
 Cpreset_bottom preset_bottom vss '0.15f*wire'
 Cvi_source_slow vi_source_slow vss '0.15f*wire'
 Cvi_source_mid vi_source_mid vss '0.15f*wire'
+Cvi_half_slow_s vi_half_slow_s vss '0.15f*wire'
+Cvi_half_mid_s vi_half_mid_s vss '0.15f*wire'
 .ends recenter

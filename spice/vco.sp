@@ -15,18 +15,20 @@ Rtail_filter vtail vtail_ring '25k*rscale'  $ low, so its own noise stays under 
 Ctail_filter vtail_ring vss '16p*cscale'
 
 * tail line precharge while vc_hold is high
-* The unit diode alone would take near 600 ns to charge Ctail_filter. During the hold 42 copies
+* The unit diode alone charges Ctail_filter too slowly for the hold. During the hold five copies
 * of the tail output and their share of unit diodes join it, and Rtail_filter is shorted.
 * The copies' gates are switched, so each keeps the Vds of the device it copies, and the source
-* copy also has a drain switch, because 294 idle lvt fins leak 10 % of the line at 125 C.
+* copy also has a drain switch, because its idle lvt fins would leak into the line at 125 C.
 Nhold_n_p vc_hold_n vc_hold vdd vdd pmos_rvt l=20n nfin=4  $ drives about 500 switch fins
 Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
-Npre_source pre_source pre_source_gate vdd vdd pmos_lvt l=40n nfin=294  $ 42 times Ntail_out: the line slews 10 mV/ns at ss_hot
+Npre_source pre_source pre_source_gate pre_source_s vdd pmos_lvt l=40n nfin=560  $ 5 times Ntail_out: the line slews 10 mV/ns at ss_hot
+Rpre_source vdd pre_source_s '200*rscale'  $ Ntail_out's resistor over 5
 Npre_source_drain vtail vc_hold_n pre_source vdd pmos_slvt l=20n nfin=128  $ 5 mV at full current
 Npre_source_on_n vtail_p vc_hold pre_source_gate vss nmos_lvt l=20n nfin=8  $ gate switches carry no current: sized for speed only
 Npre_source_on_p vtail_p vc_hold_n pre_source_gate vdd pmos_lvt l=20n nfin=8
 Npre_source_off pre_source_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
-Npre_diode vtail pre_diode_gate vss vss nmos_rvt l=40n nfin=60  $ trimmed so ring current in the hold is within 0.6 % of lock
+Npre_diode vtail pre_diode_gate pre_diode_s vss nmos_rvt l=40n nfin=228  $ 3.57 units: the tail line's current in the hold over its current in lock
+Rpre_diode pre_diode_s vss '316*rscale'  $ the tail legs' 72 kohm over the fin count
 Npre_diode_on_n vtail vc_hold pre_diode_gate vss nmos_lvt l=20n nfin=8
 Npre_diode_on_p vtail vc_hold_n pre_diode_gate vdd pmos_lvt l=20n nfin=8
 Npre_diode_off pre_diode_gate vc_hold_n vss vss nmos_lvt l=20n nfin=2
@@ -41,5 +43,7 @@ Cvc_hold_n vc_hold_n vss '0.15f*wire'
 Cpre_source pre_source vss '0.15f*wire'
 Cpre_source_gate pre_source_gate vss '0.15f*wire'
 Cpre_diode_gate pre_diode_gate vss '0.15f*wire'
+Cpre_diode_s pre_diode_s vss '0.15f*wire'
+Cpre_source_s pre_source_s vss '0.15f*wire'
 Cvbn_bias vbn_bias vss '0.15f*wire'
 .ends vco
