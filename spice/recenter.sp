@@ -57,9 +57,9 @@ Nvi_half_slow vi_source_slow vtail_p vi_half_slow_s vdd pmos_lvt l=40n nfin=48  
 Rvi_half_slow vdd vi_half_slow_s '2.33k*rscale'
 Nvi_half_mid vi_source_mid vtail_p vi_half_mid_s vdd pmos_lvt l=40n nfin=48
 Rvi_half_mid vdd vi_half_mid_s '2.33k*rscale'
-Rvi vi_source_slow vi_source_mid '3.4k*rscale'  $ full steering near 0.15 V from mid
-Nvi_slow vss vslow vi_source_slow vdd pmos_slvt l=40n nfin=192
-Nvi_mid vtail vmid vi_source_mid vdd pmos_slvt l=40n nfin=192
+Rvi vi_source_slow vi_source_mid '3.2k*rscale'  $ full steering near 0.15 V from mid
+Nvi_slow vss vslow vi_source_slow vdd pmos_slvt l=40n nfin=128
+Nvi_mid vtail vmid vi_source_mid vdd pmos_slvt l=40n nfin=128  $ dense, so its source stays far enough above vtail at ss_hot and its share holds over the corners
 
 * wire load
 Cvmid vmid vss '0.15f*wire'
