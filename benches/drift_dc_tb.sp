@@ -11,8 +11,8 @@ Xsearch vdd 0 vc_hold_high vsearch search_voltage
 
 * integrator output against vctrl, open at its capacitor
 Rvc_hold_low 0 vc_hold_low 1k
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl vc_hold_low vtail_p vtail vslow recenter
+Xbias vdd 0 power_down vbn vbp vtail vtail_p vtail_ota bias
+Xrecenter vdd 0 vctrl vc_hold_low vtail_p vtail_ota vtail vslow recenter
 Vctrl vctrl 0 dc 0.35
 
 * A 1 Tohm shunt on every node lets the bias block's operating point converge at -40 C

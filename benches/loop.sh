@@ -256,8 +256,8 @@ settle_run() {
   cpu_now
   start=$cpu
   preset settle "" 1 "$lock_v" <<EOF
-Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl high vtail_p vtail vslow recenter
+Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
+Xrecenter vdd 0 vctrl high vtail_p vtail_ota vtail vslow recenter
 Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
@@ -293,8 +293,8 @@ EOF
 Rpump_en high pump_en 1k
 * The pump reference sees the core's tail line and tune line. The re-centering path starts from
 * its preset and is released with the pump, and the fitted oscillator follows vslow.
-Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
+Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
+Xrecenter vdd 0 vctrl vc_hold vtail_p vtail_ota vtail vslow recenter
 Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xref_input vdd 0 ref ref_edge ref_input

@@ -15,7 +15,7 @@ Xdiv_driver 0 vdd div_src div BUFx2_ASAP7_75t_R
 
 * input stages, detector, pump and follower as in the core, output held at mid-window
 Rpower_down power_down 0 1k
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
+Xbias vdd 0 power_down vbn vbp vtail vtail_p vtail_ota bias
 Venable pump_en_src 0 'vdd'
 Vicp3 icp3_src 0 'vdd'
 Renable pump_en_src pump_en 1k

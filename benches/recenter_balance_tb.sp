@@ -9,8 +9,8 @@ Vctrl vctrl_src 0 'vdd/2'
 Rctrl vctrl_src vctrl 1k
 Vslow vslow 0 'vdd/2'
 
-Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd 0 vctrl vc_hold vtail_p vtail vslow recenter
+Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
+Xrecenter vdd 0 vctrl vc_hold vtail_p vtail_ota vtail vslow recenter
 Cvtail vtail 0 '0.15f*wire'
 
 .options rshunt=1e12

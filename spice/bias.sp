@@ -1,5 +1,5 @@
 * Bias current reference with start-up and power-down
-.subckt bias vdd vss power_down vbn vbp vtail vtail_p
+.subckt bias vdd vss power_down vbn vbp vtail vtail_p vtail_ota
 
 * power-down complement
 Npdn_p power_down_n power_down vdd vdd pmos_rvt l=20n nfin=1
@@ -57,6 +57,13 @@ Rtail_out vdd tail_out_s '1k*rscale'
 Ntail_unit vtail vtail tail_unit_s vss nmos_rvt l=40n nfin=64  $ eight unit legs, as the tail legs
 Rtail_unit tail_unit_s vss '1125*rscale'  $ the legs' 72 kohm over the fin count
 
+* bias for the re-centering integrator's tail
+* Its 160 nm tail was sized against a plain pmos_lvt diode at 1 uA a fin, so this branch keeps
+* one. On the degenerated reference the integrator drew 1.5 to 1.9 times its current.
+Ntail_ota_copy vtail_ota tail_mirror tail_ota_copy_s vss nmos_slvt l=40n nfin=32  $ a quarter of the reference
+Rtail_ota_copy tail_ota_copy_s vss '6.4k*rscale'
+Ntail_ota_diode vtail_ota vtail_ota vdd vdd pmos_lvt l=40n nfin=10  $ 1 uA a fin at tt
+
 * tail reference start-up
 Rtail_start start_supply tail_kick '400k*rscale'
 Ntail_start_sense tail_kick tail_mirror vss vss nmos_slvt l=20n nfin=4
@@ -93,5 +100,6 @@ Cw_tail_copy_s tail_copy_s vss '0.15f*wire'
 Cw_tail_pdiode_s tail_pdiode_s vss '0.15f*wire'
 Cw_tail_out_s tail_out_s vss '0.15f*wire'
 Cw_tail_unit_s tail_unit_s vss '0.15f*wire'
+Cw_tail_ota_copy_s tail_ota_copy_s vss '0.15f*wire'
 Cvtail vtail vss '1p*cscale'
 .ends

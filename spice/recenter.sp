@@ -1,5 +1,5 @@
 * Slow re-centering path: integrates vctrl's distance from mid-window into the tail current
-.subckt recenter vdd vss vctrl vc_hold vtail_p vtail vslow
+.subckt recenter vdd vss vctrl vc_hold vtail_p vtail_ota vtail vslow
 
 * window middle for the pairs
 Rmid_top vdd vmid '400k*rscale'
@@ -18,7 +18,7 @@ Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
 * mirror drops as much on its degeneration as the pair does, so no mirror's offset counts more
 * than the pair's.
 Nota_enable ota_supply vc_hold vdd vdd pmos_lvt l=20n nfin=4  $ off during the hold, so no current fights the preset
-Nota_tail ota_tail vtail_p ota_supply vdd pmos_lvt l=160n nfin=1  $ 0.2 uA at 25 C
+Nota_tail ota_tail vtail_ota ota_supply vdd pmos_lvt l=160n nfin=1  $ 0.2 uA at 25 C
 Rota_ctrl ota_tail ota_source_ctrl '400k*rscale'
 Rota_mid ota_tail ota_source_mid '400k*rscale'
 Nota_in_ctrl sink_diode vctrl ota_source_ctrl vdd pmos_slvt l=40n nfin=32  $ low density: Vsg leaves the tail 0.1 V at -40 C and 0.665 V

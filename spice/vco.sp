@@ -2,8 +2,8 @@
 .subckt vco vdd vss vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 
-Xbias vdd vss power_down vbn_bias vbp vtail vtail_p bias
-Xrecenter vdd vss vctrl vc_hold vtail_p vtail vslow recenter
+Xbias vdd vss power_down vbn_bias vbp vtail vtail_p vtail_ota bias
+Xrecenter vdd vss vctrl vc_hold vtail_p vtail_ota vtail vslow recenter
 Xtune vdd vss vctrl vc_hold vtail_ring vtune tune_converter
 Xring vdd vss vtune band0 band1 band2 vtail_ring ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 ring
 Xpump_reference vdd vss power_down vtail_ring vtune vbn_bias vbn pump_reference
@@ -38,6 +38,7 @@ Npre_bypass_p vtail vc_hold_n vtail_ring vdd pmos_lvt l=20n nfin=128
 * local nets
 Cvtail vtail vss '0.15f*wire'
 Cvtail_p vtail_p vss '0.15f*wire'
+Cvtail_ota vtail_ota vss '0.15f*wire'
 Cvtune vtune vss '0.15f*wire'
 Cvc_hold_n vc_hold_n vss '0.15f*wire'
 Cpre_source pre_source vss '0.15f*wire'

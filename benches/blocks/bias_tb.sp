@@ -7,7 +7,7 @@
 
 Vdd vdd 0 pwl(0 0 50n 0 100n {vdd})
 Vpd power_down 0 pwl(0 0 200n 0 200.03n {vdd} 300n {vdd} 300.03n 0)
-Xbias vdd 0 power_down vbn vbp vtail vtail_p bias
+Xbias vdd 0 power_down vbn vbp vtail vtail_p vtail_ota bias
 
 * unit legs
 Vn_drain n_drain 0 0.35
