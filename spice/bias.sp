@@ -41,8 +41,8 @@ Cvbp vbp vdd '1p*cscale'
 * Every mirror below is degenerated, with its resistor a fixed ratio of Rtail_ref, so each drop
 * is a fixed share of the sense device's Vsg. At this low density the drop takes about two thirds
 * off each offset, so the reference holds the ring's current within a few percent.
-Rtail_ref vdd tail_gate '5.75k*rscale'  $ 40 uA at tt
-Ntail_sense tail_drain tail_gate vdd vdd pmos_lvt l=40n nfin=128  $ low density: its Vsg falls with temperature as fast as the load speeds up
+Rtail_ref vdd tail_gate '6.2k*rscale'  $ 40 uA at tt
+Ntail_sense tail_drain tail_gate vdd vdd pmos_lvt l=40n nfin=88  $ low density: its Vsg falls with temperature as fast as the load speeds up
 Ntail_follow tail_mirror tail_drain tail_gate vdd pmos_slvt l=20n nfin=64  $ low Vsg raises tail_drain over the sink's resistor
 Ntail_diode tail_mirror tail_mirror tail_diode_s vss nmos_slvt l=40n nfin=128  $ slvt: leaves the follower Vds
 Rtail_diode tail_diode_s vss '1.6k*rscale'  $ 0.29 of the sense Vsg, near 70 mV: the sink keeps 70 mV at ss and -40 C
