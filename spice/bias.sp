@@ -41,16 +41,16 @@ Cvbp vbp vdd '1p*cscale'
 * Every mirror below is degenerated, with its resistor a fixed ratio of Rtail_ref, so each drop
 * is a fixed share of the sense device's Vsg. At this low density the drop takes about two thirds
 * off each offset, so the reference holds the ring's current within a few percent.
-Rtail_ref vdd tail_gate '6.2k*rscale'  $ 40 uA at tt
+Rtail_ref vdd tail_gate '6.2k*rscale'  $ 42 uA at tt
 Ntail_sense tail_drain tail_gate vdd vdd pmos_lvt l=40n nfin=88  $ low density: its Vsg falls with temperature as fast as the load speeds up
 Ntail_follow tail_mirror tail_drain tail_gate vdd pmos_slvt l=20n nfin=64  $ low Vsg raises tail_drain over the sink's resistor
 Ntail_diode tail_mirror tail_mirror tail_diode_s vss nmos_slvt l=40n nfin=128  $ slvt: leaves the follower Vds
-Rtail_diode tail_diode_s vss '1.6k*rscale'  $ 0.29 of the sense Vsg, near 70 mV: the sink keeps 70 mV at ss and -40 C
+Rtail_diode tail_diode_s vss '1.6k*rscale'  $ 0.26 of the sense Vsg, near 67 mV, which leaves the sink its Vds at ss and -40 C
 Ntail_sink tail_drain tail_mirror tail_sink_s vss nmos_slvt l=40n nfin=128
 Rtail_sink tail_sink_s vss '1.6k*rscale'
 Ntail_copy vtail_p tail_mirror tail_copy_s vss nmos_slvt l=40n nfin=256  $ twice the reference into the pmos mirror
 Rtail_copy tail_copy_s vss '0.8k*rscale'
-Ntail_pdiode vtail_p vtail_p tail_pdiode_s vdd pmos_lvt l=40n nfin=160  $ 160 fins a reference: copies in tenths of 160
+Ntail_pdiode vtail_p vtail_p tail_pdiode_s vdd pmos_lvt l=40n nfin=160  $ copies in tenths of 16 fins
 Rtail_pdiode vdd tail_pdiode_s '700*rscale'  $ near 60 mV: Ntail_out keeps its Vsd at ss_hot
 Ntail_out vtail vtail_p tail_out_s vdd pmos_lvt l=40n nfin=112  $ 0.7 of the pmos reference: the re-centering path adds 0 to 0.6
 Rtail_out vdd tail_out_s '1k*rscale'

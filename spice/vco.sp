@@ -27,7 +27,7 @@ Npre_source_drain vtail vc_hold_n pre_source vdd pmos_slvt l=20n nfin=128  $ 5 m
 Npre_source_on_n vtail_p vc_hold pre_source_gate vss nmos_lvt l=20n nfin=8  $ gate switches carry no current: sized for speed only
 Npre_source_on_p vtail_p vc_hold_n pre_source_gate vdd pmos_lvt l=20n nfin=8
 Npre_source_off pre_source_gate vc_hold vdd vdd pmos_lvt l=20n nfin=2
-Npre_diode vtail pre_diode_gate pre_diode_s vss nmos_rvt l=40n nfin=229  $ trimmed so ring current in the hold is within 0.4 % of lock
+Npre_diode vtail pre_diode_gate pre_diode_s vss nmos_rvt l=40n nfin=229  $ trimmed so ring current in the hold is within 0.7 % of lock
 Rpre_diode pre_diode_s vss '314*rscale'  $ the tail legs' 72 kohm over the fin count
 Npre_diode_on_n vtail vc_hold pre_diode_gate vss nmos_lvt l=20n nfin=8
 Npre_diode_on_p vtail vc_hold_n pre_diode_gate vdd pmos_lvt l=20n nfin=8
