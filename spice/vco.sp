@@ -11,7 +11,7 @@ Xpump_reference vdd vss power_down vtail_ring vtune vbn_bias vbn pump_reference
 * tail line filter
 * The unit diode and the reference would otherwise modulate every tail at once. The corner
 * sits near 400 kHz, where the loop still suppresses what passes.
-Rtail_filter vtail vtail_ring '25k*rscale'  $ low, so its own noise stays under the diode's
+Rtail_filter vtail vtail_ring '25k*rscale'  $ its noise, like the diode's, stays below the corner, where the loop suppresses it
 Ctail_filter vtail_ring vss '16p*cscale'
 
 * tail line precharge while vc_hold is high
