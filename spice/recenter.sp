@@ -1,5 +1,5 @@
 * Slow re-centering path: integrates vctrl's distance from mid-window into the tail current
-.subckt recenter vdd vss vctrl vc_hold vtail_p vtail vslow
+.subckt recenter vdd vss vctrl vc_hold vtail_p vtail_ota vtail vslow
 
 * window middle for the pairs
 Rmid_top vdd vmid '400k*rscale'
@@ -18,7 +18,7 @@ Nhold_n_n vc_hold_n vc_hold vss vss nmos_rvt l=20n nfin=4
 * mirror drops as much on its degeneration as the pair does, so no mirror's offset counts more
 * than the pair's.
 Nota_enable ota_supply vc_hold vdd vdd pmos_lvt l=20n nfin=4  $ off during the hold, so no current fights the preset
-Nota_tail ota_tail vtail_p ota_supply vdd pmos_lvt l=160n nfin=1  $ 0.2 uA at 25 C
+Nota_tail ota_tail vtail_ota ota_supply vdd pmos_lvt l=160n nfin=1  $ 0.2 uA at 25 C
 Rota_ctrl ota_tail ota_source_ctrl '400k*rscale'
 Rota_mid ota_tail ota_source_mid '400k*rscale'
 Nota_in_ctrl sink_diode vctrl ota_source_ctrl vdd pmos_slvt l=40n nfin=32  $ low density: Vsg leaves the tail 0.1 V at -40 C and 0.665 V
@@ -52,11 +52,14 @@ Nhold_n vslow vc_hold vpreset vss nmos_lvt l=20n nfin=64  $ mid-rail at 0.665 V 
 Nhold_p vslow vc_hold_n vpreset vdd pmos_lvt l=20n nfin=64
 
 * slow V-to-I into the tail line, 0 to 0.6 of the reference
-Nvi_half_slow vi_source_slow vtail_p vdd vdd pmos_lvt l=40n nfin=3
-Nvi_half_mid vi_source_mid vtail_p vdd vdd pmos_lvt l=40n nfin=3
-Rvi vi_source_slow vi_source_mid '27k*rscale'  $ full steering near 0.15 V from mid
-Nvi_slow vss vslow vi_source_slow vdd pmos_slvt l=40n nfin=24
-Nvi_mid vtail vmid vi_source_mid vdd pmos_slvt l=40n nfin=24
+* The halves are copies of the bias block's degenerated pmos reference, resistor and all.
+Nvi_half_slow vi_source_slow vtail_p vi_half_slow_s vdd pmos_lvt l=40n nfin=48  $ 0.3 of the reference each
+Rvi_half_slow vdd vi_half_slow_s '2.33k*rscale'
+Nvi_half_mid vi_source_mid vtail_p vi_half_mid_s vdd pmos_lvt l=40n nfin=48
+Rvi_half_mid vdd vi_half_mid_s '2.33k*rscale'
+Rvi vi_source_slow vi_source_mid '3.2k*rscale'  $ full steering near 0.15 V from mid
+Nvi_slow vss vslow vi_source_slow vdd pmos_slvt l=40n nfin=128
+Nvi_mid vtail vmid vi_source_mid vdd pmos_slvt l=40n nfin=128  $ dense, so its source stays far enough above vtail at ss_hot and its share holds over the corners
 
 * wire load
 Cvmid vmid vss '0.15f*wire'
@@ -79,4 +82,6 @@ Cvpreset vpreset vss '0.15f*wire'
 Cpreset_bottom preset_bottom vss '0.15f*wire'
 Cvi_source_slow vi_source_slow vss '0.15f*wire'
 Cvi_source_mid vi_source_mid vss '0.15f*wire'
+Cvi_half_slow_s vi_half_slow_s vss '0.15f*wire'
+Cvi_half_mid_s vi_half_mid_s vss '0.15f*wire'
 .ends recenter
