@@ -18,7 +18,9 @@ Vratio1 ratio1_src 0 'vdd'
 Rratio1 ratio1_src ratio1 1k
 
 * divider path as in the core
-Xdivbuf vdd 0 inp inn divider_in phase_buffer
+Xdivbuf vdd 0 inp inn divider_in opposite phase_buffer
+Xopposite vdd 0 inn inp opposite divider_in phase_buffer
+Copposite opposite 0 '1f*wire + 0.6f'
 Xdiv2 vdd 0 divider_in half div2_tspc
 Xcount vdd 0 half ratio0 ratio1 div_clk counter678
 
@@ -43,6 +45,8 @@ Cratio1 ratio1 0 '0.15f*wire'
 .ic v(ratio0)=0 v(ratio1)='vdd'
 .ic v(xdivbuf.bias)='0.47*vdd' v(xdivbuf.gp)='0.47*vdd + swing/2' v(xdivbuf.gn)='0.47*vdd - swing/2'
 .ic v(xdivbuf.amp)='vdd' v(xdivbuf.x)=0 v(divider_in)='vdd'
+.ic v(xopposite.bias)='0.47*vdd' v(xopposite.gp)='0.47*vdd - swing/2' v(xopposite.gn)='0.47*vdd + swing/2'
+.ic v(xopposite.amp)=0 v(xopposite.x)='vdd' v(opposite)=0
 .ic v(xdiv2.a)=0 v(xdiv2.b)='vdd' v(xdiv2.qb)=0 v(half)='vdd'
 .ic v(xcount.clkb)=0 v(xcount.clki)='vdd'
 .ic v(xcount.xf0.m)='vdd' v(xcount.xf0.mb)=0 v(xcount.xf0.s)=0 v(xcount.q0)='vdd' v(xcount.q0b)=0

@@ -29,11 +29,11 @@ SIGNOFF_HEADER=$run/header.sp SIGNOFF_NETLIST=$run/netlist.sp \
 band=$(value band < "$run/operating_point.out")
 vctrl=$(value vctrl_v < "$run/operating_point.out")
 
-# deck NAME BUFFERS COPIES DUMMIES OPPOSITES KICK START_LINE CONTROL_LINES
+# deck NAME BUFFERS COPIES DUMMIES KICK START_LINE CONTROL_LINES
 deck() {
   sed -e "s|@BAND@|$band|" -e "s|@VCTRL@|$vctrl|" -e "s|@BUFFERS@|$2|" -e "s|@COPIES@|$3|" \
-      -e "s|@DUMMIES@|$4|" -e "s|@OPPOSITES@|$5|" -e "s|@KICK@|$6|" "$template" \
-    | awk -v start="$7" -v control="$8" '
+      -e "s|@DUMMIES@|$4|" -e "s|@KICK@|$5|" "$template" \
+    | awk -v start="$6" -v control="$7" '
         $0 == "@START@" { print start; next }
         $0 == "@RUN@" { printf "%s", control; next }
         { print }' > "$run/$1.sp"
@@ -47,7 +47,7 @@ deck() {
 # drain nodes, and only then starts. A uic start is avoided, because those internal nodes,
 # which no .ic can name, then start at 0 V, and the kick left the bias block and the tail line
 # off their operating point for more than 10 ns.
-deck start 0 0 0 0 0 "* from zero" "op"$'\n'"print all > $run/start.txt"$'\n'
+deck start 0 0 0 0 "* from zero" "op"$'\n'"print all > $run/start.txt"$'\n'
 run_ngspice "$run/start.sp" "$run/start.log"
 awk '$2 == "=" && $1 !~ /#|_src$/ { printf ".ic v(%s)=%s\n", $1, $3 }' "$run/start.txt" > "$run/start.ic"
 grep -q "^\.ic v(vdd_ring)=" "$run/start.ic" && grep -q "^\.ic v(vdd_load)=" "$run/start.ic" \
@@ -80,17 +80,17 @@ PY
 # cases
 results=$run/spacing.txt
 : > "$results"
-for entry in bare:0:0:0 copies:1:0:0 single:1:1:0 balanced:1:1:1; do
-  IFS=: read -r name copies dummies opposites <<< "$entry"
+for entry in bare:0:0 copies:1:0 balanced:1:1; do
+  IFS=: read -r name copies dummies <<< "$entry"
   wave=$run/$name.txt
-  deck "${name}_initial" 1 "$copies" "$dummies" "$opposites" 0 ".include $run/start.ic" \
+  deck "${name}_initial" 1 "$copies" "$dummies" 0 ".include $run/start.ic" \
     "tran 1p 1p 0 1p uic"$'\n'"wrdata $run/${name}_initial.txt all"$'\n'
   run_ngspice "$run/${name}_initial.sp" "$run/${name}_initial.log"
   held_state "$name"
   control="save out0 out1 out2 out3 out4 out5 out6 out7"$'\n'
   control+="tran 1p $stop 0 1p"$'\n'
   control+="wrdata $wave out0 out1 out2 out3 out4 out5 out6 out7"$'\n'
-  deck "$name" 1 "$copies" "$dummies" "$opposites" 0.4m ".include $run/$name.ic" "$control"
+  deck "$name" 1 "$copies" "$dummies" 0.4m ".include $run/$name.ic" "$control"
   run_ngspice "$run/$name.sp" "$run/$name.log"
   for k in 0 1 2 3 4 5 6 7; do
     "$measure" edges "$wave" "out$k" --level "$half" --from "$from" --to "$stop" > "$run/${name}_edges$k.txt" \
@@ -134,7 +134,7 @@ for line in open(sys.argv[1]):
     print(f"spacing_error_max_ps_{name} = {worst:.3f}")
     print(f"spacing_errors_ps_{name} = " + " ".join(f"{value:.3f}" for value in mean), file=sys.stderr)
 
-for name in ("copies", "single", "balanced"):
+for name in ("copies", "balanced"):
     print(f"spacing_error_difference_ps_{name} = {abs(cases[name]) - abs(cases['bare']):.3f}")
 print(f"f_reached_ghz = {frequencies['balanced']:.4f}")
 PY

@@ -1,18 +1,16 @@
 * Transmit clock buffer, own phase buffer and a line driver
-.subckt tx_buffer vdd vss inp inn out
+.subckt tx_buffer vdd vss inp inn out phase opposite
 
-Xconv vdd vss inp inn ph phase_buffer
+Xconv vdd vss inp inn phase opposite phase_buffer
 
 * line driver
-* 4 fins: light load on the converter output
-Nd1n phb ph vss vss nmos_lvt l=20n nfin=16
-Nd1p phb ph vdd vdd pmos_lvt l=20n nfin=16
-* 8 fins: BUFx4 behind 2 fF
-Nd2n out phb vss vss nmos_lvt l=20n nfin=32
-Nd2p out phb vdd vdd pmos_lvt l=20n nfin=32
+Nd1n phase_bar phase vss vss nmos_lvt l=20n nfin=16  $ two thirds of the converter's output stage
+Nd1p phase_bar phase vdd vdd pmos_lvt l=20n nfin=16
+Nd2n out phase_bar vss vss nmos_lvt l=20n nfin=32  $ 2 fF line and a BUFx4 in well under 10 ps
+Nd2p out phase_bar vdd vdd pmos_lvt l=20n nfin=32
 
 * wire load
-Cph ph vss '0.15f*wire'
-Cphb phb vss '0.15f*wire'
+Cphase phase vss '0.15f*wire'
+Cphase_bar phase_bar vss '0.15f*wire'
 Cout out vss '0.15f*wire'
 .ends

@@ -6,15 +6,15 @@ set -euo pipefail
 kit=$1
 lumped=${3:-}
 {
-  echo "* phase buffers: own phase, complement phase and two opposed copies a stage"
+  echo "* phase buffers: own phase, complement phase and two opposed copies a stage, coupled in pairs"
   echo ".include $kit"
   echo "* receivers with their fan-out"
   for k in 0 1 2 3; do
     j=$((k + 4))
-    echo "Xbuf$k vdd_load 0 ph$k ph$j out$k phase_buffer"
-    echo "Xbuf$j vdd_load 0 ph$j ph$k out$j phase_buffer"
-    echo "Xcopy$k vdd_load 0 ph$k ph$j copy$k phase_buffer"
-    echo "Xcopy$j vdd_load 0 ph$j ph$k copy$j phase_buffer"
+    echo "Xbuf$k vdd_load 0 ph$k ph$j out$k out$j phase_buffer"
+    echo "Xbuf$j vdd_load 0 ph$j ph$k out$j out$k phase_buffer"
+    echo "Xcopy$k vdd_load 0 ph$k ph$j copy$k copy$j phase_buffer"
+    echo "Xcopy$j vdd_load 0 ph$j ph$k copy$j copy$k phase_buffer"
     for net in out$k out$j copy$k copy$j; do
       if [ "$lumped" = lumped ]; then
         echo "Cline_$net $net 0 '1f*wire + 0.6f'"
