@@ -20,9 +20,9 @@ Vratio1 ratio1_src 0 'code == 2 ? vdd : 0'
 Rratio0 ratio0_src ratio0 1k
 Rratio1 ratio1_src ratio1 1k
 
-* divider path as in the core
-Xdivbuf vdd 0 inp inn divider_in opposite phase_buffer
-Xopposite vdd 0 inn inp opposite divider_in phase_buffer
+* divider path as in the core, the buffer with its opposite copy
+Xdivbuf vdd 0 inp inn divider_in x_divbuf x_opposite phase_buffer
+Xopposite vdd 0 inn inp opposite x_opposite x_divbuf phase_buffer
 Copposite opposite 0 '1f*wire + 0.6f'
 Xdiv2 vdd 0 divider_in half div2_tspc
 Xcount vdd 0 half ratio0 ratio1 div_clk counter678
@@ -51,9 +51,9 @@ Cratio1 ratio1 0 '0.15f*wire'
 .ic v(vdd)='vdd' v(inp)='vdd/2 + swing/2' v(inn)='vdd/2 - swing/2'
 .ic v(ratio0)='code == 1 ? vdd : 0' v(ratio1)='code == 2 ? vdd : 0'
 .ic v(xdivbuf.bias)='0.47*vdd' v(xdivbuf.gp)='0.47*vdd + swing/2' v(xdivbuf.gn)='0.47*vdd - swing/2'
-.ic v(xdivbuf.amp)='vdd' v(xdivbuf.x)=0 v(divider_in)='vdd'
+.ic v(xdivbuf.amp)='vdd' v(x_divbuf)=0 v(xdivbuf.y)=0 v(divider_in)='vdd'
 .ic v(xopposite.bias)='0.47*vdd' v(xopposite.gp)='0.47*vdd - swing/2' v(xopposite.gn)='0.47*vdd + swing/2'
-.ic v(xopposite.amp)=0 v(xopposite.x)='vdd' v(opposite)=0
+.ic v(xopposite.amp)=0 v(x_opposite)='vdd' v(xopposite.y)='vdd' v(opposite)=0
 .ic v(xdiv2.a)=0 v(xdiv2.b)='vdd' v(xdiv2.qb)=0 v(half)='vdd'
 .ic v(xcount.clkb)=0 v(xcount.clki)='vdd'
 .ic v(xcount.xf0.m)='lead <= 3 ? vdd : 0' v(xcount.xf0.mb)='lead <= 3 ? 0 : vdd'

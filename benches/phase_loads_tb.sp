@@ -34,14 +34,14 @@ Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 
 * phase buffers, lines and receivers
 .if (buffers == 1)
-Xphase0 vdd_load 0 ph0 ph4 out0 out4 phase_buffer
-Xphase1 vdd_load 0 ph1 ph5 out1 out5 phase_buffer
-Xphase2 vdd_load 0 ph2 ph6 out2 out6 phase_buffer
-Xphase3 vdd_load 0 ph3 ph7 out3 out7 phase_buffer
-Xphase4 vdd_load 0 ph4 ph0 out4 out0 phase_buffer
-Xphase5 vdd_load 0 ph5 ph1 out5 out1 phase_buffer
-Xphase6 vdd_load 0 ph6 ph2 out6 out2 phase_buffer
-Xphase7 vdd_load 0 ph7 ph3 out7 out3 phase_buffer
+Xphase0 vdd_load 0 ph0 ph4 out0 x_phase0 x_phase4 phase_buffer
+Xphase1 vdd_load 0 ph1 ph5 out1 x_phase1 x_phase5 phase_buffer
+Xphase2 vdd_load 0 ph2 ph6 out2 x_phase2 x_phase6 phase_buffer
+Xphase3 vdd_load 0 ph3 ph7 out3 x_phase3 x_phase7 phase_buffer
+Xphase4 vdd_load 0 ph4 ph0 out4 x_phase4 x_phase0 phase_buffer
+Xphase5 vdd_load 0 ph5 ph1 out5 x_phase5 x_phase1 phase_buffer
+Xphase6 vdd_load 0 ph6 ph2 out6 x_phase6 x_phase2 phase_buffer
+Xphase7 vdd_load 0 ph7 ph3 out7 x_phase7 x_phase3 phase_buffer
 Cline0 out0 0 '1f*wire'
 Cline1 out1 0 '1f*wire'
 Cline2 out2 0 '1f*wire'
@@ -70,8 +70,8 @@ Cfanout7 received7 0 0.5f
 
 * divider copy on stage 0 and transmit buffer on stage 2, each coupled to its opposite
 .if (copies == 1)
-Xdivider_buffer vdd_load 0 ph0 ph4 divider_in dummy4 phase_buffer
-Xdummy4 vdd_load 0 ph4 ph0 dummy4 divider_in phase_buffer
+Xdivider_buffer vdd_load 0 ph0 ph4 divider_in x_divider x_dummy4 phase_buffer
+Xdummy4 vdd_load 0 ph4 ph0 dummy4 x_dummy4 x_divider phase_buffer
 Cdummy4 dummy4 0 '1f*wire + 0.6f'
 Xdiv2 vdd_load 0 divider_in half div2_tspc
 Xcount vdd_load 0 half ratio0 ratio1 div_clk counter678
@@ -82,10 +82,9 @@ Rratio1 ratio1_src ratio1 1k
 Cdivider_in divider_in 0 '0.15f*wire'
 Chalf half 0 '0.15f*wire'
 Cdiv_clk div_clk 0 '0.15f*wire'
-Xtx vdd_load 0 ph2 ph6 tx_clk tx_phase dummy6 tx_buffer
-Xdummy6 vdd_load 0 ph6 ph2 dummy6 tx_phase phase_buffer
+Xtx vdd_load 0 ph2 ph6 tx_clk x_tx x_dummy6 tx_buffer
+Xdummy6 vdd_load 0 ph6 ph2 dummy6 x_dummy6 x_tx phase_buffer
 Cdummy6 dummy6 0 '1f*wire + 0.6f'
-Ctx_phase tx_phase 0 '0.15f*wire'
 Ctx_line tx_clk 0 '2f*wire'
 Xtx_receiver 0 vdd_load tx_clk tx_received BUFx4_ASAP7_75t_R
 Ctx_fanout tx_received 0 0.5f
@@ -93,10 +92,10 @@ Ctx_fanout tx_received 0 0.5f
 
 * coupled dummy pairs on stages 1 and 3, each loaded by a receiver's gate and line
 .if (dummies == 1)
-Xdummy1 vdd_load 0 ph1 ph5 dummy1 dummy5 phase_buffer
-Xdummy5 vdd_load 0 ph5 ph1 dummy5 dummy1 phase_buffer
-Xdummy3 vdd_load 0 ph3 ph7 dummy3 dummy7 phase_buffer
-Xdummy7 vdd_load 0 ph7 ph3 dummy7 dummy3 phase_buffer
+Xdummy1 vdd_load 0 ph1 ph5 dummy1 x_dummy1 x_dummy5 phase_buffer
+Xdummy5 vdd_load 0 ph5 ph1 dummy5 x_dummy5 x_dummy1 phase_buffer
+Xdummy3 vdd_load 0 ph3 ph7 dummy3 x_dummy3 x_dummy7 phase_buffer
+Xdummy7 vdd_load 0 ph7 ph3 dummy7 x_dummy7 x_dummy3 phase_buffer
 Cdummy1 dummy1 0 '1f*wire + 0.6f'
 Cdummy3 dummy3 0 '1f*wire + 0.6f'
 Cdummy5 dummy5 0 '1f*wire + 0.6f'

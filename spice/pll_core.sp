@@ -20,27 +20,27 @@ Xvco vdd vss vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 + ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
 
 * phase buffers
-Xphase0 vdd vss ring0 ring4 phase0 phase4 phase_buffer
-Xphase1 vdd vss ring1 ring5 phase1 phase5 phase_buffer
-Xphase2 vdd vss ring2 ring6 phase2 phase6 phase_buffer
-Xphase3 vdd vss ring3 ring7 phase3 phase7 phase_buffer
-Xphase4 vdd vss ring4 ring0 phase4 phase0 phase_buffer
-Xphase5 vdd vss ring5 ring1 phase5 phase1 phase_buffer
-Xphase6 vdd vss ring6 ring2 phase6 phase2 phase_buffer
-Xphase7 vdd vss ring7 ring3 phase7 phase3 phase_buffer
+Xphase0 vdd vss ring0 ring4 phase0 x_phase0 x_phase4 phase_buffer
+Xphase1 vdd vss ring1 ring5 phase1 x_phase1 x_phase5 phase_buffer
+Xphase2 vdd vss ring2 ring6 phase2 x_phase2 x_phase6 phase_buffer
+Xphase3 vdd vss ring3 ring7 phase3 x_phase3 x_phase7 phase_buffer
+Xphase4 vdd vss ring4 ring0 phase4 x_phase4 x_phase0 phase_buffer
+Xphase5 vdd vss ring5 ring1 phase5 x_phase5 x_phase1 phase_buffer
+Xphase6 vdd vss ring6 ring2 phase6 x_phase6 x_phase2 phase_buffer
+Xphase7 vdd vss ring7 ring3 phase7 x_phase7 x_phase3 phase_buffer
 
 * Every stage carries two opposed copies besides its phase buffers, so each ring node sees
 * two inp and two inn pins. A buffer's inp and inn pins load the ring differently, so a single
 * copy on a stage would offset its true and complement nodes. Every buffer is coupled to the
 * one on the opposite phase, copies included, so each sees the same output load.
-Xdivbuf vdd vss ring0 ring4 divider_in dummy4 phase_buffer
-Xdummy4 vdd vss ring4 ring0 dummy4 divider_in phase_buffer
-Xdummy1 vdd vss ring1 ring5 dummy1 dummy5 phase_buffer
-Xdummy5 vdd vss ring5 ring1 dummy5 dummy1 phase_buffer
-Xtx vdd vss ring2 ring6 tx_clk tx_phase dummy6 tx_buffer
-Xdummy6 vdd vss ring6 ring2 dummy6 tx_phase phase_buffer
-Xdummy3 vdd vss ring3 ring7 dummy3 dummy7 phase_buffer
-Xdummy7 vdd vss ring7 ring3 dummy7 dummy3 phase_buffer
+Xdivbuf vdd vss ring0 ring4 divider_in x_divbuf x_dummy4 phase_buffer
+Xdummy4 vdd vss ring4 ring0 dummy4 x_dummy4 x_divbuf phase_buffer
+Xdummy1 vdd vss ring1 ring5 dummy1 x_dummy1 x_dummy5 phase_buffer
+Xdummy5 vdd vss ring5 ring1 dummy5 x_dummy5 x_dummy1 phase_buffer
+Xtx vdd vss ring2 ring6 tx_clk x_tx x_dummy6 tx_buffer
+Xdummy6 vdd vss ring6 ring2 dummy6 x_dummy6 x_tx phase_buffer
+Xdummy3 vdd vss ring3 ring7 dummy3 x_dummy3 x_dummy7 phase_buffer
+Xdummy7 vdd vss ring7 ring3 dummy7 x_dummy7 x_dummy3 phase_buffer
 
 * divider
 Xdiv2 vdd vss divider_in half div2_tspc
@@ -76,7 +76,6 @@ Cvctrl vctrl vss '0.15f*wire'
 Cdummy dummy vss '0.15f*wire'
 Cvsearch vsearch vss '0.15f*wire'
 Cvslow vslow vss '0.15f*wire'
-Ctx_phase tx_phase vss '0.15f*wire'
 Cring0 ring0 vss '0.15f*wire'
 Cring1 ring1 vss '0.15f*wire'
 Cring2 ring2 vss '0.15f*wire'

@@ -1,13 +1,13 @@
 * Transmit clock buffer, own phase buffer and a line driver
-.subckt tx_buffer vdd vss inp inn out phase opposite
+.subckt tx_buffer vdd vss inp inn out x opposite_x
 
-Xconv vdd vss inp inn phase opposite phase_buffer
+Xconv vdd vss inp inn phase x opposite_x phase_buffer
 
 * line driver
-Nd1n phase_bar phase vss vss nmos_lvt l=20n nfin=16  $ two thirds of the converter's output stage
-Nd1p phase_bar phase vdd vdd pmos_lvt l=20n nfin=16
-Nd2n out phase_bar vss vss nmos_lvt l=20n nfin=32  $ 2 fF line and a BUFx4 in well under 10 ps
-Nd2p out phase_bar vdd vdd pmos_lvt l=20n nfin=32
+Nd1n phase_bar phase vss vss nmos_lvt l=20n nfin=9  $ two thirds of the converter's output stage
+Nd1p phase_bar phase vdd vdd pmos_lvt l=20n nfin=9
+Nd2n out phase_bar vss vss nmos_lvt l=20n nfin=24  $ 2 fF line and a BUFx4 in well under 10 ps
+Nd2p out phase_bar vdd vdd pmos_lvt l=20n nfin=30
 
 * wire load
 Cphase phase vss '0.15f*wire'

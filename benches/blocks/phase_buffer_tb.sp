@@ -35,24 +35,24 @@ Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 
 * measured buffers
 * Phase 0 and the transmit buffer sit where they sit in the core, each with its opposite.
-Xphase0 vdd_pb 0 ring0 ring4 phase0 phase4 phase_buffer
-Xtx vdd_tx 0 ring2 ring6 tx_clk tx_phase dummy6 tx_buffer
+Xphase0 vdd_pb 0 ring0 ring4 phase0 x_phase0 x_phase4 phase_buffer
+Xtx vdd_tx 0 ring2 ring6 tx_clk x_tx x_dummy6 tx_buffer
 
 * the core's other buffers
-Xphase1 vdd_load 0 ring1 ring5 phase1 phase5 phase_buffer
-Xphase2 vdd_load 0 ring2 ring6 phase2 phase6 phase_buffer
-Xphase3 vdd_load 0 ring3 ring7 phase3 phase7 phase_buffer
-Xphase4 vdd_load 0 ring4 ring0 phase4 phase0 phase_buffer
-Xphase5 vdd_load 0 ring5 ring1 phase5 phase1 phase_buffer
-Xphase6 vdd_load 0 ring6 ring2 phase6 phase2 phase_buffer
-Xphase7 vdd_load 0 ring7 ring3 phase7 phase3 phase_buffer
-Xdivbuf vdd_load 0 ring0 ring4 divider_in dummy4 phase_buffer
-Xdummy4 vdd_load 0 ring4 ring0 dummy4 divider_in phase_buffer
-Xdummy1 vdd_load 0 ring1 ring5 dummy1 dummy5 phase_buffer
-Xdummy5 vdd_load 0 ring5 ring1 dummy5 dummy1 phase_buffer
-Xdummy6 vdd_load 0 ring6 ring2 dummy6 tx_phase phase_buffer
-Xdummy3 vdd_load 0 ring3 ring7 dummy3 dummy7 phase_buffer
-Xdummy7 vdd_load 0 ring7 ring3 dummy7 dummy3 phase_buffer
+Xphase1 vdd_load 0 ring1 ring5 phase1 x_phase1 x_phase5 phase_buffer
+Xphase2 vdd_load 0 ring2 ring6 phase2 x_phase2 x_phase6 phase_buffer
+Xphase3 vdd_load 0 ring3 ring7 phase3 x_phase3 x_phase7 phase_buffer
+Xphase4 vdd_load 0 ring4 ring0 phase4 x_phase4 x_phase0 phase_buffer
+Xphase5 vdd_load 0 ring5 ring1 phase5 x_phase5 x_phase1 phase_buffer
+Xphase6 vdd_load 0 ring6 ring2 phase6 x_phase6 x_phase2 phase_buffer
+Xphase7 vdd_load 0 ring7 ring3 phase7 x_phase7 x_phase3 phase_buffer
+Xdivbuf vdd_load 0 ring0 ring4 divider_in x_divbuf x_dummy4 phase_buffer
+Xdummy4 vdd_load 0 ring4 ring0 dummy4 x_dummy4 x_divbuf phase_buffer
+Xdummy1 vdd_load 0 ring1 ring5 dummy1 x_dummy1 x_dummy5 phase_buffer
+Xdummy5 vdd_load 0 ring5 ring1 dummy5 x_dummy5 x_dummy1 phase_buffer
+Xdummy6 vdd_load 0 ring6 ring2 dummy6 x_dummy6 x_tx phase_buffer
+Xdummy3 vdd_load 0 ring3 ring7 dummy3 x_dummy3 x_dummy7 phase_buffer
+Xdummy7 vdd_load 0 ring7 ring3 dummy7 x_dummy7 x_dummy3 phase_buffer
 
 * phase lines and receivers
 Cline0 phase0 0 '1f*wire'
@@ -70,7 +70,6 @@ Cline7 phase7 0 '1f*wire + 0.6f'
 Ctx_line tx_clk 0 '2f*wire'
 Xtx_receiver 0 vdd_rx tx_clk tx_received BUFx4_ASAP7_75t_R
 Ctx_fanout tx_received 0 0.5f
-Ctx_phase tx_phase 0 '0.15f*wire'
 
 * copies' loads: the divide-by-2's clock gates and the dummies' receiver gate and line
 Cdivider_in divider_in 0 '0.15f*wire + 0.5f'

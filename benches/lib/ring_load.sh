@@ -11,10 +11,10 @@ lumped=${3:-}
   echo "* receivers with their fan-out"
   for k in 0 1 2 3; do
     j=$((k + 4))
-    echo "Xbuf$k vdd_load 0 ph$k ph$j out$k out$j phase_buffer"
-    echo "Xbuf$j vdd_load 0 ph$j ph$k out$j out$k phase_buffer"
-    echo "Xcopy$k vdd_load 0 ph$k ph$j copy$k copy$j phase_buffer"
-    echo "Xcopy$j vdd_load 0 ph$j ph$k copy$j copy$k phase_buffer"
+    echo "Xbuf$k vdd_load 0 ph$k ph$j out$k x_out$k x_out$j phase_buffer"
+    echo "Xbuf$j vdd_load 0 ph$j ph$k out$j x_out$j x_out$k phase_buffer"
+    echo "Xcopy$k vdd_load 0 ph$k ph$j copy$k x_copy$k x_copy$j phase_buffer"
+    echo "Xcopy$j vdd_load 0 ph$j ph$k copy$j x_copy$j x_copy$k phase_buffer"
     for net in out$k out$j copy$k copy$j; do
       if [ "$lumped" = lumped ]; then
         echo "Cline_$net $net 0 '1f*wire + 0.6f'"
