@@ -1,4 +1,4 @@
-* Phase buffer, ring tap pair to CMOS phase, coupled to the buffer of the opposite phase
+* Phase buffer, ring tap pair to CMOS phase, blended with the buffer of the opposite phase
 .subckt phase_buffer vdd vss inp inn out x opposite_x
 
 * input coupling
@@ -16,21 +16,24 @@ Nna bias gp sn vss nmos_slvt l=20n nfin=192
 Nnb amp gn sn vss nmos_slvt l=20n nfin=192
 Ntn sn bias vss vss nmos_slvt l=20n nfin=96
 
-* output inverters
-Ni1n x amp vss vss nmos_lvt l=20n nfin=10  $ 4.5 mV offset sigma, still light against the pair's drains on amp
+* first inverter
+Ni1n x amp vss vss nmos_lvt l=20n nfin=10  $ 6.3 mV offset sigma on the slow amp node
 Ni1p x amp vdd vdd pmos_lvt l=20n nfin=8
-Ni2n out x vss vss nmos_lvt l=20n nfin=8  $ line, receiver and the opposite buffer's coupler
-Ni2p out x vdd vdd pmos_lvt l=20n nfin=11  $ p wider: the coupled outputs then cross near mid-supply
 
-* coupling to the opposite phase
-* The opposite buffer's output drives this one's through an inverter, and its own coupler closes
-* the latch. Each rising edge is drawn to the other buffer's falling edge, so the duty offset the
-* two share cancels and their random delays are averaged. The coupler must match the output stage:
-* at a third of it the core's phases still read 50.4 % at tt.
-Nan y opposite_x vss vss nmos_lvt l=20n nfin=4
+* output stage, half from x and half from the opposite buffer's x
+* The opposite buffer's x has this output's polarity after two inversions, so the output edge
+* falls midway between the two buffers' edges. Their trip point offsets on amp have opposite
+* signs there and cancel, and their random delays are averaged. Taking x rather than the
+* opposite output keeps the two buffers free of a latch.
+* The output stage is held near the old single inverter's strength. With 8 n and 11 p fins
+* in each half, the edges at ff_cold were fast enough that the phases bench's 3 ps settling
+* run stopped with "timestep too small".
+Ni2n out x vss vss nmos_lvt l=20n nfin=5
+Ni2p out x vdd vdd pmos_lvt l=20n nfin=7  $ p wider puts the duty within 0.1 % of 50 at every corner
+Nan y opposite_x vss vss nmos_lvt l=20n nfin=4  $ light on the opposite buffer's x
 Nap y opposite_x vdd vdd pmos_lvt l=20n nfin=5
-Nbn out y vss vss nmos_lvt l=20n nfin=8
-Nbp out y vdd vdd pmos_lvt l=20n nfin=11
+Nbn out y vss vss nmos_lvt l=20n nfin=5  $ equal to the own half
+Nbp out y vdd vdd pmos_lvt l=20n nfin=7
 
 * wire load
 Cgp gp vss '0.15f*wire'

@@ -31,8 +31,8 @@ Xphase7 vdd vss ring7 ring3 phase7 x_phase7 x_phase3 phase_buffer
 
 * Every stage carries two opposed copies besides its phase buffers, so each ring node sees
 * two inp and two inn pins. A buffer's inp and inn pins load the ring differently, so a single
-* copy on a stage would offset its true and complement nodes. Every buffer is coupled to the
-* one on the opposite phase, copies included, so each sees the same output load.
+* copy on a stage would offset its true and complement nodes. Every buffer is blended with the
+* one on the opposite phase, copies included, so every x node carries the same load.
 Xdivbuf vdd vss ring0 ring4 divider_in x_divbuf x_dummy4 phase_buffer
 Xdummy4 vdd vss ring4 ring0 dummy4 x_dummy4 x_divbuf phase_buffer
 Xdummy1 vdd vss ring1 ring5 dummy1 x_dummy1 x_dummy5 phase_buffer
