@@ -30,8 +30,8 @@ Ni1p x amp vdd vdd pmos_lvt l=20n nfin=8
 * run stopped with "timestep too small".
 Ni2n out x vss vss nmos_lvt l=20n nfin=5
 Ni2p out x vdd vdd pmos_lvt l=20n nfin=7  $ p wider puts the duty within 0.1 % of 50 at every corner
-Nan y opposite_x vss vss nmos_lvt l=20n nfin=4  $ light on the opposite buffer's x
-Nap y opposite_x vdd vdd pmos_lvt l=20n nfin=5
+Nan y opposite_x vss vss nmos_lvt l=20n nfin=2  $ light on the opposite buffer's x
+Nap y opposite_x vdd vdd pmos_lvt l=20n nfin=3
 Nbn out y vss vss nmos_lvt l=20n nfin=5  $ equal to the own half
 Nbp out y vdd vdd pmos_lvt l=20n nfin=7
 
