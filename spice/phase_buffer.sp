@@ -25,15 +25,15 @@ Ni1p x amp vdd vdd pmos_lvt l=20n nfin=8
 * falls midway between the two buffers' edges. Their trip point offsets on amp have opposite
 * signs there and cancel, and their random delays are averaged. Taking x rather than the
 * opposite output keeps the two buffers free of a latch.
-* The output stage is held near the old single inverter's strength. With 8 n and 11 p fins
-* in each half, the edges at ff_cold were fast enough that the phases bench's 3 ps settling
-* run stopped with "timestep too small".
-Ni2n out x vss vss nmos_lvt l=20n nfin=5
-Ni2p out x vdd vdd pmos_lvt l=20n nfin=7  $ p wider puts the duty within 0.1 % of 50 at every corner
+* Keep these inverters small. Each half at 5 n and 7 p fins, twice the old single inverter,
+* drove the divider's lightly loaded input in under 3 ps at ff_cold, and the TSPC stage behind
+* it then stopped the phases bench's 3 ps runs with "timestep too small".
+Ni2n out x vss vss nmos_lvt l=20n nfin=3
+Ni2p out x vdd vdd pmos_lvt l=20n nfin=4  $ p wider: the blended edges cross near mid-supply
 Nan y opposite_x vss vss nmos_lvt l=20n nfin=2  $ light on the opposite buffer's x
 Nap y opposite_x vdd vdd pmos_lvt l=20n nfin=3
-Nbn out y vss vss nmos_lvt l=20n nfin=5  $ equal to the own half
-Nbp out y vdd vdd pmos_lvt l=20n nfin=7
+Nbn out y vss vss nmos_lvt l=20n nfin=3  $ equal to the own half
+Nbp out y vdd vdd pmos_lvt l=20n nfin=4
 
 * wire load
 Cgp gp vss '0.15f*wire'
