@@ -6,7 +6,7 @@ set -euo pipefail
 kit=$1
 lumped=${3:-}
 {
-  echo "* phase buffers: own phase, complement phase and two opposed copies a stage, coupled in pairs"
+  echo "* phase buffers: own phase, complement phase and two opposed copies a stage, blended in opposite pairs"
   echo ".include $kit"
   echo "* receivers with their fan-out"
   for k in 0 1 2 3; do
