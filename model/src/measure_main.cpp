@@ -1,5 +1,6 @@
 // tisane-measure: measurements on ngspice wrdata files
 #include "measure.hpp"
+#include "measure_reach.hpp"
 #include "phase_noise.hpp"
 #include "waveform.hpp"
 
@@ -334,6 +335,8 @@ void phase_noise(const Arguments& arguments)
 
 int main(int argc, char** argv)
 {
+    if (argc >= 2 && std::string(argv[1]) == "reach")
+        return tisane::reach_command(argc - 2, argv + 2);
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
         {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"widths", widths}, {"spur", spur},
         {"power", power}, {"isf", isf},             {"cycle", cycle}, {"phase-noise", phase_noise}};
