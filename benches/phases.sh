@@ -159,6 +159,14 @@ deck settle 1 0 "$vctrl" ".include $dir/start.ic" "$dir/settle.control"
 run_ngspice "$dir/settle.sp" "$dir/settle.log"
 initial_state "$dir/settle_state.txt" "$dir/settle.ic"
 
+# reach over the seeds
+# The same seeds with every device of the oscillator drawn, the bias block and tune path too: the
+# band search for 3.6 and 4.8 GHz in the hold, then the band found out of the hold at both ends of
+# the window.
+bash "$ROOT/benches/lib/reach_seeds.sh" "$dir/reach" > "$dir/reach.out" \
+  || die "no band search and reach over the seeds (see $dir/reach)"
+cat "$dir/reach.out"
+
 # mismatch draws
 # Run 0 is nominal. Every transistor of the ring, the buffers and the divider gets its own
 # delvtrand through alter, by its flattened name. The kit's receiver cells stay nominal, and so

@@ -1,0 +1,350 @@
+#!/usr/bin/env bash
+# Band search for 3.6 and 4.8 GHz in the hold, and the band found after the hand-over, over the
+# mismatch seeds: reach_seeds.sh FOLDER
+set -euo pipefail
+
+ROOT=$(cd "$(dirname "${BASH_SOURCE[0]}")/../.." && pwd)
+source "$ROOT/benches/lib/common.sh"
+
+header=${SIGNOFF_HEADER:?SIGNOFF_HEADER is not set}
+netlist=${SIGNOFF_NETLIST:?SIGNOFF_NETLIST is not set}
+dir=${1:?usage: reach_seeds.sh FOLDER}
+measure=$ROOT/build/bin/tisane-measure
+[ -x "$measure" ] || die "build/bin/tisane-measure is missing (make tools)"
+prepare_folder "$dir"
+dir=$(cd "$dir" && pwd)
+
+# corner values
+param() {
+  sed -n -E "s/^\.param +$1 *= *([0-9.eE+-]+).*/\1/p" "$header" | head -1
+}
+vdd=$(param vdd)
+vt_sigma=$(param vt_sigma)
+runs=$(param mismatch_runs)
+[ -n "$vdd" ] && [ -n "$vt_sigma" ] && [ -n "$runs" ] || die "$header lacks vdd, vt_sigma or mismatch_runs"
+seed_base=${SIGNOFF_SEED:-0}
+[[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
+# search voltage and window, as in the logic's search and the shared operating point
+search_v=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", 0.2 + 0.10 * (vdd - 0.4) }')
+v_low=0.2000
+v_high=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd - 0.2 }')
+targets="3.6 4.8"
+
+# blocks the netlist leaves out
+extra=""
+includes=()
+for block in ring vco phase_buffer tx_buffer; do
+  if ! grep -qiE "^\.subckt +$block " "$netlist"; then
+    extra+=".include $ROOT/spice/$block.sp"$'\n'
+    includes+=("$ROOT/spice/$block.sp")
+  fi
+done
+
+# circuit NAME HOLD SLOW_LINE [NODESET [CONTROL_FILE]] writes one circuit, a whole deck with a
+# control file
+circuit() {
+  local lines=$extra control=""
+  [ -n "${4:-}" ] && lines+=".include $4"$'\n'
+  [ -n "${5:-}" ] && control=$5
+  sed -e "s|@HEADER@|$header|" -e "s|@NETLIST@|$netlist|" -e "s|@VCTRL@|$search_v|" -e "s|@HOLD@|$2|" \
+      -e "s|@SLOW@|$3|" "$ROOT/benches/reach_tb.sp" \
+    | awk -v extra="$lines" -v control="$control" '
+        $0 == "@EXTRA@" { printf "%s", extra; next }
+        $0 == "@CONTROL@" {
+          if (control != "") {
+            print ".control"
+            while ((getline line < control) > 0) print line
+            print "quit"
+            print ".endc"
+          }
+          next
+        }
+        { print }' > "$dir/$1.sp"
+}
+
+# session NAME CONTROL_FILE runs control lines that source their own circuits
+session() {
+  {
+    echo "* reach runs: $1"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    cat "$2"
+    echo "rusage"
+    echo "quit"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/$1.sp"
+  local before
+  cpu_now
+  before=$cpu
+  run_ngspice "$dir/$1.sp" "$dir/$1.log"
+  cpu_now
+  echo "$1 $(awk -v a="$before" -v b="$cpu" 'BEGIN { printf "%.1f", b - a }')" >> "$dir/sessions.txt"
+}
+
+# cpu_now sets cpu to the CPU seconds of every finished child
+# times must run in this shell, because a subshell starts its children's count from zero.
+cpu_now() {
+  times > "$dir/times.txt"
+  cpu=$(tr 'ms' '  ' < "$dir/times.txt" | awk 'NR == 2 { printf "%.2f", 60 * $1 + $2 + 60 * $3 + $4 }')
+}
+
+# nodeset < listing of print all
+nodeset() {
+  awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ } END { exit !n }'
+}
+
+# band code lines: bands BAND
+bands() {
+  local bit
+  for bit in 0 1 2; do
+    echo "alter vband$bit dc=$(awk -v on=$(( $1 >> bit & 1 )) -v vdd="$vdd" 'BEGIN { print on * vdd }')"
+  done
+}
+
+# nominal operating point in the hold, from zero
+cat > "$dir/held_op.control" <<END
+$(bands 4)
+op
+print all > $dir/held_op.txt
+END
+circuit held_op 1 "" "" "$dir/held_op.control"
+run_ngspice "$dir/held_op.sp" "$dir/held_op.log"
+nodeset < "$dir/held_op.txt" > "$dir/held.nodeset" || die "no held operating point in $dir/held_op.txt"
+
+# mismatch draws
+# Every transistor of the oscillator and its loads is drawn: ring, bias block with the tail
+# reference, tune converter, re-centering path, pump reference, the vco's precharge and every
+# buffer. Paths, seeds and draws are those of the phases bench, whose deck and the core use the
+# same instance names. REACH_MISMATCH, a pattern on the device path, keeps the other devices
+# nominal, for finding which devices matter.
+python3 "$ROOT/benches/lib/mismatch_draws.py" devices "$dir/held_op.sp" "$netlist" "${includes[@]}" \
+  > "$dir/devices.txt" || die "no transistor list for the reach runs"
+[ -s "$dir/devices.txt" ] || die "no transistors found for the reach runs"
+python3 "$ROOT/benches/lib/mismatch_draws.py" draws "$dir/devices.txt" --sigma "$vt_sigma" --runs "$runs" \
+  --seed-base "$seed_base" --only "${REACH_MISMATCH:-.}" > "$dir/draws.csv" || die "no mismatch draws"
+
+# alters RUN: every device's delvtrand, zero in run 0
+alters() {
+  if (( $1 == 0 )); then
+    awk '{ print "alter " $1 " delvtrand=0" }' "$dir/devices.txt"
+  else
+    awk -F, -v run="$1" '$1 == run { print "alter " $3 " delvtrand=" $5 }' "$dir/draws.csv"
+  fi
+}
+
+# each seed's own operating points
+# From the nominal solution a seed's operating point needs stepping, and from its own it takes
+# 20 ms. So each seed's held and released states are solved once, and every later run of the
+# seed sources a circuit that starts from them. Stepping is source stepping, because dynamic gmin
+# stepping took three times as long here (about 1.2 s against 0.4 s a seed at tt). Out of the hold
+# vslow is an integrator's output, which moves a few mV a microsecond, so it is held by a source
+# at the value that the hold left on it.
+cp "$dir/held_op.txt" "$dir/held_op_0.txt"
+declare -A held_vslow=()
+slow_of() {
+  held_vslow[$1]=$(awk '$1 == "vslow" && $2 == "=" { print $3 }' "$dir/held_op_$1.txt")
+  [ -n "${held_vslow[$1]}" ] || die "no vslow in $dir/held_op_$1.txt"
+}
+slow_of 0
+circuit held_0 1 "" "$dir/held.nodeset"
+circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/held.nodeset"
+{
+  echo "source $dir/released_nominal.sp"
+  echo "op"
+  echo "print all > $dir/released_op_0.txt"
+  echo "remcirc"
+  echo "source $dir/held_0.sp"
+  echo "option gminsteps=0"
+  for run in $(seq 1 "$runs"); do
+    alters "$run"
+    echo "op"
+    echo "print all > $dir/held_op_$run.txt"
+  done
+} > "$dir/held_ops.control"
+session held_ops "$dir/held_ops.control"
+
+# The released state differs from the held one mostly in the precharged nodes, so a seed's
+# released solution starts from its held one moved by the nominal run's difference.
+{
+  for run in $(seq 1 "$runs"); do
+    nodeset < "$dir/held_op_$run.txt" > "$dir/held_$run.nodeset" || die "no held operating point for run $run"
+    slow_of "$run"
+    circuit "held_$run" 1 "" "$dir/held_$run.nodeset"
+    awk 'FILENAME == ARGV[1] && $2 == "=" { held[$1] = $3; next }
+      FILENAME == ARGV[2] && $2 == "=" { released[$1] = $3; next }
+      $2 == "=" && $1 ~ /^[a-z0-9_.]+$/ {
+        shift = ($1 in held && $1 in released) ? released[$1] - held[$1] : 0
+        printf ".nodeset v(%s)=%.9g\n", $1, $3 + shift; n++ }
+      END { exit !n }' "$dir/held_op_0.txt" "$dir/released_op_0.txt" "$dir/held_op_$run.txt" \
+      > "$dir/released_start_$run.nodeset" || die "no released start for run $run"
+    circuit "released_$run" 0 "Vslow vslow 0 dc ${held_vslow[$run]}" "$dir/released_start_$run.nodeset"
+    echo "source $dir/released_$run.sp"
+    echo "option gminsteps=0"
+    alters "$run"
+    echo "op"
+    echo "print all > $dir/released_op_$run.txt"
+    echo "remcirc"
+  done
+} > "$dir/released_ops.control"
+session released_ops "$dir/released_ops.control"
+for run in $(seq 0 "$runs"); do
+  nodeset < "$dir/released_op_$run.txt" > "$dir/released_$run.nodeset" || die "no released operating point for run $run"
+  circuit "released_$run" 0 "Vslow vslow 0 dc ${held_vslow[$run]}" "$dir/released_$run.nodeset"
+done
+
+# Run lengths
+# A run is read from 0.04 ns, after the kick's own crossing, over two whole periods. The first
+# rising edge after the kick came 0.64 to 0.75 of a period from the start (tt, 117 runs), so a
+# run lasts 2.9 periods of a frequency guessed at or below its own from the run's nearest known
+# band. Bands were seen 7 to 15 % apart at the search voltage. The step is a fiftieth of the
+# guessed period and at most 6 ps, because released runs at 7.8 ps stopped on a time step too
+# small (tt, 0.2 V). A run that still holds fewer than three rising edges is run again at twice
+# the length.
+declare -A held_ghz=()
+from=0.04e-9
+
+# guess RUN BAND prints a frequency in GHz at or below the held one
+guess() {
+  local run=$1 band=$2 known best="" distance best_distance=0
+  for known in 0 1 2 3 4 5 6 7; do
+    [ -n "${held_ghz[$run,$known]:-}" ] || continue
+    distance=$(( known > band ? known - band : band - known ))
+    if [ -z "$best" ] || (( distance < best_distance )); then
+      best=$known
+      best_distance=$distance
+    fi
+  done
+  if [ -z "$best" ]; then
+    awk -v f="${held_ghz[0,4]}" 'BEGIN { printf "%.4f", 0.8 * f }'
+  else
+    awk -v f="${held_ghz[$run,$best]}" -v d=$(( band - best )) \
+      'BEGIN { printf "%.4f", 0.95 * f * (d < 0 ? 0.87 ^ -d : 1.08 ^ d) }'
+  fi
+}
+
+# simulate NAME STATE LIST SCALE: LIST has lines "RUN BAND VCTRL GHZ_GUESS", STATE is held or
+# released, and each run writes NAME_RUN_BAND_VCTRL.txt
+simulate() {
+  local name=$1 state=$2 list=$3 scale=$4 run band vctrl guess_ghz last=""
+  {
+    while read -r run band vctrl guess_ghz; do
+      if [ "$run" != "$last" ]; then
+        [ -n "$last" ] && echo "remcirc"
+        echo "source $dir/${state}_$run.sp"
+        echo "option gminsteps=0"
+        alters "$run"
+        last=$run
+      fi
+      bands "$band"
+      echo "alter vctrl dc=$vctrl"
+      awk -v f="$guess_ghz" -v scale="$scale" 'BEGIN {
+        step = 1e3 / (50 * f)
+        printf "tran %.2fp %.4gn\n", step < 6 ? step : 6, scale * 2.9 / f }'
+      echo "let ring_diff = v(ring0) - v(ring4)"
+      echo "wrdata $dir/${name}_${run}_${band}_$vctrl.txt ring_diff v(xvco.vtail_ring)"
+    done < "$list"
+  } > "$dir/$name.control"
+  session "$name" "$dir/$name.control"
+}
+
+# frequency_of FILE prints GHz, or fails when the run holds too few edges
+frequency_of() {
+  "$measure" frequency "$1" ring_diff --level 0 --from "$from" 2> /dev/null | value frequency_ghz
+}
+
+# run_list NAME STATE LIST simulates, runs the short ones again, and writes NAME.results with
+# lines "RUN BAND VCTRL GHZ"
+run_list() {
+  local name=$1 state=$2 list=$3 run band vctrl guess_ghz f
+  simulate "$name" "$state" "$list" 1
+  : > "$dir/$name.results"
+  : > "$dir/${name}_again.list"
+  while read -r run band vctrl guess_ghz; do
+    if f=$(frequency_of "$dir/${name}_${run}_${band}_$vctrl.txt"); then
+      echo "$run $band $vctrl $f" >> "$dir/$name.results"
+    else
+      echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_again.list"
+    fi
+  done < "$list"
+  retried=$(grep -c . "$dir/${name}_again.list" || true)
+  if (( retried > 0 )); then
+    simulate "${name}_again" "$state" "$dir/${name}_again.list" 2
+    while read -r run band vctrl guess_ghz; do
+      f=$(frequency_of "$dir/${name}_again_${run}_${band}_$vctrl.txt") \
+        || die "run $run, band $band does not oscillate at vctrl = $vctrl V (see $dir/${name}_again_${run}_${band}_$vctrl.txt)"
+      echo "$run $band $vctrl $f" >> "$dir/$name.results"
+    done < "$dir/${name}_again.list"
+  fi
+}
+
+# band search in the hold
+# The three trials of both targets are made a step at a time, every run in one session. Run 0's
+# first trial comes first, because it sets the guess for the other runs' first.
+echo "run,band,f_ghz" > "$dir/held.csv"
+echo "0 4 $search_v 3.0" > "$dir/held0.list"
+retries=0
+for level in 0 1 2 3; do
+  if (( level > 0 )); then
+    for target in $targets; do
+      "$measure" reach search "$dir/held.csv" --target "$target" --runs "$runs" > "$dir/search$level.$target.out" \
+        || die "the band search cannot go on (see $dir/held.csv)"
+    done
+    awk '$1 == "run" && $3 == "trial" { print $2, $4 }' "$dir"/search$level.*.out | sort -n -k1,1 -k2,2 -u \
+      | while read -r run band; do echo "$run $band $search_v $(guess "$run" "$band")"; done > "$dir/held$level.list"
+  fi
+  [ -s "$dir/held$level.list" ] || break
+  run_list "held$level" held "$dir/held$level.list"
+  retries=$((retries + retried))
+  while read -r run band vctrl f; do
+    held_ghz[$run,$band]=$f
+    echo "$run,$band,$f" >> "$dir/held.csv"
+  done < "$dir/held$level.results"
+done
+for target in $targets; do
+  "$measure" reach search "$dir/held.csv" --target "$target" --runs "$runs" > "$dir/found.$target.out" \
+    || die "no band found (see $dir/held.csv)"
+  [ "$(value trials_pending < "$dir/found.$target.out")" = 0 ] || die "the band search for $target GHz did not end"
+done
+
+# the band found, out of the hold, at both ends of the window
+# Band 0 is never a trial, so its guess comes from band 1.
+awk '$1 == "run" && $3 == "band" { print $2, $4 }' "$dir"/found.*.out | sort -n -k1,1 -k2,2 -u \
+  | while read -r run band; do
+      guess_ghz=$(guess "$run" "$band")
+      echo "$run $band $v_low $(awk -v f="$guess_ghz" 'BEGIN { printf "%.4f", 0.85 * f }')"
+      echo "$run $band $v_high $(awk -v f="$guess_ghz" 'BEGIN { printf "%.4f", 1.05 * f }')"
+    done > "$dir/released.list"
+run_list released released "$dir/released.list"
+retries=$((retries + retried))
+echo "run,band,vctrl_v,f_ghz" > "$dir/released.csv"
+awk '{ print $1 "," $2 "," $3 "," $4 }' "$dir/released.results" >> "$dir/released.csv"
+
+# margins
+for target in $targets; do
+  "$measure" reach margins "$dir/held.csv" "$dir/released.csv" --target "$target" --low "$v_low" --high "$v_high" \
+    --runs "$runs" > "$dir/margins.$target.out" || die "no reach margins for $target GHz (see $dir/released.csv)"
+done
+
+cpu_now
+cpu_s=$cpu
+{
+  for side in low high; do
+    target=3.6
+    [ $side = high ] && target=4.8
+    figure "reach_margin_${side}_pct" "$(value margin_min_pct < "$dir/margins.$target.out")"
+    figure "reach_worst_run_$side" "$(value worst_run < "$dir/margins.$target.out")"
+    figure "reach_band_min_$side" "$(value band_min < "$dir/margins.$target.out")"
+    figure "reach_band_max_$side" "$(value band_max < "$dir/margins.$target.out")"
+    figure "reach_runs_out_of_reach_$side" "$(value runs_out_of_reach < "$dir/margins.$target.out")"
+    awk -v side="$side" '$1 == "run" && $3 == "band" {
+      printf "reach_band_%s_run%d = %d\nreach_margin_%s_run%d_pct = %s\n", side, $2, $4, side, $2, $10 }' \
+      "$dir/margins.$target.out"
+  done
+  figure reach_margin_pct "$(awk -v low="$(value margin_min_pct < "$dir/margins.3.6.out")" \
+    -v high="$(value margin_min_pct < "$dir/margins.4.8.out")" 'BEGIN { print (low < high) ? low : high }')"
+  figure reach_search_v "$search_v"
+  figure reach_retried_runs "$retries"
+  figure reach_cpu_s "$(awk -v s="$cpu_s" 'BEGIN { printf "%.1f", s }')"
+} | tee "$dir/reach.out"

@@ -1,0 +1,90 @@
+* Band search and reach over the mismatch seeds, one seed's circuit (filled in by benches/lib/reach_seeds.sh)
+.include @HEADER@
+.include @NETLIST@
+@EXTRA@
+.param band_code=4
+.param vctrl_dc=@VCTRL@
+.param hold=@HOLD@
+
+* supply
+Vcore vdd 0 'vdd'
+
+* vc_hold and power_down through logic output impedance
+Rpower_down power_down 0 1k
+Vhold hold_src 0 'hold*vdd'
+Rvc_hold hold_src vc_hold 1k
+@SLOW@
+
+* control voltage through the loop filter's series resistor and shunt capacitor
+Vctrl vctrl_src 0 'vctrl_dc'
+Rctrl vctrl_src vctrl '4.8k*rscale'
+Cfilter vctrl 0 '0.7p*cscale'
+Cvctrl vctrl 0 '0.15f*wire'
+
+* band code through logic output impedance
+Vband0 band0_src 0 'vdd*(band_code-2*floor(band_code/2))'
+Vband1 band1_src 0 'vdd*(floor(band_code/2)-2*floor(band_code/4))'
+Vband2 band2_src 0 'vdd*floor(band_code/4)'
+Rband0 band0_src band0 1k
+Rband1 band1_src band1 1k
+Rband2 band2_src band2 1k
+
+Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
+
+* phase buffers, copies and dummies under the core's own names, so each keeps its draw
+Xphase0 vdd 0 ring0 ring4 phase0 phase_buffer
+Xphase1 vdd 0 ring1 ring5 phase1 phase_buffer
+Xphase2 vdd 0 ring2 ring6 phase2 phase_buffer
+Xphase3 vdd 0 ring3 ring7 phase3 phase_buffer
+Xphase4 vdd 0 ring4 ring0 phase4 phase_buffer
+Xphase5 vdd 0 ring5 ring1 phase5 phase_buffer
+Xphase6 vdd 0 ring6 ring2 phase6 phase_buffer
+Xphase7 vdd 0 ring7 ring3 phase7 phase_buffer
+Xdivbuf vdd 0 ring0 ring4 divider_in phase_buffer
+Xdummy4 vdd 0 ring4 ring0 dummy4 phase_buffer
+Xdummy1 vdd 0 ring1 ring5 dummy1 phase_buffer
+Xdummy5 vdd 0 ring5 ring1 dummy5 phase_buffer
+Xtx vdd 0 ring2 ring6 tx_clk tx_buffer
+Xdummy6 vdd 0 ring6 ring2 dummy6 phase_buffer
+Xdummy3 vdd 0 ring3 ring7 dummy3 phase_buffer
+Xdummy7 vdd 0 ring7 ring3 dummy7 phase_buffer
+
+* receivers as their gate capacitance on the line, as in the ring bench's loads
+Cphase0 phase0 0 '1f*wire + 0.6f'
+Cphase1 phase1 0 '1f*wire + 0.6f'
+Cphase2 phase2 0 '1f*wire + 0.6f'
+Cphase3 phase3 0 '1f*wire + 0.6f'
+Cphase4 phase4 0 '1f*wire + 0.6f'
+Cphase5 phase5 0 '1f*wire + 0.6f'
+Cphase6 phase6 0 '1f*wire + 0.6f'
+Cphase7 phase7 0 '1f*wire + 0.6f'
+Cdummy1 dummy1 0 '1f*wire + 0.6f'
+Cdummy3 dummy3 0 '1f*wire + 0.6f'
+Cdummy4 dummy4 0 '1f*wire + 0.6f'
+Cdummy5 dummy5 0 '1f*wire + 0.6f'
+Cdummy6 dummy6 0 '1f*wire + 0.6f'
+Cdummy7 dummy7 0 '1f*wire + 0.6f'
+Ctx_line tx_clk 0 '2f*wire + 0.6f'
+Cdivider_in divider_in 0 '0.15f*wire + 0.5f'  $ the divide-by-2's clock gates
+
+* local nets
+Cvbn vbn 0 '0.15f*wire'
+Cvbp vbp 0 '0.15f*wire'
+Cvslow vslow 0 '0.15f*wire'
+Cring0 ring0 0 '0.15f*wire'
+Cring1 ring1 0 '0.15f*wire'
+Cring2 ring2 0 '0.15f*wire'
+Cring3 ring3 0 '0.15f*wire'
+Cring4 ring4 0 '0.15f*wire'
+Cring5 ring5 0 '0.15f*wire'
+Cring6 ring6 0 '0.15f*wire'
+Cring7 ring7 0 '0.15f*wire'
+
+* start kick
+Ikick ring4 ring0 PULSE(0 0.4m 10p 5p 5p 20p 1)
+
+* A 1 Tohm shunt on every node lets the oscillator's operating point converge at -40 C
+.options method=trap rshunt=1e12
+@CONTROL@
+.end
