@@ -135,12 +135,12 @@ alters() {
 }
 
 # each seed's own operating points
-# From the nominal solution a seed's operating point needs stepping, and from its own it takes
-# 20 ms. So each seed's held and released states are solved once, and every later run of the
-# seed sources a circuit that starts from them. Stepping is source stepping, because dynamic gmin
-# stepping took three times as long here (about 1.2 s against 0.4 s a seed at tt). Out of the hold
-# vslow is an integrator's output, which moves a few mV a microsecond, so it is held by a source
-# at the value that the hold left on it.
+# A seed's operating point takes gmin stepping, about 2 s, and from its own solution it takes
+# 20 ms. So each seed's held and released states are solved once, and every later run of the seed
+# sources a circuit that starts from them. The held one starts from zero, as the nominal does,
+# because from the nominal solution one ff_cold seed failed every stepping, and source stepping
+# failed there for most seeds. Out of the hold vslow is an integrator's output, which moves a few
+# mV a microsecond, so it is held by a source at the value that the hold left on it.
 cp "$dir/held_op.txt" "$dir/held_op_0.txt"
 declare -A held_vslow=()
 slow_of() {
@@ -149,14 +149,14 @@ slow_of() {
 }
 slow_of 0
 circuit held_0 1 "" "$dir/held.nodeset"
+circuit held_zero 1 ""
 circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/held.nodeset"
 {
   echo "source $dir/released_nominal.sp"
   echo "op"
   echo "print all > $dir/released_op_0.txt"
   echo "remcirc"
-  echo "source $dir/held_0.sp"
-  echo "option gminsteps=0"
+  echo "source $dir/held_zero.sp"
   for run in $(seq 1 "$runs"); do
     alters "$run"
     echo "op"
@@ -181,8 +181,7 @@ session held_ops "$dir/held_ops.control"
       > "$dir/released_start_$run.nodeset" || die "no released start for run $run"
     circuit "released_$run" 0 "Vslow vslow 0 dc ${held_vslow[$run]}" "$dir/released_start_$run.nodeset"
     echo "source $dir/released_$run.sp"
-    echo "option gminsteps=0"
-    alters "$run"
+      alters "$run"
     echo "op"
     echo "print all > $dir/released_op_$run.txt"
     echo "remcirc"
@@ -233,8 +232,7 @@ simulate() {
       if [ "$run" != "$last" ]; then
         [ -n "$last" ] && echo "remcirc"
         echo "source $dir/${state}_$run.sp"
-        echo "option gminsteps=0"
-        alters "$run"
+              alters "$run"
         last=$run
       fi
       bands "$band"
