@@ -137,10 +137,11 @@ alters() {
 # each seed's own operating points
 # A seed's operating point takes gmin stepping, about 2 s, and from its own solution it takes
 # 20 ms. So each seed's held and released states are solved once, and every later run of the seed
-# sources a circuit that starts from them. The held one starts from zero, as the nominal does,
-# because from the nominal solution one ff_cold seed failed every stepping, and source stepping
-# failed there for most seeds. Out of the hold vslow is an integrator's output, which moves a few
-# mV a microsecond, so it is held by a source at the value that the hold left on it.
+# sources a circuit that starts from them. The held one starts from the nominal solution of the
+# buffers alone. At ff_cold one seed failed every stepping from the whole nominal solution and
+# another from zero, where the self-biased buffers have no start. Out of the hold vslow is an
+# integrator's output, which moves a few mV a microsecond, so it is held by a source at the value
+# that the hold left on it.
 cp "$dir/held_op.txt" "$dir/held_op_0.txt"
 declare -A held_vslow=()
 slow_of() {
@@ -149,14 +150,16 @@ slow_of() {
 }
 slow_of 0
 circuit held_0 1 "" "$dir/held.nodeset"
-circuit held_zero 1 ""
+awk '$2 == "=" && $1 ~ /^x(phase|divbuf|dummy|tx)[0-9]*\./ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
+  END { exit !n }' "$dir/held_op.txt" > "$dir/buffers.nodeset" || die "no buffer nodes in $dir/held_op.txt"
+circuit held_start 1 "" "$dir/buffers.nodeset"
 circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/held.nodeset"
 {
   echo "source $dir/released_nominal.sp"
   echo "op"
   echo "print all > $dir/released_op_0.txt"
   echo "remcirc"
-  echo "source $dir/held_zero.sp"
+  echo "source $dir/held_start.sp"
   for run in $(seq 1 "$runs"); do
     alters "$run"
     echo "op"
