@@ -201,9 +201,9 @@ done
 # rising edge after the kick came 0.64 to 0.75 of a period from the start (tt, 117 runs), so a
 # run lasts 2.9 periods of a frequency guessed at or below its own from the run's nearest known
 # band. Bands were seen 7 to 15 % apart at the search voltage. The step is a fiftieth of the
-# guessed period and at most 6 ps, because released runs at 7.8 ps stopped on a time step too
-# small (tt, 0.2 V). A run that still holds fewer than three rising edges is run again at twice
-# the length.
+# guessed period and at most 4 ps, as in the shared step's trials, because longer steps stopped
+# on a time step too small (7.8 ps at tt, 5 ps at ff_cold). A run that still holds fewer than
+# three rising edges is run again at twice the length.
 declare -A held_ghz=()
 from=0.04e-9
 
@@ -242,7 +242,7 @@ simulate() {
       echo "alter vctrl dc=$vctrl"
       awk -v f="$guess_ghz" -v scale="$scale" 'BEGIN {
         step = 1e3 / (50 * f)
-        printf "tran %.2fp %.4gn\n", step < 6 ? step : 6, scale * 2.9 / f }'
+        printf "tran %.2fp %.4gn\n", step < 4 ? step : 4, scale * 2.9 / f }'
       echo "let ring_diff = v(ring0) - v(ring4)"
       echo "wrdata $dir/${name}_${run}_${band}_$vctrl.txt ring_diff v(xvco.vtail_ring)"
     done < "$list"
