@@ -226,18 +226,34 @@ guess() {
   fi
 }
 
-# simulate NAME STATE LIST SCALE: LIST has lines "RUN BAND VCTRL GHZ_GUESS", STATE is held or
-# released, and each run writes NAME_RUN_BAND_VCTRL.txt
+# simulate NAME STATE LIST SCALE [fresh]: LIST has lines "RUN BAND VCTRL GHZ_GUESS", STATE is
+# held or released, and each run writes NAME_RUN_BAND_VCTRL.txt. The runs that failed are left
+# in NAME.failed.
+# A run starts from its seed's solution at band 4 and the search voltage. At ff_cold one run in
+# about 170 failed every stepping from there, so a failed run is not fatal here: with fresh, the
+# run starts again from its seed's buffers alone and takes gmin stepping, as the seed's own
+# operating point did.
 simulate() {
-  local name=$1 state=$2 list=$3 scale=$4 run band vctrl guess_ghz last=""
+  local name=$1 state=$2 list=$3 scale=$4 fresh=${5:-} run band vctrl guess_ghz circuit_name before
   {
     while read -r run band vctrl guess_ghz; do
-      if [ "$run" != "$last" ]; then
-        [ -n "$last" ] && echo "remcirc"
-        echo "source $dir/${state}_$run.sp"
-              alters "$run"
-        last=$run
+      circuit_name=${state}_$run
+      if [ -n "$fresh" ]; then
+        circuit_name=${state}_fresh_$run
+        if [ ! -s "$dir/$circuit_name.sp" ]; then
+          awk '$2 == "=" && $1 ~ /^x(phase|divbuf|dummy|tx)[0-9]*\./ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
+            END { exit !n }' "$dir/${state}_op_$run.txt" > "$dir/$circuit_name.nodeset" \
+            || die "no buffer nodes in $dir/${state}_op_$run.txt"
+          if [ "$state" = held ]; then
+            circuit "$circuit_name" 1 "" "$dir/$circuit_name.nodeset"
+          else
+            circuit "$circuit_name" 0 "Vslow vslow 0 dc ${held_vslow[$run]}" "$dir/$circuit_name.nodeset"
+          fi
+        fi
       fi
+      echo "echo reach_run $run $band $vctrl"
+      echo "source $dir/$circuit_name.sp"
+      alters "$run"
       bands "$band"
       echo "alter vctrl dc=$vctrl"
       awk -v f="$guess_ghz" -v scale="$scale" 'BEGIN {
@@ -245,9 +261,31 @@ simulate() {
         printf "tran %.2fp %.4gn\n", step < 4 ? step : 4, scale * 2.9 / f }'
       echo "let ring_diff = v(ring0) - v(ring4)"
       echo "wrdata $dir/${name}_${run}_${band}_$vctrl.txt ring_diff v(xvco.vtail_ring)"
+      echo "remcirc"
     done < "$list"
+    echo "rusage"
+    echo "quit"
   } > "$dir/$name.control"
-  session "$name" "$dir/$name.control"
+  {
+    echo "* reach runs: $name"
+    echo ".control"
+    echo "set wr_singlescale"
+    echo "set wr_vecnames"
+    cat "$dir/$name.control"
+    echo ".endc"
+    echo ".end"
+  } > "$dir/$name.sp"
+  cpu_now
+  before=$cpu
+  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 || die "ngspice failed on $dir/$name.sp (see $dir/$name.log)"
+  cpu_now
+  echo "$name $(awk -v a="$before" -v b="$cpu" 'BEGIN { printf "%.1f", b - a }')" >> "$dir/sessions.txt"
+
+  # each error line with the run it belongs to
+  unrecovered "$dir/$name.log" \
+    | awk '/^reach_run / { run = $2 " " $3 " " $4; next } { print $0 "\t#" (run == "" ? "none" : run) }' \
+    | { grep -E -i "$ngspice_failures" || true; } | sed 's/.*\t#//' | sort -u > "$dir/$name.failed"
+  ! grep -qx none "$dir/$name.failed" || die "ngspice reported an error on $dir/$name.sp (see $dir/$name.log)"
 }
 
 # frequency_of FILE prints GHz, or fails when the run holds too few edges
@@ -255,23 +293,39 @@ frequency_of() {
   "$measure" frequency "$1" ring_diff --level 0 --from "$from" 2> /dev/null | value frequency_ghz
 }
 
-# run_list NAME STATE LIST simulates, runs the short ones again, and writes NAME.results with
-# lines "RUN BAND VCTRL GHZ"
+# run_list NAME STATE LIST simulates, runs the failed ones again from a fresh start and the short
+# ones at twice the length, and writes NAME.results with lines "RUN BAND VCTRL GHZ"
 run_list() {
   local name=$1 state=$2 list=$3 run band vctrl guess_ghz f
   simulate "$name" "$state" "$list" 1
   : > "$dir/$name.results"
+  : > "$dir/${name}_fresh.list"
   : > "$dir/${name}_again.list"
   while read -r run band vctrl guess_ghz; do
-    if f=$(frequency_of "$dir/${name}_${run}_${band}_$vctrl.txt"); then
+    if grep -qx "$run $band $vctrl" "$dir/$name.failed"; then
+      echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_fresh.list"
+    elif f=$(frequency_of "$dir/${name}_${run}_${band}_$vctrl.txt"); then
       echo "$run $band $vctrl $f" >> "$dir/$name.results"
     else
       echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_again.list"
     fi
   done < "$list"
+  restarted=$(grep -c . "$dir/${name}_fresh.list" || true)
+  if (( restarted > 0 )); then
+    simulate "${name}_fresh" "$state" "$dir/${name}_fresh.list" 1 fresh
+    [ ! -s "$dir/${name}_fresh.failed" ] || die "ngspice reported an error on $dir/${name}_fresh.sp (see $dir/${name}_fresh.log)"
+    while read -r run band vctrl guess_ghz; do
+      if f=$(frequency_of "$dir/${name}_fresh_${run}_${band}_$vctrl.txt"); then
+        echo "$run $band $vctrl $f" >> "$dir/$name.results"
+      else
+        echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_again.list"
+      fi
+    done < "$dir/${name}_fresh.list"
+  fi
   retried=$(grep -c . "$dir/${name}_again.list" || true)
   if (( retried > 0 )); then
-    simulate "${name}_again" "$state" "$dir/${name}_again.list" 2
+    simulate "${name}_again" "$state" "$dir/${name}_again.list" 2 fresh
+    [ ! -s "$dir/${name}_again.failed" ] || die "ngspice reported an error on $dir/${name}_again.sp (see $dir/${name}_again.log)"
     while read -r run band vctrl guess_ghz; do
       f=$(frequency_of "$dir/${name}_again_${run}_${band}_$vctrl.txt") \
         || die "run $run, band $band does not oscillate at vctrl = $vctrl V (see $dir/${name}_again_${run}_${band}_$vctrl.txt)"
@@ -286,6 +340,7 @@ run_list() {
 echo "run,band,f_ghz" > "$dir/held.csv"
 echo "0 4 $search_v 3.0" > "$dir/held0.list"
 retries=0
+restarts=0
 for level in 0 1 2 3; do
   if (( level > 0 )); then
     for target in $targets; do
@@ -298,6 +353,7 @@ for level in 0 1 2 3; do
   [ -s "$dir/held$level.list" ] || break
   run_list "held$level" held "$dir/held$level.list"
   retries=$((retries + retried))
+  restarts=$((restarts + restarted))
   while read -r run band vctrl f; do
     held_ghz[$run,$band]=$f
     echo "$run,$band,$f" >> "$dir/held.csv"
@@ -319,6 +375,7 @@ awk '$1 == "run" && $3 == "band" { print $2, $4 }' "$dir"/found.*.out | sort -n 
     done > "$dir/released.list"
 run_list released released "$dir/released.list"
 retries=$((retries + retried))
+restarts=$((restarts + restarted))
 echo "run,band,vctrl_v,f_ghz" > "$dir/released.csv"
 awk '{ print $1 "," $2 "," $3 "," $4 }' "$dir/released.results" >> "$dir/released.csv"
 
@@ -347,5 +404,6 @@ cpu_s=$cpu
     -v high="$(value margin_min_pct < "$dir/margins.4.8.out")" 'BEGIN { print (low < high) ? low : high }')"
   figure reach_search_v "$search_v"
   figure reach_retried_runs "$retries"
+  figure reach_restarted_runs "$restarts"
   figure reach_cpu_s "$(awk -v s="$cpu_s" 'BEGIN { printf "%.1f", s }')"
 } | tee "$dir/reach.out"
