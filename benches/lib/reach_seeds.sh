@@ -207,6 +207,18 @@ done
 declare -A held_ghz=()
 from=0.04e-9
 
+# A seed's tail line predicts its frequency: at tt the held band 4 followed exp(0.0103 per mV) of
+# the held line's offset from nominal within -6.4 to +6.7 %, and the released band found followed
+# exp(0.0095 and 0.0069 per mV) of the line's move out of the hold at 0.2 V and vdd - 0.2 V within
+# -8 to +5 % and -8 to +13 %.
+declare -A tail_v=()
+for run in $(seq 0 "$runs"); do
+  for state in held released; do
+    tail_v[$state,$run]=$(awk '$1 == "xvco.vtail_ring" && $2 == "=" { print $3 }' "$dir/${state}_op_$run.txt")
+    [ -n "${tail_v[$state,$run]}" ] || die "no tail line in $dir/${state}_op_$run.txt"
+  done
+done
+
 # guess RUN BAND prints a frequency in GHz at or below the held one
 guess() {
   local run=$1 band=$2 known best="" distance best_distance=0
@@ -219,7 +231,8 @@ guess() {
     fi
   done
   if [ -z "$best" ]; then
-    awk -v f="${held_ghz[0,4]}" 'BEGIN { printf "%.4f", 0.8 * f }'
+    awk -v f="${held_ghz[0,4]}" -v seed="${tail_v[held,$run]}" -v nominal="${tail_v[held,0]}" \
+      'BEGIN { printf "%.4f", 0.9 * f * exp(10.3 * (seed - nominal)) }'
   else
     awk -v f="${held_ghz[$run,$best]}" -v d=$(( band - best )) \
       'BEGIN { printf "%.4f", 0.95 * f * (d < 0 ? 0.87 ^ -d : 1.08 ^ d) }'
@@ -370,8 +383,9 @@ done
 awk '$1 == "run" && $3 == "band" { print $2, $4 }' "$dir"/found.*.out | sort -n -k1,1 -k2,2 -u \
   | while read -r run band; do
       guess_ghz=$(guess "$run" "$band")
-      echo "$run $band $v_low $(awk -v f="$guess_ghz" 'BEGIN { printf "%.4f", 0.85 * f }')"
-      echo "$run $band $v_high $(awk -v f="$guess_ghz" 'BEGIN { printf "%.4f", 1.05 * f }')"
+      move=$(awk -v held="${tail_v[held,$run]}" -v released="${tail_v[released,$run]}" 'BEGIN { print released - held }')
+      echo "$run $band $v_low $(awk -v f="$guess_ghz" -v move="$move" 'BEGIN { printf "%.4f", 0.93 * f * exp(9.5 * move) }')"
+      echo "$run $band $v_high $(awk -v f="$guess_ghz" -v move="$move" 'BEGIN { printf "%.4f", f * exp(6.9 * move) }')"
     done > "$dir/released.list"
 run_list released released "$dir/released.list"
 retries=$((retries + retried))
