@@ -196,7 +196,7 @@ for run in $(seq 0 "$runs"); do
   circuit "released_$run" 0 "Vslow vslow 0 dc ${held_vslow[$run]}" "$dir/released_$run.nodeset"
 done
 
-# Run lengths
+# run lengths
 # A run is read from 0.04 ns, after the kick's own crossing, over two whole periods. The first
 # rising edge after the kick came 0.64 to 0.75 of a period from the start (tt, 117 runs), so a
 # run lasts 2.9 periods of a frequency guessed at or below its own from the run's nearest known
