@@ -1,6 +1,7 @@
 // tisane-measure: measurements on ngspice wrdata files and the benches' own listings
 #include "bench_figures.hpp"
 #include "measure.hpp"
+#include "measure_reach.hpp"
 #include "phase_noise.hpp"
 #include "waveform.hpp"
 
@@ -521,6 +522,8 @@ void window_margin(const Arguments& arguments)
 
 int main(int argc, char** argv)
 {
+    if (argc >= 2 && std::string(argv[1]) == "reach")
+        return tisane::reach_command(argc - 2, argv + 2);
     static const std::map<std::string, void (*)(const Arguments&)> commands = {
         {"edges", edges}, {"frequency", frequency}, {"phase", phase}, {"widths", widths}, {"spur", spur},
         {"power", power}, {"isf", isf},             {"cycle", cycle}, {"phase-noise", phase_noise},
