@@ -33,22 +33,22 @@ Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
 + ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
 
 * phase buffers, copies and dummies under the core's own names, so each keeps its draw
-Xphase0 vdd 0 ring0 ring4 phase0 phase_buffer
-Xphase1 vdd 0 ring1 ring5 phase1 phase_buffer
-Xphase2 vdd 0 ring2 ring6 phase2 phase_buffer
-Xphase3 vdd 0 ring3 ring7 phase3 phase_buffer
-Xphase4 vdd 0 ring4 ring0 phase4 phase_buffer
-Xphase5 vdd 0 ring5 ring1 phase5 phase_buffer
-Xphase6 vdd 0 ring6 ring2 phase6 phase_buffer
-Xphase7 vdd 0 ring7 ring3 phase7 phase_buffer
-Xdivbuf vdd 0 ring0 ring4 divider_in phase_buffer
-Xdummy4 vdd 0 ring4 ring0 dummy4 phase_buffer
-Xdummy1 vdd 0 ring1 ring5 dummy1 phase_buffer
-Xdummy5 vdd 0 ring5 ring1 dummy5 phase_buffer
-Xtx vdd 0 ring2 ring6 tx_clk tx_buffer
-Xdummy6 vdd 0 ring6 ring2 dummy6 phase_buffer
-Xdummy3 vdd 0 ring3 ring7 dummy3 phase_buffer
-Xdummy7 vdd 0 ring7 ring3 dummy7 phase_buffer
+Xphase0 vdd 0 ring0 ring4 phase0 x_phase0 x_phase4 phase_buffer
+Xphase1 vdd 0 ring1 ring5 phase1 x_phase1 x_phase5 phase_buffer
+Xphase2 vdd 0 ring2 ring6 phase2 x_phase2 x_phase6 phase_buffer
+Xphase3 vdd 0 ring3 ring7 phase3 x_phase3 x_phase7 phase_buffer
+Xphase4 vdd 0 ring4 ring0 phase4 x_phase4 x_phase0 phase_buffer
+Xphase5 vdd 0 ring5 ring1 phase5 x_phase5 x_phase1 phase_buffer
+Xphase6 vdd 0 ring6 ring2 phase6 x_phase6 x_phase2 phase_buffer
+Xphase7 vdd 0 ring7 ring3 phase7 x_phase7 x_phase3 phase_buffer
+Xdivbuf vdd 0 ring0 ring4 divider_in x_divbuf x_dummy4 phase_buffer
+Xdummy4 vdd 0 ring4 ring0 dummy4 x_dummy4 x_divbuf phase_buffer
+Xdummy1 vdd 0 ring1 ring5 dummy1 x_dummy1 x_dummy5 phase_buffer
+Xdummy5 vdd 0 ring5 ring1 dummy5 x_dummy5 x_dummy1 phase_buffer
+Xtx vdd 0 ring2 ring6 tx_clk x_tx x_dummy6 tx_buffer
+Xdummy6 vdd 0 ring6 ring2 dummy6 x_dummy6 x_tx phase_buffer
+Xdummy3 vdd 0 ring3 ring7 dummy3 x_dummy3 x_dummy7 phase_buffer
+Xdummy7 vdd 0 ring7 ring3 dummy7 x_dummy7 x_dummy3 phase_buffer
 
 * receivers as their gate capacitance on the line, as in the ring bench's loads
 Cphase0 phase0 0 '1f*wire + 0.6f'
