@@ -22,7 +22,9 @@ vr1 ratio1 0 'ratio_code>=2 ? vdd : 0'
 * ring-like drive into the divider's phase buffer
 vinp inp 0 sin(0.4 0.15 'freq' 0 0 90)
 vinn inn 0 sin(0.4 0.15 'freq' 0 0 270)
-Xpb vdd vss inp inn clk2 phase_buffer
+Xpb vdd vss inp inn clk2 x_pb x_opposite phase_buffer
+Xopposite vdd vss inn inp opposite x_opposite x_pb phase_buffer
+Copposite opposite 0 '1f*wire'
 Cclk2 clk2 0 '1f*wire'
 
 * chain under test
