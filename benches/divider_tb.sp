@@ -59,7 +59,7 @@ Cratio1 ratio1 0 '0.15f*wire'
 .ic v(xcount.xf2.m)='lead <= 1 ? vdd : 0' v(xcount.xf2.mb)='lead <= 1 ? 0 : vdd'
 + v(xcount.xf2.s)='lead <= 1 ? 0 : vdd' v(xcount.q2)='lead <= 1 ? vdd : 0' v(xcount.q2b)='lead <= 1 ? 0 : vdd'
 .ic v(xcount.xf3.m)=0 v(xcount.xf3.mb)='vdd' v(xcount.xf3.s)='vdd' v(xcount.q3)=0 v(xcount.q3b)='vdd'
-.ic v(div_clk)=0 v(xdiv_input.inverted)='vdd' v(xdiv_input.extra)='vdd' v(div_edge)=0
+.ic v(div_clk)=0 v(xdiv_input.inverted)='vdd' v(xdiv_input.second)=0 v(xdiv_input.third)='vdd' v(div_edge)=0
 
 .options method=trap
 .control

@@ -299,7 +299,8 @@ Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xref_input vdd 0 ref ref_edge ref_input
 Xdiv_input vdd 0 div div_edge ref_input
-.ic v(xref_input.inverted)=$vdd v(xref_input.extra)=$vdd v(ref_edge)=0 v(xdiv_input.inverted)=$vdd v(xdiv_input.extra)=$vdd v(div_edge)=0
+.ic v(xref_input.inverted)=$vdd v(xref_input.second)=0 v(xref_input.third)=$vdd v(ref_edge)=0
+.ic v(xdiv_input.inverted)=$vdd v(xdiv_input.second)=0 v(xdiv_input.third)=$vdd v(div_edge)=0
 Xpfd vdd 0 ref_edge div_edge up dn pfd
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
