@@ -44,10 +44,10 @@ Nout_leg out_leg trim vss vss nmos_slvt l=20n nfin=4
 * replica, biased at the target
 * With its input at the target, the replica's output sits its gain times the trip error away from
 * the target, which lifts the loop gain of the servo about five times.
-Nreplica_p replica target vdd vdd pmos_slvt l=20n nfin=3  $ one unit: draws 10 to 30 uA at mid-rail
-Nreplica_n replica target vss vss nmos_slvt l=20n nfin=2
-Nreplica_trim replica target replica_leg vss nmos_slvt l=20n nfin=2
-Nreplica_leg replica_leg trim vss vss nmos_slvt l=20n nfin=2
+Nreplica_p replica target vdd vdd pmos_slvt l=20n nfin=12  $ four units: its mismatch is most of the trip point's spread
+Nreplica_n replica target vss vss nmos_slvt l=20n nfin=8
+Nreplica_trim replica target replica_leg vss nmos_slvt l=20n nfin=8
+Nreplica_leg replica_leg trim vss vss nmos_slvt l=20n nfin=8
 
 * servo amplifier
 * A replica output above the target raises trim, which strengthens the pull-down legs. The pmos
