@@ -21,7 +21,7 @@ Nfirst_leg first_leg trim vss vss nmos_slvt l=20n nfin=12
 
 * hysteresis leg, on while out is high
 * Out is still low while a rising edge approaches, so the rising trip point stays the servo's, and
-* once out rises the falling trip point drops about 5 mV.
+* once out rises the falling trip point drops about 9 mV.
 Nhysteresis_in inverted in hysteresis vss nmos_slvt l=20n nfin=4
 Nhysteresis_switch hysteresis out vss vss nmos_slvt l=20n nfin=4
 
