@@ -1,13 +1,13 @@
-* Clock input stage: four trimmed inverters whose trip point a replica servo holds at 0.483 vdd
+* Clock input stage: four trimmed inverters whose trip point a replica servo holds at 0.486 vdd
 .subckt ref_input vdd vss in out
 
 * trip target
-* The target sits 1.7 % of vdd under mid-rail. At 300 ps edges the first two inverters answer about
+* The target sits 1.4 % of vdd under mid-rail. At 300 ps edges the first two inverters answer 6 to
 * 8 ps later than at a fast edge, and a trip point that low takes back nearly the same time, so the
-* rising delay stays within about 2.5 ps from 30 to 300 ps. The offset is a resistor ratio, so it is
+* rising delay stays within about 2 ps from 30 to 300 ps. The offset is a resistor ratio, so it is
 * the same at every corner and follows vdd as the edge's slope does.
 Rtarget_top vdd target '43k*rscale'  $ with the bottom, 8 uA and 2 ns to settle from a cold start
-Rtarget_bottom target vss '40.2k*rscale'
+Rtarget_bottom target vss '40.6k*rscale'
 Ctarget_top vdd target '50f*cscale'
 Ctarget_bottom target vss '50f*cscale'
 
@@ -21,17 +21,17 @@ Nfirst_leg first_leg trim vss vss nmos_slvt l=20n nfin=12
 
 * hysteresis leg, on while out is high
 * Out is still low while a rising edge approaches, so the rising trip point stays the servo's, and
-* once out rises the falling trip point drops about 9 mV.
+* once out rises the falling trip point drops 7 to 10 mV.
 Nhysteresis_in inverted in hysteresis vss nmos_slvt l=20n nfin=4
 Nhysteresis_switch hysteresis out vss vss nmos_slvt l=20n nfin=4
 
 * restoring inverters
 * The second stage is kept small, so the first one moves its output quickly. The last two restore
 * the edge, whose rate into the detector flops would otherwise follow the reference's.
-Nsecond_p second inverted vdd vdd pmos_slvt l=20n nfin=6  $ two units
-Nsecond_n second inverted vss vss nmos_slvt l=20n nfin=4
-Nsecond_trim second inverted second_leg vss nmos_slvt l=20n nfin=4
-Nsecond_leg second_leg trim vss vss nmos_slvt l=20n nfin=4
+Nsecond_p second inverted vdd vdd pmos_slvt l=20n nfin=3  $ one unit
+Nsecond_n second inverted vss vss nmos_slvt l=20n nfin=2
+Nsecond_trim second inverted second_leg vss nmos_slvt l=20n nfin=2
+Nsecond_leg second_leg trim vss vss nmos_slvt l=20n nfin=2
 Nthird_p third second vdd vdd pmos_slvt l=20n nfin=3  $ one unit
 Nthird_n third second vss vss nmos_slvt l=20n nfin=2
 Nthird_trim third second third_leg vss nmos_slvt l=20n nfin=2
