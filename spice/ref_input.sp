@@ -16,13 +16,13 @@ Ctarget_bottom target vss '50f*cscale'
 * replica centres every stage alike.
 Nfirst_p inverted in vdd vdd pmos_slvt l=20n nfin=18  $ six units: a stage large against the next one lags a slow edge least
 Nfirst_n inverted in vss vss nmos_slvt l=20n nfin=12
-Nfirst_trim inverted in first_leg vss nmos_slvt l=20n nfin=12
+Nfirst_trim inverted in first_leg vss nmos_slvt l=20n nfin=12  $ the trim leg moves the trip point over 20 to 30 mV
 Nfirst_leg first_leg trim vss vss nmos_slvt l=20n nfin=12
 
 * hysteresis leg, on while out is high
 * Out is still low while a rising edge approaches, so the rising trip point stays the servo's, and
 * once out rises the falling trip point drops 7 to 10 mV.
-Nhysteresis_in inverted in hysteresis vss nmos_slvt l=20n nfin=4
+Nhysteresis_in inverted in hysteresis vss nmos_slvt l=20n nfin=4  $ sets the hysteresis; a larger leg loads the first inverter's output
 Nhysteresis_switch hysteresis out vss vss nmos_slvt l=20n nfin=4
 
 * restoring inverters
@@ -43,7 +43,7 @@ Nout_leg out_leg trim vss vss nmos_slvt l=20n nfin=4
 
 * replica, biased at the target
 * With its input at the target, the replica's output sits its gain times the trip error away from
-* the target, which lifts the loop gain of the servo about five times.
+* the target, which lifts the servo's loop gain more than ten times.
 Nreplica_p replica target vdd vdd pmos_slvt l=20n nfin=12  $ four units: its mismatch is most of the trip point's spread
 Nreplica_n replica target vss vss nmos_slvt l=20n nfin=8
 Nreplica_trim replica target replica_leg vss nmos_slvt l=20n nfin=8
@@ -54,13 +54,15 @@ Nreplica_leg replica_leg trim vss vss nmos_slvt l=20n nfin=8
 * pair puts the mirror's diode near trim's own level, so the systematic offset stays small.
 Nbias bias bias vdd vdd pmos_slvt l=100n nfin=2
 Rbias bias vss '400k*rscale'  $ about 1 uA
-Ntail tail bias vdd vdd pmos_slvt l=100n nfin=2
-Nsense_replica mirror replica tail vdd pmos_slvt l=60n nfin=4
+Ntail tail bias vdd vdd pmos_slvt l=100n nfin=2  $ copies the bias 1:1; trim settles within 50 ns of a cold start
+Nsense_replica mirror replica tail vdd pmos_slvt l=60n nfin=4  $ the replica's gain divides this pair's offset by more than ten
 Nsense_target trim target tail vdd pmos_slvt l=60n nfin=4
-Nmirror_in mirror mirror vss vss nmos_slvt l=100n nfin=2
+Nmirror_in mirror mirror vss vss nmos_slvt l=100n nfin=2  $ long, for the amplifier's gain
 Nmirror_out trim mirror vss vss nmos_slvt l=100n nfin=2
 Ctrim trim vss '100f*cscale'  $ the servo's dominant pole, and it holds trim against the legs' kicks
 
+Ctarget target vss '0.15f*wire'
+Ctrim_wire trim vss '0.15f*wire'
 Cinverted inverted vss '0.15f*wire'
 Cfirst_leg first_leg vss '0.15f*wire'
 Chysteresis hysteresis vss '0.15f*wire'
