@@ -418,9 +418,11 @@ fi
 
 # reset pulse
 # Two cycles, each measured from the later rising edge of up and dn to the earlier falling one.
+# The run ends 270 ps after the second clock edge, well past the input stages' delay and the
+# pulse at ss_hot.
 cat > pfd.control <<END
 set numdgt=10
-tran 2p 3.85n 0 2p
+tran 2p 4.0n 0 2p
 let up_rise = v(up)
 let dn_rise = v(dn)
 let up_fall = -v(up)
