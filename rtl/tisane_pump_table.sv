@@ -22,7 +22,7 @@ module tisane_pump_table (
   // table is one vector and its first entry sits in the top bits.
   localparam logic [4*ENTRIES-1:0] TRIM_CODES = {
     4'd8, 4'd8, 4'd8,
-    4'd7, 4'd8, 4'd8,
+    4'd6, 4'd7, 4'd8,
     4'd6, 4'd7, 4'd8,
     4'd6, 4'd6, 4'd7,
     4'd6, 4'd7, 4'd7,
