@@ -1,4 +1,5 @@
 // Runs the built tisane-measure's bench-figure commands on files written here
+#include "command.hpp"
 #include "signals.hpp"
 
 #include <cstdio>
@@ -14,17 +15,7 @@ std::string tool;
 
 int run(const std::string& arguments)
 {
-    std::string command = "'" + tool + "' " + arguments + " > figures_output.txt 2> figures_errors.txt";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
-}
-
-std::string contents(const std::string& path)
-{
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
+    return test::run_tool(tool, arguments, "figures");
 }
 
 // A refused input exits 1 with a message that names what is wrong
@@ -32,20 +23,14 @@ bool refused(const std::string& arguments, const std::string& message)
 {
     if (run(arguments) != 1)
         return false;
-    std::string errors = contents("figures_errors.txt");
+    std::string errors = test::read_file("figures_errors.txt");
     return errors.rfind("tisane-measure: ", 0) == 0 && errors.find(message) != std::string::npos;
 }
 
 // The value printed under name, as text
 std::string printed(const std::string& name)
 {
-    std::istringstream lines(contents("figures_output.txt"));
-    std::string line;
-    while (std::getline(lines, line)) {
-        if (line.rfind(name + " = ", 0) == 0)
-            return line.substr(name.size() + 3);
-    }
-    return "";
+    return test::printed(test::read_file("figures_output.txt"), name);
 }
 
 bool has(const std::string& name)
@@ -110,7 +95,7 @@ void phases()
     assert(printed("runs") == "3");
     // shifts from the nominal: -0.5, 0.5, -3 and 3 ps, then 2, -2.5 and 0.5 ps, over 16 spacings
     assert(test::near(std::strtod(printed("spacing_error_sigma_ps").c_str(), nullptr), std::sqrt((0.25 + 0.25 + 9 + 9 + 4 + 6.25 + 0.25) / 16.0), 1e-3));
-    std::string table = contents("figures_runs.csv");
+    std::string table = test::read_file("figures_runs.csv");
     assert(table.rfind("run,f_ghz,spacing0_ps,", 0) == 0);
     assert(table.find("\n1,4.80000,") != std::string::npos);
     assert(table.find(",-3.0000,3.0000,") != std::string::npos && table.find(",53.0000,") != std::string::npos);
@@ -232,7 +217,7 @@ void corrections()
     assert(test::near(std::strtod(printed("control_before_v").c_str(), nullptr), 0.3, 1e-6));
     assert(test::near(std::strtod(printed("control_after_v").c_str(), nullptr), 0.3 - 2e5 * (2 / 300e6 + 1.5e-9), 1e-5));
     assert(printed("step_edges") == "4");
-    assert(contents("figures_output.txt").rfind("edge 1 14.38333", 0) == 0);
+    assert(test::read_file("figures_output.txt").rfind("edge 1 14.38333", 0) == 0);
 
     // Reference and divider swapped read the divider late; a rising control does not correct
     assert(run("correction figures_loop.dat 'v(div_clk)' 'v(ref)' 'v(xcore.vctrl)' --level 0.35 --period 3.333333333e-9"
@@ -282,7 +267,7 @@ void counts()
     write("figures_counts.csv", count_rows("14.000 13.000 ", "12.000 12.000 "));
     assert(run("miscounts figures_counts.csv --points 5") == 0);
     assert(printed("miscounts") == "1" && printed("f_counted_high_ghz") == "6.1");
-    assert(contents("figures_errors.txt").find("ratio code 1 (N = 14) at 7.300 GHz counts 14.00 13.00") != std::string::npos);
+    assert(test::read_file("figures_errors.txt").find("ratio code 1 (N = 14) at 7.300 GHz counts 14.00 13.00") != std::string::npos);
     write("figures_counts.csv", count_rows("14.000 14.000 ", "24.000 24.000 "));
     assert(run("miscounts figures_counts.csv --points 5") == 0);
     assert(printed("miscounts") == "1" && printed("f_counted_low_ghz") == "3.7");

@@ -1,4 +1,5 @@
 // Runs the built tisane-measure on files written here
+#include "command.hpp"
 #include "signals.hpp"
 
 #include <cstdio>
@@ -14,29 +15,17 @@ std::string tool;
 
 int run(const std::string& arguments)
 {
-    std::string command = "'" + tool + "' " + arguments + " > cli_output.txt 2> cli_errors.txt";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return test::run_tool(tool, arguments, "cli");
 }
 
 std::string output()
 {
-    std::ifstream file("cli_output.txt");
-    std::stringstream contents;
-    contents << file.rdbuf();
-    return contents.str();
+    return test::read_file("cli_output.txt");
 }
 
 double value_of(const std::string& name)
 {
-    std::string text = output();
-    auto found = text.find("\n" + name + " = ");
-    if (text.rfind(name + " = ", 0) == 0)
-        found = 0;
-    else if (found != std::string::npos)
-        found += 1;
-    assert(found != std::string::npos);
-    return std::strtod(text.c_str() + found + name.size() + 3, nullptr);
+    return test::printed_value(output(), name);
 }
 
 // 4.8 GHz reference, divider 12.5 ps late, control with 2 mV at 300 MHz, -10 mA supply

@@ -1,4 +1,5 @@
 // Runs the built tisane-logic-bench on the committed corner and on broken inputs
+#include "command.hpp"
 #include "signals.hpp"
 
 #include <cstdlib>
@@ -13,17 +14,12 @@ std::string tool;
 
 int run(const std::string& arguments)
 {
-    std::string command = "'" + tool + "' " + arguments + " > bench_output.txt 2> bench_errors.txt";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return test::run_tool(tool, arguments, "bench");
 }
 
 std::string read(const std::string& path)
 {
-    std::ifstream file(path);
-    std::stringstream contents;
-    contents << file.rdbuf();
-    return contents.str();
+    return test::read_file(path);
 }
 
 std::vector<std::string> lines(const std::string& text)

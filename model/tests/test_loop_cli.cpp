@@ -1,4 +1,5 @@
 // Runs the built tisane-model on the committed corner and on files written here
+#include "command.hpp"
 #include "signals.hpp"
 
 #include <cstdio>
@@ -15,17 +16,12 @@ std::string cases;
 
 int run(const std::string& arguments)
 {
-    std::string command = "'" + tool + "' " + arguments + " > model_output.txt 2> model_errors.txt";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return test::run_tool(tool, arguments, "model");
 }
 
 std::string read(const std::string& path)
 {
-    std::ifstream file(path);
-    std::stringstream contents;
-    contents << file.rdbuf();
-    return contents.str();
+    return test::read_file(path);
 }
 
 bool has(const std::string& name)
@@ -36,10 +32,7 @@ bool has(const std::string& name)
 
 double value_of(const std::string& name)
 {
-    std::string text = "\n" + read("model_output.txt");
-    auto found = text.find("\n" + name + " = ");
-    assert(found != std::string::npos);
-    return std::strtod(text.c_str() + found + name.size() + 4, nullptr);
+    return test::printed_value(read("model_output.txt"), name);
 }
 
 }  // namespace

@@ -1,3 +1,4 @@
+#include "command.hpp"
 #include "signals.hpp"
 
 #include "phase_noise.hpp"
@@ -365,25 +366,17 @@ std::string tool;
 
 int run(const std::string& arguments)
 {
-    std::string command = "'" + tool + "' " + arguments + " > noise_output.txt 2> noise_errors.txt";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return test::run_tool(tool, arguments, "noise");
 }
 
 std::string contents(const std::string& path)
 {
-    std::ifstream file(path);
-    std::stringstream text;
-    text << file.rdbuf();
-    return text.str();
+    return test::read_file(path);
 }
 
 double value_of(const std::string& name)
 {
-    std::string text = "\n" + contents("noise_output.txt");
-    auto found = text.find("\n" + name + " = ");
-    assert(found != std::string::npos);
-    return std::strtod(text.c_str() + found + name.size() + 4, nullptr);
+    return test::printed_value(contents("noise_output.txt"), name);
 }
 
 void write_wrdata(const std::string& path, const std::vector<std::string>& names,

@@ -1,4 +1,5 @@
 // Band search and reach margins, in the library and through the built tool
+#include "command.hpp"
 #include "signals.hpp"
 
 #include "measure_reach.hpp"
@@ -15,25 +16,17 @@ std::string tool;
 
 int run(const std::string& arguments)
 {
-    std::string command = "'" + tool + "' reach " + arguments + " > reach_output.txt 2> reach_errors.txt";
-    int status = std::system(command.c_str());
-    return WIFEXITED(status) ? WEXITSTATUS(status) : -1;
+    return test::run_tool(tool, "reach " + arguments, "reach");
 }
 
 std::string output()
 {
-    std::ifstream file("reach_output.txt");
-    std::stringstream contents;
-    contents << file.rdbuf();
-    return contents.str();
+    return test::read_file("reach_output.txt");
 }
 
 double value_of(const std::string& name)
 {
-    std::string text = output();
-    auto found = text.find("\n" + name + " = ");
-    assert(found != std::string::npos);
-    return std::strtod(text.c_str() + found + name.size() + 4, nullptr);
+    return test::printed_value(output(), name);
 }
 
 bool has_line(const std::string& line)
