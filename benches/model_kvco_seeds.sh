@@ -18,15 +18,7 @@ prepare_folder "$dir"
 dir=$(cd "$dir" && pwd)
 
 # corner values
-param() {
-  sed -n -E "s/^\.param +$1 *= *([0-9.eE+-]+).*/\1/p" "$header" | head -1
-}
-vdd=$(param vdd)
-vt_sigma=$(param vt_sigma)
-runs=$(param mismatch_runs)
-[ -n "$vdd" ] && [ -n "$vt_sigma" ] && [ -n "$runs" ] || die "$header lacks vdd, vt_sigma or mismatch_runs"
-seed_base=${SIGNOFF_SEED:-0}
-[[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
+mismatch_settings "$header"
 half_span=0.05
 read -r v_low v_high < <(awk -v vdd="$vdd" -v d="$half_span" 'BEGIN { printf "%.4f %.4f\n", vdd / 2 - d, vdd / 2 + d }')
 

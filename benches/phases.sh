@@ -16,21 +16,13 @@ target_ghz=4.8
 step=3p
 
 # corner values
-param() {
-  sed -n -E "s/^\.param +$1 *= *([0-9.eE+-]+).*/\1/p" "$header" | head -1
-}
-vdd=$(param vdd)
-vt_sigma=$(param vt_sigma)
-runs=$(param mismatch_runs)
-[ -n "$vdd" ] && [ -n "$vt_sigma" ] && [ -n "$runs" ] || die "$header lacks vdd, vt_sigma or mismatch_runs"
+mismatch_settings "$header"
 half=$(awk -v v="$vdd" 'BEGIN { print v / 2 }')
 
 # Seeds: run k of 1 to mismatch_runs draws with seed k + 1000 * SIGNOFF_SEED (0 by hand). Each
 # device's delvtrand is a Gaussian of vt_sigma over the root of its fin count, from a generator
 # seeded with the run's seed and the device's path. PHASES_MISMATCH, a pattern on the device
 # path, keeps the other devices nominal, for finding which devices matter.
-seed_base=${SIGNOFF_SEED:-0}
-[[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
 only=${PHASES_MISMATCH:-.}
 
 # blocks the netlist leaves out

@@ -40,6 +40,19 @@ prepare_folder() {
   fi
 }
 
+# mismatch_settings HEADER sets vdd, vt_sigma, runs and seed_base from the corner header
+# Run k of 1 to mismatch_runs draws with seed k + 1000 * SIGNOFF_SEED (0 by hand).
+mismatch_settings() {
+  local name
+  for name in vdd vt_sigma mismatch_runs; do
+    printf -v "$name" '%s' "$(sed -n -E "s/^\.param +$name *= *([0-9.eE+-]+).*/\1/p" "$1" | head -1)"
+  done
+  runs=$mismatch_runs
+  [ -n "$vdd" ] && [ -n "$vt_sigma" ] && [ -n "$runs" ] || die "$1 lacks vdd, vt_sigma or mismatch_runs"
+  seed_base=${SIGNOFF_SEED:-0}
+  [[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
+}
+
 # figure NAME VALUE prints one judged line
 # A value that is empty or not a number stops the bench, so that a failed measurement never
 # reaches the rows as a blank line.

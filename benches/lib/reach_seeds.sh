@@ -15,15 +15,7 @@ prepare_folder "$dir"
 dir=$(cd "$dir" && pwd)
 
 # corner values
-param() {
-  sed -n -E "s/^\.param +$1 *= *([0-9.eE+-]+).*/\1/p" "$header" | head -1
-}
-vdd=$(param vdd)
-vt_sigma=$(param vt_sigma)
-runs=$(param mismatch_runs)
-[ -n "$vdd" ] && [ -n "$vt_sigma" ] && [ -n "$runs" ] || die "$header lacks vdd, vt_sigma or mismatch_runs"
-seed_base=${SIGNOFF_SEED:-0}
-[[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
+mismatch_settings "$header"
 # search voltage and window, as in the logic's search and the shared operating point
 search_v=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", 0.2 + 0.10 * (vdd - 0.4) }')
 v_low=0.2000
