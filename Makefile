@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance tail-line phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -62,6 +62,10 @@ tune-start:
 # the re-centering path's balance point over the mismatch seeds; TEMP= and VDD= move the corner
 recenter-balance:
 	bash benches/recenter_balance.sh $(CORNER)
+
+# the tail line's current over the mismatch seeds, the slow path's gain, and the hold against lock
+tail-line:
+	bash benches/tail_line.sh $(CORNER)
 
 phase-loads: tools
 	bash benches/phase_loads.sh $(CORNER)
