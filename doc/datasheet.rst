@@ -19,32 +19,27 @@ Forwarded-clock outputs
    * - phase[7:0]
      - 3.6, 4.2 or 4.8 GHz; phase k lags phase 0 by 45k degrees; adjacent spacing error at most
        3 ps at 4.8 GHz over mismatch, untrimmed
-     - frequency: locked at 4.8 GHz (loop bench). Spacing over 20 mismatch seeds: 4.63, 4.08 and
-       6.01 ps at tt, ss_hot and ff_cold, not met (phases bench, CI run of commit 3b162a6,
-       schematic; pending)
+     - frequency: locked at 4.8 GHz (loop bench). Spacing over 20 mismatch seeds: 1.48, 1.52 and 1.63 ps
+       at tt, ss_hot and ff_cold (phases bench, CI run of commit 0da2251, schematic)
    * - phase[7:0], tx_clk
      - 50 ±2 % duty at 4.8 GHz over mismatch
-     - 48.72 to 52.35 % at tt, 48.06 to 51.89 % at ss_hot, 49.04 to 53.06 % at ff_cold; the high
-       side is not met at tt and ff_cold (phases bench, CI run of commit 3b162a6, schematic;
-       pending)
+     - 49.25 to 50.68 % at tt, 49.12 to 50.97 % at ss_hot, 49.23 to 50.67 % at ff_cold (phases bench, CI run of commit 0da2251, schematic)
    * - phase[7:0], tx_clk
      - held in lock from -40 to 125 C and 0.665 to 0.735 V after one calibration
-     - lock point at least 121.1 mV inside the control window at every corner (drift bench, CI run
-       of commit 3b162a6, schematic)
+     - lock point at least 120.8 mV inside the control window at every corner (drift bench,
+       CI run of commit 0da2251, schematic)
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
-     - 2.65, 3.50 and 2.03 ps at tt, ss_hot and ff_cold (model bench, CI run of commit 3b162a6,
-       model); the phase buffers, divider and detector are left out
+     - 1.70, 2.16 and 1.43 ps at tt, ss_hot and ff_cold (model bench, CI run of commit 0da2251, model); the phase buffers,
+       divider and detector are left out
    * - lock
      - from reset, band search included, within 2 µs
-     - 1.15, 1.25 and 1.13 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic and
-       the weakest pump seed, CI run of commit 3b162a6, model)
+     - 1.24, 1.15 and 1.14 µs at tt, ss_hot and ff_cold (model bench with the Verilated logic and the
+       weakest pump seed, CI run of commit 0da2251, model)
    * - loop
      - closed-loop bandwidth 10 to 25 MHz with at least 50 degrees of margin at every corner and
        ratio
-     - 10.10 to 22.35, 10.05 to 20.57 and 11.95 to 25.64 MHz, margin 57.1, 55.9 and 53.5 degrees
-       at tt, ss_hot and ff_cold; the greatest bandwidth at ff_cold is not met (model bench, CI
-       run of commit 3b162a6, model; pending)
+     - 11.18 to 22.48, 10.26 to 21.28 and 12.32 to 24.74 MHz, margin 56.9, 55.4 and 53.7 degrees at tt, ss_hot and ff_cold (model bench, CI run of commit 0da2251, model)
 
 Each phase drives a receiver equal to a kit INVx2 behind 1 fF of line, and tx_clk a kit BUFx4
 behind 2 fF. Supply power at tt with the loop locked at 4.8 GHz, receivers' drive included, is
@@ -64,7 +59,7 @@ Ports
      - 0.7 V ±5 %
    * - ref_clk
      - in
-     - 300 MHz CMOS reference, 30 to 300 ps edges (20 to 80 %), 13 fins of gate
+     - 300 MHz CMOS reference, 30 to 300 ps edges (20 to 80 %), 46 fins of gate
    * - band[2:0]
      - in
      - oscillator band, 0 lowest
@@ -106,20 +101,23 @@ through two inverters, which keeps both pump currents on for 35 to 60 ps and rem
 
 The detector's flip-flops are dynamic, and fed directly they also fire on a slow falling edge, so
 ref_clk and div_clk each reach the detector and the lock sampler through an input stage that
-restores their edges. The stage is an inverter whose extra pull-up leg is switched off once the
-output rises, then an output inverter. The switched leg gives about 11 mV of hysteresis (hand runs of the stage with a slow triangle, not
-kept), so a slow
-edge cannot cross back, and it keeps the trip point a ratio of pmos to nmos, which moves little
-with temperature. The copy on div_clk matches the delays at fast edges, and div_clk's pin stays the
-counter's output. A slow reference edge still moves the detector's zero, because the rising trip
-point sits 12 to 18 mV below vdd/2 (the same hand runs). Over 30 to 300 ps edges the zero stays
-within 2.2 ps of the pins' offset at tt, 3.5 ps at ss_hot and 3.6 ps at ff_cold (detector bench,
-CI run of commit 3b162a6, schematic), against 3.5 ps that the lock rows leave (pending at ss_hot
-and ff_cold). With 30 to 60 ps edges it stays within 2.9 ps at every corner (same run). The same
-bench run by hand at crossings on commit ca9df44 gave 3.6 ps at ss and -40 C and 2.0 ps at ff,
-125 C and 0.665 V. The two stages draw 0.8 µW at tt with 30 ps edges and up to 4.4 µW at ff_cold
-with 300 ps edges (same CI run). Their mismatch has not been analysed, so the static offset it adds is
-not known.
+restores their edges. The stage is four inverters built from one unit (3 p and 2 n fins with a
+2 + 2 fin trim leg), six, one, one and two units wide. A replica of four units, biased at a
+resistor-ratio target of 0.486 vdd, drives a servo amplifier that sets every trim leg's gate, so
+each inverter's rising trip point sits at that target within 0.3 mV at the three corners and at
+ss, -40 C, 0.665 V and ff, 125 C, 0.665 V (hand DC runs of the stage, not kept as a target). The target sits under
+mid-rail on purpose. An inverter answers a 300 ps edge 6 to 8 ps later than a fast one, because
+its output lags a slow ramp by about its own time constant, and the lower trip point takes most
+of that back. A leg switched on by the output lowers the falling trip point by 7 to 10 mV, so a
+slow edge cannot cross back. The copy on div_clk matches the delays at fast edges.
+
+Over 30 to 300 ps edges the detector's zero stays within 1.31, 1.39 and 1.77 ps of the pins' offset at tt,
+ss_hot and ff_cold (detector bench, CI run of commit 0da2251, schematic), against 3.5 ps that the lock rows leave.
+The same bench at the crossings (``signoff sim`` with ``--at temp=-40`` and ``--at temp=125 --at vdd=0.665``, by hand on commit a4ecf0d) gave 2.19 ps at ss, -40 C, 0.665 V and 1.05 ps at ff, 125 C, 0.665 V. The
+two stages draw 170, 125 and 253 µW at tt, ss_hot and ff_cold with 30 ps edges (same run), nearly all of
+it the replicas' and dividers' static current. Over 20 mismatch seeds at tt one stage's trip point
+has σ 4.3 mV (hand runs, not kept as a target), about 3 ps of zero at 300 ps edges, so the matched stages do not yet hold
+the 3.5 ps budget on a real part with slow reference edges. div_clk's pin carries 46 fins of gate.
 
 The pump steers four binary-weighted cascoded sources, switched by icp[3:0], either to vctrl or
 to a dummy node that a rail-to-rail follower holds at vctrl. Switching a source between two nodes at the same voltage
@@ -151,44 +149,68 @@ that speeds the ring. The load is a PMOS diode and an equal cross-coupled pair, 
 that does not latch. That matters: with a latching load the even and odd stages ran as two loops
 of their own through the auxiliary paths, and the odd taps were 70 degrees out of place. With a
 linear cell only the 45 degree mode has the phase to start. A base tail leg and three
-binary-weighted legs set the band. Tune legs of the same weights mirror the shared vtune line,
+binary-weighted legs set the band. Each tail leg has a source resistor of 72 kΩ over its fin count,
+about 90 mV at tt, because more fins at the same current only raised gm/I as fast as the offset
+fell, and the legs set most of the phases' spacing error. Tune legs of the same weights mirror the shared vtune line,
 which one source-degenerated PMOS pair drives for the whole ring, so no stage has a converter
 offset of its own and Kvco stays close to proportional to frequency.
 
 The ring's tails do not come from the beta multiplier. A second reference in the bias block makes
-the Vsg of a low-density pmos_lvt over 22 kΩ, so the tail current falls with temperature as the
+the Vsg of an 88-fin pmos_lvt over 6.2 kΩ, 42 µA at tt, so the tail current falls with temperature as the
 ring's load speeds up, and a slow re-centering path adds 0 to 0.6 of it to the tail line (next
 section). The tail line is filtered (25 kΩ and 16 pF) before it reaches the legs.
 
 The tune converter compares vctrl with a mid-window reference, a divider of 2 × 20 kΩ whose
 middle is bypassed by 8 pF to each rail, so its noise is filtered above 1 MHz. Its PMOS pair is
-2048 fins at 20 nm a side, degenerated by 2.1 kΩ, and each half has its own source, so the middle
-half keeps its Vsd over the whole window and Kvco stays within 9.3 % of its mid-window value from
-10 to 90 % of the window in every band and corner. The middle half's source is copied only twice
-from the tail line and its gate is filtered at 800 kHz. The output diode has 128 fins, so the tune
-legs copy it at most 4.9 times, and the pole of the vtune line is at 1.5 GHz or above.
+8192 fins at 20 nm a side, degenerated by 525 Ω, and each half has its own source, so the middle
+half keeps its Vsd over the whole window and Kvco stays within 9.4 % of its mid-window value from
+10 to 90 % of the window in every band and corner (ring bench, CI run of commit 0da2251). The middle half's source is
+copied only twice from the tail line and its gate is filtered at 800 kHz. The output diode has 1024
+fins, so the tune legs copy it at most 4.9 times, and the pole of the vtune line is at 1200 MHz
+or above (same run). The pair's gates load vctrl with about 105 fF at tt (a hand AC run, not kept as a target), which the
+loop model leaves out; on C2 of 0.7 pF it costs about 1.7 degrees of margin at tt.
 
-The split bypass is deliberate. The ring alone speeds up by about 2 MHz for every mV of supply at
-4.8 GHz, because its tail legs gain current as their drains rise. With vmid at half the supply at
-every frequency, vtune moves the other way by nearly as much, and the pushing at a fixed vctrl is
-between -0.09 and 0.02 MHz/mV at the three corners. With vmid bypassed to ground alone it was 1.9
-to 2.1 MHz/mV (ring bench, supply steps of ±10 mV read 1 to 2 ns after each step).
+The split bypass is deliberate. The ring alone speeds up with the supply, because its tail legs
+gain current as their drains rise. With vmid at half the supply at every frequency, vtune moves the
+other way. On the earlier, unmatched tail reference the two nearly cancelled (-0.09 to 0.02 MHz/mV).
+The degenerated reference moves half as much with the supply, so the cancellation is now partial,
+and the pushing at a fixed vctrl is -0.83, -0.67 and -0.84 MHz/mV at tt, ss_hot and ff_cold (ring bench, supply
+steps of ±10 mV read 1 to 2 ns after each step, CI run of commit 0da2251). With vmid bypassed to ground alone it was
+1.9 to 2.1 MHz/mV.
 
 While vc_hold is high (reset, the 32-cycle wait and the band search) the filtered nodes are
 precharged. A divider of 2 × 1 kΩ drives vmid, the middle half's gate filter and the tail line
 filter are shorted, and switched copies of the middle mirror and of the tail output join them with
 their own diodes at the same current density. From a cold start, at the first count 107 ns after
-the supply rises, every node of the tune path is within 0.22 mV of its final value at ss_hot and
-within 1 µV at tt and ff_cold (``make tune-start``, band 7). The precharged state differs from the
-released one by at most 0.6 % in ring current, so the search sees the curve that the loop later
-locks on. The precharge draws 1.2 mA at tt while vc_hold is high, and only leakage in lock.
+the supply rises, every node of the tune path and vslow is within 0.46 mV of its final value at
+ss_hot (``make tune-start``, band 7, commit 59f9dec of the sized core). The precharged state differs
+from the released one by -0.29, +0.70 and -0.42 % in ring current at tt, ss_hot and ff_cold
+(``make tail-line``, operating points with vslow at mid-window), so the search sees nearly the
+curve that the loop later locks on. The precharge draws current only while vc_hold is high.
 
 Each ring node feeds four phase-buffer inputs: its own phase, the complement phase and two opposed
 copies a stage (the divider's copy and a dummy on stage 0, the transmit buffer's copy and a dummy
 on stage 2, two dummies on stages 1 and 3). Every ring node therefore sees two inp and two inn
 pins. A buffer's inp and inn load the ring differently, and with one copy a stage the true and
 complement edges were skewed. The phase buffer is an AC-coupled complementary self-biased pair
-with two inverters, so the ring's common mode does not reach the duty cycle.
+(192 fins a device) followed by an inverter, so the ring's common mode does not reach the duty
+cycle. Its output stage is split into two equal halves: one is driven from the buffer's own first
+inverter, the other, through a small inverter, from the first inverter of the buffer on the
+opposite phase (k + 4, and the divider's and transmit copies with their dummies). Each edge then
+lands midway between the two buffers' edges, so their trip-point offsets cancel and their random
+delays average. There is no loop, so the pair cannot latch. The nominal duty is 49.90 to 49.95, 49.90 to 50.25 and 49.74 to 50.10 % at tt,
+ss_hot and ff_cold (phases bench, CI run of commit 0da2251).
+
+**Reach over mismatch.** The band is chosen in the hold and lock happens out of it, so an offset
+that the hold does not see can leave the band found unable to reach its target. The phases bench
+therefore repeats the three-step search for 3.6 and 4.8 GHz at the search voltage for its nominal
+run and its 20 seeds, with every transistor of the oscillator drawn (ring, bias block with the tail
+reference, tune converter, re-centering path, pump reference, precharge and buffers). The band
+found is then taken out of the hold, with the tail line at the run's own operating point and vslow
+where the hold left it, and measured at 0.2 V and vdd - 0.2 V. The margin is the lesser of the
+target over the frequency at 0.2 V and the frequency at vdd - 0.2 V over the target, less one. The
+least margin over the runs and both targets is 0.44, 1.33 and 0.54 % at tt, ss_hot and ff_cold (row reach,
+CI run of commit 0da2251). On the unsized tail reference the same runs gave -30.5 % at tt.
 
 Drift while locked
 ------------------
@@ -209,17 +231,20 @@ current rises with temperature as well.
 Two measures are used together.
 
 **Tail reference.** The ring tails and the tune converter take their current from a
-threshold-referenced source in the bias block: the Vsg of a low-density pmos_lvt (44 fins) across
-22 kΩ, held by a two-transistor loop with its own start-up. Its current falls from 10.4 to 9.4 to
-7.8 µA a unit at -40, 25 and 125 C (tt, 0.70 V, DC run of the bias block), about as fast as the load
-speeds up. The tune converter is one source-degenerated PMOS pair for the whole ring. It steers a
+threshold-referenced source in the bias block: the Vsg of a low-density pmos_lvt (88 fins) across
+6.2 kΩ, held by a two-transistor loop with its own start-up. Every mirror after it is degenerated
+in a fixed ratio to that resistor and each mirror pair has one length, so over 20 mismatch seeds of
+the reference and the re-centering V-to-I the ring's tail current moves by 3.5, 3.8 and 3.4 % σ at
+tt, ss_hot and ff_cold (``make tail-line``), against 27 to 33 % with the earlier 8-fin mirrors and
+2-fin unit diode (hand runs on that core). Its current falls from 10.9 to 9.7 to 7.6 µA a
+unit at -40, 25 and 125 C (tt, 0.70 V, a hand DC run of the oscillator on commit 59f9dec, not kept as a target), about as
+fast as the load speeds up. The tune converter is one source-degenerated PMOS pair for the whole ring. It steers a
 tail mirrored from the tail line between vctrl and mid-window (vdd/2), so the tune current is a
 fixed share of the ring's own current and Kvco stays proportional to frequency wherever the slow
 path below sets that current. What remains is a bowed residual: the ring's speed-up grows faster
 at the hot end than a linear Vsg falls, and the low bands gain more than the high ones. At a fixed
-code and control voltage the frequency moves by 4.2 % at most from -40 to 125 C at tt, 9.1 % at
-ss_hot's process and 6.8 % at ff_cold's (drift bench, CI run of commit 3b162a6, worst band at
-either supply).
+code and control voltage the frequency moves by 5.0, 7.4 and 9.3 % at most from -40 to 125 C at tt,
+ss_hot's process and ff_cold's (drift bench, CI run of commit 0da2251, worst band at either supply).
 
 **Slow re-centering path.** A second tuning path takes what the reference leaves, together with
 the band search's own offset. A PMOS transconductor with every branch degenerated (Gm near 0.4 µS
@@ -255,10 +280,10 @@ The slow path adds a pole at the origin and a zero at
 with Kslow near 1.3 f per volt of vslow (the slow_gain table) and Kvco near 0.85 f per volt of
 vctrl (4.07 GHz/V at 4.8 GHz, loop bench at tt). The phase it costs at
 the loop's crossover is negligible. The re-centering time constant Cslow · Kvco / (Gm · Kslow) is
-27.6 µs at tt (loop bench, ``recenter_tau_us``, the model on the loop's own blocks from a
-100 mV hand-over offset, CI run of commit 3b162a6), so by that time constant vctrl is within
-10 mV of its balance point about 65 µs after the hand-over. At ss_hot and ff_cold the loop bench
-gives 49.5 and 14.3 µs. That is far slower than the loop and far faster than any temperature ramp. Lock is
+26.9 µs at tt (loop bench, ``recenter_tau_us``, the model on the loop's own blocks from the
+run's own hand-over offset, CI run of commit 0da2251). At ss_hot and ff_cold the loop bench gives 64.3 and
+14.1 µs. After about 2.3 time constants vctrl is within 10 mV of its balance point from a
+100 mV offset. That is far slower than the loop and far faster than any temperature ramp. Lock is
 declared well before re-centering ends. Because Kslow and Kvco both scale with the ring current,
 the zero does not move with vslow.
 
@@ -282,7 +307,7 @@ voltage at which the integrator's own transfer (vslow against vctrl, from a DC r
 the ring's frequency in the chosen band meet the target, and prints the least distance of that
 vctrl from 0.2 V and vdd - 0.2 V.
 
-.. list-table:: Drift bench (schematic, CI run of commit 3b162a6, one run a corner)
+.. list-table:: Drift bench (schematic, CI run of commit 0da2251, one run a corner)
    :header-rows: 1
 
    * - figure
@@ -292,24 +317,24 @@ vctrl from 0.2 V and vdd - 0.2 V.
      - ff_cold
    * - least distance of the lock point from the window's edges (mV)
      - at least 0
-     - 122.2
-     - 122.0
-     - 121.1
+     - 121.2
+     - 121.9
+     - 120.8
    * - frequency change over temperature at a fixed code and vctrl (%)
      - design figure
-     - 4.2
-     - 9.1
-     - 6.8
+     - 5.0
+     - 7.4
+     - 9.3
    * - worst case
      - 
-     - 3.6 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
-     - 4.2 GHz in band 6, calibrated and run at 125 C and 0.665 V
-     - 4.2 GHz in band 2, calibrated at -40 C, run at 125 C, both at 0.665 V
+     - 3.6 GHz in band 2, calibrated at 25 C, run at 125 C, both at 0.665 V
+     - 4.8 GHz in band 7, calibrated and run at 125 C and 0.665 V
+     - 4.8 GHz in band 3, calibrated at 25 C, run at 125 C, both at 0.665 V
    * - CPU seconds
      - 
-     - 174
-     - 199
-     - 139
+     - 169
+     - 212
+     - 147
 
 The slow path never reaches its ends in these runs, so the least distance is half the window at
 0.665 V less the transconductor's balance offset at 125 C. What the bench does not cover is written down
@@ -431,12 +456,12 @@ re-centering path has settled, 10 µs after lock. Written 0.3 µs after lock, co
 tt while vctrl was still moving towards mid-window.
 
 A reset in mid-search returns every output and register to its reset value at once, and lock
-follows 1.08 to 1.21 µs after the release. A reference lost during the search keeps the pump off,
+follows 1.10 to 1.17 µs after the release. A reference lost during the search keeps the pump off,
 and the search restarts within 4 cycles of its return. Set or cleared while locked, the band
 override moves the band and its trim code a cycle later, and the loop locks again without a
-search (97 to 127 cycles). If lock was lost for over 256 cycles while overridden, clearing the
+search (97 to 130 cycles). If lock was lost for over 256 cycles while overridden, clearing the
 override restarts the search at once. These figures are from the logic bench on the measured loops
-in tests/cases (CI run of commit 3b162a6, model).
+in tests/cases (CI run of commit 0da2251, model).
 
 In the failed state any register write restarts the sequence. ref_lost reads high while the
 watchdog's flag is set and until the reference domain has taken it, a few cycles after the
@@ -561,9 +586,12 @@ Results
 The ring, drift, phases, divider, model and loop benches run in CI at every corner, and the logic
 and flow benches once, and their figures are in the README. The control logic is placed and routed
 by the kit's stock OpenROAD flow on a 20 by 20 µm die, and it closes timing with a 5 % derate at the
-slow and fast corners (flow bench, CI run of commit 3b162a6). The block figures below come from the block testbenches in
-``benches/blocks``, run by hand once a corner with ``run_block.sh`` on the first ring; they are not
-part of CI. The divider's range is now held by the divider bench in CI.
+slow and fast corners (flow bench, CI run of commit 0da2251). The block figures below come from the block testbenches in
+``benches/blocks``, run by hand once a corner with ``run_block.sh``; they are not part of CI. The
+detector and pump rows were taken on the first ring, the buffer rows on the sized core (commit
+60bb005). The duty cycle that the core delivers is the phases bench's, in the README; the block
+bench reads 0.15 to 0.35 % lower, because the phases bench steps at 3 ps and the block bench at
+1 ps. The divider's range is held by the divider bench in CI.
 
 The pump rows are hand runs of the four-bit pump, with the bench's vbn line at the pump
 reference's current for the corner (80 µA at tt, 56.5 µA at ss_hot). At ff_cold the bench finds no
@@ -602,31 +630,39 @@ stand in: 89 µA at mid-window, and up against down within 3.7 % over the window
      - 244
      - not measured
 
-.. list-table:: Buffers and dividers (phase_buffer_tb, div_tb)
+.. list-table:: Buffers and dividers (phase_buffer_tb driven by the loaded oscillator at the phases bench's band and vctrl; divider bench)
    :header-rows: 1
 
    * - figure
      - tt
      - ss_hot
      - ff_cold
-   * - phase buffer duty at 3, 4.8 and 7 GHz (%)
-     - 50.1, 50.2, 50.3
-     - 49.9, 50.0, 50.3
-     - 50.2, 50.3, 50.4
+   * - phase 0 and tx_clk duty at 4.8 GHz (%)
+     - 49.75, 49.86
+     - 49.62, 49.87
+     - 49.74, 49.73
    * - phase buffer delay at 4.8 GHz (ps)
-     - 13.5
-     - 18.4
-     - 9.9
+     - 13.1
+     - 18.5
+     - 9.3
    * - phase buffer input capacitance (fF)
-     - 2.3
-     - 2.5
-     - 2.3
-   * - divider chain exact at (divider bench, CI, the top of its sweep)
-     - 7.31 GHz
-     - 5.63 GHz
-     - 9.17 GHz
+     - 8.76
+     - 8.90
+     - 8.64
+   * - phase buffer and transmit buffer power (µW)
+     - 287, 304
+     - 256, 270
+     - 399, 420
+   * - ring swing (mV)
+     - 385
+     - 311
+     - 417
+   * - divider chain exact at (divider bench, CI run of commit 0da2251, the top of its sweep)
+     - 7.69 GHz
+     - 6.42 GHz
+     - 9.48 GHz
 
-.. list-table:: Bias, filter and search voltage (bias_tb, hold-start run)
+.. list-table:: Bias, filter and search voltage (bias_tb by hand on the first ring; search voltage and hold path from the model bench, CI run of commit 0da2251)
    :header-rows: 1
 
    * - figure
@@ -650,16 +686,16 @@ stand in: 89 µA at mid-window, and up against down within 3.7 % over the window
      - 0.226 (0.227)
      - 0.250 (0.234)
    * - hold path to C1 (Ω)
-     - 779
-     - 988
-     - 605
+     - 808
+     - 1024
+     - 626
 
 The search voltage is a resistor ratio of vdd, so it cannot follow its formula at every supply.
 The ratio is set so that the lock point keeps a tenth of the window at both ends: in the logic
-bench's sweep of targets across every band edge, it stays at least 13.4, 10.5 and 10.5 % of the
-window from its edges at tt, ss_hot and ff_cold, with the least at ss_hot's lower end and at
-ff_cold's upper end (logic bench on the measured loops of this version, model). The search voltages
-in the table are the model bench's measurement on this version (``make model-cases``).
+bench's sweep of targets across every band edge, it stays at least 13.4, 10.6 and 14.0 % of the
+window from its edges at tt, ss_hot and ff_cold (logic bench on the measured loops of the sized
+core, CI run of commit 0da2251, model). The search voltages and hold path in the table are the
+model bench's measurement in that run.
 
 Changes from the 65 nm design
 -----------------------------

@@ -287,8 +287,8 @@ Review of the calibrated loop
 The calibrated core, its logic, model and flow were read again as a designer would, with a
 sign-off run repeated on a clean clone. Ids continue from R32. The findings on the tune path,
 listed below, were fixed first. The findings on the lock runs (R33, R42, R45, R54) follow in the
-next table. The findings on the core's sizing for matching (R37 to R40, R43, R44, R47, R53) are
-not covered yet and are not listed here.
+next table, and those on the core's sizing for matching (R37 to R40, R43, R44, R47, R53) the
+last one.
 
 .. list-table::
    :header-rows: 1
@@ -315,7 +315,7 @@ not covered yet and are not listed here.
        the window; pump reference that follows the ring's tail current; trim table by band and
        ratio.
      - Ring bench prints ``kvco_flatness_pct`` (8.4, 8.4 and 9.3 % in CI). bandwidth_low, bandwidth_high and
-       phase_margin at every corner (10.25 to 22.45, 10.14 to 20.61 and 12.19 to 25.84 MHz, margin 56.3, 55.5 and 50.5 degrees in CI. The greatest bandwidth at ff_cold is still 0.84 MHz over its limit (pending)).
+       phase_margin at every corner (11.18 to 22.48, 10.26 to 21.28 and 12.32 to 24.74 MHz, margin 56.9, 55.4 and 53.7 degrees in the CI run of commit 0da2251, after the core was sized for matching and band 1's trim entries at N = 12 and 14 were lowered one step; the greatest bandwidth at ff_cold was 25.64 MHz before).
    * - R36
      - The model drew mismatch on the bias, pump and follower only, so Kvco's spread over seeds
        never reached the loop rows.
@@ -323,7 +323,7 @@ not covered yet and are not listed here.
      - The model bench's Kvco step draws on the tune converter, the ring's tune and tail legs and
        the tail reference, and the model takes the least and greatest seed into bandwidth and
        margin.
-     - Model bench, table ``kvco_seeds`` (σ of 6.8, 7.0 and 6.7 % in the band nearest 4.8 GHz in CI. The seeds are taken with vc_hold high, as the ring bench takes its curves, and there the precharge copies carry most of the converter's middle source. A hand run with vc_hold released gave 9.1 % at tt (band 4), so the figures understate the spread. Open).
+     - Model bench, table ``kvco_seeds`` (σ of 2.0, 1.8 and 2.6 % in the band nearest 4.8 GHz in the CI run of commit 0da2251, with the tail reference, legs and converter sized for matching; 6.8, 7.0 and 6.7 % before). The seeds are taken with vc_hold high, as the ring bench takes its curves, and there the precharge copies carry most of the converter's middle source. A hand run with vc_hold released gave 9.1 % at tt on the earlier core, so the figures may understate the spread; that run has not been repeated on the sized core.
    * - R41
      - vctrl was compared with vdd/2 from an unbypassed divider, so supply noise reached the ring
        at about 1.7 MHz/mV.
@@ -344,7 +344,8 @@ not covered yet and are not listed here.
      - Receivers loaded so the held run takes 2 ps everywhere; the first pass corrected for the
        step size; the pump faults aimed at a gain bench without the noise steps.
      - ``.ci/run`` prints every bench's CPU and the wall time (40 minutes of wall time and 181 CPU minutes in the CI run of commit cb1f046, 36 and 172.5 in the repeat on cb5c02f, against 90 and 313 before). The gain bench later proved to cost as much as the model bench, because both spend their time on the curves and the Kvco seeds, so it was removed and the pump faults aim at bandwidth_low and lock_time (R56). The CI run of
-       3b162a6 took 37 minutes of wall time and 154.9 CPU minutes.
+       3b162a6 took 37 minutes of wall time and 154.9 CPU minutes, and that of 0da2251, with the
+       reach runs added, 31 minutes and 154.8 CPU minutes.
    * - R49
      - A pump table indexed by the band found cannot see corner, seed or drift.
      - serious
@@ -401,7 +402,10 @@ The lock runs
        and 14.6, 19.0 and 9.6 % in the CI run of 3b162a6), ``recenter_tau_us`` from the
        model on the loop's own blocks, ``make recenter-balance``, ``make tune-start``, and
        ``make loop-full`` at tt (7.08 ps in the last 10 cycles, model agreement 8.5 and 17.6 %,
-       against 32.5 ps, 21.1 and 31.9 % before).
+       against 32.5 ps, 21.1 and 31.9 % before). On the core sized for matching (CI run of
+       0da2251) lock_error is 5.10, 5.98 and 7.41 ps and the phase-step agreement 2.0, 3.3 and
+       3.3 %, while the frequency-step agreement at ss_hot reads 23.4 % against 20 (pending; 15.5
+       and 10.1 % at tt and ff_cold). ``make loop-full`` has not been repeated on the sized core.
    * - R42
      - The directed Icarus test printed FAIL at its time limit and then called $finish, so
        ``make test`` passed a hung test.
@@ -421,12 +425,16 @@ The lock runs
      - The detector's dynamic flip-flops fired on slow falling edges, and the core had no input
        stage, while every bench drove ref_clk from a 30 ps edge; the datasheet gave no edge range.
      - serious
-     - Matched input stages on ref_clk and div_clk ahead of the detector and the lock sampler (an
-       inverter with a switched pull-up leg, then an output inverter), and a stated ref_clk edge
-       range of 30 to 300 ps.
-     - Detector bench and row ``reference_edge`` at every corner, 30 to 300 ps edges (2.17, 3.51
-       and 3.59 ps against 3.5 in the CI run of 3b162a6, pending at ss_hot and ff_cold). Without the stage the bench fails
-       at 100 ps edges at tt and at 60 ps at ss_hot (a pass-through copy, by hand).
+     - Matched input stages on ref_clk and div_clk ahead of the detector and the lock sampler:
+       four trimmed inverters whose rising trip point a replica servo holds at 0.486 vdd, which
+       takes back most of the inverters' lag on slow edges. A stated ref_clk edge range of 30 to
+       300 ps.
+     - Detector bench and row ``reference_edge`` at every corner, 30 to 300 ps edges (1.31, 1.39 and 1.77
+       ps against 3.5 in the CI run of commit 0da2251; the ratio-set stage before it gave 2.17, 3.51 and 3.59 ps).
+       The same bench by hand at ss, -40 C, 0.665 V and at ff, 125 C, 0.665 V gave 2.19 and
+       1.05 ps. Without the stage the bench fails at 100 ps edges at tt and at 60 ps at ss_hot
+       (a pass-through copy, by hand). Mismatch between the two stages (trip point σ 4.3 mV a
+       stage, hand runs) is not in the row.
    * - R56
      - The loop bench's first free-running pass missed by about 0.5 % at every corner, because
        the ring bench takes its curve in the hold and the transistor run is released; every
@@ -437,3 +445,90 @@ The lock runs
      - Loop bench ``free_running_passes`` and ``free_running_offset_first_ppm`` (one pass at
        -11.5, 12.3 and 23.5 ppm in the CI run of 3b162a6); the CPU table of ``.ci/run`` (154.9 CPU
        minutes, against 172.5 on cb5c02f).
+
+The core sized for matching
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R37
+     - The tail reference ended in a 2-fin unit diode, and its mirrors of 8 to 10 fins moved the
+       ring's tail current by about 30 % σ over mismatch seeds. The range and drift benches used
+       nominal devices only.
+     - serious
+     - The reference runs 42 µA at tt with every mirror degenerated in a fixed ratio to its
+       resistor, each mirror pair at one length, and a unit diode of eight tail-leg units. The
+       re-centering path's V-to-I and the precharge scale with it. The phases bench repeats the
+       band search for 3.6 and 4.8 GHz in the hold for every seed with every transistor of the
+       oscillator drawn, and measures the band found out of the hold at both window edges.
+     - Row ``reach`` at every corner (least margin 0.44, 1.33 and 0.54 % at tt, ss_hot and
+       ff_cold in the CI run of commit 0da2251; -30.5 % at tt on the unsized reference). Model
+       bench ``kvco_seeds`` (σ 2.0, 1.8 and 2.6 % in the band nearest 4.8 GHz). ``make
+       tail-line`` (tail current σ 3.5, 3.8 and 3.4 %).
+   * - R38
+     - The spacing error had σ 1.57 ps at tt, with the tail and tune legs, the buffer pairs and
+       the rest about equal, so the worst of 20 seeds was 4.7 ps against 3.
+     - serious
+     - Ring cell, buffer pairs and tune converter at four times the fins and current. The tail
+       legs have four times that again, each with a source resistor of 72 kΩ over its fin count,
+       and the tune legs twice. Each buffer's output is blended with the opposite buffer's.
+     - Phases bench over 20 seeds at every corner (worst 1.48, 1.52 and 1.63 ps, σ 0.57, 0.54 and 0.64 ps in the
+       CI run of commit 0da2251). Group runs by hand (``PHASES_MISMATCH``): the legs 0.20 ps at tt and 0.22 ps at
+       ff_cold, the buffers 0.38 and 0.40 ps.
+   * - R39
+     - The duty cycle's high side missed at tt and ff_cold (52.4 and 53.0 %), from a nominal
+       offset of +0.7 and +1.3 % and a buffer-pair σ of 0.7 %.
+     - moderate
+     - Each buffer's output stage is split into two halves, one driven from its own first
+       inverter and one from the first inverter of the buffer on the opposite phase, so their
+       offsets cancel. The pairs are four times larger.
+     - Phases bench over 20 seeds (duty 49.25 to 50.68 % at tt, 49.12 to 50.97 % at ss_hot, 49.23 to 50.67 % at ff_cold %, σ 0.29, 0.33 and 0.33 % in the CI run of commit 0da2251).
+   * - R40
+     - The buffer's block bench drove it from two ideal sines and read 50.2 % where the core read
+       50.7 %.
+     - moderate
+     - The block bench drives the core's whole set of buffers from the oscillator. The datasheet
+       quotes the core's figures for duty.
+     - Block bench by hand at three corners (49.6 to 49.9 %). It reads 0.15 to 0.35 % below the
+       phases bench, because the phases bench steps at 3 ps and the block bench at 1 ps.
+   * - R43
+     - Empty figures were printed, and the crossings and wire-load scripts exited 0 when a bench
+       stopped. The ngspice failure pattern had not been checked against ngspice 45.
+     - moderate
+     - ``figure`` stops the bench on a value that is empty or not a number. Both scripts read the
+       run's rows and exit 1 when a row is not measured or a run prints no rows. ngspice 45
+       prints "DC solution failed" for a failed operating point, which the pattern matched.
+     - ctest ``bench_lib`` (figure on 12 numbers and 10 non-numbers, ``run_ngspice`` on a deck
+       with no operating point, the stop rule on three logs). The two scripts were checked once
+       with a stand-in for signoff and have not been run on this design.
+   * - R44
+     - Spacing, duty, overlap, correction sign, miscounts and the drift margin were computed in
+       untested Python or awk.
+     - moderate
+     - ``tisane-measure`` subcommands ``phases``, ``bands``, ``correction``, ``miscounts``,
+       ``window-margin`` and ``reach`` read the benches' own files, with the same figure names.
+     - ctest ``bench_figures``, ``bench_figures_cli`` and ``reach`` (known answers, a worst picked
+       in both orders, garbled and missing inputs). Phases at ff_cold and ring, divider, drift and
+       loop at tt gave the CI figures of dd6a419 exactly before the core was resized.
+   * - R47
+     - Figures appeared with two values in different documents, several named runs that did not
+       make them, and hand runs had no committed deck.
+     - minor
+     - README and datasheet tables name one run each. Recorded runs outside CI have make
+       targets, the re-centering path's DC runs included (``make recenter-balance`` with TEMP and
+       VDD, ``make tail-line``). Some design figures of the input stage and the buffer block are
+       still hand runs, and say so.
+     - Reading. Figures of the earlier core kept for history name their commit.
+   * - R53
+     - With every term scaled three times, the spacing σ fell to about 0.91 ps, and the worst of
+       about 140 spacings exceeded 3 ps in about 12 % of seed sets.
+     - moderate
+     - Sized for a σ under 0.75 ps at the worst corner, as R38.
+     - Phases bench (σ 0.57, 0.54 and 0.64 ps in the CI run of commit 0da2251). No held-out seed set was run.

@@ -141,6 +141,23 @@ Mismatch runs drifted from their tuned frequency
    alike, and the loop takes their offsets out, so the draws now leave them nominal. The retuned
    runs then lie between 4.79 and 4.81 GHz at every corner.
 
+Crossings and wire-load runs passed a stopped bench
+   ``make crossings`` and ``make wire-loads`` printed a note when ``signoff sim`` exited non-zero
+   and then exited 0, so a bench that stopped left the run clean. The exit code alone cannot tell,
+   because ``signoff sim`` also exits 1 when a row is only missed. Both scripts now read the run's
+   rows: a row that was not measured, or a log without rows, is a stopped bench, and the script
+   exits 1 once the other cases have run.
+
+Empty figures reached the rows
+   ``figure`` printed whatever value it was given, so a measurement that returned nothing reached
+   sign-off as an empty line. It now stops the bench on a value that is empty or not a number.
+
+Reset-pulse step cut off at ss_hot
+   The model benches measured the detector's reset pulse in a run that ended 117 ps after the
+   second clock edge. The servoed input stages add about 10 ps of delay, so at ss_hot the second
+   pulse ended past the run, and the loop and model benches stopped. The run now ends 270 ps
+   after the edge.
+
 Loop runs
 ---------
 
@@ -206,6 +223,14 @@ Input stage's trip point followed temperature
    At ss and -40 C, and at ff, 125 C and 0.665 V, a 300 ps edge moved it by +12 and -10 ps. The stage
    now switches a pull-up leg by ratio, which moves little with temperature.
 
+Input stage lagged slow reference edges
+   A replica servo first held the stage's rising trip point at vdd/2 within 0.3 mV at every
+   corner, and the detector's zero then moved 9 to 11 ps with 300 ps edges. An inverter's output
+   lags a slow ramp by about its own time constant and hardly lags a fast edge, and the ratio-set
+   stage had come close only because its trip point sat low. The servo now holds four trimmed
+   inverters at 0.486 vdd, a resistor ratio that takes most of that lag back, and the first
+   inverter is six units wide to shorten it. The zero stays within 1.8 ps at the three corners.
+
 Re-centering path slewed the loop off lock
    With Gm near 6 µS into 10 pF, vslow slewed about 60 mV/µs while vctrl sat 100 mV below
    mid-window after the hand-over at tt, and the main loop tracked that frequency ramp with a
@@ -225,6 +250,67 @@ Hold inverter with two DC solutions
    and the preset divider on, drawing 0.43 mA, while an operating point of the same deck was
    right. The one-fin inverter drives 192 fins of switch gates, whose tunnelling current gave
    Newton a second solution. Four fins leave one.
+
+Phases spread by the tail legs
+   With the ring cell scaled four times the spacing error still had σ 1.22 ps at ff_cold, and
+   the legs alone gave 0.84 ps of it (phases bench, draws on the legs only). More fins at the same
+   current only raised gm/I as fast as the offset fell. The tail legs now have four times the fins
+   and a source resistor of 72 kΩ over the fin count, near 90 mV at tt, and the tune legs twice
+   the fins. Every copy of the tail line is the same device with the same resistor. The legs'
+   share fell to 0.22 ps at ff_cold and 0.20 ps at tt. A resistor on the tune legs too raised
+   vtune until the converter's middle half lost its Vsd at the top of the window (Kvco flatness
+   10.7 % at ss_hot), so the tune legs have none.
+
+Tail reference spread the ring's current by 30 %
+   The reference's mirrors had 8 to 10 fins and the unit diode 2, all near weak inversion, and
+   over mismatch seeds the ring's tail current moved by 27 to 33 % σ (DC runs of the bias block
+   with a tail leg on the line). The reference now runs 42 µA at tt with every mirror degenerated
+   in a fixed ratio to Rtail_ref, and the unit diode is eight tail-leg units. ``make tail-line``
+   gives 3.4 to 3.8 % σ, and the model bench's Kvco over the seeds moves by 2 to 3 % σ.
+
+Re-centering integrator followed the degenerated reference
+   The integrator's 160 nm tail copied the reference's pmos diode, whose gate now sits 26 to
+   41 mV lower, and drew 1.5 to 1.9 times its current. It takes its gate from a branch of its
+   own, a plain 10-fin diode at 1 µA a fin, and its current is within 4 % of before.
+
+Ring drifted 13.5 % over temperature
+   With the matched reference at the old sense density, the drift bench's change at a fixed code
+   and vctrl rose from 4.5 to 13.5 % at tt. The old tail line gained about 5 % at 125 C from the
+   precharge switch's leakage, which the eight times larger current no longer sees. The sense
+   device is now 88 fins at 42 µA.
+
+Precharge out of step at ss_hot
+   With degenerated copies the V-to-I's middle device nearly left saturation at ss_hot, and the
+   hold ran 1.6 % above lock there. The pair is now 128 fins with Rvi at 3.2 kΩ and the precharge
+   diode 229 fins, and the hold sits within -0.29, +0.70 and -0.42 % of lock at tt, ss_hot and
+   ff_cold (``make tail-line``).
+
+Phase duty cycle moved with the corner
+   Each phase came from the buffer's single-ended output through two inverters, and the first
+   inverter's trip point sat off the pair's output level by an amount that moved with process
+   and temperature. The phases read 50.7, 50.1 and 51.3 % at tt, ss_hot and ff_cold. Each
+   buffer's output stage is now split into two halves, one driven from its own first inverter
+   and one, through a small inverter, from the first inverter of the buffer on the opposite
+   phase, so every edge falls midway between the two buffers' edges and their offsets cancel.
+
+Output latch between opposite buffers stopped the time step
+   A first coupling put an inverter from the opposite buffer's output onto each output, so the
+   two formed a latch. It centred the duty, but at ff_cold six of twenty search runs and the
+   phases bench's start-up run stopped with "timestep too small". The blend from the opposite
+   buffer's first inverter has no loop and replaced it.
+
+Fast phase buffer edges stopped the search runs
+   With the buffer's first inverter scaled four times with its pairs, and again with each output
+   half at 5 n and 7 p fins, the divider's copy drove its lightly loaded input in under 3 ps at
+   ff_cold, the divide-by-2 behind it swung 0.1 V past the rails, and the search and phases runs
+   stopped with "timestep too small". ngspice named power_down, which is only the first node it
+   lists. The output halves are now 3 n and 4 p fins, near the old inverter's strength.
+
+Buffer bench read a different duty from the core
+   The buffer's block bench drove it from two ideal sines and read 50.2 % at tt where the core
+   read 50.7 %. It now drives the buffers from the oscillator, with the core's whole set of
+   buffers, copies and dummies on the ring. It still reads 0.15 to 0.35 % below the phases
+   bench, because the phases bench steps at 3 ps and the block bench at 1 ps.
 
 Pump currents mismatched by 12 to 25 %
    ASAP7's output conductance is high even at long channels, so plain mirrors could not match up and

@@ -26,37 +26,36 @@ ring cell's unswitched tail legs, mixed with the beta multiplier's current, so t
 follows the part, and a trim table in the logic sets the pump code by band and ratio (datasheet,
 Operation and Control). ref_clk and div_clk reach the detector and the lock sampler through
 matched input stages (IN) that restore slow edges, so a reference with 30 to 300 ps edges is
-taken (datasheet, Operation).
+taken (datasheet, Operation). The ring, its tail and tune legs, the tail reference and every buffer
+are sized for matching, and each phase buffer's output is blended with the opposite phase's, so the
+eight phases keep their spacing and duty over mismatch untrimmed, and every mismatch seed still
+finds a band that reaches 3.6 and 4.8 GHz.
 
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from a whole `bash .ci/run` of commit 3b162a6 on a clean clone
-with an empty HOME: 37 minutes of wall time and 154.9 CPU minutes summed over the figures that
+The tables marked as CI figures come from a whole `bash .ci/run` of commit 0da2251 on a clean clone
+with an empty HOME: 31 minutes of wall time and 154.8 CPU minutes summed over the figures that
 the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
-pending list. The whole run was repeated on commit dd6a419, after small changes to the measurement
-code, the detector bench and the tests: every row's figure came out the same, in 37 minutes of
-wall time and 162.0 CPU minutes (the benches' CPU varies by a few percent with the machine's load),
-again SIGNOFF OPEN.
+pending list.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages in the hold, as the
 band search sees the ring, with the bias block, the tune converter and the core's phase-buffer
-loads). The power is taken in the hold too, so it includes the tune path's precharge current, about
-0.84, 0.55 and 1.2 mW at tt, ss_hot and ff_cold, and the re-centering path's preset divider,
-about 0.33 mW, which both stop in lock:
+loads). The power is taken in the hold too, so it includes the tune path's precharge current and
+the re-centering path's preset divider, which both stop in lock:
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.6 | 2.54 | 2.16 | 3.11 |
-| highest frequency of band 7 (GHz) | at least 4.8 | 6.72 | 5.39 | 8.43 |
-| least overlap of adjacent bands (%) | at least 10 | 33.2 | 39.8 | 32.3 |
-| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.71, 3.64, 3.38 (band 4) | 4.26, 4.22, 3.86 (band 7) | 3.37, 3.30, 3.03 (band 2) |
-| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | about 10 | 8.4 | 8.4 | 9.3 |
-| pole of the tune path, band 7, lowest over the window (MHz) | above about 260 | 2480 | 1470 | 3527 |
-| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | 0.049 | 0.021 | -0.052 |
-| ring power at 4.8 GHz in the hold (mW) | design figure | 2.67 | 1.87 | 3.55 |
-| nominal tap spacing error (ps) | design figure | 0.59 | 1.13 | 0.16 |
-| CPU seconds | design figure | 177 | 174 | 190 |
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.54 | 2.30 | 3.03 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 6.99 | 5.83 | 8.62 |
+| least overlap of adjacent bands (%) | at least 10 | 35.0 | 38.2 | 35.5 |
+| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.99, 3.88, 3.58 (band 4) | 4.29, 4.20, 3.85 (band 6) | 3.60, 3.51, 3.21 (band 2) |
+| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | about 10 | 9.2 | 8.9 | 9.4 |
+| pole of the tune path, band 7, lowest over the window (MHz) | above about 260 | 1716 | 1200 | 2231 |
+| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | -0.83 | -0.67 | -0.84 |
+| ring power at 4.8 GHz in the hold (mW) | design figure | 6.90 | 4.93 | 9.02 |
+| nominal tap spacing error (ps) | design figure | 0.29 | 0.28 | 0.07 |
+| CPU seconds | design figure | 182 | 186 | 197 |
 
 Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
 process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz; the worst lock
@@ -64,36 +63,40 @@ point is simulated and placed again while it misses its target by more than 0.5 
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 122.2 | 122.0 | 121.1 |
-| frequency change over temperature at a fixed code and vctrl (%) | design figure | 4.2 | 9.1 | 6.8 |
-| worst lock point, simulated (GHz, target 4.2) | within 0.5 % | 4.199 | 4.197 | 4.202 |
-| CPU seconds | design figure | 174 | 199 | 139 |
+| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 121.2 | 121.9 | 120.8 |
+| frequency change over temperature at a fixed code and vctrl (%) | design figure | 5.0 | 7.4 | 9.3 |
+| CPU seconds | design figure | 169 | 212 | 147 |
 
 Phases bench (CI figures; band and vctrl of 4.8 GHz from the shared step, nominal run and 20
-mismatch seeds with delvtrand of 20 mV over the root of the fin count on the ring, the buffers and
-the divider, each run retuned to 4.8 GHz; the bias block, tune converter, pump reference and
-re-centering path stay nominal, because their offsets move every tail alike and the loop takes
-them out):
+mismatch seeds with delvtrand of 20 mV over the root of the fin count. For spacing and duty the
+ring, the buffers and the divider are drawn and each run is retuned to 4.8 GHz; the bias block,
+tune converter, pump reference and re-centering path stay nominal there, because their offsets move
+every tail alike and the loop takes them out. For the reach every transistor of the oscillator is
+drawn, the band search for 3.6 and 4.8 GHz is emulated in the hold, and the band found is measured
+out of the hold at both window edges):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| worst adjacent spacing error of the eight phases (ps) | at most 3 | 4.63 (pending) | 4.08 (pending) | 6.01 (pending) |
-| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 48.72 | 48.06 | 49.04 |
-| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 52.35 (pending) | 51.89 | 53.06 (pending) |
-| nominal spacing error (ps) | design figure | 0.050 | 0.020 | 0.147 |
-| spacing error σ over the seeds (ps) | design figure | 1.53 | 1.48 | 2.25 |
-| nominal run (GHz) | within 0.5 % of 4.8 | 4.804 | 4.798 | 4.801 |
-| CPU seconds | design figure | 168 | 159 | 181 |
+| worst adjacent spacing error of the eight phases (ps) | at most 3 (stretch 2) | 1.48 | 1.52 | 1.63 |
+| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 49.25 | 49.12 | 49.23 |
+| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 50.68 | 50.97 | 50.67 |
+| nominal duty cycle, eight phases and tx_clk (%) | design figure | 49.90 to 49.95 | 49.90 to 50.25 | 49.74 to 50.10 |
+| nominal spacing error (ps) | design figure | 0.017 | 0.029 | 0.084 |
+| spacing error σ over the seeds (ps) | design figure | 0.57 | 0.54 | 0.64 |
+| duty σ over the seeds (%) | design figure | 0.29 | 0.33 | 0.33 |
+| least reach margin over 3.6 and 4.8 GHz and the 21 runs (%) | at least 0 | 0.44 | 1.33 | 0.54 |
+| nominal run (GHz) | within 0.5 % of 4.8 | 4.803 | 4.799 | 4.805 |
+| CPU seconds (reach, all) | design figure | 393, 556 | 391, 544 | 378, 554 |
 
-Divider bench (CI figures; phase-buffer copy, divide-by-2, counter and the detector's input, five
-frequencies from band 0's lowest to 10 % above band 7's highest; every ratio at the top, N = 12
-below it):
+Divider bench (CI figures; phase-buffer copy with its opposite, divide-by-2, counter and the
+detector's input, five frequencies from band 0's lowest to 10 % above band 7's highest; every ratio
+at the top, N = 12 below it):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | points that miscount | 0 | 0 | 0 | 0 |
-| highest frequency driven (GHz) | design figure | 7.39 | 5.93 | 9.27 |
-| CPU seconds | design figure | 46 | 49 | 55 |
+| highest frequency driven (GHz) | design figure | 7.69 | 6.42 | 9.48 |
+| CPU seconds | design figure | 40 | 42 | 48 |
 
 Detector bench (CI figures; the core's two input stages and the detector, with the pump's and the
 sampler's input gates, ref_clk through 200 Ω with 30, 60, 100, 200 and 300 ps edges (20 to 80 %),
@@ -101,10 +104,9 @@ div_clk from a kit buffer at -100, -20, +20 and +100 ps, the offset moved every 
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| worst difference of up minus dn width from the pins' offset (ps) | at most 3.5 | 2.17 | 3.51 (pending) | 3.59 (pending) |
-| edge that gives it (ps) | design figure | 100 | 100 | 300 |
-| both input stages at 30 ps edges (µW) | design figure | 0.78 | 0.92 | 0.98 |
-| CPU seconds | design figure | 47 | 51 | 52 |
+| worst difference of up minus dn width from the pins' offset (ps) | at most 3.5 | 1.31 | 1.39 | 1.77 |
+| both input stages at 30 ps edges (µW) | design figure | 170 | 125 | 253 |
+| CPU seconds | design figure | 58 | 59 | 60 |
 
 Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, at the pump code that the
 logic's trim table gives for the band, with the re-centering path released in both runs, then the
@@ -112,27 +114,27 @@ loop model with its slow path on the same stimulus):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | 8.15 | 4.56 | 3.32 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 7.63 | 3.91 | 3.21 |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 8.15 | 4.56 | 3.32 |
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | 5.10 | 5.98 | 7.41 |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 4.88 | 5.30 | 6.99 |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 5.10 | 5.98 | 7.41 |
 | correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -75.6 | -86.1 | -80.6 |
-| supply power, held cycles (mW) | at most 20 at tt | 3.25 | 2.58 | 4.31 |
-| model against the held cycles after the phase step (%) | at most 20 | 4.3 | 3.1 | 3.5 |
-| model against the settling run after the frequency step (%) | at most 20 | 14.6 | 19.0 | 9.6 |
-| band, pump code, lock vctrl (V) | design figure | 5, 6, 0.240 | 7, 7, 0.325 | 2, 8, 0.373 |
-| hand-over offset from the slow path's balance point (mV); re-centering time constant, model (µs) | design figure | -100.2; 27.6 | -3.6; 49.5 | 15.8; 14.3 |
-| first free-running pass (ppm); passes | design figure | -11.5; 1 | 12.3; 1 | 23.5; 1 |
-| CPU seconds (settling run, released oscillator and passes, held run, all) | design figure | 398, 33, 557, 1016 | 400, 30, 533, 989 | 400, 37, 574, 1040 |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -76.4 | -82.1 | -84.2 |
+| supply power, held cycles (mW) | at most 20 at tt | 10.46 | 8.35 | 13.83 |
+| model against the held cycles after the phase step (%) | at most 20 | 2.0 | 3.3 | 3.3 |
+| model against the settling run after the frequency step (%) | at most 20 | 15.5 | 23.4 | 10.1 |
+| band, pump code, lock vctrl (V) | design figure | 4, 7, 0.324 | 7, 7, 0.242 | 3, 7, 0.225 |
+| hand-over offset from the slow path's balance point (mV); re-centering time constant, model (µs) | design figure | -19.2; 26.9 | -94.2; 64.3 | -132.0; 14.1 |
+| first free-running pass (ppm); passes | design figure | -44.4; 1 | 43.1; 1 | 70.0; 1 |
+| CPU seconds (settling run, held run, all) | design figure | 366, 380, 796 | 360, 340, 746 | 365, 371, 788 |
 
 The ring bench takes its curve in the hold, where the precharged tail line and window middle leave
-the ring about 0.5 % off its released frequency, so the first pass starts from a run of the released
+the ring a little off its released frequency, so the first pass starts from a run of the released
 oscillator with its core loads over the pass's own window, and one pass serves at every corner. The
-settling run's fitted oscillator still takes the held curve, so its lock vctrl sits about 6 mV from
-the transistor run's. The tt settling run sits 1.8 ps further from lock than with the re-centering
-path held, because the path's ramp after the 100 mV hand-over costs that much; at ss_hot and
-ff_cold the hand-over offset is small. The ss_hot frequency-step agreement, 19.0 % against 20, has
-the least room of the loop rows.
+settling run's fitted oscillator still takes the held curve. The held cycles on transistors agree
+with the model within 3.3 % after the phase step at every corner. At ss_hot the sized core locks low
+in band 7 (0.242 V), 94 mV under the slow path's balance, and there the model's response to the
+frequency step peaks about 6 ps above the settling run's, so that agreement reads 23.4 % against 20
+(pending, with the attempts so far).
 
 Model bench (CI figures; model figures from block parameters measured at the corner, with Kvco
 over 20 mismatch seeds of the tune path, and the pump code that the Verilated logic applies in
@@ -140,19 +142,19 @@ each band at each ratio):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 10.10 | 10.05 | 11.95 |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 22.35 | 20.57 | 25.64 (pending) |
-| least phase margin (degrees) | at least 50 | 57.1 | 55.9 | 53.5 |
-| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 2.65 | 3.50 | 2.03 |
-| jitter from the ring, the pump, the filter resistor (ps) | design figure | 2.54, 0.56, 0.49 | 3.37, 0.65, 0.70 | 1.96, 0.44, 0.31 |
-| ring phase noise at 1 MHz, free-running (dBc/Hz) | design figure | -69.8 | -71.5 | -68.6 |
-| lock time from reset, band search included (µs); pump seed that set it (0 nominal) | at most 2 | 1.15; 0 | 1.25; 0 | 1.13; 2 |
-| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.44 to 4.07 | 2.93 to 4.31 | 2.26 to 3.80 |
-| Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.84 to 1.09, 6.8 % (band 4) | 0.82 to 1.07, 7.0 % (band 7) | 0.86 to 1.10, 6.7 % (band 2) |
-| pump current over the window and the seeds, at the logic's codes (µA) | design figure | 44.9 to 68.9 | 33.2 to 46.8 | 64.0 to 103.8 |
-| loop gain Icp·R·Kvco/N over its design point, least and greatest | design figure | 0.96, 1.12 | 0.95, 1.12 | 1.11, 1.19 |
-| least crossover (MHz) | design figure | 6.45 | 6.30 | 7.55 |
-| CPU seconds, whole bench | design figure | 406 | 388 | 434 |
+| least closed-loop bandwidth (MHz) | at least 10 | 11.18 | 10.26 | 12.32 |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 22.48 | 21.28 | 24.74 |
+| least phase margin (degrees) | at least 50 | 56.9 | 55.4 | 53.7 |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 1.70 | 2.16 | 1.43 |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 1.55, 0.51, 0.47 | 1.97, 0.60, 0.66 | 1.32, 0.43, 0.35 |
+| ring phase noise at 1 MHz, free-running (dBc/Hz) | design figure | -73.1 | -73.6 | -71.2 |
+| lock time from reset, band search included (µs); pump seed that set it (0 nominal) | at most 2 | 1.24; 0 | 1.15; 2 | 1.14; 0 |
+| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.57 to 4.36 | 2.78 to 4.58 | 2.38 to 4.09 |
+| Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.96 to 1.04, 2.0 % (band 4) | 0.96 to 1.03, 1.8 % (band 6) | 0.96 to 1.05, 2.6 % (band 2) |
+| pump current over the window and the seeds, at the logic's codes (µA) | design figure | 45.0 to 67.4 | 33.9 to 47.2 | 54.0 to 99.8 |
+| loop gain Icp·R·Kvco/N over its design point, least and greatest | design figure | 0.96, 1.19 | 0.81, 1.18 | 1.02, 1.22 |
+| least crossover (MHz) | design figure | 7.05 | 6.41 | 7.75 |
+| CPU seconds, whole bench | design figure | 384 | 375 | 380 |
 
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
 the resistor's thermal noise, shaped by the loop. The phase buffers, divider, detector and
@@ -174,8 +176,8 @@ alongside it):
 |---|---|---|
 | failed checks | 0 | 0 of 141 cases |
 | unknown output bits after reset | 0 | 0 |
-| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 13.4 tt, 10.5 ss_hot, 10.5 ff_cold |
-| CPU seconds | design figure | 18 |
+| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 13.4 tt, 10.6 ss_hot, 14.0 ff_cold |
+| CPU seconds | design figure | 11 |
 
 Flow bench (CI figures; the control logic through the kit's stock OpenROAD flow with the project's
 `flow/config.mk` and constraints, timed after routing with the parasitics the flow extracts, 5 %
@@ -184,9 +186,9 @@ derate early and late):
 | figure | limit | result |
 |---|---|---|
 | routing and DRC violations after detailed routing | 0 | 0 |
-| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.588 and 0.059 |
-| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.719 and 0.022 |
-| CPU seconds | design figure | 258 |
+| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.601 and 0.047 |
+| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.725 and 0.017 |
+| CPU seconds | design figure | 194 |
 
 The routed logic is drawn in `doc/plots/logic_layout.png` (metal layers only).
 
@@ -195,9 +197,9 @@ Planted faults (`tests/faults/`, each applied by signoff to a copy of the projec
 | fault | row that must catch it | seen in CI |
 |---|---|---|
 | divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught: 2 points miscount at every corner |
-| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits, and 79 logic-bench cases fail |
-| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: none of the 12 lock-time runs locks within 10 µs at any corner |
-| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.19 to 7.69 MHz over the corners, against 10.05 to 11.95 clean |
+| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits, and 80 logic-bench cases fail |
+| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: lock time reads 10 µs at every corner (12, 6 and 12 of the 12 runs do not lock at tt, ss_hot and ff_cold) |
+| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.29 to 7.88 MHz over the corners, against 10.26 to 12.32 clean |
 | ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught: setup slack -1.88 ns at the slow corner |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
@@ -208,41 +210,39 @@ prints the list at its end):
 
 | bench | clean runs | fault runs | total |
 |---|---|---|---|
-| loop | 50.8 | | 50.8 |
-| model | 20.5 | 37.6 (two faults, three corners each) | 58.1 |
-| ring, phases, drift | 9.0, 8.5, 8.5 | | 26.0 |
-| divider, detector | 2.5, 2.5 | 2.6 | 7.6 |
-| flow | 4.3 | 7.5 | 11.8 |
-| logic | 0.3 | 0.3 | 0.6 |
-| all | 106.8 | 48.1 | 154.9 |
+| loop | 38.8 | | 38.8 |
+| model | 19.0 | 35.2 (two faults, three corners each) | 54.2 |
+| ring, phases, drift | 9.4, 27.6, 8.8 | | 45.8 |
+| divider, detector | 2.2, 3.0 | 2.3 | 7.5 |
+| flow | 3.2 | 4.9 | 8.1 |
+| logic | 0.2 | 0.3 | 0.5 |
+| all | 109.0 | 45.8 | 154.8 |
 
-The whole run took 37 minutes of wall time against 90 in the last review, and 154.9 CPU minutes
-against 313. The loop bench's first pass now lands at every corner, and the pump faults rerun the
-model bench, whose curves and Kvco seeds a shorter bench had to repeat anyway. The settling and
-held runs (about 16 CPU minutes a corner) and the pump faults' model runs (38 CPU minutes) are
-most of what is left.
+The whole run took 31 minutes of wall time against 90 in the last review, and 154.8 CPU minutes
+against 313. The phases bench's reach runs (about 6.5 CPU minutes a corner) are new; the loop's
+settling and held runs (about 12 CPU minutes a corner) and the pump faults' model runs (35 CPU
+minutes) are most of the rest. The benches' CPU moves by several percent with the machine's load.
 
 Recorded runs outside CI:
 
 | run | figure | result |
 |---|---|---|
 | `make hold-start` (review finding R3), the first ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
-| `bash benches/phase_loads.sh tt` (R4, R18), this tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz; not run at the other corners on this tune path |
+| `bash benches/phase_loads.sh tt` (R4, R18), the earlier tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz. The bench now takes the blended buffer pairs (bare, copies, balanced) and has not been run on the sized core |
 | `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
-| `make loop-full` at tt, this re-centering path before the input stages (commit 74fd206) | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | largest phase error of the last 10 cycles 7.08 ps against 10 for lock_error (6.40 ps at the last); model with its slow path on against the phase step 8.5 % and the frequency step 17.6 %, against 20; 42 CPU minutes. On the earlier re-centering path the same run ended at 32.5 ps, and agreed to 21.1 and 31.9 % with the model's slow path off |
-| `make tune-start`, this version | cold start with vdd ramped over 1 ns, band 7: worst tune-path node and vslow from their settled values at the first count (107 ns) | vslow 0.46 mV at ss_hot and 0.43 mV at ss, -40 C, 0.665 V (TEMP=-40 VDD=0.665); every node under 0.02 mV at tt and ff_cold |
+| `make loop-full` at tt, the re-centering path before the input stages and before the core was sized for matching (commit 74fd206); not repeated on the sized core | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | largest phase error of the last 10 cycles 7.08 ps against 10 for lock_error (6.40 ps at the last); model with its slow path on against the phase step 8.5 % and the frequency step 17.6 %, against 20; 42 CPU minutes. On the earlier re-centering path the same run ended at 32.5 ps, and agreed to 21.1 and 31.9 % with the model's slow path off |
+| `make tune-start CORNER=ss_hot`, the sized core (commit 59f9dec, before the buffers and input stages were merged) | cold start with vdd ramped over 1 ns, band 7: worst tune-path node and vslow from their settled values at the first count (107 ns) | vslow 0.46 mV, tail line -0.22 mV; on the earlier core 0.43 mV at ss, -40 C, 0.665 V and every node under 0.02 mV at tt and ff_cold |
 | gain bench by hand with every trim entry at 8 (tt on commit 3a4c512, ss_hot on 2ffd35b, ff_cold on ca0d7f8) | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
 | gain bench at ff_cold on a copy of commit 88a71be with pump_segment_half applied | least bandwidth | 7.89 MHz against 12.19 clean |
-| `make recenter-balance`, this version | the re-centering path's balance point against vdd/2 over 20 seeds, vslow held at mid-window: nominal, σ, worst | tt -2.7, 16.1, -32.2 mV; ss_hot -9.4, 16.7, -40.5 mV; ff_cold -1.6, 16.0, -31.0 mV; ff at 125 C and 0.735 V -9.0, 16.6, -39.3 mV; ff at 125 C and 0.665 V -8.9, 16.8, -39.7 mV |
+| `make tail-line` at tt, ss_hot and ff_cold, the sized core (commit 827e79f) | the tail line's current over 20 seeds of the reference and the re-centering V-to-I (σ); the hold against lock, vslow at mid-window | σ 3.52, 3.84 and 3.43 %; hold -0.29, +0.70 and -0.42 % |
+| `make recenter-balance`, tt on the sized core (commit 59f9dec), the rest on the earlier core (commit 3b162a6) | the re-centering path's balance point against vdd/2 over 20 seeds, vslow held at mid-window: nominal, σ, worst | tt -2.7, 16.1, -32.2 mV; ss_hot -9.4, 16.7, -40.5 mV; ff_cold -1.6, 16.0, -31.0 mV; ff at 125 C and 0.735 V -9.0, 16.6, -39.3 mV; ff at 125 C and 0.665 V -8.9, 16.8, -39.7 mV |
 
-In the Kvco step of the model bench (CI run of cb1f046) the tail reference's mismatch moves the
-ring's frequency at a fixed band and vctrl from 0.61 to 1.35 times nominal at tt (band 4) over 20
-seeds. Such a part
-locks in another band, where the Kvco table, taken at the nominal's band and vctrl, is an
-estimate. The tail reference is not yet sized for matching (pending, reach_seeds).
+In the Kvco step of the model bench (CI figures above) the tail reference's mismatch moves the
+ring's frequency at a fixed band and vctrl between 0.94 and 1.04 times nominal at every corner over 20 seeds, against 0.61 to 1.35 times
+nominal at tt before the reference was sized for matching.
 
 Doubled wire loads (`make wire-loads`) and the crossings of the ranges (`make crossings`) were run
-once, outside CI, on the earlier tune path, and are not repeated on this design:
+once, outside CI, on the earlier tune path, and are not repeated on the sized core:
 
 
 | run | ring | divider | phases | drift | model | loop |

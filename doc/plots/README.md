@@ -6,13 +6,13 @@ at each corner, the model bench's folder at tt, and the loop bench's settling ru
 whole transistor settling run of `make loop-full`. The tuning curves and the lock transient are
 schematic results, and the phase noise is the model's estimate from schematic sensitivities.
 
-`tuning.png` and `phase_noise.png` are from the whole `bash .ci/run` of commit cb1f046 on a clean
-clone: the ring bench's curves in the hold, with its tail reference, tune converter and
-re-centering path, and the model bench's phase noise at tt by source, from the ISF and .noise
+`tuning.png` and `phase_noise.png` are from the whole `bash .ci/run` of commit 0da2251 on a clean
+clone, the core sized for matching: the ring bench's curves in the hold, with its tail reference,
+tune converter and re-centering path, and the model bench's phase noise at tt by source, from the ISF and .noise
 (`noise_by_source.csv` and the ring's table in `model.params`). The phase buffers, divider and
 detector are not in the model and are left out of the phase-noise plot. `lock_transient.png`
-is from the first ring and has not been redrawn, because `make loop-full` was not repeated on this
-version.
+is from the first ring and has not been redrawn, because `make loop-full` has not been repeated on
+a later version.
 
     bash doc/plots/make_plots.sh build/signoff/tisane/spec                      # tuning curves and phase noise
     bash doc/plots/make_plots.sh build/signoff/tisane/spec build/loop_full_tt  # and the lock transient
