@@ -46,14 +46,6 @@ deck() {
   fi
 }
 
-# CPU seconds of every finished child, set in cpu because a command substitution's subshell has
-# no children of its own
-cpu_total() {
-  times > "$dir/times.txt"
-  cpu=$(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' \
-    "$dir/times.txt")
-}
-
 # kit buffer's delay into the divider's input stage
 # One divider edge at 0.5 ns, so the offsets below can be placed between the two pins' 50 % points.
 cat > "$dir/buffer.control" <<END
@@ -152,7 +144,7 @@ done
 
 [ "$points" -eq $(( $(wc -w <<< "$transitions") * $(wc -w <<< "$offsets") )) ] \
   || die "only $points of the sweep's points have a figure"
-cpu_total
+cpu_now
 figure input_power_uw "$power_worst"
 figure cpu_s "$cpu"
 figure width_error_max_ps "$worst"

@@ -180,7 +180,5 @@ figure window_ps "$(awk -v a="$late_ps" -v b="$early_ps" 'BEGIN { printf "%.2f",
 echo "$trials trials" > "$dir/trials.txt"
 
 # CPU of every run this bench started
-times > "$dir/times.txt"
-awk 'NR == 2 {
-  for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] }
-  printf "cpu_s = %.1f\n", total }' "$dir/times.txt"
+cpu_now
+printf 'cpu_s = %.1f\n' "$cpu"

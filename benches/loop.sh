@@ -34,16 +34,6 @@ for parent in ring vco tx_buffer pll_core; do
   fi
 done
 
-# CPU seconds of every finished child, from the shell's own count
-cpu_now() {
-  times > "$dir/cpu.times"
-  cpu=$(awk 'NR == 2 {
-    total = 0
-    for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] }
-    printf "%.1f", total
-  }' "$dir/cpu.times")
-}
-
 # The result goes to elapsed, because a command substitution would count a subshell's children.
 cpu_since() {
   local start=$1

@@ -289,7 +289,7 @@ for run in $(seq 0 "$runs"); do
 done
 
 # figures
-times > "$dir/times.txt"
+cpu_now
 prefixes=()
 for run in $(seq 0 "$runs"); do prefixes+=("$dir/run$run"); done
 "$measure" phases "${prefixes[@]}" --table "$dir/runs.csv" > "$dir/phases.out" \
@@ -313,6 +313,4 @@ awk -v band="$band" -v slope="$slope" '
     printf "runs_in_other_bands = %d\nkvco_ghz_per_v = %.4g\n", other, slope
     printf "f_untuned_min_ghz = %.4g\nf_untuned_max_ghz = %.4g\n", f_low, f_high
   }' "$dir/vctrl.txt" || die "unreadable tuning list $dir/vctrl.txt"
-awk 'NR == 2 {
-  for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] }
-  printf "cpu_s = %.4g\n", total }' "$dir/times.txt"
+printf 'cpu_s = %.4g\n' "$cpu"

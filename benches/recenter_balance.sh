@@ -52,5 +52,5 @@ done > balance.txt
 awk '$1 == 0 { printf "balance_nominal_mv = %s\n", $2; next }
   { n++; sum += $2; sq += $2 * $2; if (n == 1 || ($2 < 0 ? -$2 : $2) > worst) { worst = ($2 < 0 ? -$2 : $2); signed = $2 } }
   END { mean = sum / n; printf "balance_mean_mv = %.2f\nbalance_sigma_mv = %.2f\nbalance_worst_mv = %s\nseeds = %d\n", mean, sqrt((sq - n * mean * mean) / (n - 1)), signed, n }' balance.txt
-times > times.txt
-echo "cpu_s = $(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' times.txt)"
+cpu_now "$run"
+printf 'cpu_s = %.1f\n' "$cpu"

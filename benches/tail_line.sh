@@ -107,5 +107,5 @@ run_ngspice hold.sp hold.log
 awk '$1 == "lock_current" { lock = $3 } $1 == "hold_current" { hold = $3 }
   END { if (lock == "" || hold == "") exit 1; printf "hold_against_lock_pct = %+.3f\n", 100 * (hold / lock - 1) }' hold.log \
   || die "no tail current in the hold or in lock (see $run/hold.log)"
-times > times.txt
-echo "cpu_s = $(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.1f", total }' times.txt)"
+cpu_now "$run"
+printf 'cpu_s = %.1f\n' "$cpu"

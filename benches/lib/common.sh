@@ -53,6 +53,15 @@ mismatch_settings() {
   [[ $seed_base =~ ^[0-9]+$ ]] || die "SIGNOFF_SEED must be a whole number, got '$seed_base'"
 }
 
+# cpu_now [FOLDER] sets cpu to the CPU seconds of every finished child of this shell, through
+# FOLDER/cpu.times ($dir by default). Call it directly, never in a command substitution, whose
+# subshell has no children of its own.
+cpu_now() {
+  local file=${1:-$dir}/cpu.times
+  times > "$file"
+  cpu=$(awk 'NR == 2 { for (k = 1; k <= 2; k++) { split($k, part, /[ms]/); total += part[1] * 60 + part[2] } printf "%.2f", total }' "$file")
+}
+
 # figure NAME VALUE prints one judged line
 # A value that is empty or not a number stops the bench, so that a failed measurement never
 # reaches the rows as a blank line.

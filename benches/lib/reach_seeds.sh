@@ -75,13 +75,6 @@ session() {
   echo "$1 $(awk -v a="$before" -v b="$cpu" 'BEGIN { printf "%.1f", b - a }')" >> "$dir/sessions.txt"
 }
 
-# cpu_now sets cpu to the CPU seconds of every finished child
-# times must run in this shell, because a subshell starts its children's count from zero.
-cpu_now() {
-  times > "$dir/times.txt"
-  cpu=$(tr 'ms' '  ' < "$dir/times.txt" | awk 'NR == 2 { printf "%.2f", 60 * $1 + $2 + 60 * $3 + $4 }')
-}
-
 # nodeset < listing of print all
 nodeset() {
   awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ } END { exit !n }'
