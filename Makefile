@@ -41,7 +41,7 @@ model-cases: tools
 wire-loads:
 	bash benches/wire_loads.sh 2
 
-# the ring, divider, phases and model benches at the crossings of the ranges, outside CI
+# every analog bench at the crossings of the ranges, outside CI
 crossings:
 	bash benches/crossings.sh
 

@@ -5,7 +5,9 @@ ROOT=$(pwd)
 source "$ROOT/benches/lib/common.sh"
 
 out=$ROOT/build/crossings
-benches="ring divider detector phases model"
+benches="ring divider detector phases drift model loop"
+parallel=${CROSSINGS_PARALLEL:-4}
+cores=${CROSSINGS_CORES:-2}
 cases=${*:-ss_cold ff_hot_low ff_passives_high ss_passives_low}
 mkdir -p "$out"
 
@@ -22,10 +24,10 @@ settings() {
 
 make tools > "$out/tools.log" 2>&1 || die "tools did not build (see $out/tools.log)"
 
-# two cases at a time
+# CROSSINGS_PARALLEL cases at a time, CROSSINGS_CORES cores each
 # A case whose benches stop still lets the others run, and the script exits 1 at the end.
 run_case() {
-  if ! signoff sim signoff/tisane.toml $benches $(settings "$1") -j 1 --out "$out/$1" > "$out/$1.txt" 2>&1 \
+  if ! signoff sim signoff/tisane.toml $benches $(settings "$1") -j "$cores" --out "$out/$1" > "$out/$1.txt" 2>&1 \
       && stopped "$out/$1.txt"; then
     echo "crossing $1 stopped (see $out/$1.txt)" >&2
     return 1
@@ -37,7 +39,7 @@ for name in $cases; do
   settings "$name" > /dev/null
   run_case "$name" &
   running=$((running + 1))
-  if (( running == 2 )); then
+  if (( running == parallel )); then
     wait -n || status=1
     running=$((running - 1))
   fi
