@@ -145,6 +145,32 @@ ReachResult measure_reach(const HeldTrials& held, const std::vector<ReleasedPoin
     return result;
 }
 
+SettledFrequency measure_settled(const Trace& signal, double level, double from, int early, int late, int periods,
+                                 double tolerance)
+{
+    if (early < 0 || late <= early || periods < 1)
+        throw MeasureError("the windows need 0 <= early < late and at least one period");
+    if (!(tolerance > 0.0))
+        throw MeasureError("the tolerance must be positive");
+
+    std::vector<double> edges;
+    for (double t : rising_crossings(signal, level))
+        if (t >= from)
+            edges.push_back(t);
+    std::size_t needed = static_cast<std::size_t>(late + periods + 1);
+    if (edges.size() < needed)
+        throw MeasureError("found " + std::to_string(edges.size()) + " rising crossings of " + text(level)
+                           + " V after " + text(from) + " s, need " + std::to_string(needed));
+
+    auto over = [&](int first) { return periods / (edges[first + periods] - edges[first]); };
+    SettledFrequency result{};
+    result.frequency = over(late);
+    result.frequency_early = over(early);
+    result.change = result.frequency / result.frequency_early - 1.0;
+    result.settled = std::abs(result.change) <= tolerance;
+    return result;
+}
+
 HeldTrials read_held_trials(const std::string& path)
 {
     HeldTrials held;
@@ -180,7 +206,8 @@ namespace {
 const char* const reach_usage =
     "usage:\n"
     "  tisane-measure reach search HELD --target GHZ --runs N\n"
-    "  tisane-measure reach margins HELD RELEASED --target GHZ --low V --high V --runs N\n";
+    "  tisane-measure reach margins HELD RELEASED --target GHZ --low V --high V --runs N\n"
+    "  tisane-measure reach settled FILE SIGNAL --level V --from S --early K --late K --periods N --tolerance PCT\n";
 
 struct ReachArguments {
     std::string mode;
@@ -210,8 +237,11 @@ ReachArguments parse_reach(int argc, char** argv)
     } else if (arguments.mode == "margins") {
         allowed = {"target", "low", "high", "runs"};
         files = 2;
+    } else if (arguments.mode == "settled") {
+        allowed = {"level", "from", "early", "late", "periods", "tolerance"};
+        files = 2;
     } else {
-        throw ReachUsageError("reach takes search or margins, not '" + arguments.mode + "'");
+        throw ReachUsageError("reach takes search, margins or settled, not '" + arguments.mode + "'");
     }
 
     for (int i = 1; i < argc; ++i) {
@@ -234,6 +264,14 @@ ReachArguments parse_reach(int argc, char** argv)
                               + std::to_string(arguments.files.size()));
     for (const auto& name : allowed)
         arguments.required(name);
+    if (arguments.mode == "settled") {
+        for (const char* name : {"early", "late", "periods"}) {
+            double count = arguments.options.at(name);
+            if (count < 0.0 || count != std::floor(count) || count > 1000000.0)
+                throw ReachUsageError(std::string("--") + name + " needs a whole number");
+        }
+        return arguments;
+    }
     double runs = arguments.options.at("runs");
     if (runs < 0.0 || runs != std::floor(runs) || runs > 1000000.0)
         throw ReachUsageError("--runs needs a whole number");
@@ -298,6 +336,22 @@ void margins(const ReachArguments& arguments)
               << "runs_out_of_reach = " << out_of_reach << '\n';
 }
 
+void settled(const ReachArguments& arguments)
+{
+    auto table = read_wrdata(arguments.files[0]);
+    auto signal = table.trace(arguments.files[1]);
+    auto result = measure_settled(signal, arguments.required("level"), arguments.required("from"),
+                                  static_cast<int>(arguments.required("early")),
+                                  static_cast<int>(arguments.required("late")),
+                                  static_cast<int>(arguments.required("periods")),
+                                  arguments.required("tolerance") / 100.0);
+    std::cout << "frequency_ghz = " << result.frequency * 1e-9 << '\n'
+              << "frequency_early_ghz = " << result.frequency_early * 1e-9 << '\n'
+              << "change_pct = " << 100.0 * result.change << '\n';
+    if (!result.settled)
+        throw MeasureError("the ring has not settled: " + text(100.0 * result.change) + " % between the windows");
+}
+
 }  // namespace
 
 int reach_command(int argc, char** argv)
@@ -307,6 +361,8 @@ int reach_command(int argc, char** argv)
         auto arguments = parse_reach(argc, argv);
         if (arguments.mode == "search")
             search(arguments);
+        else if (arguments.mode == "settled")
+            settled(arguments);
         else
             margins(arguments);
     } catch (const ReachUsageError& error) {

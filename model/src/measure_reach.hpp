@@ -1,6 +1,8 @@
 // Band search in the hold and reach of the band found after the hand-over, over mismatch runs
 #pragma once
 
+#include "waveform.hpp"
+
 #include <cstddef>
 #include <map>
 #include <string>
@@ -51,6 +53,19 @@ struct ReachResult {
 // released. The worst run is the one of least margin, the first of them on a tie.
 ReachResult measure_reach(const HeldTrials& held, const std::vector<ReleasedPoint>& released, int last,
                           double target, double v_low, double v_high);
+
+// A kicked ring's frequency, read once the kick has died away: over a number of periods from the
+// late-th rising crossing after a time, and again from the early-th. The reading is settled when
+// the two agree within the tolerance (a fraction).
+struct SettledFrequency {
+    double frequency;
+    double frequency_early;
+    double change;
+    bool settled;
+};
+
+SettledFrequency measure_settled(const Trace& signal, double level, double from, int early, int late, int periods,
+                                 double tolerance);
 
 // CSV files in GHz: run,band,f_ghz and run,band,vctrl_v,f_ghz
 HeldTrials read_held_trials(const std::string& path);

@@ -4,8 +4,10 @@
 
 #include "measure_reach.hpp"
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
+#include <iomanip>
 #include <sstream>
 #include <string>
 #include <sys/wait.h>
@@ -124,6 +126,74 @@ void missing_data()
     assert(test::throws([&] { tisane::measure_reach(held, released, 0, 4.8 * ghz, 0.2, 0.5); }));
 }
 
+// A kicked ring: 2 % fast at the kick, settling with a time constant of 0.15 ns to 4.5 GHz
+constexpr double settled_ghz = 4.5;
+constexpr double kick_share = 0.02;
+constexpr double kick_tau = 0.15e-9;
+
+double kicked_ring(double t)
+{
+    double cycles = settled_ghz * ghz * (t + kick_share * kick_tau * (1.0 - std::exp(-t / kick_tau)));
+    return 0.3 * std::sin(2.0 * test::pi * cycles);
+}
+
+void write_kicked(const std::string& path, double end)
+{
+    auto trace = test::sample(test::uneven_times(end, 0.5e-12, 2e-12), kicked_ring);
+    std::ofstream file(path);
+    file << std::setprecision(12) << " time ring_diff\n";
+    for (std::size_t i = 0; i < trace.time.size(); ++i)
+        file << ' ' << trace.time[i] << ' ' << trace.value[i] << '\n';
+}
+
+void settled_reading()
+{
+    auto trace = test::sample(test::uneven_times(3e-9, 0.5e-12, 2e-12), kicked_ring);
+
+    // from the sixth edge the kick has died to under 1e-4 of the frequency
+    auto result = tisane::measure_settled(trace, 0.0, 0.04e-9, 3, 6, 4, 1e-3);
+    assert(result.settled);
+    assert(test::near(result.frequency, settled_ghz * ghz, 1e-4 * settled_ghz * ghz));
+    assert(test::near(result.change, result.frequency / result.frequency_early - 1.0, 1e-15));
+
+    // the first periods still carry the kick, and the reading from there is fast
+    auto early = tisane::measure_settled(trace, 0.0, 0.04e-9, 0, 1, 2, 1e-3);
+    assert(!early.settled);
+    assert(early.frequency_early > early.frequency && early.change < -1e-3);
+
+    // too few edges, and windows out of order
+    assert(test::throws([&] { tisane::measure_settled(trace, 0.0, 0.04e-9, 3, 6, 10, 1e-3); }));
+    assert(test::throws([&] { tisane::measure_settled(trace, 0.0, 2.9e-9, 0, 1, 1, 1e-3); }));
+    assert(test::throws([&] { tisane::measure_settled(trace, 0.0, 0.04e-9, 6, 6, 4, 1e-3); }));
+    assert(test::throws([&] { tisane::measure_settled(trace, 0.0, 0.04e-9, 3, 6, 0, 1e-3); }));
+    assert(test::throws([&] { tisane::measure_settled(trace, 0.0, 0.04e-9, 3, 6, 4, 0.0); }));
+}
+
+void settled_command()
+{
+    write_kicked("reach_kicked.txt", 3e-9);
+    const std::string windows = " --level 0 --from 0.04e-9 --early 3 --late 6 --periods 4 --tolerance 0.1";
+    assert(run("settled reach_kicked.txt ring_diff" + windows) == 0);
+    assert(test::near(value_of("frequency_ghz"), settled_ghz, 1e-4 * settled_ghz));
+    assert(std::abs(value_of("change_pct")) <= 0.1);
+
+    // unsettled, too short, missing and garbled input
+    assert(run("settled reach_kicked.txt ring_diff --level 0 --from 0.04e-9 --early 0 --late 1 --periods 2 --tolerance 0.1")
+           == 1);
+    write_kicked("reach_kicked_short.txt", 1e-9);
+    assert(run("settled reach_kicked_short.txt ring_diff" + windows) == 1);
+    assert(run("settled reach_absent.txt ring_diff" + windows) == 1);
+    assert(run("settled reach_kicked.txt ring_sum" + windows) == 1);
+    write("reach_kicked_garbled.txt", " time ring_diff\n 0 0\n 1e-12 0.1\n 2e-12 high\n");
+    assert(run("settled reach_kicked_garbled.txt ring_diff" + windows) == 1);
+
+    // command line
+    assert(run("settled reach_kicked.txt ring_diff --level 0 --from 0.04e-9 --early 3 --late 6 --periods 4") == 2);
+    assert(run("settled reach_kicked.txt ring_diff --level 0 --from 0.04e-9 --early 3 --late 6.5 --periods 4 --tolerance 0.1")
+           == 2);
+    assert(run("settled reach_kicked.txt" + windows) == 2);
+}
+
 void command_line()
 {
     write("reach_held.csv", "run,band,f_ghz\n0,4,4.5\n0,6,5.2\n0,5,4.9\n1,4,4.7\n1,6,5.1\n1,5,4.75\n1,2,3.5\n");
@@ -181,5 +251,7 @@ int main(int argc, char** argv)
     no_band_reaches();
     missing_data();
     command_line();
+    settled_reading();
+    settled_command();
     return 0;
 }
