@@ -316,6 +316,9 @@ def main():
         if name != "worst_row":
             print(f"{name} = {value}")
     print(f"temperature_change_pct = {change:.2f}")
+    search_voltages = [static[c][0] for c in conditions]
+    print(f"search_v_min = {min(search_voltages):.4f}")
+    print(f"search_v_max = {max(search_voltages):.4f}")
     times = os.times()
     print(f"cpu_s = {times.children_user + times.children_system:.1f}")
 

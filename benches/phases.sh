@@ -41,6 +41,7 @@ bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz"
   || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
 band=$(value band < "$dir/operating_point.out")
 vctrl=$(value vctrl_v < "$dir/operating_point.out")
+figure search_v "$(value search_v < "$dir/operating_point.out")"
 
 # deck NAME LOADS KICK VCTRL START_LINE RUNS_FILE
 deck() {

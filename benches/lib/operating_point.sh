@@ -33,7 +33,9 @@ points=7
 
 vdd=$(sed -n -E 's/^\.param vdd *= *([0-9.eE+-]+).*/\1/p' "$header" | head -1)
 [ -n "$vdd" ] || die "no vdd in $header"
-search_v=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", 0.2 + 0.10 * (vdd - 0.4) }')
+bash "$ROOT/benches/lib/search_voltage.sh" "$dir/search_voltage" > "$dir/search_voltage.out" \
+  || die "no search voltage from the built block (see $dir/search_voltage)"
+search_v=$(value search_v < "$dir/search_voltage.out") || die "no search_v in $dir/search_voltage.out"
 window=$(awk -v vdd="$vdd" -v n="$points" 'BEGIN {
   for (i = 0; i < n; i++) printf "%.4f ", 0.2 + (vdd - 0.4) * i / (n - 1) }')
 
