@@ -16,8 +16,10 @@ dir=$(cd "$dir" && pwd)
 
 # corner values
 mismatch_settings "$header"
-# search voltage and window, as in the logic's search and the shared operating point
-search_v=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", 0.2 + 0.10 * (vdd - 0.4) }')
+# search voltage of the built block, and the window
+bash "$ROOT/benches/lib/search_voltage.sh" "$dir/search_voltage" > "$dir/search_voltage.out" \
+  || die "no search voltage from the built block (see $dir/search_voltage)"
+search_v=$(value search_v < "$dir/search_voltage.out") || die "no search_v in $dir/search_voltage.out"
 v_low=0.2000
 v_high=$(awk -v vdd="$vdd" 'BEGIN { printf "%.4f", vdd - 0.2 }')
 targets="3.6 4.8"
@@ -182,13 +184,21 @@ for run in $(seq 0 "$runs"); do
 done
 
 # run lengths
-# A run is read from 0.04 ns, after the kick's own crossing, over two whole periods. The first
-# rising edge after the kick came 0.64 to 0.75 of a period from the start (tt, 117 runs), so a
-# run lasts 2.9 periods of a frequency guessed at or below its own from the run's nearest known
-# band. Bands were seen 7 to 15 % apart at the search voltage. The step is a fiftieth of the
-# guessed period and at most 4 ps, as in the shared step's trials, because longer steps stopped
-# on a time step too small (7.8 ps at tt, 5 ps at ff_cold). A run that still holds fewer than
-# three rising edges is run again at twice the length.
+# A run is read once the kick has died away: over two periods from the second rising edge after
+# 0.04 ns, and again from the first, and the two readings must agree within 0.1 %. The first
+# period after the kick runs about 1.6 % fast. In 64 held runs of 11 periods at tt (nominal and
+# seeds, bands 2 to 6), a reading over the first two periods ran 0.3 to 0.9 % fast against one
+# over four periods from the sixth edge, and one from the third edge came within -0.09 to
+# +0.004 % of it. Over 188 runs of 6 periods at tt, the reading from the second edge came within
+# -0.08 to +0.03 % of the one from the third, and the two windows agreed within 0.083 %. Longer
+# runs did not fit the phases bench's time: with 6 periods its reach step took 906 and 958 CPU
+# seconds at ff_cold and tt, and the bench stopped at its limit. The first rising edge after the
+# kick came 0.64 to 0.75 of a period from the start (tt, 117 runs), so a run lasts 5 periods of
+# a frequency guessed at or below its own from the run's nearest known band. Bands were seen 7
+# to 15 % apart at the search voltage. The step is a fiftieth of the guessed period and at most
+# 4 ps, as in the shared step's trials, because longer steps stopped on a time step too small
+# (7.8 ps at tt, 5 ps at ff_cold). A run too short, or not settled, is run again at twice the
+# length with both windows twice as late.
 declare -A held_ghz=()
 from=0.04e-9
 
@@ -256,7 +266,7 @@ simulate() {
       echo "alter vctrl dc=$vctrl"
       awk -v f="$guess_ghz" -v scale="$scale" 'BEGIN {
         step = 1e3 / (50 * f)
-        printf "tran %.2fp %.4gn\n", step < 4 ? step : 4, scale * 2.9 / f }'
+        printf "tran %.2fp %.4gn\n", step < 4 ? step : 4, scale * 5 / f }'
       echo "let ring_diff = v(ring0) - v(ring4)"
       echo "wrdata $dir/${name}_${run}_${band}_$vctrl.txt ring_diff v(xvco.vtail_ring)"
       echo "remcirc"
@@ -286,9 +296,10 @@ simulate() {
   ! grep -qx none "$dir/$name.failed" || die "ngspice reported an error on $dir/$name.sp (see $dir/$name.log)"
 }
 
-# frequency_of FILE prints GHz, or fails when the run holds too few edges
+# frequency_of FILE SCALE prints GHz, or fails when the run holds too few edges or has not settled
 frequency_of() {
-  "$measure" frequency "$1" ring_diff --level 0 --from "$from" 2> /dev/null | value frequency_ghz
+  "$measure" reach settled "$1" ring_diff --level 0 --from "$from" --early $(($2)) --late $((2 * $2)) --periods 2 \
+    --tolerance 0.1 2> /dev/null | value frequency_ghz
 }
 
 # run_list NAME STATE LIST simulates, runs the failed ones again from a fresh start and the short
@@ -302,7 +313,7 @@ run_list() {
   while read -r run band vctrl guess_ghz; do
     if grep -qx "$run $band $vctrl" "$dir/$name.failed"; then
       echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_fresh.list"
-    elif f=$(frequency_of "$dir/${name}_${run}_${band}_$vctrl.txt"); then
+    elif f=$(frequency_of "$dir/${name}_${run}_${band}_$vctrl.txt" 1); then
       echo "$run $band $vctrl $f" >> "$dir/$name.results"
     else
       echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_again.list"
@@ -313,7 +324,7 @@ run_list() {
     simulate "${name}_fresh" "$state" "$dir/${name}_fresh.list" 1 fresh
     [ ! -s "$dir/${name}_fresh.failed" ] || die "ngspice reported an error on $dir/${name}_fresh.sp (see $dir/${name}_fresh.log)"
     while read -r run band vctrl guess_ghz; do
-      if f=$(frequency_of "$dir/${name}_fresh_${run}_${band}_$vctrl.txt"); then
+      if f=$(frequency_of "$dir/${name}_fresh_${run}_${band}_$vctrl.txt" 1); then
         echo "$run $band $vctrl $f" >> "$dir/$name.results"
       else
         echo "$run $band $vctrl $guess_ghz" >> "$dir/${name}_again.list"
@@ -325,8 +336,8 @@ run_list() {
     simulate "${name}_again" "$state" "$dir/${name}_again.list" 2 fresh
     [ ! -s "$dir/${name}_again.failed" ] || die "ngspice reported an error on $dir/${name}_again.sp (see $dir/${name}_again.log)"
     while read -r run band vctrl guess_ghz; do
-      f=$(frequency_of "$dir/${name}_again_${run}_${band}_$vctrl.txt") \
-        || die "run $run, band $band does not oscillate at vctrl = $vctrl V (see $dir/${name}_again_${run}_${band}_$vctrl.txt)"
+      f=$(frequency_of "$dir/${name}_again_${run}_${band}_$vctrl.txt" 2) \
+        || die "run $run, band $band gives no settled frequency at vctrl = $vctrl V (see $dir/${name}_again_${run}_${band}_$vctrl.txt)"
       echo "$run $band $vctrl $f" >> "$dir/$name.results"
     done < "$dir/${name}_again.list"
   fi
