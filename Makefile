@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance tail-line phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance tail-line reach-seeds phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -66,6 +66,10 @@ recenter-balance:
 # the tail line's current over the mismatch seeds, the slow path's gain, and the hold against lock
 tail-line:
 	bash benches/tail_line.sh $(CORNER)
+
+# the reach step of the phases bench on seed sets 1, 2 and 3 at tt, ss_hot and ff_cold
+reach-seeds: tools
+	bash benches/reach_sets.sh
 
 phase-loads: tools
 	bash benches/phase_loads.sh $(CORNER)
