@@ -158,6 +158,24 @@ Reset-pulse step cut off at ss_hot
    pulse ended past the run, and the loop and model benches stopped. The run now ends 270 ps
    after the edge.
 
+Search voltage taken from a formula
+   The shared operating point and the reach runs set the search voltage to 0.2 + 0.1·(vdd - 0.4),
+   0.230, 0.2265 and 0.2335 V at tt, ss_hot and ff_cold, while the built divider holds vctrl at
+   0.2381, 0.2264 and 0.2502 V through the loop filter's switches. At ff_cold the loop, phases
+   and noise benches then searched in band 3 where the part picks band 2. A small deck now holds
+   the search-voltage block and the loop filter with vc_hold high at the corner and reads vctrl,
+   and every bench that searches takes that value and prints it as search_v. The phases bench at
+   ff_cold now finds band 2 at 0.3899 V.
+
+Reach read before the ring settled
+   Each reach run lasted 2.9 periods and was read from its first rising edge, so the reading took
+   in the first period after the start kick, which runs about 1.6 % fast. Held runs at tt read
+   0.3 to 0.9 % fast against readings over four periods from the sixth edge. A run now lasts five
+   periods and is read over two periods from the second edge, and ``tisane-measure reach
+   settled`` refuses the reading unless a window one period earlier agrees within 0.1 %. Runs of
+   six periods read from the third edge were tried first, but the reach step then took 906 and
+   958 CPU seconds at ff_cold and tt, and the phases bench stopped at its 20-minute limit.
+
 Loop runs
 ---------
 

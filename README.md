@@ -73,7 +73,8 @@ ring, the buffers and the divider are drawn and each run is retuned to 4.8 GHz; 
 tune converter, pump reference and re-centering path stay nominal there, because their offsets move
 every tail alike and the loop takes them out. For the reach every transistor of the oscillator is
 drawn, the band search for 3.6 and 4.8 GHz is emulated in the hold, and the band found is measured
-out of the hold at both window edges):
+out of the hold at both window edges. In this CI run the search voltage came from a formula and each
+reach run was read before the ring had settled; the runs since are in the recorded runs below):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -277,8 +278,8 @@ everything that failed is on the pending list.
 
 Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make bench BENCH=drift
 CORNER=ss_hot` (any bench at one corner), `make signoff` (the whole
-configuration), `make hold-start`, `make tune-start`, `make phase-loads`, `make loop-timing` and
-`make loop-full` (recorded runs, above). `make model-cases CORNERS=ss_hot` reruns some corners of
+configuration), `make hold-start`, `make tune-start`, `make phase-loads`, `make reach-seeds`,
+`make loop-timing` and `make loop-full` (recorded runs, above). `make model-cases CORNERS=ss_hot` reruns some corners of
 the measured loops alone. `bash .ci/run` is the CI job: it installs what it needs, runs `make test`
 and then `signoff run` on every configuration in `signoff/`.
 
@@ -293,11 +294,13 @@ runs at every corner, as the specification permits.
 
 - The band comes from a three-step search emulated on the oscillator with the ring bench's loads
   (three bands at the search voltage, then the chosen band's curve at seven points), and the lock
-  point from a cubic through the curve. This step (`benches/lib/operating_point.sh`) solves one
-  operating point and uses short runs. The phases, noise and phase-loads benches, which need no
-  curve, take the same band from it and reach vctrl by secant steps from the search's own point
-  in that band. They, and the drift, divider and model benches, print the frequency
-  that their own run reached (`f_reached_ghz`) and fail when it is more than 0.5 % from target.
+  point from a cubic through the curve. The search voltage is read from the built block. A small
+  deck holds the search-voltage block and the loop filter with vc_hold high at the corner and
+  reads vctrl (`benches/lib/search_voltage.sh`), and the benches print it as `search_v`. This
+  step (`benches/lib/operating_point.sh`) solves one operating point and uses short runs. The
+  phases, noise and phase-loads benches, which need no curve, take the same band from it and
+  reach vctrl by secant steps from the search's own point in that band. They, and the drift,
+  divider and model benches, print the frequency that their own run reached (`f_reached_ghz`) and fail when it is more than 0.5 % from target.
   Both runs of the loop bench start from a solved state of the core's analog blocks at that
   point, with vslow where the hold leaves it (the re-centering path's preset divider, as in the
   ring bench).
