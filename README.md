@@ -300,10 +300,10 @@ runs at every corner, as the specification permits.
   step (`benches/lib/operating_point.sh`) solves one operating point and uses short runs. The
   phases, noise and phase-loads benches, which need no curve, take the same band from it and
   reach vctrl by secant steps from the search's own point in that band. They, and the drift,
-  divider and model benches, print the frequency that their own run reached (`f_reached_ghz`) and fail when it is more than 0.5 % from target.
-  Both runs of the loop bench start from a solved state of the core's analog blocks at that
-  point, with vslow where the hold leaves it (the re-centering path's preset divider, as in the
-  ring bench).
+  divider and model benches, print the frequency that their own run reached (`f_reached_ghz`)
+  and fail when it is more than 0.5 % from target. Both runs of the loop bench start from a
+  solved state of the core's analog blocks at that point, with vslow where the hold leaves it
+  (the re-centering path's preset divider, as in the ring bench).
 - The settling run has the detector, pump, follower, loop filter, search voltage, bias, tune
   converter and pump reference as transistors, so the pump's current follows the tail line and
   vctrl as in the core, and a behavioural oscillator and divider (a phase integrator) through all
