@@ -27,7 +27,9 @@ reach_one() {
     bash "$ROOT/benches/lib/reach_seeds.sh" "$dir/reach" > "$dir/reach.out" 2> "$dir/errors.txt"
 }
 
-# Two runs at a time, each on one thread.
+# REACH_JOBS runs at a time (two by default), each on one thread.
+jobs_at_once=${REACH_JOBS:-2}
+[[ $jobs_at_once =~ ^[12]$ ]] || die "REACH_JOBS must be 1 or 2, not '$jobs_at_once'"
 jobs_list=()
 for set in $sets; do
   for corner in $corners; do jobs_list+=("$set $corner"); done
@@ -35,7 +37,7 @@ done
 status=0
 running=()
 for job in "${jobs_list[@]}"; do
-  if (( ${#running[@]} >= 2 )); then
+  if (( ${#running[@]} >= jobs_at_once )); then
     wait "${running[0]}" || true
     running=("${running[@]:1}")
   fi

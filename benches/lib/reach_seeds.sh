@@ -185,8 +185,11 @@ done
 
 # run lengths
 # A run is read once the kick has died away: over two periods from the second rising edge after
-# 0.04 ns, and again from the first, and the two readings must agree within 0.1 %. The first
-# period after the kick runs about 1.6 % fast. In 64 held runs of 11 periods at tt (nominal and
+# 0.04 ns, and again from the first, and the two readings must agree within 0.2 %. The first
+# period after the kick runs about 1.6 % fast. At ff_cold the held ring still speeds up by about
+# 0.06 % a period after the kick has gone, as the slow nodes of the hold settle, and 16 of 21
+# held runs of band 4 read 0.10 to 0.15 % apart between the two windows; at 0.1 % the reach step
+# stopped there, even with the runs twice as long. In 64 held runs of 11 periods at tt (nominal and
 # seeds, bands 2 to 6), a reading over the first two periods ran 0.3 to 0.9 % fast against one
 # over four periods from the sixth edge, and one from the third edge came within -0.09 to
 # +0.004 % of it. Over 188 runs of 6 periods at tt, the reading from the second edge came within
@@ -299,7 +302,7 @@ simulate() {
 # frequency_of FILE SCALE prints GHz, or fails when the run holds too few edges or has not settled
 frequency_of() {
   "$measure" reach settled "$1" ring_diff --level 0 --from "$from" --early $(($2)) --late $((2 * $2)) --periods 2 \
-    --tolerance 0.1 2> /dev/null | value frequency_ghz
+    --tolerance 0.2 2> /dev/null | value frequency_ghz
 }
 
 # run_list NAME STATE LIST simulates, runs the failed ones again from a fresh start and the short
