@@ -1,12 +1,13 @@
 #!/usr/bin/env bash
 # The phases bench's reach step on further seed sets at tt, ss_hot and ff_cold, outside signoff:
-# reach_sets.sh [SET...], by default sets 1, 2 and 3, so run k draws seed k + 1000 * SET
+# reach_sets.sh [SET...], by default sets 1, 2 and 3, so run k draws seed k + 1000 * SET;
+# REACH_CORNERS picks some corners
 set -euo pipefail
 ROOT=$(cd "$(dirname "$0")/.." && pwd)
 source "$ROOT/benches/lib/common.sh"
 
 sets=${*:-1 2 3}
-corners="tt ss_hot ff_cold"
+corners=${REACH_CORNERS:-tt ss_hot ff_cold}
 out=$ROOT/build/reach_sets
 cells=$(awk '/^cells = \[/ { keep = 1; next } keep && /^\]/ { exit } keep' "$ROOT/signoff/tisane.toml" | tr -d '",' | xargs)
 [ -n "$cells" ] || die "no library cells in signoff/tisane.toml"
