@@ -229,7 +229,7 @@ Recorded runs outside CI:
 | run | figure | result |
 |---|---|---|
 | `make bench BENCH=phases` at ff_cold (commit 542aafc) and tt (commit bf0d73c, whose reach windows differ only in agreeing within 0.1 %), the built search voltage and the settled reach reading (R59) | band and vctrl; search_v; least reach margin; worst spacing error; duty cycle; CPU seconds of the reach step and of the bench | ff_cold: band 2 at 0.3899 V; 0.2502 V; 2.45 %; 1.861 ps; 49.25 to 50.67 %; 697 and 1014 s. tt: band 4 at 0.3275 V; 0.2381 V; 1.44 %; 1.478 ps; 49.25 to 50.69 %; 842 and 1080 s. No run was retried |
-| `bash benches/reach_sets.sh 1` and `2`, the steps of `make reach-seeds` (commit 542aafc), the phases bench's reach step on seed sets 1 and 2 (R61) | least reach margin over 3.6 and 4.8 GHz and the 21 runs at tt, ss_hot, ff_cold; CPU seconds | set 1: 1.48, 3.45, 2.97 %; 862, 745, 683 s. Set 2: 1.70, 2.46, 2.88 %; 763, 731, 652 s. No run stopped or was retried, and one run at ff_cold of set 2 restarted from its buffers alone |
+| `bash benches/reach_sets.sh` on sets 1 and 2, and on set 3 at tt and ff_cold, the steps of `make reach-seeds` (commit 542aafc), the phases bench's reach step on further seed sets (R61) | least reach margin over 3.6 and 4.8 GHz and the 21 runs at tt, ss_hot, ff_cold; CPU seconds | set 1: 1.48, 3.45, 2.97 %; 862, 745, 683 s. Set 2: 1.70, 2.46, 2.88 %; 763, 731, 652 s. Set 3: 1.40 % at tt, 1.21 % at ff_cold (3.6 GHz side); 647 and 648 s, ss_hot not run. No run stopped or was retried, and one run at ff_cold of set 2 restarted from its buffers alone |
 | `make ring CORNER=ff_cold` (commit 5e80dc8) | band 0 lowest, band 7 highest, least overlap, Kvco at 10, 50, 90 %, CPU seconds | 3.026 and 8.617 GHz, 35.54 %, 3.605, 3.509, 3.206 GHz/V (band 2), 292 s, as in CI |
 | `make hold-start` (review finding R3), the first ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
 | `bash benches/phase_loads.sh tt` (R4, R18), the earlier tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz. The bench now takes the blended buffer pairs (bare, copies, balanced) and has not been run on the sized core |
