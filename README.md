@@ -73,7 +73,8 @@ ring, the buffers and the divider are drawn and each run is retuned to 4.8 GHz; 
 tune converter, pump reference and re-centering path stay nominal there, because their offsets move
 every tail alike and the loop takes them out. For the reach every transistor of the oscillator is
 drawn, the band search for 3.6 and 4.8 GHz is emulated in the hold, and the band found is measured
-out of the hold at both window edges):
+out of the hold at both window edges. In this CI run the search voltage came from a formula and each
+reach run was read before the ring had settled; the runs since are in the recorded runs below):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -227,6 +228,9 @@ Recorded runs outside CI:
 
 | run | figure | result |
 |---|---|---|
+| `make bench BENCH=phases` at ff_cold (commit 542aafc) and tt (commit bf0d73c, whose reach windows differ only in agreeing within 0.1 %), the built search voltage and the settled reach reading (R59) | band and vctrl; search_v; least reach margin; worst spacing error; duty cycle; CPU seconds of the reach step and of the bench | ff_cold: band 2 at 0.3899 V; 0.2502 V; 2.45 %; 1.861 ps; 49.25 to 50.67 %; 697 and 1014 s. tt: band 4 at 0.3275 V; 0.2381 V; 1.44 %; 1.478 ps; 49.25 to 50.69 %; 842 and 1080 s. No run was retried |
+| `bash benches/reach_sets.sh` on sets 1 and 2, and on set 3 at tt and ff_cold, the steps of `make reach-seeds` (commit 542aafc), the phases bench's reach step on further seed sets (R61) | least reach margin over 3.6 and 4.8 GHz and the 21 runs at tt, ss_hot, ff_cold; CPU seconds | set 1: 1.48, 3.45, 2.97 %; 862, 745, 683 s. Set 2: 1.70, 2.46, 2.88 %; 763, 731, 652 s. Set 3: 1.40 % at tt, 1.21 % at ff_cold (3.6 GHz side); 647 and 648 s, ss_hot not run. No run stopped or was retried, and one run at ff_cold of set 2 restarted from its buffers alone |
+| `make ring CORNER=ff_cold` (commit 5e80dc8) | band 0 lowest, band 7 highest, least overlap, Kvco at 10, 50, 90 %, CPU seconds | 3.026 and 8.617 GHz, 35.54 %, 3.605, 3.509, 3.206 GHz/V (band 2), 292 s, as in CI |
 | `make hold-start` (review finding R3), the first ring | average vctrl error over the first count window, from 0 V and from vdd | tt: -0.0002 and +0.0007 mV; ss_hot: -0.012 and +0.039 mV; a quarter count is 6.5 mV |
 | `bash benches/phase_loads.sh tt` (R4, R18), the earlier tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz. The bench now takes the blended buffer pairs (bare, copies, balanced) and has not been run on the sized core |
 | `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
@@ -277,8 +281,8 @@ everything that failed is on the pending list.
 
 Other targets: `make ring CORNER=ss_hot` (ring bench at one corner), `make bench BENCH=drift
 CORNER=ss_hot` (any bench at one corner), `make signoff` (the whole
-configuration), `make hold-start`, `make tune-start`, `make phase-loads`, `make loop-timing` and
-`make loop-full` (recorded runs, above). `make model-cases CORNERS=ss_hot` reruns some corners of
+configuration), `make hold-start`, `make tune-start`, `make phase-loads`, `make reach-seeds`,
+`make loop-timing` and `make loop-full` (recorded runs, above). `make model-cases CORNERS=ss_hot` reruns some corners of
 the measured loops alone. `bash .ci/run` is the CI job: it installs what it needs, runs `make test`
 and then `signoff run` on every configuration in `signoff/`.
 
@@ -293,14 +297,16 @@ runs at every corner, as the specification permits.
 
 - The band comes from a three-step search emulated on the oscillator with the ring bench's loads
   (three bands at the search voltage, then the chosen band's curve at seven points), and the lock
-  point from a cubic through the curve. This step (`benches/lib/operating_point.sh`) solves one
-  operating point and uses short runs. The phases, noise and phase-loads benches, which need no
-  curve, take the same band from it and reach vctrl by secant steps from the search's own point
-  in that band. They, and the drift, divider and model benches, print the frequency
-  that their own run reached (`f_reached_ghz`) and fail when it is more than 0.5 % from target.
-  Both runs of the loop bench start from a solved state of the core's analog blocks at that
-  point, with vslow where the hold leaves it (the re-centering path's preset divider, as in the
-  ring bench).
+  point from a cubic through the curve. The search voltage is read from the built block. A small
+  deck holds the search-voltage block and the loop filter with vc_hold high at the corner and
+  reads vctrl (`benches/lib/search_voltage.sh`), and the benches print it as `search_v`. This
+  step (`benches/lib/operating_point.sh`) solves one operating point and uses short runs. The
+  phases, noise and phase-loads benches, which need no curve, take the same band from it and
+  reach vctrl by secant steps from the search's own point in that band. They, and the drift,
+  divider and model benches, print the frequency that their own run reached (`f_reached_ghz`)
+  and fail when it is more than 0.5 % from target. Both runs of the loop bench start from a
+  solved state of the core's analog blocks at that point, with vslow where the hold leaves it
+  (the re-centering path's preset divider, as in the ring bench).
 - The settling run has the detector, pump, follower, loop filter, search voltage, bias, tune
   converter and pump reference as transistors, so the pump's current follows the tail line and
   vctrl as in the core, and a behavioural oscillator and divider (a phase integrator) through all
