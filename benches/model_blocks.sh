@@ -328,6 +328,24 @@ print(best[1])
 PY
   ) || die "no band for the pump's seeds from $tuning"
 fi
+# seed_ops NAME UP DN CURRENT: each seed's operating point with the switches at UP and DN
+seed_ops() {
+  local run seed
+  for run in $(seq 1 "$runs"); do
+    seed=$(awk -F, -v run="$run" '$1 == run { print $2; exit }' draws.csv)
+    awk -F, -v run="$run" '$1 == run { print "alter " $3 " delvtrand=" $5 }' draws.csv
+    echo "alter vup dc=$2"
+    echo "alter vdn dc=$3"
+    echo "op"
+    echo "let current = $4(vout)"
+    echo "echo \"result $1$seed \$&current\""
+  done
+}
+# starts_from DECK NODESET
+starts_from() {
+  awk -v nodeset="$dir/$2" '!done && $1 == ".control" { print ".include " nodeset; done = 1 } { print }' "$1" > seeded.sp \
+    && mv seeded.sp "$1"
+}
 levels() {
   awk -v b="$1" -v v="$vdd" 'BEGIN { printf "alter vband0 dc=%s\nalter vband1 dc=%s\nalter vband2 dc=%s\n",
     (b % 2) * v, int(b / 2) % 2 * v, int(b / 4) * v }'
@@ -369,27 +387,17 @@ python3 "$ROOT/benches/lib/mismatch_draws.py" draws devices.txt --sigma "$vt_sig
       echo "setplot previous"
       echo "wrdata $dir/noise_$side.txt onoise_spectrum"
     done <<< "up $vdd 0"$'\n'"dn 0 $vdd"
-    for run in $(seq 1 "$runs"); do
-      seed=$(awk -F, -v run="$run" '$1 == run { print $2; exit }' draws.csv)
-      awk -F, -v run="$run" '$1 == run { print "alter " $3 " delvtrand=" $5 }' draws.csv
-      echo "alter vup dc=$vdd"
-      echo "alter vdn dc=0"
-      echo "op"
-      echo "let current = i(vout)"
-      echo "echo \"result up$seed \$&current\""
-      echo "alter vup dc=0"
-      echo "alter vdn dc=$vdd"
-      echo "op"
-      echo "let current = -i(vout)"
-      echo "echo \"result dn$seed \$&current\""
-    done
+    seed_ops up "$vdd" 0 i
   fi
   echo "rusage"
 } > pump.control
 deck model_pump_tb.sp pump pump.control
 
-# The seeds start from the nominal solution, because at ff_cold one seed's operating point does
-# not converge from zero even with gmin or source stepping.
+# Each seed starts from the nominal solution with the same switch on, because at ff_cold one
+# seed's operating point does not converge from zero even with gmin or source stepping. The up
+# and dn states differ by a whole supply on the switches' nodes, and at ss, -40 C and 0.665 V a
+# seed's dn state started from the up state's solution failed every stepping with every node
+# NaN, so the dn states have a deck of their own.
 if (( full )); then
   {
     levels "$seed_band"
@@ -397,21 +405,36 @@ if (( full )); then
     echo "alter vup dc=$vdd"
     echo "alter vdn dc=0"
     echo "op"
-    echo "print all > $dir/pump_op.txt"
+    echo "print all > $dir/pump_up_op.txt"
+    echo "alter vup dc=0"
+    echo "alter vdn dc=$vdd"
+    echo "op"
+    echo "print all > $dir/pump_down_op.txt"
   } > pump_op.control
   deck model_pump_tb.sp pump_op pump_op.control
   simulate pump_op.sp pump_op.log
-  awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' pump_op.txt > pump_op.nodeset
-  [ -s pump_op.nodeset ] || die "no nominal operating point in pump_op.txt"
-  awk -v nodeset="$dir/pump_op.nodeset" '!done && $1 == ".control" { print ".include " nodeset; done = 1 } { print }' \
-    pump.sp > pump_seeded.sp && mv pump_seeded.sp pump.sp
+  {
+    levels "$seed_band"
+    echo "alter vout dc=$mid"
+    seed_ops dn 0 "$vdd" -i
+    echo "rusage"
+  } > pump_down.control
+  deck model_pump_tb.sp pump_down pump_down.control
+  for state in up down; do
+    awk '$2 == "=" && $1 ~ /^[a-z0-9_.]+$/ { printf ".nodeset v(%s)=%s\n", $1, $3 }' pump_${state}_op.txt \
+      > pump_$state.nodeset
+    [ -s pump_$state.nodeset ] || die "no nominal operating point in pump_${state}_op.txt"
+  done
+  starts_from pump.sp pump_up.nodeset
+  starts_from pump_down.sp pump_down.nodeset
+  simulate pump_down.sp pump_down.log
 fi
 simulate pump.sp pump.log
 : > pump_seeds.txt
 if (( full )); then
   while read -r seed; do
     up=$(result pump.log up$seed)
-    dn=$(result pump.log dn$seed)
+    dn=$(result pump_down.log dn$seed)
     echo "$seed $up $dn" >> pump_seeds.txt
   done < <(awk -F, 'NR > 1 { print $2 }' draws.csv | uniq)
 fi

@@ -88,13 +88,26 @@ bands() {
   done
 }
 
-# nominal operating point in the hold, from zero
+# nominal operating point in the hold, in two steps
+# From zero, the free ring at its balance point and the buffers at their trip points failed every
+# stepping at ss, -40 C and 0.665 V, with every node NaN. So each ring output pair is first tied
+# through 1 ohm, which leaves the ring no differential loop, and the free ring then starts from
+# that solution.
+printf 'Rtie%d ring%d ring%d 1\n' 0 0 4 1 1 5 2 2 6 3 3 7 > "$dir/ring_tie.sp"
+cat > "$dir/held_tied.control" <<END
+$(bands 4)
+op
+print all > $dir/held_tied.txt
+END
+circuit held_tied 1 "" "$dir/ring_tie.sp" "$dir/held_tied.control"
+run_ngspice "$dir/held_tied.sp" "$dir/held_tied.log"
+nodeset < "$dir/held_tied.txt" > "$dir/held_tied.nodeset" || die "no tied operating point in $dir/held_tied.txt"
 cat > "$dir/held_op.control" <<END
 $(bands 4)
 op
 print all > $dir/held_op.txt
 END
-circuit held_op 1 "" "" "$dir/held_op.control"
+circuit held_op 1 "" "$dir/held_tied.nodeset" "$dir/held_op.control"
 run_ngspice "$dir/held_op.sp" "$dir/held_op.log"
 nodeset < "$dir/held_op.txt" > "$dir/held.nodeset" || die "no held operating point in $dir/held_op.txt"
 
@@ -122,11 +135,13 @@ alters() {
 # each seed's own operating points
 # A seed's operating point takes gmin stepping, about 2 s, and from its own solution it takes
 # 20 ms. So each seed's held and released states are solved once, and every later run of the seed
-# sources a circuit that starts from them. The held one starts from the nominal solution of the
-# buffers alone. At ff_cold one seed failed every stepping from the whole nominal solution and
-# another from zero, where the self-biased buffers have no start. Out of the hold vslow is an
-# integrator's output, which moves a few mV a microsecond, so it is held by a source at the value
-# that the hold left on it.
+# sources a circuit that starts from them. The held one is solved in two steps, as the nominal
+# one: with the ring's output pairs tied, from the nominal solution of the buffers alone, then
+# free from that. At ff_cold one seed failed every stepping from the whole nominal solution and
+# another from zero, where the self-biased buffers have no start, and at ss, -40 C and 0.665 V a
+# seed failed every stepping from the buffers alone with the ring free. Out of the hold vslow is
+# an integrator's output, which moves a few mV a microsecond, so it is held by a source at the
+# value that the hold left on it.
 cp "$dir/held_op.txt" "$dir/held_op_0.txt"
 declare -A held_vslow=()
 slow_of() {
@@ -137,18 +152,31 @@ slow_of 0
 circuit held_0 1 "" "$dir/held.nodeset"
 awk '$2 == "=" && $1 ~ /^x(phase|divbuf|dummy|tx)[0-9]*\./ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
   END { exit !n }' "$dir/held_op.txt" > "$dir/buffers.nodeset" || die "no buffer nodes in $dir/held_op.txt"
-circuit held_start 1 "" "$dir/buffers.nodeset"
+cat "$dir/ring_tie.sp" "$dir/buffers.nodeset" > "$dir/held_tied_start.inc"
+circuit held_tied_start 1 "" "$dir/held_tied_start.inc"
 circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/held.nodeset"
 {
   echo "source $dir/released_nominal.sp"
   echo "op"
   echo "print all > $dir/released_op_0.txt"
   echo "remcirc"
-  echo "source $dir/held_start.sp"
+  echo "source $dir/held_tied_start.sp"
   for run in $(seq 1 "$runs"); do
     alters "$run"
     echo "op"
+    echo "print all > $dir/held_tied_$run.txt"
+  done
+} > "$dir/held_tied_ops.control"
+session held_tied_ops "$dir/held_tied_ops.control"
+{
+  for run in $(seq 1 "$runs"); do
+    nodeset < "$dir/held_tied_$run.txt" > "$dir/held_tied_$run.nodeset" || die "no tied operating point for run $run"
+    circuit "held_free_$run" 1 "" "$dir/held_tied_$run.nodeset"
+    echo "source $dir/held_free_$run.sp"
+    alters "$run"
+    echo "op"
     echo "print all > $dir/held_op_$run.txt"
+    echo "remcirc"
   done
 } > "$dir/held_ops.control"
 session held_ops "$dir/held_ops.control"
