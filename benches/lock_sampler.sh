@@ -36,8 +36,11 @@ write_deck() {
 # between edges and a trial needs no settling time of its own. One pulse at zero phase error
 # leaves both flops holding 0, as in lock: a flop decides a little differently when it must
 # change its output, and the window edges are those seen from inside the window.
+# The pulse comes 3 ns after the supply. At ss, -40 C and 0.665 V the rail and the delay stages
+# took about 1 ns to come up, a pulse at 200 ps found them still rising, and both flops were left
+# high. At tt, ss_hot and ff_cold the later pulse gives the same window edges.
 echo "* no state yet" > "$dir/empty.ic"
-write_deck "$dir/settle.sp" "$dir/empty.ic" 0 200p 200p 500p 1.8n 1.6n "$dir/settle.txt" all
+write_deck "$dir/settle.sp" "$dir/empty.ic" 0 3n 3n 3.3n 6n 5.8n "$dir/settle.txt" all
 run_ngspice "$dir/settle.sp" "$dir/settle.log"
 python3 - "$dir/settle.txt" "$dir/state.ic" <<'PY' || die "no settled state from $dir/settle.txt"
 import sys

@@ -88,6 +88,26 @@ No operating point for the noise bench at ff_cold
    decks now start from a nodeset, the shared step's solution at the same band and vctrl, and
    with it the ff_cold decks converge without any stepping.
 
+No operating point at ss, -40 C and 0.665 V
+   At the crossing of ss devices, -40 C and 0.665 V the reach runs' nominal held state and the
+   model bench's pump deck failed gmin stepping, source stepping and the transient start, with
+   every node NaN, vdd included, and power_down named only as the first node of the list.
+   Neither block's start-up was the cause. The bias block alone has one solution there: from
+   a nodeset at its off state and from a 1 ns supply ramp it reaches the same nodes to eight
+   digits, with the tail line up after 0.73 ns, and power_down is held low through 1 kohm in
+   both decks. The reach deck converged from zero with the ring's output pairs tied, and without
+   the buffers, and at 25 C; only the free ring at its balance point together with the buffers
+   at their trip points failed, the same chance failure as the noise bench's at ff_cold. In the
+   pump deck the nominal points and seeds 1 to 5 converged, and seed 6 failed in its dn state,
+   which started from the nominal up state's solution, a whole supply away on the switches'
+   nodes. The same seed and state converged from zero, and from the nominal dn state's
+   solution without any stepping. The reach runs now solve the held state in two steps, with
+   the ring's output pairs tied through 1 ohm and then free from that solution, for the nominal
+   run and for each seed. The pump's seeds start from the nominal solution with the same switch
+   on, with the dn states in a deck of their own. A seed's free state then converges in about
+   0.3 CPU seconds, and the reach runs took 552 CPU seconds at the crossing against 597 at
+   ff_cold before the change.
+
 Drift bench's lock point off its frequency
    The drift bench placed each lock point by interpolating the frequency in vctrl between two
    points on the re-centering integrator's curve. On that curve vslow moves 0.3 V for about

@@ -92,9 +92,13 @@ bands() {
 # From zero, the free ring at its balance point and the buffers at their trip points failed every
 # stepping at ss, -40 C and 0.665 V, with every node NaN. So each ring output pair is first tied
 # through 1 ohm, which leaves the ring no differential loop, and the free ring then starts from
-# that solution.
+# that solution. Every operating point of these runs skips ngspice's first plain Newton attempt
+# (noopiter) and goes straight to gmin stepping: from a start near its solution that attempt
+# diverged at the same crossing and left every node NaN, which gmin stepping, source stepping and
+# the transient start then kept.
 printf 'Rtie%d ring%d ring%d 1\n' 0 0 4 1 1 5 2 2 6 3 3 7 > "$dir/ring_tie.sp"
 cat > "$dir/held_tied.control" <<END
+option noopiter
 $(bands 4)
 op
 print all > $dir/held_tied.txt
@@ -103,6 +107,7 @@ circuit held_tied 1 "" "$dir/ring_tie.sp" "$dir/held_tied.control"
 run_ngspice "$dir/held_tied.sp" "$dir/held_tied.log"
 nodeset < "$dir/held_tied.txt" > "$dir/held_tied.nodeset" || die "no tied operating point in $dir/held_tied.txt"
 cat > "$dir/held_op.control" <<END
+option noopiter
 $(bands 4)
 op
 print all > $dir/held_op.txt
@@ -136,12 +141,13 @@ alters() {
 # A seed's operating point takes gmin stepping, about 2 s, and from its own solution it takes
 # 20 ms. So each seed's held and released states are solved once, and every later run of the seed
 # sources a circuit that starts from them. The held one is solved in two steps, as the nominal
-# one: with the ring's output pairs tied, from the nominal solution of the buffers alone, then
-# free from that. At ff_cold one seed failed every stepping from the whole nominal solution and
-# another from zero, where the self-biased buffers have no start, and at ss, -40 C and 0.665 V a
-# seed failed every stepping from the buffers alone with the ring free. Out of the hold vslow is
-# an integrator's output, which moves a few mV a microsecond, so it is held by a source at the
-# value that the hold left on it.
+# one: with the ring's output pairs tied, from the nominal tied solution, then free from that.
+# Without the ties, one seed at ff_cold failed every stepping from the whole nominal solution and
+# another from zero, where the self-biased buffers have no start, and at ss, -40 C and 0.665 V
+# seeds failed from the nominal buffers alone. The nominal released state takes the same two
+# steps, because at that crossing it failed every stepping from the free held solution. Out of
+# the hold vslow is an integrator's output, which moves a few mV a microsecond, so it is held by
+# a source at the value that the hold left on it.
 cp "$dir/held_op.txt" "$dir/held_op_0.txt"
 declare -A held_vslow=()
 slow_of() {
@@ -150,17 +156,17 @@ slow_of() {
 }
 slow_of 0
 circuit held_0 1 "" "$dir/held.nodeset"
-awk '$2 == "=" && $1 ~ /^x(phase|divbuf|dummy|tx)[0-9]*\./ { printf ".nodeset v(%s)=%s\n", $1, $3; n++ }
-  END { exit !n }' "$dir/held_op.txt" > "$dir/buffers.nodeset" || die "no buffer nodes in $dir/held_op.txt"
-cat "$dir/ring_tie.sp" "$dir/buffers.nodeset" > "$dir/held_tied_start.inc"
-circuit held_tied_start 1 "" "$dir/held_tied_start.inc"
-circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/held.nodeset"
+cat "$dir/ring_tie.sp" "$dir/held_tied.nodeset" > "$dir/tied_start.inc"
+circuit held_tied_start 1 "" "$dir/tied_start.inc"
+circuit released_tied_0 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/tied_start.inc"
 {
-  echo "source $dir/released_nominal.sp"
+  echo "source $dir/released_tied_0.sp"
+  echo "option noopiter"
   echo "op"
-  echo "print all > $dir/released_op_0.txt"
+  echo "print all > $dir/released_tied_0.txt"
   echo "remcirc"
   echo "source $dir/held_tied_start.sp"
+  echo "option noopiter"
   for run in $(seq 1 "$runs"); do
     alters "$run"
     echo "op"
@@ -168,11 +174,19 @@ circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/held.nodese
   done
 } > "$dir/held_tied_ops.control"
 session held_tied_ops "$dir/held_tied_ops.control"
+nodeset < "$dir/released_tied_0.txt" > "$dir/released_tied_0.nodeset" || die "no tied released operating point"
+circuit released_nominal 0 "Vslow vslow 0 dc ${held_vslow[0]}" "$dir/released_tied_0.nodeset"
 {
+  echo "source $dir/released_nominal.sp"
+  echo "option noopiter"
+  echo "op"
+  echo "print all > $dir/released_op_0.txt"
+  echo "remcirc"
   for run in $(seq 1 "$runs"); do
     nodeset < "$dir/held_tied_$run.txt" > "$dir/held_tied_$run.nodeset" || die "no tied operating point for run $run"
     circuit "held_free_$run" 1 "" "$dir/held_tied_$run.nodeset"
     echo "source $dir/held_free_$run.sp"
+    echo "option noopiter"
     alters "$run"
     echo "op"
     echo "print all > $dir/held_op_$run.txt"
@@ -197,6 +211,7 @@ session held_ops "$dir/held_ops.control"
       > "$dir/released_start_$run.nodeset" || die "no released start for run $run"
     circuit "released_$run" 0 "Vslow vslow 0 dc ${held_vslow[$run]}" "$dir/released_start_$run.nodeset"
     echo "source $dir/released_$run.sp"
+    echo "option noopiter"
       alters "$run"
     echo "op"
     echo "print all > $dir/released_op_$run.txt"
