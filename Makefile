@@ -4,7 +4,7 @@ CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG = signoff/tisane.toml
 
-.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance tail-line phase-loads loop-timing loop-full clean
+.PHONY: all tools test loop ring bench signoff model-cases wire-loads crossings flow logic-layout hold-start tune-start recenter-balance tail-line reach-sets phase-loads loop-timing loop-full clean
 
 all: tools
 
@@ -67,6 +67,9 @@ recenter-balance:
 tail-line:
 	bash benches/tail_line.sh $(CORNER)
 
+# the reach runs on another seed set (seed k + 1000 SET): make reach-sets CORNER=ff_cold SET=1
+reach-sets: tools
+	bash benches/reach_sets.sh $(CORNER) $(SET)
 phase-loads: tools
 	bash benches/phase_loads.sh $(CORNER)
 

@@ -91,22 +91,37 @@ No operating point for the noise bench at ff_cold
 No operating point at ss, -40 C and 0.665 V
    At the crossing of ss devices, -40 C and 0.665 V the reach runs' nominal held state and the
    model bench's pump deck failed gmin stepping, source stepping and the transient start, with
-   every node NaN, vdd included, and power_down named only as the first node of the list.
-   Neither block's start-up was the cause. The bias block alone has one solution there: from
-   a nodeset at its off state and from a 1 ns supply ramp it reaches the same nodes to eight
-   digits, with the tail line up after 0.73 ns, and power_down is held low through 1 kohm in
-   both decks. The reach deck converged from zero with the ring's output pairs tied, and without
-   the buffers, and at 25 C; only the free ring at its balance point together with the buffers
-   at their trip points failed, the same chance failure as the noise bench's at ff_cold. In the
-   pump deck the nominal points and seeds 1 to 5 converged, and seed 6 failed in its dn state,
-   which started from the nominal up state's solution, a whole supply away on the switches'
-   nodes. The same seed and state converged from zero, and from the nominal dn state's
-   solution without any stepping. The reach runs now solve the held state in two steps, with
-   the ring's output pairs tied through 1 ohm and then free from that solution, for the nominal
-   run and for each seed. The pump's seeds start from the nominal solution with the same switch
-   on, with the dn states in a deck of their own. A seed's free state then converges in about
-   0.3 CPU seconds, and the reach runs took 552 CPU seconds at the crossing against 597 at
-   ff_cold before the change.
+   every node NaN, vdd included. The node that ngspice named (power_down) is only the first of
+   its list, and it is held low through 1 kohm in both decks. The bias block was not the cause.
+   Alone at the crossing it has one solution, which it reaches to eight digits from a nodeset at
+   its off state and from a 1 ns supply ramp, with the tail line up after 0.73 ns. Two things
+   failed. From zero, the reach deck's free ring at its balance point together with the buffers
+   at their trip points failed every stepping, while the same deck converged with the ring's
+   output pairs tied, without the buffers, or at 25 C. From a start some way off its solution,
+   ngspice's first plain Newton attempt diverged and left NaN that every later method kept. The
+   pump's seed 6 in its dn state, started from the nominal up state's solution, failed so, and
+   converged in 1 s with that attempt skipped (noopiter), or from the nominal dn state's solution
+   without any stepping. The reach runs' nominal released state failed so from the free held
+   solution, and converged in 3 s with noopiter. With the ring tied, seeds 14 and 15 failed so in
+   two runs, and all 20 converged with noopiter. Which of these struck moved with the order of
+   the runs in a session and with the .spiceinit, so one run by hand passed where the same
+   deck under signoff failed. The reach runs now solve every held state and the nominal
+   released state with the ring's output pairs tied through 1 ohm, from the nominal tied
+   solution, and then free from the tied solution, with noopiter throughout. The pump's seeds
+   start from the nominal solution with the same switch on, the dn states in a deck of their own.
+   The noise bench's failure at ff_cold (above) had the same signature. The reach runs' operating
+   points now take 136 CPU seconds at ff_cold and 158 at the crossing, against 59 at ff_cold
+   before, because every one takes gmin stepping.
+
+Lock sampler's settle run pulsed before its rail was up
+   The lock sampler's bench starts from a run that powers the cell from zero and gives one pulse
+   at zero phase error at 200 ps. At ss, -40 C and 0.665 V the delay rail sits near 0.27 V and
+   the delay stages took about 1 ns to come up, so the pulse found them still rising, both
+   flops were left high, and the bench stopped on "early is not low after a pulse at zero
+   phase error". The pulse now comes 3 ns after the supply, and the window edges at tt, ss_hot
+   and ff_cold are unchanged (159, 158 and 153 ps). At the crossing the bench then stops on its
+   window search, because the long path's data edge lags the short path's clock edge by 507 ps
+   there, and no edge lies within the search's 400 ps. That window is not mended.
 
 Drift bench's lock point off its frequency
    The drift bench placed each lock point by interpolating the frequency in vctrl between two
