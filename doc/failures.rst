@@ -111,17 +111,21 @@ No operating point at ss, -40 C and 0.665 V
    start from the nominal solution with the same switch on, the dn states in a deck of their own.
    The noise bench's failure at ff_cold (above) had the same signature. The reach runs' operating
    points now take 136 CPU seconds at ff_cold and 158 at the crossing, against 59 at ff_cold
-   before, because every one takes gmin stepping.
+   before, because every one takes gmin stepping (schematic, the phases bench at ff_cold and at
+   the crossing after the change, the reach runs by hand before it). With the change the phases
+   bench gave every figure at the crossing, and ``make reach-sets CORNER=ff_cold SET=1`` gave
+   every seed's margin.
 
 Lock sampler's settle run pulsed before its rail was up
    The lock sampler's bench starts from a run that powers the cell from zero and gives one pulse
    at zero phase error at 200 ps. At ss, -40 C and 0.665 V the delay rail sits near 0.27 V and
    the delay stages took about 1 ns to come up, so the pulse found them still rising, both
    flops were left high, and the bench stopped on "early is not low after a pulse at zero
-   phase error". The pulse now comes 3 ns after the supply, and the window edges at tt, ss_hot
-   and ff_cold are unchanged (159, 158 and 153 ps). At the crossing the bench then stops on its
-   window search, because the long path's data edge lags the short path's clock edge by 507 ps
-   there, and no edge lies within the search's 400 ps. That window is not mended.
+   phase error". The pulse now comes 3 ns after the supply. The window edges at tt, ss_hot and
+   ff_cold are unchanged at 159, 158 and 153 ps (schematic, the bench by hand before and after),
+   and the bench takes 9 to 24 CPU seconds more. At the crossing it now stops on its window
+   search, because the long path's data edge lags the short path's clock edge by 507 ps there,
+   and no edge lies within the search's 400 ps. That window is not mended.
 
 Drift bench's lock point off its frequency
    The drift bench placed each lock point by interpolating the frequency in vctrl between two
