@@ -123,7 +123,7 @@ Lock sampler's settle run pulsed before its rail was up
    flops were left high, and the bench stopped on "early is not low after a pulse at zero
    phase error". The pulse now comes 3 ns after the supply. The window edges at tt, ss_hot and
    ff_cold are unchanged at 159, 158 and 153 ps (schematic, the bench by hand before and after),
-   and the bench takes 9 to 24 CPU seconds more. At the crossing it now stops on its window
+   and the bench takes 8 to 24 CPU seconds more. At the crossing it now stops on its window
    search, because the long path's data edge lags the short path's clock edge by 507 ps there,
    and no edge lies within the search's 400 ps. That window is not mended.
 
