@@ -113,7 +113,7 @@ No operating point at ss, -40 C and 0.665 V
    points now take 136 CPU seconds at ff_cold and 158 at the crossing, against 59 at ff_cold
    before, because every one takes gmin stepping (schematic, the phases bench at ff_cold and at
    the crossing after the change, the reach runs by hand before it). With the change the phases
-   bench gave every figure at the crossing, and ``make reach-sets CORNER=ff_cold SET=1`` gave
+   bench gave every figure at the crossing, and the reach runs on seed set 1 at ff_cold (``REACH_CORNERS=ff_cold bash benches/reach_sets.sh 1``, which ``make reach-seeds`` runs on sets 1 to 3) gave
    every seed's margin.
 
 Lock sampler's settle run pulsed before its rail was up
