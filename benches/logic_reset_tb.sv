@@ -23,6 +23,7 @@ module logic_reset_tb;
   logic vc_hold;
   logic power_down;
   logic lock;
+  logic precharge;
 
   tisane_logic dut (.*);
 
@@ -49,7 +50,7 @@ module logic_reset_tb;
     unknowns += count_unknown({5'd0, band});
     unknowns += count_unknown({6'd0, ratio});
     unknowns += count_unknown({4'd0, icp});
-    unknowns += count_unknown({4'd0, pump_en, vc_hold, power_down, lock});
+    unknowns += count_unknown({3'd0, pump_en, vc_hold, power_down, lock, precharge});
     for (int addr = 0; addr < 4; addr++) begin
       cfg_addr = 2'(addr);
       #20;
@@ -57,8 +58,8 @@ module logic_reset_tb;
     end
     cfg_addr = 2'd0;
     if (unknowns != previous && previous == 0) begin
-      $fwrite(32'h8000_0002, "logic_reset_tb: first unknown at %.0f ps: band %b ratio %b icp %b pump_en %b vc_hold %b power_down %b lock %b\n",
-              $realtime, band, ratio, icp, pump_en, vc_hold, power_down, lock);
+      $fwrite(32'h8000_0002, "logic_reset_tb: first unknown at %.0f ps: band %b ratio %b icp %b pump_en %b vc_hold %b power_down %b lock %b precharge %b\n",
+              $realtime, band, ratio, icp, pump_en, vc_hold, power_down, lock, precharge);
     end
     checks++;
   endtask

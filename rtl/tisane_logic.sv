@@ -15,7 +15,8 @@ module tisane_logic (
   output logic       pump_en,
   output logic       vc_hold,
   output logic       power_down,
-  output logic       lock
+  output logic       lock,
+  output logic       precharge
 );
 
   localparam int COUNT_WIDTH = 10;
@@ -84,7 +85,8 @@ module tisane_logic (
     .band         (band),
     .band_found   (band_found),
     .cal_fail     (cal_fail),
-    .power_down   (power_down)
+    .power_down   (power_down),
+    .precharge    (precharge)
   );
 
   // lock detector, running in the closed-loop state only

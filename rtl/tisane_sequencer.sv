@@ -1,10 +1,12 @@
 // Start-up sequencer and band search
 //
-// After reset it powers the bias and holds vctrl at the search voltage for 32 cycles, then
-// decides the band from the top bit down: each trial code settles for 4 cycles and keeps its bit
-// when the divider counts fewer than 64 edges in the next 64 cycles. It then hands the found
-// (or overridden) band to the closed loop and watches lock, failing calibration when the first
-// lock does not come within 256 cycles and searching again when a later lock is lost for 256.
+// After reset it powers the bias and holds vctrl at the search voltage for 32 cycles, with the
+// tune path's precharge on for the first 16 of them only, so that the count reads the released
+// tune path. It then decides the band from the top bit down: each trial code settles for 4
+// cycles and keeps its bit when the divider counts fewer than 64 edges in the next 64 cycles. It
+// then hands the found (or overridden) band to the closed loop and watches lock, failing
+// calibration when the first lock does not come within 256 cycles and searching again when a
+// later lock is lost for 256.
 module tisane_sequencer #(
   parameter int COUNT_WIDTH = 10
 ) (
@@ -21,7 +23,8 @@ module tisane_sequencer #(
   output logic [2:0]             band,
   output logic [2:0]             band_found,
   output logic                   cal_fail,
-  output logic                   power_down
+  output logic                   power_down,
+  output logic                   precharge
 );
 
   typedef enum logic [1:0] {
@@ -31,10 +34,11 @@ module tisane_sequencer #(
     FAILED = 2'd3
   } state_t;
 
-  localparam logic [7:0] HOLD_LAST    = 8'd31;
-  localparam logic [7:0] SETTLE_LAST  = 8'd3;
-  localparam logic [7:0] WINDOW_LAST  = 8'd63;
-  localparam logic [7:0] TIMEOUT_LAST = 8'd255;
+  localparam logic [7:0] HOLD_LAST      = 8'd31;
+  localparam logic [7:0] PRECHARGE_LAST = 8'd15;
+  localparam logic [7:0] SETTLE_LAST    = 8'd3;
+  localparam logic [7:0] WINDOW_LAST    = 8'd63;
+  localparam logic [7:0] TIMEOUT_LAST   = 8'd255;
   localparam logic [COUNT_WIDTH-1:0] TARGET_EDGES = COUNT_WIDTH'(64);
   localparam logic [2:0] FIRST_TRIAL = 3'b100;
 
@@ -71,18 +75,24 @@ module tisane_sequencer #(
       band_found    <= '0;
       cal_fail      <= 1'b0;
       power_down    <= 1'b1;
+      precharge     <= 1'b1;
     end else begin
       power_down <= 1'b0;
 
       if (restart) begin
-        state_q  <= HOLD;
-        timer_q  <= '0;
-        cal_fail <= 1'b0;
+        state_q   <= HOLD;
+        timer_q   <= '0;
+        cal_fail  <= 1'b0;
+        precharge <= 1'b1;
       end else begin
         case (state_q)
 
           // hold, counted from the first cycle with the bias on
+          // Precharge falls well before the count, so the tail line and the middle gate settle
+          // through the bypass onto the released unit diode and mirror.
           HOLD: begin
+            if (timer_q == PRECHARGE_LAST && !power_down)
+              precharge <= 1'b0;
             if (power_down) begin
               timer_q <= '0;
             end else if (timer_q == HOLD_LAST) begin
@@ -139,8 +149,9 @@ module tisane_sequencer #(
                 state_q  <= FAILED;
                 cal_fail <= 1'b1;
               end else if (!override) begin
-                state_q <= HOLD;
-                timer_q <= '0;
+                state_q   <= HOLD;
+                timer_q   <= '0;
+                precharge <= 1'b1;
               end
             end else begin
               timer_q <= timer_q + 8'd1;
@@ -152,7 +163,10 @@ module tisane_sequencer #(
             band <= override ? override_band : band_found;
           end
 
-          default: state_q <= HOLD;
+          default: begin
+            state_q   <= HOLD;
+            precharge <= 1'b1;
+          end
 
         endcase
       end

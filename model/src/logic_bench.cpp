@@ -127,7 +127,8 @@ private:
 bool outputs_differ(const LogicOutputs& a, const LogicOutputs& b)
 {
     return a.band != b.band || a.ratio != b.ratio || a.icp != b.icp || a.pump_en != b.pump_en
-           || a.vc_hold != b.vc_hold || a.power_down != b.power_down || a.lock != b.lock;
+           || a.vc_hold != b.vc_hold || a.power_down != b.power_down || a.lock != b.lock
+           || a.precharge != b.precharge;
 }
 
 bool locked(const LogicRecord& record)
@@ -240,9 +241,9 @@ void check_cycles(Check& check, std::optional<long> cycles, long expected, const
                       + std::to_string(expected));
 }
 
-// Hold of 32 cycles from the bias turning on (after a reset) or from a restart, then three bits of
-// 4 + 64 cycles. A restart for a lost reference lasts while the flag's handshake runs, which the
-// hold may add.
+// Hold of 32 cycles from the bias turning on (after a reset) or from a restart, with precharge
+// for its first 16 only, then three bits of 4 + 64 cycles. A restart for a lost reference lasts
+// while the flag's handshake runs, which the hold and its precharge may add.
 void check_sequence(Check& check, const Harness& harness, double from, double to, long handshake = 0,
                     bool after_reset = false)
 {
@@ -260,6 +261,18 @@ void check_sequence(Check& check, const Harness& harness, double from, double to
         held = 32;
     check_cycles(check, held, 32, "the hold");
     check_cycles(check, cycles_between(search, closed), 3 * (4 + 64), "the search");
+
+    // precharge
+    auto released = hold ? harness.first([](const LogicRecord& r) { return !r.outputs.precharge; }, hold->time)
+                         : nullptr;
+    auto precharged = cycles_between(hold, released);
+    if (precharged && *precharged > 16 && *precharged <= 16 + handshake)
+        precharged = 16;
+    check_cycles(check, precharged, 16, "the precharge");
+    auto again = released ? harness.first([](const LogicRecord& r) { return r.outputs.precharge; }, released->time)
+                          : nullptr;
+    check.require(!again || (closed && again->time > closed->time),
+                  again ? "precharge rose again in cycle " + std::to_string(again->cycle) + " before the loop closed" : "");
 }
 
 // Hand-over to state failed
@@ -985,7 +998,7 @@ CaseResult reset_search_case(const Corner& corner, long search_cycle)
     int reset_code = corner.codes[0][static_cast<std::size_t>(code_of_ratio(16))];
     auto wrong = broken(harness, asserted, released, [&](const LogicRecord& r) {
         const auto& out = r.outputs;
-        return out.power_down && out.vc_hold && !out.pump_en && !out.lock && out.band == 0
+        return out.power_down && out.vc_hold && out.precharge && !out.pump_en && !out.lock && out.band == 0
                && out.ratio == code_of_ratio(16) && out.icp == reset_code && r.status.state == state_hold;
     });
     check.require(!wrong, wrong ? "with rst_n low the logic read " + record_text(*wrong) : "");
@@ -1770,15 +1783,16 @@ std::vector<CaseResult> register_cases(const LogicFactory& factory)
         for (int addr = 0; addr < 4; ++addr)
             expect_read(check, bus, addr, reset_values[addr], "in reset");
         const auto& out = bus.outputs();
-        check.require(out.power_down && out.vc_hold && !out.pump_en && !out.lock,
-                      "in reset power_down, vc_hold, pump_en, lock read " + std::to_string(out.power_down)
+        check.require(out.power_down && out.vc_hold && !out.pump_en && !out.lock && out.precharge,
+                      "in reset power_down, vc_hold, pump_en, lock, precharge read " + std::to_string(out.power_down)
                           + std::to_string(out.vc_hold) + std::to_string(out.pump_en) + std::to_string(out.lock)
-                          + ", not 1100");
+                          + std::to_string(out.precharge) + ", not 11001");
         bus.reset(false);
         bus.cycle();
-        check.require(!out.power_down && out.vc_hold && !out.pump_en,
-                      "one cycle after release power_down, vc_hold, pump_en read " + std::to_string(out.power_down)
-                          + std::to_string(out.vc_hold) + std::to_string(out.pump_en) + ", not 010");
+        check.require(!out.power_down && out.vc_hold && !out.pump_en && out.precharge,
+                      "one cycle after release power_down, vc_hold, pump_en, precharge read "
+                          + std::to_string(out.power_down) + std::to_string(out.vc_hold) + std::to_string(out.pump_en)
+                          + std::to_string(out.precharge) + ", not 0101");
         bus.cycle();
         for (int addr = 0; addr < 4; ++addr)
             expect_read(check, bus, addr, reset_values[addr], "after release");

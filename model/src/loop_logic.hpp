@@ -23,6 +23,7 @@ struct LogicOutputs {
     bool vc_hold = true;
     bool power_down = true;
     bool lock = false;
+    bool precharge = true;
     int cfg_rdata = 0;
 };
 
@@ -55,6 +56,7 @@ inline LogicOutputs closed_loop_codes(int band, int ratio_code, int icp_code = 8
     codes.pump_en = true;
     codes.vc_hold = false;
     codes.power_down = false;
+    codes.precharge = false;
     return codes;
 }
 

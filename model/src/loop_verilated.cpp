@@ -53,6 +53,7 @@ LogicOutputs VerilatedLogic::evaluate(const LogicInputs& inputs, double t)
     outputs.vc_hold = top.vc_hold;
     outputs.power_down = top.power_down;
     outputs.lock = top.lock;
+    outputs.precharge = top.precharge;
     outputs.cfg_rdata = top.cfg_rdata;
     return outputs;
 }

@@ -23,6 +23,7 @@ module logic_sequence_tb;
   logic vc_hold;
   logic power_down;
   logic lock;
+  logic precharge;
 
   tisane_logic dut (.*);
 
@@ -141,6 +142,29 @@ module logic_sequence_tb;
     end
   endtask
 
+  // precharge for the first 16 cycles of a hold, called one cycle into it
+  task automatic precharge_hold(input string name);
+    check(precharge === 1'b1, {name, ": precharge in the hold's first cycle"});
+    for (int k = 2; k <= 32; k++) begin
+      @(posedge ref_clk);
+      #1 check(seq_state() == 2'd0 && vc_hold, $sformatf("%s: hold in cycle %0d", name, k));
+      check(precharge === (k <= 16), $sformatf("%s: precharge reads %b in hold cycle %0d", name, precharge, k));
+    end
+  endtask
+
+  // precharge in the first 16 cycles of every hold and nowhere else
+  // A restart in the hold, as while the reference comes back, starts its count again.
+  always @(posedge ref_clk) begin
+    #1;
+    if (rst_n === 1'b1) begin
+      if (seq_state() == 2'd0)
+        check(precharge === (dut.sequencer.timer_q < 8'd16),
+              $sformatf("precharge reads %b in hold cycle %0d", precharge, dut.sequencer.timer_q + 1));
+      else
+        check(precharge === 1'b0, "precharge outside the hold");
+    end
+  end
+
   // search, hand-over and lock at the current ratio
   task automatic search_and_lock(input string name);
     int waited;
@@ -152,7 +176,7 @@ module logic_sequence_tb;
     check(band == 3'b100, {name, ": first trial is 100"});
     while (seq_state() == 2'd1) begin
       @(posedge ref_clk);
-      #1 if (seq_state() == 2'd1) check(vc_hold && !pump_en, {name, ": vc_hold high and pump off while searching"});
+      #1 if (seq_state() == 2'd1) check(vc_hold && !pump_en && !precharge, {name, ": vc_hold high, pump and precharge off while searching"});
     end
     handover = cycle;
     check(handover - search_start == 3 * 68, $sformatf("%s: search takes %0d cycles", name, handover - search_start));
@@ -174,17 +198,14 @@ module logic_sequence_tb;
     // reset
     #10 rst_n = 1'b0;
     repeat (5) @(posedge ref_clk);
-    #1 check(power_down && vc_hold && !pump_en && !lock, "outputs in reset");
+    #1 check(power_down && vc_hold && precharge && !pump_en && !lock, "outputs in reset");
     check(ratio == 2'd2 && icp == dut.pump_table.trim_code(3'd0, 2'd2) && band == 3'd0, "register outputs in reset");
     @(negedge ref_clk) rst_n = 1'b1;
     cycle = 0;
     @(posedge ref_clk);
     #1 check(!power_down, "power_down falls at the first edge");
     check(vc_hold && !pump_en, "hold after release");
-    repeat (31) begin
-      @(posedge ref_clk);
-      #1 check(seq_state() == 2'd0, "hold lasts 32 cycles with the bias on");
-    end
+    precharge_hold("start");
     @(posedge ref_clk);
     #1 check(seq_state() == 2'd1, "search after the hold");
 
@@ -220,6 +241,7 @@ module logic_sequence_tb;
     check(cycle - t0 >= 255 && cycle - t0 <= 258, $sformatf("restart %0d cycles after the drop", cycle - t0));
     rail = 1'b0;
     t0 = cycle;
+    precharge_hold("restart");
     wait_state(2'd1, 40, waited);
     check(cycle - t0 == 32, $sformatf("restart hold of %0d cycles", cycle - t0));
     search_and_lock("after loss");
