@@ -10,6 +10,7 @@ Vload vdd_load 0 'vdd'
 * controls through a source impedance; vslow is forced so each point sits on the path's curve
 Rpower_down power_down 0 1k
 Rvc_hold 0 vc_hold 1k
+Rprecharge precharge 0 1k
 Vctrl vctrl_src 0 dc 0.35
 Rctrl vctrl_src vctrl '4.8k*rscale'
 Vslow vslow_src 0 dc 0.35
@@ -22,7 +23,7 @@ Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 
 * ring node loads
 .include @LOAD@

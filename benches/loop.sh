@@ -66,7 +66,7 @@ fit=$(awk -F, 'NR > 1 { printf ".param fit_v%d=%s fit_f%d=%s\n", NR - 2, $2, NR 
 code_levels() {
   echo "band0:$((band & 1)) band1:$(((band >> 1) & 1)) band2:$(((band >> 2) & 1))"
   echo "ratio0:0 ratio1:1 icp0:$((icp_code & 1)) icp1:$(((icp_code >> 1) & 1)) icp2:$(((icp_code >> 2) & 1)) icp3:$(((icp_code >> 3) & 1))"
-  echo "vc_hold:0 power_down:0"
+  echo "vc_hold:0 power_down:0 precharge:0"
 }
 
 codes() {
@@ -169,7 +169,7 @@ EOF
         sub(/^v\(/, "", node)
         sub(/\)$/, "", node)
         if (kind[i] != "voltage" || node ~ /#/) continue
-        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[0-3]|pump_en|vc_hold|power_down|ring0|ring4)$/) continue
+        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[0-3]|pump_en|vc_hold|power_down|precharge|ring0|ring4)$/) continue
         printf ".ic v(%s%s)=%.6g\n", prefix, node, value[i]
         found++
       }
@@ -216,7 +216,7 @@ EOF
         sub(/^v\(/, "", node)
         sub(/\)$/, "", node)
         if (kind[i] != "voltage" || node ~ /#/) continue
-        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[0-3]|pump_en|vc_hold|power_down|divider_in)$/) continue
+        if (node ~ /^(vdd|high|band[0-2]|ratio[01]|icp[0-3]|pump_en|vc_hold|power_down|precharge|divider_in)$/) continue
         printf ".ic v(%s%s)=%.6g\n", (node == "div_clk") ? "" : "xcore.", node, value[i]
         found++
       }
@@ -248,7 +248,7 @@ settle_run() {
   preset settle "" 1 "$lock_v" <<EOF
 Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
 Xrecenter vdd 0 vctrl high vtail_p vtail_ota vtail vslow recenter
-Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
+Xtune vdd 0 vctrl vc_hold vtail vtune precharge tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
@@ -285,7 +285,7 @@ Rpump_en high pump_en 1k
 * its preset and is released with the pump, and the fitted oscillator follows vslow.
 Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
 Xrecenter vdd 0 vctrl vc_hold vtail_p vtail_ota vtail vslow recenter
-Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
+Xtune vdd 0 vctrl vc_hold vtail vtune precharge tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xref_input vdd 0 ref ref_edge ref_input
 Xdiv_input vdd 0 div div_edge ref_input
@@ -388,7 +388,7 @@ EOF
     fi
     cat <<EOF
 Xcore vdd 0 ref band0 band1 band2 ratio0 ratio1 icp0 icp1 icp2 icp3 pump_en vc_hold power_down div_clk
-+ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late pll_core
++ phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late precharge pll_core
 
 * receivers with their fan-out
 * An output that drives nothing stops the run at -40 C with "timestep too small" from 2 ps steps

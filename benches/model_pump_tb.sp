@@ -11,6 +11,7 @@ Vdd vdd 0 'vdd'
 Rpower_down power_down 0 1k
 Vhold vc_hold_src 0 'vdd'
 Rhold vc_hold_src vc_hold 1k
+Rprecharge precharge 0 1k
 Vup up_src 0 0
 Vdn dn_src 0 0
 Venable pump_en_src 0 'vdd'
@@ -35,7 +36,7 @@ Vout out 0 '@MID@'
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp out dummy charge_pump
 Xfollow vdd 0 out dummy vbn unity_gain_amp
 Xvco vdd 0 out vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 precharge vco
 
 * output current as a voltage for .noise
 Hsense sense 0 Vout 1

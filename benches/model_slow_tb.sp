@@ -10,6 +10,7 @@ Vload vdd_load 0 'vdd'
 * slow path released, vslow forced
 Rpower_down power_down 0 1k
 Rvc_hold vc_hold 0 1k
+Rprecharge precharge 0 1k
 Vslow vslow_src 0 '@SLOW@'
 Rslow vslow_src vslow 1k
 
@@ -24,7 +25,7 @@ Vband2 band2_src 0 'vdd'
 Rband2 band2_src band2 1k
 
 Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 
 * local nets
 Cvbn vbn 0 '0.15f*wire'

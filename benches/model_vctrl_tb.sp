@@ -12,6 +12,7 @@ Vdd vdd 0 'vdd'
 Rpower_down power_down 0 1k
 Vhold vc_hold_src 0 'vdd'
 Rhold vc_hold_src vc_hold 1k
+Rprecharge precharge 0 1k
 Renable pump_en 0 1k
 Vupdn updn_src 0 'vdd'
 Rup updn_src up 1k
@@ -32,7 +33,7 @@ Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
 Xfilter vdd 0 vctrl vsearch vc_hold loop_filter
 Xsearch vdd 0 vc_hold vsearch search_voltage
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 precharge vco
 
 * forcing sources
 * Each source reaches its node through a resistor that the runs set to 1 mohm to force the node

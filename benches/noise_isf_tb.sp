@@ -16,6 +16,7 @@ Vload vdd_load 0 'vdd'
 * with vc_hold low. vslow is held by a source, because it moves far slower than the noise band.
 Rpower_down power_down 0 1k
 Rvc_hold vc_hold 0 1k
+Rprecharge precharge 0 1k
 Vslow vslow 0 'vdd/2'
 
 * control voltage through the loop filter's series resistor
@@ -31,7 +32,7 @@ Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
 Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 
 * ring node loads
 .include @LOAD@

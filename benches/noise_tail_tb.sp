@@ -12,6 +12,7 @@ Vring vdd_ring 0 'vdd'
 * with vc_hold low. vslow is held by a source, because it moves far slower than the noise band.
 Rpower_down power_down 0 1k
 Rvc_hold vc_hold 0 1k
+Rprecharge precharge 0 1k
 Vslow vslow 0 'vdd/2'
 
 * A source alone drives vctrl, because the loop filter's noise belongs to the loop.
@@ -23,7 +24,7 @@ Vband1 band1 0 'vdd*(floor(band_code/2)-2*floor(band_code/4))'
 Vband2 band2 0 'vdd*floor(band_code/4)'
 
 Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 
 * Phases at ground turn every pair off, so each tail carries its legs' current alone.
 Vph0 ph0 0 0

@@ -16,6 +16,7 @@ Vload vdd_load 0 'vdd'
 * held as in the band search: re-centering path at mid-window
 Rpower_down power_down 0 1k
 Rvc_hold vdd_ring vc_hold 1k
+Rprecharge precharge 0 1k
 
 * control voltage through the loop filter's series resistor
 Vctrl vctrl_src 0 'vctrl_dc'
@@ -30,7 +31,7 @@ Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
 Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 
 * phase buffers, lines and receivers
 .if (buffers == 1)

@@ -15,6 +15,7 @@ Vload vdd_load 0 'vdd'
 * held as in the band search: re-centering path at mid-window
 Rpower_down power_down 0 1k
 Rvc_hold vdd vc_hold 1k
+Rprecharge precharge 0 1k
 
 * control voltage through the loop filter's series resistor and shunt capacitor
 Vctrl vctrl_src 0 'vctrl_dc'
@@ -31,7 +32,7 @@ Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 precharge vco
 
 * The loads are left out while the oscillator's operating point is found, because the whole
 * deck's operating point does not converge from zero. They are AC coupled and do not move it.

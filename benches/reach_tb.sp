@@ -9,10 +9,12 @@
 * supply
 Vcore vdd 0 'vdd'
 
-* vc_hold and power_down through logic output impedance
+* vc_hold, power_down and precharge through logic output impedance
+* Precharge is low in the search's count, as out of the hold.
 Rpower_down power_down 0 1k
 Vhold hold_src 0 'hold*vdd'
 Rvc_hold hold_src vc_hold 1k
+Rprecharge precharge 0 1k
 @SLOW@
 
 * control voltage through the loop filter's series resistor and shunt capacitor
@@ -30,7 +32,7 @@ Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 precharge vco
 
 * phase buffers, copies and dummies under the core's own names, so each keeps its draw
 Xphase0 vdd 0 ring0 ring4 phase0 x_phase0 x_phase4 phase_buffer

@@ -9,10 +9,11 @@
 Vring vdd_ring 0 dc 'vdd' @RING_STEP@
 Vload vdd_load 0 'vdd'
 
-* held as in the band search: re-centering path at mid-window
+* held as in the band count: re-centering path at mid-window, tune path's copies off
 Rpower_down power_down 0 1k
 Vhold hold_src 0 dc 'vdd' @HOLD_STEP@
 Rvc_hold hold_src vc_hold 1k
+Rprecharge precharge 0 1k
 
 * control voltage through the loop filter's series resistor
 Vctrl vctrl_src 0 dc 'vctrl_dc' ac 1
@@ -27,7 +28,7 @@ Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 
 Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
++ ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 
 * ring node loads
 .include @LOAD@

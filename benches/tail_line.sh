@@ -84,12 +84,13 @@ cat > hold.sp <<END
 Vdd vdd 0 'vdd'
 Rpower_down power_down 0 1k
 Vhold vc_hold 0 0
+Vprecharge precharge 0 0
 Vctrl vctrl 0 'vdd/2'
 Vslow vslow 0 'vdd/2'
 Vband0 band0 0 'vdd'
 Vband1 band1 0 0
 Vband2 band2 0 'vdd'
-Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
+Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 Rvbn vbn 0 1e9
 .control
 op
@@ -99,13 +100,18 @@ alter vhold dc=$vdd
 op
 let hold_current = -i(v.xvco.vprobe)
 print hold_current
+alter vprecharge dc=$vdd
+op
+let precharge_current = -i(v.xvco.vprobe)
+print precharge_current
 quit
 .endc
 .end
 END
 run_ngspice hold.sp hold.log
-awk '$1 == "lock_current" { lock = $3 } $1 == "hold_current" { hold = $3 }
-  END { if (lock == "" || hold == "") exit 1; printf "hold_against_lock_pct = %+.3f\n", 100 * (hold / lock - 1) }' hold.log \
+awk '$1 == "lock_current" { lock = $3 } $1 == "hold_current" { hold = $3 } $1 == "precharge_current" { precharge = $3 }
+  END { if (lock == "" || hold == "" || precharge == "") exit 1
+        printf "hold_against_lock_pct = %+.3f\nprecharge_against_lock_pct = %+.3f\n", 100 * (hold / lock - 1), 100 * (precharge / lock - 1) }' hold.log \
   || die "no tail current in the hold or in lock (see $run/hold.log)"
 cpu_now "$run"
 printf 'cpu_s = %.1f\n' "$cpu"

@@ -1,6 +1,6 @@
 * tisane-ring analog core
 .subckt pll_core vdd vss ref_clk band0 band1 band2 ratio0 ratio1 icp0 icp1 icp2 icp3 pump_en vc_hold power_down
-+ div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late
++ div_clk phase0 phase1 phase2 phase3 phase4 phase5 phase6 phase7 tx_clk early late precharge
 
 
 * input stages
@@ -17,7 +17,7 @@ Xsearch vdd vss vc_hold vsearch search_voltage
 
 * oscillator and bias
 Xvco vdd vss vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 precharge vco
 
 * phase buffers
 Xphase0 vdd vss ring0 ring4 phase0 x_phase0 x_phase4 phase_buffer

@@ -22,6 +22,7 @@ Vrx vdd_rx 0 'vdd'
 * oscillator held as in the band search
 Rpower_down power_down 0 1k
 Rvc_hold vdd_ring vc_hold 1k
+Rprecharge precharge 0 1k
 Vctrl vctrl_src 0 'vctrl'
 Rctrl vctrl_src vctrl '4.8k*rscale'
 Vband0 band0_src 0 'vdd*(band-2*floor(band/2))'
@@ -31,7 +32,7 @@ Rband0 band0_src band0 1k
 Rband1 band1_src band1 1k
 Rband2 band2_src band2 1k
 Xvco vdd_ring 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow
-+ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 vco
++ ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 precharge vco
 
 * measured buffers
 * Phase 0 and the transmit buffer sit where they sit in the core, each with its opposite.
