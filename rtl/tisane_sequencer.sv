@@ -1,7 +1,7 @@
 // Start-up sequencer and band search
 //
 // After reset it powers the bias and holds vctrl at the search voltage for 32 cycles, with the
-// tune path's precharge on for the first 16 of them only, so that the count reads the released
+// tune path's precharge on for the first 24 of them only, so that the count reads the released
 // tune path. It then decides the band from the top bit down: each trial code settles for 4
 // cycles and keeps its bit when the divider counts fewer than 64 edges in the next 64 cycles. It
 // then hands the found (or overridden) band to the closed loop and watches lock, failing
@@ -35,7 +35,7 @@ module tisane_sequencer #(
   } state_t;
 
   localparam logic [7:0] HOLD_LAST      = 8'd31;
-  localparam logic [7:0] PRECHARGE_LAST = 8'd15;
+  localparam logic [7:0] PRECHARGE_LAST = 8'd23;
   localparam logic [7:0] SETTLE_LAST    = 8'd3;
   localparam logic [7:0] WINDOW_LAST    = 8'd63;
   localparam logic [7:0] TIMEOUT_LAST   = 8'd255;

@@ -242,7 +242,7 @@ void check_cycles(Check& check, std::optional<long> cycles, long expected, const
 }
 
 // Hold of 32 cycles from the bias turning on (after a reset) or from a restart, with precharge
-// for its first 16 only, then three bits of 4 + 64 cycles. A restart for a lost reference lasts
+// for its first 24 only, then three bits of 4 + 64 cycles. A restart for a lost reference lasts
 // while the flag's handshake runs, which the hold and its precharge may add.
 void check_sequence(Check& check, const Harness& harness, double from, double to, long handshake = 0,
                     bool after_reset = false)
@@ -266,9 +266,9 @@ void check_sequence(Check& check, const Harness& harness, double from, double to
     auto released = hold ? harness.first([](const LogicRecord& r) { return !r.outputs.precharge; }, hold->time)
                          : nullptr;
     auto precharged = cycles_between(hold, released);
-    if (precharged && *precharged > 16 && *precharged <= 16 + handshake)
-        precharged = 16;
-    check_cycles(check, precharged, 16, "the precharge");
+    if (precharged && *precharged > 24 && *precharged <= 24 + handshake)
+        precharged = 24;
+    check_cycles(check, precharged, 24, "the precharge");
     auto again = released ? harness.first([](const LogicRecord& r) { return r.outputs.precharge; }, released->time)
                           : nullptr;
     check.require(!again || (closed && again->time > closed->time),

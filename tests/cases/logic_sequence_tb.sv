@@ -142,23 +142,23 @@ module logic_sequence_tb;
     end
   endtask
 
-  // precharge for the first 16 cycles of a hold, called one cycle into it
+  // precharge for the first 24 cycles of a hold, called one cycle into it
   task automatic precharge_hold(input string name);
     check(precharge === 1'b1, {name, ": precharge in the hold's first cycle"});
     for (int k = 2; k <= 32; k++) begin
       @(posedge ref_clk);
       #1 check(seq_state() == 2'd0 && vc_hold, $sformatf("%s: hold in cycle %0d", name, k));
-      check(precharge === (k <= 16), $sformatf("%s: precharge reads %b in hold cycle %0d", name, precharge, k));
+      check(precharge === (k <= 24), $sformatf("%s: precharge reads %b in hold cycle %0d", name, precharge, k));
     end
   endtask
 
-  // precharge in the first 16 cycles of every hold and nowhere else
+  // precharge in the first 24 cycles of every hold and nowhere else
   // A restart in the hold, as while the reference comes back, starts its count again.
   always @(posedge ref_clk) begin
     #1;
     if (rst_n === 1'b1) begin
       if (seq_state() == 2'd0)
-        check(precharge === (dut.sequencer.timer_q < 8'd16),
+        check(precharge === (dut.sequencer.timer_q < 8'd24),
               $sformatf("precharge reads %b in hold cycle %0d", precharge, dut.sequencer.timer_q + 1));
       else
         check(precharge === 1'b0, "precharge outside the hold");
