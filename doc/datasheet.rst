@@ -74,10 +74,13 @@ Ports
      - low steers both pump sources to the dummy node, so C1 holds
    * - vc_hold
      - in
-     - high ties C1 and vctrl to the search voltage
+     - high ties C1 and vctrl to the search voltage and shorts the tune path's filters
    * - power_down
      - in
      - high turns the bias reference off
+   * - precharge
+     - in
+     - high joins the tune path's copies to the tail line and the middle gate, only while vc_hold is high
    * - div_clk
      - out
      - the divided clock the detector compares, for the logic
@@ -179,14 +182,18 @@ steps of ±10 mV read 1 to 2 ns after each step, CI run of commit 0da2251). With
 1.9 to 2.1 MHz/mV.
 
 While vc_hold is high (reset, the 32-cycle wait and the band search) the filtered nodes are
-precharged. A divider of 2 × 1 kΩ drives vmid, the middle half's gate filter and the tail line
-filter are shorted, and switched copies of the middle mirror and of the tail output join them with
-their own diodes at the same current density. From a cold start, at the first count 107 ns after
-the supply rises, every node of the tune path and vslow is within 0.46 mV of its final value at
-ss_hot (``make tune-start``, band 7, commit 59f9dec of the sized core). The precharged state differs
-from the released one by -0.29, +0.70 and -0.42 % in ring current at tt, ss_hot and ff_cold
-(``make tail-line``, operating points with vslow at mid-window), so the search sees nearly the
-curve that the loop later locks on. The precharge draws current only while vc_hold is high.
+precharged. A divider of 2 × 1 kΩ drives vmid, and the middle half's gate filter and the tail
+line filter are shorted. While precharge is also high, for the first 24 cycles of the wait,
+switched copies of the middle mirror and of the tail output join them with their own diodes at
+the same current density. The copies match the locked state only for nominal devices, so they
+let go 12 cycles before the first count, which then reads the tune path on its own diode and
+mirror, as in lock. From a cold start (``make tune-start``, band 7, schematic), the tail line
+settles from -0.96 mV at precharge's fall (80 ns) to -0.27 mV at the first count (120 ns) and
+-0.04 mV on average over it at tt, and from -1.50 to -0.74 and -0.15 mV at ss_hot. The middle
+gate reads 0.20 and 0.57 mV at the first count. The vmid divider's precharge stays on through the
+count. Released with the copies, its switches moved vmid by about 1.3 mV as they opened, and its
+160 ns filter left 0.86 mV at the first count at tt. The precharge draws current only during the
+hold.
 
 Each ring node feeds four phase-buffer inputs: its own phase, the complement phase and two opposed
 copies a stage (the divider's copy and a dummy on stage 0, the transmit buffer's copy and a dummy
@@ -205,8 +212,8 @@ ss_hot and ff_cold (phases bench, CI run of commit 0da2251).
 that the hold does not see can leave the band found unable to reach its target. The phases bench
 therefore repeats the three-step search for 3.6 and 4.8 GHz at the search voltage for its nominal
 run and its 20 seeds, with every transistor of the oscillator drawn (ring, bias block with the tail
-reference, tune converter, re-centering path, pump reference, precharge and buffers). The band
-found is then taken out of the hold, with the tail line at the run's own operating point and vslow
+reference, tune converter, re-centering path, pump reference, precharge and buffers), with
+precharge low as in the logic's count. The band found is then taken out of the hold, with the tail line at the run's own operating point and vslow
 where the hold left it, and measured at 0.2 V and vdd - 0.2 V. The margin is the lesser of the
 target over the frequency at 0.2 V and the frequency at vdd - 0.2 V over the target, less one. The
 least margin over the runs and both targets is 0.44, 1.33 and 0.54 % at tt, ss_hot and ff_cold (row reach,
@@ -352,7 +359,10 @@ Control
 
 The control logic (``rtl/``, SystemVerilog) runs on ref_clk and drives the analog core's codes.
 After reset it clears power_down at the first reference edge and holds vc_hold high, so C1, vctrl
-and vslow sit at their presets before anything is counted. After 32 reference cycles it searches
+and vslow sit at their presets before anything is counted. Precharge is high from reset through
+the first 16 cycles of the hold and low from then on, so the tune path settles on its own diode
+and mirror for 20 cycles before the first count. Every restart raises it again for the first 16
+cycles of its hold. After 32 reference cycles it searches
 the three band bits from the top with the pump on its dummy. Each trial code settles for 4 cycles,
 then the divider's edges are counted over 64 cycles, and the bit is kept when the count is below
 64. The count comes from a free-running Gray counter on div_clk, sampled first on the falling
@@ -489,7 +499,7 @@ the restart are the reliable indications.
    * - div_clk, early, late
      - in
      - from the analog core: divided clock and the lock sampler
-   * - band[2:0], ratio[1:0], icp[3:0], pump_en, vc_hold, power_down
+   * - band[2:0], ratio[1:0], icp[3:0], pump_en, vc_hold, power_down, precharge
      - out
      - to the analog core
    * - lock
@@ -560,10 +570,11 @@ kvco_scale is a seed's Kvco over the nominal's. A band without rows of its own, 
 that locks 4.2 GHz, takes the least and greatest scale of both bands. The draws are the phases
 bench's (``benches/lib/mismatch_draws.py``): a Gaussian of vt_sigma over the root of the fin
 count, seeded by the seed and the device's path, with run k on seed k + 1000·SIGNOFF_SEED.
-The runs hold vc_hold high, as the ring bench does. There the tune path's precharge copies carry
-most of the converter's middle source, so the table understates the spread in lock: a hand run
-of the step with vc_hold released, on a copy outside the project's history, gave 9.1 % σ at tt in
-band 4, against 6.8 % in the hold (CI run of cb1f046).
+The runs hold vc_hold high and precharge low, as the ring bench does, so the converter's middle
+source is its own mirror, as in lock. Before the copies had a pin of their own they carried most
+of that source in these runs, and the table understated the spread in lock: a hand run of the
+step with vc_hold released, on a copy outside the project's history, gave 9.1 % σ at tt in band
+4, against 6.8 % in the hold (CI run of cb1f046). The step has not been run since the change.
 
 The model also prints the loop gain Icp·R·Kvco/N over its design point (gain_design_hz, 70 µA ×
 4.8 kΩ × 2.88 GHz/V / 16 = 60.48 MHz) where each band that can lock a ratio does so, nominal

@@ -285,6 +285,29 @@ Precharge out of step at ss_hot
    diode 229 fins, and the hold sits within -0.29, +0.70 and -0.42 % of lock at tt, ss_hot and
    ff_cold (``make tail-line``).
 
+Band count read the precharge copies
+   The hold kept the tail line's and the middle mirror's precharge copies on through the band
+   count, so the count read the copies, which match the locked state only for nominal devices.
+   The design review (R58) found the released frequency over 42 seeds at tt to differ from the
+   held one by a mean of +0.40 % and a σ of 1.51 % (worst +4.04 %), against a reach margin of
+   0.44 %. The copies now follow a logic
+   output of their own, precharge, which falls 8 cycles before the end of the hold, while vc_hold
+   still holds vctrl and shorts the filters. The ring bench and the reach runs take the ring in
+   that state.
+
+Window middle kicked by its own precharge
+   Released with the copies, the window middle's precharge switches moved vmid by about 1.3 mV as
+   they opened, and the divider's 160 ns left 0.86 mV of it at the first count at tt
+   (``make tune-start``). That precharge holds vmid within 0.5 mV of half the supply and carries
+   little offset of its own, so it stays on vc_hold.
+
+Precharge released too early from a cold start
+   With precharge falling after 16 cycles, the tail line at ss_hot was still 14 mV below its
+   final value, because the bias and vslow were still rising, and the unit diode alone then
+   settles the line with a time constant near 50 ns. It read 3.5 mV low at the first count and
+   0.71 mV low on average over it. Precharge now falls after 24 cycles, and the line reads
+   0.74 mV low at the first count and 0.15 mV low over it (``make tune-start``).
+
 Phase duty cycle moved with the corner
    Each phase came from the buffer's single-ended output through two inverters, and the first
    inverter's trip point sat off the pair's output level by an amount that moved with process

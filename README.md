@@ -57,6 +57,25 @@ the re-centering path's preset divider, which both stop in lock:
 | nominal tap spacing error (ps) | design figure | 0.29 | 0.28 | 0.07 |
 | CPU seconds | design figure | 182 | 186 | 197 |
 
+The CI figures above were taken with the tune path's precharge copies on through the band count.
+The count now reads the released tune path: the copies let go 12 cycles before it (datasheet,
+Control), and the ring bench takes its curve with vc_hold high and precharge low, so its power no
+longer includes the copies' current. `make ring` at tt and ss_hot on commit f4a3744 gave
+(schematic; ff_cold not run):
+
+| figure | limit | tt | ss_hot |
+|---|---|---|---|
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.548 | 2.283 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 7.006 | 5.800 |
+| least overlap of adjacent bands (%) | at least 10 | 34.69 | 38.59 |
+| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.98, 3.88, 3.58 (band 4) | 4.27, 4.21, 3.85 (band 6) |
+| Kvco flatness (%) | about 10 | 9.0 | 8.9 |
+| pole of the tune path, band 7 (MHz) | above about 260 | 1687 | 1116 |
+| supply pushing (MHz/mV) | design figure | -0.85 | -0.68 |
+| ring power at 4.8 GHz in the hold (mW) | design figure | 5.79 | 4.23 |
+| nominal tap spacing error (ps) | design figure | 0.29 | 0.29 |
+| CPU seconds | design figure | 300 | 270 |
+
 Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
 process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz; the worst lock
 point is simulated and placed again while it misses its target by more than 0.5 %):
@@ -231,7 +250,7 @@ Recorded runs outside CI:
 | `bash benches/phase_loads.sh tt` (R4, R18), the earlier tune path without the pump reference (commit f8d81b9) | worst adjacent spacing error with no extra loads, with the divider and transmit copies alone, with one copy a stage, and as built with two opposed copies | 0.003, 6.02, 0.24 and 0.004 ps, as built at 4.808 GHz. The bench now takes the blended buffer pairs (bare, copies, balanced) and has not been run on the sized core |
 | `make loop-timing` (R8), the first ring | CPU time of 20 ns of the whole transistor loop at tt, one thread | 194 s for 10,103 steps; 420 ns scales to about 68 minutes |
 | `make loop-full` at tt, the re-centering path before the input stages and before the core was sized for matching (commit 74fd206); not repeated on the sized core | whole transistor loop, band 5, 125 reference cycles: 50 ps phase step at cycle 4, 0.25 % frequency step at cycle 64 | largest phase error of the last 10 cycles 7.08 ps against 10 for lock_error (6.40 ps at the last); model with its slow path on against the phase step 8.5 % and the frequency step 17.6 %, against 20; 42 CPU minutes. On the earlier re-centering path the same run ended at 32.5 ps, and agreed to 21.1 and 31.9 % with the model's slow path off |
-| `make tune-start CORNER=ss_hot`, the sized core (commit 59f9dec, before the buffers and input stages were merged) | cold start with vdd ramped over 1 ns, band 7: worst tune-path node and vslow from their settled values at the first count (107 ns) | vslow 0.46 mV, tail line -0.22 mV; on the earlier core 0.43 mV at ss, -40 C, 0.665 V and every node under 0.02 mV at tt and ff_cold |
+| `make tune-start` at tt and ss_hot (commit 9cfa083) | cold start with vdd ramped over 1 ns, band 7, precharge falling at 80 ns: tail line, middle gate and vslow from their settled values at precharge's fall, at the first count (120 ns) and on average over it | tt: tail line -0.96, -0.27 and -0.04 mV, middle gate 0.03, 0.20 and 0.03 mV, vslow at the count -0.005 mV, 418 CPU s. ss_hot: tail line -1.50, -0.74 and -0.15 mV, middle gate -0.14, 0.57 and 0.12 mV, vslow at the count -0.21 mV, 138 CPU s. vmid stays within 0.04 mV |
 | gain bench by hand with every trim entry at 8 (tt on commit 3a4c512, ss_hot on 2ffd35b, ff_cold on ca0d7f8) | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
 | gain bench at ff_cold on a copy of commit 88a71be with pump_segment_half applied | least bandwidth | 7.89 MHz against 12.19 clean |
 | `make tail-line` at tt, ss_hot and ff_cold, the sized core (commit 827e79f) | the tail line's current over 20 seeds of the reference and the re-centering V-to-I (σ); the hold against lock, vslow at mid-window | σ 3.52, 3.84 and 3.43 %; hold -0.29, +0.70 and -0.42 % |
