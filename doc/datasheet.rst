@@ -212,12 +212,17 @@ ss_hot and ff_cold (phases bench, CI run of commit 0da2251).
 that the hold does not see can leave the band found unable to reach its target. The phases bench
 therefore repeats the three-step search for 3.6 and 4.8 GHz at the search voltage for its nominal
 run and its 20 seeds, with every transistor of the oscillator drawn (ring, bias block with the tail
-reference, tune converter, re-centering path, pump reference, precharge and buffers), with
-precharge low as in the logic's count. The band found is then taken out of the hold, with the tail line at the run's own operating point and vslow
-where the hold left it, and measured at 0.2 V and vdd - 0.2 V. The margin is the lesser of the
-target over the frequency at 0.2 V and the frequency at vdd - 0.2 V over the target, less one. The
-least margin over the runs and both targets is 0.44, 1.33 and 0.54 % at tt, ss_hot and ff_cold (row reach,
-CI run of commit 0da2251). On the unsized tail reference the same runs gave -30.5 % at tt.
+reference, tune converter, re-centering path, pump reference, precharge and buffers), with precharge
+low as in the logic's count. The band found is then taken out of the hold, with the tail line at the
+run's own operating point and vslow where the hold left it, and measured at 0.2 V and vdd - 0.2 V.
+The margin is the lesser of the target over the frequency at 0.2 V and the frequency at vdd - 0.2 V
+over the target, less one. The least margin over the runs and both targets is 0.44, 1.33 and 0.54 %
+at tt, ss_hot and ff_cold (row reach, CI run of commit 0da2251, with the precharge copies on through
+the count). With the copies released before the count, the phases bench at tt gives 3.14 % (``make
+bench BENCH=phases CORNER=tt``, commit 9cfa083, schematic). Between the count and lock the tail line
+then moves by -0.03 to -0.07 mV over its 21 runs, and vmid by +0.43 to +0.46 mV, the offset of its
+own precharge (the runs' operating points in and out of the hold at the search voltage). On the
+unsized tail reference the same runs gave -30.5 % at tt.
 
 Drift while locked
 ------------------

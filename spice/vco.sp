@@ -17,7 +17,7 @@ Ctail_filter vtail_ring vss '16p*cscale'
 * tail line precharge
 * The unit diode alone charges Ctail_filter too slowly for the hold. While precharge is high five
 * copies of the tail output and their share of unit diodes join it, and while vc_hold is high
-* Rtail_filter is shorted. Precharge falls some cycles before the band count, so the count reads
+* Rtail_filter is shorted. Precharge falls 12 cycles before the band count, so the count reads
 * the line on the unit diode alone, as in lock, and the copies' mismatch does not reach it.
 * The copies' gates are switched, so each keeps the Vds of the device it copies, and the source
 * copy also has a drain switch, because its idle lvt fins would leak into the line at 125 C.

@@ -107,6 +107,11 @@ out of the hold at both window edges):
 | nominal run (GHz) | within 0.5 % of 4.8 | 4.803 | 4.799 | 4.805 |
 | CPU seconds (reach, all) | design figure | 393, 556 | 391, 544 | 378, 554 |
 
+The reach above was taken with the precharge copies on through the count. With the copies
+released before it, `make bench BENCH=phases CORNER=tt` on commit 9cfa083 gave a least reach
+margin of 3.14 %, a worst spacing error of 1.467 ps and duty from 49.25 to 50.66 % (schematic; 614
+CPU seconds for the reach, 900 for all). ss_hot and ff_cold were not run on it.
+
 Divider bench (CI figures; phase-buffer copy with its opposite, divide-by-2, counter and the
 detector's input, five frequencies from band 0's lowest to 10 % above band 7's highest; every ratio
 at the top, N = 12 below it):
