@@ -180,6 +180,22 @@ each band at each ratio):
 | least crossover (MHz) | design figure | 7.05 | 6.41 | 7.75 |
 | CPU seconds, whole bench | design figure | 384 | 375 | 380 |
 
+With the tune path's copies released before the count, `make model-cases` on commit 9cfa083
+(the model bench at each corner outside signoff, schematic) gave the figures below. The Kvco step
+now takes the converter's middle source from its own mirror, as in lock, and band 2's Kvco at
+ff_cold reaches 1.061 of nominal over the seeds, so the greatest bandwidth at ff_cold reads 25.13
+MHz against 25 (pending).
+
+| figure | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| least and greatest closed-loop bandwidth (MHz) | 10 to 25 | 11.21, 22.57 | 10.28, 21.21 | 12.36, 25.13 |
+| least phase margin (degrees) | at least 50 | 56.9 | 55.4 | 53.8 |
+| jitter, worst ratio (ps) | at most 4 | 1.69 | 2.08 | 1.36 |
+| lock time from reset (µs); pump seed that set it | at most 2 | 1.17; 2 | 1.20; 2 | 1.14; 0 |
+| Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.96 to 1.04, 2.2 % (band 4) | 0.97 to 1.03, 1.9 % (band 6) | 0.97 to 1.06, 2.5 % (band 2) |
+| loop gain over its design point, least and greatest | design figure | 0.96, 1.19 | 0.80, 1.18 | 1.08, 1.22 |
+| CPU seconds, whole bench | design figure | 654 | 548 | 671 |
+
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
 the resistor's thermal noise, shaped by the loop. The phase buffers, divider, detector and
 reference are not modelled and are left out. `doc/plots/phase_noise.png` draws the tt curves by
@@ -202,6 +218,12 @@ alongside it):
 | unknown output bits after reset | 0 | 0 |
 | least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 13.4 tt, 10.6 ss_hot, 14.0 ff_cold |
 | CPU seconds | design figure | 11 |
+
+On the measured loops that `make model-cases` remade on commit 9cfa083, with the count on the
+released tune path, `signoff sim signoff/tisane.toml logic` gave 0 failed checks of 141, 0 unknown
+bits after reset and a least spare of 13.4, 10.6 and 13.6 % of the window at tt, ss_hot and
+ff_cold (20 CPU seconds). The directed cases now also check that precharge is high for the first
+24 cycles of every hold and low everywhere else.
 
 Flow bench (CI figures; the control logic through the kit's stock OpenROAD flow with the project's
 `flow/config.mk` and constraints, timed after routing with the parasitics the flow extracts, 5 %
