@@ -92,6 +92,8 @@ Vband1 band1 0 0
 Vband2 band2 0 'vdd'
 Xvco vdd 0 vctrl vc_hold power_down band0 band1 band2 vbn vbp vslow ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 precharge vco
 Rvbn vbn 0 1e9
+* The hold with precharge low met a singular matrix at vc_hold_n before gmin stepping without it.
+.options rshunt=1e12
 .control
 op
 let lock_current = -i(v.xvco.vprobe)

@@ -308,6 +308,11 @@ Precharge released too early from a cold start
    0.71 mV low on average over it. Precharge now falls after 24 cycles, and the line reads
    0.74 mV low at the first count and 0.15 mV low over it (``make tune-start``).
 
+Tail-line run stopped in the count state
+   With precharge low, the tail-line run's operating point in the hold met a singular matrix at
+   the re-centering path's vc_hold_n before gmin stepping took over, and the log check stopped
+   the run. Its hold deck now has the 1 TΩ node shunt that the other oscillator decks carry.
+
 Phase duty cycle moved with the corner
    Each phase came from the buffer's single-ended output through two inverters, and the first
    inverter's trip point sat off the pair's output level by an amount that moved with process
