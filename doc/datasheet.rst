@@ -192,8 +192,10 @@ settles from -0.96 mV at precharge's fall (80 ns) to -0.27 mV at the first count
 -0.04 mV on average over it at tt, and from -1.50 to -0.74 and -0.15 mV at ss_hot. The middle
 gate reads 0.20 and 0.57 mV at the first count. The vmid divider's precharge stays on through the
 count. Released with the copies, its switches moved vmid by about 1.3 mV as they opened, and its
-160 ns filter left 0.86 mV at the first count at tt. The precharge draws current only during the
-hold.
+160 ns filter left 0.86 mV at the first count at tt. In the count the tail line's current differs
+from lock by +0.02, +0.37 and +0.01 % at tt, ss_hot and ff_cold, against -0.29, +0.70 and -0.42 %
+with the copies on (``make tail-line``, nominal devices, vslow at mid-window, commit fe4a18c). The
+precharge draws current only during the hold.
 
 Each ring node feeds four phase-buffer inputs: its own phase, the complement phase and two opposed
 copies a stage (the divider's copy and a dummy on stage 0, the transmit buffer's copy and a dummy

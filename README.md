@@ -280,7 +280,7 @@ Recorded runs outside CI:
 | `make tune-start` at tt and ss_hot (commit 9cfa083) | cold start with vdd ramped over 1 ns, band 7, precharge falling at 80 ns: tail line, middle gate and vslow from their settled values at precharge's fall, at the first count (120 ns) and on average over it | tt: tail line -0.96, -0.27 and -0.04 mV, middle gate 0.03, 0.20 and 0.03 mV, vslow at the count -0.005 mV, 418 CPU s. ss_hot: tail line -1.50, -0.74 and -0.15 mV, middle gate -0.14, 0.57 and 0.12 mV, vslow at the count -0.21 mV, 138 CPU s. vmid stays within 0.04 mV |
 | gain bench by hand with every trim entry at 8 (tt on commit 3a4c512, ss_hot on 2ffd35b, ff_cold on ca0d7f8) | loop gain over its design point, least and greatest; bandwidth; margin | tt 1.10 to 1.37, 11.97 to 29.00 MHz, 53.6 degrees; ss_hot 1.12 to 1.35, 11.94 to 25.26 MHz, 52.2 degrees; ff_cold 1.18 to 1.27, 12.32 to 29.54 MHz, 50.5 degrees |
 | gain bench at ff_cold on a copy of commit 88a71be with pump_segment_half applied | least bandwidth | 7.89 MHz against 12.19 clean |
-| `make tail-line` at tt, ss_hot and ff_cold (commit 827e79f, and again with the precharge pin on the working tree of commit 9646677) | the tail line's current over 20 seeds of the reference and the re-centering V-to-I (σ); the hold against lock, vslow at mid-window, with precharge low as in the count and high as in the hold's first 24 cycles | σ 3.52, 3.84 and 3.43 %; precharge low +0.02, +0.37 and +0.01 %; precharge high -0.29, +0.70 and -0.42 % |
+| `make tail-line` at tt, ss_hot and ff_cold (commit 827e79f, and again with the precharge pin on commit fe4a18c) | the tail line's current over 20 seeds of the reference and the re-centering V-to-I (σ); the hold against lock, vslow at mid-window, with precharge low as in the count and high as in the hold's first 24 cycles | σ 3.52, 3.84 and 3.43 %; precharge low +0.02, +0.37 and +0.01 %; precharge high -0.29, +0.70 and -0.42 % |
 | `make recenter-balance`, tt on the sized core (commit 59f9dec), the rest on the earlier core (commit 3b162a6) | the re-centering path's balance point against vdd/2 over 20 seeds, vslow held at mid-window: nominal, σ, worst | tt -2.7, 16.1, -32.2 mV; ss_hot -9.4, 16.7, -40.5 mV; ff_cold -1.6, 16.0, -31.0 mV; ff at 125 C and 0.735 V -9.0, 16.6, -39.3 mV; ff at 125 C and 0.665 V -8.9, 16.8, -39.7 mV |
 
 In the Kvco step of the model bench (CI figures above) the tail reference's mismatch moves the
