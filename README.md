@@ -108,9 +108,16 @@ out of the hold at both window edges):
 | CPU seconds (reach, all) | design figure | 393, 556 | 391, 544 | 378, 554 |
 
 The reach above was taken with the precharge copies on through the count. With the copies
-released before it, `make bench BENCH=phases CORNER=tt` on commit 9cfa083 gave a least reach
-margin of 3.14 %, a worst spacing error of 1.467 ps and duty from 49.25 to 50.66 % (schematic; 614
-CPU seconds for the reach, 900 for all). ss_hot and ff_cold were not run on it.
+released before it, `make bench BENCH=phases` (schematic) gave:
+
+| figure | limit | tt (commit 9cfa083) | ss_hot (commit 9646677) |
+|---|---|---|---|
+| least reach margin over 3.6 and 4.8 GHz and the 21 runs (%) | at least 0 | 3.14 | 3.33 |
+| worst adjacent spacing error (ps) | at most 3 | 1.467 | 1.516 |
+| duty cycle, lowest and highest (%) | 48 to 52 | 49.25, 50.66 | 49.12, 50.97 |
+| CPU seconds (reach, all) | design figure | 614, 900 | 507, 717 |
+
+ff_cold was not run on it.
 
 Divider bench (CI figures; phase-buffer copy with its opposite, divide-by-2, counter and the
 detector's input, five frequencies from band 0's lowest to 10 % above band 7's highest; every ratio
