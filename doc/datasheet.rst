@@ -368,8 +368,8 @@ Control
 The control logic (``rtl/``, SystemVerilog) runs on ref_clk and drives the analog core's codes.
 After reset it clears power_down at the first reference edge and holds vc_hold high, so C1, vctrl
 and vslow sit at their presets before anything is counted. Precharge is high from reset through
-the first 16 cycles of the hold and low from then on, so the tune path settles on its own diode
-and mirror for 20 cycles before the first count. Every restart raises it again for the first 16
+the first 24 cycles of the hold and low from then on, so the tune path settles on its own diode
+and mirror for 12 cycles before the first count. Every restart raises it again for the first 24
 cycles of its hold. After 32 reference cycles it searches
 the three band bits from the top with the pump on its dummy. Each trial code settles for 4 cycles,
 then the divider's edges are counted over 64 cycles, and the bit is kept when the count is below
