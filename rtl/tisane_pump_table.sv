@@ -17,15 +17,16 @@ module tisane_pump_table (
   localparam int RATIOS = 3;
   localparam int ENTRIES = 8 * RATIOS;
 
-  // trim codes in eighths of the design current, from the model's loop gain at the three corners
+  // trim codes in eighths of the design current, from the model's bandwidth at the three corners
+  // and at ff, 125 C, 0.665 V and ss with R and C at -20 %
   // One row a band from band 0, columns N = 12, 14, 16. Icarus takes no array parameters, so the
   // table is one vector and its first entry sits in the top bits.
   localparam logic [4*ENTRIES-1:0] TRIM_CODES = {
-    4'd8, 4'd8, 4'd8,
-    4'd6, 4'd7, 4'd8,
+    4'd7, 4'd8, 4'd8,
     4'd6, 4'd7, 4'd8,
     4'd6, 4'd6, 4'd7,
-    4'd6, 4'd7, 4'd7,
+    4'd6, 4'd6, 4'd6,
+    4'd6, 4'd6, 4'd7,
     4'd7, 4'd7, 4'd6,
     4'd7, 4'd6, 4'd7,
     4'd7, 4'd7, 4'd7

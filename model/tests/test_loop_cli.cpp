@@ -75,7 +75,7 @@ int main(int argc, char** argv)
     assert(noise.rfind("offset_hz,total_dbc,ring_dbc,pump_dbc,resistor_dbc\n", 0) == 0);
 
     assert(!has("gain_min") && read("model_errors.txt").find("no gain_design_hz") != std::string::npos);
-    assert(read("model_errors.txt").find("pump codes by band, N = 12, 14, 16: 8/8/8") != std::string::npos);
+    assert(read("model_errors.txt").find("pump codes by band, N = 12, 14, 16: 7/8/8") != std::string::npos);
 
     // The loop gain over its design point at every band and ratio that locks, with the tune pole
     double margin = value_of("phase_margin_min_deg");
