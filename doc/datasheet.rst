@@ -126,8 +126,8 @@ The up and down switch pairs carry equal gate loads and hand over at the same in
 was done, the loop settled with the divider 10 ps late (design failures).
 
 The loop filter is R = 4.8 kΩ in series with C1 = 14 pF, with C2 = 0.7 pF in shunt. The pump's
-reference (``pump_reference``, inside the oscillator) follows the ring. A copy of two thirds of
-one ring cell's base legs, on the cell's own tail and tune lines, carries the ring's tail current
+reference (``pump_reference``, inside the oscillator) follows the ring. A copy of one ring cell's
+base legs at their density, on the cell's own tail and tune lines, carries the ring's tail current
 per unit leg, and a mirror of the bias block's vbn line adds a fixed share, 63 % of the sum at tt.
 The tune legs scale with the band just as the tail legs do, so Kvco/N at lock is the same in
 every band, and what moves with the corner is the current per unit leg. The ring's frequency rises
@@ -404,8 +404,15 @@ when it is overridden, so an override made while locked moves the code with it. 
 current already follows the ring's tail current, and the table only trims what is left of the
 loop gain's spread, in eighths of the design current. The entries were set from the model's
 loop gain (gain_nN_bandB) at the three corners, each to bring the bands that lock a ratio near the
-design point, and then adjusted so that no corner leaves 10 to 25 MHz at its low end or 50 degrees
-of margin:
+design point. After band 0 was lowered they were set again from the model's bandwidth on the
+measured loops of the three corners, of ff at 125 C and 0.665 V, and of ss with R and C at -20 %,
+so that none of them leaves 10 to 25 MHz or 50 degrees of margin.
+
+The table reads the band, so in effect it reads the corner, and the passives' spread breaks that
+link. With ff devices and R and C at +20 % the ring is slow, and 3.6 to 4.8 GHz lock in bands 3
+to 7, where the table expects ss devices. Band 4 at N = 14 then has 0.63 of its bandwidth at tt
+for the same code, and no code brings both into 10 to 25 MHz (model bench on commit 74c2cdb). That
+crossing's bandwidth stays open (pending list).
 
 .. list-table:: Trim codes
    :header-rows: 1
@@ -415,24 +422,24 @@ of margin:
      - N = 14
      - N = 16
    * - 0
-     - 8
+     - 7
      - 8
      - 8
    * - 1
+     - 6
      - 7
-     - 8
      - 8
    * - 2
      - 6
+     - 6
      - 7
-     - 8
    * - 3
      - 6
      - 6
-     - 7
+     - 6
    * - 4
      - 6
-     - 7
+     - 6
      - 7
    * - 5
      - 7

@@ -641,6 +641,36 @@ Ring noise taken in the hold
    solved start that runs clean at every corner.
 
 
+Band 0 out of reach at the crossings of the ranges
+   The ring's tail current is the load's Vsg over a resistor, so the ring's frequency follows the
+   resistors' spread, and band 0's lowest frequency moved from 3.0 to 2.0 GHz at ff_cold as R went
+   from -20 to +20 %. With ss devices and R and C at -20 % band 0 started at 3.499 GHz, and with ff
+   devices at 125 C and 0.665 V at 3.415 GHz, and two of the phases bench's 21 runs could not reach
+   3.6 GHz there. The base leg and the base tune leg of each cell were cut by 7.4 %, so band 0
+   starts at 3.308 and 3.239 GHz at those crossings (ring bench, schematic). Band 7 still reaches
+   5.634 GHz or more everywhere, the least overlap is 12.45 % with ss devices at -40 C, and the
+   phases bench's reach with ss devices and R and C at -20 % is 4.74 % over the 21 runs.
+
+Pump reference starved with R at -20 %
+   With ss devices at 125 C and R and C at -20 % the pump reference's replica node sat at 0.197 V.
+   That left about 0.1 V across the tail-leg copy, and the pmos copy was near the edge of
+   saturation. Icp·R was 17 % lower there than with R at +20 %, while with ff devices at -40 C it
+   was 6 % higher (operating points of the oscillator at band 0 and mid-window). The pmos mirror
+   now runs at half its density, so the replica keeps 0.30 V, and the gap at ss is 14 %. The rest
+   comes from the beta multiplier, whose current goes as R to the power -0.64 at ss and 125 C and
+   -1.34 at ff and -40 C, against about -1.1 for the tail reference.
+
+Trim table keyed by the band
+   The pump's trim table lowers the code in the bands that a corner locks near the top of its
+   window, so in effect it reads the corner from the band. The passives' spread moves the bands by
+   two or three codes without changing the corner. With ff devices and R and C at +20 % the loop
+   locked 4.8 GHz in band 5 at code 6, a code meant for ss devices, and the bandwidth fell to
+   8.62 MHz. After band 0 was lowered, the old table also put tt at 26.2 MHz in band 4 at N = 14.
+   The table was set again for the three corners and two of the crossings. No table fits the
+   third crossing as well: band 4 at N = 14 needs a code of at most 6.5 at tt to stay under
+   25 MHz and at least 6.7 at that crossing to stay over 10 MHz. That crossing stays on the
+   pending list.
+
 Logic bench refused by the sign-off
    The logic bench was configured with the analog core as its cell, but it reads no netlist, and
    the sign-off refuses figures from a command bench that never reads the netlist of its cell. The
