@@ -262,6 +262,31 @@ at ss_hot with doubled wire loads, a mismatch seed out of range at ss_hot with d
 the duty cycle's low side at ff, 125 C and 0.665 V, and the bandwidth and margin at the passives'
 opposite spread. None of these has been run again on this design.
 
+After band 0 was lowered and the pump's trim table set again (commit 74c2cdb for the model, the
+same circuits from 1c611c9 for the ring), the ring bench was run at the three corners and the four
+crossings, and the model bench at the three corners (`make model-cases`, which also remade the
+loops in tests/cases) and at three crossings, with `signoff sim signoff/tisane.toml BENCH` and the
+crossing's `--at` settings. All figures are from the schematic:
+
+| run | band 0 lowest (GHz) | band 7 highest (GHz) | least overlap (%) | bandwidth (MHz) | least margin (degrees) |
+|---|---|---|---|---|---|
+| tt | 2.389 | 6.828 | 30.19 | 11.14 to 22.83 | 56.8 |
+| ss_hot | 2.176 | 5.709 | 33.60 | 11.20 to 22.43 | 54.5 |
+| ff_cold | 2.846 | 8.411 | 30.87 | 11.71 to 20.83 | 53.2 |
+| ss, -40 C, 0.665 V | 2.215 | 5.748 | 12.45 | not run | not run |
+| ff, 125 C, 0.665 V | 3.239 | 8.310 | 32.98 | 15.48 to 23.43 | 55.5 |
+| ff with R and C at +20 % | 1.880 | 5.634 | 34.11 | 8.73 to 22.89 (low missed) | 54.3 |
+| ss with R and C at -20 % | 3.308 | 8.106 | 27.50 | 11.12 to 15.48 | 52.4 |
+
+On commit 99bee47, before these changes, band 0 started at 3.499 GHz with ss devices and R and C
+at -20 % and at 3.415 GHz with ff devices at 125 C and 0.665 V, and the model bench gave 8.62 to
+23.01 MHz with ff devices and R and C at +20 %, 10.91 to 17.02 MHz with ss devices and R and C at
+-20 %, and 15.66 to 26.68 MHz with ff devices at 125 C and 0.665 V (high missed). The phases
+bench's reach with ss devices and R and C at -20 % is now 4.74 % over its 21 runs (it was -0.82 %).
+The bandwidth with ff devices and R and C at +20 % is still 1.3 MHz short, because the trim table
+reads the corner from the band (pending list). The ring bench took 245 to 334 CPU seconds a run,
+the model bench 530 to 750, and the phases bench 632.
+
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on these machines. Its last line is
