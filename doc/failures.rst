@@ -646,8 +646,8 @@ Band 0 out of reach at the crossings of the ranges
    resistors' spread, and band 0's lowest frequency moved from 3.0 to 2.0 GHz at ff_cold as R went
    from -20 to +20 %. With ss devices and R and C at -20 % band 0 started at 3.499 GHz, and with ff
    devices at 125 C and 0.665 V at 3.415 GHz, and two of the phases bench's 21 runs could not reach
-   3.6 GHz there. The base leg and the base tune leg of each cell were cut by 7.4 %, so band 0
-   starts at 3.308 and 3.239 GHz at those crossings (ring bench, schematic). Band 7 still reaches
+   3.6 GHz there. The base leg of each cell was cut by 7.4 %, with the base tune leg at first, so
+   band 0 starts at 3.308 and 3.239 GHz at those crossings (ring bench, schematic). Band 7 still reaches
    5.634 GHz or more everywhere, the least overlap is 12.45 % with ss devices at -40 C, and the
    phases bench's reach with ss devices and R and C at -20 % is 4.74 % over the 21 runs.
 
@@ -670,6 +670,13 @@ Trim table keyed by the band
    third crossing as well: band 4 at N = 14 needs a code of at most 6.5 at tt to stay under
    25 MHz and at least 6.7 at that crossing to stay over 10 MHz. That crossing stays on the
    pending list.
+
+Lock point near the window's top in band 0
+   The base tune leg was first cut with the base leg, to 452 fins. That narrowed band 0's span, and
+   the logic bench on the remade loops failed three cases: targets just over the band 0 to 1 edge
+   at tt and ff_cold, and N = 12 at ff_cold, locked in band 0 with 9.6 to 9.8 % of the window left
+   above vctrl, against 10. The tune leg is back at 488 fins, and the logic bench passes its 141
+   cases on the tt and ff_cold loops remade with it.
 
 Logic bench refused by the sign-off
    The logic bench was configured with the analog core as its cell, but it reads no netlist, and

@@ -262,17 +262,20 @@ at ss_hot with doubled wire loads, a mismatch seed out of range at ss_hot with d
 the duty cycle's low side at ff, 125 C and 0.665 V, and the bandwidth and margin at the passives'
 opposite spread. None of these has been run again on this design.
 
-After band 0 was lowered and the pump's trim table set again (commit 74c2cdb for the model, the
-same circuits from 1c611c9 for the ring), the ring bench was run at the three corners and the four
-crossings, and the model bench at the three corners (`make model-cases`, which also remade the
-loops in tests/cases) and at three crossings, with `signoff sim signoff/tisane.toml BENCH` and the
-crossing's `--at` settings. All figures are from the schematic:
+After band 0 was lowered and the pump's trim table set again, the ring bench was run at the three
+corners and the four crossings (commit 1c611c9), and the model bench at the three corners (`make
+model-cases`, which also remakes the loops in tests/cases) and at three crossings (commit 74c2cdb),
+with `signoff sim signoff/tisane.toml BENCH` and the crossing's `--at` settings. Those commits had
+band 0's tune leg cut with its base leg. The logic bench then failed three band-edge cases
+(design failures), so commit a692944 put the tune leg back, and the tt and ff_cold model rows
+below and their loops in tests/cases are from that commit. The other rows were not run again on
+it. All figures are from the schematic:
 
 | run | band 0 lowest (GHz) | band 7 highest (GHz) | least overlap (%) | bandwidth (MHz) | least margin (degrees) |
 |---|---|---|---|---|---|
-| tt | 2.389 | 6.828 | 30.19 | 11.14 to 22.83 | 56.8 |
+| tt | 2.389 | 6.828 | 30.19 | 11.48 to 23.63 | 56.5 |
 | ss_hot | 2.176 | 5.709 | 33.60 | 11.20 to 22.43 | 54.5 |
-| ff_cold | 2.846 | 8.411 | 30.87 | 11.71 to 20.83 | 53.2 |
+| ff_cold | 2.846 | 8.411 | 30.87 | 12.28 to 22.23 | 53.7 |
 | ss, -40 C, 0.665 V | 2.215 | 5.748 | 12.45 | not run | not run |
 | ff, 125 C, 0.665 V | 3.239 | 8.310 | 32.98 | 15.48 to 23.43 | 55.5 |
 | ff with R and C at +20 % | 1.880 | 5.634 | 34.11 | 8.73 to 22.89 (low missed) | 54.3 |
