@@ -286,6 +286,8 @@ at -20 % and at 3.415 GHz with ff devices at 125 C and 0.665 V, and the model be
 23.01 MHz with ff devices and R and C at +20 %, 10.91 to 17.02 MHz with ss devices and R and C at
 -20 %, and 15.66 to 26.68 MHz with ff devices at 125 C and 0.665 V (high missed). The phases
 bench's reach with ss devices and R and C at -20 % is now 4.74 % over its 21 runs (it was -0.82 %).
+On commit a692944 the ring bench gives band 0 from 3.327 GHz with ss devices and R and C at -20 %,
+and a least overlap of 18.63 % with ss devices at -40 C and 0.665 V (12.45 % with the cut tune leg).
 The bandwidth with ff devices and R and C at +20 % is still 1.3 MHz short, because the trim table
 reads the corner from the band (pending list). The ring bench took 245 to 334 CPU seconds a run,
 the model bench 530 to 750, and the phases bench 632.
