@@ -24,20 +24,27 @@ Response run_response(const Parameters& p, const ResponseSettings& settings)
     }
     double f0 = tuning.frequency(settings.band, vctrl) * factor;
     double period = 1.0 / reference_hz;
+    double vc1 = settings.vc1.value_or(vctrl);
 
     Stimulus stimulus;
     stimulus.period = period;
-    stimulus.first_rise = 0.0;
+    stimulus.first_rise = period / 2.0;
     stimulus.phase_step_cycle = settings.phase_step_cycle;
     stimulus.phase_step = settings.phase_step;
     stimulus.frequency_step_cycle = settings.frequency_step_cycle;
     stimulus.frequency_step_ppm = settings.frequency_step_ppm;
 
-    // divider rise crossing one divider delay before the first reference rise
+    // The divider's rise crosses one divider delay before it reaches the detector, so the count's
+    // share at t = 0 puts that crossing phase_offset minus the delay from the first reference rise.
+    double crossing = stimulus.first_rise + settings.phase_offset - p.divider_delay_s;
+    double share = crossing <= 0.0 ? -crossing * f0 / settings.ratio : 1.0 - crossing * f0 / settings.ratio;
+    if (!(share >= 0.0 && share < 1.0))
+        throw ParameterError("the phase offset lies more than a divider cycle from the reference rise");
+
     ModelOptions options;
-    options.start = {vctrl, vctrl, vslow, 0.0};
+    options.start = {vctrl, vc1, vslow, 0.0};
     options.start_frequency = f0;
-    options.divider_share = f0 * p.divider_delay_s / settings.ratio;
+    options.divider_share = share;
 
     StaticLogic logic(closed_loop_codes(settings.band, code_of_ratio(settings.ratio), settings.icp_code));
     LoopModel model(p, logic, stimulus, options);
@@ -48,10 +55,15 @@ Response run_response(const Parameters& p, const ResponseSettings& settings)
     if (static_cast<long>(refs.size()) < settings.cycles || divs.empty())
         throw ParameterError("the response run ended early");
 
-    Response response{{}, model.state(), (f0 / (settings.ratio * reference_hz) - 1.0) * 1e6, p.has("slow_integrator")};
+    Pump pump(p.table("pump"));
+    StartGain gain{pump.icp(settings.band, vctrl, settings.icp_code), tuning.kvco(settings.band, vctrl) * factor, 0.0};
+    gain.gain_hz = gain.icp * p.r_ohm * gain.kvco / settings.ratio;
+
+    Response response{{}, model.state(), (f0 / (settings.ratio * reference_hz) - 1.0) * 1e6, p.has("slow_integrator"),
+                      options.start, gain};
     for (long k = 0; k < settings.cycles; ++k) {
         double ref = refs[static_cast<std::size_t>(k)];
-        response.errors.push_back({k + 1, nearest(divs, ref) - ref});
+        response.errors.push_back({k + settings.first_cycle, nearest(divs, ref) - ref});
     }
     return response;
 }

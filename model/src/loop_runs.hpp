@@ -22,6 +22,9 @@ struct ResponseSettings {
     long frequency_step_cycle = 0;
     double frequency_step_ppm = 0.0;
     std::optional<double> vslow;
+    std::optional<double> vc1;   // C1's voltage, vctrl's when left out
+    double phase_offset = 0.0;   // s, the divider's first rise after the first reference rise
+    long first_cycle = 1;        // number given to the first reference cycle
     int icp_code = 8;
 };
 
@@ -30,14 +33,24 @@ struct CycleError {
     double error; // s, div rise minus ref rise at the PFD
 };
 
+// Icp R Kvco / N at one point, with Icp the mean of up and dn at the code in use
+struct StartGain {
+    double icp;  // A
+    double kvco; // Hz/V, the slow path's factor included
+    double gain_hz;
+};
+
 struct Response {
     std::vector<CycleError> errors;
     LoopState last;
     double free_running_ppm; // ring at the start point over N times the reference
     bool slow_path;
+    LoopState start;
+    StartGain gain;
 };
 
-// Static codes, started at vctrl = vc1 with the divider's rise on the first reference rise
+// Static codes, started at the given state half a period before the first reference rise, with the
+// divider's rise phase_offset after that rise
 Response run_response(const Parameters& p, const ResponseSettings& settings);
 
 struct LockRun {

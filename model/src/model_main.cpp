@@ -27,6 +27,7 @@ const char* const usage_text =
     "  tisane-model gain PARAMS\n"
     "  tisane-model codes\n"
     "  tisane-model response PARAMS --band B --ratio N (--vctrl V | --in-lock 1) --cycles K [--vslow V]\n"
+    "                        [--vc1 V] [--phase-offset-ps E] [--first-cycle F]\n"
     "                        [--phase-step-ps P --phase-step-cycle A]\n"
     "                        [--frequency-step-ppm F --frequency-step-cycle C]\n"
     "  tisane-model agree TRANSISTOR MODEL [--from-cycle A] [--to-cycle B] [--offset D]\n";
@@ -87,8 +88,8 @@ Arguments parse(int argc, char** argv)
         {"gain", {}},
         {"codes", {}},
         {"response",
-         {"band", "ratio", "icp", "vctrl", "in-lock", "cycles", "vslow", "phase-step-ps", "phase-step-cycle", "frequency-step-ppm",
-          "frequency-step-cycle"}},
+         {"band", "ratio", "icp", "vctrl", "in-lock", "cycles", "vslow", "vc1", "phase-offset-ps", "first-cycle", "phase-step-ps",
+          "phase-step-cycle", "frequency-step-ppm", "frequency-step-cycle"}},
         {"agree", {"from-cycle", "to-cycle", "offset"}},
     };
     static const std::map<std::string, std::size_t> positional_count = {{"figures", 1}, {"gain", 1}, {"codes", 0}, {"response", 1}, {"agree", 2}};
@@ -311,6 +312,12 @@ void response(const Arguments& arguments)
     }
     if (arguments.has("vslow"))
         settings.vslow = arguments.required("vslow");
+    if (arguments.has("vc1"))
+        settings.vc1 = arguments.required("vc1");
+    if (arguments.has("phase-offset-ps"))
+        settings.phase_offset = arguments.required("phase-offset-ps") * 1e-12;
+    if (arguments.has("first-cycle"))
+        settings.first_cycle = arguments.whole("first-cycle");
     if (arguments.pair("phase-step-ps", "phase-step-cycle")) {
         settings.phase_step = arguments.required("phase-step-ps") * 1e-12;
         settings.phase_step_cycle = arguments.whole("phase-step-cycle");
@@ -322,6 +329,17 @@ void response(const Arguments& arguments)
     if ((settings.phase_step != 0.0 && settings.phase_step_cycle < 1)
         || (settings.frequency_step_ppm != 0.0 && settings.frequency_step_cycle < 1))
         throw UsageError("a step cycle must be at least 1");
+    if (settings.first_cycle < 1)
+        throw UsageError("--first-cycle must be at least 1");
+
+    // Step cycles count from the first cycle's number, as the printed list does.
+    if (settings.phase_step_cycle > 0)
+        settings.phase_step_cycle -= settings.first_cycle - 1;
+    if (settings.frequency_step_cycle > 0)
+        settings.frequency_step_cycle -= settings.first_cycle - 1;
+    if ((settings.phase_step != 0.0 && settings.phase_step_cycle < 1)
+        || (settings.frequency_step_ppm != 0.0 && settings.frequency_step_cycle < 1))
+        throw UsageError("a step cycle must not come before --first-cycle");
 
     auto result = tisane::run_response(p, settings);
 
@@ -331,6 +349,12 @@ void response(const Arguments& arguments)
         if (std::abs(cycle.error) > std::abs(peak))
             peak = cycle.error;
     }
+    print("start_vctrl_v", result.start.vctrl);
+    print("start_vc1_v", result.start.vc1);
+    print("start_vslow_v", result.start.vslow);
+    print("start_icp_a", result.gain.icp);
+    print("start_kvco_hz_per_v", result.gain.kvco);
+    print("start_loop_gain_hz", result.gain.gain_hz);
     print("error_last_ps", result.errors.back().error * 1e12);
     print("error_peak_ps", peak * 1e12);
     print("vctrl_last_v", result.last.vctrl);

@@ -158,6 +158,26 @@ int main(int argc, char** argv)
     assert(std::abs(at_cycle(slow, "10")) > 1.4 * std::abs(at_cycle(response, "10")));
     assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --cycles 10 --icp 16") == 2);
 
+    // A start state taken from another run, numbered from its cycle, with the steps on that count
+    const std::string started_run = "response " + corner + " --band 5 --ratio 16 --in-lock 1 --cycles 20 ";
+    assert(run(started_run + "--phase-offset-ps 4 --first-cycle 36 --frequency-step-ppm 2500 --frequency-step-cycle 42") == 0);
+    auto started = read("model_output.txt");
+    assert(started.rfind("cycle 36 ", 0) == 0 && started.find("\ncycle 55 ") != std::string::npos);
+    assert(started.find("\ncycle 56 ") == std::string::npos);
+    assert(test::near(std::strtod(started.c_str() + 9, nullptr), 4.0, 0.01));
+    assert(test::near(value_of("start_loop_gain_hz"), value_of("start_icp_a") * 4.8e3 * value_of("start_kvco_hz_per_v") / 16,
+                      1e-6 * value_of("start_loop_gain_hz")));
+    // 2500 ppm of a reference period is 8.3 ps, seen first on the cycle after the one named
+    double stepped = at_cycle(started, "43") - at_cycle(started, "42");
+    assert(stepped > 6.0 && stepped < 8.4);
+    assert(std::abs(at_cycle(started, "42") - at_cycle(started, "41")) < 2.0);
+    assert(run("response " + corner + " --band 5 --ratio 16 --vctrl 0.28 --vc1 0.281 --vslow 0.33 --cycles 3") == 0);
+    assert(test::near(value_of("start_vctrl_v"), 0.28, 1e-9) && test::near(value_of("start_vc1_v"), 0.281, 1e-9));
+    assert(test::near(value_of("start_vslow_v"), 0.33, 1e-9));
+    assert(run(started_run + "--first-cycle 0") == 2);
+    assert(run(started_run + "--first-cycle 50 --frequency-step-ppm 2500 --frequency-step-cycle 42") == 2);
+    assert(run(started_run + "--phase-offset-ps 4000") == 1);
+
     // Agreement of the model with itself
     assert(run("agree model_response.txt model_response.txt") == 0);
     assert(test::near(value_of("agree_pct"), 0.0, 1e-9));

@@ -195,6 +195,72 @@ void first_order_frequency_step(const tisane::Parameters& corner)
     }
 }
 
+// A given start: the first divider rise lands at the offset, which then decays as a step does, the
+// cycles are numbered from the first one given, and a start on C1 away from vctrl moves the lock
+void start_state(const tisane::Parameters& corner)
+{
+    double a = 0.3;
+    auto p = first_order(corner, a);
+    for (double offset : {20e-12, -35e-12}) {
+        tisane::ResponseSettings settings;
+        settings.band = 0;
+        settings.ratio = 16;
+        settings.vctrl = 0.3;
+        settings.cycles = 8;
+        settings.phase_offset = offset;
+        settings.first_cycle = 36;
+        auto response = tisane::run_response(p, settings);
+        assert(response.errors.size() == 8);
+        assert(response.errors.front().cycle == 36 && response.errors.back().cycle == 43);
+        for (const auto& cycle : response.errors)
+            assert(test::near(cycle.error, offset * std::pow(1.0 - a, static_cast<double>(cycle.cycle - 36)), 0.01e-12));
+    }
+
+    // C1 holds 10 mV above vctrl, so the loop settles where its pulses pull vctrl 10 mV down
+    tisane::ResponseSettings settings;
+    settings.band = 0;
+    settings.ratio = 16;
+    settings.vctrl = 0.3;
+    settings.vc1 = 0.31;
+    settings.cycles = 60;
+    auto response = tisane::run_response(p, settings);
+    assert(test::near(response.start.vc1, 0.31, 1e-12) && test::near(response.last.vc1, 0.31, 1e-6));
+    assert(test::near(response.errors.back().error, -0.01 * period / (p.r_ohm * icp), 0.01e-12));
+
+    // an offset past a divider cycle has no start
+    settings.phase_offset = 4e-9;
+    bool refused = false;
+    try {
+        tisane::run_response(p, settings);
+    } catch (const tisane::ParameterError&) {
+        refused = true;
+    }
+    assert(refused);
+}
+
+// Icp R Kvco / N at the start point, at the code in use
+void start_gain(const tisane::Parameters& corner)
+{
+    auto p = straight_loop(corner);
+    tisane::ResponseSettings settings;
+    settings.band = 0;
+    settings.ratio = 16;
+    settings.vctrl = 0.3;
+    settings.cycles = 2;
+    for (int code : {8, 4, 12}) {
+        settings.icp_code = code;
+        auto response = tisane::run_response(p, settings);
+        double current = icp * code / 8.0;
+        assert(test::near(response.gain.icp, current, 1e-12));
+        assert(test::near(response.gain.kvco, kvco, 1e-6 * kvco));
+        assert(test::near(response.gain.gain_hz, current * p.r_ohm * kvco / 16, 1e-6 * current * p.r_ohm * kvco / 16));
+    }
+    settings.ratio = 12;
+    settings.icp_code = 8;
+    auto response = tisane::run_response(p, settings);
+    assert(test::near(response.gain.gain_hz, icp * p.r_ohm * kvco / 12, 1e-6 * icp * p.r_ohm * kvco / 12));
+}
+
 // Type 2: leakage is cancelled by a dn pulse, e = -leak (T - reset) / (icp + leak)
 void type_two_leak_offset(const tisane::Parameters& corner)
 {
@@ -367,6 +433,8 @@ int main(int argc, char** argv)
     crossing_accuracy(corner);
     first_order_phase_step(corner);
     first_order_frequency_step(corner);
+    start_state(corner);
+    start_gain(corner);
     type_two_leak_offset(corner);
     sampler_thresholds(corner);
     reference_stop_and_power_down(corner);
