@@ -262,10 +262,12 @@ EOF
   slow=$(awk '{ printf ".param slow_v%d=%s slow_g%d=%s\n", NR - 1, $1, NR - 1, $2 }' "$dir/slow_gain.txt")
   settle_start=1e-9
   settle_cycles=101
+  state_cycle=36
   step_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 2.5 * p }')
   fstep_at=$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.4e", s + 40.5 * p }')
   settle_end=$(awk -v s="$settle_start" -v n="$settle_cycles" -v p="$period" 'BEGIN { printf "%.4e", s + (n - 0.5) * p }')
   first_phase=$(awk -v s="$settle_start" -v r="$ratio" -v t="$target_ghz" 'BEGIN { printf "%.6f", 1 - s * t * 1e9 / r }')
+  state_at=$(awk -v s="$settle_start" -v k="$state_cycle" -v p="$period" 'BEGIN { printf "%.6e", s + (k - 1.5) * p + 50e-12 }')
   {
     echo "* tisane-ring loop settling run"
     echo ".include $header"
@@ -301,6 +303,8 @@ Xoscillator vdd 0 vctrl vslow div_raw vco_div ratio=$ratio
 Xdiv_drive 0 vdd div_raw div BUFx2_ASAP7_75t_R
 
 * start: the preset, an idle detector with the divider low, and the drivers
+* The operating point is solved with these held, and not skipped with uic, because a uic start
+* leaves the devices' internal nodes at zero and put 23 mV on vctrl in the first 0.4 ns at ss_hot.
 $(start_state "")
 .include $dir/settle.ic
 .ic v(xoscillator.phase)=$first_phase v(pump_en)=$vdd v(div_raw)=0 v(xdiv_drive.an)=$vdd v(div)=0
@@ -308,12 +312,15 @@ $(start_state "")
 * detector flop rests at zero drain-source voltage when its clock moves, where the kit model's
 * gate-tunnelling current leaves Newton no solution.
 .options method=trap rshunt=1e10
-.tran 2p $settle_end 0 2p uic
+.tran 2p $settle_end 0 2p
 .control
 set wr_singlescale
 set wr_vecnames
 run
-wrdata $dir/settle.dat v(ref) v(div) v(vctrl) v(vslow)
+wrdata $dir/settle.dat v(ref) v(div) v(vctrl) v(vslow) v(xfilter.c1_top)
+meas tran state_vctrl find v(vctrl) at=$state_at
+meas tran state_vc1 find v(xfilter.c1_top) at=$state_at
+meas tran state_vslow find v(vslow) at=$state_at
 rusage all
 .endc
 .end
@@ -329,6 +336,78 @@ EOF
     || die "settling run: phase measurement failed"
   settle_error=$(value phase_error_max_ps < "$dir/settle.phase")
   settle_mean=$(value phase_error_mean_ps < "$dir/settle.phase")
+
+  # state half a period before the reference rise of the state cycle, for the model's start
+  for name in vctrl vc1 vslow; do
+    printf -v "state_$name" '%s' "$(awk -v name="state_$name" '$1 == name && $2 == "=" { print $3 }' "$dir/settle.log")"
+  done
+  [ -n "$state_vctrl" ] && [ -n "$state_vc1" ] && [ -n "$state_vslow" ] \
+    || die "settling run: no state at cycle $state_cycle in $dir/settle.log"
+}
+
+# Icp R Kvco / N of the settling run at its state before the frequency step: the pump's up and dn
+# currents from its own blocks with vctrl and vslow held there, the filter's R, and the slope of the
+# fitted oscillator's segment times its vslow factor
+settle_gain() {
+  local current_up current_dn
+  {
+    echo "* tisane-ring pump of the settling run at its state"
+    echo ".include $header"
+    echo ".include $netlist"
+    echo ".include $parents"
+    echo "Vdd vdd 0 {vdd}"
+    codes
+    cat <<EOF
+Rpump_en high pump_en 1k
+Vup up 0 0
+Vdn dn 0 0
+Vvctrl vctrl 0 $state_vctrl
+Vvslow vslow_source 0 $state_vslow
+Rvslow vslow_source vslow 1
+Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
+Xrecenter vdd 0 vctrl vc_hold vtail_p vtail_ota vtail vslow recenter
+Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
+Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
+Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
+Xfollow vdd 0 vctrl dummy vbn unity_gain_amp
+.options rshunt=1e10
+.control
+alter vup dc=$vdd
+op
+let current = i(vvctrl)
+echo "result pump_up \$&current"
+alter vup dc=0
+alter vdn dc=$vdd
+op
+let current = -i(vvctrl)
+echo "result pump_dn \$&current"
+.endc
+.end
+EOF
+  } > "$dir/settle_pump.sp"
+  run_ngspice "$dir/settle_pump.sp" "$dir/settle_pump.log"
+  current_up=$(awk '$1 == "result" && $2 == "pump_up" { print $3 }' "$dir/settle_pump.log")
+  current_dn=$(awk '$1 == "result" && $2 == "pump_dn" { print $3 }' "$dir/settle_pump.log")
+  settle_icp_a=$(awk -v u="$current_up" -v d="$current_dn" 'BEGIN { if (!(u > 0 && d > 0)) exit 1; printf "%.5e", (u + d) / 2 }') \
+    || die "settling run: the pump's up and dn currents read '$current_up' and '$current_dn' A (see $dir/settle_pump.log)"
+  settle_kvco=$(awk -v v="$state_vctrl" -v s="$state_vslow" '
+    function segment(x, n, xs,   k) {
+      for (k = 1; k < n - 1 && x > xs[k + 1]; k++) ;
+      return k
+    }
+    NR == FNR { fit_v[FNR] = $2; fit_f[FNR] = $3; fits = FNR; next }
+    { slow_v[FNR] = $1; slow_g[FNR] = $2; slows = FNR }
+    END {
+      if (fits != 7 || slows != 5) exit 1
+      k = segment(v, fits, fit_v)
+      j = segment(s, slows, slow_v)
+      factor = slow_g[j] + (slow_g[j + 1] - slow_g[j]) * (s - slow_v[j]) / (slow_v[j + 1] - slow_v[j])
+      printf "%.5e", 1e9 * factor * (fit_f[k + 1] - fit_f[k]) / (fit_v[k + 1] - fit_v[k])
+    }' <(awk -F, 'NR > 1 { print $1, $2, $3 }' "$tuning") "$dir/slow_gain.txt") \
+    || die "settling run: no slope of the fitted oscillator at $state_vctrl V"
+  settle_r_ohm=$(value r_ohm < "$dir/model.params") || die "no r_ohm in $dir/model.params"
+  settle_loop_gain_hz=$(awk -v i="$settle_icp_a" -v r="$settle_r_ohm" -v k="$settle_kvco" -v n="$ratio" \
+    'BEGIN { printf "%.5e", i * r * k / n }')
 }
 
 # Transistor session: one ngspice run of the whole core from its preset
@@ -742,10 +821,17 @@ model_agreement() {
   "$measure" phase "$dir/settle.dat" 'v(ref)' 'v(div)' --level "$half" \
     --from "$(awk -v s="$settle_start" -v p="$period" 'BEGIN { printf "%.6e", s - 0.2 * p }')" --list \
     > "$dir/settle.list" || die "settling run: phase list failed"
-  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --in-lock 1 --cycles "$cycles" \
-    --vslow "$settle_vslow" --phase-step-ps 50 --phase-step-cycle 4 --frequency-step-ppm 2500 --frequency-step-cycle 42 \
+  # The model starts from the settling run's own state at the state cycle: vctrl, C1 and vslow
+  # half a period before that cycle's reference rise, and the phase error of that cycle.
+  state_error=$(awk -v k="$state_cycle" '$1 == "edge" && $2 == k { print $4 }' "$dir/settle.list")
+  [ -n "$state_error" ] || die "settling run: no phase error at cycle $state_cycle in $dir/settle.list"
+  cycles=$((settle_cycles - state_cycle))
+  "$model" response "$dir/model.params" --band "$band" --ratio "$ratio" --icp "$icp_code" --cycles "$cycles" \
+    --vctrl "$state_vctrl" --vc1 "$state_vc1" --vslow "$state_vslow" --phase-offset-ps "$state_error" \
+    --first-cycle "$state_cycle" --frequency-step-ppm 2500 --frequency-step-cycle 42 \
     > "$dir/settle_model.list" 2> "$dir/settle_model.err" || die "model: settling stimulus failed (see $dir/settle_model.err)"
-  "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle 36 > "$dir/agree_frequency.out" \
+  # Both lists number the same reference cycles, so the step is taken at one cycle in both.
+  "$model" agree "$dir/settle.list" "$dir/settle_model.list" --from-cycle "$state_cycle" --offset 0 > "$dir/agree_frequency.out" \
     || die "model: frequency-step agreement failed"
 
   # phase step: the held cycles on transistors, ten before the late edges
@@ -796,6 +882,7 @@ pass_figures() {
 case ${LOOP_RUN:-two-run} in
   two-run)
     settle_run
+    settle_gain
     passes held
     held_figures
     cpu_now
@@ -820,6 +907,19 @@ case ${LOOP_RUN:-two-run} in
     figure model_cpu_s "$model_cpu"
     figure agree_phase_step_cycles "$(value agree_cycles < "$dir/agree_phase.out")"
     figure agree_frequency_step_cycles "$(value agree_cycles < "$dir/agree_frequency.out")"
+    figure agree_start_cycle "$state_cycle"
+    figure agree_start_vctrl_v "$state_vctrl"
+    figure agree_start_vc1_v "$state_vc1"
+    figure agree_start_vslow_v "$state_vslow"
+    figure agree_start_error_ps "$state_error"
+    figure agree_pre_step_settle_ps "$(value transistor_pre_step_ps < "$dir/agree_frequency.out")"
+    figure agree_pre_step_model_ps "$(value model_pre_step_ps < "$dir/agree_frequency.out")"
+    figure settle_icp_ua "$(awk -v i="$settle_icp_a" 'BEGIN { printf "%.2f", i * 1e6 }')"
+    figure settle_kvco_ghz_per_v "$(awk -v k="$settle_kvco" 'BEGIN { printf "%.3f", k * 1e-9 }')"
+    figure settle_loop_gain_mhz "$(awk -v g="$settle_loop_gain_hz" 'BEGIN { printf "%.2f", g * 1e-6 }')"
+    figure model_icp_ua "$(awk -v i="$(value start_icp_a < "$dir/settle_model.list")" 'BEGIN { printf "%.2f", i * 1e6 }')"
+    figure model_kvco_ghz_per_v "$(awk -v k="$(value start_kvco_hz_per_v < "$dir/settle_model.list")" 'BEGIN { printf "%.3f", k * 1e-9 }')"
+    figure model_loop_gain_mhz "$(awk -v g="$(value start_loop_gain_hz < "$dir/settle_model.list")" 'BEGIN { printf "%.2f", g * 1e-6 }')"
     cpu_since "$bench_start"
     figure cpu_s "$elapsed"
     figure lock_error_ps "$lock_error"

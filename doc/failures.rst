@@ -199,6 +199,21 @@ Settling run blind to the re-centering path
    the path, the fitted oscillator multiplies its curve by the slow path's measured gain, and the
    model runs with its slow path on.
 
+Settling run and model met the frequency step from different states
+   The settling run skipped its operating point with ``uic``, so the devices' internal nodes
+   started at zero and put 23 mV on vctrl in the first 0.4 ns at ss_hot. Its first cycles read
+   -24, -72 and -91 ps, and the tail of that start still moved the error when the frequency step
+   came. The model started in lock on its own curve, so the two runs met the step from different
+   states, and the agreement read 23.3 % at ss_hot against 20. The settling run now solves its
+   operating point with the preset held and starts about 6 ps from its own lock point, and the
+   model starts from the settling run's vctrl, C1 and vslow and its phase error six cycles before
+   the step. The agreement then read 12.3 % at ss_hot and 11.0 % at tt. Both runs print
+   Icp·R·Kvco/N at that state, 71.3 and 71.2 MHz at ss_hot, so the DC gains agree. The charge that
+   the settling run's detector and pump deliver per ps of phase error is larger than the DC
+   current, about 1.37 times at ss_hot and 1.25 times at tt (a fit of each cycle's charge on C1 and
+   C2 against its phase error, by hand), and the model takes the DC current. That part of the
+   difference is not removed, and a model started at its own settled phase reads 25.8 % at ss_hot.
+
 Loop locked 10 ps late
    With the transistor pump in the loop, the settling run locked with the divider about 10 ps behind
    the reference, the whole of the limit. The down switches carried two thirds of the up switches'

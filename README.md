@@ -307,7 +307,8 @@ runs at every corner, as the specification permits.
   seven points of the curve. The re-centering path starts from its preset and is released, and
   the fitted oscillator multiplies the curve by the path's gain at vslow (five points in band 4
   from the model's block step, as a factor of one at the held vslow). The detector sees both
-  clocks through the core's input stages. It takes a 50 ps reference phase step
+  clocks through the core's input stages. Its operating point is solved with the preset held, so
+  it starts within a few ps of its own lock point. It takes a 50 ps reference phase step
   after 3 cycles and a 0.25 % frequency step 38 cycles later, runs 60 more cycles, and reports the
   largest phase error over its last ten reference cycles.
 - Both runs use the pump code that the logic's trim table gives for the band and N = 16, read from
@@ -333,11 +334,15 @@ Twenty nanoseconds of the whole transistor loop took 194 s of CPU at tt on one t
 settling run stays a make target at tt (`make loop-full`).
 
 The loop bench then runs the loop model on its own stimulus. The model takes the chosen band's
-seven points and the blocks measured again at the corner (`benches/model_blocks.sh`), starts in
-lock on its own curve, and is compared with the settling run after the frequency step and with
-the held cycles after the phase step. Each agreement figure is the RMS difference of the two
-phase-error responses over the transistor response's peak, with each response taken from its own
-pre-step mean.
+seven points and the blocks measured again at the corner (`benches/model_blocks.sh`). For the
+frequency step it starts from the settling run's own state at cycle 36, six cycles before the
+step: vctrl, C1's voltage and vslow half a period before that reference rise, and that cycle's
+phase error. For the phase step it starts in lock on its own curve. Each agreement figure is the
+RMS difference of the two phase-error responses over the transistor response's peak, with each
+response taken from its own pre-step mean. Both runs print Icp·R·Kvco/N at that state as design
+figures, so that a difference in loop gain shows apart from a difference in start. The settling
+run takes its pump's DC up and dn currents from its own blocks with vctrl and vslow held there,
+the filter's R and the fitted oscillator's slope, and the model takes its own parameters.
 
 The model bench measures what the model takes at the corner (every band's tuning curve with the
 bias block, Kvco over 20 mismatch seeds of the tune path in the bands nearest 4.8 and 3.6 GHz, the
