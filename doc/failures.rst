@@ -211,8 +211,10 @@ Settling run and model met the frequency step from different states
    Icp·R·Kvco/N at that state, 71.3 and 71.2 MHz at ss_hot, so the DC gains agree. The charge that
    the settling run's detector and pump deliver per ps of phase error is larger than the DC
    current, about 1.37 times at ss_hot and 1.25 times at tt (a fit of each cycle's charge on C1 and
-   C2 against its phase error, by hand), and the model takes the DC current. That part of the
-   difference is not removed, and a model started at its own settled phase reads 25.8 % at ss_hot.
+   C2 against its phase error, by hand), and the model takes the DC current. A hand run of the
+   pump alone at ss_hot, driven by pulses with 10 ps edges, delivered 49 to 53 µA per unit of extra
+   up width against 44.3 µA DC. That part of the difference is not removed, and a model started
+   from the same state at its own settled phase reads 25.7 % at ss_hot and 19.1 % at tt.
 
 Loop locked 10 ps late
    With the transistor pump in the loop, the settling run locked with the divider about 10 ps behind

@@ -132,9 +132,11 @@ the ring a little off its released frequency, so the first pass starts from a ru
 oscillator with its core loads over the pass's own window, and one pass serves at every corner. The
 settling run's fitted oscillator still takes the held curve. The held cycles on transistors agree
 with the model within 3.3 % after the phase step at every corner. At ss_hot the sized core locks low
-in band 7 (0.242 V), 94 mV under the slow path's balance, and there the model's response to the
-frequency step peaks about 6 ps above the settling run's, so that agreement reads 23.4 % against 20
-(pending, with the attempts so far).
+in band 7 (0.242 V), 94 mV under the slow path's balance. The frequency-step agreement in the
+table was taken with the model started in lock on its own curve. Started from the settling run's
+own state, it reads 12.3, 11.0 and 7.8 % at ss_hot, tt and ff_cold (loop bench by hand on commit
+3a443a5, schematic), and the pump's charge per ps of phase error in the settling run still sits
+above its DC current (design failures).
 
 Model bench (CI figures; model figures from block parameters measured at the corner, with Kvco
 over 20 mismatch seeds of the tune path, and the pump code that the Verilated logic applies in
