@@ -142,9 +142,11 @@ result() {
 # Search state first (vc_hold high, nothing forced), then the search source's resistance, the C1
 # switch's resistance with vctrl and C1's top moved together (R1 carries nothing), the slow
 # integrator's range with vslow free, and the leakage and integrator current with vslow forced
-# at its preset.
+# at its preset. Each operating point skips the first plain Newton attempt (noopiter), which
+# from the previous state's solution diverged at ff_cold and left every node NaN.
 cat > vctrl.control <<END
 set numdgt=10
+option noopiter
 op
 let search = v(vsearch)
 let slow_mid = v(vslow)

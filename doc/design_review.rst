@@ -532,3 +532,92 @@ The core sized for matching
      - moderate
      - Sized for a σ under 0.75 ps at the worst corner, as R38.
      - Phases bench (σ 0.57, 0.54 and 0.64 ps in the CI run of commit 0da2251). No held-out seed set was run.
+
+Review of the core sized for matching
+-------------------------------------
+
+One reader took the specification, the plan and the landed core, and checked each case below
+against the project's own figures or ran it again. R57, R60, R62, R63 and R68 are carried by the
+timing, parasitics and supply work and are not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 30 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R58
+     - The hold precharged the tail line and the converter's middle gate from copies that match
+       the released path only for nominal devices. Over 42 seeds at tt the released frequency
+       differed from the held one by +0.40 % on average with σ 1.51 %, against a reach margin of
+       0.44 %.
+     - serious
+     - The logic's ``precharge`` output is high for the first 24 cycles of the 32-cycle hold and
+       low through the search and the closed loop. It gates only the copies, so the bypass stays
+       on with vc_hold and the count reads the released unit diode and mirror. The ring bench, the
+       reach runs and the model's curves take the ring in that state.
+     - ``make tune-start`` at tt and ss_hot (tail line within 0.27 and 0.74 mV of its settled
+       value at the first count). ``make tail-line``: the count against lock +0.02, +0.37 and
+       +0.01 % at tt, ss_hot and ff_cold, against -0.29, +0.70 and -0.42 % with the copies on.
+       Reach in the phases bench and ``make reach-seeds``. The directed Icarus test and the logic
+       bench check the 24 cycles.
+   * - R59
+     - The benches computed the search voltage from a formula, 8 to 16 mV off the built block,
+       so at ff_cold they ran band 3 where the part picks band 2, and the reach was read 2.9
+       periods after a kick.
+     - serious
+     - Every bench reads the search voltage from the search-voltage block and loop filter held at
+       the corner (``benches/lib/search_voltage.sh``) and prints it as ``search_v``. Reach is read
+       over two periods once the kick has died away, and a window one period earlier must agree
+       within 0.2 % (``tisane-measure reach settled``, with ctest cases).
+     - Phases bench at every corner (``search_v``, band and reach). ctest ``reach``.
+   * - R61
+     - On a second seed set at ff_cold the reach step stopped for two seeds with no operating
+       point, so the bench passed on its own seeds only.
+     - serious
+     - As R67. The reach runs take every seed set, and a stop still fails the bench.
+     - ``make reach-seeds``: sets 1 to 3 at every corner (README, recorded runs). The two stops
+       did not return on the fixed bench.
+   * - R64
+     - agree_frequency_step read 23.4 % at ss_hot. The settling run started from ``uic`` 0.9 %
+       off frequency and carried a drift to the step, while the model started in lock on its own
+       curve.
+     - serious
+     - The settling run solves its operating point with the preset held, so it starts within a
+       few ps of its lock point. The model meets the frequency step from the settling run's own
+       state six cycles before it (vctrl, C1, vslow and the phase error), and both runs print
+       Icp·R·Kvco/N there.
+     - agree_frequency_step at every corner (loop bench). Both runs' loop gain agree within
+       0.5 %.
+   * - R65
+     - 3.6 GHz was out of reach over the seeds with ff devices at 125 C and 0.665 V and with ss
+       devices and R and C at -20 % (band 0 from 3.415 and 3.499 GHz).
+     - serious
+     - The ring cell's base leg cut from 432 to 400 fins, so band 0 starts about 5 % lower at every
+       corner and crossing. The trim table was set again for the lower bands.
+     - ``make crossings`` (ring and phases benches at every crossing, README).
+   * - R66
+     - The loop gain goes as 1/R: 8.62 MHz with ff devices and R and C at +20 %, 26.68 MHz with
+       ff devices at 125 C and 0.665 V.
+     - serious
+     - Partly fixed. The pump reference's mirror runs at half the density so the replica keeps its
+       headroom, and the trim table was set again over the corners and crossings, which brings
+       the hot, low-supply crossing inside 25 MHz. The table reads the corner from the band, and the
+       passives move the band by two or three codes without changing the corner, so no code in
+       eighths meets both ff with R at +20 % and tt in band 4 at N = 14.
+     - ``make crossings`` (model bench). bandwidth_low with ff devices and R and C at +20 % stays
+       on the pending list with three attempts.
+   * - R67
+     - With ss devices at -40 C and 0.665 V the pump deck and the reach step found no operating
+       point, every node NaN.
+     - serious
+     - Two causes. Solved from zero, the free ring at its balance point together with the
+       buffers at their trip points defeats every stepping, so the reach runs solve each state
+       with the ring's output pairs tied through 1 Ω and then free it from that solution. From a
+       start some way off, ngspice's first plain Newton attempt diverges and leaves NaN that the
+       stepping keeps, so those operating points skip it (``noopiter``). The bias block has one
+       solution there and was not the cause.
+     - Phases and model benches at every crossing (``make crossings``).

@@ -799,3 +799,11 @@ Layout fault repaired by the flow
    timing again after global routing, so hold slack stayed at 40 and 19 ps at the slow and fast
    corners and the fault was not caught. The fault now writes the reference clock's period in ns,
    which no later stage can repair.
+
+vctrl deck's operating point at ff_cold after the merge
+   On the merged core the model bench's vctrl deck stopped at ff_cold with "DC solution failed" and
+   every node NaN, at the operating point that moves vctrl and C1's top up together after the
+   step that moved them down. It is the signature of the reach runs at ss, -40 C, 0.665 V above:
+   from the previous state's solution the first plain Newton attempt diverged and the NaN stayed.
+   Every operating point of that deck now skips the attempt (``noopiter``). By hand the deck then
+   gave every result at ff_cold, and ``make model-cases`` ran at ff_cold.
