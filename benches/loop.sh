@@ -366,7 +366,7 @@ Vvslow vslow_source 0 $state_vslow
 Rvslow vslow_source vslow 1
 Xbias vdd 0 power_down vbn_bias vbp vtail vtail_p vtail_ota bias
 Xrecenter vdd 0 vctrl vc_hold vtail_p vtail_ota vtail vslow recenter
-Xtune vdd 0 vctrl vc_hold vtail vtune tune_converter
+Xtune vdd 0 vctrl vc_hold vtail vtune precharge tune_converter
 Xpump_reference vdd 0 power_down vtail vtune vbn_bias vbn pump_reference
 Xpump vdd 0 up dn pump_en icp0 icp1 icp2 icp3 vbn vbp vctrl dummy charge_pump
 Xfollow vdd 0 vctrl dummy vbn unity_gain_amp

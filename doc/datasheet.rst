@@ -707,7 +707,7 @@ stand in: 89 µA at mid-window, and up against down within 3.7 % over the window
      - 59
      - 83
      - 39
-   * - search voltage (V), against 0.2 + 0.1·(vdd - 0.4)
+   * - search voltage (V), with a tenth of the window above 0.2 V in brackets
      - 0.238 (0.230)
      - 0.226 (0.227)
      - 0.250 (0.234)
@@ -716,7 +716,8 @@ stand in: 89 µA at mid-window, and up against down within 3.7 % over the window
      - 1024
      - 626
 
-The search voltage is a resistor ratio of vdd, so it cannot follow its formula at every supply.
+The search voltage is a resistor ratio of vdd, so it cannot sit at exactly a tenth of the window at
+every supply. Every bench reads it from the block at its corner.
 The ratio is set so that the lock point keeps a tenth of the window at both ends: in the logic
 bench's sweep of targets across every band edge, it stays at least 13.4, 10.6 and 14.0 % of the
 window from its edges at tt, ss_hot and ff_cold (logic bench on the measured loops of the sized
