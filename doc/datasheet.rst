@@ -218,12 +218,12 @@ reference, tune converter, re-centering path, pump reference, precharge and buff
 low as in the logic's count. The band found is then taken out of the hold, with the tail line at the
 run's own operating point and vslow where the hold left it, and measured at 0.2 V and vdd - 0.2 V.
 The margin is the lesser of the target over the frequency at 0.2 V and the frequency at vdd - 0.2 V
-over the target, less one. The least margin over the runs and both targets is 0.44, 1.33 and 0.54 %
-at tt, ss_hot and ff_cold (row reach, CI run of commit 0da2251, with the precharge copies on through
-the count). With the copies released before the count, the phases bench gives 3.14 % at tt and
-3.33 % at ss_hot (``make bench BENCH=phases``, commits 9cfa083 and 9646677, schematic; ff_cold
-not run). Between the count and lock the tail line
-then moves by -0.03 to -0.07 mV over its 21 runs, and vmid by +0.43 to +0.46 mV, the offset of its
+over the target, less one. Each run is read once the kick has died away, at the search voltage
+read from the built block. The least margin over the runs and both targets is 3.74, 3.44 and
+4.09 % at tt, ss_hot and ff_cold (row reach, CI run of commit db198bd, schematic). Over further
+seed sets it was 1.21 to 3.45 % on commit 542aafc, before the count read the released tune path
+and band 0 was lowered (``make reach-seeds``, README, set 3 at ss_hot not run). Between the count
+and lock the tail line moves by -0.03 to -0.07 mV over its 21 runs, and vmid by +0.43 to +0.46 mV, the offset of its
 own precharge (the runs' operating points in and out of the hold at the search voltage). On the
 unsized tail reference the same runs gave -30.5 % at tt.
 

@@ -598,18 +598,21 @@ timing, parasitics and supply work and are not in this table yet.
      - serious
      - The ring cell's base leg cut from 432 to 400 fins, so band 0 starts about 5 % lower at every
        corner and crossing. The trim table was set again for the lower bands.
-     - ``make crossings`` (ring and phases benches at every crossing, README).
+     - ``make crossings``: band 0 from 3.256 and 3.281 GHz at those crossings, reach 4.63 and
+       3.80 % (README).
    * - R66
      - The loop gain goes as 1/R: 8.62 MHz with ff devices and R and C at +20 %, 26.68 MHz with
        ff devices at 125 C and 0.665 V.
      - serious
      - Partly fixed. The pump reference's mirror runs at half the density so the replica keeps its
-       headroom, and the trim table was set again over the corners and crossings, which brings
-       the hot, low-supply crossing inside 25 MHz. The table reads the corner from the band, and the
+       headroom, and the trim table was set again over the corners and crossings. That brought the
+       hot, low-supply crossing to 23.43 MHz, but the released count's wider Kvco spread puts it
+       at 25.13 MHz on the merged core. The table reads the corner from the band, and the
        passives move the band by two or three codes without changing the corner, so no code in
        eighths meets both ff with R at +20 % and tt in band 4 at N = 14.
-     - ``make crossings`` (model bench). bandwidth_low with ff devices and R and C at +20 % stays
-       on the pending list with three attempts.
+     - ``make crossings`` (model bench). bandwidth_low with ff devices and R and C at +20 %
+       (8.54 MHz) stays on the pending list with three attempts, and bandwidth_high with ff
+       devices at 125 C and 0.665 V (25.13 MHz) with none yet.
    * - R67
      - With ss devices at -40 C and 0.665 V the pump deck and the reach step found no operating
        point, every node NaN.
@@ -620,4 +623,7 @@ timing, parasitics and supply work and are not in this table yet.
        start some way off, ngspice's first plain Newton attempt diverges and leaves NaN that the
        stepping keeps, so those operating points skip it (``noopiter``). The bias block has one
        solution there and was not the cause.
-     - Phases and model benches at every crossing (``make crossings``).
+     - Phases and model benches at every crossing (``make crossings``). On the merged benches the
+       reach step stops again at ss, -40 C, 0.665 V (tied held state) and with ff devices and R
+       and C at +20 % (no settled frequency), and the model bench stops at the lock sampler at ss,
+       -40 C, 0.665 V, so R67 stays open on the pending list.

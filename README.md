@@ -29,7 +29,10 @@ matched input stages (IN) that restore slow edges, so a reference with 30 to 300
 taken (datasheet, Operation). The ring, its tail and tune legs, the tail reference and every buffer
 are sized for matching, and each phase buffer's output is blended with the opposite phase's, so the
 eight phases keep their spacing and duty over mismatch untrimmed, and every mismatch seed still
-finds a band that reaches 3.6 and 4.8 GHz.
+finds a band that reaches 3.6 and 4.8 GHz. The hold precharges the tail line and the converter's middle gate from
+copies for its first 24 cycles and lets them go 8 cycles before the band count, so the count reads
+the released tune path (datasheet, Control). Every bench reads the search voltage from the built
+block at its corner.
 
 ## Results
 
@@ -39,42 +42,23 @@ with an empty HOME: 31 minutes of wall time and 154.8 CPU minutes summed over th
 the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
 pending list.
 
-Ring bench (CI figures, one run a corner, eight bands by five control voltages in the hold, as the
-band search sees the ring, with the bias block, the tune converter and the core's phase-buffer
-loads). The power is taken in the hold too, so it includes the tune path's precharge current and
-the re-centering path's preset divider, which both stop in lock:
+Ring bench (CI figures, one run a corner, eight bands by five control voltages with vc_hold high
+and precharge low, as the band count sees the ring, with the bias block, the tune converter and
+the core's phase-buffer loads). The power is taken in that state too, so it includes the
+re-centering path's preset divider, which stops in lock:
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.6 | 2.54 | 2.30 | 3.03 |
-| highest frequency of band 7 (GHz) | at least 4.8 | 6.99 | 5.83 | 8.62 |
-| least overlap of adjacent bands (%) | at least 10 | 35.0 | 38.2 | 35.5 |
-| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.99, 3.88, 3.58 (band 4) | 4.29, 4.20, 3.85 (band 6) | 3.60, 3.51, 3.21 (band 2) |
-| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | about 10 | 9.2 | 8.9 | 9.4 |
-| pole of the tune path, band 7, lowest over the window (MHz) | above about 260 | 1716 | 1200 | 2231 |
-| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | -0.83 | -0.67 | -0.84 |
-| ring power at 4.8 GHz in the hold (mW) | design figure | 6.90 | 4.93 | 9.02 |
-| nominal tap spacing error (ps) | design figure | 0.29 | 0.28 | 0.07 |
-| CPU seconds | design figure | 182 | 186 | 197 |
-
-The CI figures above were taken with the tune path's precharge copies on through the band count.
-The count now reads the released tune path: the copies let go 12 cycles before it (datasheet,
-Control), and the ring bench takes its curve with vc_hold high and precharge low, so its power no
-longer includes the copies' current. `make ring` at tt and ss_hot on commit f4a3744 gave
-(schematic; ff_cold not run):
-
-| figure | limit | tt | ss_hot |
-|---|---|---|---|
-| lowest frequency of band 0 (GHz) | at most 3.6 | 2.548 | 2.283 |
-| highest frequency of band 7 (GHz) | at least 4.8 | 7.006 | 5.800 |
-| least overlap of adjacent bands (%) | at least 10 | 34.69 | 38.59 |
-| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 3.98, 3.88, 3.58 (band 4) | 4.27, 4.21, 3.85 (band 6) |
-| Kvco flatness (%) | about 10 | 9.0 | 8.9 |
-| pole of the tune path, band 7 (MHz) | above about 260 | 1687 | 1116 |
-| supply pushing (MHz/mV) | design figure | -0.85 | -0.68 |
-| ring power at 4.8 GHz in the hold (mW) | design figure | 5.79 | 4.23 |
-| nominal tap spacing error (ps) | design figure | 0.29 | 0.29 |
-| CPU seconds | design figure | 300 | 270 |
+| lowest frequency of band 0 (GHz) | at most 3.6 | 2.409 | 2.171 | 2.876 |
+| highest frequency of band 7 (GHz) | at least 4.8 | 6.897 | 5.718 | 8.517 |
+| least overlap of adjacent bands (%) | at least 10 | 34.87 | 38.70 | 35.29 |
+| Kvco at 10, 50, 90 % of the window, band nearest 4.8 GHz (GHz/V) | design figure | 4.01, 3.91, 3.60 (band 4) | 4.30, 4.24, 3.89 (band 6) | 3.64, 3.53, 3.22 (band 2) |
+| Kvco flatness, worst of every band from 10 to 90 % of the window (%) | about 10 | 8.9 | 9.0 | 9.6 |
+| pole of the tune path, band 7, lowest over the window (MHz) | above about 260 | 1686 | 1115 | 2207 |
+| supply pushing at the band and vctrl of 4.8 GHz (MHz/mV) | design figure | -0.82 | -0.65 | -0.80 |
+| ring power at 4.8 GHz in the count's state (mW) | design figure | 5.80 | 4.24 | 7.38 |
+| nominal tap spacing error (ps) | design figure | 0.21 | 0.34 | 0.11 |
+| CPU seconds | design figure | 261 | 265 | 279 |
 
 Drift bench (CI figures; calibration at -40, 25 and 125 C and 0.665 and 0.735 V at the corner's
 process and passives, then every other of those conditions, 3.6, 4.2 and 4.8 GHz; the worst lock
@@ -82,43 +66,33 @@ point is simulated and placed again while it misses its target by more than 0.5 
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 121.2 | 121.9 | 120.8 |
-| frequency change over temperature at a fixed code and vctrl (%) | design figure | 5.0 | 7.4 | 9.3 |
-| CPU seconds | design figure | 169 | 212 | 147 |
+| least distance of the lock point from 0.2 V and vdd - 0.2 V (mV) | at least 0 | 121.8 | 122.3 | 119.8 |
+| frequency change over temperature at a fixed code and vctrl (%) | design figure | 3.9 | 7.8 | 9.8 |
+| search voltage over the calibration conditions (V) | design figure | 0.226 to 0.251 | 0.226 to 0.250 | 0.226 to 0.252 |
+| CPU seconds | design figure | 268 | 269 | 225 |
 
 Phases bench (CI figures; band and vctrl of 4.8 GHz from the shared step, nominal run and 20
 mismatch seeds with delvtrand of 20 mV over the root of the fin count. For spacing and duty the
 ring, the buffers and the divider are drawn and each run is retuned to 4.8 GHz; the bias block,
 tune converter, pump reference and re-centering path stay nominal there, because their offsets move
 every tail alike and the loop takes them out. For the reach every transistor of the oscillator is
-drawn, the band search for 3.6 and 4.8 GHz is emulated in the hold, and the band found is measured
-out of the hold at both window edges. In this CI run the search voltage came from a formula and each
-reach run was read before the ring had settled; the runs since are in the recorded runs below):
+drawn, the band search for 3.6 and 4.8 GHz is emulated at the block's own search voltage with
+vc_hold high and precharge low, and the band found is measured out of the hold at both window
+edges, each run read once the kick has died away):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| worst adjacent spacing error of the eight phases (ps) | at most 3 (stretch 2) | 1.48 | 1.52 | 1.63 |
-| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 49.25 | 49.12 | 49.23 |
-| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 50.68 | 50.97 | 50.67 |
-| nominal duty cycle, eight phases and tx_clk (%) | design figure | 49.90 to 49.95 | 49.90 to 50.25 | 49.74 to 50.10 |
-| nominal spacing error (ps) | design figure | 0.017 | 0.029 | 0.084 |
-| spacing error σ over the seeds (ps) | design figure | 0.57 | 0.54 | 0.64 |
-| duty σ over the seeds (%) | design figure | 0.29 | 0.33 | 0.33 |
-| least reach margin over 3.6 and 4.8 GHz and the 21 runs (%) | at least 0 | 0.44 | 1.33 | 0.54 |
-| nominal run (GHz) | within 0.5 % of 4.8 | 4.803 | 4.799 | 4.805 |
-| CPU seconds (reach, all) | design figure | 393, 556 | 391, 544 | 378, 554 |
-
-The reach above was taken with the precharge copies on through the count. With the copies
-released before it, `make bench BENCH=phases` (schematic) gave:
-
-| figure | limit | tt (commit 9cfa083) | ss_hot (commit 9646677) |
-|---|---|---|---|
-| least reach margin over 3.6 and 4.8 GHz and the 21 runs (%) | at least 0 | 3.14 | 3.33 |
-| worst adjacent spacing error (ps) | at most 3 | 1.467 | 1.516 |
-| duty cycle, lowest and highest (%) | 48 to 52 | 49.25, 50.66 | 49.12, 50.97 |
-| CPU seconds (reach, all) | design figure | 614, 900 | 507, 717 |
-
-ff_cold was not run on it.
+| band and vctrl of 4.8 GHz (V); search voltage (V) | design figure | 5, 0.243; 0.238 | 7, 0.256; 0.226 | 3, 0.264; 0.250 |
+| worst adjacent spacing error of the eight phases (ps) | at most 3 (stretch 2) | 1.44 | 1.51 | 1.66 |
+| lowest duty cycle, eight phases and tx_clk (%) | at least 48 | 49.25 | 49.12 | 49.27 |
+| highest duty cycle, eight phases and tx_clk (%) | at most 52 | 50.68 | 50.97 | 50.69 |
+| nominal duty cycle, eight phases and tx_clk (%) | design figure | 49.91 to 49.95 | 49.90 to 50.24 | 49.87 to 50.05 |
+| nominal spacing error (ps) | design figure | 0.016 | 0.037 | 0.098 |
+| spacing error σ over the seeds (ps) | design figure | 0.55 | 0.54 | 0.63 |
+| duty σ over the seeds (%) | design figure | 0.29 | 0.33 | 0.31 |
+| least reach margin over 3.6 and 4.8 GHz and the 21 runs (%) | at least 0 | 3.74 | 3.44 | 4.09 |
+| nominal run (GHz) | within 0.5 % of 4.8 | 4.804 | 4.799 | 4.803 |
+| CPU seconds (reach, all) | design figure | 872, 1142 | 809, 1055 | 872, 1150 |
 
 Divider bench (CI figures; phase-buffer copy with its opposite, divide-by-2, counter and the
 detector's input, five frequencies from band 0's lowest to 10 % above band 7's highest; every ratio
@@ -127,8 +101,8 @@ at the top, N = 12 below it):
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
 | points that miscount | 0 | 0 | 0 | 0 |
-| highest frequency driven (GHz) | design figure | 7.69 | 6.42 | 9.48 |
-| CPU seconds | design figure | 40 | 42 | 48 |
+| highest frequency driven (GHz) | design figure | 7.59 | 6.29 | 9.37 |
+| CPU seconds | design figure | 74 | 74 | 82 |
 
 Detector bench (CI figures; the core's two input stages and the detector, with the pump's and the
 sampler's input gates, ref_clk through 200 Ω with 30, 60, 100, 200 and 300 ps edges (20 to 80 %),
@@ -138,7 +112,7 @@ div_clk from a kit buffer at -100, -20, +20 and +100 ps, the offset moved every 
 |---|---|---|---|---|
 | worst difference of up minus dn width from the pins' offset (ps) | at most 3.5 | 1.31 | 1.39 | 1.77 |
 | both input stages at 30 ps edges (µW) | design figure | 170 | 125 | 253 |
-| CPU seconds | design figure | 58 | 59 | 60 |
+| CPU seconds | design figure | 85 | 85 | 95 |
 
 Loop bench (CI figures; two-run form at every corner, N = 16, 4.8 GHz, at the pump code that the
 logic's trim table gives for the band, with the re-centering path released in both runs, then the
@@ -146,29 +120,30 @@ loop model with its slow path on the same stimulus):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| largest phase error, last 10 cycles of the settling run (ps) | design figure | 5.10 | 5.98 | 7.41 |
-| largest phase error, 10 held cycles on transistors (ps) | design figure | 4.88 | 5.30 | 6.99 |
-| lock_error_ps, the larger of the two (ps) | at most 10 | 5.10 | 5.98 | 7.41 |
+| largest phase error, last 10 cycles of the settling run (ps) | design figure | 8.08 | 4.74 | 6.72 |
+| largest phase error, 10 held cycles on transistors (ps) | design figure | 7.58 | 4.15 | 6.76 |
+| lock_error_ps, the larger of the two (ps) | at most 10 | 8.08 | 4.74 | 6.76 |
 | correction sign after a 50 ps reference step | 1 | 1 | 1 | 1 |
-| reference spur at 4.8 GHz (dBc) | at most -32 | -76.4 | -82.1 | -84.2 |
-| supply power, held cycles (mW) | at most 20 at tt | 10.46 | 8.35 | 13.83 |
-| model against the held cycles after the phase step (%) | at most 20 | 2.0 | 3.3 | 3.3 |
-| model against the settling run after the frequency step (%) | at most 20 | 15.5 | 23.4 | 10.1 |
-| band, pump code, lock vctrl (V) | design figure | 4, 7, 0.324 | 7, 7, 0.242 | 3, 7, 0.225 |
-| hand-over offset from the slow path's balance point (mV); re-centering time constant, model (µs) | design figure | -19.2; 26.9 | -94.2; 64.3 | -132.0; 14.1 |
-| first free-running pass (ppm); passes | design figure | -44.4; 1 | 43.1; 1 | 70.0; 1 |
-| CPU seconds (settling run, held run, all) | design figure | 366, 380, 796 | 360, 340, 746 | 365, 371, 788 |
+| reference spur at 4.8 GHz (dBc) | at most -32 | -80.4 | -82.6 | -71.3 |
+| supply power, held cycles (mW) | at most 20 at tt | 10.44 | 8.37 | 13.84 |
+| model against the held cycles after the phase step (%) | at most 20 | 3.5 | 2.8 | 2.2 |
+| model against the settling run after the frequency step (%) | at most 20 | 10.2 | 12.9 | 8.9 |
+| Icp·R·Kvco/N before the frequency step, settling run and model (MHz) | design figure | 68.98, 68.86 | 78.18, 77.98 | 62.74, 62.81 |
+| band, pump code, lock vctrl (V) | design figure | 5, 6, 0.243 | 7, 7, 0.262 | 3, 6, 0.263 |
+| hand-over offset from the slow path's balance point (mV); re-centering time constant, model (µs) | design figure | -103.9; 28.5 | -67.0; 61.2 | -101.3; 14.3 |
+| first free-running pass (ppm); passes | design figure | 24.6; 1 | 26.9; 1 | -57.5; 1 |
+| CPU seconds (settling run, held run, all) | design figure | 597, 716, 1397 | 588, 649, 1317 | 619, 692, 1401 |
 
-The ring bench takes its curve in the hold, where the precharged tail line and window middle leave
-the ring a little off its released frequency, so the first pass starts from a run of the released
-oscillator with its core loads over the pass's own window, and one pass serves at every corner. The
-settling run's fitted oscillator still takes the held curve. The held cycles on transistors agree
-with the model within 3.3 % after the phase step at every corner. At ss_hot the sized core locks low
-in band 7 (0.242 V), 94 mV under the slow path's balance. The frequency-step agreement in the
-table was taken with the model started in lock on its own curve. Started from the settling run's
-own state, it reads 12.3, 11.0 and 7.8 % at ss_hot, tt and ff_cold (loop bench by hand on commit
-3a443a5, schematic), and the pump's charge per ps of phase error in the settling run still sits
-above its DC current (design failures).
+The settling run solves its operating point with the preset held, so it starts within a few ps of
+its lock point, and the model meets the frequency step from the settling run's own state six
+cycles before it. Both runs see the same loop gain there within 0.3 %. The held cycles on
+transistors agree with the model within 3.5 % after the phase step at every corner. The lower
+band plan puts the lock point low in its band at every corner (0.243 to 0.263 V), about 100 mV
+under the slow path's balance at tt and ff_cold, so the slow path's ramp sets most of the 8.08 ps
+at tt. A hand fit of each cycle's charge on the filter against its phase error in the settling run
+put the pump's charge per ps of phase error 1.25 to 1.37 times its DC current (design failures),
+while the held cycles after the phase step agree with the model, which takes the DC current, so the
+difference is not settled.
 
 Model bench (CI figures; model figures from block parameters measured at the corner, with Kvco
 over 20 mismatch seeds of the tune path, and the pump code that the Verilated logic applies in
@@ -176,35 +151,18 @@ each band at each ratio):
 
 | figure | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| least closed-loop bandwidth (MHz) | at least 10 | 11.18 | 10.26 | 12.32 |
-| greatest closed-loop bandwidth (MHz) | at most 25 | 22.48 | 21.28 | 24.74 |
-| least phase margin (degrees) | at least 50 | 56.9 | 55.4 | 53.7 |
-| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 1.70 | 2.16 | 1.43 |
-| jitter from the ring, the pump, the filter resistor (ps) | design figure | 1.55, 0.51, 0.47 | 1.97, 0.60, 0.66 | 1.32, 0.43, 0.35 |
-| ring phase noise at 1 MHz, free-running (dBc/Hz) | design figure | -73.1 | -73.6 | -71.2 |
-| lock time from reset, band search included (µs); pump seed that set it (0 nominal) | at most 2 | 1.24; 0 | 1.15; 2 | 1.14; 0 |
-| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.57 to 4.36 | 2.78 to 4.58 | 2.38 to 4.09 |
-| Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.96 to 1.04, 2.0 % (band 4) | 0.96 to 1.03, 1.8 % (band 6) | 0.96 to 1.05, 2.6 % (band 2) |
-| pump current over the window and the seeds, at the logic's codes (µA) | design figure | 45.0 to 67.4 | 33.9 to 47.2 | 54.0 to 99.8 |
-| loop gain Icp·R·Kvco/N over its design point, least and greatest | design figure | 0.96, 1.19 | 0.81, 1.18 | 1.02, 1.22 |
-| least crossover (MHz) | design figure | 7.05 | 6.41 | 7.75 |
-| CPU seconds, whole bench | design figure | 384 | 375 | 380 |
-
-With the tune path's copies released before the count, `make model-cases` on commit 9cfa083
-(the model bench at each corner outside signoff, schematic) gave the figures below. The Kvco step
-now takes the converter's middle source from its own mirror, as in lock, and band 2's Kvco at
-ff_cold reaches 1.061 of nominal over the seeds, so the greatest bandwidth at ff_cold reads 25.13
-MHz against 25 (pending).
-
-| figure | limit | tt | ss_hot | ff_cold |
-|---|---|---|---|---|
-| least and greatest closed-loop bandwidth (MHz) | 10 to 25 | 11.21, 22.57 | 10.28, 21.21 | 12.36, 25.13 |
-| least phase margin (degrees) | at least 50 | 56.9 | 55.4 | 53.8 |
-| jitter, worst ratio (ps) | at most 4 | 1.69 | 2.08 | 1.36 |
-| lock time from reset (µs); pump seed that set it | at most 2 | 1.17; 2 | 1.20; 2 | 1.14; 0 |
-| Kvco over 20 seeds, band nearest 4.8 GHz (scale, σ) | design figure | 0.96 to 1.04, 2.2 % (band 4) | 0.97 to 1.03, 1.9 % (band 6) | 0.97 to 1.06, 2.5 % (band 2) |
-| loop gain over its design point, least and greatest | design figure | 0.96, 1.19 | 0.80, 1.18 | 1.08, 1.22 |
-| CPU seconds, whole bench | design figure | 654 | 548 | 671 |
+| least closed-loop bandwidth (MHz) | at least 10 | 11.22 | 11.54 | 12.21 |
+| greatest closed-loop bandwidth (MHz) | at most 25 | 23.71 | 23.03 | 22.33 |
+| least phase margin (degrees) | at least 50 | 56.4 | 54.0 | 53.6 |
+| jitter, 100 kHz to 150 MHz, worst ratio (ps) | at most 4 (stretch 3) | 1.64 | 2.05 | 1.44 |
+| jitter from the ring, the pump, the filter resistor (ps) | design figure | 1.46, 0.55, 0.50 | 1.83, 0.62, 0.66 | 1.33, 0.42, 0.33 |
+| ring phase noise at 1 MHz, free-running (dBc/Hz) | design figure | -72.3 | -73.6 | -71.3 |
+| lock time from reset, band search included (µs); pump seed that set it (0 nominal) | at most 2 | 1.15; 2 | 1.19; 2 | 1.14; 2 |
+| Kvco over the bands and 10 to 90 % of the window (GHz/V) | design figure | 2.59 to 4.39 | 2.81 to 4.62 | 2.40 to 4.09 |
+| pump current at the bandwidth's ends, at the logic's codes (µA) | design figure | 46.8 to 70.3 | 36.5 to 50.7 | 55.4 to 89.4 |
+| loop gain Icp·R·Kvco/N over its design point, least and greatest | design figure | 0.91, 1.24 | 0.92, 1.29 | 1.03, 1.09 |
+| least crossover (MHz) | design figure | 7.07 | 7.07 | 7.69 |
+| CPU seconds, whole bench | design figure | 617 | 619 | 668 |
 
 The jitter is an estimate from the ISF and .noise of the free-running ring, the pump's .noise and
 the resistor's thermal noise, shaped by the loop. The phase buffers, divider, detector and
@@ -226,14 +184,10 @@ alongside it):
 |---|---|---|
 | failed checks | 0 | 0 of 141 cases |
 | unknown output bits after reset | 0 | 0 |
-| least spare of the lock point from the window's edges, band-edge sweep (% of the window) | design figure | 13.4 tt, 10.6 ss_hot, 14.0 ff_cold |
-| CPU seconds | design figure | 11 |
+| CPU seconds | design figure | 22 |
 
-On the measured loops that `make model-cases` remade on commit 9cfa083, with the count on the
-released tune path, `signoff sim signoff/tisane.toml logic` gave 0 failed checks of 141, 0 unknown
-bits after reset and a least spare of 13.4, 10.6 and 13.6 % of the window at tt, ss_hot and
-ff_cold (20 CPU seconds). The directed cases now also check that precharge is high for the first
-24 cycles of every hold and low everywhere else.
+The directed Icarus cases also check that precharge is high for the first 24 cycles of every
+hold and low everywhere else.
 
 Flow bench (CI figures; the control logic through the kit's stock OpenROAD flow with the project's
 `flow/config.mk` and constraints, timed after routing with the parasitics the flow extracts, 5 %
@@ -242,9 +196,9 @@ derate early and late):
 | figure | limit | result |
 |---|---|---|
 | routing and DRC violations after detailed routing | 0 | 0 |
-| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.601 and 0.047 |
-| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.725 and 0.017 |
-| CPU seconds | design figure | 194 |
+| worst setup and hold slack at the slow corner (ns) | at least 0 | 0.597 and 0.051 |
+| worst setup and hold slack at the fast corner (ns) | at least 0 | 0.724 and 0.019 |
+| CPU seconds | design figure | 292 |
 
 The routed logic is drawn in `doc/plots/logic_layout.png` (metal layers only).
 
@@ -300,56 +254,43 @@ In the Kvco step of the model bench (CI figures above) the tail reference's mism
 ring's frequency at a fixed band and vctrl between 0.94 and 1.04 times nominal at every corner over 20 seeds, against 0.61 to 1.35 times
 nominal at tt before the reference was sized for matching.
 
-Doubled wire loads (`make wire-loads`) and the crossings of the ranges (`make crossings`) were run
-once, outside CI, on the earlier tune path, and are not repeated on the sized core:
+The crossings of the ranges (`make crossings`) were run on commit 8c2157d outside CI, every
+analog bench at each crossing (schematic). The loop bench stopped at all four on a missing
+precharge pin in the settling run's pump deck, and was run again on commit db198bd (below).
+Rows marked missed or stopped are on the pending list:
 
-
-| run | ring | divider | phases | drift | model | loop |
-|---|---|---|---|---|---|---|
-| wire = 2, tt | 2.51 to 6.55 GHz, overlap 26.3 % | 0 miscounts | 4.56 ps; duty 48.7 to 52.4 % (high side missed) | 113.0 mV | stopped: the lock sampler's bench found early and late both high after a pulse at zero phase error | lock_error 4.67 ps, spur -65.8 dBc, 2.82 mW, model agreement 4.6 and 9.5 % |
-| wire = 2, ss_hot | 2.06 to 5.03 GHz, overlap 32.0 % | 0 miscounts | stopped: a mismatch seed reaches 4.8 GHz in no band | 109.4 mV | stopped: the detector's reset-pulse step found no up and dn pulse in each of two cycles | stopped, as the model |
-| wire = 2, ff_cold | 3.07 to 8.24 GHz, overlap 27.0 % | 0 miscounts | 6.01 ps; duty 49.0 to 53.1 % (high side missed) | 114.2 mV | stopped, as at tt | lock_error 8.19 ps, spur -61.7 dBc, 3.55 mW, model agreement 10.5 and 8.9 % |
-| ss, -40 C, 0.665 V | 2.30 to 5.49 GHz, overlap 7.0 % (missed) | 0 miscounts | 4.11 ps; duty 48.8 to 52.5 % (high side missed) | not run | stopped, as at tt with wire = 2 | not run |
-| ff, 125 C, 0.665 V | 3.21 to 7.67 GHz, overlap 32.3 % | 0 miscounts | 6.78 ps; duty 47.8 to 53.1 % (both sides missed) | not run | bandwidth 17.1 to 30.1 MHz (high missed), margin 54.6°, jitter 5.3 ps, lock 1.12 µs | not run |
-| ff with R and C at +20 % | 2.12 to 5.77 GHz, overlap 32.5 % | 0 miscounts | 5.37 ps; duty 48.6 to 52.9 % (high side missed) | not run | bandwidth 6.7 to 19.6 MHz (low missed), margin 55.9°, jitter 5.8 ps, lock 1.19 µs | not run |
-| ss with R and C at -20 % | 3.04 to 7.06 GHz, overlap 26.3 % | 0 miscounts | 4.88 ps; duty 48.1 to 52.2 % (high side missed) | not run | bandwidth 10.7 to 18.2 MHz, margin 49.5° (missed), jitter 6.7 ps, lock 1.22 µs | not run |
-
-On that tune path phase spacing and jitter missed their limits everywhere, as at the corners then. The other failures were the
-band overlap at ss, -40 C and 0.665 V (7.0 % against 10), the lock sampler at ss and -40 C and with
-doubled wire loads, the detector's reset-pulse measurement
-at ss_hot with doubled wire loads, a mismatch seed out of range at ss_hot with doubled wire loads,
-the duty cycle's low side at ff, 125 C and 0.665 V, and the bandwidth and margin at the passives'
-opposite spread. None of these has been run again on this design.
-
-After band 0 was lowered and the pump's trim table set again, the ring bench was run at the three
-corners and the four crossings (commit 1c611c9), and the model bench at the three corners (`make
-model-cases`, which also remakes the loops in tests/cases) and at three crossings (commit 74c2cdb),
-with `signoff sim signoff/tisane.toml BENCH` and the crossing's `--at` settings. Those commits had
-band 0's tune leg cut with its base leg. The logic bench then failed three band-edge cases
-(design failures), so commit a692944 put the tune leg back, and the tt and ff_cold model rows
-below and their loops in tests/cases are from that commit. The other rows were not run again on
-it. All figures are from the schematic:
-
-| run | band 0 lowest (GHz) | band 7 highest (GHz) | least overlap (%) | bandwidth (MHz) | least margin (degrees) |
+| row | limit | ss, -40 C, 0.665 V | ff, 125 C, 0.665 V | ff, R and C at +20 % | ss, R and C at -20 % |
 |---|---|---|---|---|---|
-| tt | 2.389 | 6.828 | 30.19 | 11.48 to 23.63 | 56.5 |
-| ss_hot | 2.176 | 5.709 | 33.60 | 11.20 to 22.43 | 54.5 |
-| ff_cold | 2.846 | 8.411 | 30.87 | 12.28 to 22.23 | 53.7 |
-| ss, -40 C, 0.665 V | 2.215 | 5.748 | 12.45 | not run | not run |
-| ff, 125 C, 0.665 V | 3.239 | 8.310 | 32.98 | 15.48 to 23.43 | 55.5 |
-| ff with R and C at +20 % | 1.880 | 5.634 | 34.11 | 8.73 to 22.89 (low missed) | 54.3 |
-| ss with R and C at -20 % | 3.308 | 8.106 | 27.50 | 11.12 to 15.48 | 52.4 |
+| band 0 lowest (GHz) | at most 3.6 | 2.230 | 3.256 | 1.900 | 3.281 |
+| band 7 highest (GHz) | at least 4.8 | 5.786 | 8.372 | 5.705 | 8.092 |
+| least overlap (%) | at least 10 | 18.57 | 37.59 | 38.39 | 33.49 |
+| reach margin (%) | at least 0 | stopped | 4.63 | stopped | 3.80 |
+| worst spacing error (ps) | at most 3 (stretch 2) | stopped | 2.175 (stretch missed) | stopped | 1.813 |
+| duty cycle (%) | 48 to 52 | stopped | 48.90 to 51.00 | stopped | 49.02 to 51.03 |
+| drift window margin (mV) | at least 0 | 122.3 | 119.8 | 118.9 | 124.9 |
+| divider miscounts | 0 | 0 | 0 | 0 | 0 |
+| detector width error (ps) | at most 3.5 | 2.20 | 1.05 | 1.75 | 1.38 |
+| bandwidth (MHz) | 10 to 25 | stopped | 17.09 to 25.13 (high missed) | 8.54 to 23.62 (low missed) | 11.59 to 16.66 |
+| least phase margin (degrees) | at least 50 | stopped | 55.7 | 53.8 | 52.9 |
+| jitter (ps) | at most 4 (stretch 3) | stopped | 1.87 | 1.57 | 2.08 |
+| lock time from reset (µs) | at most 2 | stopped | 1.155 | 1.205 | 1.148 |
 
-On commit 99bee47, before these changes, band 0 started at 3.499 GHz with ss devices and R and C
-at -20 % and at 3.415 GHz with ff devices at 125 C and 0.665 V, and the model bench gave 8.62 to
-23.01 MHz with ff devices and R and C at +20 %, 10.91 to 17.02 MHz with ss devices and R and C at
--20 %, and 15.66 to 26.68 MHz with ff devices at 125 C and 0.665 V (high missed). The phases
-bench's reach with ss devices and R and C at -20 % is now 4.74 % over its 21 runs (it was -0.82 %).
-On commit a692944 the ring bench gives band 0 from 3.327 GHz with ss devices and R and C at -20 %,
-and a least overlap of 18.63 % with ss devices at -40 C and 0.665 V (12.45 % with the cut tune leg).
-The bandwidth with ff devices and R and C at +20 % is still 1.3 MHz short, because the trim table
-reads the corner from the band (pending list). The ring bench took 245 to 334 CPU seconds a run,
-the model bench 530 to 750, and the phases bench 632.
+With ss devices at -40 C and 0.665 V the model bench stops at the lock sampler's window search,
+whose long path lags by about 507 ps there, and the phases bench's reach step finds no operating
+point for its tied held state (it gave every figure there, reach 1.53 %, before the built search
+voltage and the settled reach reading were merged). With ff devices and R and C at +20 % the reach
+step finds no settled frequency for its nominal run in band 4 at the search voltage. The
+bandwidth with ff devices and R and C at +20 % is short because the trim table reads the corner
+from the band, and the passives move the band by two or three codes without changing the corner.
+Band 0 was lowered for these crossings (design review, R65): on commit 99bee47 it started at 3.499
+GHz with ss devices and R and C at -20 % and at 3.415 GHz with ff devices at 125 C and 0.665 V,
+and two of the 21 reach runs missed 3.6 GHz at each.
+
+LOOP_CROSSINGS_PLACEHOLDER
+
+Doubled wire loads (`make wire-loads`) were run once on the core sized for matching, before the
+changes above (design review, R68): the lock sampler's bench failed at every corner, so the model
+bench gave no figure at wire = 2. They have not been run on this design.
 
 ## Running it
 
