@@ -37,10 +37,11 @@ block at its corner.
 ## Results
 
 Every figure below is from the schematic (no layout exists yet), and each table names its run.
-The tables marked as CI figures come from a whole `bash .ci/run` of commit 0da2251 on a clean clone
-with an empty HOME: 31 minutes of wall time and 154.8 CPU minutes summed over the figures that
-the benches print, on a machine of 8 cores, with its verdict SIGNOFF OPEN. Every failing row is on the
-pending list.
+The tables marked as CI figures come from a whole `bash .ci/run` of commit db198bd on a clean clone
+with an empty HOME: 53 minutes of wall time, with four loop benches of the crossings running beside
+it at low priority, and 265.2 CPU minutes summed over the figures that the benches print, on a
+machine of 8 cores. Its verdict was SIGNOFF PASS, with 30 of 30 rows and 5 of 5 planted faults.
+The crossings below are outside CI, and their misses are on the pending list.
 
 Ring bench (CI figures, one run a corner, eight bands by five control voltages with vc_hold high
 and precharge low, as the band count sees the ring, with the bias block, the tune converter and
@@ -207,9 +208,9 @@ Planted faults (`tests/faults/`, each applied by signoff to a copy of the projec
 | fault | row that must catch it | seen in CI |
 |---|---|---|
 | divider_decode_swap: one decode inverter of the counter takes the wrong ratio bit, so 14 and 16 swap | divider_count | caught: 2 points miscount at every corner |
-| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits, and 80 logic-bench cases fail |
-| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: lock time reads 10 µs at every corner (12, 6 and 12 of the 12 runs do not lock at tt, ss_hot and ff_cold) |
-| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.29 to 7.88 MHz over the corners, against 10.26 to 12.32 clean |
+| logic_missing_reset: the ratio register without its asynchronous reset | logic_reset | caught: 3200 unknown bits, and 83 logic-bench cases fail |
+| pump_reference_tenth: the pump's reference mirror drawn with a tenth of its fins | lock_time | caught: lock time reads 10 µs at every corner |
+| pump_segment_half: the pump's largest segment (icp3) drawn at half its fins | bandwidth_low | caught: 6.89 to 7.83 MHz over the corners, against 11.22 to 12.21 clean |
 | ref_clock_in_ns: the reference clock's period written in ns in the logic's constraints | setup_slack_slow | caught: setup slack -1.88 ns at the slow corner |
 
 Rows that are not met or not built yet are listed, with their reasons and figures, in
@@ -220,18 +221,19 @@ prints the list at its end):
 
 | bench | clean runs | fault runs | total |
 |---|---|---|---|
-| loop | 38.8 | | 38.8 |
-| model | 19.0 | 35.2 (two faults, three corners each) | 54.2 |
-| ring, phases, drift | 9.4, 27.6, 8.8 | | 45.8 |
-| divider, detector | 2.2, 3.0 | 2.3 | 7.5 |
-| flow | 3.2 | 4.9 | 8.1 |
-| logic | 0.2 | 0.3 | 0.5 |
-| all | 109.0 | 45.8 | 154.8 |
+| loop | 68.6 | | 68.6 |
+| model | 31.7 | 56.6 (two faults, three corners each) | 88.3 |
+| ring, phases, drift | 13.4, 55.8, 12.7 | | 81.9 |
+| divider, detector | 3.8, 4.4 | 3.7 | 11.9 |
+| flow | 4.9 | 8.8 | 13.7 |
+| logic | 0.4 | 0.4 | 0.8 |
+| all | 195.7 | 69.5 | 265.2 |
 
-The whole run took 31 minutes of wall time against 90 in the last review, and 154.8 CPU minutes
-against 313. The phases bench's reach runs (about 6.5 CPU minutes a corner) are new; the loop's
-settling and held runs (about 12 CPU minutes a corner) and the pump faults' model runs (35 CPU
-minutes) are most of the rest. The benches' CPU moves by several percent with the machine's load.
+The CI run of 0da2251 took 31 minutes of wall time and 154.8 CPU minutes. This run's 265.2 CPU
+minutes are over the aim of about 150: the loop bench's solved start and its pump deck (about 23
+CPU minutes a corner, against 13), the settled reach runs (about 14 CPU minutes a corner,
+against 6.5) and the pump faults' model runs (57 CPU minutes) make most of the rise. The benches'
+CPU moves by several percent with the machine's load.
 
 Recorded runs outside CI:
 
@@ -286,7 +288,19 @@ Band 0 was lowered for these crossings (design review, R65): on commit 99bee47 i
 GHz with ss devices and R and C at -20 % and at 3.415 GHz with ff devices at 125 C and 0.665 V,
 and two of the 21 reach runs missed 3.6 GHz at each.
 
-LOOP_CROSSINGS_PLACEHOLDER
+The loop bench at the crossings (`signoff sim signoff/tisane.toml loop` with each crossing's
+settings, commit db198bd, schematic):
+
+| row | limit | ss, -40 C, 0.665 V | ff, 125 C, 0.665 V | ff, R and C at +20 % | ss, R and C at -20 % |
+|---|---|---|---|---|---|
+| lock_error (ps) | at most 10 | 102.1 (missed) | 0.82 | 8.68 | 0.67 |
+| correction sign | 1 | -1 (missed) | 1 | 1 | 1 |
+| reference spur (dBc) | at most -32 | -39.8 | -78.1 | -81.2 | -72.9 |
+| supply power (mW) | design figure | 6.95 | 12.70 | 12.56 | 9.12 |
+| agreement, phase step and frequency step (%) | at most 20 | 19.5, 9.4 | 1.4, 11.1 | 1.7, 11.9 | 2.9, 11.8 |
+
+With ss devices at -40 C and 0.665 V the loop does not hold lock on transistors: the held run ends
+102 ps from lock and corrects with the wrong sign. The cause has not been looked for.
 
 Doubled wire loads (`make wire-loads`) were run once on the core sized for matching, before the
 changes above (design review, R68): the lock sampler's bench failed at every corner, so the model
