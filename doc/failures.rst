@@ -807,3 +807,11 @@ vctrl deck's operating point at ff_cold after the merge
    from the previous state's solution the first plain Newton attempt diverged and the NaN stayed.
    Every operating point of that deck now skips the attempt (``noopiter``). By hand the deck then
    gave every result at ff_cold, and ``make model-cases`` ran at ff_cold.
+
+Loop bench's pump deck without the precharge pin
+   The settling run's pump deck, which gives the run's own Icp·R·Kvco/N, and the precharge pin on
+   the tune converter came in side by side, and the deck kept the old pin list. ngspice refused
+   the deck ("too few parameters for subcircuit type tune_converter"), and the loop bench stopped
+   at all four crossings of ``make crossings`` on commit 8c2157d. The deck now drives the pin low,
+   as the settling run does, and the loop bench ran at the three corners in CI and at the four
+   crossings on commit db198bd.
