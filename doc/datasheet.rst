@@ -27,7 +27,9 @@ Forwarded-clock outputs
    * - phase[7:0], tx_clk
      - held in lock from -40 to 125 C and 0.665 to 0.735 V after one calibration
      - lock point at least 120.8 mV inside the control window at every corner (drift bench,
-       CI run of commit 0da2251, schematic)
+       CI run of commit 0da2251, schematic). With ss devices at -40 C and 0.665 V the transistor
+       loop did not hold lock. It ended 102.1 ps from lock and corrected with the wrong sign (loop
+       bench at the crossings, commit db198bd, schematic; pending list).
    * - phase[7:0], tx_clk
      - integrated jitter at most 4 ps rms, 100 kHz to 150 MHz, worst corner
      - 1.70, 2.16 and 1.43 ps at tt, ss_hot and ff_cold (model bench, CI run of commit 0da2251, model); the phase buffers,
@@ -89,7 +91,9 @@ Ports
      - forwarded-clock outputs
    * - early, late
      - out
-     - lock sampler: div_clk leads or lags ref_clk by more than 150 ps
+     - lock sampler: div_clk leads or lags ref_clk by more than 150 ps. With ss devices at -40 C
+       and 0.665 V the window does not form (no late edge between -400 and 400 ps; model bench at
+       the crossings, commit 8c2157d, schematic).
 
 These are the ports of the analog core (``pll_core``). The control logic that drives the codes is
 described under Control.
@@ -527,7 +531,10 @@ other samples ref_clk as it was 150 ps before div_clk's edge (late). The cell is
 two inputs, and both delays come from stages on a rail one threshold below vdd,
 where the temperature inversion cancels most of the process and supply spread. Its bench measures
 the window's edges at -155/+155 ps at tt, -143/+143 at ss_hot and -151/+151 at ff_cold (hand run
-of ``benches/lock_sampler.sh``, schematic).
+of ``benches/lock_sampler.sh``, schematic). With ss devices at -40 C and 0.665 V its long path lags
+by about 507 ps and the window does not form, so lock there rests on the edge count alone and a
+phase excursion does not drop it (model bench at the crossings, commit 8c2157d, schematic; pending
+list).
 
 Loop model
 ----------

@@ -627,3 +627,9 @@ timing, parasitics and supply work and are not in this table yet.
        reach step stops again at ss, -40 C, 0.665 V (tied held state) and with ff devices and R
        and C at +20 % (no settled frequency), and the model bench stops at the lock sampler at ss,
        -40 C, 0.665 V, so R67 stays open on the pending list.
+   * - R69
+     - The datasheet gave lock and the lock sampler's ±150 ps window at every crossing; with ss
+       devices at -40 C and 0.665 V neither holds.
+     - minor
+     - The datasheet says so in both places.
+     - Pending list (crossings).
