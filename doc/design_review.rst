@@ -628,8 +628,8 @@ timing, parasitics and supply work and are not in this table yet.
        and C at +20 % (no settled frequency), and the model bench stops at the lock sampler at ss,
        -40 C, 0.665 V, so R67 stays open on the pending list.
    * - R69
-     - The datasheet gave lock and the lock sampler's ±150 ps window at every crossing; with ss
-       devices at -40 C and 0.665 V neither holds.
+     - The datasheet gave lock and the ±150 ps window at every crossing; at ss, -40 C, 0.665 V
+       neither holds.
      - minor
-     - The datasheet says so in both places.
-     - Pending list (crossings).
+     - The held-in-lock row, early and late ports and the lock sampler's paragraph say so.
+     - ``make crossings``; pending list.
