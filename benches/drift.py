@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 TEMPERATURES = (-40, 25, 125)
 SUPPLIES = (0.665, 0.735)
@@ -13,6 +14,7 @@ STEP = "4p"
 STOP = "1.2n"
 MEASURE_FROM = 0.3e-9
 SLOW_RANGE = 0.15
+SIDE_BY_SIDE = 3  # conditions simulated at once, one ngspice each
 
 root = os.getcwd()
 header = os.environ["SIGNOFF_HEADER"]
@@ -226,18 +228,20 @@ def main():
         subprocess.run(["bash", f"{root}/benches/lib/spiceinit.sh", folder], check=True)
 
     conditions = [(temp, vdd) for temp in TEMPERATURES for vdd in SUPPLIES]
-    static = {c: static_figures(*c) for c in conditions}
+    pool = ThreadPoolExecutor(SIDE_BY_SIDE)
+    static = dict(zip(conditions, pool.map(lambda c: static_figures(*c), conditions)))
 
     # calibration: the search's trial bands at the search voltage, vslow held at mid-window
     tables = {c: {} for c in conditions}
     for round_number in range(3):
-        for c in conditions:
+        def calibrate(c):
             missing = set()
             for target in TARGETS_GHZ:
                 search(tables[c], target, missing)
             if missing:
                 points = [(band, static[c][0], c[1] / 2) for band in sorted(missing)]
                 tables[c].update(zip(sorted(missing), frequencies(*c, points, f"search{round_number}")))
+        list(pool.map(calibrate, conditions))
     chosen = {}
     for c in conditions:
         for target in TARGETS_GHZ:
@@ -248,8 +252,9 @@ def main():
 
     # hold: each chosen band on the integrator's curve at every condition
     bands = sorted({band for ends in chosen.values() for band in ends})
-    lock_points = []
-    for run in conditions:
+
+    def hold(run):
+        found = []
         vdd = run[1]
         vmid = vdd / 2
         curve = sorted(static[run][1])
@@ -283,7 +288,10 @@ def main():
         for (calibration, target), ends in chosen.items():
             for band in ends:
                 vctrl = lock_point(curve, along[band], target)
-                lock_points.append((calibration, run, target, band, vctrl, list(along[band])))
+                found.append((calibration, run, target, band, vctrl, list(along[band])))
+        return found
+
+    lock_points = [point for found in pool.map(hold, conditions) for point in found]
 
     # frequency change over temperature at a fixed code and the search voltage
     change = 0.0

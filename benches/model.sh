@@ -32,17 +32,28 @@ sub_bench() {
 # Five points a band over the window are enough for a smooth local slope, and the runs are short
 # and without taps, because the model needs frequency and not the tap placement that the ring
 # bench checks. Bands 0 and 1 run longer so that three periods fit at ss_hot.
-RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=0 RING_PUSHING=0 sub_bench ring ring.sh
-[ -s "$dir/ring/tuning.csv" ] || die "no tuning table from the ring runs"
-SIGNOFF_DIR=$dir/kvco_seeds bash "$ROOT/benches/model_kvco_seeds.sh" "$dir/ring/tuning.csv" "$dir/kvco_seeds.params" \
-  > "$dir/kvco_seeds.out" 2> "$dir/kvco_seeds.err" || die "Kvco over the seeds failed (see $dir/kvco_seeds.err)"
+tuning() {
+  RING_POINTS=5 RING_STOP=1.55e-9 RING_STOP_LOW=2.0e-9 RING_FROM=0.4e-9 RING_TAPS=0 RING_PUSHING=0 sub_bench ring ring.sh
+  [ -s "$dir/ring/tuning.csv" ] || die "no tuning table from the ring runs"
+  side_by_side 2 kvco_seeds blocks
+}
 
-# ring phase noise, pump, filter, detector, divider, leakage and slow path
-sub_bench noise noise.sh
+# Kvco over the seeds, on the tuning curves
+kvco_seeds() {
+  SIGNOFF_DIR=$dir/kvco_seeds bash "$ROOT/benches/model_kvco_seeds.sh" "$dir/ring/tuning.csv" "$dir/kvco_seeds.params" \
+    > "$dir/kvco_seeds.out" 2> "$dir/kvco_seeds.err" || die "Kvco over the seeds failed (see $dir/kvco_seeds.err)"
+}
+
+# pump, filter, detector, divider, leakage and slow path
+blocks() {
+  SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" "$dir/ring/tuning.csv" > "$dir/blocks.out" \
+    2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
+}
+
+# the curves and what needs them, the ring's phase noise and the lock sampler, side by side
+side_by_side 3 tuning "sub_bench noise noise.sh" "sub_bench sampler lock_sampler.sh" \
+  || die "a block measurement failed (see the .err files in $dir)"
 [ -s "$dir/noise/phase_noise_estimate.csv" ] || die "no phase noise table from the noise runs"
-SIGNOFF_DIR=$dir/blocks bash "$ROOT/benches/model_blocks.sh" "$dir/blocks.params" "$dir/ring/tuning.csv" > "$dir/blocks.out" \
-  2> "$dir/blocks.err" || die "block measurements failed (see $dir/blocks.err)"
-sub_bench sampler lock_sampler.sh
 
 # parameter file
 early=$(value early_threshold_ps < "$dir/sampler.out") || die "no early threshold in $dir/sampler.out"

@@ -36,6 +36,14 @@ for block in ring vco tx_buffer phase_buffer div2_tspc; do
 done
 bash "$ROOT/benches/lib/kitcells.sh" "$dir/kit.sp"
 
+# reach over the seeds, side by side with the phase runs
+# The same seeds with every device of the oscillator drawn, the bias block and tune path too: the
+# band search for 3.6 and 4.8 GHz in the hold, then the band found out of the hold at both ends of
+# the window. It shares nothing with the runs below.
+bash "$ROOT/benches/lib/reach_seeds.sh" "$dir/reach" > "$dir/reach.out" &
+reach_pid=$!
+trap 'stop_tree $reach_pid' EXIT
+
 # band and control voltage for 4.8 GHz, as the band search and the loop would set them
 bash "$ROOT/benches/lib/operating_point.sh" "$dir/operating_point" "$target_ghz" secant > "$dir/operating_point.out" \
   || die "no band and control voltage for $target_ghz GHz (see $dir/operating_point.out)"
@@ -152,14 +160,6 @@ deck settle 1 0 "$vctrl" ".include $dir/start.ic" "$dir/settle.control"
 run_ngspice "$dir/settle.sp" "$dir/settle.log"
 initial_state "$dir/settle_state.txt" "$dir/settle.ic"
 
-# reach over the seeds
-# The same seeds with every device of the oscillator drawn, the bias block and tune path too: the
-# band search for 3.6 and 4.8 GHz in the hold, then the band found out of the hold at both ends of
-# the window.
-bash "$ROOT/benches/lib/reach_seeds.sh" "$dir/reach" > "$dir/reach.out" \
-  || die "no band search and reach over the seeds (see $dir/reach)"
-cat "$dir/reach.out"
-
 # mismatch draws
 # Run 0 is nominal. Every transistor of the ring, the buffers and the divider gets its own
 # delvtrand through alter, by its flattened name. The kit's receiver cells stay nominal, and so
@@ -179,13 +179,27 @@ alters() {
   awk -F, -v run="$1" '$1 == run { print "alter " $3 " delvtrand=" $5 }' "$dir/draws.csv"
 }
 
+# in_parts NAME runs NAME_part1 to NAME_part3.control side by side, each from the settled state
+# Run k goes to part k mod 3 + 1, so the nominal run, which alters nothing, comes first in its
+# session, and every later run alters all the devices drawn.
+in_parts() {
+  local part commands=()
+  for part in 1 2 3; do
+    echo "rusage" >> "$dir/$1_part$part.control"
+    deck "$1_part$part" 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/$1_part$part.control"
+    commands+=("run_ngspice $dir/$1_part$part.sp $dir/$1_part$part.log")
+  done
+  side_by_side 3 "${commands[@]}" || die "the $1 runs failed (see $dir/$1_part*.log)"
+}
+
 # control voltage of each run
 # Mismatch in the bias and tune path moves the frequency by several percent, and the loop
 # would take that out, so each run is brought back to 4.8 GHz with one secant step. The
 # slope comes from a nominal run 20 mV away, because the tuning curve bends.
 nudge=$(awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { printf "%.4f", (v + 0.02 <= vdd - 0.2) ? v + 0.02 : v - 0.02 }')
-{
-  for run in $(seq 0 "$runs"); do
+for part in 1 2 3; do : > "$dir/tune_part$part.control"; done
+for run in $(seq 0 "$runs"); do
+  {
     alters "$run"
     echo "tran $step 0.9n 0.2n $step"
     echo "let rise0 = v(phase0)"
@@ -197,11 +211,9 @@ nudge=$(awk -v v="$vctrl" -v vdd="$vdd" 'BEGIN { printf "%.4f", (v + 0.02 <= vdd
       echo "wrdata $dir/tune_slope.txt rise0"
       echo "alter vctrl dc=$vctrl"
     fi
-  done
-  echo "rusage"
-} > "$dir/tune.control"
-deck tune 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/tune.control"
-run_ngspice "$dir/tune.sp" "$dir/tune.log"
+  } >> "$dir/tune_part$((run % 3 + 1)).control"
+done
+in_parts tune
 f_nominal=$("$measure" frequency "$dir/tune0.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
   || die "phase 0 does not toggle in the nominal run (see $dir/tune0.txt)"
 f_nudge=$("$measure" frequency "$dir/tune_slope.txt" rise0 --level "$half" --from 0.2e-9 --to 0.9e-9 | value frequency_ghz) \
@@ -258,8 +270,9 @@ PY
 
 # judged runs
 signals="rise0 rise1 rise2 rise3 rise4 rise5 rise6 rise7 tx_rise fall0 fall1 fall2 fall3 fall4 fall5 fall6 fall7 tx_fall"
-{
-  while read -r run f code tuned; do
+for part in 1 2 3; do : > "$dir/mismatch_part$part.control"; done
+while read -r run f code tuned; do
+  {
     alters "$run"
     for bit in 0 1 2; do
       echo "alter vband$bit dc=$(awk -v on=$(( code >> bit & 1 )) -v vdd="$vdd" 'BEGIN { print on * vdd }')"
@@ -273,11 +286,9 @@ signals="rise0 rise1 rise2 rise3 rise4 rise5 rise6 rise7 tx_rise fall0 fall1 fal
     echo "let tx_rise = v(tx_clk)"
     echo "let tx_fall = -v(tx_clk)"
     echo "wrdata $dir/run$run.txt $signals"
-  done < "$dir/vctrl.txt"
-  echo "rusage"
-} > "$dir/mismatch.control"
-deck mismatch 1 0 "$vctrl" ".include $dir/settle.ic" "$dir/mismatch.control"
-run_ngspice "$dir/mismatch.sp" "$dir/mismatch.log"
+  } >> "$dir/mismatch_part$((run % 3 + 1)).control"
+done < "$dir/vctrl.txt"
+in_parts mismatch
 
 # edges at the receiver inputs
 for run in $(seq 0 "$runs"); do
@@ -288,6 +299,11 @@ for run in $(seq 0 "$runs"); do
       > "$dir/run${run}_$signal.edges" || die "no $signal edges in run $run (see $dir/run$run.txt)"
   done
 done
+
+# reach over the seeds, started above
+wait "$reach_pid" || die "no band search and reach over the seeds (see $dir/reach)"
+trap - EXIT
+cat "$dir/reach.out"
 
 # figures
 cpu_now

@@ -9,6 +9,7 @@ dir=${SIGNOFF_DIR:?SIGNOFF_DIR is not set}
 bands=${RING_BANDS:-0 1 2 3 4 5 6 7}
 points=${RING_POINTS:-5}
 measure=$repo/build/bin/tisane-measure
+source "$repo/benches/lib/common.sh"
 mkdir -p "$dir"
 dir=$(cd "$dir" && pwd)
 
@@ -92,13 +93,7 @@ for vctrl in $(awk -v vdd="$vdd" 'BEGIN { printf "0.2 %.4f %.4f", vdd / 2, vdd -
   i=$((i + 1))
 done
 write_deck 7 "" "$pole_runs" "$extra" > "$dir/ring_pole.sp"
-run_deck "$dir/ring_pole.sp" "$dir/ring_pole.log" "the tune path's pole"
-tune_pole_mhz=$(awk '$1 == "pole_hz" && $3 + 0 > 0 { n++; if (n == 1 || $3 < low) low = $3 }
-  END { if (n == 3) printf "%.1f", low / 1e6 }' "$dir/ring_pole.log")
-if [[ -z $tune_pole_mhz ]]; then
-  echo "ring.sh: no tune path pole in $dir/ring_pole.log" >&2
-  exit 1
-fi
+decks=("run_deck $dir/ring_pole.sp $dir/ring_pole.log \"the tune path's pole\"")
 
 # simulate each band
 step=3p
@@ -109,11 +104,9 @@ taps=$dir/taps.csv
 taps_from=${RING_TAPS_FROM:-0.9e-9}
 echo "band,vctrl_v,tap,edge_ns" > "$taps"
 for band in $bands; do
-  stop_s=${RING_STOP:-2.2e-9}
-  if (( band < 2 )); then stop_s=${RING_STOP_LOW:-$stop_s}; fi
-  stop=$stop_s
+  stop=${RING_STOP:-2.2e-9}
+  if (( band < 2 )); then stop=${RING_STOP_LOW:-$stop}; fi
   deck=$dir/ring_band$band.sp
-  log=$dir/ring_band$band.log
   runs=""
   i=0
   for vctrl in $vctrl_list; do
@@ -146,7 +139,21 @@ for band in $bands; do
     fi
   done
   write_deck "$band" "$kick" "$runs" "$extra" > "$deck"
-  run_deck "$deck" "$log" "band $band"
+  decks+=("run_deck $deck $dir/ring_band$band.log \"band $band\"")
+done
+
+# the pole and the bands, four decks at a time
+side_by_side 4 "${decks[@]}" || exit 1
+tune_pole_mhz=$(awk '$1 == "pole_hz" && $3 + 0 > 0 { n++; if (n == 1 || $3 < low) low = $3 }
+  END { if (n == 3) printf "%.1f", low / 1e6 }' "$dir/ring_pole.log")
+if [[ -z $tune_pole_mhz ]]; then
+  echo "ring.sh: no tune path pole in $dir/ring_pole.log" >&2
+  exit 1
+fi
+
+for band in $bands; do
+  stop_s=${RING_STOP:-2.2e-9}
+  if (( band < 2 )); then stop_s=${RING_STOP_LOW:-$stop_s}; fi
   i=0
   for vctrl in $vctrl_list; do
     wave=$dir/band${band}_point$i.txt

@@ -13,6 +13,15 @@ Failed runs read as clean under pipefail
    log, and the divider bench, which had the same pipe, is fixed alike. Earlier runs of every bench
    that uses the helper could have passed over an error in a long log.
 
+Phases bench over its time-out
+   On a host that ran ngspice at about half its usual speed, the phases bench took 2263 CPU
+   seconds at tt, 1809 of them in the reach step, and CI stopped it at its 40-minute limit. Its
+   sessions ran one after another. The reach step now runs beside the phase runs, and its run
+   lists, the tune runs and the mismatch runs are each split into three ngspice runs side by side.
+   On that host a run at ss_hot alone took 701 s of wall time for 2067 CPU seconds, with every
+   figure as before; at tt the mismatch waveforms matched byte for byte, and the tune waveforms
+   within 3 nV. The ring, drift and model benches run their independent decks side by side too.
+
 Detector bench too slow
    With the whole lock sampler and pump on the detector it took 410 CPU seconds at tt. The offset
    now changes every cycle and the two blocks are replaced by their input gates. It takes 45

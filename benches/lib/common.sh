@@ -16,6 +16,35 @@ run_ngspice() {
   fi
 }
 
+# side_by_side COUNT COMMAND... runs each COMMAND, a quoted command line, COUNT at a time, and
+# fails when any of them fails
+# Each run is one single-threaded ngspice or a bench of them, so COUNT bounds the cores taken.
+# The subshell waits for its own runs only, never for the caller's other jobs.
+side_by_side() (
+  count=$1 running=0 status=0
+  shift
+  for command in "$@"; do
+    if (( running >= count )); then
+      wait -n || status=1
+      running=$((running - 1))
+    fi
+    eval "$command" &
+    running=$((running + 1))
+  done
+  while (( running > 0 )); do
+    wait -n || status=1
+    running=$((running - 1))
+  done
+  exit $status
+)
+
+# stop_tree PID ends a process and every process under it
+stop_tree() {
+  local child
+  for child in $(pgrep -P "$1" || true); do stop_tree "$child"; done
+  kill "$1" 2> /dev/null || true
+}
+
 # unrecovered LOG: the log without the singular-matrix warnings that gmin or source stepping
 # met and got past, which the kit's thermal nodes give on the way to an operating point
 unrecovered() {

@@ -288,9 +288,18 @@ guess() {
 # run starts again from its seed's buffers alone and takes gmin stepping, as the seed's own
 # operating point did.
 simulate() {
-  local name=$1 state=$2 list=$3 scale=$4 fresh=${5:-} run band vctrl guess_ghz circuit_name before
-  {
-    while read -r run band vctrl guess_ghz; do
+  local name=$1 state=$2 list=$3 scale=$4 fresh=${5:-} run band vctrl guess_ghz circuit_name before part parts
+  local decks=()
+  parts=$(grep -c . "$list" || true)
+  (( parts <= 3 )) || parts=3
+  (( parts > 0 )) || parts=1
+  for part in $(seq 1 "$parts"); do
+    : > "$dir/${name}_part$part.control"
+  done
+  part=0
+  while read -r run band vctrl guess_ghz; do
+    part=$((part % parts + 1))
+    {
       circuit_name=${state}_$run
       if [ -n "$fresh" ]; then
         circuit_name=${state}_fresh_$run
@@ -316,30 +325,35 @@ simulate() {
       echo "let ring_diff = v(ring0) - v(ring4)"
       echo "wrdata $dir/${name}_${run}_${band}_$vctrl.txt ring_diff v(xvco.vtail_ring)"
       echo "remcirc"
-    done < "$list"
-    echo "rusage"
-    echo "quit"
-  } > "$dir/$name.control"
-  {
-    echo "* reach runs: $name"
-    echo ".control"
-    echo "set wr_singlescale"
-    echo "set wr_vecnames"
-    cat "$dir/$name.control"
-    echo ".endc"
-    echo ".end"
-  } > "$dir/$name.sp"
+    } >> "$dir/${name}_part$part.control"
+  done < "$list"
+  for part in $(seq 1 "$parts"); do
+    {
+      echo "* reach runs: $name, part $part of $parts"
+      echo ".control"
+      echo "set wr_singlescale"
+      echo "set wr_vecnames"
+      cat "$dir/${name}_part$part.control"
+      echo "rusage"
+      echo "quit"
+      echo ".endc"
+      echo ".end"
+    } > "$dir/${name}_part$part.sp"
+    decks+=("ngspice -b $dir/${name}_part$part.sp > $dir/${name}_part$part.log 2>&1")
+  done
   cpu_now
   before=$cpu
-  ngspice -b "$dir/$name.sp" > "$dir/$name.log" 2>&1 || die "ngspice failed on $dir/$name.sp (see $dir/$name.log)"
+  side_by_side 3 "${decks[@]}" || die "ngspice failed on $dir/${name}_part*.sp (see their logs)"
   cpu_now
   echo "$name $(awk -v a="$before" -v b="$cpu" 'BEGIN { printf "%.1f", b - a }')" >> "$dir/sessions.txt"
 
   # each error line with the run it belongs to
-  unrecovered "$dir/$name.log" \
-    | awk '/^reach_run / { run = $2 " " $3 " " $4; next } { print $0 "\t#" (run == "" ? "none" : run) }' \
-    | { grep -E -i "$ngspice_failures" || true; } | sed 's/.*\t#//' | sort -u > "$dir/$name.failed"
-  ! grep -qx none "$dir/$name.failed" || die "ngspice reported an error on $dir/$name.sp (see $dir/$name.log)"
+  for part in $(seq 1 "$parts"); do
+    unrecovered "$dir/${name}_part$part.log" \
+      | awk '/^reach_run / { run = $2 " " $3 " " $4; next } { print $0 "\t#" (run == "" ? "none" : run) }' \
+      | { grep -E -i "$ngspice_failures" || true; } | sed 's/.*\t#//'
+  done | sort -u > "$dir/$name.failed"
+  ! grep -qx none "$dir/$name.failed" || die "ngspice reported an error outside a run in $dir/${name}_part*.sp (see their logs)"
 }
 
 # frequency_of FILE SCALE prints GHz, or fails when the run holds too few edges or has not settled
