@@ -235,6 +235,12 @@ CPU minutes a corner, against 13), the settled reach runs (about 14 CPU minutes 
 against 6.5) and the pump faults' model runs (57 CPU minutes) make most of the rise. The benches'
 CPU moves by several percent with the machine's load.
 
+The ring, phases, drift and model benches run their independent decks side by side, at most four
+ngspice runs a bench (`side_by_side` in the benches' shell helpers). That shortens their wall time
+and leaves their CPU and figures as they were (hand runs at one corner; Design failures, "Phases
+bench over its time-out"). The loop bench stays one run after another, because its held cycles
+start from the settling run's static offset.
+
 Recorded runs outside CI:
 
 | run | figure | result |
